@@ -1,0 +1,69 @@
+PYTHON ?= python3
+BUILD := build
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+VERILOGA := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,$(BUILD)/osdi/%.osdi,$(VERILOGA))
+
+.PHONY: all netlists models cosim rtl-test sim pytest test clean
+
+all: netlists models cosim
+
+# SCHEMATICS
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) $(notdir $<) >/dev/null
+	@test -s $@
+
+# VERILOG-A MODELS
+models: $(OSDI)
+
+$(BUILD)/osdi/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf -o $@ $<
+
+# LOGIC
+RTL := rtl/integral.sv rtl/sdm.sv
+IVERILOG := iverilog -g2012 -Wno-timescale
+
+cosim: $(BUILD)/model/cosim_top.vvp
+
+$(BUILD)/model/cosim_top.vvp: model/cosim_top.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s cosim_top -o $@ $^
+
+$(BUILD)/model/%_tb.vvp: tb/%_tb.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s $*_tb -o $@ $^
+
+rtl-test: $(BUILD)/model/integral_tb.vvp $(BUILD)/model/sdm_tb.vvp
+	vvp -n $(BUILD)/model/integral_tb.vvp
+	vvp -n $(BUILD)/model/sdm_tb.vvp
+
+# CHECKS
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := tt_027C_1v80
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration runs whole, and the pending list is printed even when one fails.
+test: all pytest rtl-test
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+# TYPICAL LOCK
+sim: all
+	signoff sim signoff/aaric.toml loop --corner $(TYPICAL)
+	$(PYTHON) -m aaric.plots lock build/signoff/aaric.sim.loop/spec/loop/$(TYPICAL)_ndiv_15/closed \
+	  doc/lock_transient.png
+
+clean:
+	rm -rf $(BUILD)
