@@ -1,0 +1,423 @@
+import math
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from aaric.measure import crossings, read_wrdata
+
+STAGES = 5
+ROWS = 51
+COARSE_CELLS = STAGES * ROWS
+FINE_CELLS = 10
+FINE_BITS = 8
+BAND_LOW = 475e6
+BAND_HIGH = 790e6
+
+ROOT = Path(__file__).resolve().parents[1]
+CORE = ROOT / "spice" / "dco_core.spice"
+
+# Deck drive and load
+ENABLE_OHMS = 1e3
+EDGE = 100e-12
+VP_OHMS = 3e3
+VP_FARADS = 0.5e-12
+VP_SETTLE = 8e-9
+
+
+# CODES
+
+@dataclass(frozen=True)
+class Code:
+    coarse: int
+    fine: int = 0
+    vp: float = 0.0  # offset of VP from VDD/2, in volts
+
+    def __post_init__(self):
+        if not 0 <= self.coarse <= COARSE_CELLS:
+            raise ValueError(f"coarse code {self.coarse} outside 0 to {COARSE_CELLS}")
+        if not 0 <= self.fine <= FINE_CELLS:
+            raise ValueError(f"fine code {self.fine} outside 0 to {FINE_CELLS}")
+        if not math.isfinite(self.vp) or abs(self.vp) > 1.0:
+            raise ValueError(f"VP offset {self.vp} V is not within 1 V of mid-rail")
+
+
+def cells_per_stage(code, stages=STAGES):
+    """Cells on in each stage for a thermometer code that fills row by row."""
+    return np.array([code // stages + (1 if stage < code % stages else 0)
+                     for stage in range(stages)])
+
+
+# PERIOD EQUATION
+
+@dataclass(frozen=True)
+class Fit:
+    tmax: float       # s, every cell off
+    beta: float       # matrix cell current over the main stage current
+    q: float          # effective rows, from beta Q = Tmax/Tmin - 1
+    beta_fine: float  # the same for one fine cell
+    kdp: float        # Hz/V at kdp_code
+    kdp_code: Code
+    rows: int = ROWS
+
+    def period(self, coarse, fine=0):
+        matrix = cells_per_stage(coarse)
+        row = cells_per_stage(fine)
+        return self.tmax / STAGES * np.sum(1.0 / (1.0 + self.beta * matrix + self.beta_fine * row))
+
+    def frequency(self, coarse, fine=0, vp=0.0):
+        return 1.0 / self.period(coarse, fine) + self.kdp * vp
+
+
+def _period_model(tmax, beta, coarse, fine=None, beta_fine=0.0):
+    matrix = np.array([cells_per_stage(k) for k in coarse])
+    load = 1.0 + beta * matrix
+    if fine is not None:
+        load = load + beta_fine * np.array([cells_per_stage(j) for j in fine])
+    return tmax / STAGES * np.sum(1.0 / load, axis=1)
+
+
+def _check_table(table):
+    if table is None or len(table) == 0:
+        raise ValueError("empty code table")
+    clean = []
+    for entry in table:
+        try:
+            code, frequency = entry
+        except (TypeError, ValueError):
+            raise ValueError(f"table entry {entry!r} is not a (Code, frequency) pair") from None
+        if not isinstance(code, Code):
+            raise ValueError(f"table entry {entry!r} has no Code")
+        frequency = float(frequency)
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise ValueError(f"frequency {frequency} of {code} is not a positive number")
+        clean.append((code, frequency))
+    codes = [code for code, _ in clean]
+    if len(set(codes)) != len(codes):
+        raise ValueError("a code appears twice in the table")
+    return clean
+
+
+def fit_coarse(table, rows=ROWS):
+    """Tmax, beta and Q from the coarse entries of a table (fine 0, VP at mid-rail).
+
+    The entries must include code 0 and the all-on code 5*rows. Q follows from
+    beta Q = Tmax/Tmin - 1 with the measured all-on period, so it equals rows
+    only as far as the equation holds.
+    """
+    table = _check_table(table)
+    allon = STAGES * rows
+    coarse = {code.coarse: f for code, f in table if code.fine == 0 and code.vp == 0.0}
+    if 0 not in coarse or allon not in coarse:
+        raise ValueError(f"the table needs coarse codes 0 and {allon} at fine 0")
+    if len(coarse) < 3:
+        raise ValueError("at least three coarse codes are needed")
+
+    codes = np.array(sorted(coarse))
+    periods = 1.0 / np.array([coarse[k] for k in codes])
+
+    def coarse_error(x):
+        return _period_model(x[0] * periods[0], x[1], codes) / periods - 1.0
+
+    start = (periods[0] / periods[-1] - 1.0) / rows
+    result = least_squares(coarse_error, [1.0, start], bounds=([0.5, 1e-4], [2.0, 10.0]))
+    if not result.success:
+        raise ValueError(f"coarse fit failed: {result.message}")
+    tmax, beta = result.x[0] * periods[0], result.x[1]
+    return tmax, beta, (tmax * coarse[allon] - 1.0) / beta
+
+
+def fit(table, rows=ROWS):
+    """Fit the period equation to a table of (Code, frequency in Hz).
+
+    Tmax, beta and Q come from fit_coarse. beta_fine is fitted to the ratios
+    of the fine entries to fine 0 at the same coarse code, and Kdp is the
+    slope of frequency against VP at the one code with VP steps.
+    """
+    table = _check_table(table)
+    tmax, beta, q = fit_coarse(table, rows)
+    coarse = {code.coarse: f for code, f in table if code.fine == 0 and code.vp == 0.0}
+
+    # Fine row
+    fine = [(code, f) for code, f in table if code.fine > 0 and code.vp == 0.0]
+    if not fine:
+        raise ValueError("the table has no fine codes")
+    if any(code.coarse not in coarse for code, _ in fine):
+        raise ValueError("every fine entry needs fine 0 at the same coarse code")
+    fine_coarse = np.array([code.coarse for code, _ in fine])
+    fine_codes = np.array([code.fine for code, _ in fine])
+    ratio = np.array([coarse[code.coarse] / f for code, f in fine])
+
+    def fine_error(x):
+        with_fine = _period_model(tmax, beta, fine_coarse, fine_codes, x[0])
+        return with_fine / _period_model(tmax, beta, fine_coarse) - ratio
+
+    result = least_squares(fine_error, [beta / 4], bounds=([0.0], [beta * 2]))
+    if not result.success:
+        raise ValueError(f"fine fit failed: {result.message}")
+    beta_fine = result.x[0]
+
+    # Proportional gain
+    stepped = [code for code, _ in table if code.vp != 0.0]
+    if not stepped:
+        raise ValueError("the table has no VP steps")
+    base = min({(code.coarse, code.fine) for code in stepped})
+    points = [(code.vp, f) for code, f in table if (code.coarse, code.fine) == base]
+    if len(points) < 2 or len({vp for vp, _ in points}) < 2:
+        raise ValueError("Kdp needs at least two VP values at one code")
+    vp, f = np.array(points).T
+    kdp = np.polyfit(vp, f, 1)[0]
+
+    return Fit(tmax, beta, q, beta_fine, kdp, Code(base[0], base[1]), rows)
+
+
+def largest_step(table, window):
+    """Largest step between neighbouring coarse codes of the window whose span
+    meets 475 to 790 MHz, and the lower code of that step.
+
+    table maps Code to frequency in Hz; window is an ascending run of coarse codes.
+    """
+    steps = []
+    for low, high in zip(window, window[1:]):
+        if high != low + 1:
+            raise ValueError(f"window skips from {low} to {high}")
+        f_low, f_high = table[Code(low)], table[Code(high)]
+        if f_high >= BAND_LOW and f_low <= BAND_HIGH:
+            steps.append((f_high - f_low, low))
+    if not steps:
+        raise ValueError("no coarse step meets 475 to 790 MHz")
+    return max(steps)
+
+
+def pick(model, target):
+    """Coarse code and fine word (integer part and 8 fractional bits) for a target in Hz.
+
+    The coarse code is the one that puts the target nearest the middle of the
+    fine row, so the integral path has room either way.
+    """
+    if not math.isfinite(target) or target <= 0:
+        raise ValueError(f"target {target} is not a positive frequency")
+    best = None
+    for coarse in range(COARSE_CELLS + 1):
+        row = np.array([model.frequency(coarse, j) for j in range(FINE_CELLS + 1)])
+        if not row[0] <= target <= row[-1]:
+            continue
+        distance = abs(target - row[FINE_CELLS // 2])
+        if best is None or distance < best[0]:
+            best = (distance, coarse, row)
+    if best is None:
+        raise ValueError(f"{target / 1e6:.1f} MHz is outside the DCO range")
+    _, coarse, row = best
+    step = min(int(np.searchsorted(row, target, side="right")) - 1, FINE_CELLS - 1)
+    word = step + (target - row[step]) / (row[step + 1] - row[step])
+    return coarse, round(word * 2 ** FINE_BITS) / 2 ** FINE_BITS
+
+
+# PRIOR
+
+@dataclass(frozen=True)
+class Prior:
+    """Expected period equation, used only to size dwell times and pick codes before a run."""
+    tmax: float
+    beta: float
+    beta_fine: float = 0.025
+
+    def frequency(self, code):
+        return Fit(self.tmax, self.beta, ROWS, self.beta_fine, 0.0, Code(0)).frequency(code.coarse, code.fine)
+
+
+# Fits of the schematic at the named corners. A stale prior makes the band
+# window miss its ends, which the bench reports as a failure.
+PRIORS = {
+    "tt": Prior(3.753e-9, 0.110),
+    "ss": Prior(5.292e-9, 0.113),
+    "ff": Prior(2.724e-9, 0.110),
+}
+
+
+def prior_for(process, vdd, temp):
+    """Prior for a process letter, scaled to supply and temperature off the named corners."""
+    nominal = {"tt": (1.80, 27), "ss": (1.71, 125), "ff": (1.89, -40)}
+    if process not in PRIORS:
+        raise ValueError(f"no prior for process {process!r}")
+    base = PRIORS[process]
+    vdd0, temp0 = nominal[process]
+    speed = (vdd / vdd0) ** 1.5 * (1.0 - 1.3e-3 * (temp - temp0))
+    return Prior(base.tmax / speed, base.beta, base.beta_fine)
+
+
+def plan_codes(prior, target=750e6, margin=0.04):
+    """Codes for one sweep: every band from just below 475 MHz to just above
+    790 MHz, code 0, the middle and the top, every cell on, the fine row at
+    the band nearest the target, and VP steps of 100 mV there."""
+    curve = [prior.frequency(Code(k)) for k in range(COARSE_CELLS + 1)]
+    below = [k for k in range(COARSE_CELLS + 1) if curve[k] <= BAND_LOW * (1 - margin)]
+    above = [k for k in range(COARSE_CELLS + 1) if curve[k] >= BAND_HIGH * (1 + margin)]
+    window = list(range(max(below, default=0), min(above, default=COARSE_CELLS) + 1))
+    coarse = sorted(set(window) | {0, COARSE_CELLS // 2, COARSE_CELLS})
+    centre = min(window, key=lambda k: abs(curve[k] - target))
+    codes = [Code(k) for k in coarse] + [Code(COARSE_CELLS, FINE_CELLS)]
+    codes += [Code(centre, j) for j in range(1, FINE_CELLS + 1)]
+    codes += [Code(centre, 0, -0.1), Code(centre, 0, 0.1)]
+    return codes, window, centre
+
+
+# DECK
+
+@dataclass
+class Segment:
+    code: Code
+    expected: float  # Hz
+    start: float
+    window: float    # measurement starts here
+    end: float
+
+
+@dataclass
+class Sweep:
+    codes: list
+    frequency: np.ndarray  # Hz
+    power: np.ndarray      # W, from VDD of dco_core
+    seconds: float         # ngspice wall time
+    deck: Path
+
+
+def schedule(codes, guess, skip=0.5, cycles=2, margin=0.85):
+    """Segment times. Each window holds at least cycles whole periods when the
+    frequency is at least margin times the guess."""
+    segments, t, previous = [], 0.0, None
+    for code in codes:
+        expected = guess(code)
+        period = 1.0 / (margin * expected)
+        settle = skip * period
+        if previous is not None and code.vp != previous.vp:
+            settle = max(settle, VP_SETTLE)
+        if previous is None:
+            settle += 3 * period
+        window = t + settle
+        segments.append(Segment(code, expected, t, window, window + (cycles + 1) * period))
+        t = segments[-1].end
+        previous = code
+    return segments
+
+
+def _pwl(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def _levels(segments, value):
+    level = value(segments[0].code)
+    points = [(0.0, level)]
+    for segment in segments[1:]:
+        new = value(segment.code)
+        if new != level:
+            points += [(segment.start, level), (segment.start + EDGE, new)]
+            level = new
+    return points
+
+
+def write_deck(path, header, netlist, vdd, segments, steps_per_cycle=100, core=CORE, cap_hz=850e6):
+    # 100 steps a cycle at the top of the band, because 50 read the coarse step
+    # 2% low. Codes above the band get fewer steps and read up to 0.1% low.
+    step = 1.0 / (steps_per_cycle * min(cap_hz, max(s.expected for s in segments)))
+    half = vdd / 2
+    lines = [
+        "* dco code sweep",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {core}",
+        ".option method=trap",
+        "",
+        "* SUPPLIES",
+        f"vdd vdd 0 {vdd}",
+        f"vbuffer vbuffer 0 {vdd}",
+        "",
+        "* PROPORTIONAL INPUT",
+        f"vvp vp_drive 0 PWL({_pwl(_levels(segments, lambda c: half + c.vp))})",
+        f"rvp vp_drive vp {VP_OHMS:g}",
+        f"cvp vp 0 {VP_FARADS:g}",
+        "",
+        "* ENABLES",
+    ]
+    ports = []
+    for name, count, field in (("fen", FINE_CELLS, "fine"), ("cen", COARSE_CELLS, "coarse")):
+        for k in range(count):
+            wave = _levels(segments, lambda c, k=k, field=field: vdd if k < getattr(c, field) else 0.0)
+            lines.append(f"v{name}{k} {name}{k}_drive 0 PWL({_pwl(wave)})")
+            lines.append(f"r{name}{k} {name}{k}_drive {name}{k} {ENABLE_OHMS:g}")
+            ports.append(f"{name}{k}")
+    lines += [
+        "",
+        "* CORE AND BUFFER INPUT",
+        "xdco out vp vdd 0",
+    ]
+    lines += ["+ " + " ".join(ports[k:k + 10]) for k in range(0, len(ports), 10)]
+    lines[-1] += " dco_core"
+    lines += [
+        "xbufp out_b out vbuffer vbuffer sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1",
+        "xbufn out_b out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1",
+        "",
+        f".ic v(xdco.stage1)=0 v(xdco.stage2)={vdd} v(xdco.stage3)=0 v(xdco.stage4)={vdd}",
+        f".tran {step:.4g} {segments[-1].end:.6g} 0 {step:.4g}",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "run",
+        f"wrdata {Path(path).with_suffix('.txt')} v(out) i(vdd)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def analyse(data, segments, vdd, minimum_cycles=2):
+    time_axis, out, current = data["time"], data["v(out)"], data["i(vdd)"]
+    rises = crossings(time_axis, out, vdd / 2)
+    frequency, power = [], []
+    for segment in segments:
+        edges = rises[(rises >= segment.window) & (rises <= segment.end)]
+        if edges.size < minimum_cycles + 1:
+            raise ValueError(f"{segment.code}: {max(edges.size - 1, 0)} whole cycles in its window, "
+                             f"{minimum_cycles} needed")
+        frequency.append((edges.size - 1) / (edges[-1] - edges[0]))
+        inside = (time_axis >= edges[0]) & (time_axis <= edges[-1])
+        t = np.concatenate(([edges[0]], time_axis[inside], [edges[-1]]))
+        i = np.interp(t, time_axis, current)
+        power.append(-vdd * np.trapezoid(i, t) / (edges[-1] - edges[0]))
+    return np.array(frequency), np.array(power)
+
+
+def sweep(header, netlist, folder, vdd, codes, guess=None, skip=0.5, cycles=2, core=CORE):
+    """Frequency and power of dco_core at each code, from one transient.
+
+    guess maps a Code to an expected frequency in Hz and sets the dwell and the
+    time step. The default is the slow-corner prior, which gives long dwells
+    and fewer steps a cycle at faster corners. Raises RuntimeError when ngspice
+    fails and ValueError when a code shows too few cycles.
+    """
+    if not codes:
+        raise ValueError("no codes to sweep")
+    codes = [code if isinstance(code, Code) else Code(*code) for code in codes]
+    guess = guess or PRIORS["ss"].frequency
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    segments = schedule(codes, guess, skip, cycles)
+    deck = write_deck(folder / "dco_sweep.sp", header, netlist, vdd, segments, core=core)
+    output = deck.with_suffix(".txt")
+    output.unlink(missing_ok=True)
+
+    started = time.monotonic()
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    seconds = time.monotonic() - started
+    (folder / "dco_sweep.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not output.exists():
+        raise RuntimeError(f"ngspice failed on {deck} (exit {run.returncode}); see dco_sweep.log")
+
+    frequency, power = analyse(read_wrdata(output), segments, vdd)
+    return Sweep(codes, frequency, power, seconds, deck)

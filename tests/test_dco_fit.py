@@ -1,0 +1,174 @@
+import math
+
+import numpy as np
+import pytest
+
+from aaric import dco
+from aaric.dco import Code, Fit, Segment
+
+
+def known_model(rows=40):
+    return Fit(tmax=2.6e-9, beta=0.105, q=rows, beta_fine=0.024, kdp=0.42e9,
+               kdp_code=Code(64), rows=rows)
+
+
+def synthetic_table(model):
+    coarse = sorted(set(range(0, 5 * model.rows + 1, 10)) | set(range(55, 75)) | {5 * model.rows})
+    table = [(Code(k), model.frequency(k)) for k in coarse]
+    table += [(Code(64, j), model.frequency(64, j)) for j in range(1, 11)]
+    table += [(Code(64, 0, vp), model.frequency(64, 0, vp)) for vp in (-0.1, 0.1)]
+    return table
+
+
+# PERIOD EQUATION
+
+def test_cells_fill_rows_across_stages():
+    assert list(dco.cells_per_stage(0)) == [0, 0, 0, 0, 0]
+    assert list(dco.cells_per_stage(7)) == [2, 2, 1, 1, 1]
+    assert list(dco.cells_per_stage(10)) == [2, 2, 2, 2, 2]
+
+
+def test_equation_ends():
+    model = known_model()
+    assert model.period(0) == pytest.approx(model.tmax)
+    assert model.period(5 * model.rows) == pytest.approx(model.tmax / (1 + model.beta * model.rows))
+
+
+@pytest.mark.parametrize("rows", [40, 51])
+def test_fit_returns_known_parameters(rows):
+    model = known_model(rows)
+    result = dco.fit(synthetic_table(model), rows=rows)
+    assert result.tmax == pytest.approx(model.tmax, rel=0.01)
+    assert result.beta == pytest.approx(model.beta, rel=0.01)
+    assert result.q == pytest.approx(rows, rel=0.01)
+    assert result.beta_fine == pytest.approx(model.beta_fine, rel=0.01)
+    assert result.kdp == pytest.approx(model.kdp, rel=0.01)
+    assert result.kdp_code == Code(64)
+
+
+def test_fit_sees_a_lower_proportional_gain():
+    model = known_model()
+    table = [(code, f - 0.5 * model.kdp * code.vp) for code, f in synthetic_table(model)]
+    assert dco.fit(table, rows=model.rows).kdp == pytest.approx(0.5 * model.kdp, rel=0.01)
+
+
+# BAD TABLES
+
+def test_empty_table_raises():
+    with pytest.raises(ValueError):
+        dco.fit([])
+    with pytest.raises(ValueError):
+        dco.fit(None)
+
+
+@pytest.mark.parametrize("damage", ["nan", "negative", "text", "pair", "duplicate"])
+def test_garbled_table_raises(damage):
+    table = synthetic_table(known_model())
+    code, f = table[3]
+    if damage == "nan":
+        table[3] = (code, math.nan)
+    elif damage == "negative":
+        table[3] = (code, -f)
+    elif damage == "text":
+        table[3] = (code, "fast")
+    elif damage == "pair":
+        table[3] = (code.coarse, f)
+    else:
+        table.append((code, f * 1.01))
+    with pytest.raises(ValueError):
+        dco.fit(table, rows=40)
+
+
+@pytest.mark.parametrize("missing", ["all_off", "all_on", "fine", "vp"])
+def test_table_missing_a_part_raises(missing):
+    model = known_model()
+    keep = {
+        "all_off": lambda c: c.coarse != 0,
+        "all_on": lambda c: c.coarse != 5 * model.rows,
+        "fine": lambda c: c.fine == 0,
+        "vp": lambda c: c.vp == 0.0,
+    }[missing]
+    table = [(code, f) for code, f in synthetic_table(model) if keep(code)]
+    with pytest.raises(ValueError):
+        dco.fit(table, rows=model.rows)
+
+
+def test_code_out_of_range_raises():
+    with pytest.raises(ValueError):
+        Code(256)
+    with pytest.raises(ValueError):
+        Code(10, 11)
+
+
+# BAND STEPS
+
+def test_largest_step_either_order():
+    window = list(range(20, 26))
+    base = {Code(k): 470e6 + 8e6 * (k - 20) for k in window}
+    for big, small in ((21, 23), (23, 21)):
+        table = dict(base)
+        for k in window:
+            if k > big:
+                table[Code(k)] += 3e6
+            if k > small:
+                table[Code(k)] += 1e6
+        step, at = dco.largest_step(table, window)
+        assert at == big
+        assert step == pytest.approx(11e6)
+
+
+def test_largest_step_ignores_steps_outside_the_band():
+    window = [0, 1, 2, 3]
+    table = {Code(0): 300e6, Code(1): 400e6, Code(2): 480e6, Code(3): 489e6}
+    assert dco.largest_step(table, window) == (pytest.approx(80e6), 1)
+
+
+# CODE PICKING
+
+def test_pick_lands_on_target():
+    model = known_model(51)
+    coarse, word = dco.pick(model, 750e6)
+    assert 1 <= word <= 9
+    whole = int(word)
+    f = model.frequency(coarse, whole) + (word - whole) * (
+        model.frequency(coarse, whole + 1) - model.frequency(coarse, whole))
+    assert f == pytest.approx(750e6, abs=0.1e6)
+
+
+def test_pick_outside_range_raises():
+    model = known_model(51)
+    with pytest.raises(ValueError):
+        dco.pick(model, 0.5 / model.tmax)
+    with pytest.raises(ValueError):
+        dco.pick(model, 10e9)
+
+
+# FREQUENCY EXTRACTION
+
+def test_analyse_reads_each_segment():
+    vdd = 1.8
+    plan = [(Code(0), 400e6, 2e-3), (Code(1), 700e6, 5e-3), (Code(2), 500e6, 3e-3)]
+    segments, t0 = [], 0.0
+    for code, f, _ in plan:
+        segments.append(Segment(code, f, t0, t0 + 3 / f, t0 + 10 / f))
+        t0 += 10 / f
+    time = np.linspace(0, t0, 200001)
+    phase = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for segment, (_, f, amps) in zip(segments, plan):
+        inside = time >= segment.start
+        phase[inside] = 2 * np.pi * f * (time[inside] - segment.start) + 0.3
+        current[inside] = -amps
+    out = vdd / 2 * (1 + np.sin(phase))
+    frequency, power = dco.analyse({"time": time, "v(out)": out, "i(vdd)": current}, segments, vdd)
+    assert frequency == pytest.approx([f for _, f, _ in plan], rel=1e-4)
+    assert power == pytest.approx([vdd * a for _, _, a in plan], rel=1e-3)
+
+
+def test_analyse_with_too_few_cycles_raises():
+    vdd = 1.8
+    time = np.linspace(0, 10e-9, 10001)
+    out = vdd / 2 * (1 + np.sin(2 * np.pi * 200e6 * time))
+    data = {"time": time, "v(out)": out, "i(vdd)": np.zeros_like(time)}
+    with pytest.raises(ValueError):
+        dco.analyse(data, [Segment(Code(0), 1e9, 0.0, 0.0, 6e-9)], vdd)
