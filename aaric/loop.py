@@ -1,0 +1,505 @@
+import math
+import os
+import subprocess
+import time
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from aaric import cosim, dco, measure
+
+ROOT = Path(__file__).resolve().parents[1]
+FREF = 50e6
+REF_EDGE = 10e-9            # first reference edge; the pump first acts on the third
+LOGIC_DELAY = 300e-12       # d_cosim output delay, register and line driver
+PUMP_TRIM = 8               # mid-range, until the trim table sets it by band
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class RunFailed(RuntimeError):
+    pass
+
+
+# DCO FIT
+
+def fit_dco(env, folder, target):
+    """Fit the period equation at this corner, and measure the fine row at the coarse code for target.
+
+    Two short sweeps of dco_core: the coarse codes every five rows give Tmax and
+    beta, and the fine row with VP steps at the chosen code gives beta_fine,
+    Kdp and the frequencies that the presets are read from.
+    """
+    folder = Path(folder)
+    vdd = env.vdd
+    prior = dco.prior_for(env.process, vdd, env.temp)
+    coarse_codes = sorted(set(range(0, dco.COARSE_CELLS + 1, 25)) | {dco.COARSE_CELLS})
+    first = dco.sweep(env.header, env.netlist, folder / "coarse", vdd, [dco.Code(k) for k in coarse_codes],
+                      guess=prior.frequency)
+    table = dict(zip(first.codes, first.frequency))
+
+    # Global curve first, with the quarter-width fine cell at beta/4, then the
+    # code that leaves the target mid-row. The fit is only good to a percent or
+    # two, so the row is measured again at a corrected code until the target
+    # sits inside it.
+    tmax, beta, q = dco.fit_coarse(list(table.items()), rows=dco.ROWS)
+    model = dco.Fit(tmax, beta, q, beta_fine=beta / 4, kdp=0.0, kdp_code=dco.Code(0))
+    seconds = first.seconds
+    for attempt in range(4):
+        coarse, _ = dco.pick(model, target)
+        row_codes = [dco.Code(coarse, j) for j in range(dco.FINE_CELLS + 1)]
+        row_codes += [dco.Code(coarse, 0, -0.1), dco.Code(coarse, 0, 0.1)]
+        second = dco.sweep(env.header, env.netlist, folder / f"row{attempt}", vdd, row_codes,
+                           guess=lambda code: model.frequency(code.coarse, code.fine), cycles=8)
+        seconds += second.seconds
+        measured = dict(zip(second.codes, second.frequency))
+        row = np.array([measured[dco.Code(coarse, j)] for j in range(dco.FINE_CELLS + 1)])
+        table.update(measured)
+        model = dco.fit(list(table.items()), rows=dco.ROWS)
+        model = replace(model, tmax=model.tmax * model.frequency(coarse, 0) / row[0])
+        if row[1] <= target <= row[-2]:
+            break
+    else:
+        raise RunFailed(f"no coarse code puts {target / 1e6:.1f} MHz inside its fine row")
+
+    # The loop runs at one coarse code, so the model is fitted to its row there,
+    # which also smooths the few cycles that each code was measured over.
+    local = _fit_row(model, coarse, row)
+    smooth = np.array([local.frequency(coarse, j) for j in range(dco.FINE_CELLS + 1)])
+    return Sweeps(model=local, coarse=coarse, row=smooth, measured=row, seconds=seconds)
+
+
+@dataclass
+class Sweeps:
+    model: dco.Fit
+    coarse: int
+    row: np.ndarray         # Hz at fine codes 0 to 10, VP at mid-rail, from the local fit
+    measured: np.ndarray    # the same codes as simulated
+    seconds: float
+
+
+def _fit_row(model, coarse, row):
+    """Model with Tmax and beta_fine refitted to the fine row measured at one coarse code."""
+    codes = range(dco.FINE_CELLS + 1)
+
+    def error(x):
+        trial = replace(model, tmax=model.tmax * x[0], beta_fine=x[1])
+        return np.array([trial.frequency(coarse, j) for j in codes]) / row - 1.0
+
+    result = least_squares(error, [1.0, model.beta_fine], bounds=([0.8, 0.0], [1.25, model.beta]))
+    if not result.success:
+        raise RunFailed(f"fine row fit failed: {result.message}")
+    return replace(model, tmax=model.tmax * result.x[0], beta_fine=result.x[1])
+
+
+def word_for(row, target, bits=8):
+    """Fine word (integer and fractional part) whose dithered mean frequency is target on this row."""
+    row = np.asarray(row, dtype=float)
+    if row.size != dco.FINE_CELLS + 1 or not np.all(np.isfinite(row)) or np.any(np.diff(row) <= 0):
+        raise ValueError("the fine row must rise through eleven codes")
+    if not row[0] <= target <= row[-1]:
+        raise ValueError(f"{target / 1e6:.3f} MHz is outside the fine row "
+                         f"({row[0] / 1e6:.3f} to {row[-1] / 1e6:.3f} MHz)")
+    step = min(int(np.searchsorted(row, target, side="right")) - 1, dco.FINE_CELLS - 1)
+    word = step + (target - row[step]) / (row[step + 1] - row[step])
+    return round(word * 2 ** bits) / 2 ** bits
+
+
+def row_frequency(row, word):
+    """Dithered mean frequency of a fine word on a measured row."""
+    if not 0 <= word <= dco.FINE_CELLS:
+        raise ValueError(f"fine word {word} outside 0 to {dco.FINE_CELLS}")
+    whole = min(int(math.floor(word)), dco.FINE_CELLS - 1)
+    fraction = word - whole
+    return row[whole] + fraction * (row[whole + 1] - row[whole])
+
+
+# DECKS
+
+@dataclass
+class Environment:
+    header: str
+    netlist: str
+    folder: Path
+    vdd: float
+    temp: float
+    process: str
+    ndiv: int
+
+    @classmethod
+    def from_signoff(cls, environ):
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                 "SIGNOFF_PROCESS", "SIGNOFF_NDIV")
+        missing = [name for name in names if not environ.get(name)]
+        if missing:
+            raise RunFailed(f"{', '.join(missing)} not set")
+        return cls(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], Path(environ["SIGNOFF_DIR"]),
+                   float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]),
+                   environ["SIGNOFF_PROCESS"], int(environ["SIGNOFF_NDIV"]))
+
+
+def _sources(env, ref_delay):
+    return [
+        "* SUPPLIES",
+        "vdd vdd 0 {vdd}",
+        "vbias_en bias_en_tie 0 {vdd}",
+        "",
+        "* REFERENCE AND RESET",
+        f"vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p {0.5 / FREF - 100e-12:.6e} {1 / FREF:.6e})",
+        "rref ref_source ref 50",
+        "cref ref 0 30f",
+        "vrst rst_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 2n 0 2.05n {vdd})",
+        "rrst rst_source rst_n 1k",
+        "crst rst_n 0 5f",
+        "",
+    ]
+
+
+def _oscillator_model(model, ndiv, phase0):
+    return [
+        "* OSCILLATOR AND DIVIDER MODEL",
+        "ndco n1 n2 n3 n4 n5 m1 m2 m3 m4 m5 vp vmid out div ck4_dco ph dco",
+        f".model dco dco tmax={model.tmax:.9e} beta={model.beta:.6g} beta_fine={model.beta_fine:.6g} "
+        f"kdp={model.kdp:.6g} ndiv={ndiv} vdd={{vdd}} phase0={phase0:.6f}",
+        "cout out 0 50f",
+        "cdiv div 0 20f",
+        "rck4 ck4_dco ck4 200",
+        "cck4 ck4 0 10f",
+        "",
+    ]
+
+
+def _detector():
+    return [
+        "* DETECTOR AND PUMP",
+        "xdetector ref div early vp vmid cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_en vp_hold bias_en_tie vdd 0 detector",
+        "cvp vp 0 12f",
+        "",
+    ]
+
+
+def _pll(vdd, pump, trim, ndiv):
+    enables = [f"fe{k}" for k in range(dco.FINE_CELLS)] + [f"ce{k}" for k in range(dco.COARSE_CELLS)]
+    held = {"pump_en": vdd * int(pump), "hold_off": 0.0}
+    held |= {f"trim{bit}": vdd * ((trim >> bit) & 1) for bit in range(4)}
+    held |= {f"ratio{bit}": vdd * (((ndiv - 8) >> bit) & 1) for bit in range(3)}
+    lines = [
+        "* PLL ON TRANSISTORS",
+        "vdd_pll vdd_pll 0 {vdd}",
+        "* The run starts where the sequencer leaves a locked loop, with bias and pump",
+        "* enabled, VP released and the trim and ratio set. These lines do not move",
+        "* during the run, and d_cosim holds its outputs low at the operating point,",
+        "* so they are held here to start the analog blocks at their final state.",
+    ]
+    for net, level in held.items():
+        lines += [f"v{net} {net}_source 0 {level:g}", f"r{net} {net}_source {net} 1k"]
+    lines += [
+        "xpll ref clk_out div ck4 early vp vmid trim0 trim1 trim2 trim3 ratio0 ratio1 ratio2",
+        "+ pump_en hold_off bias_en_tie vdd_pll 0",
+    ]
+    lines += ["+ " + " ".join(enables[k:k + 10]) for k in range(0, len(enables), 10)]
+    lines[-1] += " aaric_pll"
+    lines += [
+        "cclk_out clk_out 0 50f",
+        f".ic v(xpll.xdco.stage1)=0 v(xpll.xdco.stage2)={vdd} v(xpll.xdco.stage3)=0 v(xpll.xdco.stage4)={vdd}",
+        "",
+    ]
+    return lines
+
+
+def write_deck(path, env, body, stop, step, probes, vcd=None, osdi=None):
+    lines = [
+        f"AARIC loop, N = {env.ndiv}",
+        f".include {env.header}",
+        f".include {env.netlist}",
+        f".include {ROOT / 'spice' / 'aaric_pll.spice'}",
+        "* The TSPC nodes float at DC, and the kit resistor admits a false operating",
+        "* point with VP and VMID beyond the rails, so both are steered here.",
+        ".option rshunt=1e12",
+        ".ic v(vp)={vdd/2} v(vmid)={vdd/2}",
+        "",
+        *body,
+        ".control",
+        *([f"pre_osdi {osdi}"] if osdi else []),
+        "option method=trap",
+        f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {Path(path).with_suffix('.txt').name} {' '.join(probes)}",
+    ]
+    if vcd:
+        lines.append(f"eprvcd d_gear d_clamped {' '.join(f'd_fw{k}' for k in range(15, -1, -1))} > {vcd}")
+    lines += ["quit", ".endc", ".end"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def simulate(deck, folder):
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    data = deck.with_suffix(".txt")
+    data.unlink(missing_ok=True)
+    started = time.monotonic()
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    seconds = time.monotonic() - started
+    log = deck.with_suffix(".log")
+    log.write_text(run.stdout + run.stderr)
+    text = (run.stdout + run.stderr).lower()
+    if run.returncode != 0 or not data.exists() or "unable to open" in text:
+        raise RunFailed(f"ngspice failed on {deck} (exit {run.returncode}); see {log}")
+    return measure.read_wrdata(data), seconds
+
+
+def build(folder):
+    folder = Path(folder)
+    vvp = cosim.build_logic(folder, cells=dco.COARSE_CELLS)
+    osdi = cosim.build_dco(folder)
+    return vvp, osdi
+
+
+# SETTLING RUN
+
+@dataclass
+class Settled:
+    locked: int
+    start_error: float
+    static_error: float
+    word: float
+    gear_at: float
+    seconds: float
+
+
+def settle(env, sweeps, folder, vvp, osdi, microseconds=4.0, offset=400e-12, fine_offset=1.0):
+    """Behavioural oscillator and divider, transistor detector, pump and bias, logic in d_cosim.
+
+    Starts from the preset codes with a frequency error of fine_offset LSB and
+    the divided edge offset after the reference edge at which the pump starts.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = env.ndiv * FREF
+    word = word_for(sweeps.row, target) + fine_offset
+    start = row_frequency(sweeps.row, min(word, dco.FINE_CELLS))
+    integer_frequency = sweeps.row[int(word)]
+
+    # cp_en rises just after the second reference edge, so the pump first acts
+    # at the third. Until d_cosim first drives the enables the DCO runs all-off,
+    # then at the integer preset until the modulator takes the word launched at
+    # the second edge two to three fout/4 cycles later.
+    word_at = REF_EDGE + 1 / FREF + 2.5 * 4 / start + LOGIC_DELAY
+    edge = REF_EDGE + 2 / FREF + 100e-12 + offset
+    phase = (LOGIC_DELAY / sweeps.model.tmax + integer_frequency * (word_at - LOGIC_DELAY)
+             + start * (edge - word_at))
+    phase0 = -phase % env.ndiv
+
+    plusargs = {"coarse": sweeps.coarse, "fine": f"{word:.6f}", "gear": 0, "ndiv": env.ndiv, "trim": PUMP_TRIM}
+    logic = cosim.logic_deck(os.path.relpath(vvp, folder), dco.COARSE_CELLS, plusargs,
+                             clock_to_output=LOGIC_DELAY)
+    body = (_sources(env, REF_EDGE) + logic.splitlines()
+            + _oscillator_model(sweeps.model, env.ndiv, phase0) + _detector())
+    step = 1 / (target * 50)
+    deck = write_deck(folder / "settle.sp", env, body, microseconds * 1e-6, step,
+                      ["v(ref)", "v(div)", "v(out)", "v(vp)", "v(cp_en)", "v(xdetector.refi)"],
+                      vcd="settle.vcd", osdi=osdi)
+    wave, seconds = simulate(deck, folder)
+
+    ref_edges, div_edges, dco_edges, enabled = _edges(wave, env.vdd, ref="v(xdetector.refi)", dco_out="v(out)")
+    errors = measure.phase_errors(ref_edges, div_edges)
+    first = int(np.searchsorted(ref_edges, enabled[0]))
+    trace = cosim.read_fine_word(folder / "settle.vcd")
+    geared = [at for at, gear, _ in trace if gear]
+    final = [w for at, _, w in trace if at > microseconds * 1e-6 - 1e-6 and not math.isnan(w)]
+    if not final:
+        raise RunFailed("the fine word was not traced over the last microsecond")
+    return Settled(locked=measure.locked_cycles(ref_edges, div_edges, dco_edges, env.ndiv),
+                   start_error=errors[first], static_error=measure.static_error(ref_edges, div_edges, last=20),
+                   word=float(np.mean(final)), gear_at=geared[0] if geared else math.nan, seconds=seconds)
+
+
+def _edges(wave, vdd, ref, dco_out):
+    t = wave["time"]
+    level = vdd / 2
+    enabled = measure.crossings(t, wave["v(cp_en)"], level)
+    if enabled.size == 0:
+        raise RunFailed("the pump was never enabled")
+    return (measure.crossings(t, wave[ref], level), measure.crossings(t, wave["v(div)"], level),
+            measure.crossings(t, wave[dco_out], level), enabled)
+
+
+# TRANSISTOR RUNS
+
+PLL_PROBES = ["v(ref)", "v(xpll.xdetector.refi)", "v(div)", "v(clk_out)", "v(vp)", "v(vmid)", "i(vdd_pll)"]
+
+
+def _pll_body(env, vvp, plusargs, ref_delay, folder, pump, pfd_state=None):
+    logic = cosim.logic_deck(os.path.relpath(vvp, folder), dco.COARSE_CELLS, plusargs, load_c=1e-15,
+                             clock_to_output=LOGIC_DELAY, counts=False)
+    lines = _sources(env, ref_delay) + logic.splitlines() + _pll(env.vdd, pump, plusargs["trim"], env.ndiv)
+    if pfd_state:
+        lines += ["* The PFD starts idle, as between two edges in lock."]
+        lines += [f".ic v(xpll.xdetector.{node})={value:.6f}" for node, value in pfd_state.items()]
+    return lines
+
+
+def pfd_idle(env, folder, div_high):
+    """Node voltages of the PFD at rest after a reset, with REF low and DIV at the level given.
+
+    The operating point of the loop leaves the PFD's latches in an arbitrary
+    state, so the closed run starts them from this one.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fall = "20n" if div_high else "3n"
+    deck = folder / "pfd_idle.sp"
+    deck.write_text("\n".join([
+        "PFD at rest",
+        f".include {env.header}",
+        f".include {env.netlist}",
+        "vdd vdd 0 {vdd}",
+        "vref ref 0 pulse(0 {vdd} 1n 100p 100p 3n 40n)",
+        f"vdiv div 0 pulse(0 {{vdd}} 1.2n 100p 100p {fall} 40n)",
+        "xpfd ref div up upb dn dnb vdd 0 pfd",
+        "cup up 0 10f",
+        "cdn dn 0 10f",
+        ".control",
+        "set filetype=ascii",
+        "tran 10p 8n",
+        "write pfd_idle.raw",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "pfd_idle.log").write_text(run.stdout + run.stderr)
+    raw = folder / "pfd_idle.raw"
+    if run.returncode != 0 or not raw.exists():
+        raise RunFailed(f"ngspice failed on {deck}")
+    names, values = _last_point(raw)
+    state = {}
+    for name, value in zip(names, values):
+        if name.startswith("v(xpfd.") and "#" not in name:
+            state["xpfd." + name[7:-1]] = value
+        elif name in ("v(up)", "v(upb)", "v(dn)", "v(dnb)"):
+            state[name[2:-1]] = value
+    if state.get("up", 1.0) > 0.1 or state.get("dn", 1.0) > 0.1:
+        raise RunFailed("the PFD did not come to rest")
+    return state
+
+
+def _last_point(raw):
+    """Variable names and the values of the last point of an ASCII raw file."""
+    lines = Path(raw).read_text().splitlines()
+    names, at, points = [], None, None
+    for index, line in enumerate(lines):
+        if line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            at = index + 1
+        elif line.startswith("Values:"):
+            names = [entry.split()[1] for entry in lines[at:index]]
+            values = [field for entry in lines[index + 1:] for field in entry.split()]
+            break
+    else:
+        raise RunFailed(f"{raw}: no values")
+    width = len(names) + 1      # each point starts with its index
+    if points is None or len(values) < width or len(values) != points * width:
+        raise RunFailed(f"{raw}: truncated")
+    return names, [float(v) for v in values[-width + 1:]]
+
+
+@dataclass
+class OpenLoop:
+    frequency: float
+    div_edges: np.ndarray
+    div_high: bool      # DIV at the operating point
+    ref_latency: float  # source edge to the detector's reference node
+    seconds: float
+
+
+def open_loop(env, coarse, whole, folder, vvp, stop=40e-9, settle_time=5e-9):
+    """Whole PLL on transistors with the pump off and an integer fine word.
+
+    Gives the DCO frequency in place, with its real loads, bias and VP, and the
+    divided edges of the start, which the closed run repeats until the pump acts.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    plusargs = {"coarse": coarse, "fine": f"{whole:.6f}", "gear": 1, "ndiv": env.ndiv, "trim": PUMP_TRIM, "hold": 1}
+    step = 1 / (env.ndiv * FREF * 50)
+    deck = write_deck(folder / "open_loop.sp", env, _pll_body(env, vvp, plusargs, REF_EDGE, folder, False), stop, step,
+                      ["v(div)", "v(clk_out)", "v(xpll.xdetector.refi)"])
+    wave, seconds = simulate(deck, folder)
+    t = wave["time"]
+    refi = measure.crossings(t, wave["v(xpll.xdetector.refi)"], env.vdd / 2)
+    if refi.size == 0:
+        raise RunFailed("no reference edge reached the detector in the open-loop run")
+    latency = float(np.mean(refi - (REF_EDGE + np.round((refi - REF_EDGE) * FREF) / FREF)))
+    edges = measure.crossings(t, wave["v(clk_out)"], env.vdd / 2)
+    edges = edges[edges >= settle_time]
+    if edges.size < 10:
+        raise RunFailed(f"only {edges.size} DCO edges after {settle_time * 1e9:g} ns in the open-loop run")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    return OpenLoop(frequency, measure.crossings(t, wave["v(div)"], env.vdd / 2), bool(wave["v(div)"][0] > env.vdd / 2),
+                    latency, seconds)
+
+
+@dataclass
+class ClosedLoop:
+    wave: dict
+    ref_edges: np.ndarray
+    div_edges: np.ndarray
+    dco_edges: np.ndarray
+    seconds: float
+
+
+def closed_loop(env, coarse, word, folder, vvp, ref_delay, cycles, pfd_state):
+    """Whole PLL on transistors, locked gear, from the preset word, for cycles reference periods."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    plusargs = {"coarse": coarse, "fine": f"{word:.6f}", "gear": 1, "ndiv": env.ndiv, "trim": PUMP_TRIM}
+    step = 1 / (env.ndiv * FREF * 50)
+    stop = ref_delay + cycles / FREF
+    deck = write_deck(folder / "closed_loop.sp", env, _pll_body(env, vvp, plusargs, ref_delay, folder, True, pfd_state),
+                      stop, step, PLL_PROBES)
+    wave, seconds = simulate(deck, folder)
+    t, level = wave["time"], env.vdd / 2
+    ref_edges = measure.crossings(t, wave["v(xpll.xdetector.refi)"], level)
+    div_edges = measure.crossings(t, wave["v(div)"], level)
+    if ref_edges.size < 2 or div_edges.size < 2 or div_edges[0] < ref_edges[0]:
+        raise RunFailed("the first divided edge came before the first reference edge")
+    return ClosedLoop(wave, ref_edges, div_edges, measure.crossings(t, wave["v(clk_out)"], level), seconds)
+
+
+def supply_power(wave, vdd, start, stop):
+    """Mean power drawn from the PLL supply between start and stop."""
+    t, current = wave["time"], wave["i(vdd_pll)"]
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise ValueError("the power window leaves the record")
+    inside = (t > start) & (t < stop)
+    x = np.concatenate(([start], t[inside], [stop]))
+    y = np.interp(x, t, current)
+    return -vdd * np.trapezoid(y, x) / (stop - start)
+
+
+# BENCH START
+
+def fit_and_settle(env, log=print):
+    """Build the logic and model, fit the DCO at this corner and settle the behavioural loop."""
+    target = env.ndiv * FREF
+    vvp, osdi = build(env.folder)
+    sweeps = fit_dco(env, env.folder / "dco", target)
+    model = sweeps.model
+    log(f"dco fit: Tmax {model.tmax * 1e9:.4f} ns, beta {model.beta:.4f}, beta_fine {model.beta_fine:.5f}, "
+        f"Kdp {model.kdp / 1e9:.3f} GHz/V, coarse {sweeps.coarse}, fine row "
+        f"{sweeps.row[0] / 1e6:.2f} to {sweeps.row[-1] / 1e6:.2f} MHz ({sweeps.seconds:.0f} s)")
+    settled = settle(env, sweeps, env.folder / "settle", vvp, osdi)
+    log(f"settling run: {settled.locked} locked cycles, gear changed at {settled.gear_at * 1e6:.3f} us, "
+        f"fine word {settled.word:.4f}, static error {settled.static_error * 1e12:.1f} ps ({settled.seconds:.0f} s)")
+    return vvp, sweeps, settled
