@@ -5,7 +5,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all netlists models cosim rtl-test sim pytest test clean
+.PHONY: all netlists models cosim rtl-test sim bringup plots pytest test clean
 
 all: netlists models cosim
 
@@ -64,6 +64,14 @@ sim: all
 	signoff sim signoff/aaric.toml loop --corner $(TYPICAL)
 	$(PYTHON) -m aaric.plots lock build/signoff/aaric.sim.loop/spec/loop/$(TYPICAL)_ndiv_15/closed \
 	  doc/lock_transient.png
+
+# One block more on transistors at each step, at typical
+bringup: all
+	signoff sim signoff/aaric.toml bringup --corner $(TYPICAL)
+
+# Plots from the runs that make test leaves behind
+plots:
+	$(PYTHON) -m aaric.plots tuning build/signoff/aaric/spec/dco/*/dco_table.csv doc/tuning_curves.png
 
 clean:
 	rm -rf $(BUILD)

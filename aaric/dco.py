@@ -1,12 +1,11 @@
 import math
-import subprocess
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
+from aaric import ngspice
 from aaric.measure import crossings, read_wrdata
 
 STAGES = 5
@@ -412,12 +411,9 @@ def sweep(header, netlist, folder, vdd, codes, guess=None, skip=0.5, cycles=2, c
     output = deck.with_suffix(".txt")
     output.unlink(missing_ok=True)
 
-    started = time.monotonic()
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    seconds = time.monotonic() - started
-    (folder / "dco_sweep.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or not output.exists():
-        raise RuntimeError(f"ngspice failed on {deck} (exit {run.returncode}); see dco_sweep.log")
+    _, seconds = ngspice.run(deck)
+    if not output.exists():
+        raise RuntimeError(f"ngspice wrote no {output.name}; see dco_sweep.log")
 
     frequency, power = analyse(read_wrdata(output), segments, vdd)
     return Sweep(codes, frequency, power, seconds, deck)

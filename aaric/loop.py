@@ -1,26 +1,19 @@
 import math
 import os
-import subprocess
-import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from aaric import cosim, dco, measure
+from aaric import cosim, dco, measure, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 50e6
 REF_EDGE = 10e-9            # first reference edge; the pump first acts on the third
 LOGIC_DELAY = 300e-12       # d_cosim output delay, register and line driver
 PUMP_TRIM = 8               # mid-range, until the trim table sets it by band
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+MODELS = {"pfd": "pfd_model", "chargepump": "pump_model", "bias": "bias_model", "bbpd": "bbpd_model"}
 
 
 class RunFailed(RuntimeError):
@@ -175,16 +168,29 @@ def _oscillator_model(model, ndiv, phase0):
     ]
 
 
-def _detector():
+def _detector(models=()):
+    """The blocks of spice/detector.spice, each on transistors unless it is named in models."""
+    cell = {block: MODELS[block] if block in models else block for block in MODELS}
     return [
         "* DETECTOR AND PUMP",
-        "xdetector ref div early vp vmid cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_en vp_hold bias_en_tie vdd 0 detector",
+        "xrefbuffer ref refi vdd 0 buffer",
+        "cwire_ref refi 0 12f",
+        f"xpfd refi div up upb dn dnb vdd 0 {cell['pfd']}",
+        f"xbbpd refi div early vdd 0 {cell['bbpd']}",
+        f"xpump up upb dn dnb cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_en vp_hold ibias vp vmid vdd 0 {cell['chargepump']}",
+        f"xbias bias_en_tie vmid ibias vdd 0 {cell['bias']}",
+        "cwire_vmid vmid 0 8f",
         "cvp vp 0 12f",
         "",
     ]
 
 
-def _pll(vdd, pump, trim, ndiv):
+def _pll(vdd, pump, trim, ndiv, divider_model=False):
+    """The PLL on transistors, or with the divider and prescaler as XSPICE counters.
+
+    The second takes the blocks of spice/aaric_pll.spice one by one, so its
+    nets carry no xpll prefix.
+    """
     enables = [f"fe{k}" for k in range(dco.FINE_CELLS)] + [f"ce{k}" for k in range(dco.COARSE_CELLS)]
     held = {"pump_en": vdd * int(pump), "hold_off": 0.0}
     held |= {f"trim{bit}": vdd * ((trim >> bit) & 1) for bit in range(4)}
@@ -199,18 +205,43 @@ def _pll(vdd, pump, trim, ndiv):
     ]
     for net, level in held.items():
         lines += [f"v{net} {net}_source 0 {level:g}", f"r{net} {net}_source {net} 1k"]
-    lines += [
-        "xpll ref clk_out div ck4 early vp vmid trim0 trim1 trim2 trim3 ratio0 ratio1 ratio2",
-        "+ pump_en hold_off bias_en_tie vdd_pll 0",
-    ]
-    lines += ["+ " + " ".join(enables[k:k + 10]) for k in range(0, len(enables), 10)]
-    lines[-1] += " aaric_pll"
+    controls = "trim0 trim1 trim2 trim3 ratio0 ratio1 ratio2 pump_en hold_off bias_en_tie"
+    wrapped = ["+ " + " ".join(enables[k:k + 10]) for k in range(0, len(enables), 10)]
+    if divider_model:
+        high = ndiv // 2
+        lines += ["xdco ring vp vdd_pll 0", *wrapped]
+        lines[-1] += " dco_core"
+        lines += [
+            "xbuffer ring clk_out vdd_pll 0 buffer",
+            "xdetector ref div early vp vmid trim0 trim1 trim2 trim3 pump_en hold_off bias_en_tie vdd_pll 0 detector",
+            "cwire_clk clk_out 0 10f",
+            "cwire_div div 0 12f",
+            "cwire_vp vp 0 8f",
+            "* DIVIDER AND PRESCALER MODELS",
+            "aclock [clk_out] [d_clock] clock_in",
+            ".model clock_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+            "adivider d_clock d_div divider",
+            f".model divider d_fdiv div_factor={ndiv} high_cycles={high} i_count=0 rise_delay=60p fall_delay=60p",
+            "aprescaler d_clock d_ck4 prescaler",
+            ".model prescaler d_fdiv div_factor=4 high_cycles=2 i_count=0 rise_delay=60p fall_delay=60p",
+            "acounts [d_div d_ck4] [div_source ck4_source] counts_out",
+            ".model counts_out dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p",
+            "rdiv div_source div 200",
+            "rck4 ck4_source ck4 200",
+            "cck4 ck4 0 5f",
+        ]
+        prefix = ""
+    else:
+        lines += [f"xpll ref clk_out div ck4 early vp vmid {controls} vdd_pll 0", *wrapped]
+        lines[-1] += " aaric_pll"
+        prefix = "xpll."
     lines += [
         "cclk_out clk_out 0 50f",
-        f".ic v(xpll.xdco.stage1)=0 v(xpll.xdco.stage2)={vdd} v(xpll.xdco.stage3)=0 v(xpll.xdco.stage4)={vdd}",
+        f".ic v({prefix}xdco.stage1)=0 v({prefix}xdco.stage2)={vdd} v({prefix}xdco.stage3)=0 "
+        f"v({prefix}xdco.stage4)={vdd}",
         "",
     ]
-    return lines
+    return lines, prefix
 
 
 def write_deck(path, env, body, stop, step, probes, vcd=None, osdi=None):
@@ -219,6 +250,7 @@ def write_deck(path, env, body, stop, step, probes, vcd=None, osdi=None):
         f".include {env.header}",
         f".include {env.netlist}",
         f".include {ROOT / 'spice' / 'aaric_pll.spice'}",
+        f".include {ROOT / 'model' / 'blocks.spice'}",
         "* The TSPC nodes float at DC, and the kit resistor admits a false operating",
         "* point with VP and VMID beyond the rails, so both are steered here.",
         ".option rshunt=1e12",
@@ -240,19 +272,15 @@ def write_deck(path, env, body, stop, step, probes, vcd=None, osdi=None):
     return Path(path)
 
 
-def simulate(deck, folder):
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+def simulate(deck):
     data = deck.with_suffix(".txt")
     data.unlink(missing_ok=True)
-    started = time.monotonic()
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    seconds = time.monotonic() - started
-    log = deck.with_suffix(".log")
-    log.write_text(run.stdout + run.stderr)
-    text = (run.stdout + run.stderr).lower()
-    if run.returncode != 0 or not data.exists() or "unable to open" in text:
-        raise RunFailed(f"ngspice failed on {deck} (exit {run.returncode}); see {log}")
+    try:
+        text, seconds = ngspice.run(deck)
+    except ngspice.Failed as error:
+        raise RunFailed(str(error)) from None
+    if not data.exists() or "unable to open" in text.lower():
+        raise RunFailed(f"ngspice gave no results for {deck}; see {deck.with_suffix('.log')}")
     return measure.read_wrdata(data), seconds
 
 
@@ -275,11 +303,12 @@ class Settled:
     seconds: float
 
 
-def settle(env, sweeps, folder, vvp, osdi, microseconds=4.0, offset=400e-12, fine_offset=1.0):
+def settle(env, sweeps, folder, vvp, osdi, microseconds=4.0, offset=400e-12, fine_offset=1.0, models=()):
     """Behavioural oscillator and divider, transistor detector, pump and bias, logic in d_cosim.
 
     Starts from the preset codes with a frequency error of fine_offset LSB and
     the divided edge offset after the reference edge at which the pump starts.
+    The detector blocks named in models run as their behavioural stand-ins.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -302,14 +331,14 @@ def settle(env, sweeps, folder, vvp, osdi, microseconds=4.0, offset=400e-12, fin
     logic = cosim.logic_deck(os.path.relpath(vvp, folder), dco.COARSE_CELLS, plusargs,
                              clock_to_output=LOGIC_DELAY)
     body = (_sources(env, REF_EDGE) + logic.splitlines()
-            + _oscillator_model(sweeps.model, env.ndiv, phase0) + _detector())
+            + _oscillator_model(sweeps.model, env.ndiv, phase0) + _detector(models))
     step = 1 / (target * 50)
     deck = write_deck(folder / "settle.sp", env, body, microseconds * 1e-6, step,
-                      ["v(ref)", "v(div)", "v(out)", "v(vp)", "v(cp_en)", "v(xdetector.refi)"],
+                      ["v(ref)", "v(div)", "v(out)", "v(vp)", "v(cp_en)", "v(refi)"],
                       vcd="settle.vcd", osdi=osdi)
-    wave, seconds = simulate(deck, folder)
+    wave, seconds = simulate(deck)
 
-    ref_edges, div_edges, dco_edges, enabled = _edges(wave, env.vdd, ref="v(xdetector.refi)", dco_out="v(out)")
+    ref_edges, div_edges, dco_edges, enabled = _edges(wave, env.vdd, ref="v(refi)", dco_out="v(out)")
     errors = measure.phase_errors(ref_edges, div_edges)
     first = int(np.searchsorted(ref_edges, enabled[0]))
     trace = cosim.read_fine_word(folder / "settle.vcd")
@@ -334,17 +363,15 @@ def _edges(wave, vdd, ref, dco_out):
 
 # TRANSISTOR RUNS
 
-PLL_PROBES = ["v(ref)", "v(xpll.xdetector.refi)", "v(div)", "v(clk_out)", "v(vp)", "v(vmid)", "i(vdd_pll)"]
-
-
-def _pll_body(env, vvp, plusargs, ref_delay, folder, pump, pfd_state=None):
+def _pll_body(env, vvp, plusargs, ref_delay, folder, pump, pfd_state=None, divider_model=False):
     logic = cosim.logic_deck(os.path.relpath(vvp, folder), dco.COARSE_CELLS, plusargs, load_c=1e-15,
                              clock_to_output=LOGIC_DELAY, counts=False)
-    lines = _sources(env, ref_delay) + logic.splitlines() + _pll(env.vdd, pump, plusargs["trim"], env.ndiv)
+    pll, prefix = _pll(env.vdd, pump, plusargs["trim"], env.ndiv, divider_model)
+    lines = _sources(env, ref_delay) + logic.splitlines() + pll
     if pfd_state:
         lines += ["* The PFD starts idle, as between two edges in lock."]
-        lines += [f".ic v(xpll.xdetector.{node})={value:.6f}" for node, value in pfd_state.items()]
-    return lines
+        lines += [f".ic v({prefix}xdetector.{node})={value:.6f}" for node, value in pfd_state.items()]
+    return lines, prefix
 
 
 def pfd_idle(env, folder, div_high):
@@ -375,12 +402,14 @@ def pfd_idle(env, folder, div_high):
         ".endc",
         ".end",
     ]) + "\n")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "pfd_idle.log").write_text(run.stdout + run.stderr)
     raw = folder / "pfd_idle.raw"
-    if run.returncode != 0 or not raw.exists():
-        raise RunFailed(f"ngspice failed on {deck}")
+    raw.unlink(missing_ok=True)
+    try:
+        ngspice.run(deck)
+    except ngspice.Failed as error:
+        raise RunFailed(str(error)) from None
+    if not raw.exists():
+        raise RunFailed(f"ngspice wrote no {raw.name}")
     names, values = _last_point(raw)
     state = {}
     for name, value in zip(names, values):
@@ -423,7 +452,7 @@ class OpenLoop:
     seconds: float
 
 
-def open_loop(env, coarse, whole, folder, vvp, stop=40e-9, settle_time=5e-9):
+def open_loop(env, coarse, whole, folder, vvp, stop=40e-9, settle_time=5e-9, divider_model=False):
     """Whole PLL on transistors with the pump off and an integer fine word.
 
     Gives the DCO frequency in place, with its real loads, bias and VP, and the
@@ -433,11 +462,12 @@ def open_loop(env, coarse, whole, folder, vvp, stop=40e-9, settle_time=5e-9):
     folder.mkdir(parents=True, exist_ok=True)
     plusargs = {"coarse": coarse, "fine": f"{whole:.6f}", "gear": 1, "ndiv": env.ndiv, "trim": PUMP_TRIM, "hold": 1}
     step = 1 / (env.ndiv * FREF * 50)
-    deck = write_deck(folder / "open_loop.sp", env, _pll_body(env, vvp, plusargs, REF_EDGE, folder, False), stop, step,
-                      ["v(div)", "v(clk_out)", "v(xpll.xdetector.refi)"])
-    wave, seconds = simulate(deck, folder)
+    body, prefix = _pll_body(env, vvp, plusargs, REF_EDGE, folder, False, divider_model=divider_model)
+    deck = write_deck(folder / "open_loop.sp", env, body, stop, step,
+                      ["v(div)", "v(clk_out)", f"v({prefix}xdetector.refi)"])
+    wave, seconds = simulate(deck)
     t = wave["time"]
-    refi = measure.crossings(t, wave["v(xpll.xdetector.refi)"], env.vdd / 2)
+    refi = measure.crossings(t, wave[f"v({prefix}xdetector.refi)"], env.vdd / 2)
     if refi.size == 0:
         raise RunFailed("no reference edge reached the detector in the open-loop run")
     latency = float(np.mean(refi - (REF_EDGE + np.round((refi - REF_EDGE) * FREF) / FREF)))
@@ -459,18 +489,20 @@ class ClosedLoop:
     seconds: float
 
 
-def closed_loop(env, coarse, word, folder, vvp, ref_delay, cycles, pfd_state):
+def closed_loop(env, coarse, word, folder, vvp, ref_delay, cycles, pfd_state, divider_model=False):
     """Whole PLL on transistors, locked gear, from the preset word, for cycles reference periods."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     plusargs = {"coarse": coarse, "fine": f"{word:.6f}", "gear": 1, "ndiv": env.ndiv, "trim": PUMP_TRIM}
     step = 1 / (env.ndiv * FREF * 50)
     stop = ref_delay + cycles / FREF
-    deck = write_deck(folder / "closed_loop.sp", env, _pll_body(env, vvp, plusargs, ref_delay, folder, True, pfd_state),
-                      stop, step, PLL_PROBES)
-    wave, seconds = simulate(deck, folder)
+    body, prefix = _pll_body(env, vvp, plusargs, ref_delay, folder, True, pfd_state, divider_model)
+    probes = ["v(ref)", f"v({prefix}xdetector.refi)", "v(div)", "v(clk_out)", "v(vp)", "v(vmid)", "i(vdd_pll)"]
+    deck = write_deck(folder / "closed_loop.sp", env, body, stop, step, probes)
+    wave, seconds = simulate(deck)
+    wave["refi"] = wave.pop(f"v({prefix}xdetector.refi)")
     t, level = wave["time"], env.vdd / 2
-    ref_edges = measure.crossings(t, wave["v(xpll.xdetector.refi)"], level)
+    ref_edges = measure.crossings(t, wave["refi"], level)
     div_edges = measure.crossings(t, wave["v(div)"], level)
     if ref_edges.size < 2 or div_edges.size < 2 or div_edges[0] < ref_edges[0]:
         raise RunFailed("the first divided edge came before the first reference edge")
@@ -503,3 +535,50 @@ def fit_and_settle(env, log=print):
     log(f"settling run: {settled.locked} locked cycles, gear changed at {settled.gear_at * 1e6:.3f} us, "
         f"fine word {settled.word:.4f}, static error {settled.static_error * 1e12:.1f} ps ({settled.seconds:.0f} s)")
     return vvp, sweeps, settled
+
+
+# TRANSISTOR LOOP FROM THE SETTLED STATE
+
+STEP = 370e-12          # divided edge after the first reference edge
+
+
+def reference_delay(open_run):
+    """Delay of the reference source that puts its first edge STEP ahead of the first divided edge.
+
+    The pump acts from the first reference edge, and until then the closed run
+    follows the open-loop run, whose fine word is the closed run's integer part.
+    """
+    delay = open_run.div_edges[0] - STEP - open_run.ref_latency
+    if delay < 0.5e-9:
+        raise RunFailed(f"the first divided edge at {open_run.div_edges[0] * 1e9:.2f} ns is too early "
+                        "for the phase step")
+    return delay
+
+
+def transistor_loop(env, vvp, sweeps, settled, folder, cycles, divider_model=False, log=print):
+    """Preset the transistor loop from the settled word, calibrated in place, and run it with a phase step.
+
+    The settled word is turned into the frequency offset that the behavioural
+    loop found, an open-loop run measures the DCO in place at the integer part
+    of the word, and the closed run starts from the word that gives that
+    offset in place, STEP behind the first reference edge.
+    """
+    folder = Path(folder)
+    target = env.ndiv * FREF
+    model_row = np.array([sweeps.model.frequency(sweeps.coarse, j) for j in range(dco.FINE_CELLS + 1)])
+    offset = row_frequency(model_row, settled.word) - target
+    whole = min(int(math.floor(word_for(sweeps.row, target + offset))), dco.FINE_CELLS - 1)
+    open_run = open_loop(env, sweeps.coarse, whole, folder / "open", vvp, divider_model=divider_model)
+    row = sweeps.row + (open_run.frequency - sweeps.row[whole])
+    word = word_for(row, target + offset)
+    delay = reference_delay(open_run)
+    log(f"open loop at fine {whole}: {open_run.frequency / 1e6:.3f} MHz against {sweeps.row[whole] / 1e6:.3f} MHz "
+        f"on dco_core alone; preset word {word:.4f} for {offset / 1e3:+.1f} kHz, reference delay "
+        f"{delay * 1e9:.3f} ns ({open_run.seconds:.0f} s)")
+    idle = pfd_idle(env, folder / "closed", open_run.div_high)
+    run = closed_loop(env, sweeps.coarse, word, folder / "closed", vvp, delay, cycles, idle, divider_model)
+    start_error = run.div_edges[0] - run.ref_edges[0]
+    if not 0 <= start_error < 0.5 / FREF:
+        raise RunFailed(f"the first divided edge is {start_error * 1e9:.2f} ns from the first reference edge")
+    log(f"transistor run: {cycles} reference periods in {run.seconds:.0f} s, {run.seconds / cycles:.1f} s a period")
+    return run, start_error

@@ -34,7 +34,31 @@ def lock_transient(folder, output):
     figure.savefig(output)
 
 
+def tuning_curves(tables, output):
+    """Coarse tuning curves from the dco bench's tables, one a corner, fine row off and VP at mid-rail."""
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for path in tables:
+        rows = np.genfromtxt(path, delimiter=",", names=True)
+        if rows.size == 0 or rows.dtype.names is None or "frequency_mhz" not in rows.dtype.names:
+            raise ValueError(f"{path}: no dco table")
+        coarse = rows[(rows["fine"] == 0) & (rows["vp_offset_v"] == 0)]
+        order = np.argsort(coarse["coarse"])
+        axis.plot(coarse["coarse"][order], coarse["frequency_mhz"][order], ".-", markersize=2,
+                  label=Path(path).parent.name)
+    axis.axhspan(475, 790, color="grey", alpha=0.15, label="475 to 790 MHz")
+    axis.set_xlabel("coarse code (cells on)")
+    axis.set_ylabel("frequency (MHz)")
+    axis.set_title("dco_core, schematic, VP at mid-rail")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] != "lock":
-        sys.exit("usage: python3 -m aaric.plots lock RUN_FOLDER OUTPUT.png")
-    lock_transient(sys.argv[2], sys.argv[3])
+    if len(sys.argv) == 4 and sys.argv[1] == "lock":
+        lock_transient(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) >= 4 and sys.argv[1] == "tuning":
+        tuning_curves(sys.argv[2:-1], sys.argv[-1])
+    else:
+        sys.exit("usage: python3 -m aaric.plots lock RUN_FOLDER OUTPUT.png\n"
+                 "       python3 -m aaric.plots tuning TABLE.csv ... OUTPUT.png")

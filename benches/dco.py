@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from aaric import dco
+from aaric import dco, ngspice
 
 
 def log(text):
@@ -39,9 +38,12 @@ def code_sweep(env):
 
     table = dict(zip(result.codes, result.frequency))
     power = dict(zip(result.codes, result.power))
+    rows = ["coarse,fine,vp_offset_v,frequency_mhz,power_mw"]
     for code in result.codes:
         log(f"  coarse {code.coarse:3d} fine {code.fine:2d} vp {code.vp:+.2f} V: "
             f"{table[code] / 1e6:8.2f} MHz {power[code] * 1e3:6.2f} mW")
+        rows.append(f"{code.coarse},{code.fine},{code.vp:.3f},{table[code] / 1e6:.4f},{power[code] * 1e3:.4f}")
+    (Path(env["dir"]) / "dco_table.csv").write_text("\n".join(rows) + "\n")
 
     # Band window must bracket 475 to 790 MHz
     low, high = table[dco.Code(window[0])], table[dco.Code(window[-1])]
@@ -149,10 +151,9 @@ def sizing(env):
 
     # Main chain alone
     deck = main_chain_deck(folder, env["header"], env["netlist"], vdd)
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "main_chain.log").write_text(run.stdout + run.stderr)
-    found = re.search(r"main chain period\s+(\S+)\s+(\S+)\s+(\d+)", run.stdout)
-    if run.returncode != 0 or not found:
+    text, _ = ngspice.run(deck)
+    found = re.search(r"main chain period\s+(\S+)\s+(\S+)\s+(\d+)", text)
+    if not found:
         sys.exit("main chain run failed; see main_chain.log")
     last, first, count = float(found[1]), float(found[2]), int(found[3])
     print(f"main_chain_mhz = {count / (last - first) / 1e6:.1f}")
@@ -182,11 +183,7 @@ def sizing(env):
         segment = dco.Segment(dco.Code(centre), 750e6, 0.0, 0.0, length)
         deck = dco.write_deck(folder / f"period_{steps}_{length * 1e9:g}ns.sp", env["header"], env["netlist"],
                               vdd, [segment], steps_per_cycle=steps)
-        started = time.monotonic()
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-        seconds = time.monotonic() - started
-        if run.returncode != 0:
-            sys.exit(f"timing run failed: {deck}")
+        _, seconds = ngspice.run(deck)
         log(f"{length * 1e9:g} ns at coarse {centre}, {steps} steps a DCO cycle: {seconds:.1f} s wall, one thread")
 
 

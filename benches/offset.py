@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from aaric.detector_offset import (decision_delay, edge_skews, flip_point, levels_at,  # noqa: E402
                                    window_integrals, zero_crossing)
+from aaric import ngspice  # noqa: E402
 from aaric.measure import read_wrdata  # noqa: E402
 
 PERIOD = 20e-9
@@ -19,13 +19,6 @@ WINDOW_BEFORE = 3e-9
 COARSE = np.arange(-160, 161, 20) * 1e-12
 FINE_STEP = 1e-12
 TRIMS = (0, 15)
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 DECK = """detector zero offset, trim {trim}
 * skew = DIV edge minus REF edge at the pins, positive when REF leads
@@ -96,14 +89,10 @@ def simulate(name, trim, skews, env):
                        stop=FIRST_EDGE + len(schedule) * PERIOD, data=data)
     path = work / f"{name}.sp"
     path.write_text(deck)
-    (work / ".spiceinit").write_text(SPICEINIT)
     data.unlink(missing_ok=True)
-    log = work / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=work, stdout=out,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not data.exists():
-        raise RuntimeError(f"ngspice failed on {path}, see {log}")
+    ngspice.run(path)
+    if not data.exists():
+        raise RuntimeError(f"ngspice wrote no {data.name}, see {path.with_suffix('.log')}")
 
     wave = read_wrdata(data, columns=["v(ref)", "v(div)", "v(vp)", "v(vmid)", "v(early)"])
     t = wave["time"]

@@ -14,13 +14,13 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l1 lab=IN}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=VDD}
-T {p/n 2.4 puts the threshold at mid-rail} 160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {p/n 1.6, threshold a little below mid-rail} 160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=M2 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l5 lab=IN}
 C {devices/lab_pin.sym} 480 -30 0 1 {name=l6 lab=mid}
 C {devices/lab_pin.sym} 480 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 480 0 0 1 {name=l8 lab=VSS}
-T {twice minimum for duty under mismatch, 3.5 fF on the ring tap} 420 50 0 0 0.2 0.2 {}
+T {wide for the tap's slow rise, which rises twice as slowly as it falls} 420 50 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 160 160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=M3 L=0.15 W=6.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 260 0 0 {name=l9 lab=mid}

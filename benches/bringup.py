@@ -1,0 +1,56 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from aaric import loop, measure  # noqa: E402
+
+CYCLES = 28
+
+# One block more on transistors at each step. The reference buffer is on
+# transistors throughout, and the oscillator and divider stay models until the
+# last two steps.
+SETTLING_STEPS = [
+    ("models", {"pfd", "chargepump", "bias", "bbpd"}),
+    ("pfd", {"chargepump", "bias", "bbpd"}),
+    ("chargepump", {"bias", "bbpd"}),
+    ("bias", {"bbpd"}),
+    ("bbpd", set()),
+]
+
+
+def log(text):
+    print(text, flush=True)
+
+
+def main():
+    env = loop.Environment.from_signoff(os.environ)
+    vvp, osdi = loop.build(env.folder)
+    sweeps = loop.fit_dco(env, env.folder / "dco", env.ndiv * loop.FREF)
+
+    # BEHAVIOURAL OSCILLATOR AND DIVIDER
+    for name, models in SETTLING_STEPS:
+        settled = loop.settle(env, sweeps, env.folder / name, vvp, osdi, models=models)
+        log(f"{name}: {settled.locked} locked cycles, static error {settled.static_error * 1e12:.1f} ps, "
+            f"fine word {settled.word:.4f} ({settled.seconds:.0f} s)")
+        print(f"{name}_locked_cycles = {settled.locked}")
+        print(f"{name}_static_error_ps = {settled.static_error * 1e12:.1f}")
+
+    # OSCILLATOR ON TRANSISTORS
+    for name, divider_model in (("dco", True), ("divider", False)):
+        run, start_error = loop.transistor_loop(env, vvp, sweeps, settled, env.folder / name, CYCLES,
+                                                divider_model=divider_model, log=log)
+        locked = measure.locked_cycles(run.ref_edges, run.div_edges, run.dco_edges, env.ndiv)
+        static = measure.static_error(run.ref_edges, run.div_edges, last=10)
+        print(f"{name}_start_error_ps = {start_error * 1e12:.1f}")
+        print(f"{name}_locked_cycles = {locked}")
+        print(f"{name}_static_error_ps = {static * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (loop.RunFailed, ValueError) as error:
+        print(f"bring-up bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
