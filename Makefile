@@ -67,7 +67,7 @@ sim: all
 
 # One block more on transistors at each step, at typical
 bringup: all
-	signoff sim signoff/aaric.toml bringup --corner $(TYPICAL)
+	signoff sim signoff/aaric.toml bringup --corner $(TYPICAL) --at ndiv=15
 
 # Plots from the runs that make test leaves behind
 plots:

@@ -132,9 +132,12 @@ class Environment:
         missing = [name for name in names if not environ.get(name)]
         if missing:
             raise RunFailed(f"{', '.join(missing)} not set")
+        ndiv = float(environ["SIGNOFF_NDIV"])     # --at gives it as 15.0
+        if ndiv != round(ndiv) or not 8 <= ndiv <= 15:
+            raise RunFailed(f"division ratio {environ['SIGNOFF_NDIV']} is not a whole number from 8 to 15")
         return cls(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], Path(environ["SIGNOFF_DIR"]),
                    float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]),
-                   environ["SIGNOFF_PROCESS"], int(environ["SIGNOFF_NDIV"]))
+                   environ["SIGNOFF_PROCESS"], int(round(ndiv)))
 
 
 def _sources(env, ref_delay):

@@ -16,5 +16,5 @@ Fix:
   2 ns, so the shim sees an input event at t = 0.
 - ``cosim_top`` drives the enables from the presets until the modulator has
   acknowledged its first word.
-- ``benches/model_loop.py`` places the start phase with the 300 ps all-off
+- The settling run places the start phase with the 300 ps all-off
   interval included.
