@@ -392,7 +392,7 @@ def analyse(data, segments, vdd, minimum_cycles=2):
     return np.array(frequency), np.array(power)
 
 
-def sweep(header, netlist, folder, vdd, codes, guess=None, skip=0.5, cycles=2, core=CORE):
+def sweep(header, netlist, folder, vdd, codes, guess=None, skip=0.5, cycles=2, core=CORE, steps_per_cycle=100):
     """Frequency and power of dco_core at each code, from one transient.
 
     guess maps a Code to an expected frequency in Hz and sets the dwell and the
@@ -407,7 +407,7 @@ def sweep(header, netlist, folder, vdd, codes, guess=None, skip=0.5, cycles=2, c
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     segments = schedule(codes, guess, skip, cycles)
-    deck = write_deck(folder / "dco_sweep.sp", header, netlist, vdd, segments, core=core)
+    deck = write_deck(folder / "dco_sweep.sp", header, netlist, vdd, segments, steps_per_cycle, core=core)
     output = deck.with_suffix(".txt")
     output.unlink(missing_ok=True)
 

@@ -1,5 +1,6 @@
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -22,50 +23,67 @@ class RunFailed(RuntimeError):
 
 # DCO FIT
 
+COARSE_EVERY = 51                   # global coarse codes 0, 51, ... 255 for Tmax and beta
+LOCAL_CODES = (-10, -5, 0, 5, 10)   # coarse codes about the prior's pick, measured with the global ones
+ROW_CYCLES = 6                      # whole periods a fine code; the stage pattern repeats every three
+ROW_CODES = (0, 2, 4, 6, 8, 10)     # fine codes measured; the local fit fills in the odd ones
+# Steps a DCO cycle in the fit's sweeps. The transistor runs use the same, and
+# the open-loop run measures the row's offset in place at that step, so the fit
+# needs the shape of the row, not its absolute frequency to a tenth of a percent.
+FIT_STEPS = 50
+
+
 def fit_dco(env, folder, target):
     """Fit the period equation at this corner, and measure the fine row at the coarse code for target.
 
-    Two short sweeps of dco_core: the coarse codes every five rows give Tmax and
-    beta, and the fine row with VP steps at the chosen code gives beta_fine,
-    Kdp and the frequencies that the presets are read from.
+    Two short sweeps of dco_core: six coarse codes from 0 to 255 and five codes
+    about the prior's pick give Tmax and beta, and the fine row with VP steps
+    at the chosen code gives beta_fine, Kdp and the frequencies that the
+    presets are read from.
     """
     folder = Path(folder)
     vdd = env.vdd
     prior = dco.prior_for(env.process, vdd, env.temp)
-    coarse_codes = sorted(set(range(0, dco.COARSE_CELLS + 1, 25)) | {dco.COARSE_CELLS})
+    guess = min(range(dco.COARSE_CELLS + 1), key=lambda k: abs(prior.frequency(dco.Code(k)) - target))
+    local = {min(max(guess + d, 0), dco.COARSE_CELLS) for d in LOCAL_CODES}
+    coarse_codes = sorted(set(range(0, dco.COARSE_CELLS + 1, COARSE_EVERY)) | {dco.COARSE_CELLS} | local)
     first = dco.sweep(env.header, env.netlist, folder / "coarse", vdd, [dco.Code(k) for k in coarse_codes],
-                      guess=prior.frequency)
+                      guess=prior.frequency, steps_per_cycle=FIT_STEPS)
     table = dict(zip(first.codes, first.frequency))
 
-    # Global curve first, with the quarter-width fine cell at beta/4, then the
-    # code that leaves the target mid-row. The fit is only good to a percent or
-    # two, so the row is measured again at a corrected code until the target
-    # sits inside it.
+    # Global curve first, with the quarter-width fine cell at beta/4. The
+    # global fit is good to a percent or two, so Tmax is scaled to the codes
+    # measured about the target before the code is picked. Should the target
+    # still miss the inside of the row, the row is measured again at a
+    # corrected code.
     tmax, beta, q = dco.fit_coarse(list(table.items()), rows=dco.ROWS)
     model = dco.Fit(tmax, beta, q, beta_fine=beta / 4, kdp=0.0, kdp_code=dco.Code(0))
+    scale = np.mean([model.frequency(k, 0) / table[dco.Code(k)] for k in sorted(local)])
+    model = replace(model, tmax=model.tmax * scale)
     seconds = first.seconds
     for attempt in range(4):
         coarse, _ = dco.pick(model, target)
-        row_codes = [dco.Code(coarse, j) for j in range(dco.FINE_CELLS + 1)]
+        row_codes = [dco.Code(coarse, j) for j in ROW_CODES]
         row_codes += [dco.Code(coarse, 0, -0.1), dco.Code(coarse, 0, 0.1)]
         second = dco.sweep(env.header, env.netlist, folder / f"row{attempt}", vdd, row_codes,
-                           guess=lambda code: model.frequency(code.coarse, code.fine), cycles=8)
+                           guess=lambda code: model.frequency(code.coarse, code.fine), cycles=ROW_CYCLES,
+                           steps_per_cycle=FIT_STEPS)
         seconds += second.seconds
         measured = dict(zip(second.codes, second.frequency))
-        row = np.array([measured[dco.Code(coarse, j)] for j in range(dco.FINE_CELLS + 1)])
+        row = np.array([measured[dco.Code(coarse, j)] for j in ROW_CODES])
         table.update(measured)
         model = dco.fit(list(table.items()), rows=dco.ROWS)
         model = replace(model, tmax=model.tmax * model.frequency(coarse, 0) / row[0])
-        if row[1] <= target <= row[-2]:
+
+        # The loop runs at one coarse code, so the model is fitted to its row
+        # there, which also smooths the few cycles that each code was measured over.
+        local_fit = _fit_row(model, coarse, row)
+        smooth = np.array([local_fit.frequency(coarse, j) for j in range(dco.FINE_CELLS + 1)])
+        if smooth[1] <= target <= smooth[-2]:
             break
     else:
         raise RunFailed(f"no coarse code puts {target / 1e6:.1f} MHz inside its fine row")
-
-    # The loop runs at one coarse code, so the model is fitted to its row there,
-    # which also smooths the few cycles that each code was measured over.
-    local = _fit_row(model, coarse, row)
-    smooth = np.array([local.frequency(coarse, j) for j in range(dco.FINE_CELLS + 1)])
-    return Sweeps(model=local, coarse=coarse, row=smooth, measured=row, seconds=seconds)
+    return Sweeps(model=local_fit, coarse=coarse, row=smooth, measured=row, seconds=seconds, rows=attempt + 1)
 
 
 @dataclass
@@ -73,13 +91,14 @@ class Sweeps:
     model: dco.Fit
     coarse: int
     row: np.ndarray         # Hz at fine codes 0 to 10, VP at mid-rail, from the local fit
-    measured: np.ndarray    # the same codes as simulated
+    measured: np.ndarray    # Hz at the fine codes ROW_CODES, as simulated
     seconds: float
+    rows: int = 1           # row sweeps that it took
 
 
-def _fit_row(model, coarse, row):
+def _fit_row(model, coarse, row, codes=None):
     """Model with Tmax and beta_fine refitted to the fine row measured at one coarse code."""
-    codes = range(dco.FINE_CELLS + 1)
+    codes = ROW_CODES if codes is None else codes
 
     def error(x):
         trial = replace(model, tmax=model.tmax * x[0], beta_fine=x[1])
@@ -262,7 +281,10 @@ def write_deck(path, env, body, stop, step, probes, vcd=None, osdi=None):
         *body,
         ".control",
         *([f"pre_osdi {osdi}"] if osdi else []),
-        "option method=trap",
+        # KLU runs the whole loop about a fifth faster than the default solver,
+        # with edges within a picosecond of it over 70 ns.
+        "option method=trap klu",
+        f"save {' '.join(probes)}",
         f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -306,7 +328,7 @@ class Settled:
     seconds: float
 
 
-def settle(env, sweeps, folder, vvp, osdi, microseconds=4.0, offset=400e-12, fine_offset=1.0, models=()):
+def settle(env, sweeps, folder, vvp, osdi, microseconds=2.5, offset=400e-12, fine_offset=1.0, models=()):
     """Behavioural oscillator and divider, transistor detector, pump and bias, logic in d_cosim.
 
     Starts from the preset codes with a frequency error of fine_offset LSB and
@@ -453,6 +475,7 @@ class OpenLoop:
     div_high: bool      # DIV at the operating point
     ref_latency: float  # source edge to the detector's reference node
     seconds: float
+    whole: int          # the integer fine word that it ran at
 
 
 def open_loop(env, coarse, whole, folder, vvp, stop=40e-9, settle_time=5e-9, divider_model=False):
@@ -480,7 +503,7 @@ def open_loop(env, coarse, whole, folder, vvp, stop=40e-9, settle_time=5e-9, div
         raise RunFailed(f"only {edges.size} DCO edges after {settle_time * 1e9:g} ns in the open-loop run")
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
     return OpenLoop(frequency, measure.crossings(t, wave["v(div)"], env.vdd / 2), bool(wave["v(div)"][0] > env.vdd / 2),
-                    latency, seconds)
+                    latency, seconds, whole)
 
 
 @dataclass
@@ -527,17 +550,48 @@ def supply_power(wave, vdd, start, stop):
 
 def fit_and_settle(env, log=print):
     """Build the logic and model, fit the DCO at this corner and settle the behavioural loop."""
+    vvp, osdi, sweeps = _fit(env, log)
+    settled = settle(env, sweeps, env.folder / "settle", vvp, osdi)
+    _log_settled(settled, log)
+    return vvp, sweeps, settled
+
+
+def fit_settle_and_open(env, log=print):
+    """As fit_and_settle, with the open-loop run of the transistor PLL beside the settling run.
+
+    The open-loop run takes the integer part of the word for the target. The
+    settled offset moves the word by a small fraction of an LSB, and should it
+    cross an integer, transistor_loop runs the open loop again at the new one.
+    """
+    vvp, osdi, sweeps = _fit(env, log)
+    whole = _whole(sweeps.row, env.ndiv * FREF)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settle, env, sweeps, env.folder / "settle", vvp, osdi)
+        opening = pool.submit(open_loop, env, sweeps.coarse, whole, env.folder / "open", vvp)
+        settled, open_run = settling.result(), opening.result()
+    _log_settled(settled, log)
+    return vvp, sweeps, settled, open_run
+
+
+def _fit(env, log):
     target = env.ndiv * FREF
     vvp, osdi = build(env.folder)
     sweeps = fit_dco(env, env.folder / "dco", target)
     model = sweeps.model
     log(f"dco fit: Tmax {model.tmax * 1e9:.4f} ns, beta {model.beta:.4f}, beta_fine {model.beta_fine:.5f}, "
         f"Kdp {model.kdp / 1e9:.3f} GHz/V, coarse {sweeps.coarse}, fine row "
-        f"{sweeps.row[0] / 1e6:.2f} to {sweeps.row[-1] / 1e6:.2f} MHz ({sweeps.seconds:.0f} s)")
-    settled = settle(env, sweeps, env.folder / "settle", vvp, osdi)
+        f"{sweeps.row[0] / 1e6:.2f} to {sweeps.row[-1] / 1e6:.2f} MHz, {sweeps.rows} row sweep(s) "
+        f"({sweeps.seconds:.0f} s)")
+    return vvp, osdi, sweeps
+
+
+def _log_settled(settled, log):
     log(f"settling run: {settled.locked} locked cycles, gear changed at {settled.gear_at * 1e6:.3f} us, "
         f"fine word {settled.word:.4f}, static error {settled.static_error * 1e12:.1f} ps ({settled.seconds:.0f} s)")
-    return vvp, sweeps, settled
+
+
+def _whole(row, frequency):
+    return min(int(math.floor(word_for(row, frequency))), dco.FINE_CELLS - 1)
 
 
 # TRANSISTOR LOOP FROM THE SETTLED STATE
@@ -558,20 +612,22 @@ def reference_delay(open_run):
     return delay
 
 
-def transistor_loop(env, vvp, sweeps, settled, folder, cycles, divider_model=False, log=print):
+def transistor_loop(env, vvp, sweeps, settled, folder, cycles, divider_model=False, log=print, open_run=None):
     """Preset the transistor loop from the settled word, calibrated in place, and run it with a phase step.
 
     The settled word is turned into the frequency offset that the behavioural
     loop found, an open-loop run measures the DCO in place at the integer part
-    of the word, and the closed run starts from the word that gives that
-    offset in place, STEP behind the first reference edge.
+    of the word (open_run, when it ran at that integer), and the closed run
+    starts from the word that gives that offset in place, STEP behind the
+    first reference edge.
     """
     folder = Path(folder)
     target = env.ndiv * FREF
     model_row = np.array([sweeps.model.frequency(sweeps.coarse, j) for j in range(dco.FINE_CELLS + 1)])
     offset = row_frequency(model_row, settled.word) - target
-    whole = min(int(math.floor(word_for(sweeps.row, target + offset))), dco.FINE_CELLS - 1)
-    open_run = open_loop(env, sweeps.coarse, whole, folder / "open", vvp, divider_model=divider_model)
+    whole = _whole(sweeps.row, target + offset)
+    if open_run is None or open_run.whole != whole:
+        open_run = open_loop(env, sweeps.coarse, whole, folder / "open", vvp, divider_model=divider_model)
     row = sweeps.row + (open_run.frequency - sweeps.row[whole])
     word = word_for(row, target + offset)
     delay = reference_delay(open_run)

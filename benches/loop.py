@@ -6,7 +6,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from aaric import loop, measure  # noqa: E402
 
-CYCLES = 28             # reference periods of the transistor run
+# Reference periods of the transistor run. A period took 49 to 58 s of ngspice
+# time with the three corners and the settling bench running side by side,
+# and the loop came back from the phase step in six to eight periods, so 20
+# leave the spur window of 13 periods in lock with the corner near 30 minutes.
+CYCLES = 20
 SPUR_CYCLES = 12        # whole multiple of the sub-harmonics 2, 3 and 4
 
 
@@ -16,8 +20,9 @@ def log(text):
 
 def main():
     env = loop.Environment.from_signoff(os.environ)
-    vvp, sweeps, settled = loop.fit_and_settle(env, log)
-    run, start_error = loop.transistor_loop(env, vvp, sweeps, settled, env.folder, CYCLES, log=log)
+    vvp, sweeps, settled, open_run = loop.fit_settle_and_open(env, log)
+    run, start_error = loop.transistor_loop(env, vvp, sweeps, settled, env.folder, CYCLES, log=log,
+                                            open_run=open_run)
     errors = measure.phase_errors(run.ref_edges, run.div_edges)
     locked = measure.locked_cycles(run.ref_edges, run.div_edges, run.dco_edges, env.ndiv)
     static = measure.static_error(run.ref_edges, run.div_edges, last=10)

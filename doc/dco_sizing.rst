@@ -147,8 +147,8 @@ rather than 51, because the frequency against code is slightly concave.
 Results
 -------
 
-From ``signoff sim signoff/wip_dco.toml dco --corner CORNER`` (schematic, wire
-estimates) and ``signoff sim signoff/wip_dco.toml dco_sizing --corner CORNER``
+From ``signoff sim signoff/aaric.toml dco --corner CORNER`` (schematic, wire
+estimates) and ``signoff sim signoff/aaric.toml dco_sizing --corner CORNER``
 (main chain, bare core, proportional cell). The coarse step is the largest
 step between neighbouring codes whose span meets 475 to 790 MHz, and the fine
 span is measured at the band nearest 750 MHz. Kdp and power are at the band

@@ -17,5 +17,5 @@ GHz to 1.23 GHz with wire estimates.
 
 The first figures come from a scratch parameterised netlist of the cells, run
 with ngspice at the named corner, which was not kept. The last two come from
-the dco bench on the schematic (`signoff sim signoff/wip_dco.toml dco
+the dco bench on the schematic (`signoff sim signoff/aaric.toml dco
 --corner CORNER` at ff_n40C_1v89 and ss_125C_1v71).

@@ -22,5 +22,5 @@ of the stage current.
 
 The first two sets of figures come from a scratch parameterised netlist of the
 cells, run with ngspice at tt_027C_1v80, which was not kept. The last come from
-`signoff sim signoff/wip_dco.toml dco_sizing --corner tt_027C_1v80`. DCO
+`signoff sim signoff/aaric.toml dco_sizing --corner tt_027C_1v80`. DCO
 sizing gives the share and Kdp of the final cell at every corner.

@@ -48,7 +48,7 @@ mismatch gave:
      - 48.14
      - 50.92
 
-The 0.84 µm column comes from ``signoff sim signoff/wip_buffer.toml buffer
+The 0.84 µm column comes from ``signoff sim signoff/aaric.toml buffer
 --corner CORNER --samples 0``, with ``--at temp=-40`` or ``--at temp=125 --at
 vdd=1.71`` for the crossings. The 1.26 µm column reran those decks by hand with
 ngspice on an edited netlist copy. With the change in the schematic,

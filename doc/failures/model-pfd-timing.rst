@@ -38,7 +38,7 @@ Results
 -------
 
 Schematic, tt_027C_1v80, from
-``signoff sim signoff/wip_models.toml models_check --corner tt_027C_1v80``.
+``signoff sim signoff/aaric.toml models_check --corner tt_027C_1v80``.
 Charge errors are the worst of trims 0, 8 and 15 at 300 ps of either sign, and
 zero and gain come from the six cycles within 30 ps of zero skew.
 

@@ -32,7 +32,7 @@ Results
 -------
 
 Schematic, tt_027C_1v80, from
-``signoff sim signoff/wip_models.toml models_check --corner tt_027C_1v80``.
+``signoff sim signoff/aaric.toml models_check --corner tt_027C_1v80``.
 
 ======================  ======
 Figure                  Value

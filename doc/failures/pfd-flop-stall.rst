@@ -13,7 +13,7 @@ improved sense-amplifier flip-flop (Nikolić et al., "Improved sense-amplifier-
 based flip-flop: design and measurements", IEEE Journal of Solid-State
 Circuits, 2000). The losing side still discharges through it. At 1 ps from
 balance the flop now resolves 300 to 600 ps after REF at the three corners
-(flop_resolve_ps of ``signoff sim signoff/wip_pfd.toml offset``). The latch also
+(flop_resolve_ps of ``signoff sim signoff/aaric.toml offset``). The latch also
 sampled 60 ps late at first, so DIV passes two more inverters before the input
 pair, and the clock inverter is weak enough to put the flip point on the PFD
 zero.

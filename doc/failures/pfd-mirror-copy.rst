@@ -10,4 +10,4 @@ barrier lowering is strong, and UP came out 10% above DN (29.3 against
 Fix: each mirror device is a stacked pair with both gates on the mirror bias,
 so that the lower device of every branch sees nearly the same small drain
 voltage. UP is now within 4.5% of DN at trim 0 and within 1.6% at trim 15 at
-the three corners (schematic, ``signoff sim signoff/wip_pfd.toml pfd_pump``).
+the three corners (schematic, ``signoff sim signoff/aaric.toml pfd_pump``).

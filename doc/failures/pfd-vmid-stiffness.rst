@@ -54,7 +54,7 @@ of DN at tt_027C_1v80, against 1.4% before.
 Results
 -------
 
-Schematic, trims 0 and 15, from ``signoff sim signoff/wip_pfd.toml vmid --corner C``
+Schematic, trims 0 and 15, from ``signoff sim signoff/aaric.toml vmid --corner C``
 and the same for ``pfd_pump`` and ``offset``. The rows marked first are the bias
 block and pump as they were before this fix, run with the same testbenches from a
 scratch configuration.
