@@ -6,10 +6,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from aaric import loop, measure  # noqa: E402
 
-# Reference periods of the transistor run. A period took 49 to 58 s of ngspice
+# Reference periods of the transistor run. A period took 45 to 58 s of ngspice
 # time with the three corners and the settling bench running side by side,
 # and the loop came back from the phase step in six to eight periods, so 20
-# leave the spur window of 13 periods in lock with the corner near 30 minutes.
+# leave the spur window of 13 periods in lock. A corner took 24.5 to 27 minutes
+# in the whole sign-off run.
 CYCLES = 20
 SPUR_CYCLES = 12        # whole multiple of the sub-harmonics 2, 3 and 4
 

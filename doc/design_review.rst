@@ -123,7 +123,9 @@ Second review
      - None yet. The schematic reaches 1435 MHz bare and 1242 MHz with wire
        estimates at ss. A bare target of 1760 MHz needs about 62 rows and a
        9-bit code. The drawn ring column decides it.
-     - Pending (drawn core).
+     - Project row ``dco_bare_high`` of the ``dco_sizing`` bench at ss, at
+       least 1760 MHz, unmet and listed in ``signoff/pending``. The extracted
+       ring is pending.
    * - 3
      - A band move in lock returns k to 3, and the jump to k = 10 at a
        reversal freezes 2/8 LSB, so decisions stay one-sided past the

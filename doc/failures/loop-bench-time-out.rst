@@ -34,3 +34,7 @@ With the first three changes, the settling run at 3 us and the open-loop run
 beside it, ``signoff sim signoff/aaric.toml loop settle -j 8`` (three corners
 of each, side by side) fitted in 339 to 359 s, settled in 338 to 344 s and
 ran the 20 periods in 973 to 1157 s, so a corner took 29 to 31 minutes.
+
+With the settling run at 2.5 us as well, the whole ``make test`` on a clean
+clone took 38 minutes, and the ``loop`` corners took 24.5 to 27 minutes
+(transistor runs of 45 to 58 s a period).

@@ -1,0 +1,73 @@
+# AARIC
+
+AARIC is a hybrid PLL clock generator for SKY130 systems-on-chip. It multiplies a 50 MHz reference by N = 10 to 15 into a 500 to 750 MHz clock, from 1.8 V ±5% and −40 to 125 °C. The proportional path is analog: a NAND PFD drives a charge pump into a poly resistor tied to mid-rail, and the resistor voltage VP starves one cell in each stage of the ring. The integral path is digital: a sampling flop decides early or late at every reference edge, and the logic accumulates those decisions into the fine word of the DCO, which a first-order sigma-delta modulator at fout/4 dithers across the fine row. The DCO is a five-stage ring of inverters with a tri-state matrix of 51 rows that fills row by row.
+
+```
+ref ─┬──────────────► PFD ─UP/DN─► pump ─► VP ──(R to VMID, Cr)──► proportional cells ─┐
+     │                 ▲                                                                │
+     └─► sampling flop ┤ early ─► integral path @ fref ─ fine word ─► SDM @ fout/4 ─ coarse_en[254:0], fine_en[9:0] ─► dco_core ─► buffer ─► clk_out
+                       │                                                       ▲                                                 │
+                       └── div ◄── divider (3 × TSPC 2/3) ◄────────────────────┼─────────────────────────────────────────────────┤
+                                                               prescaler ÷4 ◄──┴─────────────────────────────────────────────────┘
+```
+
+## Results
+
+The figures below come from one run of `make test` on a clean clone on 2026-12-22 (`signoff run signoff/aaric.toml`, logs in `build/signoff/aaric`), which took 38 minutes with `.ci/run` around it and ended in SIGNOFF OPEN. Every figure is from the schematic, with junction areas and estimated wire loads. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz).
+
+| Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
+|---|---|---|---|---|---|---|
+| DCO, every cell off (MHz) | ≤ 475 | 187.0 | 261.8 | 360.9 | schematic | dco |
+| DCO, every cell on (MHz) | ≥ 790 | 1242.3 | 1684.8 | 2291.6 | schematic | dco |
+| fine span over the largest coarse step | ≥ 1.5 | 2.006 | 2.144 | 2.238 | schematic | dco |
+| largest coarse step, 475 to 790 MHz (MHz) | ≤ 10 | 4.49 | 6.26 | 8.96 | schematic | dco |
+| Kdp near 750 MHz (GHz/V) | 0.3 to 0.6 | – | 0.423 | – | schematic | dco |
+| DCO power near 750 MHz (mW) | ≤ 10 | – | 7.59 | – | schematic | dco |
+| every cell on, no wire estimates (MHz) | ≥ 1760 | **1435.3, unmet** | – | – | schematic | dco_sizing |
+| output duty at 750 MHz, 10 mismatch samples (%) | 45 to 55 | – | 49.73 to 51.00 | – | schematic | buffer |
+| buffer power (mW) | ≤ 1 | – | 0.214 | – | schematic | buffer |
+| divider ratio at N = 10 and 15 | ± 0.01 | 10, 15 | 10, 15 | 10, 15 | schematic | divider |
+| DIV duty at N = 15 (%) | 40 to 60 | 46.58 | 46.66 | 46.66 | schematic | divider |
+| divider top frequency over the search's highest | ≥ 1 | 1.54 | 1.53 | 1.60 | schematic | divider |
+| divider power (mW) | ≤ 1.5 | – | 0.075 | – | schematic | divider |
+| CK4 duty at 750 MHz (%) | 45 to 55 | 49.94 | 50.04 | 50.02 | schematic | prescaler |
+| prescaler power (mW) | ≤ 0.5 | – | 0.033 | – | schematic | prescaler |
+| detector zero offset, worse of trims 0 and 15 (ps) | ± 50 | −0.07 | −4.05 | −9.71 | schematic | offset |
+| VMID step for a lone pump pulse or pair (mV) | ≤ 5 | 2.02 | 2.62 | 3.51 | schematic | vmid |
+| settling run, locked cycles of 125 | ≥ 20 | 112 | 64 | 84 | schematic detector, model DCO and divider | settle |
+| transistor loop, locked cycles of 20 | ≥ 5 | 11 | 12 | 13 | schematic | loop |
+| transistor loop, phase error at the start (ps) | ≥ 300 | 384.5 | 390.2 | 431.0 | schematic | loop |
+| static phase error (ps) | ± 200 | −13.7 | −0.2 | 6.9 | schematic | loop |
+| worst spur at the reference and its sub-harmonics (dBc) | ≤ −33 | −47.2 | −47.1 | −47.2 | schematic | loop |
+| analog blocks and divider at 750 MHz (mW) | ≤ 18 | – | 8.58 | – | schematic | loop |
+
+Bandwidth, peaking, lock time, jitter, the model's agreement with the transistors, the logic bench and the logic's flow have no figure, because the loop model, the rest of the logic and its flow are not built. They, the unmet bare-speed row and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well.
+
+Nothing is extracted yet. `doc/tuning_curves.png` and `doc/lock_transient.png` are drawn from the same run (`make plots` and `python3 -m aaric.plots lock` on its loop folder at typical).
+
+## Building and testing
+
+The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, OpenVAF, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`. `signoff` judges every row of the specification on the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the xschem leaves, compiles the Verilog-A DCO and the logic for d_cosim |
+| `make rtl-test` | Icarus unit benches of the integral path and the modulator |
+| `make test` | pytest, the unit benches, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make sim` | the transistor loop at typical and its lock transient in `doc/lock_transient.png` |
+
+`.ci/run` installs make, rsync and the Python packages where they are missing and runs `make test`. On this machine it took 38 minutes, most of it the `loop` bench, whose corners took 24.5 to 27 minutes each with the other benches beside them. The bench logs the time of a reference period of its transistor run (45 to 58 s), and the run length of 20 periods was chosen from those times.
+
+## Layout
+
+| Folder | Holds |
+|---|---|
+| xschem | leaf cells and the xschemrc |
+| spice | hand-written levels above the leaves (dco_core, divider, detector, aaric_pll) |
+| rtl, tb | integral path and modulator, and their unit benches |
+| model | the Verilog-A DCO, the behavioural PFD and pump, and the d_cosim top |
+| benches | ngspice decks and the bench scripts that signoff runs |
+| aaric | Python measurements, DCO fit and loop runs |
+| signoff | configuration, copy of the locked limits, pending list |
+| tests | pytest cases and their inputs |
+| doc | design notes, the review table and the failure notes |
