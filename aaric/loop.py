@@ -96,13 +96,12 @@ class Sweeps:
     rows: int = 1           # row sweeps that it took
 
 
-def _fit_row(model, coarse, row, codes=None):
-    """Model with Tmax and beta_fine refitted to the fine row measured at one coarse code."""
-    codes = ROW_CODES if codes is None else codes
+def _fit_row(model, coarse, row):
+    """Model with Tmax and beta_fine refitted to the fine row measured at ROW_CODES of one coarse code."""
 
     def error(x):
         trial = replace(model, tmax=model.tmax * x[0], beta_fine=x[1])
-        return np.array([trial.frequency(coarse, j) for j in codes]) / row - 1.0
+        return np.array([trial.frequency(coarse, j) for j in ROW_CODES]) / row - 1.0
 
     result = least_squares(error, [1.0, model.beta_fine], bounds=([0.8, 0.0], [1.25, model.beta]))
     if not result.success:
