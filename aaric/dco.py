@@ -237,6 +237,12 @@ PRIORS = {
 }
 
 
+# Fractional speed lost a kelvin. At the slow corner's 1.71 V the threshold
+# rise at cold outweighs the mobility gain, and every cell off ran 5% slower
+# at -40 C than at 125 C, so its slope is negative.
+TEMPERATURE_SLOPE = {"tt": 1.3e-3, "ss": -3.0e-4, "ff": 1.3e-3}
+
+
 def prior_for(process, vdd, temp):
     """Prior for a process letter, scaled to supply and temperature off the named corners."""
     nominal = {"tt": (1.80, 27), "ss": (1.71, 125), "ff": (1.89, -40)}
@@ -244,7 +250,7 @@ def prior_for(process, vdd, temp):
         raise ValueError(f"no prior for process {process!r}")
     base = PRIORS[process]
     vdd0, temp0 = nominal[process]
-    speed = (vdd / vdd0) ** 1.5 * (1.0 - 1.3e-3 * (temp - temp0))
+    speed = (vdd / vdd0) ** 1.5 * (1.0 - TEMPERATURE_SLOPE[process] * (temp - temp0))
     return Prior(base.tmax / speed, base.beta, base.beta_fine)
 
 
