@@ -55,8 +55,10 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 | `make rtl-test` | Icarus unit benches of the integral path and the modulator |
 | `make test` | pytest, the unit benches, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make sim` | the transistor loop at typical and its lock transient in `doc/lock_transient.png` |
+| `make bringup` | the bring-up ladder at typical, one block more on transistors at each step (results in `doc/bringup.rst`) |
+| `make plots` | the tuning curves in `doc/tuning_curves.png`, from the dco runs that `make test` leaves behind |
 
-`.ci/run` installs make, rsync and the Python packages where they are missing and runs `make test`. On this machine it took 38 minutes, most of it the `loop` bench, whose corners took 24.5 to 27 minutes each with the other benches beside them. The bench logs the time of a reference period of its transistor run (45 to 58 s), and the run length of 20 periods was chosen from those times.
+`.ci/run` installs make and rsync where they are missing and the Python packages, then runs `make test`. On this machine it took 38 minutes, over the 30 minutes that CI aims at, most of it the `loop` bench, whose corners took 24.5 to 27 minutes each with the other benches beside them. The bench logs the time of a reference period of its transistor run (45 to 58 s), and the run length of 20 periods was chosen from those times.
 
 ## Layout
 
