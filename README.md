@@ -13,7 +13,7 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `make test` on a clean clone on 2026-12-22 (`signoff run signoff/aaric.toml`, logs in `build/signoff/aaric`), which took 38 minutes with `.ci/run` around it and ended in SIGNOFF OPEN. Every figure is from the schematic, with junction areas and estimated wire loads. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz).
+The figures below come from one run of `make test` on a clean clone on 2026-12-22 (`signoff run signoff/aaric.toml`, logs in `build/signoff/aaric`), which took 38 minutes with `.ci/run` around it and ended in SIGNOFF OPEN. Every figure is from the schematic, with junction areas and estimated wire loads, and the settling run has the behavioural DCO and divider in place of theirs. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz).
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
