@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -286,8 +287,8 @@ class Sweep:
     codes: list
     frequency: np.ndarray  # Hz
     power: np.ndarray      # W, from VDD of dco_core
-    seconds: float         # ngspice wall time
-    deck: Path
+    seconds: float         # ngspice wall time, summed over the runs
+    decks: list
 
 
 def schedule(codes, guess, skip=0.5, cycles=2, margin=0.85):
@@ -324,17 +325,18 @@ def _levels(segments, value):
     return points
 
 
-def write_deck(path, header, netlist, vdd, segments, steps_per_cycle=100, core=CORE, cap_hz=850e6):
+def write_deck(path, header, netlist, vdd, segments, steps_per_cycle=100, core=CORE, cap_hz=850e6, step=None):
     # 100 steps a cycle at the top of the band, because 50 read the coarse step
     # 2% low. Codes above the band get fewer steps and read up to 0.1% low.
-    step = 1.0 / (steps_per_cycle * min(cap_hz, max(s.expected for s in segments)))
+    step = step or step_for(segments, steps_per_cycle, cap_hz)
     half = vdd / 2
     lines = [
         "* dco code sweep",
         f".include {header}",
         f".include {netlist}",
         f".include {core}",
-        ".option method=trap",
+        "* KLU gives the same edges to a tenth of a picosecond, a quarter sooner.",
+        ".option method=trap klu",
         "",
         "* SUPPLIES",
         f"vdd vdd 0 {vdd}",
@@ -398,8 +400,49 @@ def analyse(data, segments, vdd, minimum_cycles=2):
     return np.array(frequency), np.array(power)
 
 
-def sweep(header, netlist, folder, vdd, codes, guess=None, skip=0.5, cycles=2, core=CORE, steps_per_cycle=100):
-    """Frequency and power of dco_core at each code, from one transient.
+def step_for(segments, steps_per_cycle=100, cap_hz=850e6):
+    """Time step: steps_per_cycle a cycle at the fastest expected code, capped at cap_hz."""
+    return 1.0 / (steps_per_cycle * min(cap_hz, max(s.expected for s in segments)))
+
+
+def split(codes, guess, runs, skip=0.5, cycles=2):
+    """Codes in runs groups of neighbouring expected frequency, with the
+    longest run (in simulated time) as short as the grouping allows."""
+    ordered = sorted(codes, key=guess)
+    count = len(ordered)
+    runs = max(1, min(runs, count))
+    # length[i][j]: simulated time of a run of ordered[i:j], which is where
+    # the run of ordered[i:] reaches the end of its code j - 1.
+    length = []
+    for i in range(count + 1):
+        ends = [segment.end for segment in schedule(ordered[i:], guess, skip, cycles)] if i < count else []
+        length.append([0.0] * (i + 1) + ends)
+    best = [[math.inf] * (count + 1) for _ in range(runs + 1)]
+    cut = [[0] * (count + 1) for _ in range(runs + 1)]
+    best[0][0] = 0.0
+    for group in range(1, runs + 1):
+        for j in range(group, count + 1):
+            for i in range(group - 1, j):
+                longest = max(best[group - 1][i], length[i][j])
+                if longest < best[group][j]:
+                    best[group][j], cut[group][j] = longest, i
+    groups, j = [], count
+    for group in range(runs, 0, -1):
+        i = cut[group][j]
+        groups.append(ordered[i:j])
+        j = i
+    return groups[::-1]
+
+
+def sweep(header, netlist, folder, vdd, codes, guess=None, skip=0.5, cycles=2, core=CORE, steps_per_cycle=100,
+          runs=1):
+    """Frequency and power of dco_core at each code.
+
+    With runs = 1 the codes are simulated in the order given, in one
+    transient. With more, they are split by expected frequency into that
+    many transients, which run side by side, one thread each, all at the
+    step of the fastest code: a step that changed between runs moved the
+    codes on either side of a split apart, and read a step 4% large.
 
     guess maps a Code to an expected frequency in Hz and sets the dwell and the
     time step. The default is the slow-corner prior, which gives long dwells
@@ -409,17 +452,33 @@ def sweep(header, netlist, folder, vdd, codes, guess=None, skip=0.5, cycles=2, c
     if not codes:
         raise ValueError("no codes to sweep")
     codes = [code if isinstance(code, Code) else Code(*code) for code in codes]
+    if len(set(codes)) != len(codes):
+        raise ValueError("a code appears twice in the sweep")
     guess = guess or PRIORS["ss"].frequency
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    segments = schedule(codes, guess, skip, cycles)
-    deck = write_deck(folder / "dco_sweep.sp", header, netlist, vdd, segments, steps_per_cycle, core=core)
-    output = deck.with_suffix(".txt")
-    output.unlink(missing_ok=True)
+    groups = [codes] if runs == 1 else split(codes, guess, runs, skip, cycles)
+    step = step_for(schedule(codes, guess, skip, cycles), steps_per_cycle)
 
-    _, seconds = ngspice.run(deck)
-    if not output.exists():
-        raise RuntimeError(f"ngspice wrote no {output.name}; see dco_sweep.log")
+    def one(index, group):
+        segments = schedule(group, guess, skip, cycles)
+        name = "dco_sweep.sp" if len(groups) == 1 else f"dco_sweep_{index}.sp"
+        deck = write_deck(folder / name, header, netlist, vdd, segments, steps_per_cycle, core=core, step=step)
+        output = deck.with_suffix(".txt")
+        output.unlink(missing_ok=True)
+        _, seconds = ngspice.run(deck)
+        if not output.exists():
+            raise RuntimeError(f"ngspice wrote no {output.name}; see {deck.with_suffix('.log').name}")
+        frequency, power = analyse(read_wrdata(output), segments, vdd)
+        return deck, seconds, dict(zip(group, zip(frequency, power)))
 
-    frequency, power = analyse(read_wrdata(output), segments, vdd)
-    return Sweep(codes, frequency, power, seconds, deck)
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        results = list(pool.map(one, range(1, len(groups) + 1), groups))
+    measured = {}
+    for _, _, table in results:
+        measured.update(table)
+    return Sweep(codes,
+                 np.array([measured[code][0] for code in codes]),
+                 np.array([measured[code][1] for code in codes]),
+                 sum(seconds for _, seconds, _ in results),
+                 [deck for deck, _, _ in results])

@@ -97,7 +97,7 @@ def write_deck(path, header, netlist, vdd, code):
         "",
         "* The TSPC stages of the divider and prescaler float at DC, and the cold",
         "* operating point needs the shunt to converge.",
-        ".option method=trap rshunt=1e12",
+        ".option method=trap rshunt=1e12 klu",
         f".ic v(xdco.stage1)=0 v(xdco.stage2)={vdd} v(xdco.stage3)=0 v(xdco.stage4)={vdd}",
         ".save v(ring) v(clk) v(ck4) i(vbuf_dd)",
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
@@ -235,6 +235,10 @@ def main():
             f"buffer duty {result['duty']:.2f}% over {result['cycles']} cycles, "
             f"ring duty {result['ring_duty']:.2f}%, period spread {result['spread'] * 100:.2f}%, "
             f"{result['ck4_edges']} ck4 edges, {result['seconds']:.1f} s in ngspice")
+        # A run within the tolerance is taken as it is: another code costs a
+        # run and moves the duty by a few hundredths of a percent.
+        if abs(result["frequency"] - TARGET) <= TOLERANCE:
+            break
         following = retune(model, code, result["frequency"])
         if following == code or following in runs:
             break

@@ -25,6 +25,11 @@ def environment():
 
 # CODE SWEEP
 
+# Transients side by side, one thread each. One alone took 29 minutes at the
+# slow corner, close to a run's 30-minute limit.
+RUNS = 4
+
+
 def code_sweep(env):
     vdd, temp = float(env["vdd"]), float(env["temp"])
     prior = dco.prior_for(env["process"], vdd, temp)
@@ -33,8 +38,9 @@ def code_sweep(env):
         f"fine row and VP steps at {centre}")
 
     started = time.monotonic()
-    result = dco.sweep(env["header"], env["netlist"], env["dir"], vdd, codes, guess=prior.frequency)
-    log(f"run time: {time.monotonic() - started:.1f} s ({result.seconds:.1f} s in ngspice)")
+    result = dco.sweep(env["header"], env["netlist"], env["dir"], vdd, codes, guess=prior.frequency, runs=RUNS)
+    log(f"run time: {time.monotonic() - started:.1f} s ({result.seconds:.1f} s in ngspice over "
+        f"{len(result.decks)} runs side by side)")
 
     table = dict(zip(result.codes, result.frequency))
     power = dict(zip(result.codes, result.power))

@@ -172,3 +172,33 @@ def test_analyse_with_too_few_cycles_raises():
     data = {"time": time, "v(out)": out, "i(vdd)": np.zeros_like(time)}
     with pytest.raises(ValueError):
         dco.analyse(data, [Segment(Code(0), 1e9, 0.0, 0.0, 6e-9)], vdd)
+
+
+# SPLIT INTO RUNS
+
+def test_split_keeps_every_code_once_in_frequency_order():
+    prior = dco.prior_for("tt", 1.80, 27)
+    codes, _, _ = dco.plan_codes(prior)
+    groups = dco.split(codes, prior.frequency, 4)
+    assert len(groups) == 4
+    joined = [code for group in groups for code in group]
+    assert sorted(joined, key=str) == sorted(codes, key=str)
+    tops = [max(prior.frequency(code) for code in group) for group in groups]
+    bottoms = [min(prior.frequency(code) for code in group) for group in groups]
+    assert all(top <= bottom for top, bottom in zip(tops, bottoms[1:]))
+
+
+def test_split_makes_the_longest_run_short():
+    # One slow code costs as much as the three fast ones together, so the
+    # best of two runs holds it alone, given first or last.
+    speeds = {Code(0): 100e6, Code(1): 300e6, Code(2): 310e6, Code(3): 320e6}
+    guess = speeds.__getitem__
+    for codes in ([Code(0), Code(1), Code(2), Code(3)], [Code(3), Code(2), Code(1), Code(0)]):
+        groups = dco.split(codes, guess, 2)
+        assert groups == [[Code(0)], [Code(1), Code(2), Code(3)]]
+
+
+def test_split_into_more_runs_than_codes_gives_one_code_a_run():
+    guess = lambda code: 500e6 + code.coarse * 1e6
+    groups = dco.split([Code(5), Code(3)], guess, 4)
+    assert groups == [[Code(3)], [Code(5)]]
