@@ -368,6 +368,8 @@ def write_deck(path, header, netlist, vdd, segments, steps_per_cycle=100, core=C
         "xbufn out_b out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1",
         "",
         f".ic v(xdco.stage1)=0 v(xdco.stage2)={vdd} v(xdco.stage3)=0 v(xdco.stage4)={vdd}",
+        "* Every vector kept grew a run by 53 kB a step, 3 GB over the slow corner's sweep.",
+        ".save v(out) i(vdd)",
         f".tran {step:.4g} {segments[-1].end:.6g} 0 {step:.4g}",
         ".control",
         "set num_threads=1",

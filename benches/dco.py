@@ -26,8 +26,10 @@ def environment():
 # CODE SWEEP
 
 # Transients side by side, one thread each. One alone took 29 minutes at the
-# slow corner, close to a run's 30-minute limit.
-RUNS = 4
+# slow corner, close to a run's 30-minute limit. Each holds 1.34 GB with the
+# kit's models loaded, and four a corner beside the buffer bench's samples
+# ran the machine's 23 GB out.
+RUNS = 2
 
 
 def code_sweep(env):

@@ -250,11 +250,13 @@ are the band window, which holds every code from just below 475 MHz to just
 above 790 MHz. As one transient on one thread, the sweep took 1124 s, 1332 s
 and 1725 s of ngspice time (ff, tt, ss) in a whole sign-off run on a clean
 clone, with every other bench beside it, which came too close to the 30
-minutes that a run may take (failure note "DCO bench close to its time-out in
-the whole sign-off run"). The codes are now split by expected frequency into
-four transients that run side by side at one time step: ``signoff sim
-signoff/aaric.toml dco --corner ss_125C_1v71,tt_027C_1v80 -j 2`` took 371 s at
-ss and 293 s at tt, with 1363 s and 1075 s of ngspice time in all.
+minutes that a run may take (failure note "DCO bench close to its time-out and
+the machine's memory in the whole sign-off run"). The codes are now split by
+expected frequency into two transients that run side by side at one time
+step, and save only the two vectors measured: ``signoff sim signoff/aaric.toml
+dco --corner ss_125C_1v71,tt_027C_1v80,ff_n40C_1v89 -j 3`` took 842 s at ss,
+704 s at tt and 616 s at ff, with 1666 s, 1358 s and 1175 s of ngspice time in
+all.
 
 The ring has 1630 MOSFETs. One 20 ns reference period at 750 MHz takes 3 to 7
 s of ngspice time at 50 steps a DCO cycle and 10 to 17 s at 200 steps, on top

@@ -83,7 +83,7 @@ First review
        28 minutes a corner for 42 cycles.
      - serious
      - One reference cycle is timed first, the run starts from the settled
-       state, and the DCO bench's sweep is four transients side by side at
+       state, and the DCO bench's sweep is two transients side by side at
        one time step.
      - The ``loop`` bench logs its time a reference period, and the README
        gives the CI time (in place).
