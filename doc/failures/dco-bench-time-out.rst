@@ -52,3 +52,10 @@ The ``buffer`` bench, with eleven runs (the nominal and ten mismatch
 samples), also measured a second code after a first one that already lay
 within its 3 MHz of 750 MHz. It now takes the first code within that
 tolerance, and runs with KLU: 108 s at tt against 325 s.
+
+In the clean-clone run of ``.ci/run`` that followed (commit a7fc9b2), it
+exited 0 after 43 minutes with SIGNOFF OPEN. The dco bench took 13, 16 and
+20 minutes at ff, tt and ss (1540 s, 1887 s and 2332 s of ngspice time), the
+memory in use on the machine, read every 10 s, peaked at 15.7 GB, and the
+kernel killed no process. The loop bench, which starts after the dco bench
+and the first five buffer samples, took 31 of its 40 minutes a corner.

@@ -13,15 +13,15 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `make test` on a clean clone on 2026-12-22 (`signoff run signoff/aaric.toml`, logs in `build/signoff/aaric`), which took 38 minutes with `.ci/run` around it and ended in SIGNOFF OPEN. Every figure is from the schematic, with junction areas and estimated wire loads, and the settling run has the behavioural DCO and divider in place of theirs. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz).
+The figures below come from one run of `.ci/run` on a clean clone of commit a7fc9b2 on 2026-12-22 (`signoff run signoff/aaric.toml` inside `make test`, logs in `build/signoff/aaric`), which took 43 minutes and ended in SIGNOFF OPEN. Every figure is from the schematic, with junction areas and estimated wire loads, and the settling run has the behavioural DCO and divider in place of theirs. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz).
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
 | DCO, every cell off (MHz) | ≤ 475 | 187.0 | 261.8 | 360.9 | schematic | dco |
 | DCO, every cell on (MHz) | ≥ 790 | 1242.3 | 1684.8 | 2291.6 | schematic | dco |
-| fine span over the largest coarse step | ≥ 1.5 | 2.006 | 2.144 | 2.238 | schematic | dco |
+| fine span over the largest coarse step | ≥ 1.5 | 2.014 | 2.146 | 2.231 | schematic | dco |
 | largest coarse step, 475 to 790 MHz (MHz) | ≤ 10 | 4.49 | 6.26 | 8.96 | schematic | dco |
-| Kdp near 750 MHz (GHz/V) | 0.3 to 0.6 | – | 0.423 | – | schematic | dco |
+| Kdp near 750 MHz (GHz/V) | 0.3 to 0.6 | – | 0.424 | – | schematic | dco |
 | DCO power near 750 MHz (mW) | ≤ 10 | – | 7.59 | – | schematic | dco |
 | every cell on, no wire estimates (MHz) | ≥ 1760 | **1435.3, unmet** | – | – | schematic | dco_sizing |
 | output duty at 750 MHz, 10 mismatch samples (%) | 45 to 55 | – | 49.73 to 51.00 | – | schematic | buffer |
@@ -58,7 +58,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 | `make bringup` | the bring-up ladder at typical, one block more on transistors at each step (results in `doc/bringup.rst`) |
 | `make plots` | the tuning curves in `doc/tuning_curves.png`, from the dco runs that `make test` leaves behind |
 
-`.ci/run` installs make and rsync where they are missing and the Python packages, then runs `make test`. On this machine it took 38 minutes, over the 30 minutes that CI aims at, most of it the `loop` bench, whose corners took 24.5 to 27 minutes each with the other benches beside them. The bench logs the time of a reference period of its transistor run (45 to 58 s), and the run length of 20 periods was chosen from those times.
+`.ci/run` installs make and rsync where they are missing and the Python packages, then runs `make test`. In the run above it took 43 minutes, over the 30 minutes that CI aims at. Most of it is the `loop` bench, whose corners took 31 minutes each (of the 40 that the configuration gives it) with the other benches beside them, and which `signoff` starts only after the `dco` bench and five of the `buffer` bench's mismatch samples, about 8 minutes in. The bench logs the time of a reference period of its transistor run (55 to 63 s in that run, 51 s with the machine otherwise idle), and the run length of 20 periods was chosen from those times. The slowest other run was the `dco` bench at ss_125C_1v71, 20 of its 30 minutes. Each ngspice run of the whole ring holds about 1.34 GB, and the memory in use on the machine, read every 10 s during the run, peaked at 15.7 GB of its 23 GB.
 
 ## Layout
 
