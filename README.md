@@ -18,7 +18,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit a7fc
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
 | DCO, every cell off (MHz) | ≤ 475 | 187.0 | 261.8 | 360.9 | schematic | dco |
-| DCO, every cell on (MHz) | ≥ 790 | 1242.3 | 1684.8 | 2291.6 | schematic | dco |
+| DCO, every cell on (MHz) | ≥ 790 | 1242.3 | 1684.8 | 2291.2 | schematic | dco |
 | fine span over the largest coarse step | ≥ 1.5 | 2.014 | 2.146 | 2.231 | schematic | dco |
 | largest coarse step, 475 to 790 MHz (MHz) | ≤ 10 | 4.49 | 6.26 | 8.96 | schematic | dco |
 | Kdp near 750 MHz (GHz/V) | 0.3 to 0.6 | – | 0.424 | – | schematic | dco |
