@@ -249,7 +249,7 @@ The dco bench sweeps 63 codes at ff, 80 at tt and 103 at ss. Most of them
 are the band window, which holds every code from just below 475 MHz to just
 above 790 MHz. As one transient on one thread, the sweep took 1124 s, 1332 s
 and 1725 s of ngspice time (ff, tt, ss) in a whole sign-off run on a clean
-clone, with every other bench beside it, which came too close to the 30
+clone of commit e776aac, with every other bench beside it, which came too close to the 30
 minutes that a run may take (failure note "DCO bench close to its time-out and
 the machine's memory in the whole sign-off run"). The codes are now split by
 expected frequency into two transients that run side by side at one time

@@ -189,7 +189,7 @@ def test_split_keeps_every_code_once_in_frequency_order():
 
 
 def test_split_makes_the_longest_run_short():
-    # One slow code costs as much as the three fast ones together, so the
+    # One slow code takes longer than the three fast ones together, so the
     # best of two runs holds it alone, given first or last.
     speeds = {Code(0): 100e6, Code(1): 300e6, Code(2): 310e6, Code(3): 320e6}
     guess = speeds.__getitem__
