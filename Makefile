@@ -5,9 +5,9 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all netlists models cosim rtl-test sim bringup plots pytest test clean
+.PHONY: all netlists models cosim synth-check dco-params rtl-test sim bringup plots pytest test clean
 
-all: netlists models cosim
+all: netlists models cosim synth-check
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -28,14 +28,26 @@ $(BUILD)/osdi/%.osdi: model/%.va
 	openvaf -o $@ $<
 
 # LOGIC
-RTL := rtl/integral.sv rtl/sdm.sv
+RTL := $(shell cat rtl/aaric_logic.f)
 IVERILOG := iverilog -g2012 -Wno-timescale
 
 cosim: $(BUILD)/model/cosim_top.vvp
 
-$(BUILD)/model/cosim_top.vvp: model/cosim_top.sv $(RTL)
+$(BUILD)/model/cosim_top.vvp: $(RTL) model/cosim_top.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s cosim_top -o $@ $^
+
+# Synthesis of the whole logic by Yosys, as a check that it is synthesisable
+synth-check: $(BUILD)/logic/aaric_logic.synth.log
+
+$(BUILD)/logic/aaric_logic.synth.log: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -l $@ -p 'read_slang $(RTL) --top aaric_logic; synth -top aaric_logic; check -assert; stat' >/dev/null
+
+# Regenerate the DCO package and the twin's corners from a dco run at the three corners:
+#   make dco-params DCO_RUN=build/signoff/aaric/spec/dco RUN_NAME="..."
+dco-params:
+	$(PYTHON) -m aaric.twin $(DCO_RUN) "$(RUN_NAME)"
 
 $(BUILD)/model/%_tb.vvp: tb/%_tb.sv $(RTL)
 	@mkdir -p $(@D)

@@ -3,7 +3,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = [ROOT / "model" / "cosim_top.sv", ROOT / "rtl" / "integral.sv", ROOT / "rtl" / "sdm.sv"]
+RTL = [ROOT / line.strip() for line in (ROOT / "rtl" / "aaric_logic.f").read_text().splitlines() if line.strip()]
+RTL.append(ROOT / "model" / "cosim_top.sv")
 DCO_VA = ROOT / "model" / "dco.va"
 
 STAGES = 5
@@ -22,12 +23,31 @@ def _run(command, what):
         raise RuntimeError(f"{what} failed ({result.returncode}):\n{result.stdout}{result.stderr}")
 
 
-def build_logic(folder, cells=255):
-    """Compile cosim_top with the integral path and modulator for d_cosim."""
+def build_logic(folder, presets, cells=255):
+    """Compile cosim_top, the whole logic in manual mode, for d_cosim.
+
+    presets holds coarse, fine (word in LSB), gear (1 starts at the lock gain),
+    trim, ndiv and, optionally, hold (1 keeps the pump off and the word frozen).
+    They are reset values of the logic, so each set is its own image, compiled
+    into folder as logic.vvp.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "cosim_top.vvp"
-    _run(["iverilog", "-g2012", "-Wno-timescale", "-s", "cosim_top", f"-Pcosim_top.M={cells}",
+    target = folder / "logic.vvp"
+    fine = round(float(presets["fine"]) * 256)
+    if not 0 <= fine < 4096:
+        raise ValueError(f"fine word {presets['fine']} outside 0 to 16")
+    parameters = {
+        "M": cells,
+        "PRESET_COARSE": int(presets["coarse"]),
+        "PRESET_FINE": fine,
+        "START_LOCKED": int(bool(int(presets["gear"]))),
+        "TRIM": int(presets["trim"]),
+        "NDIV": int(presets["ndiv"]),
+        "OPEN_LOOP": int(bool(int(presets.get("hold", 0)))),
+    }
+    flags = [f"-Pcosim_top.{name}={value}" for name, value in parameters.items()]
+    _run(["iverilog", "-g2012", "-Wno-timescale", "-s", "cosim_top", *flags,
           "-o", str(target), *map(str, RTL)], "iverilog")
     return target
 
@@ -109,11 +129,11 @@ def _nodes(prefix, indices):
     return " ".join(f"{prefix}{k}" for k in indices)
 
 
-def logic_deck(vvp, cells, plusargs, source_r=1e3, load_c=2e-15, bridge_delay=20e-12, edge=40e-12,
+def logic_deck(vvp, cells, source_r=1e3, load_c=2e-15, bridge_delay=20e-12, edge=40e-12,
                clock_to_output=300e-12, counts=True):
     """ngspice lines for the co-simulated logic, its bridges and the enable lines.
 
-    Analog nets used: ref, early, ck4, rst_n (in), and n1..n5, m1..m5 (count
+    Analog nets used: ref, div, early, ck4, rst_n (in), and n1..n5, m1..m5 (count
     voltages, 1 V a cell), cp_en, vp_hold, bias_en (out). Every enable line is
     driven through source_r and loaded by load_c, as the ring's cells would load
     it. d_cosim delays every output by clock_to_output, which stands for the
@@ -123,18 +143,17 @@ def logic_deck(vvp, cells, plusargs, source_r=1e3, load_c=2e-15, bridge_delay=20
     """
     if not 0 < cells <= SLICES * SLICE_BITS:
         raise ValueError(f"cells must be 1 to {SLICES * SLICE_BITS}")
-    args = " ".join(f'"+{key}={value}"' for key, value in plusargs.items())
     slices = " ".join(_nodes("d_ce", range(SLICE_BITS * (s + 1) - 1, SLICE_BITS * s - 1, -1))
                       for s in range(SLICES))
     outputs = (f"{_nodes('d_fe', range(FINE_CELLS - 1, -1, -1))} {slices} "
                f"{_nodes('d_', CONTROL)} {_nodes('d_fw', range(15, -1, -1))} d_gear d_clamped")
     lines = [
         "* LOGIC",
-        "alogic_in [ref early ck4 rst_n] [d_ref d_early d_ck4 d_rst_n] logic_in",
+        "alogic_in [ref div early ck4 rst_n] [d_ref d_div d_early d_ck4 d_rst_n] logic_in",
         f".model logic_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} "
         f"rise_delay={bridge_delay:g} fall_delay={bridge_delay:g}",
-        f"alogic [d_ref d_early d_ck4 d_rst_n] [{outputs}] logic",
-        f'.model logic d_cosim simulation="ivlng" delay={clock_to_output:g} sim_args=["{vvp}" {args}]',
+        f"alogic [d_ref d_div d_early d_ck4 d_rst_n] [{outputs}] logic",
+        f'.model logic d_cosim simulation="ivlng" delay={clock_to_output:g} sim_args=["{vvp}"]',
         "",
         "* ENABLE LINES",
     ]

@@ -11,7 +11,12 @@ from aaric import cosim, dco, measure, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 50e6
-REF_EDGE = 10e-9            # first reference edge; the pump first acts on the third
+REF_EDGE = 10e-9            # first reference edge
+# aaric_logic, started in manual mode with no bias settle, releases its reset on the
+# second reference edge, enables the bias on the third and the pump and integral path
+# on the fourth, and launches the preset word on the fifth, where the pump first acts.
+LAUNCH_EDGE = 5
+PUMP_EDGE = 5
 LOGIC_DELAY = 300e-12       # d_cosim output delay, register and line driver
 PUMP_TRIM = 8               # mid-range, until the trim table sets it by band
 MODELS = {"pfd": "pfd_model", "chargepump": "pump_model", "bias": "bias_model", "bbpd": "bbpd_model"}
@@ -309,8 +314,11 @@ def simulate(deck):
 
 
 def build(folder):
+    """Compile the Verilog-A DCO, and the logic at typical presets once as a check that it
+    builds. Each run compiles its own logic image, because its presets are reset values."""
     folder = Path(folder)
-    vvp = cosim.build_logic(folder, cells=dco.COARSE_CELLS)
+    vvp = cosim.build_logic(folder / "logic", {"coarse": 82, "fine": 5.0, "gear": 0, "trim": PUMP_TRIM, "ndiv": 15},
+                            cells=dco.COARSE_CELLS)
     osdi = cosim.build_dco(folder)
     return vvp, osdi
 
@@ -341,19 +349,18 @@ def settle(env, sweeps, folder, vvp, osdi, microseconds=2.5, offset=400e-12, fin
     start = row_frequency(sweeps.row, min(word, dco.FINE_CELLS))
     integer_frequency = sweeps.row[int(word)]
 
-    # cp_en rises just after the second reference edge, so the pump first acts
-    # at the third. Until d_cosim first drives the enables the DCO runs all-off,
-    # then at the integer preset until the modulator takes the word launched at
-    # the second edge two to three fout/4 cycles later.
-    word_at = REF_EDGE + 1 / FREF + 2.5 * 4 / start + LOGIC_DELAY
-    edge = REF_EDGE + 2 / FREF + 100e-12 + offset
+    # Until d_cosim first drives the enables the DCO runs all-off, then at the
+    # integer preset until the modulator takes the word launched at LAUNCH_EDGE
+    # two to three fout/4 cycles later. The pump first acts at PUMP_EDGE.
+    word_at = REF_EDGE + (LAUNCH_EDGE - 1) / FREF + 2.5 * 4 / start + LOGIC_DELAY
+    edge = REF_EDGE + (PUMP_EDGE - 1) / FREF + 100e-12 + offset
     phase = (LOGIC_DELAY / sweeps.model.tmax + integer_frequency * (word_at - LOGIC_DELAY)
              + start * (edge - word_at))
     phase0 = -phase % env.ndiv
 
     plusargs = {"coarse": sweeps.coarse, "fine": f"{word:.6f}", "gear": 0, "ndiv": env.ndiv, "trim": PUMP_TRIM}
-    logic = cosim.logic_deck(os.path.relpath(vvp, folder), dco.COARSE_CELLS, plusargs,
-                             clock_to_output=LOGIC_DELAY)
+    image = cosim.build_logic(folder, plusargs, cells=dco.COARSE_CELLS)
+    logic = cosim.logic_deck(os.path.relpath(image, folder), dco.COARSE_CELLS, clock_to_output=LOGIC_DELAY)
     body = (_sources(env, REF_EDGE) + logic.splitlines()
             + _oscillator_model(sweeps.model, env.ndiv, phase0) + _detector(models))
     step = 1 / (target * 50)
@@ -388,7 +395,8 @@ def _edges(wave, vdd, ref, dco_out):
 # TRANSISTOR RUNS
 
 def _pll_body(env, vvp, plusargs, ref_delay, folder, pump, pfd_state=None, divider_model=False):
-    logic = cosim.logic_deck(os.path.relpath(vvp, folder), dco.COARSE_CELLS, plusargs, load_c=1e-15,
+    image = cosim.build_logic(folder, plusargs, cells=dco.COARSE_CELLS)
+    logic = cosim.logic_deck(os.path.relpath(image, folder), dco.COARSE_CELLS, load_c=1e-15,
                              clock_to_output=LOGIC_DELAY, counts=False)
     pll, prefix = _pll(env.vdd, pump, plusargs["trim"], env.ndiv, divider_model)
     lines = _sources(env, ref_delay) + logic.splitlines() + pll

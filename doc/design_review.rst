@@ -43,13 +43,20 @@ First review
      - serious
      - Each count is kept by a counter clocked by the counted clock and
        handed over when its window closes.
-     - Logic bench search cases (pending, with the band search).
+     - ``rtl/window_count.sv`` counts fout/4 for the search and div for lock
+       in their own domains. The ``logic`` bench's 54 cold starts (N = 10 to
+       15, three corners, three phases) lock with the divided count checked
+       against the reference over 20 us after lock (in place, row
+       ``logic_bench``).
    * - 4
      - ss, N = 15: a 64-cycle window of div resolves ±11.7 MHz, and the
        residual takes 35 us to remove against 15 us.
      - serious
      - Geared integral gain and a fine last stage of the search on fout/4.
-     - ``lock_time`` rows of the model (pending).
+     - The ``logic`` bench checks that each cold start locks within 15 us on
+       the twin of the model and prints its lock time (at most 12.9 us in the
+       run named in the README). The ``lock_time`` rows of the model are
+       pending.
    * - 5
      - Model, N = 15 after trim: k = 8 gives 2.2 to 4.3 dB of peaking.
      - serious
@@ -61,15 +68,21 @@ First review
      - serious
      - The word is held until the modulator's domain acknowledges it.
      - Unit bench ``tb/integral_tb.sv`` (no torn word while the accumulator
-       runs, in place). The logic bench handover case is pending.
+       runs, in place). In the ``logic`` bench every case runs the whole
+       logic through the same handover at N = 10 to 15, and the divided count
+       after lock is checked; the torn-word monitor runs only in the unit
+       bench.
    * - 7
      - ff, locked at 750 MHz: a band move switches the coarse enable 16 to
        21 ns before the fine jump, a 0.2 ns phase step.
      - serious
      - Coarse and fine enables switch on the same fout/4 edge, the jump is a
        fraction from a per-band register, loss of lock ignores 128 cycles.
-     - Unit bench ``tb/sdm_tb.sv`` (same-edge switching, in place). Band
-       moves in the logic bench and the model are pending.
+     - Unit bench ``tb/sdm_tb.sv`` (same-edge switching, in place), unit
+       bench ``tb/integral_tb.sv`` (a move by the group's fraction each way),
+       and the ``logic`` bench's drift cases at the three corners: a band move
+       in lock under a drift of 15 kHz/us with no loss of lock (in place).
+       Band moves in the model are pending.
    * - 8
      - N = 15 locked: the PFD sits Δz from its own zero and the spur is
        20·log10(fout·g·Δz), −33 dBc at Δz = 100 ps.
@@ -93,6 +106,18 @@ First review
      - minor
      - div is taken from the last 2/3 cell, near 50% duty.
      - Project row ``div_duty`` of the ``divider`` bench (in place).
+   * - 11
+     - A search that starts at code 128 runs the ring at about 1.33 GHz at the
+       fast corner, above the timing of the fout/4 counter, and ends in a
+       false calibration failure.
+     - serious
+     - The search counts at code 0 first, predicts the band from the step per
+       code, then steps by 8, 4, 2, 1 and 1 codes.
+     - The ``logic`` bench prints the highest frequency that the logic sets at
+       each corner (``highest_mhz_ss``, ``_tt``, ``_ff``) and fails a case
+       above the frequency to which the divider and prescaler rows are run
+       (1.2, 1.6 and 2.0 GHz). The flow's timing of the fout/4 domain is
+       pending with the flow.
 
 Second review
 -------------
@@ -134,19 +159,24 @@ Second review
      - serious
      - The accumulator loads the mean of its last two reversal values on the
        gear change.
-     - Unit bench ``tb/integral_tb.sv`` (in place). A band move in lock is
-       pending with the band search.
+     - Unit bench ``tb/integral_tb.sv`` (in place), and the ``logic`` bench's
+       drift cases: a band move in lock at each corner with no loss of lock
+       (in place).
    * - 4
      - A new N after start-up never restarts the search, and balanced
        decisions near 600 MHz can declare lock.
      - serious
      - A change of N or a count-based loss of lock clears lock and reruns the
        search, and lock needs a correct divided count.
-     - Logic bench cases (pending).
+     - The ``logic`` bench's ``new_n`` cases (15 to 10 in lock at each corner:
+       lock clears, the search reruns, and the loop relocks within 15 us with
+       the divided count right) and ``lost`` cases (a 4% step in the ring's
+       speed in lock: lock is lost and found again) (in place).
    * - 5
      - Upper search bits decided on 16 to 32 divided cycles end up to five
        steps high, and the search takes 9.3 to 10.9 us.
      - serious
      - Every bit counts fout/4 with overlapping weights, in windows that fit
        15 us.
-     - Logic bench cases over every N and several phases (pending).
+     - The ``logic`` bench's cold starts at N = 10 to 15, three corners and
+       three starting phases, each to lock within 15 us (in place).

@@ -1,9 +1,16 @@
 `timescale 1ps / 1ps
-// Integral path and modulator as ngspice d_cosim sees them, with presets from plusargs.
+// aaric_logic as ngspice d_cosim sees it: the whole logic, started in manual mode from a
+// preset band and word with no bias settle, as the transistor benches start.
 module cosim_top #(
-    parameter int M = 255
+    parameter int         M             = 255,
+    parameter logic [7:0] PRESET_COARSE = 8'd82,
+    parameter logic [11:0] PRESET_FINE  = 12'h500,   // 4 integer, 8 fractional bits
+    parameter logic       START_LOCKED  = 1'b0,      // 1 starts the integral path at the lock gain
+    parameter logic [3:0] TRIM          = 4'd8,      // pump trim of every band group
+    parameter logic [3:0] NDIV          = 4'd15,
+    parameter logic       OPEN_LOOP     = 1'b0       // pump off and VP held, the word frozen
 ) (
-    input  logic [3:0]  pins,           // ref, early, ck4, rst_n
+    input  logic [4:0]  pins,           // ref, div, early, ck4, rst_n
     output logic [9:0]  fine_en,
     output logic [31:0] coarse_en_0,    // cells 31 to 0
     output logic [31:0] coarse_en_1,
@@ -21,67 +28,34 @@ module cosim_top #(
     // The Icarus shim of d_cosim carries at most 32 bits a port, so the matrix
     // enables leave in eight fixed slices and not as one vector.
 
-    logic ref_clk, early, ck4, rst_n;
-    assign {ref_clk, early, ck4, rst_n} = pins;
+    logic ref_clk, div, early, ck4, rst_n;
+    assign {ref_clk, div, early, ck4, rst_n} = pins;
 
-    // PRESETS
-    logic [7:0]  preset_coarse = 8'd35;
-    logic [11:0] preset_fine   = 12'h2e0;
-    logic        preset_gear   = 1'b0;
-    logic [3:0]  trim          = 4'd8;
-    logic [2:0]  p             = 3'd7;
-    logic        hold          = 1'b0;    // keeps the pump off, for open-loop runs
+    // LOGIC
+    logic [M-1:0] cells;
+    logic [9:0]   fine_cells;
+    logic [3:0]   cp_trim;
+    logic [2:0]   p;
+    logic         cp_en, vp_hold, bias_en;
 
-    initial begin
-        integer value;
-        real    fine;
-        if ($value$plusargs("coarse=%d", value)) preset_coarse = 8'(value);
-        if ($value$plusargs("fine=%f", fine))    preset_fine = 12'($rtoi(fine * 256.0 + 0.5));
-        if ($value$plusargs("gear=%d", value))   preset_gear = value != 0;
-        if ($value$plusargs("trim=%d", value))   trim = 4'(value);
-        if ($value$plusargs("ndiv=%d", value))   p = 3'(value - 8);
-        if ($value$plusargs("hold=%d", value))   hold = value != 0;
-    end
-
-    // START
-    logic bias_en, cp_en;
-
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            bias_en <= 1'b0;
-            cp_en   <= 1'b0;
-        end else begin
-            bias_en <= 1'b1;
-            cp_en   <= bias_en && !hold;
-        end
-    end
+    aaric_logic #(
+        .M(M), .NDIV(NDIV), .MANUAL(1'b1), .OPEN_LOOP(OPEN_LOOP), .START_LOCKED(START_LOCKED),
+        .PRESET_BAND(16'(PRESET_COARSE)), .PRESET_FINE(PRESET_FINE), .TRIMS({8{TRIM}}), .SETTLE(8'd0)
+    ) dut (
+        .ref_clk, .div, .ck4, .rst_n, .early, .coarse_en(cells), .fine_en(fine_cells), .cp_trim, .p,
+        .cp_en, .vp_hold, .bias_en, .reg_address(4'h1), .reg_write_data(16'h0000), .reg_write(1'b0),
+        .reg_read_data(), .lock(), .cal_failed()
+    );
 
     // The flops hold x until the first reset edge reaches them, so the wrapper
     // compares with === and drives defined levels into the bridges from t = 0.
     logic pump_on, bias_on;
     assign pump_on = (cp_en === 1'b1);
     assign bias_on = (bias_en === 1'b1);
-    assign control = {trim, p, pump_on, !pump_on, bias_on};
+    assign control = {TRIM, NDIV[2:0], pump_on, !pump_on, bias_on};
 
-    // INTEGRAL PATH AND MODULATOR
-    logic         req, ack, gear, clamped;
-    logic [7:0]   word_coarse;
-    logic [11:0]  word_fine;
-    logic [9:0]   fine_cells;
-    logic [M-1:0] cells;
-
-    integral path (
-        .clk(ref_clk), .rst_n, .enable(cp_en), .load(1'b0), .early,
-        .preset_coarse, .preset_fine, .preset_gear,
-        .ack, .req, .word_coarse, .word_fine, .accumulator(fine_word), .gear, .clamped
-    );
-
-    sdm #(.M(M)) modulator (
-        .clk(ck4), .rst_n, .enable(1'b1), .req, .word_coarse, .word_fine,
-        .ack, .count(), .fine_en(fine_cells), .coarse_en(cells)
-    );
-
-    assign status = {gear, clamped};
+    assign fine_word = dut.accumulator;
+    assign status    = {dut.gear, dut.integral_path.clamped};
 
     // START-UP CODES
     // Until the modulator has taken its first word, the enables come straight from
@@ -90,11 +64,11 @@ module cosim_top #(
     logic [3:0]   preset_whole;
     logic [255:0] matrix;
 
-    assign preset_whole = preset_fine[11:8];
+    assign preset_whole = PRESET_FINE[11:8];
 
     always_ff @(posedge ck4 or negedge rst_n) begin
-        if (!rst_n)   delivered <= 1'b0;
-        else if (ack) delivered <= 1'b1;
+        if (!rst_n)           delivered <= 1'b0;
+        else if (dut.ack)     delivered <= 1'b1;
     end
 
     always_comb begin
@@ -102,7 +76,7 @@ module cosim_top #(
             matrix  = 256'(cells);
             fine_en = fine_cells;
         end else begin
-            for (int k = 0; k < 256; k++) matrix[k] = (k < M) && (k < preset_coarse);
+            for (int k = 0; k < 256; k++) matrix[k] = (k < M) && (k < PRESET_COARSE);
             for (int k = 0; k < 10; k++)  fine_en[k] = (k < preset_whole);
         end
     end

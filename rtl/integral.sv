@@ -1,94 +1,137 @@
-// Bang-bang integral path on the fine word, with geared gain and a held handover to the modulator.
+// Bang-bang integral path on the fine word, with geared gain, band moves and a held handover to the modulator.
 module integral #(
-    parameter int K_ACQUIRE = 3,
-    parameter int K_LOCK    = 10,
-    parameter int REVERSALS = 4,
-    parameter int FINE_MAX  = 10    // cells in the fine row
+    parameter int CODE_BITS  = 8,
+    parameter int CODE_MAX   = 255,
+    parameter int GROUP_BITS = 3,
+    parameter int FINE_MAX   = 10     // cells in the fine row
 ) (
-    input  logic        clk,        // reference
-    input  logic        rst_n,
-    input  logic        enable,
-    input  logic        load,
-    input  logic        early,
-    input  logic [7:0]  preset_coarse,
-    input  logic [11:0] preset_fine,   // 4 integer, 8 fractional bits
-    input  logic        preset_gear,   // 1 starts at the lock gain
-    input  logic        ack,
-    output logic        req,
-    output logic [7:0]  word_coarse,
-    output logic [11:0] word_fine,
-    output logic [15:0] accumulator,   // 4 integer, 12 fractional bits
-    output logic        gear,
-    output logic        clamped
+    input  logic                              clk,              // reference
+    input  logic                              rst_n,
+    input  logic                              enable,
+    input  logic                              load,
+    input  logic                              reacquire,        // back to the acquiring gain, after a loss of lock
+    input  logic                              early,
+    input  logic [CODE_BITS-1:0]              preset_coarse,
+    input  logic [11:0]                       preset_fine,      // 4 integer, 8 fractional bits
+    input  logic                              preset_gear,      // 1 starts at the lock gain
+    input  logic [3:0]                        k_acquire,
+    input  logic [3:0]                        k_lock,
+    input  logic [3:0]                        reversals_to_lock,
+    input  logic [2**GROUP_BITS-1:0][7:0]     fractions,        // coarse step in fine LSB, 4 integer and 4 fractional bits
+    input  logic                              ack,
+    output logic                              req,
+    output logic [CODE_BITS-1:0]              word_coarse,
+    output logic [11:0]                       word_fine,
+    output logic [CODE_BITS-1:0]              coarse,
+    output logic [15:0]                       accumulator,      // 4 integer, 12 fractional bits
+    output logic                              gear,
+    output logic                              clamped,
+    output logic                              band_move,
+    output logic                              delivered         // the modulator holds the present word
 );
 
-    localparam int          FRACTION  = 12;
-    localparam logic [15:0] TOP       = 16'(FINE_MAX << FRACTION);
-    localparam logic [15:0] STEP_FAST = 16'(1 << (FRACTION - K_ACQUIRE));
-    localparam logic [15:0] STEP_SLOW = 16'(1 << (FRACTION - K_LOCK));
+    localparam int          FRACTION = 12;
+    localparam logic [16:0] TOP      = 17'(FINE_MAX << FRACTION);
+    localparam logic [16:0] ONE      = 17'(1 << FRACTION);
 
-    // ACCUMULATOR
-    logic        primed;
-    logic [7:0]  coarse;
+    logic        primed;          // a word has been loaded; until then the modulator keeps its reset code 0
     logic        early_last;
     logic        have_last;
-    logic [2:0]  reversals;
+    logic [3:0]  reversals;
     logic [15:0] reversal_value;
 
+    // GAIN
+    logic [3:0]  k;
     logic [15:0] step;
-    logic [16:0] raised, lowered, pair;
-    logic        reversal, over, under;
 
-    assign step     = gear ? STEP_SLOW : STEP_FAST;
-    assign raised   = {1'b0, accumulator} + {1'b0, step};
-    assign lowered  = {1'b0, accumulator} - {1'b0, step};
-    assign under    = early && lowered[16];
-    assign over     = !early && (raised > {1'b0, TOP});
-    assign reversal = have_last && (early != early_last);
-    assign pair     = {1'b0, reversal_value} + {1'b0, accumulator};
+    assign k    = gear ? k_lock : k_acquire;
+    assign step = (k > 4'd12) ? 16'd1 : 16'(1) << (4'd12 - k);
 
+    // BAND MOVES
+    // The word stays within 1 to 10 so that the modulator's carry always has a
+    // cell either way. Leaving it moves the coarse code by one, and the word by
+    // the coarse step of the band group that the move crosses.
+    logic [CODE_BITS-1:0] below;
+    logic [16:0]          raised, lowered, pair, shift_up, shift_down, moved_up, moved_down, landed;
+    logic                 reversal, over, under, move_up, move_down;
+
+    assign below      = coarse - 1'b1;
+    assign shift_up   = 17'(fractions[coarse[CODE_BITS-1 -: GROUP_BITS]]) << 8;
+    assign shift_down = 17'(fractions[below[CODE_BITS-1 -: GROUP_BITS]]) << 8;
+
+    assign raised     = {1'b0, accumulator} + {1'b0, step};
+    assign lowered    = {1'b0, accumulator} - {1'b0, step};
+    assign move_up    = !early && raised >= TOP && coarse != CODE_BITS'(CODE_MAX);
+    assign move_down  = early && (lowered[16] || lowered < ONE) && coarse != '0;
+    assign moved_up   = (raised > shift_up) ? raised - shift_up : 17'd0;
+    assign landed     = (lowered[16] ? 17'd0 : lowered) + shift_down;
+    assign moved_down = (landed > TOP) ? TOP : landed;
+    assign under      = early && lowered[16];
+    assign over       = !early && raised > TOP;
+    assign reversal   = have_last && (early != early_last);
+    assign pair       = {1'b0, reversal_value} + {1'b0, accumulator};
+
+    // ACCUMULATOR
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             primed         <= 1'b0;
-            coarse         <= 8'd0;
+            coarse         <= '0;
             accumulator    <= 16'd0;
             gear           <= 1'b0;
             clamped        <= 1'b0;
+            band_move      <= 1'b0;
             early_last     <= 1'b0;
             have_last      <= 1'b0;
-            reversals      <= 3'd0;
+            reversals      <= 4'd0;
             reversal_value <= 16'd0;
-        end else if (load || !primed) begin
+        end else if (load) begin
             primed         <= 1'b1;
             coarse         <= preset_coarse;
             accumulator    <= {preset_fine, 4'd0};
             gear           <= preset_gear;
             clamped        <= 1'b0;
+            band_move      <= 1'b0;
             have_last      <= 1'b0;
-            reversals      <= 3'd0;
+            reversals      <= 4'd0;
         end else if (enable) begin
             early_last <= early;
             have_last  <= 1'b1;
-            clamped    <= under || over;
+            clamped    <= 1'b0;
+            band_move  <= 1'b0;
 
             // The step after the last acquiring reversal is replaced by the mean of the
             // two extremes, because k = 10 alone would take hundreds of cycles to walk
             // off the error left at the gear change.
             if (reversal && !gear) begin
                 reversal_value <= accumulator;
-                reversals      <= reversals + 3'd1;
+                reversals      <= reversals + 4'd1;
             end
 
-            if (reversal && !gear && reversals == 3'(REVERSALS - 1)) begin
+            if (reacquire) begin
+                gear        <= 1'b0;
+                have_last   <= 1'b0;
+                reversals   <= 4'd0;
+            end else if (move_up || move_down) begin
+                coarse      <= move_up ? coarse + 1'b1 : below;
+                accumulator <= move_up ? moved_up[15:0] : moved_down[15:0];
+                gear        <= 1'b0;
+                band_move   <= 1'b1;
+                have_last   <= 1'b0;
+                reversals   <= 4'd0;
+            end else if (reversal && !gear && reversals + 4'd1 >= reversals_to_lock) begin
                 gear        <= 1'b1;
                 accumulator <= 16'(pair >> 1);
             end else if (under) begin
                 accumulator <= 16'd0;
+                clamped     <= 1'b1;
             end else if (over) begin
-                accumulator <= TOP;
+                accumulator <= TOP[15:0];
+                clamped     <= 1'b1;
             end else begin
                 accumulator <= early ? lowered[15:0] : raised[15:0];
             end
+        end else begin
+            band_move <= 1'b0;
         end
     end
 
@@ -105,7 +148,7 @@ module integral #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             req         <= 1'b0;
-            word_coarse <= 8'd0;
+            word_coarse <= '0;
             word_fine   <= 12'd0;
         end else if (primed && req == ack_sync[1]) begin
             req         <= !req;
@@ -113,5 +156,7 @@ module integral #(
             word_fine   <= accumulator[15:4];
         end
     end
+
+    assign delivered = primed && req == ack_sync[1] && word_coarse == coarse && word_fine == accumulator[15:4];
 
 endmodule

@@ -1,31 +1,32 @@
 // First-order sigma-delta modulator on the fine word, with dither, driving the DCO enables at fout/4.
 module sdm #(
-    parameter int M        = 255,   // matrix cells, 5 rows of Q
-    parameter int FINE_MAX = 10     // cells in the fine row
+    parameter int M         = 255,  // matrix cells, 5 rows of Q
+    parameter int CODE_BITS = 8,
+    parameter int FINE_MAX  = 10    // cells in the fine row
 ) (
-    input  logic          clk,      // fout/4
-    input  logic          rst_n,
-    input  logic          enable,
-    input  logic          req,
-    input  logic [7:0]    word_coarse,
-    input  logic [11:0]   word_fine,   // 4 integer, 8 fractional bits
-    output logic          ack,
-    output logic [3:0]    count,
-    output logic [9:0]    fine_en,
-    output logic [M-1:0]  coarse_en
+    input  logic                 clk,          // fout/4
+    input  logic                 rst_n,
+    input  logic                 enable,
+    input  logic                 req,
+    input  logic [CODE_BITS-1:0] word_coarse,
+    input  logic [11:0]          word_fine,    // 4 integer, 8 fractional bits
+    output logic                 ack,
+    output logic [3:0]           count,
+    output logic [9:0]           fine_en,
+    output logic [M-1:0]         coarse_en
 );
 
     // CAPTURE
-    logic [1:0]  req_sync;
-    logic [7:0]  coarse;
-    logic [3:0]  whole;
-    logic [7:0]  fraction;
+    logic [1:0]           req_sync;
+    logic [CODE_BITS-1:0] coarse;
+    logic [3:0]           whole;
+    logic [7:0]           fraction;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             req_sync <= 2'b00;
             ack      <= 1'b0;
-            coarse   <= 8'd0;
+            coarse   <= '0;
             whole    <= 4'd0;
             fraction <= 8'd0;
         end else begin

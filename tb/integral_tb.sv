@@ -11,10 +11,14 @@ module integral_tb;
     logic [7:0]  preset_coarse = 8'd36;
     logic [11:0] preset_fine = 12'h500;
     logic        preset_gear = 1'b0;
+    logic        reacquire = 1'b0;
     real         ck4_half = 2.667;
 
-    logic        req, ack, gear, clamped;
-    logic [7:0]  word_coarse;
+    // Coarse step of each band group in fine cells, 4.4 bits: 4.5 in group 1, 4.25 in group 0.
+    logic [7:0][7:0] fractions = {8'h46, 8'h46, 8'h46, 8'h46, 8'h46, 8'h46, 8'h48, 8'h44};
+
+    logic        req, ack, gear, clamped, band_move, delivered;
+    logic [7:0]  word_coarse, coarse;
     logic [11:0] word_fine;
     logic [15:0] accumulator;
     logic [3:0]  count;
@@ -28,9 +32,10 @@ module integral_tb;
     always #(ck4_half) ck4 = !ck4;
 
     integral dut (
-        .clk(ref_clk), .rst_n, .enable, .load, .early,
+        .clk(ref_clk), .rst_n, .enable, .load, .reacquire, .early,
         .preset_coarse, .preset_fine, .preset_gear,
-        .ack, .req, .word_coarse, .word_fine, .accumulator, .gear, .clamped
+        .k_acquire(4'd3), .k_lock(4'd10), .reversals_to_lock(4'd4), .fractions,
+        .ack, .req, .word_coarse, .word_fine, .coarse, .accumulator, .gear, .clamped, .band_move, .delivered
     );
 
     sdm receiver (
@@ -38,11 +43,11 @@ module integral_tb;
         .ack, .count, .fine_en, .coarse_en
     );
 
-    task automatic check(input string name, input logic condition);
+    task automatic check(input string name, input logic condition, input string detail = "");
         if (condition) passed++;
         else begin
             failed++;
-            $display("FAIL %s at %0t", name, $time);
+            $display("FAIL %s at %0t %s", name, $time, detail);
         end
     endtask
 
@@ -53,15 +58,19 @@ module integral_tb;
         #1;
     endtask
 
-    task automatic restart(input logic [11:0] fine, input logic start_gear);
+    // Reset, then one load of the presets, as the sequencer gives it.
+    task automatic restart(input logic [11:0] fine, input logic start_gear, input logic [7:0] band = 8'd36);
         rst_n = 1'b0;
         preset_fine = fine;
         preset_gear = start_gear;
+        preset_coarse = band;
         early = 1'b0;
         #25;
         rst_n = 1'b1;
+        load = 1'b1;
         @(posedge ref_clk);
         #1;
+        load = 1'b0;
     endtask
 
     // HANDOVER MONITOR
@@ -170,17 +179,37 @@ module integral_tb;
         cycle(1'b1);
         check("lock preset steps 1/1024", gear == 1'b1 && accumulator == 16'h47fc);
 
-        // CLAMPS
-        restart(12'h9e0, 1'b0);
+        // CLAMPS AT THE ENDS OF THE CODE
+        restart(12'h9e0, 1'b0, 8'd255);
         cycle(1'b0);
         check("reaches 10", accumulator == 16'ha000 && !clamped);
         cycle(1'b0);
         check("held at 10", accumulator == 16'ha000 && clamped);
         cycle(1'b1);
         check("leaves 10", accumulator == 16'h9e00 && !clamped);
-        restart(12'h010, 1'b0);
+        restart(12'h010, 1'b0, 8'd0);
         cycle(1'b1);
         check("held at 0", accumulator == 16'h0000 && clamped);
+
+        // BAND MOVES
+        // Leaving 1 to 10 moves the coarse code by one and the word by the fraction of
+        // the group that the move crosses, and returns the gain to k = 3.
+        restart(12'h9e0, 1'b0, 8'd36);
+        cycle(1'b0);
+        check("move up at 10, group 1 fraction", coarse == 8'd37 && band_move && accumulator == 16'h5800
+              && gear == 1'b0, $sformatf("coarse %0d acc %h", coarse, accumulator));
+        cycle(1'b0);
+        check("one pulse a move", !band_move && accumulator == 16'h5a00);
+        restart(12'h104, 1'b0, 8'd32);
+        cycle(1'b1);
+        check("move down below 1, group 0 fraction", coarse == 8'd31 && band_move
+              && accumulator == 16'h5240 && gear == 1'b0,
+              $sformatf("coarse %0d acc %h", coarse, accumulator));
+        restart(12'h500, 1'b1, 8'd36);
+        reacquire = 1'b1;
+        cycle(1'b0);
+        reacquire = 1'b0;
+        check("reacquire returns to k = 3", gear == 1'b0);
 
         // LOAD DURING RUN
         restart(12'h500, 1'b1);
