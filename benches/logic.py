@@ -152,7 +152,7 @@ def main():
         locks = " ".join(f"{t:.2f}" for t in r["lock"])
         log(f"case {r['name']} ({r['corner']}): {'MISS' if r['failed'] or broken else 'pass'}, "
             f"{len(r['checks'])} checks, {r['failed']} failed"
-            + (f", lock time {locks} us" if r["lock"] else "")
+            + (f", lock time {locks} us" if r["lock"] else ", no lock expected")
             + (f", highest {r['highest']:.1f} MHz" if r["highest"] is not None else "")
             + (", did not run to its end" if broken else ""))
         for verdict, text in r["checks"]:

@@ -7,7 +7,10 @@
 //   +ndiv=N +offset=PS +ceiling=MHZ               ratio, reference start, highest frequency allowed
 //   +div_start=K                                  ring cycles already counted by the divider at time 0
 //   +scale=X                                      Tmax scale at reset, for a calibration that can't succeed
-//   +band=CODE +fine=WORD                         preset for the preset case, fine word in 1/256
+//   +band=CODE +fine=WORD                         preset of the preset and drift cases, fine word in LSB
+//
+// Each lock prints lock_time_us: from reset release, or from the step in the lost case's
+// second lock and from the end of the register write of the new ratio in the new_n case's.
 module logic_tb;
 
     localparam real REF_HALF  = 10000.0;   // ps, 50 MHz
@@ -170,18 +173,21 @@ module logic_tb;
 
     task automatic new_ratio();
         real          taken;
+        realtime      written;
         logic [15:0]  data;
         reset_and_release(4'd15);
         wait_lock(released_at, 40.0, taken);
+        $display("lock_time_us = %.3f", taken);
         check("locks at 15", lock, $sformatf("(%.3f us)", taken));
         wait_us(5.0);
         write_register(4'h0, 16'h000a);
+        written = $realtime;
         repeat (4) @(posedge ref_clk);
         check("lock cleared by a new ratio", !lock);
         read_register(4'h1, data);
         check("search rerun", data[6:4] == 3'd2, $sformatf("(phase %0d)", data[6:4]));
         locked_at = -1.0;
-        wait_lock($realtime, 40.0, taken);
+        wait_lock(written, 40.0, taken);
         $display("lock_time_us = %.3f", taken);
         check("relocks at 10 within the lock-time row", taken > 0.0 && taken <= LOCK_TIME, $sformatf("(%.3f us)", taken));
         if (lock) check_ratio("divided count right at 10", 20.0);
@@ -196,6 +202,7 @@ module logic_tb;
         realtime started;
         preset_release();
         wait_lock(released_at, 40.0, taken);
+        $display("lock_time_us = %.3f", taken);
         check("locks from the preset", lock, $sformatf("(%.3f us)", taken));
         wait_us(2.0);
         falls = lock_falls;
@@ -228,6 +235,7 @@ module logic_tb;
         realtime jumped;
         reset_and_release(4'(ndiv));
         wait_lock(released_at, 40.0, taken);
+        $display("lock_time_us = %.3f", taken);
         check("locks", lock, $sformatf("(%.3f us)", taken));
         wait_us(5.0);
         twin.rescale(1.04);
@@ -236,6 +244,7 @@ module logic_tb;
         check("loses lock after a 4% step", !lock, $sformatf("(after %.2f us)", microseconds($realtime - jumped)));
         locked_at = -1.0;
         wait_lock(jumped, 60.0, taken);
+        $display("lock_time_us = %.3f", taken);
         check("relocks", lock, $sformatf("(%.3f us after the step)", taken));
         if (lock) check_ratio("divided count right after relock", 20.0);
     endtask
@@ -259,6 +268,7 @@ module logic_tb;
         real taken;
         preset_release();
         wait_lock(released_at, 40.0, taken);
+        $display("lock_time_us = %.3f", taken);
         check("locks from the preset", lock, $sformatf("(%.3f us)", taken));
         check("stays in the preset band", dut.coarse >= band - 1 && dut.coarse <= band + 1,
               $sformatf("(band %0d, preset %0d)", dut.coarse, band));
