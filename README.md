@@ -13,7 +13,7 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit a7fc9b2 on 2026-12-22 (`signoff run signoff/aaric.toml` inside `make test`, logs in `build/signoff/aaric`), which took 43 minutes and ended in SIGNOFF OPEN. Every figure is from the schematic, with junction areas and estimated wire loads, and the settling run has the behavioural DCO and divider in place of theirs. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz).
+The figures below come from one run of `.ci/run` on a clean clone of commit 84158be on 2026-12-22 (`signoff run signoff/aaric.toml` inside `make test`, logs in `build/signoff/aaric`), which took 39 minutes and ended in SIGNOFF OPEN, with the planted logic fault caught. Every analog figure is from the schematic, with junction areas and estimated wire loads, and the settling run has the behavioural DCO and divider in place of theirs. The settling and transistor loop runs co-simulate the whole logic (`aaric_logic`) in d_cosim, started in manual mode from the preset band and word. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz).
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -34,16 +34,21 @@ The figures below come from one run of `.ci/run` on a clean clone of commit a7fc
 | prescaler power (mW) | ≤ 0.5 | – | 0.033 | – | schematic | prescaler |
 | detector zero offset, worse of trims 0 and 15 (ps) | ± 50 | −0.07 | −4.05 | −9.71 | schematic | offset |
 | VMID step for a lone pump pulse or pair (mV) | ≤ 5 | 2.02 | 2.62 | 3.51 | schematic | vmid |
-| settling run, locked cycles of 125 | ≥ 20 | 112 | 64 | 84 | schematic detector, model DCO and divider | settle |
-| transistor loop, locked cycles of 20 | ≥ 5 | 11 | 12 | 13 | schematic | loop |
-| transistor loop, phase error at the start (ps) | ≥ 300 | 384.5 | 390.2 | 431.0 | schematic | loop |
-| static phase error (ps) | ± 200 | −13.7 | −0.2 | 6.9 | schematic | loop |
-| worst spur at the reference and its sub-harmonics (dBc) | ≤ −33 | −47.2 | −47.1 | −47.2 | schematic | loop |
+| settling run, locked cycles of 125 | ≥ 20 | 112 | 113 | 84 | schematic detector, model DCO and divider | settle |
+| transistor loop, locked cycles of 20 | ≥ 5 | 10 | 10 | 12 | schematic | loop |
+| transistor loop, phase error at the start (ps) | ≥ 300 | 384.6 | 390.3 | 431.6 | schematic | loop |
+| static phase error (ps) | ± 200 | −8.0 | 2.8 | 9.1 | schematic | loop |
+| worst spur at the reference and its sub-harmonics (dBc) | ≤ −33 | −46.6 | −47.0 | −42.9 | schematic | loop |
 | analog blocks and divider at 750 MHz (mW) | ≤ 18 | – | 8.58 | – | schematic | loop |
+| logic bench, failed checks | 0 | – | 0 | – | RTL around the twin, each corner's DCO fit | logic |
+| logic bench, cases | ≥ 6 | – | 69 | – | RTL around the twin, each corner's DCO fit | logic |
+| logic outputs unknown after reset | 0 | – | 0 | – | RTL | logic |
 
-Bandwidth, peaking, lock time, jitter, the model's agreement with the transistors, the logic bench and the logic's flow have no figure, because the loop model, the rest of the logic and its flow are not built. They, the unmet bare-speed row and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well.
+The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag over the cold starts at N = 10 to 15 and three phases is 12.89 us (12.87 at typical, 12.89 at ss_125C_1v71, 12.09 at ff_n40C_1v89), a new N relocks in 10.0 to 11.1 us, and the highest frequency that the logic sets on the ring is 769.3, 766.1 and 789.6 MHz at ss_125C_1v71, typical and ff_n40C_1v89, against the 1.2, 1.6 and 2.0 GHz to which the divider and prescaler rows are run. These lock times are the twin's; the lock-time row belongs to the model, which comes next.
 
-Nothing is extracted yet. `doc/tuning_curves.png` and `doc/lock_transient.png` are drawn from the same run (`make plots` and `python3 -m aaric.plots lock` on its loop folder at typical).
+Bandwidth, peaking, lock time, jitter, the model's agreement with the transistors and the logic's flow have no figure, because the loop model and the logic's flow are not built. They, the unmet bare-speed row and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well.
+
+Nothing is extracted yet. `doc/tuning_curves.png` and `doc/lock_transient.png` are drawn from the same run (`python3 -m aaric.plots tuning` on its dco tables and `python3 -m aaric.plots lock` on its loop folder at typical).
 
 ## Logic
 
@@ -88,7 +93,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 | `make bringup` | the bring-up ladder at typical, one block more on transistors at each step (results in `doc/bringup.rst`) |
 | `make plots` | the tuning curves in `doc/tuning_curves.png`, from the dco runs that `make test` leaves behind |
 
-`.ci/run` installs make and rsync where they are missing and the Python packages, then runs `make test`. In the run above it took 43 minutes, over the 30 minutes that CI aims at. Most of it is the `loop` bench, whose corners took 31 minutes each (of the 40 that the configuration gives it) with the other benches beside them, and which `signoff` starts only after the `dco` bench and five of the `buffer` bench's mismatch samples, about 8 minutes in. The bench logs the time of a reference period of its transistor run (55 to 63 s in that run, 51 s with the machine otherwise idle), and the run length of 20 periods was chosen from those times. The slowest other run was the `dco` bench at ss_125C_1v71, 20 of its 30 minutes. Each ngspice run of the whole ring holds about 1.34 GB, and the memory in use on the machine, read every 10 s during the run, peaked at 15.7 GB of its 23 GB.
+`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`. In the run above it took 39 minutes on 8 cores, over the 30 minutes that CI aims at and under the 60 minutes that it must keep. Most of it is the `loop` bench, whose corners took 28 to 29 minutes each (of the 40 that the configuration gives it) with the other benches beside them, starting about 6 and 9 minutes into the run. The bench logs the time of a reference period of its transistor run (47.4 to 55.0 s in that run), and the run length of 20 periods was chosen from those times. The `logic` bench runs its 69 Icarus cases on every core and takes about 40 s on an otherwise idle machine (about 4 CPU-minutes). Each ngspice run of the whole ring holds about 1.34 GB; in the earlier run of a7fc9b2 the memory in use on the machine, read every 10 s, peaked at 15.7 GB of its 23 GB, and it was not read in this one.
 
 ## Layout
 
