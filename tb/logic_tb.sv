@@ -129,16 +129,21 @@ module logic_tb;
         check(name, divs >= refs - 1 && divs <= refs + 1, $sformatf("(%0d div edges to %0d reference edges)", divs, refs));
     endtask
 
-    task automatic reset_and_release(input logic [3:0] ndiv);
+    // Holds reset for 100 ns, releases it, and returns once the reset has passed the
+    // reference domain's synchronizer, so that the next write is taken.
+    task automatic release_reset();
         rst_n = 1'b0;
         #(100000.0);
         @(negedge ref_clk);
         rst_n = 1'b1;
         released_at = $realtime;
         locked_at = -1.0;
-        // The ratio is written while the bias settles, before the search starts, once
-        // the reset has passed the reference domain's synchronizer.
         repeat (3) @(negedge ref_clk);
+    endtask
+
+    task automatic reset_and_release(input logic [3:0] ndiv);
+        // The ratio is written while the bias settles, before the search starts.
+        release_reset();
         if (ndiv != 4'd15) write_register(4'h0, {12'd0, ndiv});
     endtask
 
@@ -252,13 +257,7 @@ module logic_tb;
     // Manual start from a preset band and word at the lock gain, as the transistor
     // benches start.
     task automatic preset_release();
-        rst_n = 1'b0;
-        #(100000.0);
-        @(negedge ref_clk);
-        rst_n = 1'b1;
-        released_at = $realtime;
-        locked_at = -1.0;
-        repeat (3) @(negedge ref_clk);
+        release_reset();
         write_register(4'h4, 16'(band));
         write_register(4'h5, 16'($rtoi(fine_word * 256.0 + 0.5)));
         write_register(4'h0, 16'h0050 | 16'(ndiv));
