@@ -314,13 +314,9 @@ def simulate(deck):
 
 
 def build(folder):
-    """Compile the Verilog-A DCO, and the logic at typical presets once as a check that it
-    builds. Each run compiles its own logic image, because its presets are reset values."""
-    folder = Path(folder)
-    vvp = cosim.build_logic(folder / "logic", {"coarse": 82, "fine": 5.0, "gear": 0, "trim": PUMP_TRIM, "ndiv": 15},
-                            cells=dco.COARSE_CELLS)
-    osdi = cosim.build_dco(folder)
-    return vvp, osdi
+    """Compile the Verilog-A DCO. Each run compiles its own logic image, because its
+    presets are reset values of the logic."""
+    return cosim.build_dco(Path(folder))
 
 
 # SETTLING RUN
@@ -335,7 +331,7 @@ class Settled:
     seconds: float
 
 
-def settle(env, sweeps, folder, vvp, osdi, microseconds=2.5, offset=400e-12, fine_offset=1.0, models=()):
+def settle(env, sweeps, folder, osdi, microseconds=2.5, offset=400e-12, fine_offset=1.0, models=()):
     """Behavioural oscillator and divider, transistor detector, pump and bias, logic in d_cosim.
 
     Starts from the preset codes with a frequency error of fine_offset LSB and
@@ -394,7 +390,7 @@ def _edges(wave, vdd, ref, dco_out):
 
 # TRANSISTOR RUNS
 
-def _pll_body(env, vvp, plusargs, ref_delay, folder, pump, pfd_state=None, divider_model=False):
+def _pll_body(env, plusargs, ref_delay, folder, pump, pfd_state=None, divider_model=False):
     image = cosim.build_logic(folder, plusargs, cells=dco.COARSE_CELLS)
     logic = cosim.logic_deck(os.path.relpath(image, folder), dco.COARSE_CELLS, load_c=1e-15,
                              clock_to_output=LOGIC_DELAY, counts=False)
@@ -485,7 +481,7 @@ class OpenLoop:
     whole: int          # the integer fine word that it ran at
 
 
-def open_loop(env, coarse, whole, folder, vvp, stop=40e-9, settle_time=5e-9, divider_model=False):
+def open_loop(env, coarse, whole, folder, stop=40e-9, settle_time=5e-9, divider_model=False):
     """Whole PLL on transistors with the pump off and an integer fine word.
 
     Gives the DCO frequency in place, with its real loads, bias and VP, and the
@@ -495,7 +491,7 @@ def open_loop(env, coarse, whole, folder, vvp, stop=40e-9, settle_time=5e-9, div
     folder.mkdir(parents=True, exist_ok=True)
     plusargs = {"coarse": coarse, "fine": f"{whole:.6f}", "gear": 1, "ndiv": env.ndiv, "trim": PUMP_TRIM, "hold": 1}
     step = 1 / (env.ndiv * FREF * 50)
-    body, prefix = _pll_body(env, vvp, plusargs, REF_EDGE, folder, False, divider_model=divider_model)
+    body, prefix = _pll_body(env, plusargs, REF_EDGE, folder, False, divider_model=divider_model)
     deck = write_deck(folder / "open_loop.sp", env, body, stop, step,
                       ["v(div)", "v(clk_out)", f"v({prefix}xdetector.refi)"])
     wave, seconds = simulate(deck)
@@ -522,14 +518,14 @@ class ClosedLoop:
     seconds: float
 
 
-def closed_loop(env, coarse, word, folder, vvp, ref_delay, cycles, pfd_state, divider_model=False):
+def closed_loop(env, coarse, word, folder, ref_delay, cycles, pfd_state, divider_model=False):
     """Whole PLL on transistors, locked gear, from the preset word, for cycles reference periods."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     plusargs = {"coarse": coarse, "fine": f"{word:.6f}", "gear": 1, "ndiv": env.ndiv, "trim": PUMP_TRIM}
     step = 1 / (env.ndiv * FREF * 50)
     stop = ref_delay + cycles / FREF
-    body, prefix = _pll_body(env, vvp, plusargs, ref_delay, folder, True, pfd_state, divider_model)
+    body, prefix = _pll_body(env, plusargs, ref_delay, folder, True, pfd_state, divider_model)
     probes = ["v(ref)", f"v({prefix}xdetector.refi)", "v(div)", "v(clk_out)", "v(vp)", "v(vmid)", "i(vdd_pll)"]
     deck = write_deck(folder / "closed_loop.sp", env, body, stop, step, probes)
     wave, seconds = simulate(deck)
@@ -557,10 +553,10 @@ def supply_power(wave, vdd, start, stop):
 
 def fit_and_settle(env, log=print):
     """Build the logic and model, fit the DCO at this corner and settle the behavioural loop."""
-    vvp, osdi, sweeps = _fit(env, log)
-    settled = settle(env, sweeps, env.folder / "settle", vvp, osdi)
+    osdi, sweeps = _fit(env, log)
+    settled = settle(env, sweeps, env.folder / "settle", osdi)
     _log_settled(settled, log)
-    return vvp, sweeps, settled
+    return sweeps, settled
 
 
 def fit_settle_and_open(env, log=print):
@@ -570,26 +566,26 @@ def fit_settle_and_open(env, log=print):
     settled offset moves the word by a small fraction of an LSB, and should it
     cross an integer, transistor_loop runs the open loop again at the new one.
     """
-    vvp, osdi, sweeps = _fit(env, log)
+    osdi, sweeps = _fit(env, log)
     whole = _whole(sweeps.row, env.ndiv * FREF)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settle, env, sweeps, env.folder / "settle", vvp, osdi)
-        opening = pool.submit(open_loop, env, sweeps.coarse, whole, env.folder / "open", vvp)
+        settling = pool.submit(settle, env, sweeps, env.folder / "settle", osdi)
+        opening = pool.submit(open_loop, env, sweeps.coarse, whole, env.folder / "open")
         settled, open_run = settling.result(), opening.result()
     _log_settled(settled, log)
-    return vvp, sweeps, settled, open_run
+    return sweeps, settled, open_run
 
 
 def _fit(env, log):
     target = env.ndiv * FREF
-    vvp, osdi = build(env.folder)
+    osdi = build(env.folder)
     sweeps = fit_dco(env, env.folder / "dco", target)
     model = sweeps.model
     log(f"dco fit: Tmax {model.tmax * 1e9:.4f} ns, beta {model.beta:.4f}, beta_fine {model.beta_fine:.5f}, "
         f"Kdp {model.kdp / 1e9:.3f} GHz/V, coarse {sweeps.coarse}, fine row "
         f"{sweeps.row[0] / 1e6:.2f} to {sweeps.row[-1] / 1e6:.2f} MHz, {sweeps.rows} row sweep(s) "
         f"({sweeps.seconds:.0f} s)")
-    return vvp, osdi, sweeps
+    return osdi, sweeps
 
 
 def _log_settled(settled, log):
@@ -619,7 +615,7 @@ def reference_delay(open_run):
     return delay
 
 
-def transistor_loop(env, vvp, sweeps, settled, folder, cycles, divider_model=False, log=print, open_run=None):
+def transistor_loop(env, sweeps, settled, folder, cycles, divider_model=False, log=print, open_run=None):
     """Preset the transistor loop from the settled word, calibrated in place, and run it with a phase step.
 
     The settled word is turned into the frequency offset that the behavioural
@@ -634,7 +630,7 @@ def transistor_loop(env, vvp, sweeps, settled, folder, cycles, divider_model=Fal
     offset = row_frequency(model_row, settled.word) - target
     whole = _whole(sweeps.row, target + offset)
     if open_run is None or open_run.whole != whole:
-        open_run = open_loop(env, sweeps.coarse, whole, folder / "open", vvp, divider_model=divider_model)
+        open_run = open_loop(env, sweeps.coarse, whole, folder / "open", divider_model=divider_model)
     row = sweeps.row + (open_run.frequency - sweeps.row[whole])
     word = word_for(row, target + offset)
     delay = reference_delay(open_run)
@@ -642,7 +638,7 @@ def transistor_loop(env, vvp, sweeps, settled, folder, cycles, divider_model=Fal
         f"on dco_core alone; preset word {word:.4f} for {offset / 1e3:+.1f} kHz, reference delay "
         f"{delay * 1e9:.3f} ns ({open_run.seconds:.0f} s)")
     idle = pfd_idle(env, folder / "closed", open_run.div_high)
-    run = closed_loop(env, sweeps.coarse, word, folder / "closed", vvp, delay, cycles, idle, divider_model)
+    run = closed_loop(env, sweeps.coarse, word, folder / "closed", delay, cycles, idle, divider_model)
     start_error = run.div_edges[0] - run.ref_edges[0]
     if not 0 <= start_error < 0.5 / FREF:
         raise RunFailed(f"the first divided edge is {start_error * 1e9:.2f} ns from the first reference edge")

@@ -26,12 +26,12 @@ def log(text):
 
 def main():
     env = loop.Environment.from_signoff(os.environ)
-    vvp, osdi = loop.build(env.folder)
+    osdi = loop.build(env.folder)
     sweeps = loop.fit_dco(env, env.folder / "dco", env.ndiv * loop.FREF)
 
     # BEHAVIOURAL OSCILLATOR AND DIVIDER
     for name, models in SETTLING_STEPS:
-        settled = loop.settle(env, sweeps, env.folder / name, vvp, osdi, models=models)
+        settled = loop.settle(env, sweeps, env.folder / name, osdi, models=models)
         log(f"{name}: {settled.locked} locked cycles, static error {settled.static_error * 1e12:.1f} ps, "
             f"fine word {settled.word:.4f} ({settled.seconds:.0f} s)")
         print(f"{name}_locked_cycles = {settled.locked}")
@@ -39,7 +39,7 @@ def main():
 
     # OSCILLATOR ON TRANSISTORS
     for name, divider_model in (("dco", True), ("divider", False)):
-        run, start_error = loop.transistor_loop(env, vvp, sweeps, settled, env.folder / name, CYCLES,
+        run, start_error = loop.transistor_loop(env, sweeps, settled, env.folder / name, CYCLES,
                                                 divider_model=divider_model, log=log)
         locked = measure.locked_cycles(run.ref_edges, run.div_edges, run.dco_edges, env.ndiv)
         static = measure.static_error(run.ref_edges, run.div_edges, last=10)

@@ -21,8 +21,8 @@ def log(text):
 
 def main():
     env = loop.Environment.from_signoff(os.environ)
-    vvp, sweeps, settled, open_run = loop.fit_settle_and_open(env, log)
-    run, start_error = loop.transistor_loop(env, vvp, sweeps, settled, env.folder, CYCLES, log=log,
+    sweeps, settled, open_run = loop.fit_settle_and_open(env, log)
+    run, start_error = loop.transistor_loop(env, sweeps, settled, env.folder, CYCLES, log=log,
                                             open_run=open_run)
     errors = measure.phase_errors(run.ref_edges, run.div_edges)
     locked = measure.locked_cycles(run.ref_edges, run.div_edges, run.dco_edges, env.ndiv)

@@ -9,7 +9,7 @@ from aaric import loop  # noqa: E402
 
 def main():
     env = loop.Environment.from_signoff(os.environ)
-    _, _, settled = loop.fit_and_settle(env, log=lambda text: print(text, flush=True))
+    _, settled = loop.fit_and_settle(env, log=lambda text: print(text, flush=True))
     print(f"start_error_ps = {settled.start_error * 1e12:.1f}")
     print(f"static_error_ps = {settled.static_error * 1e12:.1f}")
     print(f"locked_cycles = {settled.locked}")
