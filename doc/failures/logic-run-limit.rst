@@ -11,6 +11,6 @@ lost lock in each drift case and in one new-N case while the divided count was
 still right.
 
 Fix: a run must reach 64 decisions, four times the limit cycle's half period,
-to lose lock. A real frequency step is still seen soon: the ``lost`` cases of
-the logic bench lose lock 1.28 to 1.34 us after a 4% step and lock again 7.7 to
-9.0 us after it.
+to lose lock. A real frequency step is still seen soon: in the clean-clone run
+of bf28f16 named in the README, the ``lost`` cases of the logic bench lose lock
+1.28 to 1.34 us after a 4% step and lock again 7.7 to 9.0 us after it.

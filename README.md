@@ -13,7 +13,7 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 84158be on 2026-12-22 (`signoff run signoff/aaric.toml` inside `make test`, logs in `build/signoff/aaric`), which took 39 minutes and ended in SIGNOFF OPEN, with the planted logic fault caught. Every analog figure is from the schematic, with junction areas and estimated wire loads, and the settling run has the behavioural DCO and divider in place of theirs. The settling and transistor loop runs co-simulate the whole logic (`aaric_logic`) in d_cosim, started in manual mode from the preset band and word. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz).
+The figures below come from one run of `.ci/run` on a clean clone of commit bf28f16 on 2026-12-22 (`signoff run signoff/aaric.toml` inside `make test`, logs in `build/signoff/aaric`), which took 37 minutes and ended in SIGNOFF OPEN, with the planted logic fault caught. Every analog figure is from the schematic, with junction areas and estimated wire loads, and the settling run has the behavioural DCO and divider in place of theirs. The settling and transistor loop runs co-simulate the whole logic (`aaric_logic`) in d_cosim, started in manual mode from the preset band and word. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz).
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 | `make bringup` | the bring-up ladder at typical, one block more on transistors at each step (results in `doc/bringup.rst`) |
 | `make plots` | the tuning curves in `doc/tuning_curves.png`, from the dco runs that `make test` leaves behind |
 
-`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`. In the run above it took 39 minutes on 8 cores, over the 30 minutes that CI aims at and under the 60 minutes that it must keep. Most of it is the `loop` bench, whose corners took 28 to 29 minutes each (of the 40 that the configuration gives it) with the other benches beside them, starting about 6 and 9 minutes into the run. The bench logs the time of a reference period of its transistor run (47.4 to 55.0 s in that run), and the run length of 20 periods was chosen from those times. The `logic` bench runs its 69 Icarus cases on every core and takes about 40 s on an otherwise idle machine (about 4 CPU-minutes). Each ngspice run of the whole ring holds about 1.34 GB; in the earlier run of a7fc9b2 the memory in use on the machine, read every 10 s, peaked at 15.7 GB of its 23 GB, and it was not read in this one.
+`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`. In the run above it took 37 minutes on 8 cores, over the 30 minutes that CI aims at and under the 60 minutes that it must keep. Most of it is the `loop` bench, whose corners took 26 to 28 minutes each (of the 40 that the configuration gives it) with the other benches beside them, starting about 6 and 9 minutes into the run. The bench logs the time of a reference period of its transistor run (46.1 to 53.4 s in that run), and the run length of 20 periods was chosen from those times. The `logic` bench runs its 69 Icarus cases on every core and takes about 40 s on an otherwise idle machine (about 4 CPU-minutes). Each ngspice run of the whole ring holds about 1.34 GB; in the earlier run of a7fc9b2 the memory in use on the machine, read every 10 s, peaked at 15.7 GB of its 23 GB, and it was not read in this one.
 
 ## Layout
 
