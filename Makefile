@@ -5,7 +5,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all netlists models cosim synth-check dco-params rtl-test sim bringup plots pytest test clean
+.PHONY: all netlists models cosim synth-check dco-params trims rtl-test sim bringup plots pytest test clean
 
 all: netlists models cosim synth-check
 
@@ -49,6 +49,14 @@ $(BUILD)/logic/aaric_logic.synth.log: $(RTL)
 dco-params:
 	$(PYTHON) -m aaric.twin $(DCO_RUN) "$(RUN_NAME)"
 
+# Regenerate the pump trim table from the model bench at the three corners, N = 10 and 15:
+#   make trims RUN_NAME="..."
+CORNERS := ss_125C_1v71,tt_027C_1v80,ff_n40C_1v89
+
+trims: all
+	signoff sim signoff/aaric.toml model --corner $(CORNERS) --at ndiv=10,15 -j 6 --out $(BUILD)/trims
+	$(PYTHON) -m aaric.trims $(BUILD)/trims/spec/model "$(RUN_NAME)"
+
 $(BUILD)/model/%_tb.vvp: tb/%_tb.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s $*_tb -o $@ $^
@@ -84,6 +92,7 @@ bringup: all
 # Plots from the runs that make test leaves behind
 plots:
 	$(PYTHON) -m aaric.plots tuning build/signoff/aaric/spec/dco/*/dco_table.csv doc/tuning_curves.png
+	cp build/signoff/aaric/spec/model/$(TYPICAL)_ndiv_15/phase_noise.png doc/phase_noise.png
 
 clean:
 	rm -rf $(BUILD)

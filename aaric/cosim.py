@@ -27,9 +27,11 @@ def build_logic(folder, presets, cells=255):
     """Compile cosim_top, the whole logic in manual mode, for d_cosim.
 
     presets holds coarse, fine (word in LSB), gear (1 starts at the lock gain),
-    trim, ndiv and, optionally, hold (1 keeps the pump off and the word frozen).
-    They are reset values of the logic, so each set is its own image, compiled
-    into folder as logic.vvp.
+    trim, ndiv and, optionally, hold (1 keeps the pump off and the word frozen),
+    manual (0 starts from reset with the bias settle and band search), settle
+    (reference cycles of bias settle) and trims (the 32-bit trim table, which
+    replaces trim in every band group). They are reset values of the logic, so
+    each set is its own image, compiled into folder as logic.vvp.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -45,7 +47,11 @@ def build_logic(folder, presets, cells=255):
         "TRIM": int(presets["trim"]),
         "NDIV": int(presets["ndiv"]),
         "OPEN_LOOP": int(bool(int(presets.get("hold", 0)))),
+        "MANUAL": int(bool(int(presets.get("manual", 1)))),
+        "SETTLE": int(presets.get("settle", 0)),
     }
+    if "trims" in presets:
+        parameters["TRIMS"] = int(presets["trims"])
     flags = [f"-Pcosim_top.{name}={value}" for name, value in parameters.items()]
     _run(["iverilog", "-g2012", "-Wno-timescale", "-s", "cosim_top", *flags,
           "-o", str(target), *map(str, RTL)], "iverilog")
@@ -146,7 +152,7 @@ def logic_deck(vvp, cells, source_r=1e3, load_c=2e-15, bridge_delay=20e-12, edge
     slices = " ".join(_nodes("d_ce", range(SLICE_BITS * (s + 1) - 1, SLICE_BITS * s - 1, -1))
                       for s in range(SLICES))
     outputs = (f"{_nodes('d_fe', range(FINE_CELLS - 1, -1, -1))} {slices} "
-               f"{_nodes('d_', CONTROL)} {_nodes('d_fw', range(15, -1, -1))} d_gear d_clamped")
+               f"{_nodes('d_', CONTROL)} {_nodes('d_fw', range(15, -1, -1))} d_lock d_gear d_clamped")
     lines = [
         "* LOGIC",
         "alogic_in [ref div early ck4 rst_n] [d_ref d_div d_early d_ck4 d_rst_n] logic_in",
@@ -158,7 +164,7 @@ def logic_deck(vvp, cells, source_r=1e3, load_c=2e-15, bridge_delay=20e-12, edge
         "* ENABLE LINES",
     ]
     lines_in = [f"d_fe{k}" for k in range(FINE_CELLS)] + [f"d_ce{k}" for k in range(cells)]
-    lines_in += [f"d_{name}" for name in CONTROL]
+    lines_in += [f"d_{name}" for name in CONTROL] + ["d_lock"]
     lines_out = [name[2:] + "_s" for name in lines_in]
     # One dac_bridge of about 200 ports or more fails in ngspice with a negative
     # realloc, so the lines go through bridges of 32.

@@ -255,20 +255,66 @@ def prior_for(process, vdd, temp):
     return Prior(base.tmax / speed, base.beta, base.beta_fine)
 
 
-def plan_codes(prior, target=750e6, margin=0.04):
+def plan_codes(curve, target=750e6, margin=0.04):
     """Codes for one sweep: every band from just below 475 MHz to just above
     790 MHz, code 0, the middle and the top, every cell on, the fine row at
-    the band nearest the target, and VP steps of 100 mV there."""
-    curve = [prior.frequency(Code(k)) for k in range(COARSE_CELLS + 1)]
-    below = [k for k in range(COARSE_CELLS + 1) if curve[k] <= BAND_LOW * (1 - margin)]
-    above = [k for k in range(COARSE_CELLS + 1) if curve[k] >= BAND_HIGH * (1 + margin)]
+    the band nearest the target, and VP steps of 100 mV there.
+
+    curve is a Prior or a Curve. Raises ValueError when it can't reach down
+    to 475 MHz or up to 790 MHz.
+    """
+    frequency = [curve.frequency(Code(k)) for k in range(COARSE_CELLS + 1)]
+    if frequency[0] > BAND_LOW:
+        raise ValueError(f"every cell off runs at {frequency[0] / 1e6:.1f} MHz, above 475 MHz")
+    if frequency[-1] < BAND_HIGH:
+        raise ValueError(f"every cell on runs at {frequency[-1] / 1e6:.1f} MHz, below 790 MHz")
+    below = [k for k in range(COARSE_CELLS + 1) if frequency[k] <= BAND_LOW * (1 - margin)]
+    above = [k for k in range(COARSE_CELLS + 1) if frequency[k] >= BAND_HIGH * (1 + margin)]
     window = list(range(max(below, default=0), min(above, default=COARSE_CELLS) + 1))
     coarse = sorted(set(window) | {0, COARSE_CELLS // 2, COARSE_CELLS})
-    centre = min(window, key=lambda k: abs(curve[k] - target))
+    centre = min(window, key=lambda k: abs(frequency[k] - target))
     codes = [Code(k) for k in coarse] + [Code(COARSE_CELLS, FINE_CELLS)]
     codes += [Code(centre, j) for j in range(1, FINE_CELLS + 1)]
     codes += [Code(centre, 0, -0.1), Code(centre, 0, 0.1)]
     return codes, window, centre
+
+
+# PLANNING FROM A FIRST SWEEP
+
+# Code 0 and every cell on fix Tmax and Q, and the codes between hold the
+# planned curve within about 1% from 475 to 790 MHz. Code 0 takes one of two
+# runs alone, and the others fit beside it in the same time.
+FIRST_CODES = (0, 48, 96, COARSE_CELLS // 2, 192, COARSE_CELLS)
+
+
+@dataclass(frozen=True)
+class Curve:
+    """Coarse curve planned from measured codes: the fitted period equation,
+    scaled between neighbouring measured codes to pass through each of them."""
+    model: Fit
+    codes: tuple  # measured coarse codes, ascending
+    scale: tuple  # measured over fitted frequency at each
+
+    def frequency(self, code):
+        ratio = np.interp(code.coarse, self.codes, self.scale)
+        return float(ratio * self.model.frequency(code.coarse, code.fine))
+
+
+def first_codes():
+    return [Code(k) for k in FIRST_CODES]
+
+
+def plan_curve(table, rows=ROWS):
+    """Curve from a table of (Code, frequency in Hz) that holds at least code
+    0, every cell on and one code between, at fine 0 and VP at mid-rail.
+
+    The fine cell is taken at a quarter of the matrix cell, which only sizes
+    the dwell of the fine row.
+    """
+    tmax, beta, q = fit_coarse(table, rows)
+    model = Fit(tmax, beta, q, beta / 4, 0.0, Code(0), rows)
+    measured = sorted((code.coarse, f) for code, f in _check_table(table) if code.fine == 0 and code.vp == 0.0)
+    return Curve(model, tuple(k for k, _ in measured), tuple(f / model.frequency(k) for k, f in measured))
 
 
 # DECK

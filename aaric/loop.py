@@ -180,18 +180,22 @@ def _sources(env, ref_delay):
     ]
 
 
-def _oscillator_model(model, ndiv, phase0):
-    return [
+def _oscillator_model(model, ndiv, phase0, div_delay=0.0):
+    lines = [
         "* OSCILLATOR AND DIVIDER MODEL",
-        "ndco n1 n2 n3 n4 n5 m1 m2 m3 m4 m5 vp vmid out div ck4_dco ph dco",
+        f"ndco n1 n2 n3 n4 n5 m1 m2 m3 m4 m5 vp vmid out {'div_tap' if div_delay else 'div'} ck4_dco ph dco",
         f".model dco dco tmax={model.tmax:.9e} beta={model.beta:.6g} beta_fine={model.beta_fine:.6g} "
         f"kdp={model.kdp:.6g} ndiv={ndiv} vdd={{vdd}} phase0={phase0:.6f}",
         "cout out 0 50f",
         "cdiv div 0 20f",
         "rck4 ck4_dco ck4 200",
         "cck4 ck4 0 10f",
-        "",
     ]
+    if div_delay:
+        # The divider's delay is a line matched to the model's 100-ohm output and
+        # open at its end, because OpenVAF's absdelay compiles but is wrong.
+        lines.append(f"tdivider div_tap 0 div 0 z0=100 td={div_delay:.6e}")
+    return lines + [""]
 
 
 def _detector(models=()):
@@ -270,7 +274,7 @@ def _pll(vdd, pump, trim, ndiv, divider_model=False):
     return lines, prefix
 
 
-def write_deck(path, env, body, stop, step, probes, vcd=None, osdi=None):
+def write_deck(path, env, body, stop, step, probes, vcd=None, osdi=None, stop_when=None):
     lines = [
         f"AARIC loop, N = {env.ndiv}",
         f".include {env.header}",
@@ -289,6 +293,7 @@ def write_deck(path, env, body, stop, step, probes, vcd=None, osdi=None):
         # with edges within a picosecond of it over 70 ns.
         "option method=trap klu",
         f"save {' '.join(probes)}",
+        *([f"stop when {stop_when}"] if stop_when else []),
         f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -329,19 +334,24 @@ class Settled:
     word: float
     gear_at: float
     seconds: float
+    errors: np.ndarray = None   # phase error at each reference edge from the first that the pump acts on
 
 
-def settle(env, sweeps, folder, osdi, microseconds=2.5, offset=400e-12, fine_offset=1.0, models=()):
+def settle(env, sweeps, folder, osdi, microseconds=2.5, offset=400e-12, fine_offset=1.0, models=(),
+           gear=0, trim=PUMP_TRIM, detector=None, div_delay=0.0, word=None):
     """Behavioural oscillator and divider, transistor detector, pump and bias, logic in d_cosim.
 
-    Starts from the preset codes with a frequency error of fine_offset LSB and
-    the divided edge offset after the reference edge at which the pump starts.
-    The detector blocks named in models run as their behavioural stand-ins.
+    Starts from the preset codes with a frequency error of fine_offset LSB (or
+    from word) and the divided edge offset after the reference edge at which
+    the pump starts. The detector blocks named in models run as their
+    behavioural stand-ins, and detector, where given, replaces the detector's
+    lines whole.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = env.ndiv * FREF
-    word = word_for(sweeps.row, target) + fine_offset
+    if word is None:
+        word = word_for(sweeps.row, target) + fine_offset
     start = row_frequency(sweeps.row, min(word, dco.FINE_CELLS))
     integer_frequency = sweeps.row[int(word)]
 
@@ -349,16 +359,17 @@ def settle(env, sweeps, folder, osdi, microseconds=2.5, offset=400e-12, fine_off
     # integer preset until the modulator takes the word launched at LAUNCH_EDGE
     # two to three fout/4 cycles later. The pump first acts at PUMP_EDGE.
     word_at = REF_EDGE + (LAUNCH_EDGE - 1) / FREF + 2.5 * 4 / start + LOGIC_DELAY
-    edge = REF_EDGE + (PUMP_EDGE - 1) / FREF + 100e-12 + offset
+    edge = REF_EDGE + (PUMP_EDGE - 1) / FREF + 100e-12 + offset - div_delay
     phase = (LOGIC_DELAY / sweeps.model.tmax + integer_frequency * (word_at - LOGIC_DELAY)
              + start * (edge - word_at))
     phase0 = -phase % env.ndiv
 
-    plusargs = {"coarse": sweeps.coarse, "fine": f"{word:.6f}", "gear": 0, "ndiv": env.ndiv, "trim": PUMP_TRIM}
+    plusargs = {"coarse": sweeps.coarse, "fine": f"{word:.6f}", "gear": gear, "ndiv": env.ndiv, "trim": trim}
     image = cosim.build_logic(folder, plusargs, cells=dco.COARSE_CELLS)
     logic = cosim.logic_deck(os.path.relpath(image, folder), dco.COARSE_CELLS, clock_to_output=LOGIC_DELAY)
     body = (_sources(env, REF_EDGE) + logic.splitlines()
-            + _oscillator_model(sweeps.model, env.ndiv, phase0) + _detector(models))
+            + _oscillator_model(sweeps.model, env.ndiv, phase0, div_delay)
+            + (detector if detector is not None else _detector(models)))
     step = 1 / (target * 50)
     deck = write_deck(folder / "settle.sp", env, body, microseconds * 1e-6, step,
                       ["v(ref)", "v(div)", "v(out)", "v(vp)", "v(cp_en)", "v(refi)"],
@@ -375,7 +386,8 @@ def settle(env, sweeps, folder, osdi, microseconds=2.5, offset=400e-12, fine_off
         raise RunFailed("the fine word was not traced over the last microsecond")
     return Settled(locked=measure.locked_cycles(ref_edges, div_edges, dco_edges, env.ndiv),
                    start_error=errors[first], static_error=measure.static_error(ref_edges, div_edges, last=20),
-                   word=float(np.mean(final)), gear_at=geared[0] if geared else math.nan, seconds=seconds)
+                   word=float(np.mean(final)), gear_at=geared[0] if geared else math.nan, seconds=seconds,
+                   errors=errors[first:])
 
 
 def _edges(wave, vdd, ref, dco_out):
@@ -559,21 +571,25 @@ def fit_and_settle(env, log=print):
     return sweeps, settled
 
 
-def fit_settle_and_open(env, log=print):
+def fit_settle_and_open(env, log=print, beside=None):
     """As fit_and_settle, with the open-loop run of the transistor PLL beside the settling run.
 
     The open-loop run takes the integer part of the word for the target. The
     settled offset moves the word by a small fraction of an LSB, and should it
     cross an integer, transistor_loop runs the open loop again at the new one.
+    A function beside, given env and log, runs in the same pool, and its
+    result is returned last.
     """
     osdi, sweeps = _fit(env, log)
     whole = _whole(sweeps.row, env.ndiv * FREF)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settle, env, sweeps, env.folder / "settle", osdi)
         opening = pool.submit(open_loop, env, sweeps.coarse, whole, env.folder / "open")
+        other = pool.submit(beside, env, log) if beside else None
         settled, open_run = settling.result(), opening.result()
+        result = other.result() if other else None
     _log_settled(settled, log)
-    return sweeps, settled, open_run
+    return (sweeps, settled, open_run, result) if beside else (sweeps, settled, open_run)
 
 
 def _fit(env, log):

@@ -1,3 +1,4 @@
+import resource
 import subprocess
 import time
 from pathlib import Path
@@ -33,3 +34,9 @@ def run(deck, log=None):
     if result.returncode != 0:
         raise Failed(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
     return text, seconds
+
+
+def cpu_seconds():
+    """CPU time of every child process that has finished, ngspice and compilers alike."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from aaric import dco, measure  # noqa: E402
+from aaric import dco, measure, ngspice  # noqa: E402
 
 TARGET = 750e6
 TOLERANCE = 3e6          # Hz, largest miss of TARGET that still counts as 750 MHz
@@ -262,5 +262,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {ngspice.cpu_seconds():.0f}")
     except (BenchFailed, ValueError) as error:
         sys.exit(f"buffer bench: {error}")

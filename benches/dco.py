@@ -32,33 +32,63 @@ def environment():
 RUNS = 2
 
 
+def log_table(codes, table, power):
+    for code in codes:
+        log(f"  coarse {code.coarse:3d} fine {code.fine:2d} vp {code.vp:+.2f} V: "
+            f"{table[code] / 1e6:8.2f} MHz {power[code] * 1e3:6.2f} mW")
+
+
 def code_sweep(env):
     vdd, temp = float(env["vdd"]), float(env["temp"])
     prior = dco.prior_for(env["process"], vdd, temp)
-    codes, window, centre = dco.plan_codes(prior)
+    started = time.monotonic()
+
+    # First sweep and band plan
+    try:
+        first = dco.sweep(env["header"], env["netlist"], Path(env["dir"]) / "first", vdd, dco.first_codes(),
+                          guess=prior.frequency, runs=RUNS)
+    except (ValueError, RuntimeError) as error:
+        sys.exit(f"first sweep failed: {error}")
+    log(f"first sweep: {time.monotonic() - started:.1f} s ({first.seconds:.1f} s in ngspice over "
+        f"{len(first.decks)} runs side by side)")
+    table = dict(zip(first.codes, first.frequency))
+    power = dict(zip(first.codes, first.power))
+    log_table(first.codes, table, power)
+    try:
+        curve = dco.plan_curve(list(table.items()))
+        codes, window, centre = dco.plan_codes(curve)
+    except ValueError as error:
+        sys.exit(f"no band window can be planned: {error}")
+    log(f"planned curve: Tmax {curve.model.tmax * 1e9:.4f} ns, beta {curve.model.beta:.4f}, "
+        f"Q {curve.model.q:.1f}, scaled by {min(curve.scale):.3f} to {max(curve.scale):.3f} between codes")
     log(f"corner {env['corner']}: {len(codes)} codes, band window {window[0]} to {window[-1]}, "
         f"fine row and VP steps at {centre}")
 
-    started = time.monotonic()
-    result = dco.sweep(env["header"], env["netlist"], env["dir"], vdd, codes, guess=prior.frequency, runs=RUNS)
-    log(f"run time: {time.monotonic() - started:.1f} s ({result.seconds:.1f} s in ngspice over "
-        f"{len(result.decks)} runs side by side)")
+    # Code sweep
+    # Codes of the first sweep outside the window are not run again, except
+    # every cell on, which settles the ring ahead of the full fine row.
+    again = [code for code in codes
+             if code not in table or code.coarse in window or code.coarse == dco.COARSE_CELLS]
+    swept = time.monotonic()
+    result = dco.sweep(env["header"], env["netlist"], env["dir"], vdd, again, guess=curve.frequency, runs=RUNS)
+    log(f"run time: {time.monotonic() - swept:.1f} s ({result.seconds:.1f} s in ngspice over "
+        f"{len(result.decks)} runs side by side), {time.monotonic() - started:.1f} s with the first sweep")
 
-    table = dict(zip(result.codes, result.frequency))
-    power = dict(zip(result.codes, result.power))
+    table.update(zip(result.codes, result.frequency))
+    power.update(zip(result.codes, result.power))
+    order = codes + [code for code in first.codes if code not in codes]
+    log_table(order, table, power)
     rows = ["coarse,fine,vp_offset_v,frequency_mhz,power_mw"]
-    for code in result.codes:
-        log(f"  coarse {code.coarse:3d} fine {code.fine:2d} vp {code.vp:+.2f} V: "
-            f"{table[code] / 1e6:8.2f} MHz {power[code] * 1e3:6.2f} mW")
+    for code in order:
         rows.append(f"{code.coarse},{code.fine},{code.vp:.3f},{table[code] / 1e6:.4f},{power[code] * 1e3:.4f}")
     (Path(env["dir"]) / "dco_table.csv").write_text("\n".join(rows) + "\n")
 
     # Band window must bracket 475 to 790 MHz
     low, high = table[dco.Code(window[0])], table[dco.Code(window[-1])]
     if low > dco.BAND_LOW and window[0] != 0:
-        sys.exit(f"band window starts at {low / 1e6:.1f} MHz, above 475 MHz: the prior is stale")
+        sys.exit(f"band window starts at {low / 1e6:.1f} MHz, above 475 MHz: the planned curve is off")
     if high < dco.BAND_HIGH and window[-1] != dco.COARSE_CELLS:
-        sys.exit(f"band window ends at {high / 1e6:.1f} MHz, below 790 MHz: the prior is stale")
+        sys.exit(f"band window ends at {high / 1e6:.1f} MHz, below 790 MHz: the planned curve is off")
     largest, at = dco.largest_step(table, window)
     log(f"largest coarse step {largest / 1e6:.2f} MHz, from code {at} to {at + 1}")
 
@@ -203,3 +233,4 @@ if __name__ == "__main__":
         sys.exit(f"usage: {sys.argv[0]} [sizing]")
     else:
         code_sweep(settings)
+    print(f"cpu_s = {ngspice.cpu_seconds():.0f}")

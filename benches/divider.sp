@@ -203,5 +203,6 @@ echo div_fmax_n15_mhz = $&fmax_15
 echo div_fmax_n10_mhz = $&fmax_10
 echo div_fmax_mhz = $&fmax
 echo div_fmax_margin = $&margin
+rusage time
 .endc
 .end

@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from aaric import dco  # noqa: E402
+from aaric import dco, ngspice  # noqa: E402
 
 CORNERS = ROOT / "tests" / "cases" / "logic" / "dco_corners.csv"
 FILES = ROOT / "rtl" / "aaric_logic.f"
@@ -194,3 +194,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    print(f"cpu_s = {ngspice.cpu_seconds():.0f}")

@@ -2,9 +2,11 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from aaric import loop, measure  # noqa: E402
+from aaric import blocks, loop, measure, model, ngspice, response  # noqa: E402
 
 # Reference periods of the transistor run. A period took 45 to 58 s of ngspice
 # time with the three corners and the settling bench running side by side,
@@ -21,10 +23,22 @@ def log(text):
 
 def main():
     env = loop.Environment.from_signoff(os.environ)
-    sweeps, settled, open_run = loop.fit_settle_and_open(env, log)
+    sweeps, settled, open_run, stand_ins = loop.fit_settle_and_open(env, log, beside=model.fit_blocks)
     run, start_error = loop.transistor_loop(env, sweeps, settled, env.folder, CYCLES, log=log,
                                             open_run=open_run)
     errors = measure.phase_errors(run.ref_edges, run.div_edges)
+
+    # Model on the same step, from the settled word at the same trim
+    step = model.phase_step(env, sweeps, stand_ins, env.folder / "model_step", env.folder / "dco.osdi",
+                            loop.PUMP_TRIM, step=start_error, word=settled.word)
+    recorded = errors[np.isfinite(errors)]
+    transistors = response.fit_decay(recorded)
+    same = response.fit_decay(step.errors[:recorded.size])
+    agreement = response.agreement_pct(same.g, transistors.g)
+    log(f"phase-step correction a cycle over the {recorded.size} cycles of the transistor run: transistors "
+        f"{transistors.g:.4f} over {transistors.cycles} cycles (noise {transistors.noise * 1e12:.1f} ps), model "
+        f"{same.g:.4f} over {same.cycles} cycles from {step.start_error * 1e12:.1f} ps ({step.seconds:.0f} s)")
+    log("model phase error at the flop, ps: " + " ".join(f"{e * 1e12:.0f}" for e in step.errors))
     locked = measure.locked_cycles(run.ref_edges, run.div_edges, run.dco_edges, env.ndiv)
     static = measure.static_error(run.ref_edges, run.div_edges, last=10)
     # The spur fit keeps the last whole multiple of 12 cycles, so it gets one cycle more.
@@ -40,11 +54,13 @@ def main():
     print(f"static_error_ps = {static * 1e12:.1f}")
     print(f"spur_dbc = {spur:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"agreement_pct = {agreement:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (loop.RunFailed, ValueError) as error:
+        print(f"cpu_s = {ngspice.cpu_seconds():.0f}")
+    except (loop.RunFailed, ValueError, response.BadRecord, blocks.FitFailed) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

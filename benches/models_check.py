@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from aaric.detector_offset import (decision_delay, edge_skews, levels_at,  # noqa: E402
                                    window_integrals, zero_crossing)
+from aaric import ngspice  # noqa: E402
 from aaric.measure import crossings, read_wrdata  # noqa: E402
 
 PERIOD = 20e-9
@@ -284,6 +285,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {ngspice.cpu_seconds():.0f}")
     except (RuntimeError, ValueError, KeyError) as error:
         print(f"models check failed: {error}", file=sys.stderr)
         sys.exit(1)

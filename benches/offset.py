@@ -145,6 +145,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {ngspice.cpu_seconds():.0f}")
     except (RuntimeError, ValueError, KeyError) as error:
         print(f"offset bench failed: {error}", file=sys.stderr)
         sys.exit(1)

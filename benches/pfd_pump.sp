@@ -107,5 +107,6 @@ let band = 0.01*half
 meas tran vmid_settled when vmid_distance=band cross=last
 let vmid_settle_ns = (vmid_settled - 50n)*1e9
 echo vmid_settle_ns = $&vmid_settle_ns
+rusage time
 .endc
 .end

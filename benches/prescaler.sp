@@ -188,5 +188,6 @@ let margin = fpass / fvisit
 let fmax = fpass / 1e6
 echo fmax_mhz = $&fmax
 echo fmax_margin = $&margin
+rusage time
 .endc
 .end

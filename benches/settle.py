@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from aaric import loop  # noqa: E402
+from aaric import loop, ngspice  # noqa: E402
 
 
 def main():
@@ -18,6 +18,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {ngspice.cpu_seconds():.0f}")
     except (loop.RunFailed, ValueError) as error:
         print(f"settle bench failed: {error}", file=sys.stderr)
         sys.exit(1)

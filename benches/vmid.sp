@@ -126,5 +126,6 @@ echo vmid_settle_ns = $&settle_ns
 echo vmid_enable_mv = $&enable_mv
 echo vmid_enable_settle_ns = $&enable_settle_ns
 echo vmid_offset_mv = $&offset_mv
+rusage time
 .endc
 .end

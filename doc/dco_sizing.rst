@@ -266,8 +266,11 @@ the spread coming from the load of other jobs).
 Not run
 -------
 
-- The crossings of the corners (slow and cold, fast and hot at low supply)
-  and mismatch have not been run on the DCO.
+- Mismatch has not been run on the DCO. The dco bench has been run at the
+  crossings of the range (slow and cold, fast and hot at low supply, and the
+  passives against the transistors), where every dco row was met, and the
+  note "Crossings of the operating range" (section DCO core) records those
+  runs. The dco_sizing bench was not run at them.
 - Nothing here is extracted. The wire estimates go when the core is drawn.
 - The share and linearity of the proportional cells come from the dco_sizing
   bench only, and no row holds them.

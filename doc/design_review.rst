@@ -118,6 +118,50 @@ First review
        above the frequency to which the divider and prescaler rows are run
        (1.2, 1.6 and 2.0 GHz). The flow's timing of the fout/4 domain is
        pending with the flow.
+   * - 12
+     - Today's benches take about 200 CPU-minutes, and a ngspice model of
+       about 100 s a simulated microsecond makes 36 cold starts of the logic
+       bench 360 CPU-minutes, over 80 minutes on 8 cores and over 5 hours on
+       2, against the 120 minutes after which a landing is refused.
+     - serious
+     - Each bench prints its ngspice CPU time, and the README keeps a table
+       with a 2-core estimate. The logic bench sweeps N, corners and phases
+       on the Icarus twin. The agreement row uses the loop bench's own
+       transistor run, and cold starts stop at the lock flag.
+     - Python benches print ``cpu_s`` (CPU time of their child processes)
+       and the decks end with ngspice's ``rusage time``. The ``model``
+       bench's cold start stops at the lock flag and costs about 22 s of
+       ngspice time a simulated microsecond (tt, N = 15). CPU_TABLE_RUN
+   * - 13
+     - Resizing the ring after extraction costs power: 62 rows of the same
+       cell raise all-on at ss only to about 1.3 GHz, and at an extraction
+       factor of 0.45 the core's power grows from 6.55 to 14.6 mW.
+     - serious
+     - The drawn core starts from one extracted stage slice, measures k, and
+       sizes the cell from it with the power row checked. The logic and model
+       take every DCO figure from the code sweep at run time.
+     - Pending with the drawn core (``signoff/pending``).
+   * - 14
+     - After a 300 ps step the error decays as (1 − g)^n. With g = 0.39 on
+       transistors and 0.25 in the model, a per-cycle comparison passes at
+       20% while the bandwidths are 4.0 and 2.3 MHz.
+     - serious
+     - Agreement is the relative difference of the fitted per-cycle
+       correction g of the model against the transistors, over the smaller
+       of the two.
+     - ``tests/test_response.py``: 0.30 against 0.25 reads 20% in both
+       orders, the review's 0.39 against 0.25 reads 56%, and a record that is
+       short, holds a NaN, starts at zero, grows or lies in the noise fails.
+       Row ``agreement`` of the ``loop`` bench at the three corners.
+       AGREEMENT_RUN
+   * - 15
+     - Capacitance-only extraction can't see a stage net's resistance: 180 Ω
+       of minimum met2 to 190 fF adds about 17 ps to a 127 ps stage, so the
+       ring runs about 13% slower than its extraction.
+     - serious
+     - Stage nets and OUT in met2 or above with a path resistance under
+       about 60 Ω, recorded in the layout note and printed by the ring bench.
+     - Pending with the drawn core (``signoff/pending``).
 
 Second review
 -------------
@@ -180,3 +224,57 @@ Second review
        15 us.
      - The ``logic`` bench's cold starts at N = 10 to 15, three corners and
        three starting phases, each to lock within 15 us (in place).
+
+Third review: the integral path's gearing
+-----------------------------------------
+
+The gain of the integral path was changed after the loop model flagged lock
+late at the fast corner (``doc/failures/model-gear-change.rst``). One reviewer
+read the specification and the changed plan only, and worked the cases with a
+behavioural model of the sampled loop in Python, with no circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A decision flipped by noise counts as a reversal. At a middle gear of
+       k = 6 the swing is only ±4 to 40 ps, so a flip can fall anywhere in
+       it, and one flip in each gear leaves 0.47 to 0.58 of a cell at k = 10
+       and lock 22.5 to 23.3 us after reset.
+     - serious
+     - At k = 3 a reversal counts once three decisions in a row go against
+       the swing, with its extreme taken at the first of them. At the middle
+       gear (k = 7) every turn counts, because that limit cycle can turn
+       every cycle and three in a row left the fast corner at N = 10 on the
+       middle gear until 29.7 us in the logic bench. Its swing at k = 7 is
+       half of that at k = 6.
+     - Unit bench ``tb/integral_tb.sv`` (a lone flip, held reversals, the
+       middle gear, lone flips that keep k = 3) and the ``lock_time`` row of
+       the ``model`` bench at N = 10 and 15 at the three corners. The
+       reviewer's bench case that forces a flip at every cycle of each gear,
+       and a sweep of start errors and perturbed fits, are not built.
+   * - 2
+     - The middle gear adds about four reversals, 70 cycles, and the settle
+       line of the lock-time budget (2.0 us, 3.3 us with the lock window)
+       becomes 3.4 to 4.5 us, so 15 us holds only while the band search
+       keeps to its 7 us.
+     - minor
+     - The lock-time row is judged on the model at every corner, N = 10 and
+       15. The plan's budget table is not ours to edit, and this table
+       records its new settle line of about 3.5 us.
+     - Row ``lock_time`` of the ``model`` bench (in place).
+   * - 3
+     - A band move in lock that returns to k = 3 swings the phase by 85 to
+       139 ps for about 2 us under the 128-cycle mask.
+     - minor
+     - A move in lock resumes at the middle gear, and one while acquiring at
+       k = 3.
+     - The ``logic`` bench's band-move cases in lock at each corner (in
+       place, on the twin). The model run of a band move in lock is not
+       built.

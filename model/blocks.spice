@@ -71,8 +71,13 @@ adnb_out [dnb_d] [DNB] pfd_dnb_edge
 * The currents are those that give the charge of the transistor pump at trims 0 and 15
 * when it is driven by the transistor PFD. At trim 15 they lie 1% and 3.5% below the
 * static UP and DN currents, because a long DN pulse delivers less than its static share.
+* Each trim bit adds its own weight, by default its binary share of the step from trim 0
+* to 15. A corner's fit sets every weight from the cell, so a DAC bit that is off its
+* share, or two bits crossed, show in the model as they do in the cell.
 .subckt pump_model UP UPB DN DNB T0 T1 T2 T3 EN HOLD IBIAS VP VMID VDD VSS
 + iup0=28.0u iup15=197.9u idn0=26.2u idn15=197.8u
++ wup0={(iup15-iup0)/15} wup1={2*(iup15-iup0)/15} wup2={4*(iup15-iup0)/15} wup3={8*(iup15-iup0)/15}
++ wdn0={(idn15-idn0)/15} wdn1={2*(idn15-idn0)/15} wdn2={4*(idn15-idn0)/15} wdn3={8*(idn15-idn0)/15}
 + vth_up=0.5 vth_dn=0.55  $ VP switch thresholds on UPB and DN, fractions of VDD
 + rz=3.44k cr=0.53p rhold=330
 + cup=5.7f cdn=2.5f       $ switch gate loads
@@ -83,10 +88,10 @@ cdn DN VSS {cdn}
 cdnb DNB VSS {cdn}
 
 * control levels
-bcode code VSS v=0.5*(1+tanh((v(T0,VSS)-v(VDD,VSS)/2)/0.05))
-+ +1*(1+tanh((v(T1,VSS)-v(VDD,VSS)/2)/0.05))
-+ +2*(1+tanh((v(T2,VSS)-v(VDD,VSS)/2)/0.05))
-+ +4*(1+tanh((v(T3,VSS)-v(VDD,VSS)/2)/0.05))
+bbit0 bit0 VSS v=0.5*(1+tanh((v(T0,VSS)-v(VDD,VSS)/2)/0.05))
+bbit1 bit1 VSS v=0.5*(1+tanh((v(T1,VSS)-v(VDD,VSS)/2)/0.05))
+bbit2 bit2 VSS v=0.5*(1+tanh((v(T2,VSS)-v(VDD,VSS)/2)/0.05))
+bbit3 bit3 VSS v=0.5*(1+tanh((v(T3,VSS)-v(VDD,VSS)/2)/0.05))
 benable on VSS v=0.5*(1+tanh((v(EN,VSS)-v(VDD,VSS)/2)/0.05))
 bhold held VSS v=0.5*(1+tanh((v(HOLD,VSS)-v(VDD,VSS)/2)/0.05))
 bup up_on VSS v=0.5*(1+tanh(({vth_up}*v(VDD,VSS)-v(UPB,VSS))/0.05))*v(on,VSS)
@@ -95,10 +100,14 @@ bdn dn_on VSS v=0.5*(1+tanh((v(DN,VSS)-{vth_dn}*v(VDD,VSS))/0.05))*v(on,VSS)
 * steered currents
 * Both currents always flow and go to VMID when not to VP, as in the transistor pump, so a
 * pulse leaves the same charge dipole on VMID.
-bsource_vp VDD VP i=({iup0}+{(iup15-iup0)/15}*v(code,VSS))*v(up_on,VSS)
-bsource_mid VDD VMID i=({iup0}+{(iup15-iup0)/15}*v(code,VSS))*(1-v(up_on,VSS))
-bsink_vp VP VSS i=({idn0}+{(idn15-idn0)/15}*v(code,VSS))*v(dn_on,VSS)
-bsink_mid VMID VSS i=({idn0}+{(idn15-idn0)/15}*v(code,VSS))*(1-v(dn_on,VSS))
+bsource_vp VDD VP i=({iup0}+{wup0}*v(bit0,VSS)+{wup1}*v(bit1,VSS)+{wup2}*v(bit2,VSS)
++ +{wup3}*v(bit3,VSS))*v(up_on,VSS)
+bsource_mid VDD VMID i=({iup0}+{wup0}*v(bit0,VSS)+{wup1}*v(bit1,VSS)+{wup2}*v(bit2,VSS)
++ +{wup3}*v(bit3,VSS))*(1-v(up_on,VSS))
+bsink_vp VP VSS i=({idn0}+{wdn0}*v(bit0,VSS)+{wdn1}*v(bit1,VSS)+{wdn2}*v(bit2,VSS)
++ +{wdn3}*v(bit3,VSS))*v(dn_on,VSS)
+bsink_mid VMID VSS i=({idn0}+{wdn0}*v(bit0,VSS)+{wdn1}*v(bit1,VSS)+{wdn2}*v(bit2,VSS)
++ +{wdn3}*v(bit3,VSS))*(1-v(dn_on,VSS))
 
 * filter and hold
 rz VP VMID {rz}

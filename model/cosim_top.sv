@@ -1,6 +1,5 @@
 `timescale 1ps / 1ps
-// aaric_logic as ngspice d_cosim sees it: the whole logic, started in manual mode from a
-// preset band and word with no bias settle, as the transistor benches start.
+// aaric_logic as ngspice d_cosim sees it, started from a preset band and word or from reset.
 module cosim_top #(
     parameter int         M             = 255,
     parameter logic [7:0] PRESET_COARSE = 8'd82,
@@ -8,7 +7,10 @@ module cosim_top #(
     parameter logic       START_LOCKED  = 1'b0,      // 1 starts the integral path at the lock gain
     parameter logic [3:0] TRIM          = 4'd8,      // pump trim of every band group
     parameter logic [3:0] NDIV          = 4'd15,
-    parameter logic       OPEN_LOOP     = 1'b0       // pump off and VP held, the word frozen
+    parameter logic       OPEN_LOOP     = 1'b0,      // pump off and VP held, the word frozen
+    parameter logic       MANUAL        = 1'b1,      // 0 runs the bias settle and band search
+    parameter logic [7:0] SETTLE        = 8'd0,
+    parameter logic [31:0] TRIMS        = {8{TRIM}}
 ) (
     input  logic [4:0]  pins,           // ref, div, early, ck4, rst_n
     output logic [9:0]  fine_en,
@@ -22,7 +24,7 @@ module cosim_top #(
     output logic [31:0] coarse_en_7,    // cells 255 to 224
     output logic [9:0]  control,        // cp_trim[3:0], p[2:0], cp_en, vp_hold, bias_en
     output logic [15:0] fine_word,
-    output logic [1:0]  status          // gear, clamped
+    output logic [2:0]  status          // lock, gear, clamped
 );
 
     // The Icarus shim of d_cosim carries at most 32 bits a port, so the matrix
@@ -36,15 +38,15 @@ module cosim_top #(
     logic [9:0]   fine_cells;
     logic [3:0]   cp_trim;
     logic [2:0]   p;
-    logic         cp_en, vp_hold, bias_en;
+    logic         cp_en, vp_hold, bias_en, lock;
 
     aaric_logic #(
-        .M(M), .NDIV(NDIV), .MANUAL(1'b1), .OPEN_LOOP(OPEN_LOOP), .START_LOCKED(START_LOCKED),
-        .PRESET_BAND(16'(PRESET_COARSE)), .PRESET_FINE(PRESET_FINE), .TRIMS({8{TRIM}}), .SETTLE(8'd0)
+        .M(M), .NDIV(NDIV), .MANUAL(MANUAL), .OPEN_LOOP(OPEN_LOOP), .START_LOCKED(START_LOCKED),
+        .PRESET_BAND(16'(PRESET_COARSE)), .PRESET_FINE(PRESET_FINE), .TRIMS(TRIMS), .SETTLE(SETTLE)
     ) dut (
         .ref_clk, .div, .ck4, .rst_n, .early, .coarse_en(cells), .fine_en(fine_cells), .cp_trim, .p,
         .cp_en, .vp_hold, .bias_en, .reg_address(4'h1), .reg_write_data(16'h0000), .reg_write(1'b0),
-        .reg_read_data(), .lock(), .cal_failed()
+        .reg_read_data(), .lock, .cal_failed()
     );
 
     // The flops hold x until the first reset edge reaches them, so the wrapper
@@ -52,14 +54,15 @@ module cosim_top #(
     logic pump_on, bias_on;
     assign pump_on = (cp_en === 1'b1);
     assign bias_on = (bias_en === 1'b1);
-    assign control = {TRIM, NDIV[2:0], pump_on, !pump_on, bias_on};
+    assign control = {(^cp_trim === 1'bx) ? TRIM : cp_trim, NDIV[2:0], pump_on, !pump_on, bias_on};
 
     assign fine_word = dut.accumulator;
-    assign status    = {dut.gear, dut.integral_path.clamped};
+    assign status    = {lock === 1'b1, dut.gear, dut.integral_path.clamped};
 
     // START-UP CODES
-    // Until the modulator has taken its first word, the enables come straight from
-    // the presets, so the DCO starts at its preset frequency and not all-off.
+    // In a manual start, until the modulator has taken its first word, the enables
+    // come straight from the presets, so the DCO starts at its preset frequency and
+    // not all-off.
     logic         delivered;
     logic [3:0]   preset_whole;
     logic [255:0] matrix;
@@ -72,7 +75,7 @@ module cosim_top #(
     end
 
     always_comb begin
-        if (delivered === 1'b1) begin
+        if (delivered === 1'b1 || !MANUAL) begin
             matrix  = 256'(cells);
             fine_en = fine_cells;
         end else begin

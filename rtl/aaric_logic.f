@@ -1,3 +1,4 @@
+rtl/aaric_trim_pkg.sv
 rtl/aaric_dco_pkg.sv
 rtl/synchronizer.sv
 rtl/reset_sync.sv

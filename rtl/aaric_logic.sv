@@ -1,6 +1,6 @@
 // AARIC logic: sequencer, band search, integral path, pump trim, lock watch and registers, with the fout/4 modulator.
 module aaric_logic
-    import aaric_dco_pkg::*;
+    import aaric_dco_pkg::*, aaric_trim_pkg::*;
 #(
     parameter int          M            = CELLS,         // matrix cells, 5 rows of Q
     parameter int          CODE_BITS    = $clog2(M + 1),
@@ -10,7 +10,7 @@ module aaric_logic
     parameter logic        START_LOCKED = 1'b0,
     parameter logic [15:0] PRESET_BAND  = 16'(BAND_750),
     parameter logic [11:0] PRESET_FINE  = 12'h500,
-    parameter logic [31:0] TRIMS        = 32'h8888_8888,
+    parameter logic [31:0] TRIMS        = TRIM_TABLE,
     parameter logic [63:0] FRACTIONS    = STEP_IN_FINE,
     parameter logic [9:0]  CODES        = CODES_PER_STEP,
     parameter logic [7:0]  SETTLE       = 8'd16

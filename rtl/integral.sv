@@ -35,16 +35,20 @@ module integral #(
     localparam logic [16:0] ONE      = 17'(1 << FRACTION);
 
     logic        primed;          // a word has been loaded; until then the modulator keeps its reset code 0
-    logic        early_last;
+    logic        middle;          // acquiring at the middle gain
+    logic        held_sign;       // decision sign of the present swing
     logic        have_last;
+    logic [1:0]  against;         // decisions in a row against it
     logic [3:0]  reversals;
     logic [15:0] reversal_value;
+    logic [15:0] candidate;       // word at the first decision against it
 
     // GAIN
-    logic [3:0]  k;
+    logic [3:0]  k, k_middle;
     logic [15:0] step;
 
-    assign k    = gear ? k_lock : k_acquire;
+    assign k_middle = 4'(({1'b0, k_acquire} + {1'b0, k_lock} + 5'd1) >> 1);
+    assign k        = gear ? k_lock : (middle ? k_middle : k_acquire);
     assign step = (k > 4'd12) ? 16'd1 : 16'(1) << (4'd12 - k);
 
     // BAND MOVES
@@ -53,6 +57,7 @@ module integral #(
     // the coarse step of the band group that the move crosses.
     logic [CODE_BITS-1:0] below;
     logic [16:0]          raised, lowered, pair, shift_up, shift_down, moved_up, moved_down, landed;
+    logic [15:0]          turned;
     logic                 reversal, over, under, move_up, move_down;
 
     assign below      = coarse - 1'b1;
@@ -68,8 +73,16 @@ module integral #(
     assign moved_down = (landed > TOP) ? TOP : landed;
     assign under      = early && lowered[16];
     assign over       = !early && raised > TOP;
-    assign reversal   = have_last && (early != early_last);
-    assign pair       = {1'b0, reversal_value} + {1'b0, accumulator};
+    // At k = 3 a reversal counts once three decisions in a row go against the present
+    // swing, so a lone decision flipped by noise mid-swing neither counts nor sets an
+    // extreme. The middle gear's limit cycle can turn every cycle, and its swing is
+    // small, so there every turn counts.
+    logic [1:0] hold;
+
+    assign hold       = middle ? 2'd1 : 2'd3;
+    assign reversal   = have_last && early != held_sign && against == hold - 2'd1;
+    assign turned     = (against == 2'd0) ? accumulator : candidate;
+    assign pair       = {1'b0, reversal_value} + {1'b0, turned};
 
     // ACCUMULATOR
     always_ff @(posedge clk or negedge rst_n) begin
@@ -78,9 +91,12 @@ module integral #(
             coarse         <= '0;
             accumulator    <= 16'd0;
             gear           <= 1'b0;
+            middle         <= 1'b0;
             clamped        <= 1'b0;
             band_move      <= 1'b0;
-            early_last     <= 1'b0;
+            held_sign      <= 1'b0;
+            against        <= 2'd0;
+            candidate      <= 16'd0;
             have_last      <= 1'b0;
             reversals      <= 4'd0;
             reversal_value <= 16'd0;
@@ -89,37 +105,51 @@ module integral #(
             coarse         <= preset_coarse;
             accumulator    <= {preset_fine, 4'd0};
             gear           <= preset_gear;
+            middle         <= 1'b0;
             clamped        <= 1'b0;
             band_move      <= 1'b0;
             have_last      <= 1'b0;
             reversals      <= 4'd0;
         end else if (enable) begin
-            early_last <= early;
             have_last  <= 1'b1;
             clamped    <= 1'b0;
             band_move  <= 1'b0;
 
-            // The step after the last acquiring reversal is replaced by the mean of the
-            // two extremes, because k = 10 alone would take hundreds of cycles to walk
-            // off the error left at the gear change.
+            // The step after the last reversal of a gear is replaced by the mean of the
+            // two extremes, because the next gear alone would take long to walk off the
+            // error left at the change. A decision that flips mid-swing leaves up to a
+            // whole fine cell of it at k = 3, so the gain steps through a middle gear
+            // (k halfway to the lock gain, rounded up) on its way to k = 10.
+            if (!have_last || early == held_sign || reversal) begin
+                held_sign <= early;
+                against   <= 2'd0;
+            end else begin
+                against   <= against + 2'd1;
+                if (against == 2'd0) candidate <= accumulator;
+            end
+
             if (reversal && !gear) begin
-                reversal_value <= accumulator;
+                reversal_value <= turned;
                 reversals      <= reversals + 4'd1;
             end
 
             if (reacquire) begin
                 gear        <= 1'b0;
+                middle      <= 1'b0;
                 have_last   <= 1'b0;
                 reversals   <= 4'd0;
             end else if (move_up || move_down) begin
                 coarse      <= move_up ? coarse + 1'b1 : below;
                 accumulator <= move_up ? moved_up[15:0] : moved_down[15:0];
                 gear        <= 1'b0;
+                middle      <= gear;    // a move in lock resumes at the middle gear
                 band_move   <= 1'b1;
                 have_last   <= 1'b0;
                 reversals   <= 4'd0;
             end else if (reversal && !gear && reversals + 4'd1 >= reversals_to_lock) begin
-                gear        <= 1'b1;
+                gear        <= middle;
+                middle      <= 1'b1;
+                reversals   <= 4'd0;
                 accumulator <= 16'(pair >> 1);
             end else if (under) begin
                 accumulator <= 16'd0;

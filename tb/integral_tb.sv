@@ -58,6 +58,10 @@ module integral_tb;
         #1;
     endtask
 
+    task automatic hold(input logic value, input int cycles);
+        repeat (cycles) cycle(value);
+    endtask
+
     // Reset, then one load of the presets, as the sequencer gives it.
     task automatic restart(input logic [11:0] fine, input logic start_gear, input logic [7:0] band = 8'd36);
         rst_n = 1'b0;
@@ -145,34 +149,45 @@ module integral_tb;
         check("step up again", accumulator == 16'h5400);
         check("no gear on a run", gear == 1'b0);
 
-        // FOUR REVERSALS
+        // A LONE FLIP
         cycle(1'b1);
-        check("first reversal", accumulator == 16'h5200 && gear == 1'b0);
-        cycle(1'b1);
-        check("step down", accumulator == 16'h5000);
         cycle(1'b0);
-        check("second reversal", accumulator == 16'h5200 && gear == 1'b0);
-        cycle(1'b1);
-        check("third reversal", accumulator == 16'h5000 && gear == 1'b0);
-        cycle(1'b0);
-        check("gear after four", gear == 1'b1);
-        check("mean of last two", accumulator == 16'h5100);
-        cycle(1'b0);
-        check("lock step 1/1024", accumulator == 16'h5104);
-        cycle(1'b1);
-        check("no gear change back", gear == 1'b1 && accumulator == 16'h5100);
+        check("lone flip steps back", accumulator == 16'h5400 && gear == 1'b0);
 
-        // RISING EXTREMES
-        // Third reversal at 4.75, fourth at 5.0, so the larger value comes last.
-        restart(12'h500, 1'b0);
-        cycle(1'b1); cycle(1'b1);
-        cycle(1'b0);
-        cycle(1'b1);
-        cycle(1'b0);
+        // FOUR REVERSALS, EACH HELD THREE DECISIONS
+        hold(1'b1, 3);
+        hold(1'b0, 3);
+        hold(1'b1, 3);
         check("three reversals keep k = 3", accumulator == 16'h4e00 && gear == 1'b0);
+        hold(1'b0, 3);
+        check("middle gear after four", gear == 1'b0);
+        check("mean of the turning words", accumulator == 16'h5100);
         cycle(1'b0);
+        check("middle step 1/128", accumulator == 16'h5120);
+
+        // FOUR MORE AT THE MIDDLE GEAR, WHERE EVERY TURN COUNTS
+        hold(1'b1, 3);
+        hold(1'b0, 3);
+        hold(1'b1, 3);
+        check("three reversals keep k = 7", accumulator == 16'h50c0 && gear == 1'b0);
+        cycle(1'b0);
+        check("lock gear on the fourth turn", gear == 1'b1 && accumulator == 16'h50f0);
+        cycle(1'b0);
+        check("lock step 1/1024", accumulator == 16'h50f4);
         cycle(1'b1);
-        check("mean 4.875", gear == 1'b1 && accumulator == 16'h4e00);
+        check("no gear change back", gear == 1'b1 && accumulator == 16'h50f0);
+
+        // LONE FLIPS
+        // Decisions that alternate every cycle never hold three in a row, so no
+        // reversal counts and the gain stays at k = 3.
+        restart(12'h500, 1'b0);
+        repeat (8) begin
+            cycle(1'b1);
+            cycle(1'b0);
+        end
+        check("lone flips keep k = 3", gear == 1'b0 && accumulator == 16'h5000);
+        cycle(1'b0);
+        check("still a step of 1/8", accumulator == 16'h5200);
 
         // LOCK PRESET
         restart(12'h480, 1'b1);

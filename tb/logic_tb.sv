@@ -282,7 +282,8 @@ module logic_tb;
         rst_n = 1'b0;
         #(100000.0);
         addresses = '{4'h0, 4'h1, 4'h4, 4'h5, 4'h6, 4'h7, 4'h8, 4'h9, 4'ha, 4'hb, 4'hc, 4'hd, 4'he};
-        values = '{16'h000f, 16'h0000, 16'(aaric_dco_pkg::BAND_750), 16'h0500, 16'h8888, 16'h8888,
+        values = '{16'h000f, 16'h0000, 16'(aaric_dco_pkg::BAND_750), 16'h0500,
+                   aaric_trim_pkg::TRIM_TABLE[15:0], aaric_trim_pkg::TRIM_TABLE[31:16],
                    aaric_dco_pkg::STEP_IN_FINE[15:0], aaric_dco_pkg::STEP_IN_FINE[31:16],
                    aaric_dco_pkg::STEP_IN_FINE[47:32], aaric_dco_pkg::STEP_IN_FINE[63:48],
                    16'h04a3, 16'(aaric_dco_pkg::CODES_PER_STEP), 16'h0010};

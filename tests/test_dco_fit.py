@@ -202,3 +202,90 @@ def test_split_into_more_runs_than_codes_gives_one_code_a_run():
     guess = lambda code: 500e6 + code.coarse * 1e6
     groups = dco.split([Code(5), Code(3)], guess, 4)
     assert groups == [[Code(3)], [Code(5)]]
+
+
+# BAND PLANNING
+
+def first_table(frequency):
+    return [(Code(k), frequency(k)) for k in dco.FIRST_CODES]
+
+
+def test_known_curve_gives_known_window():
+    model = known_model(51)
+    curve = dco.plan_curve(first_table(model.frequency))
+    codes, window, centre = dco.plan_codes(curve)
+    assert (window[0], window[-1], centre) == (8, 55, 45)
+    assert window == list(range(8, 56))
+    assert Code(45, dco.FINE_CELLS) in codes and Code(45, 0, 0.1) in codes
+
+
+def test_planned_curve_passes_through_measured_codes():
+    model = known_model(51)
+    curve = dco.plan_curve(first_table(lambda k: 1.05 * model.frequency(k)))
+    for k in (0, 30, 48, 70, 127, 200, 255):
+        assert curve.frequency(Code(k)) == pytest.approx(1.05 * model.frequency(k), rel=1e-6)
+
+
+def test_bent_curve_window_brackets_the_band():
+    # A bend of 4% mid-range, which the period equation alone misses by about 3%
+    model = known_model(51)
+
+    def truth(k):
+        return model.frequency(k) * (1 + 0.04 * math.sin(math.pi * k / dco.COARSE_CELLS))
+
+    curve = dco.plan_curve(first_table(truth))
+    _, window, centre = dco.plan_codes(curve)
+    assert truth(window[0]) <= dco.BAND_LOW and truth(window[0] + 3) > dco.BAND_LOW
+    assert truth(window[-1]) >= dco.BAND_HIGH and truth(window[-1] - 4) < dco.BAND_HIGH
+    nearest = min(range(dco.COARSE_CELLS + 1), key=lambda k: abs(truth(k) - 750e6))
+    assert abs(centre - nearest) <= 1
+
+
+def test_slower_curve_moves_the_window_up():
+    model = known_model(51)
+    _, fast, _ = dco.plan_codes(dco.plan_curve(first_table(model.frequency)))
+    _, slow, _ = dco.plan_codes(dco.plan_curve(first_table(lambda k: 0.5 * model.frequency(k))))
+    assert slow[0] > fast[-1]
+
+
+class Line:
+    def __init__(self, offset):
+        self.offset = offset
+
+    def frequency(self, code):
+        return 400e6 + 5e6 * code.coarse + self.offset
+
+
+@pytest.mark.parametrize("offset, centre", [(1.5e6, 70), (3.5e6, 69)])
+def test_centre_is_the_nearest_code_either_side(offset, centre):
+    _, _, picked = dco.plan_codes(Line(offset))
+    assert picked == centre
+
+
+def test_curve_short_of_790_mhz_fails():
+    slow = Fit(tmax=5e-9, beta=0.02, q=51, beta_fine=0.005, kdp=0.0, kdp_code=Code(0))
+    curve = dco.plan_curve(first_table(slow.frequency))
+    with pytest.raises(ValueError, match="below 790 MHz"):
+        dco.plan_codes(curve)
+
+
+def test_curve_above_475_mhz_at_code_0_fails():
+    fast = Fit(tmax=1.5e-9, beta=0.105, q=51, beta_fine=0.025, kdp=0.0, kdp_code=Code(0))
+    curve = dco.plan_curve(first_table(fast.frequency))
+    with pytest.raises(ValueError, match="above 475 MHz"):
+        dco.plan_codes(curve)
+
+
+@pytest.mark.parametrize("damage", ["no_code_0", "no_top", "nan", "one_code"])
+def test_bad_first_sweep_raises(damage):
+    table = first_table(known_model(51).frequency)
+    if damage == "no_code_0":
+        table = table[1:]
+    elif damage == "no_top":
+        table = table[:-1]
+    elif damage == "nan":
+        table[2] = (table[2][0], math.nan)
+    else:
+        table = [table[0], table[-1]]
+    with pytest.raises(ValueError):
+        dco.plan_curve(table)
