@@ -131,7 +131,9 @@ First review
      - Python benches print ``cpu_s`` (CPU time of their child processes)
        and the decks end with ngspice's ``rusage time``. The ``model``
        bench's cold start stops at the lock flag and costs about 22 s of
-       ngspice time a simulated microsecond (tt, N = 15). CPU_TABLE_RUN
+       ngspice time a simulated microsecond (tt, N = 15). The README's CPU
+       table gives each bench's time in the clean-clone run of f1897b1, with
+       the 2-core estimate.
    * - 13
      - Resizing the ring after extraction costs power: 62 rows of the same
        cell raise all-on at ss only to about 1.3 GHz, and at an extraction
@@ -152,8 +154,9 @@ First review
      - ``tests/test_response.py``: 0.30 against 0.25 reads 20% in both
        orders, the review's 0.39 against 0.25 reads 56%, and a record that is
        short, holds a NaN, starts at zero, grows or lies in the noise fails.
-       Row ``agreement`` of the ``loop`` bench at the three corners.
-       AGREEMENT_RUN
+       Row ``agreement`` of the ``loop`` bench at the three corners: in the
+       clean-clone run of f1897b1 it was met at tt (16.5%) and ss (0.7%) and
+       missed at ff (31.1%), which stands in ``signoff/pending``.
    * - 15
      - Capacitance-only extraction can't see a stage net's resistance: 180 Ω
        of minimum met2 to 190 fF adds about 17 ps to a 127 ps stage, so the
