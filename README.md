@@ -49,7 +49,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit f189
 | logic bench, cases | ≥ 6 | – | 69 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic outputs unknown after reset | 0 | – | 0 | – | RTL | logic |
 
-The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model twice: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The pump trims after trim were 5 to 13 by band group (`rtl/aaric_trim_pkg.sv`) and gave corrections of 0.239 to 0.303 a cycle. The jitter is an estimate (`doc/jitter_budget.rst`): at typical its lines were ring 3.18, fine-code quantization 1.51, bang-bang dither 0.32, pump, resistor and VMID 3.27 and reference 0.52 ps rms (`doc/phase_noise.png`, from the same run). The agreement row compares the model with the loop bench's own transistor run on the same step, and misses at the fast corner, where the transistor ring answers the pump's VP pulses with about a third less than the static Kdp that the model takes (`doc/failures/model-agreement-fast.rst`, one attempt so far).
+The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model twice: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The pump trims after trim were 5 to 13 by band group (`rtl/aaric_trim_pkg.sv`) and gave corrections of 0.239 to 0.303 a cycle. The jitter is an estimate (`doc/jitter_budget.rst`): at typical its lines were ring 3.18, fine-code quantization 1.51, bang-bang dither 0.32, pump, resistor and VMID 3.27 and reference 0.52 ps rms (`doc/phase_noise.png`, from the same run). The agreement row compares the model with the loop bench's own transistor run on the same step, and misses at the fast corner, where the transistor loop corrects a third less a cycle than the model although the pump's charge matches within 10% and `dco_core` alone answers a pump-shaped VP pulse at its static Kdp; the cause is not found yet (`doc/failures/model-agreement-fast.rst`).
 
 The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 13.35 us (12.75 at typical, 13.33 at ss_125C_1v71, 12.93 at ff_n40C_1v89), a new N relocks in 10.7 to 13.4 us, and the highest frequency that the logic sets on the ring is 769.3, 766.1 and 789.6 MHz at ss_125C_1v71, typical and ff_n40C_1v89, against the 1.2, 1.6 and 2.0 GHz to which the divider and prescaler rows are run.
 
