@@ -24,7 +24,7 @@ A corner of signoff takes the process, ``res`` and ``cap`` as separate keys,
 and for sky130 only requires ``res`` and ``cap`` to be both low or both high.
 The process is free, so ss can be paired with low passives. ``--at`` sets
 only the supply, the temperature and parameters, so the pairing needs its own
-corner. We wrote a scratch configuration under ``build/crossings_work`` that
+corner. The configuration ``tests/cases/crossings/dco_passives.toml``
 includes the locked limits and adds the dco bench, the four DCO leaf cells in
 ``[library]`` and these corners:
 
@@ -90,12 +90,12 @@ time, on a machine shared with other ngspice jobs.
      - 570 (first sweep 55)
      - all met
    * - ss with low passives
-     - ``signoff sim build/crossings_work/config/passives.toml dco --corner ss_125C_1v71_rc_low``
+     - ``signoff sim tests/cases/crossings/dco_passives.toml dco --corner ss_125C_1v71_rc_low``
      - 2026-12-23
      - 750 (first sweep 79)
      - all met, coarse step by hand
    * - ff with high passives
-     - ``signoff sim build/crossings_work/config/passives.toml dco --corner ff_n40C_1v89_rc_high``
+     - ``signoff sim tests/cases/crossings/dco_passives.toml dco --corner ff_n40C_1v89_rc_high``
      - 2026-12-23
      - 524 (first sweep 52)
      - all met, coarse step by hand
@@ -268,8 +268,8 @@ The cases missing above were run once each on 2026-12-23 with the project's
 benches, at most three ``signoff sim`` at once beside two or three ngspice
 jobs of other work. Every command also had ``--out`` under
 ``build/crossings_blocks``, whose ``.out`` file of the same name holds the
-printed figures and the wall time. The passive crossings use a second scratch
-configuration, ``build/crossings_blocks/config/passives.toml``. It includes
+printed figures and the wall time. The passive crossings use a second
+configuration, ``tests/cases/crossings/detector_passives.toml``. It includes
 the locked limits, lists ``pfd``, ``chargepump``, ``bbpd`` and ``bias`` in
 ``[library]``, and adds the two corners of section Passives against
 transistors, the offset, pfd_pump and vmid benches as the project declares
@@ -321,12 +321,12 @@ failed measure.
      - 19
    * - pfd_pump
      - ss with low passives
-     - ``signoff sim build/crossings_blocks/config/passives.toml pfd_pump --corner ss_125C_1v71_rc_low``
+     - ``signoff sim tests/cases/crossings/detector_passives.toml pfd_pump --corner ss_125C_1v71_rc_low``
      - 17.1
      - 19
    * - pfd_pump
      - ff with high passives
-     - ``signoff sim build/crossings_blocks/config/passives.toml pfd_pump --corner ff_n40C_1v89_rc_high``
+     - ``signoff sim tests/cases/crossings/detector_passives.toml pfd_pump --corner ff_n40C_1v89_rc_high``
      - 19.3
      - 23
    * - offset
@@ -336,22 +336,22 @@ failed measure.
      - 53
    * - offset
      - ss with low passives
-     - ``signoff sim build/crossings_blocks/config/passives.toml offset --corner ss_125C_1v71_rc_low``
+     - ``signoff sim tests/cases/crossings/detector_passives.toml offset --corner ss_125C_1v71_rc_low``
      - 58 (CPU)
      - 60
    * - offset
      - ff with high passives
-     - ``signoff sim build/crossings_blocks/config/passives.toml offset --corner ff_n40C_1v89_rc_high``
+     - ``signoff sim tests/cases/crossings/detector_passives.toml offset --corner ff_n40C_1v89_rc_high``
      - 66 (CPU)
      - 67
    * - vmid
      - ss with low passives
-     - ``signoff sim build/crossings_blocks/config/passives.toml vmid --corner ss_125C_1v71_rc_low``
+     - ``signoff sim tests/cases/crossings/detector_passives.toml vmid --corner ss_125C_1v71_rc_low``
      - 230.5
      - 235
    * - vmid
      - ff with high passives
-     - ``signoff sim build/crossings_blocks/config/passives.toml vmid --corner ff_n40C_1v89_rc_high``
+     - ``signoff sim tests/cases/crossings/detector_passives.toml vmid --corner ff_n40C_1v89_rc_high``
      - 254.3
      - 259
 
