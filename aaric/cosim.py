@@ -29,8 +29,10 @@ def build_logic(folder, presets, cells=255):
     presets holds coarse, fine (word in LSB), gear (1 starts at the lock gain),
     trim, ndiv and, optionally, hold (1 keeps the pump off and the word frozen),
     manual (0 starts from reset with the bias settle and band search), settle
-    (reference cycles of bias settle) and trims (the 32-bit trim table, which
-    replaces trim in every band group). They are reset values of the logic, so
+    (reference cycles of bias settle), trims (the 32-bit trim table, which
+    replaces trim in every band group) and start (the fine cells on until the
+    modulator takes its first word in a manual start, by default the word's
+    integer part). They are reset values of the logic, so
     each set is its own image, compiled into folder as logic.vvp.
     """
     folder = Path(folder)
@@ -52,6 +54,10 @@ def build_logic(folder, presets, cells=255):
     }
     if "trims" in presets:
         parameters["TRIMS"] = int(presets["trims"])
+    if "start" in presets:
+        if not 0 <= int(presets["start"]) < 16:
+            raise ValueError(f"start fine cells {presets['start']} outside 0 to 15")
+        parameters["START_WHOLE"] = int(presets["start"])
     flags = [f"-Pcosim_top.{name}={value}" for name, value in parameters.items()]
     _run(["iverilog", "-g2012", "-Wno-timescale", "-s", "cosim_top", *flags,
           "-o", str(target), *map(str, RTL)], "iverilog")

@@ -371,19 +371,57 @@ def _levels(segments, value):
     return points
 
 
-def write_deck(path, header, netlist, vdd, segments, steps_per_cycle=100, core=CORE, cap_hz=850e6, step=None):
-    # 100 steps a cycle at the top of the band, because 50 read the coarse step
-    # 2% low. Codes above the band get fewer steps and read up to 0.1% low.
-    step = step or step_for(segments, steps_per_cycle, cap_hz)
-    half = vdd / 2
-    lines = [
-        "* dco code sweep",
+def deck_head(title, header, netlist, core=CORE):
+    """Title, includes and options of a deck around dco_core."""
+    return [
+        f"* {title}",
         f".include {header}",
         f".include {netlist}",
         f".include {core}",
         "* KLU gives the same edges to a tenth of a picosecond, a quarter sooner.",
         ".option method=trap klu",
         "",
+    ]
+
+
+def core_and_buffer(ports, vdd):
+    """dco_core with its enables on ports, the buffer's input pair on OUT, and the ring's start."""
+    lines = ["* CORE AND BUFFER INPUT", "xdco out vp vdd 0"]
+    lines += ["+ " + " ".join(ports[k:k + 10]) for k in range(0, len(ports), 10)]
+    lines[-1] += " dco_core"
+    return lines + [
+        "xbufp out_b out vbuffer vbuffer sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1",
+        "xbufn out_b out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1",
+        "",
+        f".ic v(xdco.stage1)=0 v(xdco.stage2)={vdd} v(xdco.stage3)=0 v(xdco.stage4)={vdd}",
+    ]
+
+
+def deck_tail(step, stop, output, vectors):
+    """Saved vectors, transient and the control block that writes them to output."""
+    return [
+        f".save {vectors}",
+        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "run",
+        f"wrdata {output} {vectors}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+def write_deck(path, header, netlist, vdd, segments, steps_per_cycle=100, core=CORE, cap_hz=850e6, step=None):
+    # 100 steps a cycle at the top of the band by default. An early sweep read
+    # the coarse step 2% low at 50; the dco bench and the loop's runs now take
+    # 50 (benches/dco.py has the comparison). Codes above the band get fewer
+    # steps and read up to 0.1% low.
+    step = step or step_for(segments, steps_per_cycle, cap_hz)
+    half = vdd / 2
+    lines = deck_head("dco code sweep", header, netlist, core) + [
         "* SUPPLIES",
         f"vdd vdd 0 {vdd}",
         f"vbuffer vbuffer 0 {vdd}",
@@ -402,31 +440,9 @@ def write_deck(path, header, netlist, vdd, segments, steps_per_cycle=100, core=C
             lines.append(f"v{name}{k} {name}{k}_drive 0 PWL({_pwl(wave)})")
             lines.append(f"r{name}{k} {name}{k}_drive {name}{k} {ENABLE_OHMS:g}")
             ports.append(f"{name}{k}")
-    lines += [
-        "",
-        "* CORE AND BUFFER INPUT",
-        "xdco out vp vdd 0",
-    ]
-    lines += ["+ " + " ".join(ports[k:k + 10]) for k in range(0, len(ports), 10)]
-    lines[-1] += " dco_core"
-    lines += [
-        "xbufp out_b out vbuffer vbuffer sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1",
-        "xbufn out_b out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1",
-        "",
-        f".ic v(xdco.stage1)=0 v(xdco.stage2)={vdd} v(xdco.stage3)=0 v(xdco.stage4)={vdd}",
-        "* Every vector kept grew a run by 53 kB a step, 3 GB over the slow corner's sweep.",
-        ".save v(out) i(vdd)",
-        f".tran {step:.4g} {segments[-1].end:.6g} 0 {step:.4g}",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "run",
-        f"wrdata {Path(path).with_suffix('.txt')} v(out) i(vdd)",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += [""] + core_and_buffer(ports, vdd)
+    lines += ["* Every vector kept grew a run by 53 kB a step, 3 GB over the slow corner's sweep."]
+    lines += deck_tail(step, segments[-1].end, Path(path).with_suffix(".txt"), "v(out) i(vdd)")
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from aaric import ngspice
+from aaric import dco, ngspice
 from aaric.dco import CORE, FINE_CELLS, STAGES, VP_FARADS, VP_OHMS, COARSE_CELLS, Code, Fit, cells_per_stage
 from aaric.measure import crossings, integrate_jitter, read_wrdata
 from aaric.response import SampledLoop, bang_bang_ki
@@ -239,13 +239,7 @@ def write_ring_deck(path, header, netlist, vdd, period, stop, times=(), charges=
     pulse.append((stop, 0.0))
     off = ["off"] * (FINE_CELLS + COARSE_CELLS)
     vectors = " ".join(f"v({node})" for node in RING_NODES)
-    lines = [
-        "* dco at every cell off, kicked for its impulse sensitivity",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {core}",
-        ".option method=trap klu",
-        "",
+    lines = dco.deck_head("dco at every cell off, kicked for its impulse sensitivity", header, netlist, core) + [
         "* SUPPLIES AND CONTROLS",
         f"vdd vdd 0 {vdd}",
         f"vbuffer vbuffer 0 {vdd}",
@@ -258,28 +252,9 @@ def write_ring_deck(path, header, netlist, vdd, period, stop, times=(), charges=
         "* Current into a node inside the core; ngspice names it as the flattened netlist does.",
         f"ikick 0 {KICK_NODE} PWL(" + " ".join(f"{t:.9g} {i:.6g}" for t, i in pulse) + ")",
         "",
-        "* CORE AND BUFFER INPUT",
-        "xdco out vp vdd 0",
     ]
-    lines += ["+ " + " ".join(off[k:k + 15]) for k in range(0, len(off), 15)]
-    lines[-1] += " dco_core"
-    lines += [
-        "xbufp out_b out vbuffer vbuffer sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1",
-        "xbufn out_b out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1",
-        "",
-        f".ic v(xdco.stage1)=0 v(xdco.stage2)={vdd} v(xdco.stage3)=0 v(xdco.stage4)={vdd}",
-        f".save {vectors}",
-        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "run",
-        f"wrdata {Path(path).with_suffix('.txt').name} {vectors}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += dco.core_and_buffer(off, vdd)
+    lines += dco.deck_tail(step, stop, Path(path).with_suffix(".txt").name, vectors)
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 

@@ -19,6 +19,16 @@ LAUNCH_EDGE = 5
 PUMP_EDGE = 5
 LOGIC_DELAY = 300e-12       # d_cosim output delay, register and line driver
 PUMP_TRIM = 8               # mid-range, until the trim table sets it by band
+STEP = 370e-12              # divided edge after the reference edge that the pump first acts on
+# The logic raises cp_en 300 ps after its fourth reference edge, within that
+# edge's UP pulse, so the pump acts on the rest of it and takes 69 to 76 ps off
+# the error before the fifth edge (transistor runs at the three corners,
+# 2026-12-23). The reference is placed that much further ahead.
+EARLY_PULSE = 75e-12
+FIRST_REF = 3e-9            # earliest first reference edge: reset is released at 2.05 ns
+# The open-loop run lasts until the divided edge that the pump's first
+# reference edge, PUMP_EDGE - 1 periods after the first, can be put before.
+OPEN_STOP = FIRST_REF + STEP + EARLY_PULSE + (PUMP_EDGE - 1) / FREF + 1.25 / FREF
 MODELS = {"pfd": "pfd_model", "chargepump": "pump_model", "bias": "bias_model", "bbpd": "bbpd_model"}
 
 
@@ -218,24 +228,28 @@ def _detector(models=()):
 def _pll(vdd, pump, trim, ndiv, divider_model=False):
     """The PLL on transistors, or with the divider and prescaler as XSPICE counters.
 
-    The second takes the blocks of spice/aaric_pll.spice one by one, so its
-    nets carry no xpll prefix.
+    The pump is off with pump False, and with pump True it follows the
+    logic's cp_en, as in the product. The second takes the blocks of
+    spice/aaric_pll.spice one by one, so its nets carry no xpll prefix.
     """
     enables = [f"fe{k}" for k in range(dco.FINE_CELLS)] + [f"ce{k}" for k in range(dco.COARSE_CELLS)]
-    held = {"pump_en": vdd * int(pump), "hold_off": 0.0}
+    held = {"hold_off": 0.0} | ({} if pump else {"pump_en": 0.0})
     held |= {f"trim{bit}": vdd * ((trim >> bit) & 1) for bit in range(4)}
     held |= {f"ratio{bit}": vdd * (((ndiv - 8) >> bit) & 1) for bit in range(3)}
     lines = [
         "* PLL ON TRANSISTORS",
         "vdd_pll vdd_pll 0 {vdd}",
-        "* The run starts where the sequencer leaves a locked loop, with bias and pump",
-        "* enabled, VP released and the trim and ratio set. These lines do not move",
-        "* during the run, and d_cosim holds its outputs low at the operating point,",
-        "* so they are held here to start the analog blocks at their final state.",
+        "* The run starts with the bias enabled, VP released and the trim and ratio",
+        "* set, as the sequencer leaves them in a manual start. These lines do not",
+        "* move during the run, and d_cosim holds its outputs low at the operating",
+        "* point, so they are held here to start the analog blocks at their final",
+        "* state. The pump's enable is the logic's cp_en, which it raises after its",
+        "* fourth reference edge, or held off.",
     ]
     for net, level in held.items():
         lines += [f"v{net} {net}_source 0 {level:g}", f"r{net} {net}_source {net} 1k"]
-    controls = "trim0 trim1 trim2 trim3 ratio0 ratio1 ratio2 pump_en hold_off bias_en_tie"
+    pump_enable = "cp_en" if pump else "pump_en"
+    controls = f"trim0 trim1 trim2 trim3 ratio0 ratio1 ratio2 {pump_enable} hold_off bias_en_tie"
     wrapped = ["+ " + " ".join(enables[k:k + 10]) for k in range(0, len(enables), 10)]
     if divider_model:
         high = ndiv // 2
@@ -243,7 +257,8 @@ def _pll(vdd, pump, trim, ndiv, divider_model=False):
         lines[-1] += " dco_core"
         lines += [
             "xbuffer ring clk_out vdd_pll 0 buffer",
-            "xdetector ref div early vp vmid trim0 trim1 trim2 trim3 pump_en hold_off bias_en_tie vdd_pll 0 detector",
+            f"xdetector ref div early vp vmid trim0 trim1 trim2 trim3 {pump_enable} hold_off bias_en_tie vdd_pll 0 "
+            "detector",
             "cwire_clk clk_out 0 10f",
             "cwire_div div 0 12f",
             "cwire_vp vp 0 8f",
@@ -493,11 +508,13 @@ class OpenLoop:
     whole: int          # the integer fine word that it ran at
 
 
-def open_loop(env, coarse, whole, folder, stop=40e-9, settle_time=5e-9, divider_model=False):
+def open_loop(env, coarse, whole, folder, stop=OPEN_STOP, settle_time=5e-9, measure_until=40e-9,
+              divider_model=False):
     """Whole PLL on transistors with the pump off and an integer fine word.
 
-    Gives the DCO frequency in place, with its real loads, bias and VP, and the
-    divided edges of the start, which the closed run repeats until the pump acts.
+    Gives the DCO frequency in place, with its real loads, bias and VP, from
+    the DCO edges between settle_time and measure_until, and the divided edges
+    of the start up to stop, which the closed run repeats until the pump acts.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -513,9 +530,10 @@ def open_loop(env, coarse, whole, folder, stop=40e-9, settle_time=5e-9, divider_
         raise RunFailed("no reference edge reached the detector in the open-loop run")
     latency = float(np.mean(refi - (REF_EDGE + np.round((refi - REF_EDGE) * FREF) / FREF)))
     edges = measure.crossings(t, wave["v(clk_out)"], env.vdd / 2)
-    edges = edges[edges >= settle_time]
+    edges = edges[(edges >= settle_time) & (edges <= measure_until)]
     if edges.size < 10:
-        raise RunFailed(f"only {edges.size} DCO edges after {settle_time * 1e9:g} ns in the open-loop run")
+        raise RunFailed(f"only {edges.size} DCO edges from {settle_time * 1e9:g} to {measure_until * 1e9:g} ns "
+                        "in the open-loop run")
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
     return OpenLoop(frequency, measure.crossings(t, wave["v(div)"], env.vdd / 2), bool(wave["v(div)"][0] > env.vdd / 2),
                     latency, seconds, whole)
@@ -528,17 +546,24 @@ class ClosedLoop:
     div_edges: np.ndarray
     dco_edges: np.ndarray
     seconds: float
+    first: int          # index of the first reference edge that the pump acts on
 
 
-def closed_loop(env, coarse, word, folder, ref_delay, cycles, pfd_state, divider_model=False):
-    """Whole PLL on transistors, locked gear, from the preset word, for cycles reference periods."""
+def closed_loop(env, coarse, word, folder, ref_delay, cycles, pfd_state, divider_model=False, start=None):
+    """Whole PLL on transistors, locked gear, from the preset word, for cycles reference periods.
+
+    Until the modulator takes the word, start fine cells are on (by default the
+    word's integer part)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     plusargs = {"coarse": coarse, "fine": f"{word:.6f}", "gear": 1, "ndiv": env.ndiv, "trim": PUMP_TRIM}
+    if start is not None:
+        plusargs["start"] = int(start)
     step = 1 / (env.ndiv * FREF * 50)
     stop = ref_delay + cycles / FREF
     body, prefix = _pll_body(env, plusargs, ref_delay, folder, True, pfd_state, divider_model)
-    probes = ["v(ref)", f"v({prefix}xdetector.refi)", "v(div)", "v(clk_out)", "v(vp)", "v(vmid)", "i(vdd_pll)"]
+    probes = ["v(ref)", f"v({prefix}xdetector.refi)", "v(div)", "v(clk_out)", "v(vp)", "v(vmid)", "i(vdd_pll)",
+              "v(cp_en)"]
     deck = write_deck(folder / "closed_loop.sp", env, body, stop, step, probes)
     wave, seconds = simulate(deck)
     wave["refi"] = wave.pop(f"v({prefix}xdetector.refi)")
@@ -547,7 +572,14 @@ def closed_loop(env, coarse, word, folder, ref_delay, cycles, pfd_state, divider
     div_edges = measure.crossings(t, wave["v(div)"], level)
     if ref_edges.size < 2 or div_edges.size < 2 or div_edges[0] < ref_edges[0]:
         raise RunFailed("the first divided edge came before the first reference edge")
-    return ClosedLoop(wave, ref_edges, div_edges, measure.crossings(t, wave["v(clk_out)"], level), seconds)
+    enabled = measure.crossings(t, wave["v(cp_en)"], level)
+    if enabled.size == 0:
+        raise RunFailed("the pump was never enabled in the closed run")
+    first = int(np.searchsorted(ref_edges, enabled[0]))
+    if first != PUMP_EDGE - 1:
+        raise RunFailed(f"the pump was enabled at {enabled[0] * 1e9:.2f} ns, before reference edge {first + 1}, "
+                        f"where the logic's start puts it before edge {PUMP_EDGE}")
+    return ClosedLoop(wave, ref_edges, div_edges, measure.crossings(t, wave["v(clk_out)"], level), seconds, first)
 
 
 def supply_power(wave, vdd, start, stop):
@@ -615,20 +647,24 @@ def _whole(row, frequency):
 
 # TRANSISTOR LOOP FROM THE SETTLED STATE
 
-STEP = 370e-12          # divided edge after the first reference edge
 
 
 def reference_delay(open_run):
-    """Delay of the reference source that puts its first edge STEP ahead of the first divided edge.
+    """Delay of the reference source that puts its PUMP_EDGE-th edge STEP ahead of a divided edge.
 
-    The pump acts from the first reference edge, and until then the closed run
-    follows the open-loop run, whose fine word is the closed run's integer part.
+    The logic's start enables the pump just after its fourth reference edge,
+    so it first acts in full on the fifth, and until then the closed run
+    follows the open-loop run: its pump is off and its ring starts at the
+    open-loop run's integer fine word. The edge is placed EARLY_PULSE further
+    ahead for the part of the fourth edge's pulse that the pump acts on. The
+    first reference edge must come after the reset release.
     """
-    delay = open_run.div_edges[0] - STEP - open_run.ref_latency
-    if delay < 0.5e-9:
-        raise RunFailed(f"the first divided edge at {open_run.div_edges[0] * 1e9:.2f} ns is too early "
-                        "for the phase step")
-    return delay
+    lead = STEP + EARLY_PULSE + open_run.ref_latency + (PUMP_EDGE - 1) / FREF
+    for edge in open_run.div_edges:
+        if edge - lead >= FIRST_REF:
+            return float(edge - lead)
+    raise RunFailed(f"no divided edge of the open-loop run lies {(FIRST_REF + lead) * 1e9:.2f} ns or more "
+                    "after its start, for the phase step")
 
 
 def transistor_loop(env, sweeps, settled, folder, cycles, divider_model=False, log=print, open_run=None):
@@ -636,9 +672,12 @@ def transistor_loop(env, sweeps, settled, folder, cycles, divider_model=False, l
 
     The settled word is turned into the frequency offset that the behavioural
     loop found, an open-loop run measures the DCO in place at the integer part
-    of the word (open_run, when it ran at that integer), and the closed run
-    starts from the word that gives that offset in place, STEP behind the
-    first reference edge.
+    of the word on dco_core alone (open_run, when it ran at that integer), and
+    the closed run starts from the word that gives that offset in place, with
+    its ring at the open-loop run's integer until the modulator takes the word,
+    and its divided edge STEP after the reference edge that the pump first
+    acts on. The word in place may have another integer part than on dco_core
+    alone.
     """
     folder = Path(folder)
     target = env.ndiv * FREF
@@ -654,9 +693,11 @@ def transistor_loop(env, sweeps, settled, folder, cycles, divider_model=False, l
         f"on dco_core alone; preset word {word:.4f} for {offset / 1e3:+.1f} kHz, reference delay "
         f"{delay * 1e9:.3f} ns ({open_run.seconds:.0f} s)")
     idle = pfd_idle(env, folder / "closed", open_run.div_high)
-    run = closed_loop(env, sweeps.coarse, word, folder / "closed", delay, cycles, idle, divider_model)
-    start_error = run.div_edges[0] - run.ref_edges[0]
+    run = closed_loop(env, sweeps.coarse, word, folder / "closed", delay, cycles, idle, divider_model,
+                      start=open_run.whole)
+    start_error = measure.phase_errors(run.ref_edges, run.div_edges)[run.first]
     if not 0 <= start_error < 0.5 / FREF:
-        raise RunFailed(f"the first divided edge is {start_error * 1e9:.2f} ns from the first reference edge")
+        raise RunFailed(f"the divided edge is {start_error * 1e9:.2f} ns from the reference edge that the pump "
+                        "first acts on")
     log(f"transistor run: {cycles} reference periods in {run.seconds:.0f} s, {run.seconds / cycles:.1f} s a period")
     return run, start_error

@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from aaric import loop, measure, ngspice  # noqa: E402
 
-CYCLES = 20             # as the loop bench
+CYCLES = 22             # as the loop bench
 
 # One block more on transistors at each step. The reference buffer is on
 # transistors throughout, and the oscillator and divider stay models until the

@@ -99,18 +99,8 @@ def write_deck(path, header, netlist, vdd, code):
         "* operating point needs the shunt to converge.",
         ".option method=trap rshunt=1e12 klu",
         f".ic v(xdco.stage1)=0 v(xdco.stage2)={vdd} v(xdco.stage3)=0 v(xdco.stage4)={vdd}",
-        ".save v(ring) v(clk) v(ck4) i(vbuf_dd)",
-        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "run",
-        f"wrdata {Path(path).with_suffix('.txt')} v(ring) v(clk) v(ck4) i(vbuf_dd)",
-        "quit",
-        ".endc",
-        ".end",
     ]
+    lines += dco.deck_tail(step, stop, Path(path).with_suffix(".txt"), "v(ring) v(clk) v(ck4) i(vbuf_dd)")
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 

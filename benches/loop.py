@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,11 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from aaric import blocks, loop, measure, model, ngspice, response  # noqa: E402
 
 # Reference periods of the transistor run. A period took 45 to 58 s of ngspice
-# time with the three corners and the settling bench running side by side,
-# and the loop came back from the phase step in six to eight periods, so 20
-# leave the spur window of 13 periods in lock. A corner took 24.5 to 27 minutes
-# in the whole sign-off run.
-CYCLES = 20
+# time with the three corners and the settling bench running side by side.
+# The pump first acts on the fifth reference edge, and the loop came back from
+# the phase step in six to ten periods, so 22 leave the spur window of 13
+# periods at its end.
+CYCLES = 22
 SPUR_CYCLES = 12        # whole multiple of the sub-harmonics 2, 3 and 4
 
 
@@ -24,14 +25,28 @@ def log(text):
 def main():
     env = loop.Environment.from_signoff(os.environ)
     sweeps, settled, open_run, stand_ins = loop.fit_settle_and_open(env, log, beside=model.fit_blocks)
-    run, start_error = loop.transistor_loop(env, sweeps, settled, env.folder, CYCLES, log=log,
-                                            open_run=open_run)
-    errors = measure.phase_errors(run.ref_edges, run.div_edges)
 
-    # Model on the same step, from the settled word at the same trim
-    step = model.phase_step(env, sweeps, stand_ins, env.folder / "model_step", env.folder / "dco.osdi",
-                            loop.PUMP_TRIM, step=start_error, word=settled.word)
-    recorded = errors[np.isfinite(errors)]
+    # Model on the same step, from the settled word at the same trim, both
+    # recorded from the first reference edge that the pump acts on. The model
+    # runs beside the transistor run on the step that the reference delay
+    # plans, and again on the transistor run's own start should the two starts
+    # lie further apart than the model's own tolerance.
+    def model_step(planned, attempt):
+        return model.phase_step(env, sweeps, stand_ins, env.folder / f"model_step{attempt}",
+                                env.folder / "dco.osdi", loop.PUMP_TRIM, step=planned, word=settled.word)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        beside = pool.submit(model_step, loop.STEP, 0)
+        run, start_error = loop.transistor_loop(env, sweeps, settled, env.folder, CYCLES, log=log,
+                                                open_run=open_run)
+        step = beside.result()
+    if abs(step.start_error - start_error) > model.STEP_TOLERANCE:
+        log(f"model start {step.start_error * 1e12:.1f} ps against the transistor run's {start_error * 1e12:.1f} ps: "
+            "the model runs again from the transistor run's start")
+        step = model_step(start_error, 1)
+    errors = measure.phase_errors(run.ref_edges, run.div_edges)
+    response_errors = errors[run.first:]
+    recorded = response_errors[np.isfinite(response_errors)]
     transistors = response.fit_decay(recorded)
     same = response.fit_decay(step.errors[:recorded.size])
     agreement = response.agreement_pct(same.g, transistors.g)
@@ -46,7 +61,8 @@ def main():
     edges = run.dco_edges[(run.dco_edges >= window[0]) & (run.dco_edges <= window[-1])]
     spur, spur_at = measure.spur_dbc(edges, loop.FREF)
     power = loop.supply_power(run.wave, env.vdd, window[1], window[-1])
-    log("phase error at the flop, ps: " + " ".join(f"{e * 1e12:.0f}" for e in errors))
+    log(f"phase error at the flop, ps, the pump acting from edge {run.first + 1}: "
+        + " ".join(f"{e * 1e12:.0f}" for e in errors))
     log(f"worst spur at {spur_at / 1e6:.2f} MHz")
 
     print(f"locked_cycles = {locked}")

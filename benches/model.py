@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 from aaric import blocks, jitter, loop, model, ngspice, response  # noqa: E402
 
 JITTER_NDIV = 15            # the budget is stated at 750 MHz
+JITTER_PROCESS = "tt"       # and at the typical corner alone, so the other corners skip its 2 to 4 CPU-minutes
 JITTER_PLOT = "phase_noise.png"
 
 
@@ -50,7 +51,10 @@ def main():
         print(f"bw_mhz = {sampled.bandwidth() / 1e6:.3f}")
         print(f"peaking_db = {sampled.peaking_db():.3f}")
 
-        if env.ndiv == JITTER_NDIV:
+        process = os.environ.get("SIGNOFF_PROCESS", "")
+        if env.ndiv == JITTER_NDIV and process != JITTER_PROCESS:
+            log(f"jitter estimate: not run at process {process}, since the specification states it at typical")
+        elif env.ndiv == JITTER_NDIV:
             trim_current = stand_ins.pump_current(trim)
             budget = jitter.estimate(env.header, env.netlist, env.folder / "jitter", env.vdd, fit, sweeps.coarse,
                                      sampled, target, env.ndiv, loop.FREF, lsb, model.K_LOCK, trim_current,

@@ -10,7 +10,8 @@ module cosim_top #(
     parameter logic       OPEN_LOOP     = 1'b0,      // pump off and VP held, the word frozen
     parameter logic       MANUAL        = 1'b1,      // 0 runs the bias settle and band search
     parameter logic [7:0] SETTLE        = 8'd0,
-    parameter logic [31:0] TRIMS        = {8{TRIM}}
+    parameter logic [31:0] TRIMS        = {8{TRIM}},
+    parameter logic [3:0] START_WHOLE   = PRESET_FINE[11:8]   // fine cells on until the first word
 ) (
     input  logic [4:0]  pins,           // ref, div, early, ck4, rst_n
     output logic [9:0]  fine_en,
@@ -61,13 +62,15 @@ module cosim_top #(
 
     // START-UP CODES
     // In a manual start, until the modulator has taken its first word, the enables
-    // come straight from the presets, so the DCO starts at its preset frequency and
-    // not all-off.
+    // come straight from the preset band and START_WHOLE fine cells, so the DCO
+    // starts near its preset frequency and not all-off. START_WHOLE is the preset
+    // word's integer part unless a bench starts the ring where an open-loop run
+    // at another integer measured it.
     logic         delivered;
     logic [3:0]   preset_whole;
     logic [255:0] matrix;
 
-    assign preset_whole = PRESET_FINE[11:8];
+    assign preset_whole = START_WHOLE;
 
     always_ff @(posedge ck4 or negedge rst_n) begin
         if (!rst_n)           delivered <= 1'b0;

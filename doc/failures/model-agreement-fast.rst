@@ -17,6 +17,9 @@ tt_027C_1v80 it read 16.5% (0.236 against 0.202) and at ss_125C_1v71 0.7%.
    * - model
      - 382, 305, 205, 137, 87, 68, 43, 24
 
+Attempt 1: the pump and the ring's gain
+---------------------------------------
+
 The pump is not the cause. Read from the same two records, the area of VP
 above VMID in each cycle over the phase error of that cycle is 0.48 to 0.53 V
 on transistors and 0.44 to 0.48 V in the model, for errors of 150 to 330 ps.
@@ -24,6 +27,9 @@ With g = Kdp·(area/error)/(N·fref), the transistors' correction of 0.229 needs
 a Kdp of about 0.35 GHz/V, where the model takes the 0.546 GHz/V that the DCO
 fit measured from static VP steps of ±100 mV. At typical the same reckoning
 gives a shortfall of about 15%, and none at the slow corner.
+
+Attempt 2: the ring's answer to a short VP pulse
+------------------------------------------------
 
 A first guess was that the ring answers a VP pulse of a few hundred
 picoseconds, which decays through the filter in about 2 ns, with less than its
@@ -36,12 +42,67 @@ with one of the same charge spread over 10 ns (ngspice by hand in
 0.0734 cycles for 1.31e-10 V·s of VP, a Kdp of 0.559 GHz/V, and the slow one
 by 0.568 GHz/V, both close to the fit's 0.542.
 
-So the reckoning g = Kdp·(area/error)/fDCO gives about 0.37 a cycle for both
-records, and the model's 0.300 lies nearer it than the transistors' 0.229.
-What takes a third of the ring's response away in the whole transistor loop is
-not found yet. Left to try: the ring's gain to VP in place in ``aaric_pll``,
-with the modulator dithering the fine row, and the record itself, whose first
-transistor cycle corrects only 13% against 20 to 40% later.
+Attempt 3: the state at the step (cause found)
+----------------------------------------------
 
-Attempts so far: two, the agreement run above and the pulse run of dco_core,
-neither of which changed the design.
+The ring's frequency in each divided period of the transistor record, less
+Kdp times the mean VP above VMID in that period, read 748.2 to 748.5 MHz for
+the first five periods and 749.6 to 750.2 MHz after (by hand, from the run's
+``closed_loop.txt``, 2026-12-23). The ring ran 0.8 LSB slow while the pump was
+already correcting, which added about 50 ps of lag a cycle. Two runs of the
+same deck, probed by hand, showed why:
+
+- The transistor deck held the pump's enable on from the operating point,
+  while the logic's manual start raises ``cp_en`` after its fourth reference
+  edge and lets the modulator take the preset word on the fifth. So the
+  transistor pump acted on four edges more than the model's, with the ring at
+  the preset's integer part (3 for the word 3.80) and the integral path off.
+- The record and its start error were taken from the first reference edge,
+  and the model was started from that error at its own first pump edge.
+
+So the two loops were not on the same step from the same state, and the
+transistors' first cycles read as a weak correction. The open-loop run that
+places the reference ran at another integer still (4 at this corner, 5 for the
+word 3.71 at ss, 7 for 5.83 at tt), so even the planned step was off.
+
+Fix, in the loop bench (``aaric/loop.py``, ``benches/loop.py``): the
+transistor pump's enable is the logic's ``cp_en``, as in the product; the
+ring starts at the open-loop run's integer until the modulator takes the word
+(``START_WHOLE`` of ``model/cosim_top.sv``), so the closed run's divided edges
+follow the open-loop run's, which now lasts to 108 ns; the reference is placed
+so that the fifth reference edge leads its divided edge by the step; and both
+records start at that edge. No circuit changed.
+
+A first run with only the records moved to the fifth edge (ff, by
+``signoff sim``, 2026-12-23) read 11.0% (transistors 0.327, model 0.295), but
+its step at that edge was 188 ps, under the ``lock_start`` row's 300 ps,
+because the transistor pump had corrected it for four cycles.
+
+With the whole fix (``signoff sim`` of the loop bench at the three corners,
+2026-12-23), the records start on the same footing, and the transistor loop
+now corrects faster than the model: 0.387 against 0.286 a cycle at ff
+(35.4%), 0.355 against 0.238 at tt (48.9%) and 0.264 against 0.189 at ss
+(39.7%). In those runs the pump's part of the fourth edge's pulse took 69 to
+76 ps off the step before the fifth edge, so the fifth edge read 292 to 296
+ps; the reference is now placed 75 ps further ahead (``EARLY_PULSE``) to keep
+the ``lock_start`` row's 300 ps. Skipping the first cycle after the step, in
+which the modulator takes the word in both loops, leaves 10% at ff and 34% and
+31% at tt and ss, so the first cycle is not the cause.
+
+What remains is the pump at small errors. At tt, the transistors' VP area a
+cycle over the error of that cycle rises from 0.46 V at 290 ps to 0.74 V at
+31 ps and 0.86 V at 19 ps, while the model's falls from 0.43 to 0.29 V; the
+ring answers both at its static Kdp, within the modulator's dither (by hand,
+from the runs' ``closed_loop.txt`` and ``settle.txt``). The block fit's
+charges at trim 8 (27.5 fC at 192 ps, 50.9 fC at 392 ps, -14.9 fC at -108 ps,
+-38.2 fC at -308 ps) extrapolate to +5.1 fC at zero skew from the late side
+and -2.2 fC from the early side: the transistor pump gives a few femtocoulombs
+more in the direction of the error than its slope, a jump across zero that
+the linear ``pump_model`` leaves out. Near lock that jump acts as extra
+proportional gain, and the correction fit runs down to four times the noise,
+about 12 ps. The model's pump needs that jump, fitted from skews of tens of
+picoseconds, before this row can be met.
+
+Attempts: three, the agreement run of f1897b1, the pulse run of dco_core, and
+the state fix with its runs above. The row stays in ``signoff/pending`` with
+these figures; the clean-clone run's are in the README.
