@@ -21,9 +21,11 @@ LOGIC_DELAY = 300e-12       # d_cosim output delay, register and line driver
 PUMP_TRIM = 8               # mid-range, until the trim table sets it by band
 STEP = 370e-12              # divided edge after the reference edge that the pump first acts on
 # The logic raises cp_en 300 ps after its fourth reference edge, within that
-# edge's UP pulse, so the pump acts on the rest of it and takes 69 to 76 ps off
-# the error before the fifth edge (transistor runs at the three corners,
-# 2026-12-23). The reference is placed that much further ahead.
+# edge's UP pulse, so the pump acts on the rest of it and takes part of the
+# error off before the fifth edge: 69 to 76 ps from about 400 ps in the runs
+# that set this figure, and 82 to 95 ps from the 450 to 480 ps that it gives,
+# so that the fifth edge read 349 to 359 ps in the clean-clone run of 3827039
+# (2026-12-23). The reference is placed that much further ahead.
 EARLY_PULSE = 75e-12
 FIRST_REF = 3e-9            # earliest first reference edge: reset is released at 2.05 ns
 # The open-loop run lasts until the divided edge that the pump's first

@@ -132,8 +132,9 @@ First review
        and the decks end with ngspice's ``rusage time``. The ``model``
        bench's cold start stops at the lock flag and costs about 22 s of
        ngspice time a simulated microsecond (tt, N = 15). The README's CPU
-       table gives each bench's time in the clean-clone run of f1897b1, with
-       the 2-core estimate.
+       table gives each bench's time in the clean-clone run of 3827039, with
+       the 2-core estimate: about 380 CPU-minutes, 70 minutes on 8 cores, so
+       the 60-minute and 2-core aims are not met yet.
    * - 13
      - Resizing the ring after extraction costs power: 62 rows of the same
        cell raise all-on at ss only to about 1.3 GHz, and at an extraction
@@ -154,9 +155,14 @@ First review
      - ``tests/test_response.py``: 0.30 against 0.25 reads 20% in both
        orders, the review's 0.39 against 0.25 reads 56%, and a record that is
        short, holds a NaN, starts at zero, grows or lies in the noise fails.
-       Row ``agreement`` of the ``loop`` bench at the three corners: in the
-       clean-clone run of f1897b1 it was met at tt (16.5%) and ss (0.7%) and
-       missed at ff (31.1%), which stands in ``signoff/pending``.
+       Row ``agreement`` of the ``loop`` bench at the three corners, with
+       both records from the fifth reference edge and the transistor pump on
+       the logic's enable: in the clean-clone run of 3827039 it missed at
+       every corner (33.1% at ss, 23.5% at tt, 25.7% at ff), and stands in
+       ``signoff/pending`` after three recorded attempts
+       (``doc/failures/model-agreement-fast.rst``). The figures of f1897b1
+       came from records that started before the pump and the word were in
+       the same state.
    * - 15
      - Capacitance-only extraction can't see a stage net's resistance: 180 Ω
        of minimum met2 to 190 fF adds about 17 ps to a 127 ps stage, so the

@@ -103,6 +103,12 @@ proportional gain, and the correction fit runs down to four times the noise,
 about 12 ps. The model's pump needs that jump, fitted from skews of tens of
 picoseconds, before this row can be met.
 
+In the clean-clone run of 3827039 (``.ci/run``, 2026-12-23), with the
+reference placed 75 ps further ahead, the fifth edge read 349 to 359 ps, and
+the row read 33.1% at ss (transistors 0.252, model 0.190), 23.5% at tt (0.311
+against 0.252) and 25.7% at ff (0.376 against 0.299); the larger step gives
+the fit more cycles above 100 ps, where the two pumps' VP areas lie closest.
+
 Attempts: three, the agreement run of f1897b1, the pulse run of dco_core, and
 the state fix with its runs above. The row stays in ``signoff/pending`` with
-these figures; the clean-clone run's are in the README.
+the clean-clone run's figures.

@@ -13,16 +13,16 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit f1897b1 on 2026-12-23 (`signoff run signoff/aaric.toml` inside `make test`, logs in `build/signoff/aaric`), which took 70 minutes and ended in SIGNOFF FAIL: every row failed but one stood in `signoff/pending`, and the agreement row, missed at ff_n40C_1v89, was not yet listed. It has been listed since. The three planted faults were all caught: the inverted search comparison failed the logic bench, pump trim bits 1 and 3 crossed in the pump's schematic took the model's bandwidth out of its row (4.56 MHz at ff_n40C_1v89, N = 15, and 4.75 MHz at typical, N = 10, where the trim in use, 7, holds one of the two bits), and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz), and the model rows at N = 10 and 15.
+The figures below come from one run of `.ci/run` on a clean clone of commit 3827039 on 2026-12-23 (`signoff run signoff/aaric.toml` inside `make test`, logs in `build/signoff/aaric`), which took 70 minutes (4199 s) and ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`, which holds the unmet agreement and bare-speed rows, the flow's rows and the parts not built yet. The three planted faults were all caught: the inverted search comparison failed the logic bench (120 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic took the model's bandwidth out of its row (4.753 MHz at typical, N = 10, where the trim in use, 7, holds one of the two bits; 1.445 to 4.753 MHz over the six runs, two outside), and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz), and the model rows at N = 10 and 15.
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
-| DCO, every cell off (MHz) | ≤ 475 | 187.0 | 261.8 | 360.9 | schematic | dco |
-| DCO, every cell on (MHz) | ≥ 790 | 1242.2 | 1684.5 | 2291.4 | schematic | dco |
-| fine span over the largest coarse step | ≥ 1.5 | 2.010 | 2.158 | 2.242 | schematic | dco |
-| largest coarse step, 475 to 790 MHz (MHz) | ≤ 10 | 4.48 | 6.24 | 8.95 | schematic | dco |
-| Kdp near 750 MHz (GHz/V) | 0.3 to 0.6 | – | 0.424 | – | schematic | dco |
-| DCO power near 750 MHz (mW) | ≤ 10 | – | 7.59 | – | schematic | dco |
+| DCO, every cell off (MHz) | ≤ 475 | 187.0 | 261.7 | 360.5 | schematic | dco |
+| DCO, every cell on (MHz) | ≥ 790 | 1237.7 | 1669.7 | 2280.6 | schematic | dco |
+| fine span over the largest coarse step | ≥ 1.5 | 1.982 | 2.111 | 2.237 | schematic | dco |
+| largest coarse step, 475 to 790 MHz (MHz) | ≤ 10 | 4.51 | 6.31 | 9.04 | schematic | dco |
+| Kdp near 750 MHz (GHz/V) | 0.3 to 0.6 | – | 0.420 | – | schematic | dco |
+| DCO power near 750 MHz (mW) | ≤ 10 | – | 7.64 | – | schematic | dco |
 | every cell on, no wire estimates (MHz) | ≥ 1760 | **1435.3, unmet** | – | – | schematic | dco_sizing |
 | output duty at 750 MHz, 10 mismatch samples (%) | 45 to 55 | – | 49.73 to 51.00 | – | schematic | buffer |
 | buffer power (mW) | ≤ 1 | – | 0.214 | – | schematic | buffer |
@@ -37,25 +37,25 @@ The figures below come from one run of `.ci/run` on a clean clone of commit f189
 | closed-loop bandwidth after trim, N = 10 / 15 (MHz) | 1 to 4 | 2.395 / 2.544 | 3.184 / 2.665 | 2.866 / 2.943 | model | model |
 | peaking after trim, N = 10 / 15 (dB) | ≤ 2 | 0.554 / 0.590 | 0.540 / 0.777 | 0.589 / 0.667 | model | model |
 | reset release to lock flag, N = 10 / 15 (us) | ≤ 15 | 13.668 / 10.908 | 10.928 / 11.108 | 11.008 / 10.608 | model | model |
-| integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | 4.66 (not a row) | 4.85 | 5.01 (not a row) | model and .noise, estimate | model |
+| integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | – | 4.85 | – | model and .noise, estimate | model |
 | settling run, locked cycles of 125 | ≥ 20 | 111 | 114 | 69 | schematic detector, model DCO and divider | settle |
-| transistor loop, locked cycles of 20 | ≥ 5 | 10 | 10 | 12 | schematic | loop |
-| transistor loop, phase error at the start (ps) | ≥ 300 | 384.6 | 390.3 | 431.6 | schematic | loop |
-| static phase error (ps) | ± 200 | −10.9 | 2.5 | 5.5 | schematic | loop |
-| worst spur at the reference and its sub-harmonics (dBc) | ≤ −33 | −44.7 | −45.7 | −43.6 | schematic | loop |
+| transistor loop, locked cycles of 22 | ≥ 5 | 10 | 11 | 13 | schematic | loop |
+| transistor loop, phase error at the first reference edge that the pump acts on in full (ps) | ≥ 300 | 359.4 | 349.4 | 349.3 | schematic | loop |
+| static phase error (ps) | ± 200 | −13.8 | −1.4 | 5.2 | schematic | loop |
+| worst spur at the reference and its sub-harmonics (dBc) | ≤ −33 | −46.0 | −48.0 | −51.3 | schematic | loop |
 | analog blocks and divider at 750 MHz (mW) | ≤ 18 | – | 8.58 | – | schematic | loop |
-| model against transistors, fitted correction a cycle after a phase step (%) | ≤ 20 | 0.7 | 16.5 | **31.1, unmet** | model and schematic | loop |
+| model against transistors, fitted correction a cycle after a phase step (%) | ≤ 20 | **33.1, unmet** | **23.5, unmet** | **25.7, unmet** | model and schematic | loop |
 | logic bench, failed checks | 0 | – | 0 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic bench, cases | ≥ 6 | – | 69 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic outputs unknown after reset | 0 | – | 0 | – | RTL | logic |
 
-The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model twice: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The pump trims after trim were 5 to 13 by band group (`rtl/aaric_trim_pkg.sv`) and gave corrections of 0.239 to 0.303 a cycle. The jitter is an estimate (`doc/jitter_budget.rst`): at typical its lines were ring 3.18, fine-code quantization 1.51, bang-bang dither 0.32, pump, resistor and VMID 3.27 and reference 0.52 ps rms (`doc/phase_noise.png`, from the same run). The agreement row compares the model with the loop bench's own transistor run on the same step, and misses at the fast corner, where the transistor loop corrects a third less a cycle than the model although the pump's charge matches within 10% and `dco_core` alone answers a pump-shaped VP pulse at its static Kdp; the cause is not found yet (`doc/failures/model-agreement-fast.rst`).
+The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model twice: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The pump trims after trim were 5 to 13 by band group (`rtl/aaric_trim_pkg.sv`) and gave corrections of 0.239 to 0.303 a cycle. The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.18, fine-code quantization 1.51, bang-bang dither 0.32, pump, resistor and VMID 3.27 and reference 0.52 ps rms (`doc/phase_noise.png`, from the same run). The agreement row compares the model with the loop bench's own transistor run on the same step, both recorded from the fifth reference edge, the first on which the pump acts in full once the logic's manual start has enabled it; the transistor pump now follows the logic's enable, as in the product. It misses at every corner: the transistor loop corrects 0.252, 0.311 and 0.376 of the error a cycle at ss, tt and ff, and the model 0.190, 0.252 and 0.299. After three recorded attempts the cause left is the pump at small errors, where the transistor pump gives a few femtocoulombs more in the direction of the error than the linear pump model (`doc/failures/model-agreement-fast.rst`). The earlier figures of f1897b1 (0.7, 16.5 and 31.1%) came from a transistor run whose pump acted four edges before the logic's word and integral path, and are void.
 
 The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 13.35 us (12.75 at typical, 13.33 at ss_125C_1v71, 12.93 at ff_n40C_1v89), a new N relocks in 10.7 to 13.4 us, and the highest frequency that the logic sets on the ring is 769.3, 766.1 and 789.6 MHz at ss_125C_1v71, typical and ff_n40C_1v89, against the 1.2, 1.6 and 2.0 GHz to which the divider and prescaler rows are run.
 
 The logic's flow has no figure, because it is not built. It, the unmet bare-speed and agreement rows and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well. Each block's shortest bench was also run once outside CI at the crossings of the range (slow and cold, fast and hot at low supply, passives against transistors), and every row held there (`doc/crossings.rst`).
 
-Nothing is extracted yet. `doc/tuning_curves.png` and `doc/phase_noise.png` are drawn from the same run (`make plots`); `doc/lock_transient.png` is from the run of bf28f16.
+Nothing is extracted yet. `doc/tuning_curves.png` and `doc/phase_noise.png` are drawn from the same run (`make plots`); `doc/lock_transient.png` is from the run of bf28f16, before the transistor pump followed the logic's enable.
 
 ## Logic
 
@@ -101,25 +101,30 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 | `make bringup` | the bring-up ladder at typical, one block more on transistors at each step (results in `doc/bringup.rst`) |
 | `make plots` | the tuning curves in `doc/tuning_curves.png` and the phase noise by source in `doc/phase_noise.png`, from the runs that `make test` leaves behind |
 
-`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`. In the run above it took 70 minutes on 8 cores (4229 s): 46 minutes for the rows (signoff's spec check, 2736 s) and 25 for the three planted faults (1473 s), over the 60 minutes that it must keep and under the 120 after which a landing is refused. The `loop` bench's corners started last, after the six `model` runs, and took 26 to 29 minutes each; its transistor run took 43.2 to 52.9 s a reference period. Each Python bench prints `cpu_s`, the CPU time of its child processes (ngspice, Icarus and the compilers), and each deck ends with ngspice's `rusage time`, which counts only the deck's last transient where the deck resets between runs.
+`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`. In the run above it took 70 minutes on 8 cores (4199 s): 47 minutes for the rows (signoff's spec check, 2831 s) and 22 for the three planted faults (1342 s). That is over the 60 minutes that it must keep, and under the 120 after which a landing is refused. Two things set it:
+
+- Rows. signoff starts the runs in the order of the rows, and the `loop` bench's rows come after the `dco`, `buffer` and `model` rows, so its three corners started 10.6, 11.5 and about 14 minutes in, when earlier runs ended, and took about 30 to 33 minutes each: a 3.3-minute DCO fit, about 6 minutes for the settling run beside the open-loop run, the transistor run of 22 reference periods at 46.5 to 50.4 s a period, and the model's phase step.
+- Faults. signoff gives each of the three faults its share of the cores (8 over 3, so 2), and the pump fault reruns the `model` bench at the six points of the bandwidth row two at a time, in three waves of 6 to 8 minutes.
+
+Each Python bench prints `cpu_s`, the CPU time of its child processes (ngspice, Icarus and the compilers), and each deck ends with ngspice's `rusage time`, which counts only the deck's last transient where the deck resets between runs.
 
 | Bench | Runs in CI | CPU-minutes, all runs | Source of the time |
 |---|---|---|---|
-| loop | 3 | 88.0 | `cpu_s` |
-| model | 6 | 69.9 | `cpu_s` |
-| dco | 3 | 46.5 | `cpu_s` |
-| buffer | 11 (typical and 10 samples) | 23.9 | `cpu_s` |
-| settle | 3 | 23.0 | `cpu_s` |
+| loop | 3 | 98.1 | `cpu_s` |
+| model | 6 | 75.8 | `cpu_s` |
+| dco | 3 | 34.9 | `cpu_s` (50 steps a DCO cycle; 46.5 at 100 in the run of f1897b1) |
+| buffer | 11 (typical and 10 samples) | 29.9 | `cpu_s` |
+| settle | 3 | 21.8 | `cpu_s` |
 | vmid | 3 | 12.9 | `rusage time` |
 | divider | 3 | about 11 | 225 s at typical, timed outside CI |
 | prescaler | 3 | about 4 | 73 to 96 s a corner, timed outside CI at the crossings |
-| models_check, dco_sizing | 1 each | 9.4 | `cpu_s` |
-| logic | 1 | 4.3 | `cpu_s` |
-| offset | 3 | 3.2 | `cpu_s` |
-| rows, in all | | about 296 | |
-| faults: model 6 runs, divider 3, logic 1 | | about 86 | the same benches' times |
+| models_check, dco_sizing | 1 each | 8.8 | `cpu_s` |
+| logic | 1 | 4.1 | `cpu_s` |
+| offset | 3 | 3.0 | `cpu_s` |
+| rows, in all | | about 304 | |
+| faults: model 6 runs, divider 3, logic 1 | | about 75 | `cpu_s` (model 59.1, logic 4.5), divider as above |
 
-About 380 CPU-minutes in all, so a machine of 2 cores would need at least 190 minutes, which is over the 120 after which a landing is refused. The model's six runs and their six reruns under the pump fault are the largest share that this work added. The `logic` bench runs its 69 Icarus cases on every core and takes about 40 s on an otherwise idle machine. Each ngspice run of the whole ring holds about 1.34 GB; the memory in use was not read in this run.
+About 380 CPU-minutes in all, so a machine of 2 cores would need at least 190 minutes, which is over the 120 after which a landing is refused. The `model` bench's six runs and their six reruns under the pump fault are about 135 of them, and the `loop` bench's three about 98. The jitter estimate now runs at typical alone, where its row stands. The `logic` bench runs its 69 Icarus cases on every core and takes about 40 s on an otherwise idle machine. Each ngspice run of `dco_core` holds about 1.34 GB (read by hand on a code sweep, 2026-12-23), and the whole PLL 1.57 GB; the memory in use over the CI run was not read.
 
 ## Layout
 
