@@ -97,10 +97,12 @@ from the runs' ``closed_loop.txt`` and ``settle.txt``). The block fit's
 charges at trim 8 (27.5 fC at 192 ps, 50.9 fC at 392 ps, -14.9 fC at -108 ps,
 -38.2 fC at -308 ps) extrapolate to +5.1 fC at zero skew from the late side
 and -2.2 fC from the early side: the transistor pump gives a few femtocoulombs
-more in the direction of the error than its slope, a jump across zero that
-the linear ``pump_model`` leaves out. Near lock that jump acts as extra
+more in the direction of the error than its slope: a jump across zero, or a
+steeper slope between -108 and 192 ps (0.141 fC/ps against 0.117 outside;
+four skews can't tell the two apart), that the linear ``pump_model`` leaves
+out. Near lock either acts as extra
 proportional gain, and the correction fit runs down to four times the noise,
-about 12 ps. The model's pump needs that jump, fitted from skews of tens of
+about 12 ps. The model's pump needs that shape, fitted from skews of tens of
 picoseconds, before this row can be met.
 
 In the clean-clone run of 3827039 (``.ci/run``, 2026-12-23), with the
