@@ -649,8 +649,6 @@ def _whole(row, frequency):
 
 # TRANSISTOR LOOP FROM THE SETTLED STATE
 
-
-
 def reference_delay(open_run):
     """Delay of the reference source that puts its PUMP_EDGE-th edge STEP ahead of a divided edge.
 

@@ -51,9 +51,8 @@ def main():
         print(f"bw_mhz = {sampled.bandwidth() / 1e6:.3f}")
         print(f"peaking_db = {sampled.peaking_db():.3f}")
 
-        process = os.environ.get("SIGNOFF_PROCESS", "")
-        if env.ndiv == JITTER_NDIV and process != JITTER_PROCESS:
-            log(f"jitter estimate: not run at process {process}, since the specification states it at typical")
+        if env.ndiv == JITTER_NDIV and env.process != JITTER_PROCESS:
+            log(f"jitter estimate: not run at process {env.process}, since the specification states it at typical")
         elif env.ndiv == JITTER_NDIV:
             trim_current = stand_ins.pump_current(trim)
             budget = jitter.estimate(env.header, env.netlist, env.folder / "jitter", env.vdd, fit, sweeps.coarse,
