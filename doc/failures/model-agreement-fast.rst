@@ -76,7 +76,11 @@ records start at that edge. No circuit changed.
 A first run with only the records moved to the fifth edge (ff, by
 ``signoff sim``, 2026-12-23) read 11.0% (transistors 0.327, model 0.295), but
 its step at that edge was 188 ps, under the ``lock_start`` row's 300 ps,
-because the transistor pump had corrected it for four cycles.
+because the transistor pump had corrected it for four cycles. A second, with
+the ring also started at the open-loop integer but the pump still held on,
+failed: the pump took the error from 389 to 43 ps before the fifth edge, and
+the fit from there found no decay (g = -0.070). Both runs had the same cause
+as the original figures, and the pump's enable from the logic mended it.
 
 With the whole fix (``signoff sim`` of the loop bench at the three corners,
 2026-12-23), the records start on the same footing, and the transistor loop
