@@ -101,7 +101,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 | `make bringup` | the bring-up ladder at typical, one block more on transistors at each step (results in `doc/bringup.rst`) |
 | `make plots` | the tuning curves in `doc/tuning_curves.png` and the phase noise by source in `doc/phase_noise.png`, from the runs that `make test` leaves behind |
 
-`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`. In the run above it took 70 minutes on 8 cores (4199 s): 47 minutes for the rows (signoff's spec check, 2831 s) and 22 for the three planted faults (1342 s). That is over the 60 minutes that it must keep, and under the 120 after which a landing is refused. Two things set it:
+`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`. In the run above it took 70 minutes on 8 cores (4199 s): 47 minutes for the rows (signoff's spec check, 2831 s) and 22 for the three planted faults (1342 s). That is over the 60 minutes that it must keep, and under the 120 after which a landing is refused. A second clean-clone run, on 2b5e326, which changes no figure, took 64 minutes (3859 s: rows 2398 s, faults 1442 s) with the same figures and the same last line. Two things set it:
 
 - Rows. signoff starts the runs in the order of the rows, and the `loop` bench's rows come after the `dco`, `buffer` and `model` rows, so its three corners started 10.6, 11.5 and 18.2 minutes in, when earlier runs ended, and took 28 to 30 minutes each, the last ending with the rows: a 3.3-minute DCO fit, about 6 minutes for the settling run beside the open-loop run, the transistor run of 22 reference periods at 46.5 to 50.4 s a period, and the model's phase step.
 - Faults. signoff gives each of the three faults its share of the cores (8 over 3, so 2), and the pump fault reruns the `model` bench at the six points of the bandwidth row two at a time, in three waves of 6 to 8 minutes.
