@@ -5,7 +5,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all netlists models cosim synth-check dco-params trims rtl-test sim bringup plots pytest test clean
+.PHONY: all netlists models cosim synth-check timing dco-params trims rtl-test sim bringup plots pytest test clean
 
 all: netlists models cosim synth-check
 
@@ -44,6 +44,29 @@ $(BUILD)/logic/aaric_logic.synth.log: $(RTL)
 	@mkdir -p $(@D)
 	yosys -q -l $@ -p 'read_slang $(RTL) --top aaric_logic; synth -top aaric_logic; check -assert; stat' >/dev/null
 
+# TIMING
+# The kit's stock flow takes the logic to its clock tree, and flow/timing.tcl
+# reads each domain's slack with the slow and then the fast Liberty.
+FLOW_WORK := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/aaric_logic/base
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+TIMING_CORNERS := slow:ss_100C_1v60 fast:ff_n40C_1v95
+
+timing: $(FLOW_RESULTS)/4_cts.odb flow/timing.tcl
+	@cd $(FLOW_WORK) && for corner in $(TIMING_CORNERS); do \
+	  CORNER=$${corner%%:*} LIBERTY=$(LIBERTY)/sky130_fd_sc_hd__$${corner##*:}.lib \
+	  ODB=$(abspath $(FLOW_RESULTS))/4_cts.odb SDC=$(abspath $(FLOW_RESULTS))/4_cts.sdc \
+	  RC=$(FLOW_HOME)/platforms/sky130hd/setRC.tcl \
+	  openroad -exit -no_init $(abspath flow/timing.tcl) > timing_$${corner%%:*}.log 2>&1; \
+	  status=$$?; grep '^slack\|^timing' timing_$${corner%%:*}.log; \
+	  [ $$status -eq 0 ] || exit 1; \
+	done
+
+$(FLOW_RESULTS)/4_cts.odb: $(RTL) flow/config.mk flow/aaric_logic.sdc
+	@mkdir -p $(FLOW_WORK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK)) \
+	  NUM_CORES=$$(nproc) cts > $(FLOW_WORK)/flow.log 2>&1 || { tail -30 $(FLOW_WORK)/flow.log; exit 1; }
+
 # Regenerate the DCO package and the twin's corners from a dco run at the three corners:
 #   make dco-params DCO_RUN=build/signoff/aaric/spec/dco RUN_NAME="..."
 dco-params:
@@ -73,7 +96,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole, and the pending list is printed even when one fails.
-test: all pytest rtl-test
+test: all pytest rtl-test timing
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \

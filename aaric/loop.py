@@ -373,9 +373,10 @@ def settle(env, sweeps, folder, osdi, microseconds=2.5, offset=400e-12, fine_off
     integer_frequency = sweeps.row[int(word)]
 
     # Until d_cosim first drives the enables the DCO runs all-off, then at the
-    # integer preset until the modulator takes the word launched at LAUNCH_EDGE
-    # two to three fout/4 cycles later. The pump first acts at PUMP_EDGE.
-    word_at = REF_EDGE + (LAUNCH_EDGE - 1) / FREF + 2.5 * 4 / start + LOGIC_DELAY
+    # integer preset until the modulator's enables carry the word launched at
+    # LAUNCH_EDGE: after two synchronizer stages, the capture and two registers,
+    # four to five fout/4 cycles later. The pump first acts at PUMP_EDGE.
+    word_at = REF_EDGE + (LAUNCH_EDGE - 1) / FREF + 4.5 * 4 / start + LOGIC_DELAY
     edge = REF_EDGE + (PUMP_EDGE - 1) / FREF + 100e-12 + offset - div_delay
     phase = (LOGIC_DELAY / sweeps.model.tmax + integer_frequency * (word_at - LOGIC_DELAY)
              + start * (edge - word_at))

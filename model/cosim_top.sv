@@ -66,15 +66,21 @@ module cosim_top #(
     // starts near its preset frequency and not all-off. START_WHOLE is the preset
     // word's integer part unless a bench starts the ring where an open-loop run
     // at another integer measured it.
-    logic         delivered;
+    // The modulator's enables carry a word two fout/4 edges after its ack.
+    logic         taken, delivered;
     logic [3:0]   preset_whole;
     logic [255:0] matrix;
 
     assign preset_whole = START_WHOLE;
 
     always_ff @(posedge ck4 or negedge rst_n) begin
-        if (!rst_n)           delivered <= 1'b0;
-        else if (dut.ack)     delivered <= 1'b1;
+        if (!rst_n) begin
+            taken     <= 1'b0;
+            delivered <= 1'b0;
+        end else begin
+            if (dut.ack) taken <= 1'b1;
+            delivered <= taken;
+        end
     end
 
     always_comb begin

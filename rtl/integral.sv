@@ -44,12 +44,14 @@ module integral #(
     logic [15:0] candidate;       // word at the first decision against it
 
     // GAIN
-    logic [3:0]  k, k_middle;
+    // The step is a register loaded with the gear that the next cycle runs at, so
+    // that the shift stays out of the accumulator's path.
+    logic [3:0]  k_middle, k_next;
     logic [15:0] step;
+    logic        gear_next, middle_next;
 
     assign k_middle = 4'(({1'b0, k_acquire} + {1'b0, k_lock} + 5'd1) >> 1);
-    assign k        = gear ? k_lock : (middle ? k_middle : k_acquire);
-    assign step = (k > 4'd12) ? 16'd1 : 16'(1) << (4'd12 - k);
+    assign k_next   = gear_next ? k_lock : (middle_next ? k_middle : k_acquire);
 
     // BAND MOVES
     // The word stays within 1 to 10 so that the modulator's carry always has a
@@ -84,14 +86,45 @@ module integral #(
     assign turned     = (against == 2'd0) ? accumulator : candidate;
     assign pair       = {1'b0, reversal_value} + {1'b0, turned};
 
+    // GEARS
+    always_comb begin
+        gear_next   = gear;
+        middle_next = middle;
+        if (load) begin
+            gear_next   = preset_gear;
+            middle_next = 1'b0;
+        end else if (enable) begin
+            if (reacquire) begin
+                gear_next   = 1'b0;
+                middle_next = 1'b0;
+            end else if (move_up || move_down) begin
+                gear_next   = 1'b0;
+                middle_next = gear;     // a move in lock resumes at the middle gear
+            end else if (reversal && !gear && reversals + 4'd1 >= reversals_to_lock) begin
+                gear_next   = middle;
+                middle_next = 1'b1;
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gear   <= 1'b0;
+            middle <= 1'b0;
+            step   <= 16'd0;
+        end else begin
+            gear   <= gear_next;
+            middle <= middle_next;
+            step   <= (k_next > 4'd12) ? 16'd1 : 16'(1) << (4'd12 - k_next);
+        end
+    end
+
     // ACCUMULATOR
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             primed         <= 1'b0;
             coarse         <= '0;
             accumulator    <= 16'd0;
-            gear           <= 1'b0;
-            middle         <= 1'b0;
             clamped        <= 1'b0;
             band_move      <= 1'b0;
             held_sign      <= 1'b0;
@@ -104,8 +137,6 @@ module integral #(
             primed         <= 1'b1;
             coarse         <= preset_coarse;
             accumulator    <= {preset_fine, 4'd0};
-            gear           <= preset_gear;
-            middle         <= 1'b0;
             clamped        <= 1'b0;
             band_move      <= 1'b0;
             have_last      <= 1'b0;
@@ -134,21 +165,15 @@ module integral #(
             end
 
             if (reacquire) begin
-                gear        <= 1'b0;
-                middle      <= 1'b0;
                 have_last   <= 1'b0;
                 reversals   <= 4'd0;
             end else if (move_up || move_down) begin
                 coarse      <= move_up ? coarse + 1'b1 : below;
                 accumulator <= move_up ? moved_up[15:0] : moved_down[15:0];
-                gear        <= 1'b0;
-                middle      <= gear;    // a move in lock resumes at the middle gear
                 band_move   <= 1'b1;
                 have_last   <= 1'b0;
                 reversals   <= 4'd0;
             end else if (reversal && !gear && reversals + 4'd1 >= reversals_to_lock) begin
-                gear        <= middle;
-                middle      <= 1'b1;
                 reversals   <= 4'd0;
                 accumulator <= 16'(pair >> 1);
             end else if (under) begin

@@ -80,7 +80,8 @@ module integral_tb;
     // HANDOVER MONITOR
     // A word may change only when req toggles, and it must be still for a whole
     // modulator cycle before the capturing edge and for 1 ns after it. RTL cannot
-    // show metastability, so this window stands for a torn capture.
+    // show metastability, so this window stands for a torn capture. The
+    // captured fraction is the one with dither up, less one.
     logic [11:0] history [0:7];
     logic        ack_last = 1'b0;
     logic        req_last = 1'b0;
@@ -122,9 +123,9 @@ module integral_tb;
             logic found;
             found = 1'b0;
             for (int i = 0; i < 8; i++)
-                if (history[i] === {receiver.whole, receiver.fraction}) found = 1'b1;
-            if (!found || {receiver.whole, receiver.fraction} !== word_fine
-                || receiver.coarse !== word_coarse || edge_at - changed_at < 2.0 * ck4_half)
+                if (history[i] === {receiver.whole, 8'(receiver.fraction_up - 10'sd1)}) found = 1'b1;
+            if (!found || {receiver.whole, 8'(receiver.fraction_up - 10'sd1)} !== word_fine
+                || receiver.coarse_word !== word_coarse || edge_at - changed_at < 2.0 * ck4_half)
                 torn++;
             captured_at = edge_at;
             captures++;

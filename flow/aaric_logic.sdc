@@ -1,0 +1,45 @@
+# CLOCKS
+# fout/4 and div are timed at the acquisition peak of the ring, code and VP
+# together (954 MHz at most in the logic bench's twin), rounded up: ck4 at
+# 250 MHz, and div at that peak over the smallest ratio the register takes (8).
+set ref_period 20.0
+set ck4_period 4.0
+set div_period 8.0
+
+create_clock -name ref -period $ref_period [get_ports ref_clk]
+create_clock -name ck4 -period $ck4_period [get_ports ck4]
+create_clock -name div -period $div_period [get_ports div]
+
+# DERATE
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
+
+# CROSSINGS
+# Every crossing enters a two-flop synchronizer, or is a word held from its
+# toggle until the synchronized toggle takes it, so no hold check applies
+# across domains, and each path must settle within one period of the clock
+# that receives it.
+foreach from {ref ck4 div} {
+    foreach to {ref ck4 div} {
+        if {$from eq $to} continue
+        set_max_delay [set ${to}_period] -ignore_clock_latency -from [get_clocks $from] -to [get_clocks $to]
+        set_false_path -hold -from [get_clocks $from] -to [get_clocks $to]
+    }
+}
+
+# Reset is asynchronous and enters each domain through its own synchronizer.
+set_false_path -from [get_ports rst_n]
+
+# PORTS
+# The SoC's register port and the sampling flop's decision are launched by the
+# reference, and the controls are taken by the analog blocks as levels.
+set ref_inputs [get_ports {early reg_address* reg_write_data* reg_write}]
+set ref_outputs [get_ports {reg_read_data* lock cal_failed cp_trim* p* cp_en vp_hold bias_en}]
+set ring_outputs [get_ports {coarse_en* fine_en*}]
+
+set_input_delay [expr 0.2 * $ref_period] -clock ref $ref_inputs
+set_output_delay [expr 0.2 * $ref_period] -clock ref $ref_outputs
+set_output_delay [expr 0.2 * $ck4_period] -clock ck4 $ring_outputs
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
+set_load 0.02 [all_outputs]
