@@ -97,6 +97,8 @@ class ColdStart:
     trim: int               # pump trim at the flag
     sigma: float            # rms phase error at the flop over the lock window
     seconds: float
+    ring_peak: float = 0.0  # Hz, shortest ring period from reset release to the flag, code and VP together
+    ck4_peak: float = 0.0   # Hz, shortest fout/4 period over the same span
 
 
 def cold_start(env, fit, blocks, folder, osdi, trims, stop=LOCK_STOP):
@@ -110,7 +112,8 @@ def cold_start(env, fit, blocks, folder, osdi, trims, stop=LOCK_STOP):
     body = (loop._sources(env, loop.REF_EDGE) + logic.splitlines()
             + loop._oscillator_model(fit, env.ndiv, 0.0, blocks.div_delay) + detector(blocks, "bias_en"))
     step = 1 / (env.ndiv * loop.FREF * 50)
-    probes = ["v(rst_n)", "v(lock)", "v(refi)", "v(div)"] + [f"v(cp_trim{bit})" for bit in range(4)]
+    probes = (["v(rst_n)", "v(lock)", "v(refi)", "v(div)", "v(out)", "v(ck4)"]
+              + [f"v(cp_trim{bit})" for bit in range(4)])
     deck = loop.write_deck(folder / "cold_start.sp", env, body, stop, step, probes, vcd="cold_start.vcd", osdi=osdi,
                            stop_when=f"v(lock) > {0.8 * env.vdd:.3f}")
     wave, seconds = loop.simulate(deck)
@@ -130,7 +133,11 @@ def cold_start(env, fit, blocks, folder, osdi, trims, stop=LOCK_STOP):
     errors = errors[np.isfinite(errors)]
     if errors.size < LOCK_WINDOW // 2:
         raise loop.RunFailed(f"only {errors.size} phase errors in the lock window")
-    return ColdStart(float(locked[0] - released[0]), float(released[0]), trim, float(np.std(errors)), seconds)
+    span = (t >= released[0]) & (t <= locked[0])
+    ring_peak = 1 / measure.periods(t[span], wave["v(out)"][span], level, skip=1).min()
+    ck4_peak = 1 / measure.periods(t[span], wave["v(ck4)"][span], level, skip=1).min()
+    return ColdStart(float(locked[0] - released[0]), float(released[0]), trim, float(np.std(errors)), seconds,
+                     float(ring_peak), float(ck4_peak))
 
 
 # PHASE STEP

@@ -3,8 +3,8 @@
 Every case is one vvp run of tb/logic_tb.sv with the corner's period equation from
 tests/cases/logic/dco_corners.csv; the reset test is tb/reset_tb.sv. The bench
 prints each case's checks and lock time, lists the cases that fail, and prints
-failures, cases and reset_unknowns for the logic rows, with the highest
-frequency that the logic set at each corner.
+failures, cases and reset_unknowns for the logic rows, with the peak of the
+ring's frequency (code and VP together) and of fout/4 at each corner.
 """
 import csv
 import os
@@ -52,9 +52,9 @@ def corner_args(model):
             f"+kdp={model.kdp:.6e}"]
 
 
-def near_top(model):
-    """The ratio and band, of N = 10 to 15, that put N x 50 MHz highest in a fine row,
-    so that a drift reaches the top of the row soonest."""
+def near_end(model, top):
+    """The ratio and band, of N = 10 to 15, that put N x 50 MHz highest (top) or lowest
+    in a fine row between its words 1 and 10, so that a drift reaches that end soonest."""
     best = None
     for ndiv in range(10, 16):
         target = ndiv * REFERENCE
@@ -63,7 +63,7 @@ def near_top(model):
             for j in range(1, dco.FINE_CELLS):
                 if row[j] <= target < row[j + 1]:
                     word = j + (target - row[j]) / (row[j + 1] - row[j])
-                    if best is None or word > best[2]:
+                    if best is None or (word > best[2] if top else word < best[2]):
                         best = (ndiv, coarse, word)
     if best is None:
         raise SystemExit("no ratio lies within a fine row")
@@ -84,10 +84,13 @@ def cases(corners):
         out.append((f"preset_{short}_n15", name,
                     base + ["+case=preset", "+ndiv=15", f"+band={coarse}", f"+fine={word:.6f}"]))
         out.append((f"new_n_{short}", name, base + ["+case=new_n"]))
+        out.append((f"restart_{short}", name, base + ["+case=restart", "+ndiv=15"]))
         out.append((f"lost_{short}", name, base + ["+case=lost", "+ndiv=15"]))
-        ndiv, coarse, word = near_top(model)
-        out.append((f"drift_{short}_n{ndiv}", name,
-                    base + ["+case=drift", f"+ndiv={ndiv}", f"+band={coarse}", f"+fine={word:.6f}"]))
+        for direction, label in ((1, "up"), (-1, "down")):
+            ndiv, coarse, word = near_end(model, top=direction > 0)
+            out.append((f"drift_{label}_{short}_n{ndiv}", name,
+                        base + ["+case=drift", f"+direction={direction}", f"+ndiv={ndiv}", f"+band={coarse}",
+                                f"+fine={word:.6f}"]))
     typical = corners["tt_027C_1v80"]
     base = corner_args(typical) + [f"+ceiling={CEILING_MHZ['tt_027C_1v80']:.0f}", "+ndiv=15"]
     # Every cell on below 750 MHz, and every cell off above it.
@@ -117,11 +120,11 @@ def run_case(folder, image, case):
     checks = re.findall(r"^CHECK (PASS|FAIL) (.*)$", text, re.M)
     ended = re.search(r"^failures = (\d+)$", text, re.M)
     lock = [float(v) for v in re.findall(r"^lock_time_us = (-?[\d.]+)$", text, re.M)]
-    highest = re.search(r"^highest_mhz = ([\d.]+)$", text, re.M)
+    peaks = {key: re.search(rf"^{key}_mhz = ([\d.]+)$", text, re.M) for key in ("highest", "highest_code", "ck4_peak")}
     return {
         "name": name, "corner": corner, "code": result.returncode, "checks": checks,
         "ended": ended is not None, "failed": sum(1 for verdict, _ in checks if verdict == "FAIL"),
-        "lock": lock, "highest": float(highest.group(1)) if highest else None,
+        "lock": lock, **{key: float(found.group(1)) if found else None for key, found in peaks.items()},
         "notes": re.findall(r"^note: (.*)$", text, re.M),
     }
 
@@ -142,7 +145,7 @@ def main():
 
     failures = 0
     misses = []
-    highest = {}
+    highest, highest_code, ck4_peak = {}, {}, {}
     worst_lock = 0.0
     unlocked = 0
     for r in results:
@@ -153,7 +156,8 @@ def main():
         log(f"case {r['name']} ({r['corner']}): {'MISS' if r['failed'] or broken else 'pass'}, "
             f"{len(r['checks'])} checks, {r['failed']} failed"
             + (f", lock time {locks} us" if r["lock"] else ", no lock expected")
-            + (f", highest {r['highest']:.1f} MHz" if r["highest"] is not None else "")
+            + (f", highest {r['highest']:.1f} MHz (code alone {r['highest_code']:.1f}, fout/4 "
+               f"{r['ck4_peak']:.1f})" if r["highest"] is not None else "")
             + (", did not run to its end" if broken else ""))
         for verdict, text in r["checks"]:
             if verdict == "FAIL":
@@ -164,7 +168,8 @@ def main():
             misses.append(r["name"])
         # The calibration cases run a ring made faster or slower than any corner's.
         if r["highest"] is not None and not r["name"].startswith(("cal_", "registers")):
-            highest[r["corner"]] = max(highest.get(r["corner"], 0.0), r["highest"])
+            for table, key in ((highest, "highest"), (highest_code, "highest_code"), (ck4_peak, "ck4_peak")):
+                table[r["corner"]] = max(table.get(r["corner"], 0.0), r[key])
         for t in r["lock"]:
             if t < 0:
                 unlocked += 1
@@ -179,9 +184,11 @@ def main():
         if line.startswith("unknown"):
             log(f"reset test: {line}")
 
-    log("highest frequency that the logic set on the ring, by corner, against the divider and prescaler rows:")
+    log("highest frequency of the ring, code and VP together, by corner, against the divider and prescaler rows:")
     for corner in CEILING_MHZ:
-        log(f"  {corner}: {highest.get(corner, float('nan')):.1f} MHz (rows run to {CEILING_MHZ[corner]:.0f})")
+        log(f"  {corner}: {highest.get(corner, float('nan')):.1f} MHz (code alone "
+            f"{highest_code.get(corner, float('nan')):.1f}, shortest fout/4 period "
+            f"{ck4_peak.get(corner, float('nan')):.1f} MHz; rows run to {CEILING_MHZ[corner]:.0f})")
     log(f"lock times over the cases that lock; {unlocked} case(s) meant to lock did not")
     log("listed misses: " + (", ".join(misses) if misses else "none"))
     print(f"cases = {len(results)}")
@@ -189,6 +196,7 @@ def main():
     print(f"lock_time_us = {worst_lock:.3f}")
     for corner in CEILING_MHZ:
         print(f"highest_mhz_{corner.split('_')[0]} = {highest.get(corner, float('nan')):.1f}")
+        print(f"ck4_peak_mhz_{corner.split('_')[0]} = {ck4_peak.get(corner, float('nan')):.1f}")
     print(f"reset_unknowns = {unknowns.group(1)}")
 
 

@@ -66,7 +66,11 @@ def main():
         cold = starting.result()
     log(f"cold start: reset released at {cold.release * 1e9:.2f} ns, lock flag {cold.lock_time * 1e6:.3f} us later "
         f"at trim {cold.trim}, rms error over the lock window {cold.sigma * 1e12:.2f} ps ({cold.seconds:.0f} s)")
+    log(f"cold start peaks, code and VP together: ring {cold.ring_peak / 1e6:.1f} MHz over one period, "
+        f"fout/4 {cold.ck4_peak / 1e6:.1f} MHz")
     print(f"lock_time_us = {cold.lock_time * 1e6:.3f}")
+    print(f"ring_peak_mhz = {cold.ring_peak / 1e6:.1f}")
+    print(f"ck4_peak_mhz = {cold.ck4_peak / 1e6:.1f}")
 
 
 if __name__ == "__main__":

@@ -2,12 +2,13 @@
 // Self-checking bench of aaric_logic closed around the twin of the loop. One case a run,
 // chosen by plusargs; benches/logic.py runs the cases and reads the CHECK lines.
 //
-//   +case=cold|cal|new_n|drift|lost|registers|preset
+//   +case=cold|cal|new_n|restart|drift|lost|registers|preset
 //   +tmax=S +beta=X +beta_fine=X +kdp=HZ_PER_V   the corner's period equation
 //   +ndiv=N +offset=PS +ceiling=MHZ               ratio, reference start, highest frequency allowed
 //   +div_start=K                                  ring cycles already counted by the divider at time 0
 //   +scale=X                                      Tmax scale at reset, for a calibration that can't succeed
 //   +band=CODE +fine=WORD                         preset of the preset and drift cases, fine word in LSB
+//   +direction=1|-1                               drift that slows the ring (band up) or speeds it (band down)
 //
 // Each lock prints lock_time_us: from reset release, or from the step in the lost case's
 // second lock and from the end of the register write of the new ratio in the new_n case's.
@@ -86,6 +87,9 @@ module logic_tb;
     always @(negedge lock) if (rst_n) lock_falls++;
     always @(posedge cal_failed) fail_rises++;
     always @(posedge ref_clk) if (dut.band_move) band_moves++;
+    int      searches = 0;
+
+    always @(posedge ref_clk) if (dut.search_start) searches++;
     always @(posedge ref_clk) begin
         if (dut.lost_run)   $display("note: lock lost on a one-sided run at %.3f us", microseconds($realtime));
         if (dut.lost_count) $display("note: lock lost on the divided count at %.3f us", microseconds($realtime));
@@ -150,7 +154,7 @@ module logic_tb;
     // CASES
     string case_name;
     real   tmax, beta, beta_fine, kdp, ceiling, scale, fine_word;
-    int    ndiv, band, div_start;
+    int    ndiv, band, div_start, direction;
 
     task automatic cold_start();
         real taken;
@@ -198,9 +202,37 @@ module logic_tb;
         if (lock) check_ratio("divided count right at 10", 20.0);
     endtask
 
-    // Started in lock high in the fine row, the ring slows by a steady drift of 15 kHz/us,
-    // a fifth to a third of what the locking gain can follow at the three corners, until the
-    // integral path has moved the band and for 30 us after.
+    // A restart written in lock clears lock, runs the band search again and relocks.
+    task automatic restart_in_lock();
+        real         taken;
+        realtime     written;
+        int          searched;
+        logic [15:0] data;
+        reset_and_release(4'(ndiv));
+        wait_lock(released_at, 40.0, taken);
+        $display("lock_time_us = %.3f", taken);
+        check("locks", lock, $sformatf("(%.3f us)", taken));
+        wait_us(5.0);
+        searched = searches;
+        write_register(4'h0, 16'h0100 | 16'(ndiv));
+        written = $realtime;
+        repeat (4) @(posedge ref_clk);
+        check("lock cleared by restart", !lock);
+        read_register(4'h1, data);
+        check("search rerun", data[6:4] == 3'd2 && searches == searched + 1,
+              $sformatf("(phase %0d, %0d search starts)", data[6:4], searches - searched));
+        locked_at = -1.0;
+        wait_lock(written, 40.0, taken);
+        $display("lock_time_us = %.3f", taken);
+        check("relocks within the lock-time row", taken > 0.0 && taken <= LOCK_TIME, $sformatf("(%.3f us)", taken));
+        if (lock) check_ratio("divided count right after the restart", 20.0);
+        check("no calibration failure", fail_rises == 0 && !cal_failed);
+    endtask
+
+    // Started in lock near one end of the fine row, the ring drifts steadily by 15 kHz/us,
+    // a fifth to a third of what the locking gain can follow at the three corners, slower
+    // with direction 1 and faster with -1, until the integral path has moved the band one
+    // code the same way and for 30 us after.
     task automatic drift();
         real     taken, rate, value;
         int      falls, moves, coarse_start;
@@ -213,7 +245,7 @@ module logic_tb;
         falls = lock_falls;
         moves = band_moves;
         coarse_start = dut.coarse;
-        rate = 15.0e3 / 750.0e6;
+        rate = direction * 15.0e3 / 750.0e6;
         value = 1.0;
         started = $realtime;
         while (band_moves == moves && $realtime - started < 400.0e6) begin
@@ -223,6 +255,8 @@ module logic_tb;
         end
         check("band moved under drift", band_moves > moves, $sformatf("(coarse %0d to %0d after %.1f us)",
               coarse_start, dut.coarse, microseconds($realtime - started)));
+        check("band moved with the drift", dut.coarse == coarse_start + direction,
+              $sformatf("(coarse %0d to %0d, direction %0d)", coarse_start, dut.coarse, direction));
         for (int i = 0; i < 300; i++) begin
             wait_us(0.1);
             value += rate * 0.1;
@@ -318,9 +352,6 @@ module logic_tb;
         write_register(4'h0, 16'h000c);
         read_register(4'h0, data);
         check("ratio 12 taken", data[3:0] == 4'hc && p == 3'd4, $sformatf("(%h, p %0d)", data, p));
-        write_register(4'h0, 16'h010c);
-        read_register(4'h0, data);
-        check("restart reads back 0", data[8] == 1'b0, $sformatf("(%h)", data));
         read_register(4'h2, data);
         check("band reads the coarse code", data == 16'(dut.coarse), $sformatf("(%h)", data));
         read_register(4'h3, data);
@@ -342,6 +373,7 @@ module logic_tb;
         if (!$value$plusargs("div_start=%d", div_start)) div_start = 0;
         if (!$value$plusargs("band=%d", band)) band = aaric_dco_pkg::BAND_750;
         if (!$value$plusargs("fine=%f", fine_word)) fine_word = 5.0;
+        if (!$value$plusargs("direction=%d", direction)) direction = 1;
         twin.tmax = tmax;
         twin.beta = beta;
         twin.beta_fine = beta_fine;
@@ -352,6 +384,7 @@ module logic_tb;
         if      (case_name == "cold")      cold_start();
         else if (case_name == "cal")       calibration_fails();
         else if (case_name == "new_n")     new_ratio();
+        else if (case_name == "restart")   restart_in_lock();
         else if (case_name == "drift")     drift();
         else if (case_name == "lost")      lost_lock();
         else if (case_name == "preset")    preset_start();
@@ -359,9 +392,11 @@ module logic_tb;
         else $fatal(1, "unknown case %s", case_name);
 
         $display("highest_mhz = %.1f", twin.highest * 1.0e-6);
+        $display("highest_code_mhz = %.1f", twin.highest_code * 1.0e-6);
+        $display("ck4_peak_mhz = %.1f", twin.ck4_shortest > 0.0 ? 1.0e6 / twin.ck4_shortest : 0.0);
         if (case_name != "registers")
             check("highest frequency within the divider and prescaler rows", twin.highest * 1.0e-6 <= ceiling,
-                  $sformatf("(%.1f MHz against %.0f)", twin.highest * 1.0e-6, ceiling));
+                  $sformatf("(%.1f MHz, code and VP, against %.0f)", twin.highest * 1.0e-6, ceiling));
         $display("failures = %0d", failures);
         $finish;
     end

@@ -97,7 +97,9 @@ module pll_twin #(
     endfunction
 
     // OSCILLATOR
-    real     f_code = 0.0, f_total = 0.0, highest = 0.0;
+    // highest is the peak of the whole frequency, code and VP together, which a
+    // long UP pulse in acquisition lifts well above the code's own peak.
+    real     f_code = 0.0, f_total = 0.0, highest = 0.0, highest_code = 0.0;
     event    changed, tick;
 
     function automatic void update();
@@ -105,7 +107,8 @@ module pll_twin #(
         // The ring can't run backwards: a long DN pulse at a low code stops at a tenth.
         f_total = f_code + kdp * vp();
         if (f_total < 0.1 * f_code) f_total = 0.1 * f_code;
-        if (f_code > highest) highest = f_code;
+        if (f_code > highest_code) highest_code = f_code;
+        if (f_total > highest) highest = f_total;
     endfunction
 
     always @(matrix or row or up or dn or cp_trim) begin
@@ -162,6 +165,18 @@ module pll_twin #(
 
     assign #(DIV_DELAY) div = div_d;
     assign #(CK4_DELAY) ck4 = ck4_d;
+
+    // Shortest fout/4 period, the one that the modulator's domain must be timed at.
+    // The first period is skipped, because the prescaler starts a ring cycle in.
+    realtime ck4_last = 0.0, ck4_shortest = 0.0;
+    int      ck4_edges = 0;
+
+    always @(posedge ck4) begin
+        if (ck4_edges >= 2 && (ck4_shortest == 0.0 || $realtime - ck4_last < ck4_shortest))
+            ck4_shortest = $realtime - ck4_last;
+        ck4_last = $realtime;
+        ck4_edges++;
+    end
 
     // SAMPLING FLOP
     // early is high when div has already risen at the reference edge.
