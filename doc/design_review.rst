@@ -287,3 +287,81 @@ behavioural model of the sampled loop in Python, with no circuit simulation.
      - The ``logic`` bench's band-move cases in lock at each corner (in
        place, on the twin). The model run of a band move in lock is not
        built.
+
+Fourth review: the logic and the model as built
+------------------------------------------------
+
+Two reviewers read the logic with its benches, and the model, the agreement
+run and the jitter estimate, and recomputed from the clean-clone run of
+3873d97. Numbers follow the plan review's third round. The rows of the model
+and of the CI time (16, 17, 20, and the jitter part of 19) are not built yet
+and stand as pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The pump bench's four skews give +5.1 and −2.2 fC at zero skew at tt,
+       mostly from the PFD's late release of the early side, which the linear
+       pump model leaves out, so the agreement row misses by 23 to 33%.
+     - serious
+     - A charge offset on each side and the transition's width, fitted from
+       skews near ±10 and ±30 ps at each corner.
+     - Not built (``agreement`` row in ``signoff/pending``).
+   * - 17
+     - The agreement fit takes its offset from cycles 12 to 17 of an
+       unsettled 18-cycle record: a true g of 0.19 fits as 0.210.
+     - serious
+     - One common window of error for both records, with the offset free or
+       taken from the model's long record, and a known-answer test.
+     - Not built (``agreement`` row in ``signoff/pending``).
+   * - 18
+     - In acquisition a long UP pulse lifts VP to I·R and the ring to 940 to
+       954 MHz, while the twin logged the code's peak alone (766 to 790 MHz),
+       so the fout/4 domain would be timed at 197 to 207 MHz against 235 to
+       239 MHz.
+     - serious
+     - The twin logs the peak of the whole frequency, code and VP together,
+       and the shortest fout/4 period, and the model's cold start logs both
+       from its ring and fout/4 periods. The flow times fout/4 at 250 MHz,
+       above the peak over four.
+     - RUN18
+   * - 19
+     - The restart check read a bit that the register block ties to 0, so it
+       passed whatever restart did, and the band move was tried with the
+       drift one way only. (The jitter estimate's part is row 19 below.)
+     - serious
+     - A restart case in lock, and a drift case each way.
+     - RUN19
+   * - 19
+     - The VP noise transfer and the ISF's alignment with the noise profile,
+       the two largest lines of the jitter estimate, have no known-answer
+       test.
+     - serious
+     - Known-answer tests of both, with garbled inputs that fail.
+     - Not built.
+   * - 20
+     - The clean-clone CI took 64 to 70 minutes on 8 cores and about 380
+       CPU-minutes, over 190 minutes on 2 cores.
+     - serious
+     - Fits from short sweeps, one deck for the pump trims, no more
+       transistor periods than the records need.
+     - Not built. The README gives the CPU table of the run that it names.
+   * - 21
+     - The modulator's path from the fraction through the dithered sum, the
+       carry, whole + carry, the clamp and the thermometer to ``fine_en``
+       takes 11.6 ns with the slow Liberty against the 4.17 ns of fout/4 at
+       240 MHz, and the reference domain's path through the integral path's
+       shift takes 21.3 ns against 20.
+     - serious
+     - The thermometer codes of whole − 1, whole and whole + 1 are formed at
+       capture and selected by a registered carry, the residue is added a
+       nibble a cycle, and the integral path's step is a register loaded
+       with the next cycle's gear.
+     - RUN21
