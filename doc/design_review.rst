@@ -54,7 +54,7 @@ First review
      - serious
      - Geared integral gain and a fine last stage of the search on fout/4.
      - The ``logic`` bench checks that each cold start locks within 15 us on
-       the twin of the model and prints its lock time (at most 12.9 us in the
+       the twin of the model and prints its lock time (at most 13.75 us in the
        run named in the README). The ``lock_time`` rows of the model are
        pending.
    * - 5
@@ -116,8 +116,8 @@ First review
      - The ``logic`` bench prints the highest frequency that the logic sets at
        each corner (``highest_mhz_ss``, ``_tt``, ``_ff``) and fails a case
        above the frequency to which the divider and prescaler rows are run
-       (1.2, 1.6 and 2.0 GHz). The flow's timing of the fout/4 domain is
-       pending with the flow.
+       (1.2, 1.6 and 2.0 GHz). ``make timing`` times the fout/4 domain at
+       250 MHz, the acquisition peak over four (row 18 of the fourth review).
    * - 12
      - Today's benches take about 200 CPU-minutes, and a ngspice model of
        about 100 s a simulated microsecond makes 36 cold starts of the logic
@@ -132,9 +132,9 @@ First review
        and the decks end with ngspice's ``rusage time``. The ``model``
        bench's cold start stops at the lock flag and costs about 22 s of
        ngspice time a simulated microsecond (tt, N = 15). The README's CPU
-       table gives each bench's time in the clean-clone run of 3827039, with
-       the 2-core estimate: about 380 CPU-minutes, 70 minutes on 8 cores, so
-       the 60-minute and 2-core aims are not met yet.
+       table gives each bench's time in the clean-clone run of 5f65515, with
+       the 2-core estimate: about 482 CPU-minutes, 91 minutes on 8 cores, so
+       the 45-minute and 2-core aims are not met yet.
    * - 13
      - Resizing the ring after extraction costs power: 62 rows of the same
        cell raise all-on at ss only to about 1.3 GHz, and at an extraction
@@ -158,7 +158,8 @@ First review
        Row ``agreement`` of the ``loop`` bench at the three corners, with
        both records from the fifth reference edge and the transistor pump on
        the logic's enable: in the clean-clone run of 3827039 it missed at
-       every corner (33.1% at ss, 23.5% at tt, 25.7% at ff), and stands in
+       every corner (33.1% at ss, 23.5% at tt, 25.7% at ff, its best figures;
+       33.3, 36.3 and 40.9% in the run of 5f65515), and stands in
        ``signoff/pending`` after three recorded attempts
        (``doc/failures/model-agreement-fast.rst``). The figures of f1897b1
        came from records that started before the pump and the word were in
@@ -331,14 +332,25 @@ and stand as pending.
        and the shortest fout/4 period, and the model's cold start logs both
        from its ring and fout/4 periods. The flow times fout/4 at 250 MHz,
        above the peak over four.
-     - RUN18
+     - The ``logic`` bench prints the peak of the whole frequency at each
+       corner and fails a case above the divider and prescaler rows' reach:
+       940.9, 940.5 and 954.2 MHz at ss, tt and ff, shortest fout/4 period
+       226.3 MHz, in the clean-clone run of 5f65515. The ``model`` bench
+       prints ``ring_peak_mhz`` and ``ck4_peak_mhz`` of each cold start (939.1
+       and 233.4 MHz at tt, N = 15, the highest of that run). ``make timing``
+       holds fout/4 at 4.0 ns (in place).
    * - 19
      - The restart check read a bit that the register block ties to 0, so it
        passed whatever restart did, and the band move was tried with the
        drift one way only. (The jitter estimate's part is row 19 below.)
      - serious
      - A restart case in lock, and a drift case each way.
-     - RUN19
+     - The ``logic`` bench's ``restart`` cases at each corner (lock clears,
+       the search reruns and the loop relocks within 15 us with the divided
+       count right) in place of the register check, and its ``drift_up`` and
+       ``drift_down`` cases at each corner, each checking that the band moved
+       one code the drift's way with no loss of lock. All passed in the
+       clean-clone run of 5f65515 (in place).
    * - 19
      - The VP noise transfer and the ISF's alignment with the noise profile,
        the two largest lines of the jitter estimate, have no known-answer
@@ -364,4 +376,10 @@ and stand as pending.
        capture and selected by a registered carry, the residue is added a
        nibble a cycle, and the integral path's step is a register loaded
        with the next cycle's gear.
-     - RUN21
+     - ``make timing`` in CI: the stock flow to the clock tree, timed with the
+       slow and the fast Liberty and a 5% derate, every domain positive in
+       setup and hold (worst 0.101 ns setup, fout/4 domain, slow; 0.116 ns
+       hold, reset removal, fast) in the clean-clone run of 5f65515. The unit
+       benches ``sdm_tb`` and ``integral_tb`` and the logic bench keep every
+       case (``doc/failures/logic-modulator-timing.rst``). The routed flow's
+       rows are pending.

@@ -20,6 +20,7 @@ export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
 
 # SYNTHESIS
+# The flow can't read a period from the SDC, whose periods are variables, so
 # abc is aimed at the fastest clock, fout/4 at the acquisition peak.
 export ABC_CLOCK_PERIOD_IN_PS = 4000
 # The kit's full-adder cells make ripple chains, too slow for the modulator's

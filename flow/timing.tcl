@@ -1,6 +1,3 @@
-# Setup and hold slack of each clock domain of aaric_logic after the clock tree,
-# at one Liberty corner, with the derate of the SDC.
-# openroad -exit -no_init flow/timing.tcl, with LIBERTY, ODB, SDC, RC and CORNER set.
 foreach name {LIBERTY ODB SDC RC CORNER} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "timing: $name not set"

@@ -118,3 +118,11 @@ the fit more cycles above 100 ps, where the two pumps' VP areas lie closest.
 Attempts: three, the agreement run of f1897b1, the pulse run of dco_core, and
 the state fix with its runs above. The row stays in ``signoff/pending`` with
 the clean-clone run's figures.
+
+In the clean-clone run of 5f65515 (2026-12-23), after the modulator was
+rebuilt to meet its timing at fout/4, the row read 33.3% at ss (transistors
+0.249, model 0.187), 36.3% at tt (0.311 against 0.228) and 40.9% at ff (0.352
+against 0.249). The transistor figures moved little and the model's fell. The
+model's records started at 353, 343 and 296 ps, the last after its rerun from
+the transistor run's 349 ps. No attempt was made on the
+row in that change, and the run of 3827039 keeps its best figures.

@@ -13,7 +13,7 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 3827039 on 2026-12-23 (`signoff run signoff/aaric.toml` inside `make test`, logs in `build/signoff/aaric`), which took 70 minutes (4199 s) and ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`, which holds the unmet agreement and bare-speed rows, the flow's rows and the parts not built yet. The three planted faults were all caught: the inverted search comparison failed the logic bench (120 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic took the model's bandwidth out of its row (4.753 MHz at typical, N = 10, where the trim in use, 7, holds one of the two bits; 1.445 to 4.753 MHz over the six runs, two outside), and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz), and the model rows at N = 10 and 15.
+The figures below come from one run of `.ci/run` on a clean clone of commit 5f65515 on 2026-12-23 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which took 91 minutes (5471 s) and ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`, which holds the unmet agreement and bare-speed rows, the flow's rows and the parts not built yet. The three planted faults were all caught: the inverted search comparison failed the logic bench (126 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic took the model's bandwidth out of its row (5.582 MHz at typical, N = 10; 1.425 to 5.582 MHz over the six runs, one outside), and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz), and the model rows at N = 10 and 15.
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -34,32 +34,33 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 3827
 | prescaler power (mW) | ≤ 0.5 | – | 0.033 | – | schematic | prescaler |
 | detector zero offset, worse of trims 0 and 15 (ps) | ± 50 | −6.45 | −4.42 | −9.71 | schematic | offset |
 | VMID step for a lone pump pulse or pair (mV) | ≤ 5 | 2.02 | 2.62 | 3.51 | schematic | vmid |
-| closed-loop bandwidth after trim, N = 10 / 15 (MHz) | 1 to 4 | 2.395 / 2.544 | 3.184 / 2.665 | 2.866 / 2.943 | model | model |
-| peaking after trim, N = 10 / 15 (dB) | ≤ 2 | 0.554 / 0.590 | 0.540 / 0.777 | 0.589 / 0.667 | model | model |
-| reset release to lock flag, N = 10 / 15 (us) | ≤ 15 | 13.668 / 10.908 | 10.928 / 11.108 | 11.008 / 10.608 | model | model |
-| integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | – | 4.85 | – | model and .noise, estimate | model |
-| settling run, locked cycles of 125 | ≥ 20 | 111 | 114 | 69 | schematic detector, model DCO and divider | settle |
-| transistor loop, locked cycles of 22 | ≥ 5 | 10 | 11 | 13 | schematic | loop |
+| closed-loop bandwidth after trim, N = 10 / 15 (MHz) | 1 to 4 | 2.260 / 2.476 | 2.804 / 2.687 | 2.348 / 2.519 | model | model |
+| peaking after trim, N = 10 / 15 (dB) | ≤ 2 | 0.649 / 0.702 | 0.628 / 0.831 | 0.837 / 0.950 | model | model |
+| reset release to lock flag, N = 10 / 15 (us) | ≤ 15 | 12.128 / 12.208 | 10.928 / 11.068 | 11.128 / 11.128 | model | model |
+| integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | – | 4.83 | – | model and .noise, estimate | model |
+| settling run, locked cycles of 125 | ≥ 20 | 112 | 69 | 61 | schematic detector, model DCO and divider | settle |
+| transistor loop, locked cycles of 22 | ≥ 5 | 10 | 11 | 11 | schematic | loop |
 | transistor loop, phase error at the first reference edge that the pump acts on in full (ps) | ≥ 300 | 359.4 | 349.4 | 349.3 | schematic | loop |
-| static phase error (ps) | ± 200 | −13.8 | −1.4 | 5.2 | schematic | loop |
-| worst spur at the reference and its sub-harmonics (dBc) | ≤ −33 | −46.0 | −48.0 | −51.3 | schematic | loop |
+| static phase error (ps) | ± 200 | −13.3 | −3.1 | 8.1 | schematic | loop |
+| worst spur at the reference and its sub-harmonics (dBc) | ≤ −33 | −45.6 | −42.7 | −45.4 | schematic | loop |
 | analog blocks and divider at 750 MHz (mW) | ≤ 18 | – | 8.58 | – | schematic | loop |
-| model against transistors, fitted correction a cycle after a phase step (%) | ≤ 20 | **33.1, unmet** | **23.5, unmet** | **25.7, unmet** | model and schematic | loop |
+| model against transistors, fitted correction a cycle after a phase step (%) | ≤ 20 | **33.3, unmet** | **36.3, unmet** | **40.9, unmet** | model and schematic | loop |
 | logic bench, failed checks | 0 | – | 0 | – | RTL around the twin, each corner's DCO fit | logic |
-| logic bench, cases | ≥ 6 | – | 69 | – | RTL around the twin, each corner's DCO fit | logic |
+| logic bench, cases | ≥ 6 | – | 75 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic outputs unknown after reset | 0 | – | 0 | – | RTL | logic |
+| peak of the ring in acquisition, code and VP together (MHz), printed | – | 940.9 | 940.5 | 954.2 | RTL around the twin | logic |
 
-The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model twice: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The pump trims after trim were 5 to 13 by band group (`rtl/aaric_trim_pkg.sv`) and gave corrections of 0.239 to 0.303 a cycle. The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.18, fine-code quantization 1.51, bang-bang dither 0.32, pump, resistor and VMID 3.27 and reference 0.52 ps rms (`doc/phase_noise.png`, from the same run). The agreement row compares the model with the loop bench's own transistor run on the same step, both recorded from the fifth reference edge, the first on which the pump acts in full once the logic's manual start has enabled it; the transistor pump now follows the logic's enable, as in the product. It misses at every corner: the transistor loop corrects 0.252, 0.311 and 0.376 of the error a cycle at ss, tt and ff, and the model 0.190, 0.252 and 0.299. After three recorded attempts the cause left is the pump at small errors, where the transistor pump gives a few femtocoulombs more in the direction of the error than the linear pump model (`doc/failures/model-agreement-fast.rst`). The earlier figures of f1897b1 (0.7, 16.5 and 31.1%) came from a transistor run whose pump acted four edges before the logic's word and integral path, and are void.
+The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model twice: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The pump trims after trim were 5 to 13 by band group (`rtl/aaric_trim_pkg.sv`) and gave corrections of 0.224 to 0.270 a cycle. The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.16, fine-code quantization 1.51, bang-bang dither 0.31, pump, resistor and VMID 3.26 and reference 0.52 ps rms (`doc/phase_noise.png`, from the same run). The agreement row compares the model with the loop bench's own transistor run on the same step, both recorded from the fifth reference edge, the first on which the pump acts in full once the logic's manual start has enabled it; the transistor pump now follows the logic's enable, as in the product. It misses at every corner: the transistor loop corrects 0.249, 0.311 and 0.352 of the error a cycle at ss, tt and ff, and the model 0.187, 0.228 and 0.249. In the run of 3827039, with the logic before its modulator was timed at fout/4, the same records read 0.252, 0.311 and 0.376 against 0.190, 0.252 and 0.299 (33.1, 23.5 and 25.7%, the row's best figures); the model's correction fell by 2, 10 and 17%, and what of that comes from the new logic and what from the settling runs that start both records was not taken apart. After three recorded attempts the cause left is the pump at small errors, where the transistor pump gives a few femtocoulombs more in the direction of the error than the linear pump model (`doc/failures/model-agreement-fast.rst`). The earlier figures of f1897b1 (0.7, 16.5 and 31.1%) came from a transistor run whose pump acted four edges before the logic's word and integral path, and are void.
 
-The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 13.35 us (12.75 at typical, 13.33 at ss_125C_1v71, 12.93 at ff_n40C_1v89), a new N relocks in 10.7 to 13.4 us, and the highest frequency that the logic sets on the ring is 769.3, 766.1 and 789.6 MHz at ss_125C_1v71, typical and ff_n40C_1v89, against the 1.2, 1.6 and 2.0 GHz to which the divider and prescaler rows are run.
+The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 13.75 us (13.75 at typical, 13.49 at ss_125C_1v71, 13.13 at ff_n40C_1v89), a new N relocks in 10.9 to 13.5 us, a restart written in lock relocks in 11.4 to 12.3 us, and the band moves one code each way under drift at every corner with no loss of lock.
 
-The logic's flow has no figure, because it is not built. It, the unmet bare-speed and agreement rows and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well. Each block's shortest bench was also run once outside CI at the crossings of the range (slow and cold, fast and hot at low supply, passives against transistors), and every row held there (`doc/crossings.rst`).
+The logic's flow runs only to the clock tree (see Timing below), so its rows have no figure. They, the unmet bare-speed and agreement rows and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well. Each block's shortest bench was also run once outside CI at the crossings of the range (slow and cold, fast and hot at low supply, passives against transistors), and every row held there (`doc/crossings.rst`).
 
 Nothing is extracted yet. `doc/tuning_curves.png` and `doc/phase_noise.png` are drawn from the same run (`make plots`); `doc/lock_transient.png` is from the run of bf28f16, before the transistor pump followed the logic's enable.
 
 ## Logic
 
-`rtl/aaric_logic.sv` is the whole logic, one block a file, listed in order in `rtl/aaric_logic.f`. Everything is clocked at the reference except the modulator and the fout/4 counter of the search, which run at fout/4, and the divided count of the lock watch, which runs on div; each count is kept in its own domain and handed over once its window closes. After reset the sequencer enables the bias, waits `SETTLE` reference cycles with VP held at mid-rail, and runs the band search; it then releases VP and enables the pump and the integral path, and the lock watch declares lock. The search counts fout/4 at code 0 for 64 cycles, predicts the band from the step per code (register `SEARCH`), and steps by 8, 4, 2, 1 and 1 codes on counts of 32, 32, 32, 64 and 64 cycles, keeping the nearer of the last two codes when the target lies between them. A search that finds code 0 too fast, the top code too slow, or no count at all raises `cal_failed`, and lock is never declared. The integral path starts at the acquiring gain (k = 3), where a reversal counts once three decisions in a row go against the swing; after four it moves to a middle gain (k = 7, halfway to the lock gain rounded up), where every turn counts, and after four more to the lock gain, each change loading the mean of the last two extremes. It moves the band by one code when the fine word leaves 1 to 10, by the fraction of the band group crossed. Lock needs a 64-cycle window of the lock gain with no band move, early decisions within 32 ± 16 and a divided count of 63 to 65. In lock a divided count off by two or more over 256 cycles, or a new N, clears lock and reruns the search; a run of 64 one-sided decisions outside the 128 cycles after a band move clears lock and returns the integral path to the acquiring gain. A band move in lock resumes at the middle gain. The pump trim is taken from the trim table by band group (the top three bits of the band), whose reset values are in `rtl/aaric_trim_pkg.sv`, generated by `aaric/trims.py` from the model bench's phase-step fits at the three corners (`make trims`, `doc/loop_model.rst`). The reset values that come from the DCO (`BAND_750`, `CODES_PER_STEP`, the fractions) are in `rtl/aaric_dco_pkg.sv`, generated by `aaric/twin.py` from the dco bench's code sweep at typical (`make dco-params`); a resized core changes that package only.
+`rtl/aaric_logic.sv` is the whole logic, one block a file, listed in order in `rtl/aaric_logic.f`. Everything is clocked at the reference except the modulator and the fout/4 counter of the search, which run at fout/4, and the divided count of the lock watch, which runs on div; each count is kept in its own domain and handed over once its window closes. The integral path's word is held from its request until the modulator's acknowledge returns. On taking a word the modulator forms the codes of its integer less one, the integer and the integer plus one, and a registered carry selects one of them into `fine_en`, which leaves a register on the same edge as `coarse_en`. The residue is added a nibble a cycle, so each of the modulator's one-cycle loops is a 4-bit sum. After reset the sequencer enables the bias, waits `SETTLE` reference cycles with VP held at mid-rail, and runs the band search; it then releases VP and enables the pump and the integral path, and the lock watch declares lock. The search counts fout/4 at code 0 for 64 cycles, predicts the band from the step per code (register `SEARCH`), and steps by 8, 4, 2, 1 and 1 codes on counts of 32, 32, 32, 64 and 64 cycles, keeping the nearer of the last two codes when the target lies between them. A search that finds code 0 too fast, the top code too slow, or no count at all raises `cal_failed`, and lock is never declared. The integral path starts at the acquiring gain (k = 3), where a reversal counts once three decisions in a row go against the swing; after four it moves to a middle gain (k = 7, halfway to the lock gain rounded up), where every turn counts, and after four more to the lock gain, each change loading the mean of the last two extremes. It moves the band by one code when the fine word leaves 1 to 10, by the fraction of the band group crossed. Lock needs a 64-cycle window of the lock gain with no band move, early decisions within 32 ± 16 and a divided count of 63 to 65. In lock a divided count off by two or more over 256 cycles, or a new N, clears lock and reruns the search; a run of 64 one-sided decisions outside the 128 cycles after a band move clears lock and returns the integral path to the acquiring gain. A band move in lock resumes at the middle gain. The pump trim is taken from the trim table by band group (the top three bits of the band), whose reset values are in `rtl/aaric_trim_pkg.sv`, generated by `aaric/trims.py` from the model bench's phase-step fits at the three corners (`make trims`, `doc/loop_model.rst`). The reset values that come from the DCO (`BAND_750`, `CODES_PER_STEP`, the fractions) are in `rtl/aaric_dco_pkg.sv`, generated by `aaric/twin.py` from the dco bench's code sweep at typical (`make dco-params`); a resized core changes that package only.
 
 ### Registers
 
@@ -83,11 +84,27 @@ The transistor loop and settling runs hold every trim at 8, the trim at which th
 
 ### Logic bench
 
-The `logic` bench (`benches/logic.py`) runs `tb/logic_tb.sv` in Icarus around `tb/pll_twin.sv`, an event-driven twin of the loop: the DCO on the period equation with each corner's Tmax, β, β_fine and Kdp (`tests/cases/logic/dco_corners.csv`, generated by `aaric/twin.py` from the dco bench's sweeps at the three corners), the divider, the prescaler, the PFD and pump into the resistor (currents of the pump model at typical), and the sampling flop, with assumed delays of 300 ps for the enables, 400 ps for div and 200 ps for ck4. Its 69 cases are cold starts at N = 10 to 15 at each corner from three starting phases, a manual start from the preset at each corner, a new N in lock, a lost lock after a 4% step, a band move in lock under a drift of 15 kHz/us, two calibrations that can't succeed (a ring three times slower and three times faster than typical), and the registers' access and reset values. Every case prints its checks and its lock time, and a case that fails is listed as a miss. `tb/reset_tb.sv` checks that no output is unknown in reset or for 400 cycles after it. The whole bench takes about 40 s on 8 cores.
+The `logic` bench (`benches/logic.py`) runs `tb/logic_tb.sv` in Icarus around `tb/pll_twin.sv`, an event-driven twin of the loop: the DCO on the period equation with each corner's Tmax, β, β_fine and Kdp (`tests/cases/logic/dco_corners.csv`, generated by `aaric/twin.py` from the dco bench's sweeps at the three corners), the divider, the prescaler, the PFD and pump into the resistor (currents of the pump model at typical), and the sampling flop, with assumed delays of 300 ps for the enables, 400 ps for div and 200 ps for ck4. Its 75 cases are cold starts at N = 10 to 15 at each corner from three starting phases, a manual start from the preset at each corner, a new N in lock, a restart written in lock (lock clears, the search runs again and the loop relocks), a lost lock after a 4% step, a band move in lock under a drift of 15 kHz/us each way (the ring slowing, which moves the band up, and speeding up, which moves it down), two calibrations that can't succeed (a ring three times slower and three times faster than typical), and the registers' access and reset values. Every case prints its checks and its lock time, and a case that fails is listed as a miss. The twin logs the peak of the ring's whole frequency, code and VP together, and the shortest fout/4 period, and every case checks that peak against the frequency to which the divider and prescaler rows are run. `tb/reset_tb.sv` checks that no output is unknown in reset or for 400 cycles after it. The whole bench takes about 50 s on 8 cores.
+
+### Timing
+
+The fout/4 domain must be timed at the ring's peak in acquisition, not at the highest code. After the band search a long UP pulse lifts VP towards I·R, and the ring runs well above the code's own frequency. In the logic bench the whole frequency, code and VP together, peaked at 940.9, 940.5 and 954.2 MHz at ss_125C_1v71, typical and ff_n40C_1v89, against 769.3, 772.1 and 789.6 MHz for the code alone, and the shortest fout/4 period of the twin was 226.3 MHz (ss_125C_1v71). The model's cold starts peaked at 939.1 MHz over one ring period and 233.4 MHz over one fout/4 period (typical, N = 15). The twin's VP follows the pump at once, with no ripple capacitor, which is why its peak lies above the model's at typical. The design does not bound the peak, so the flow times fout/4 at 250 MHz (4.0 ns), above 954.2 MHz over four, div at 125 MHz (8.0 ns), that peak over the smallest ratio the register takes (8), and the reference at 50 MHz.
+
+`make timing` takes the logic through the kit's stock flow for sky130hd to its clock tree, with both corners given to the flow's repair, and then reads the slack of each domain with one Liberty loaded at a time, the slow one (ss, 100 °C, 1.60 V) and the fast one (ff, −40 °C, 1.95 V), with a 5% derate and the clock tree's propagated delays. Crossings are held to one period of the receiving clock by a max delay, since each enters a synchronizer or is a word held until its synchronized toggle takes it, and have no hold check. In the run named above (ns, worst path of each group):
+
+| Domain | Clock | Setup, slow | Hold, slow | Setup, fast | Hold, fast |
+|---|---|---|---|---|---|
+| reference | ref_clk, 20 ns | 6.850 | 0.641 | 10.353 | 0.195 |
+| fout/4 | ck4, 4.0 ns | 0.101 | 0.606 | 2.064 | 0.179 |
+| divided | div, 8.0 ns | 3.397 | 0.685 | 6.514 | 0.210 |
+| crossings | max delay of the receiving period | 0.338 | – | 2.942 | – |
+| resets | recovery and removal in each domain | 1.577 | 0.170 | 3.104 | 0.116 |
+
+The ck4 setup path is the search's fout/4 counter. The modulator's own loops are 4-bit sums, and its carry leaves through a registered three-way select. The routed flow and its rows come later and reuse `flow/aaric_logic.sdc`.
 
 ## Building and testing
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenVAF, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`. `signoff` judges every row of the specification on the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenVAF, OpenROAD with its stock flow under `$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`. `signoff` judges every row of the specification on the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -96,35 +113,37 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 | `make synth-check` | synthesises `aaric_logic` with Yosys as a check that it is synthesisable (part of `make`) |
 | `make dco-params DCO_RUN=... RUN_NAME=...` | regenerates `rtl/aaric_dco_pkg.sv` and the twin's corners from a dco run at the three corners |
 | `make trims RUN_NAME=...` | runs the `model` bench at the three corners, N = 10 and 15 (about 90 CPU-minutes), and regenerates the trim table `rtl/aaric_trim_pkg.sv` from its fits |
-| `make test` | pytest, the unit benches, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make timing` | takes `aaric_logic` through the kit's stock OpenROAD flow to its clock tree (`flow/config.mk`, `flow/aaric_logic.sdc`) and prints each domain's setup and hold slack with the slow and the fast Liberty (`flow/timing.tcl`); it fails on a negative slack or a group with no path |
+| `make test` | pytest, the unit benches, `make timing`, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make sim` | the transistor loop at typical and its lock transient in `doc/lock_transient.png` |
 | `make bringup` | the bring-up ladder at typical, one block more on transistors at each step (results in `doc/bringup.rst`) |
 | `make plots` | the tuning curves in `doc/tuning_curves.png` and the phase noise by source in `doc/phase_noise.png`, from the runs that `make test` leaves behind |
 
-`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`. In the run above it took 70 minutes on 8 cores (4199 s): 47 minutes for the rows (signoff's spec check, 2831 s) and 22 for the three planted faults (1342 s). That is over the 60 minutes that it must keep, and under the 120 after which a landing is refused. A second clean-clone run, on 2b5e326, which changes no figure, took 64 minutes (3859 s: rows 2398 s, faults 1442 s) with the same figures and the same last line. Two things set it:
+`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`. In the run above it took 91 minutes on 8 cores (5471 s): 2 minutes to build, test the units and run `make timing`, 57 for the rows (signoff's spec check, 3397 s) and 32 for the three planted faults (1936 s). That is over the 45 minutes that it must keep, and under the 120 after which a landing is refused. Two things set it:
 
-- Rows. signoff starts the runs in the order of the rows, and the `loop` bench's rows come after the `dco`, `buffer` and `model` rows, so its three corners started 10.6, 11.5 and 18.2 minutes in, when earlier runs ended, and took 28 to 30 minutes each, the last ending with the rows: a 3.3-minute DCO fit, about 6 minutes for the settling run beside the open-loop run, the transistor run of 22 reference periods at 46.5 to 50.4 s a period, and the model's phase step.
-- Faults. signoff gives each of the three faults its share of the cores (8 over 3, so 2), and the pump fault reruns the `model` bench at the six points of the bandwidth row two at a time, in three waves of 6 to 8 minutes.
+- Rows. signoff starts the runs in the order of the rows, and the `loop` bench's rows come after the `dco`, `buffer` and `model` rows, so its three corners started 10, 11 and 18 minutes in, when earlier runs ended, and took 35 to 38 minutes each, the last ending with the rows: a DCO fit of 3 to 5 minutes, 7 to 8 minutes for the settling run beside the open-loop run, the transistor run of 22 reference periods at 60.4 to 66.3 s a period, and the model's phase step. A period took 46.5 to 50.4 s in the run of 3827039. The same transistor deck ran as fast with the logic before and after this run's change (375 and 361 s for its first 106 ns, by hand on 2026-12-23), so the slower periods do not come from the logic, and their cause was not found; the loop bench is given 60 minutes.
+- Faults. signoff gives each of the three faults its share of the cores (8 over 3, so 2), and the pump fault reruns the `model` bench at the six points of the bandwidth row two at a time.
 
-Each Python bench prints `cpu_s`, the CPU time of its child processes (ngspice, Icarus and the compilers), and each deck ends with ngspice's `rusage time`, which counts only the deck's last transient where the deck resets between runs.
+Each Python bench prints `cpu_s`, the CPU time of its child processes (ngspice, Icarus and the compilers). The decks run one ngspice thread each, so their time is the span from the start of the run to its log, read from the run folder's files; that is an upper bound, since the machine was shared.
 
 | Bench | Runs in CI | CPU-minutes, all runs | Source of the time |
 |---|---|---|---|
-| loop | 3 | 98.1 | `cpu_s` |
-| model | 6 | 75.8 | `cpu_s` |
-| dco | 3 | 34.9 | `cpu_s` (50 steps a DCO cycle; 46.5 at 100 in the run of f1897b1) |
-| buffer | 11 (typical and 10 samples) | 29.9 | `cpu_s` |
-| settle | 3 | 21.8 | `cpu_s` |
-| vmid | 3 | 12.9 | `rusage time` |
-| divider | 3 | about 11 | 225 s at typical, timed outside CI |
-| prescaler | 3 | about 4 | 73 to 96 s a corner, timed outside CI at the crossings |
-| models_check, dco_sizing | 1 each | 8.8 | `cpu_s` |
-| logic | 1 | 4.1 | `cpu_s` |
-| offset | 3 | 3.0 | `cpu_s` |
-| rows, in all | | about 304 | |
-| faults: model 6 runs, divider 3, logic 1 | | about 75 | `cpu_s` (model 59.1, logic 4.5), divider as above |
+| loop | 3 | 122.0 | `cpu_s` |
+| model | 6 | 79.1 | `cpu_s` |
+| dco | 3 | 36.5 | `cpu_s` (50 steps a DCO cycle) |
+| buffer | 11 (typical and 10 samples) | 31.3 | `cpu_s` |
+| divider | 3 | 27.6 | run span |
+| settle | 3 | 26.3 | `cpu_s` |
+| vmid | 3 | 16.5 | run span |
+| models_check, dco_sizing | 1 each | 12.3 | `cpu_s` |
+| logic | 1 | 8.3 | `cpu_s` |
+| prescaler | 3 | 5.4 | run span |
+| offset | 3 | 3.4 | `cpu_s` |
+| `make timing` | 1 | about 3 | 2 min 51 s of user and system time in a run by hand |
+| rows and timing, in all | | about 372 | |
+| faults: model 6 runs, divider 3, logic 1 | | about 110 | `cpu_s` (model 86.1, logic 8.0), divider run span 16.3 |
 
-About 380 CPU-minutes in all, so a machine of 2 cores would need at least 190 minutes, which is over the 120 after which a landing is refused. The `model` bench's six runs and their six reruns under the pump fault are about 135 of them, and the `loop` bench's three about 98. The jitter estimate now runs at typical alone, where its row stands. The `logic` bench runs its 69 Icarus cases on every core and takes about 40 s on an otherwise idle machine. Each ngspice run of `dco_core` holds about 1.34 GB (read by hand on a code sweep, 2026-12-23), and the whole PLL 1.57 GB; the memory in use over the CI run was not read.
+About 482 CPU-minutes in all, so a machine of 2 cores would need at least 241 minutes, which is over the 120 after which a landing is refused. The `model` bench's six runs and their six reruns under the pump fault are about 165 of them, and the `loop` bench's three 122. The `logic` bench runs its 75 Icarus cases on every core and took 8.3 CPU-minutes, against 4.1 for its 69 cases in the run of 3827039. Each ngspice run of `dco_core` holds about 1.34 GB (read by hand on a code sweep, 2026-12-23), and the whole PLL 1.57 GB; the memory in use over the CI run was not read.
 
 ## Layout
 
@@ -133,6 +152,7 @@ About 380 CPU-minutes in all, so a machine of 2 cores would need at least 190 mi
 | xschem | leaf cells and the xschemrc |
 | spice | hand-written levels above the leaves (dco_core, divider, detector, aaric_pll) |
 | rtl, tb | the logic, its unit benches, the logic bench with its twin of the loop, and the reset test |
+| flow | the stock flow's configuration and constraints of the logic, and its timing script |
 | model | the Verilog-A DCO, the behavioural PFD, pump, bias and flop, and the d_cosim top, which runs aaric_logic from a preset or from reset |
 | benches | ngspice decks and the bench scripts that signoff runs |
 | aaric | Python measurements, DCO and block fits, loop and model runs, the sampled-loop response, the jitter budget and the generators of the logic's packages |
