@@ -97,8 +97,8 @@ class ColdStart:
     trim: int               # pump trim at the flag
     sigma: float            # rms phase error at the flop over the lock window
     seconds: float
-    ring_peak: float = 0.0  # Hz, shortest ring period from reset release to the flag, code and VP together
-    ck4_peak: float = 0.0   # Hz, shortest fout/4 period over the same span
+    ring_peak: float        # Hz, shortest ring period from reset release to the flag, code and VP together
+    ck4_peak: float         # Hz, shortest fout/4 period over the same span
 
 
 def cold_start(env, fit, blocks, folder, osdi, trims, stop=LOCK_STOP):
