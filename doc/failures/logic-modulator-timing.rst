@@ -5,10 +5,10 @@ The modulator added its residue, the fraction and the dither in one 11-bit sum,
 took the carry, added it to the integer, clamped the result and decoded the
 thermometer to ``fine_en`` in the same cycle. Synthesised by Yosys and timed
 with the slow Liberty (ss, 100 °C, 1.60 V), a 5% derate and fout/4 at 250 MHz,
-with no repair, that path missed by 7.2 ns.
+with no repair, that path missed by 7.2 ns (Yosys and OpenSTA, run by hand on 2026-12-23).
 
 Each step below was taken through the kit's stock flow to the clock tree and
-timed at the slow corner (``make timing``):
+timed at the slow corner (``make timing``, each run by hand on 2026-12-23):
 
 - The codes of whole − 1, whole and whole + 1 formed at capture, and the carry
   registered, so that ``fine_en`` is a register behind a three-way select:
