@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from aaric import measure, ngspice
 from aaric.detector_offset import edge_skews, levels_at, window_integrals
@@ -21,6 +22,20 @@ PUMP_LEAD = 2                          # zero-skew cycles that bring the PFD to 
 PUMP_SKEWS = np.array([150, -150, 350, -350]) * 1e-12
 WINDOW_BEFORE = 3e-9
 FORCED = 10e-6                         # into VP of the disabled pump
+
+# PUMP NEAR ZERO SKEW
+NEAR_TRIM = 8                          # the transistor loop's trim
+# DIV reaches the pins 34 to 59 ps after REF over the corners, so these put at
+# least two skews within 60 ps of zero on either side at every corner.
+NEAR_SKEWS = np.array([-90, -70, -50, -30, -10, 10]) * 1e-12
+NEAR_BAND = 60e-12                     # skews that shape the transition
+FAR_BAND = 80e-12                      # skews beyond it set the slopes and offsets
+# The behavioural PFD's early-side releases and UP release as they stand in
+# model/blocks.spice, and how far each is moved to read the model's slopes.
+PFD_DEFAULT = (32.4e-12, 22.8e-12, 491e-12)   # tearly_up, tearly_dn and trelease_up
+PFD_PROBE = 20e-12
+PFD_PASSES = 2
+PFD_STEP = 5e-12                       # the behavioural decks' time step
 
 # FLOP
 FLOP_PERIOD = 5e-9
@@ -77,6 +92,88 @@ def pump_currents(skews, charges):
     if up <= 0 or down <= 0:
         raise ValueError(f"charge does not rise with skew (UP {up:.3g} A, DN {down:.3g} A)")
     return up, down
+
+
+@dataclass(frozen=True)
+class NearZero:
+    """Charge a cycle against skew, a line on each side joined by a tanh of the given width."""
+    iup: float                  # A, slope with DIV late
+    idn: float                  # A, slope with DIV early
+    q_late: float               # C, late side's line at zero skew
+    q_early: float              # C, early side's line at zero skew
+    centre: float               # s
+    width: float                # s
+    q_zero: float = 0.0         # C, charge at zero skew, between the two skews nearest it
+
+    def charge(self, skews):
+        s = np.asarray(skews, dtype=float)
+        blend = 0.5 * (1 + np.tanh((s - self.centre) / self.width))
+        return (1 - blend) * (self.q_early + self.idn * s) + blend * (self.q_late + self.iup * s)
+
+
+def near_zero(skews, charges):
+    """Fit NearZero to the charges of one trim, with two skews a side far out and two near zero.
+
+    The far skews give the line of each side, and with the lines held the
+    near ones give the transition's centre and width, in picoseconds and
+    femtocoulombs so that the two weigh alike.
+    """
+    s = np.asarray(skews, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    if s.ndim != 1 or s.shape != q.shape:
+        raise ValueError(f"{q.size} charges for {s.size} skews")
+    if not (np.all(np.isfinite(s)) and np.all(np.isfinite(q))):
+        raise ValueError("a skew or charge is not finite")
+    groups = {"far early": s < -FAR_BAND, "near early": (s >= -NEAR_BAND) & (s < 0),
+              "near late": (s > 0) & (s <= NEAR_BAND), "far late": s > FAR_BAND}
+    short = [name for name, inside in groups.items() if np.unique(s[inside]).size < 2]
+    if short:
+        raise ValueError(f"need two skews {', '.join(short)}, within {NEAR_BAND * 1e12:.0f} ps of zero "
+                         f"or beyond {FAR_BAND * 1e12:.0f} ps")
+    late, early = groups["far late"], groups["far early"]
+    up, q_late = np.polyfit(s[late], q[late], 1)
+    down, q_early = np.polyfit(s[early], q[early], 1)
+    if up <= 0 or down <= 0:
+        raise ValueError(f"charge does not rise with skew (UP {up:.3g} A, DN {down:.3g} A)")
+
+    def residual(x):
+        trial = NearZero(up, down, q_late, q_early, x[0] * 1e-12, x[1] * 1e-12)
+        return (trial.charge(s) - q) * 1e15
+
+    fitted = least_squares(residual, [0.0, 20.0], bounds=([-NEAR_BAND * 1e12, 1.0], [NEAR_BAND * 1e12,
+                                                                                    NEAR_BAND * 1e12]))
+    if not fitted.success:
+        raise ValueError(f"the near-zero fit failed: {fitted.message}")
+    below, above = s[s < 0].max(), s[s > 0].min()
+    q_zero = float(np.interp(0.0, [below, above], [q[s == below].mean(), q[s == above].mean()]))
+    return NearZero(up, down, q_late, q_early, fitted.x[0] * 1e-12, fitted.x[1] * 1e-12, q_zero)
+
+
+def _features(fit):
+    return np.array([fit.q_late, fit.q_early, fit.q_zero])
+
+
+def charge_slopes(base, *probes, step=PFD_PROBE):
+    """The model's two offsets and its charge at zero skew against each of its PFD settings.
+
+    base is the model at some settings, and each probe with one of them step more.
+    """
+    slopes = np.column_stack([_features(probe) - _features(base) for probe in probes]) / step
+    if (slopes.shape != (3, 3) or not slopes[0, 0] > 0 or not slopes[1, 1] < 0
+            or abs(np.linalg.det(slopes * 1e6)) < 1e-9):
+        raise ValueError("the model's charges do not follow its early releases and UP release")
+    return slopes
+
+
+def pfd_settings(slopes, model, target, settings):
+    """PFD settings (tearly_up, tearly_dn, trelease_up) that move the model, measured at settings,
+    onto the target's two offsets and charge at zero skew."""
+    miss = _features(target) - _features(model)
+    up, down, release = np.asarray(settings, dtype=float) + np.linalg.solve(slopes, miss)
+    if up < 0 or down < 0:
+        raise ValueError(f"early releases of {up * 1e12:.1f} and {down * 1e12:.1f} ps: the model's PFD "
+                         "releases its early side too late already")
+    return float(up), float(down), float(release)
 
 
 def bit_weights(currents):
@@ -186,7 +283,7 @@ cout out vss 1f
 """
 
 
-def _front(name, ref_source, div_source, pfd=True, flop=True):
+def _front(name, ref_source, div_source, pfd=True, flop=True, pfd_cell="pfd"):
     """REF and DIV as the detector gets them: the reference buffer, the divider's
     output driver, their wires, the div counter's input, and the PFD and the
     flop or their input loads."""
@@ -200,7 +297,7 @@ def _front(name, ref_source, div_source, pfd=True, flop=True):
         f"xcount_{name} div_{name} count_{name} vdd 0 div_buf",
     ]
     if pfd:
-        lines.append(f"xpfd_{name} ref_{name} div_{name} up_{name} upb_{name} dn_{name} dnb_{name} vdd 0 pfd")
+        lines.append(f"xpfd_{name} ref_{name} div_{name} up_{name} upb_{name} dn_{name} dnb_{name} vdd 0 {pfd_cell}")
     else:
         lines += [f"xpfd_ref_{name} ref_{name} vdd 0 input_load", f"xpfd_div_{name} div_{name} vdd 0 input_load"]
     if flop:
@@ -226,12 +323,22 @@ def _control(data, stop, step, vectors, options="method=trap trtol=1 reltol=1e-4
     ]
 
 
-def pump_deck(header, netlist, vdd):
-    schedule = [0.0] * PUMP_LEAD + list(PUMP_SKEWS)
+def pump_deck(header, netlist, vdd, trims=PUMP_TRIMS, skews=PUMP_SKEWS, models=None, data="pump.txt", step=100e-12):
+    """One detector slice a trim, each driven through the same skews.
+
+    With models, a list of (pfd parameters, pump parameters), each pair is a
+    slice of the behavioural PFD, pump and bias at trim NEAR_TRIM instead.
+    """
+    schedule = [0.0] * PUMP_LEAD + list(skews)
     first = PUMP_PERIOD / 2
     stop = first + len(schedule) * PUMP_PERIOD
-    lines = _deck_head(f"pump of AARIC, charge a cycle against skew at trims {', '.join(map(str, PUMP_TRIMS))}",
-                       header, netlist)
+    slices = ([(f"t{trim}", trim, "pfd", "chargepump", "bias", "") for trim in trims] if models is None else
+              [(f"m{k}", NEAR_TRIM, f"pfd_model {pfd}", "pump_model", "bias_model", pump)
+               for k, (pfd, pump) in enumerate(models)])
+    title = (f"trims {', '.join(map(str, trims))}" if models is None
+             else f"behavioural blocks at trim {NEAR_TRIM}")
+    extra = [ROOT / "model" / "blocks.spice"] if models is not None else []
+    lines = _deck_head(f"pump of AARIC, charge a cycle against skew, {title}", header, netlist, extra)
     lines += [
         "* SOURCES",
         f"vdd vdd 0 {vdd}",
@@ -243,30 +350,31 @@ def pump_deck(header, netlist, vdd):
         "",
     ]
     initial = []
-    for trim in PUMP_TRIMS:
-        name = f"t{trim}"
+    for name, trim, pfd, pump, bias, parameters in slices:
         bits = " ".join("vdd" if (trim >> bit) & 1 else "0" for bit in range(BITS))
-        lines += [f"* TRIM {trim}", *_front(name, "ref_source", "div_source", flop=False),
+        lines += [f"* SLICE {name.upper()}, TRIM {trim}", *_front(name, "ref_source", "div_source", flop=False, pfd_cell=pfd),
                   f"xcp_{name} up_{name} upb_{name} dn_{name} dnb_{name} {bits} en hold ibias_{name} vp_{name} "
-                  f"vmid_{name} vdd 0 chargepump",
-                  f"xbias_{name} en vmid_{name} ibias_{name} vdd 0 bias",
+                  f"vmid_{name} vdd 0 {pump} {parameters}".rstrip(),
+                  f"xbias_{name} en vmid_{name} ibias_{name} vdd 0 {bias}",
                   f"cvp_{name} vp_{name} 0 20f",
                   f"cvmid_{name} vmid_{name} 0 8f", ""]
         initial += [f"v(vp_{name})={vdd / 2}", f"v(vmid_{name})={vdd / 2}"]
+    filter_pump, filter_bias = ("chargepump", "bias") if models is None else (f"pump_model {models[0][1]}",
+                                                                             "bias_model")
     lines += [
         "* FILTER RESISTANCE",
         "* The pump is disabled, VMID held by a source and a fixed current forced into VP.",
         f"vmid_probe vmid_probe 0 {vdd / 2}",
-        "xbias_filter en vmid_filter ibias_filter vdd 0 bias",
-        "xcp_filter 0 vdd 0 vdd 0 0 0 0 0 0 ibias_filter vp_filter vmid_probe vdd 0 chargepump",
+        f"xbias_filter en vmid_filter ibias_filter vdd 0 {filter_bias}",
+        f"xcp_filter 0 vdd 0 vdd 0 0 0 0 0 0 ibias_filter vp_filter vmid_probe vdd 0 {filter_pump}",
         f"iforce_filter 0 vp_filter {FORCED:g}",
         "",
         "* The DC solution can put VP and VMID of the transistor pump far outside the rails.",
         f".ic {' '.join(initial)} v(vp_filter)={vdd / 2}",
     ]
-    vectors = [f"v({node}_t{trim})" for trim in PUMP_TRIMS for node in ("ref", "div", "vp", "vmid")]
+    vectors = [f"v({node}_{name})" for name, *_ in slices for node in ("ref", "div", "vp", "vmid")]
     vectors += ["v(vp_filter)", "v(vmid_probe)"]
-    lines += _control("pump.txt", stop, 100e-12, vectors)
+    lines += _control(data, stop, step, vectors)
     return "\n".join(lines) + "\n", vectors, first, stop
 
 
@@ -361,21 +469,24 @@ def read_record(path, vectors, stop):
     return wave
 
 
-def measure_pump(wave, vdd, first):
-    """Filter resistance, and the skews and charges of the measured cycles at every trim."""
+def measure_pump(wave, vdd, first, slices=None, count=len(PUMP_SKEWS)):
+    """Filter resistance, and the skews and charges of the measured cycles of every slice.
+
+    Slices are named by trim, or given as a mapping of key to slice name.
+    """
+    slices = slices or {trim: f"t{trim}" for trim in PUMP_TRIMS}
     t = wave["time"]
     end = t[-1] - 1e-9
     rz = (np.interp(end, t, wave["v(vp_filter)"]) - np.interp(end, t, wave["v(vmid_probe)"])) / FORCED
     if not rz > 0:
         raise FitFailed(f"filter resistance {rz:.4g} ohm")
-    edges = first + PUMP_PERIOD * np.arange(PUMP_LEAD, PUMP_LEAD + len(PUMP_SKEWS))
+    edges = first + PUMP_PERIOD * np.arange(PUMP_LEAD, PUMP_LEAD + count)
     cycles = {}
-    for trim in PUMP_TRIMS:
-        name = f"t{trim}"
+    for key, name in slices.items():
         skew = edge_skews(t, wave[f"v(ref_{name})"], wave[f"v(div_{name})"], vdd / 2, edges)
         area = window_integrals(t, wave[f"v(vp_{name})"] - wave[f"v(vmid_{name})"], edges - WINDOW_BEFORE,
                                 PUMP_PERIOD)
-        cycles[trim] = (skew, area / rz)
+        cycles[key] = (skew, area / rz)
     return rz, cycles
 
 
@@ -438,6 +549,9 @@ class BlockFit:
     tflip_bracket: tuple        # s, skews last early and first late
     div_delay: float            # s, ring tap to DIV
     div_spread: float           # s, delay at the slower check ring less div_delay
+    near: NearZero              # transistor PFD and pump at NEAR_TRIM
+    model_near: NearZero        # pfd_model and pump_model at NEAR_TRIM with pfd_setting
+    pfd_setting: tuple          # s, pfd_model's tearly_up, tearly_dn and trelease_up
     seconds: float              # ngspice time, all runs added
     wall: float                 # s, from first run to last
     lines: list = field(default_factory=list)
@@ -449,13 +563,24 @@ class BlockFit:
         return 100 * (measured - trim_current(base, weights, 15)) / measured
 
     def pump_parameters(self):
-        words = [f"iup0={self.iup0 * 1e6:.3f}u"] + [f"wup{b}={w * 1e6:.3f}u" for b, w in enumerate(self.wup)]
-        words += [f"idn0={self.idn0 * 1e6:.3f}u"] + [f"wdn{b}={w * 1e6:.3f}u" for b, w in enumerate(self.wdn)]
-        words.append(f"rz={self.rz:.1f}")
+        return self.pump_words(self.iup0, self.wup, self.idn0, self.wdn, self.rz)
+
+    @staticmethod
+    def pump_words(iup0, wup, idn0, wdn, rz):
+        words = [f"iup0={iup0 * 1e6:.3f}u"] + [f"wup{b}={w * 1e6:.3f}u" for b, w in enumerate(wup)]
+        words += [f"idn0={idn0 * 1e6:.3f}u"] + [f"wdn{b}={w * 1e6:.3f}u" for b, w in enumerate(wdn)]
+        words.append(f"rz={rz:.1f}")
         return " ".join(words)
 
     def flop_parameters(self):
         return f"tflip={self.tflip * 1e12:.2f}p"
+
+    def pfd_parameters(self):
+        return pfd_parameters(*self.pfd_setting)
+
+
+def pfd_parameters(up, down, release):
+    return f"tearly_up={up * 1e12:.2f}p tearly_dn={down * 1e12:.2f}p trelease_up={release * 1e12:.2f}p"
 
 
 def _flop_search(header, netlist, folder, vdd, log):
@@ -517,6 +642,37 @@ def _timing(header, netlist, folder, vdd, ndiv, log):
         raise FitFailed(f"flop or divider: {error}") from None
 
 
+def _near_skews():
+    return np.concatenate([PUMP_SKEWS, NEAR_SKEWS])
+
+
+def _pump_near_zero(header, netlist, folder, vdd):
+    """Transistor slice at NEAR_TRIM over the pump's skews and those near zero."""
+    skews = _near_skews()
+    text, vectors, first, stop = pump_deck(header, netlist, vdd, trims=(NEAR_TRIM,), skews=skews, data="near.txt")
+    wave, seconds = simulate(folder, "near", text, vectors, stop)
+    _, cycles = measure_pump(wave, vdd, first, slices={NEAR_TRIM: f"t{NEAR_TRIM}"}, count=skews.size)
+    return cycles[NEAR_TRIM], seconds
+
+
+def _model_near_zero(header, netlist, folder, vdd, pump, releases, name):
+    """Behavioural slices over the same skews, one for each setting of the PFD model."""
+    skews = _near_skews()
+    models = [(pfd_parameters(*setting), pump) for setting in releases]
+    text, vectors, first, stop = pump_deck(header, netlist, vdd, skews=skews, models=models, data=f"{name}.txt",
+                                           step=PFD_STEP)
+    wave, seconds = simulate(folder, name, text, vectors, stop)
+    _, cycles = measure_pump(wave, vdd, first, slices={k: f"m{k}" for k in range(len(models))}, count=skews.size)
+    return [cycles[k] for k in range(len(models))], seconds
+
+
+def _describe(fit):
+    return (f"offsets {fit.q_late * 1e15:+.2f} fC late and {fit.q_early * 1e15:+.2f} fC early, "
+            f"{fit.q_zero * 1e15:+.2f} fC at zero skew, slopes "
+            f"{fit.iup * 1e6:.1f} and {fit.idn * 1e6:.1f} uA, transition {fit.width * 1e12:.1f} ps wide "
+            f"at {fit.centre * 1e12:+.1f} ps")
+
+
 def fit(header, netlist, folder, vdd, ndiv, log=print):
     """Fit pump_model, bbpd_model and the divider delay to the transistor cells at one corner.
 
@@ -535,12 +691,13 @@ def fit(header, netlist, folder, vdd, ndiv, log=print):
 
     started = time.monotonic()
     pump_text, pump_vectors, pump_first, pump_stop = pump_deck(header, netlist, vdd)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         pumping = pool.submit(simulate, folder / "pump", "pump", pump_text, pump_vectors, pump_stop)
+        nearing = pool.submit(_pump_near_zero, header, netlist, folder / "near", vdd)
         timing = pool.submit(_timing, header, netlist, folder, vdd, ndiv, say)
         (tflip, lo, hi), flop_seconds, (div_delay, spread), divider_seconds = timing.result()
         pump_wave, pump_seconds = pumping.result()
-    wall = time.monotonic() - started
+        (near_skews, near_charges), near_seconds = nearing.result()
 
     # PUMP
     try:
@@ -550,12 +707,42 @@ def fit(header, netlist, folder, vdd, ndiv, log=print):
             iup[trim], idn[trim] = pump_currents(skews, charges)
         iup0, wup = bit_weights(iup)
         idn0, wdn = bit_weights(idn)
+        near = near_zero(near_skews, near_charges)
     except (ValueError, KeyError) as error:
         raise FitFailed(f"pump: {error}") from None
+    pump = BlockFit.pump_words(iup0, wup, idn0, wdn, rz)
+
+    # PFD MODEL NEAR ZERO SKEW
+    # The two early releases set the model's offsets, and the UP release the
+    # charge of two pulses released together, which is its charge at zero skew.
+    # The model is read at its present settings and with each moved by
+    # PFD_PROBE, the settings are solved for the transistors' three charges,
+    # and each check at the solution is solved from again with the same slopes.
+    model_folder = folder / "pfd_model"
+    model_seconds = 0.0
+    try:
+        settings = [PFD_DEFAULT] + [tuple(value + PFD_PROBE * (k == j) for j, value in enumerate(PFD_DEFAULT))
+                                    for k in range(len(PFD_DEFAULT))]
+        records, spent = _model_near_zero(header, netlist, model_folder, vdd, pump, settings, "pfd_model_lines")
+        model_seconds += spent
+        fits = [near_zero(*record) for record in records]
+        slopes = charge_slopes(*fits)
+        model_near, setting = fits[0], PFD_DEFAULT
+        for attempt in range(PFD_PASSES):
+            setting = pfd_settings(slopes, model_near, near, setting)
+            records, spent = _model_near_zero(header, netlist, model_folder, vdd, pump, [setting],
+                                              f"pfd_model_check{attempt}")
+            model_seconds += spent
+            model_near = near_zero(*records[0])
+    except (ValueError, KeyError) as error:
+        raise FitFailed(f"pfd model: {error}") from None
+    wall = time.monotonic() - started
 
     result = BlockFit(iup=iup, idn=idn, iup0=iup0, idn0=idn0, wup=wup, wdn=wdn, rz=rz, tflip=tflip,
-                      tflip_bracket=(lo, hi), div_delay=div_delay, div_spread=spread,
-                      seconds=pump_seconds + flop_seconds + divider_seconds, wall=wall, lines=lines)
+                      tflip_bracket=(lo, hi), div_delay=div_delay, div_spread=spread, near=near,
+                      model_near=model_near, pfd_setting=setting,
+                      seconds=pump_seconds + near_seconds + flop_seconds + divider_seconds + model_seconds,
+                      wall=wall, lines=lines)
     for trim in PUMP_TRIMS:
         skews, charges = cycles[trim]
         say(f"pump trim {trim:2d}, schematic: UP {iup[trim] * 1e6:7.2f} uA, DN {idn[trim] * 1e6:7.2f} uA; charge "
@@ -565,6 +752,14 @@ def fit(header, netlist, folder, vdd, ndiv, log=print):
             + ", ".join(f"{w * 1e6:.2f}" for w in weights)
             + f" uA; trim 15 {result.additivity(side.lower()):+.2f}% from the sum of its bits")
     say(f"filter resistance, schematic: {rz:.1f} ohm ({pump_seconds:.0f} s)")
+    say(f"pump near zero skew at trim {NEAR_TRIM}, schematic: {_describe(near)}; charge "
+        + ", ".join(f"{q * 1e15:.2f} fC at {s * 1e12:.0f} ps" for s, q in zip(near_skews, near_charges))
+        + f" ({near_seconds:.0f} s)")
+    say(f"pfd_model early releases {setting[0] * 1e12:.2f} ps (UP) and {setting[1] * 1e12:.2f} ps (DN), UP release "
+        f"{setting[2] * 1e12:.2f} ps; "
+        f"behavioural PFD and pump at trim {NEAR_TRIM}: {_describe(model_near)}; charge "
+        + ", ".join(f"{q * 1e15:.2f} fC at {s * 1e12:.0f} ps" for s, q in zip(*records[0]))
+        + f" ({model_seconds:.0f} s)")
     say(f"flop, schematic: flips at a DIV lag of {tflip * 1e12:.2f} ps (early at {lo * 1e12:.2f}, "
         f"late at {hi * 1e12:.2f} ps) ({flop_seconds:.0f} s)")
     say(f"ring tap to DIV at N = {ndiv}, schematic: {div_delay * 1e12:.1f} ps at {ndiv * FREF / 1e6:.0f} MHz, "

@@ -27,6 +27,7 @@ class Blocks:
     """Instance parameters of the behavioural blocks, fitted at the corner."""
     pump: str = ""
     flop: str = ""
+    pfd: str = ""
     div_delay: float = 0.0
     currents: tuple = ()    # A, effective pump current of each trim, mean of up and down
     rz: float = 0.0         # ohm, filter resistance
@@ -42,7 +43,8 @@ def fit_blocks(env, log=print):
     fitted = blocks_fit.fit(env.header, env.netlist, env.folder / "blocks", env.vdd, env.ndiv, log=log)
     currents = tuple(0.5 * (blocks_fit.trim_current(fitted.iup0, fitted.wup, trim)
                             + blocks_fit.trim_current(fitted.idn0, fitted.wdn, trim)) for trim in range(16))
-    return Blocks(pump=fitted.pump_parameters(), flop=fitted.flop_parameters(), div_delay=fitted.div_delay,
+    return Blocks(pump=fitted.pump_parameters(), flop=fitted.flop_parameters(), pfd=fitted.pfd_parameters(),
+                  div_delay=fitted.div_delay,
                   currents=currents, rz=fitted.rz)
 
 
@@ -52,7 +54,7 @@ def detector(blocks, bias_enable="bias_en_tie"):
         "* DETECTOR AND PUMP, BEHAVIOURAL",
         "xrefbuffer ref refi vdd 0 buffer",
         "cwire_ref refi 0 12f",
-        "xpfd refi div up upb dn dnb vdd 0 pfd_model",
+        f"xpfd refi div up upb dn dnb vdd 0 pfd_model {blocks.pfd}".rstrip(),
         f"xbbpd refi div early vdd 0 bbpd_model {blocks.flop}".rstrip(),
         "xpump up upb dn dnb cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_en vp_hold ibias vp vmid vdd 0 pump_model "
         f"{blocks.pump}".rstrip(),

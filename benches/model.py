@@ -31,7 +31,7 @@ def main():
     log(f"dco fit: Tmax {fit.tmax * 1e9:.4f} ns, beta {fit.beta:.4f}, Q {fit.q:.1f}, beta_fine {fit.beta_fine:.5f}, "
         f"Kdp {fit.kdp / 1e9:.3f} GHz/V, coarse {sweeps.coarse}, fine row {sweeps.row[0] / 1e6:.2f} to "
         f"{sweeps.row[-1] / 1e6:.2f} MHz ({sweeps.seconds:.0f} s)")
-    log(f"behavioural blocks: pump {stand_ins.pump}; flop {stand_ins.flop}; "
+    log(f"behavioural blocks: pfd {stand_ins.pfd}; pump {stand_ins.pump}; flop {stand_ins.flop}; "
         f"divider delay {stand_ins.div_delay * 1e12:.1f} ps")
 
     # LOOP MODEL

@@ -6,13 +6,19 @@
 * The outputs copy the timing and edges of the transistor PFD at tt_027C_1v80, because the
 * transistor pump depends on them: UP rises slowly and DNB falls slowly, so that each VP
 * switch closes before its steering switch opens. The early side is released tearly_up
-* or tearly_dn after the late side, as in the cell, which raises the gain near zero skew.
+* or tearly_dn after the late side, as in the cell, which gives the charge a step across
+* zero skew. The block fit sets those two and trelease_up at each corner, so that the
+* charge with the pump model meets the cell's two offsets and its charge at zero skew at
+* trim 8. The early releases here are that fit's at tt_027C_1v80 (by hand on 2026-12-23).
+* trelease_up keeps the cell's timing, because the fit's 508.7 ps there gives pulses
+* released together a charge that scales with the trim current, and put the chain 10.6%
+* high at trim 0 and 300 ps in the models check.
 .subckt pfd_model REF DIV UP UPB DN DNB VDD VSS
 + tset_up=287p          $ REF to UPB falling, 50%
 + tset_dn=251p          $ DIV to DN rising
 + trelease_up=491p      $ REF to UPB rising, REF late
 + trelease_dn=478p      $ DIV to DN falling, DIV late
-+ tearly_up=19.7p tearly_dn=11.8p treset=196p
++ tearly_up=32.4p tearly_dn=22.8p treset=196p
 + cin=2f                $ input gate load
 
 cref REF VSS {cin}

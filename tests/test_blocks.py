@@ -1,12 +1,15 @@
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from aaric import blocks
-from aaric.blocks import (BlockFit, FitFailed, bit_weights, flip_skew, launch_delay, measure_divider,
-                          measure_pump, pump_currents, read_record, residues, slope, trim_current)
+from aaric.blocks import (BlockFit, FitFailed, NearZero, bit_weights, flip_skew, launch_delay,
+                          charge_slopes, pfd_settings,
+                          measure_divider, measure_pump, near_zero, pump_currents, read_record, residues, slope,
+                          trim_current)
 
 ROOT = Path(__file__).resolve().parents[1]
 WRDATA = Path(__file__).parent / "cases" / "wrdata"
@@ -50,6 +53,97 @@ def test_pump_currents_garbled():
         pump_currents(skews, charges)
     with pytest.raises(ValueError):
         pump_currents(skews, charges[:3])
+
+
+# CHARGE NEAR ZERO SKEW
+
+# the pins' skews of the pump's near-zero slice at typical, and its fit there
+NEAR_PINS = np.array([193.7, -106.5, 393.7, -306.4, -48.5, -28.5, -8.6, 11.5, 31.5, 51.6]) * 1e-12
+TYPICAL = NearZero(iup=117.1e-6, idn=116.8e-6, q_late=5.07e-15, q_early=-2.20e-15, centre=1.5e-12, width=45e-12)
+SWAPPED = NearZero(iup=116.8e-6, idn=117.1e-6, q_late=2.20e-15, q_early=-5.07e-15, centre=-1.5e-12, width=45e-12)
+
+
+@pytest.mark.parametrize("truth", [TYPICAL, SWAPPED], ids=["late_larger", "early_larger"])
+def test_near_zero_known_answer(truth):
+    rng = np.random.default_rng(3)
+    charges = truth.charge(NEAR_PINS) + rng.normal(0, 0.02e-15, NEAR_PINS.size)
+    found = near_zero(NEAR_PINS, charges)
+    for name in ("iup", "idn", "q_late", "q_early", "width"):
+        assert getattr(found, name) == pytest.approx(getattr(truth, name), rel=0.05), name
+    assert found.centre == pytest.approx(truth.centre, abs=2e-12)
+
+
+def test_near_zero_sides_not_swapped():
+    found = near_zero(NEAR_PINS, TYPICAL.charge(NEAR_PINS))
+    assert found.q_late > 0 > found.q_early
+    assert abs(found.q_late) > abs(found.q_early)
+
+
+def test_near_zero_of_a_linear_pump():
+    line = NearZero(117e-6, 117e-6, 0.0, 0.0, 0.0, 30e-12)
+    found = near_zero(NEAR_PINS, 117e-6 * NEAR_PINS)
+    assert found.iup == pytest.approx(117e-6, rel=1e-3)
+    assert found.q_late == pytest.approx(0.0, abs=0.05e-15)
+    assert found.q_early == pytest.approx(0.0, abs=0.05e-15)
+    assert line.charge(NEAR_PINS) == pytest.approx(117e-6 * NEAR_PINS, abs=1e-21)
+
+
+@pytest.mark.parametrize("missing", [[4, 5, 6], [7, 8], [0], [3]],
+                         ids=["near_early", "near_late", "far_late", "far_early"])
+def test_near_zero_missing_skew_fails(missing):
+    keep = np.setdiff1d(np.arange(NEAR_PINS.size), missing)
+    with pytest.raises(ValueError, match="need two skews"):
+        near_zero(NEAR_PINS[keep], TYPICAL.charge(NEAR_PINS[keep]))
+
+
+def test_near_zero_garbled():
+    charges = TYPICAL.charge(NEAR_PINS)
+    charges[5] = np.nan
+    with pytest.raises(ValueError):
+        near_zero(NEAR_PINS, charges)
+    with pytest.raises(ValueError):
+        near_zero(NEAR_PINS, charges[:-1])
+    with pytest.raises(ValueError):
+        near_zero(NEAR_PINS, -TYPICAL.charge(NEAR_PINS))
+
+
+def model_at(up, down, release, current=118e-6):
+    """A sharp PFD into a linear pump: the early releases set the offsets, and with zero skew
+    inside the ramp the charge there is the two offsets less the charge of pulses released together."""
+    together = current * (release - 491e-12) - 0.6e-15
+    late = together + current * up
+    early = together - current * down
+    return NearZero(current, current, late, early, 0.0, 30e-12, late + early - together)
+
+
+def probes():
+    default, step = blocks.PFD_DEFAULT, blocks.PFD_PROBE
+    return [model_at(*default)] + [model_at(*(value + step * (k == j) for j, value in enumerate(default)))
+                                   for k in range(3)]
+
+
+@pytest.mark.parametrize("target", [TYPICAL, SWAPPED], ids=["late_larger", "early_larger"])
+def test_pfd_settings_known_answer(target):
+    target = replace(target, q_zero=0.4 * target.q_late + 0.6 * target.q_early)
+    fits = probes()
+    solved = model_at(*pfd_settings(charge_slopes(*fits), fits[0], target, blocks.PFD_DEFAULT))
+    for name in ("q_late", "q_early", "q_zero"):
+        assert getattr(solved, name) == pytest.approx(getattr(target, name), rel=1e-6), name
+
+
+def test_pfd_settings_refuse_a_negative_delay():
+    fits = probes()
+    low = NearZero(117e-6, 117e-6, -6e-15, -2.2e-15, 0.0, 30e-12, 3e-15)
+    with pytest.raises(ValueError, match="too late"):
+        pfd_settings(charge_slopes(*fits), fits[0], low, blocks.PFD_DEFAULT)
+    with pytest.raises(ValueError, match="do not follow"):
+        charge_slopes(fits[0], fits[0], fits[0], fits[0])
+
+
+def test_charge_at_zero_skew_between_the_nearest():
+    found = near_zero(NEAR_PINS, TYPICAL.charge(NEAR_PINS))
+    expected = np.interp(0.0, [-8.6e-12, 11.5e-12], TYPICAL.charge([-8.6e-12, 11.5e-12]))
+    assert found.q_zero == pytest.approx(expected, rel=1e-9)
 
 
 def test_slope_needs_two_points():
@@ -105,7 +199,8 @@ def test_bit_weights_not_finite():
 def fitted(**changes):
     values = dict(iup={0: 26.7e-6, 15: 189.7e-6}, idn={0: 25.3e-6, 15: 195.9e-6}, iup0=26.7e-6, idn0=25.3e-6,
                   wup=WEIGHTS, wdn=(11.7e-6, 23.3e-6, 46.3e-6, 91.7e-6), rz=3444.3, tflip=-1.79e-12,
-                  tflip_bracket=(-3.5e-12, 0.0), div_delay=803.2e-12, div_spread=0.2e-12, seconds=87.0, wall=47.0)
+                  tflip_bracket=(-3.5e-12, 0.0), div_delay=803.2e-12, div_spread=0.2e-12, near=TYPICAL,
+                  model_near=TYPICAL, pfd_setting=(43.07e-12, 18.84e-12, 510.3e-12), seconds=87.0, wall=47.0)
     values.update(changes)
     return BlockFit(**values)
 
@@ -121,6 +216,7 @@ def test_parameter_strings():
     assert sorted(words) == sorted(["iup0", "idn0", "rz"] + [f"w{side}{bit}" for side in ("up", "dn")
                                                             for bit in range(4)])
     assert result.flop_parameters() == "tflip=-1.79p"
+    assert result.pfd_parameters() == "tearly_up=43.07p tearly_dn=18.84p trelease_up=510.30p"
 
 
 def test_additivity_sign():
