@@ -2,11 +2,13 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 TAIL = 6            # settled cycles at the end of a record, for its offset and noise
 NOISE_FLOOR = 4.0   # cycles fitted stay above this many noise rms
 MIN_FIT = 3
+MODEL_TAIL = 20     # settled cycles at the end of the model's long record
+LOG_RATIOS = np.linspace(math.log(0.01), math.log(1.5), 400)   # log (1 - g) searched, g from 0.99 to -0.5
 
 
 class BadRecord(ValueError):
@@ -138,3 +140,141 @@ def agreement_pct(g_model, g_transistor):
     if not all(math.isfinite(v) and v > 0 for v in values):
         raise BadRecord(f"corrections must be positive numbers, not {values}")
     return 100.0 * abs(values[0] - values[1]) / min(values)
+
+
+# COMMON WINDOW
+
+@dataclass(frozen=True)
+class CommonDecay:
+    g_model: float              # per-cycle corrections
+    g_transistors: float
+    upper: float                # s, window on the error above each record's offset
+    lower: float
+    cycles_model: range         # cycles of each record inside the window
+    cycles_transistors: range
+    offset_model: float         # s, settled phase error
+    offset_transistors: float
+    noise_model: float          # s rms
+    noise_transistors: float
+
+
+def _record(errors, shortest, name):
+    e = np.asarray(errors, dtype=float)
+    if e.ndim != 1 or e.size < shortest:
+        raise BadRecord(f"the {name} record needs at least {shortest} cycles")
+    if not np.all(np.isfinite(e)):
+        raise BadRecord(f"the {name} record holds a value that is not a number")
+    return e
+
+
+def _exponential(n, y, free_offset):
+    """Least squares of y = a r^n, plus an offset c if free_offset, as (g, c, residual rms).
+
+    For a given r the fit is linear in a and c, so only r is searched, first on
+    a grid for the bracket of the least squares and then inside it. The free
+    offset then stays well conditioned on a record that ends unsettled.
+    """
+    n = np.asarray(n, dtype=float)
+    scale = float(np.max(np.abs(y)))
+    if not scale > 0:
+        raise BadRecord("the record holds no phase error")
+    values = np.asarray(y, dtype=float) / scale
+    centred = values - np.mean(values) if free_offset else values
+
+    # residual at each log r, with a and c eliminated
+    def squares(s):
+        basis = np.exp(np.outer(np.atleast_1d(s), n))
+        if free_offset:
+            basis -= np.mean(basis, axis=1, keepdims=True)
+        power = np.sum(basis * basis, axis=1)
+        explained = np.divide((basis @ centred) ** 2, power, out=np.zeros_like(power), where=power > 0)
+        return float(centred @ centred) - explained
+
+    k = int(np.argmin(squares(LOG_RATIOS)))
+    if k in (0, LOG_RATIOS.size - 1):
+        raise BadRecord(f"the decay fit ends at its bound of g = {1 - math.exp(LOG_RATIOS[k]):.2f}")
+    fitted = minimize_scalar(lambda s: squares(s)[0], bounds=(LOG_RATIOS[k - 1], LOG_RATIOS[k + 1]),
+                             method="bounded", options={"xatol": 1e-9})
+    if not fitted.success:
+        raise BadRecord(f"the decay fit failed: {fitted.message}")
+    g = 1.0 - math.exp(fitted.x)
+    if not 0 < g < 2:
+        raise BadRecord(f"the record does not decay (g = {g:.3f})")
+
+    # offset and rms at the best r
+    columns = [np.exp(fitted.x * n)] + ([np.ones_like(n)] if free_offset else [])
+    basis = np.column_stack(columns)
+    coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+    residual = values - basis @ coefficients
+    offset = float(coefficients[1]) * scale if free_offset else 0.0
+    rms = scale * math.sqrt(float(residual @ residual) / max(n.size - len(columns), 1))
+    return g, offset, rms
+
+
+def _inside(x, lower, upper):
+    """Cycles from the first while the error stays above lower, less those at the start above upper."""
+    end = 0
+    while end < x.size and x[end] > lower:
+        end += 1
+    start = 0
+    while start < end and x[start] > upper:
+        start += 1
+    return range(start, end)
+
+
+def fit_common(model_errors, transistor_errors):
+    """Per-cycle corrections of the model and the transistors over one window of phase error.
+
+    The window's two bounds are errors above each record's own settled offset,
+    and the same two hold for both records. The upper bound is the smaller of
+    the two first errors, the lower NOISE_FLOOR times the larger of the two
+    noises, so each record is fitted over just its cycles between them, with
+    e[n] = offset + a (1 - g)^n and the largest cycles weighing most.
+    """
+    model = _record(model_errors, MODEL_TAIL + MIN_FIT, "model")
+    transistors = _record(transistor_errors, TAIL + MIN_FIT, "transistor")
+
+    # model offset, from its settled tail
+    tail = model[-MODEL_TAIL:]
+    offset_model = float(np.mean(tail))
+    noise_model = float(np.std(tail))
+    trend = np.polyfit(np.arange(MODEL_TAIL), tail, 1)
+    drift = abs(trend[0]) * (MODEL_TAIL - 1)
+    spread = float(np.std(tail - np.polyval(trend, np.arange(MODEL_TAIL))))
+    if drift > max(NOISE_FLOOR * spread, 1e-3 * abs(model[0] - offset_model)):
+        raise BadRecord(f"the model drifts by {drift:.3g} over its last {MODEL_TAIL} cycles")
+
+    # The transistor record ends before it settles, so its offset is fitted
+    # with the decay over the whole record rather than read from its tail, and
+    # is then held for the fit in the window. A free offset over the window
+    # alone scatters more, and the model's offset need not be the transistors'.
+    _, offset_transistors, noise_transistors = _exponential(np.arange(transistors.size), transistors, True)
+
+    # step sign
+    x_model = model - offset_model
+    x_transistors = transistors - offset_transistors
+    signs = np.sign([x_model[0], x_transistors[0]])
+    if 0 in signs:
+        raise BadRecord("a record starts with no phase error")
+    if signs[0] != signs[1]:
+        raise BadRecord("the two records start with errors of opposite sign")
+    x_model = x_model * signs[0]
+    x_transistors = x_transistors * signs[0]
+
+    # common window
+    upper = float(min(x_model[0], x_transistors[0]))
+    lower = max(NOISE_FLOOR * max(noise_model, noise_transistors), 1e-3 * upper)
+    if not upper > lower:
+        raise BadRecord(f"a record starts at {upper:.3g}, within the noise ({lower:.3g})")
+    cycles_model = _inside(x_model, lower, upper)
+    cycles_transistors = _inside(x_transistors, lower, upper)
+    for name, cycles in (("model", cycles_model), ("transistor", cycles_transistors)):
+        if len(cycles) < MIN_FIT:
+            raise BadRecord(f"only {len(cycles)} cycles of the {name} record lie between "
+                            f"{lower:.3g} and {upper:.3g}")
+
+    # decay in the window
+    g_model = _exponential(cycles_model, x_model[cycles_model], False)[0]
+    g_transistors = _exponential(cycles_transistors, x_transistors[cycles_transistors], False)[0]
+    return CommonDecay(g_model, g_transistors, upper, lower, cycles_model, cycles_transistors,
+                       offset_model, offset_transistors, noise_model, noise_transistors)

@@ -47,12 +47,15 @@ def main():
     errors = measure.phase_errors(run.ref_edges, run.div_edges)
     response_errors = errors[run.first:]
     recorded = response_errors[np.isfinite(response_errors)]
-    transistors = response.fit_decay(recorded)
-    same = response.fit_decay(step.errors[:recorded.size])
-    agreement = response.agreement_pct(same.g, transistors.g)
-    log(f"phase-step correction a cycle over the {recorded.size} cycles of the transistor run: transistors "
-        f"{transistors.g:.4f} over {transistors.cycles} cycles (noise {transistors.noise * 1e12:.1f} ps), model "
-        f"{same.g:.4f} over {same.cycles} cycles from {step.start_error * 1e12:.1f} ps ({step.seconds:.0f} s)")
+    common = response.fit_common(step.errors, recorded)
+    agreement = response.agreement_pct(common.g_model, common.g_transistors)
+    log(f"phase-step correction a cycle from {common.upper * 1e12:.1f} down to {common.lower * 1e12:.1f} ps above "
+        f"each settled offset: transistors {common.g_transistors:.4f} over cycles {common.cycles_transistors.start} "
+        f"to {common.cycles_transistors.stop - 1} of {recorded.size} (offset {common.offset_transistors * 1e12:.1f} ps, "
+        f"noise {common.noise_transistors * 1e12:.1f} ps), model {common.g_model:.4f} over cycles "
+        f"{common.cycles_model.start} to {common.cycles_model.stop - 1} of {step.errors.size} (offset "
+        f"{common.offset_model * 1e12:.1f} ps, noise {common.noise_model * 1e12:.1f} ps) from "
+        f"{step.start_error * 1e12:.1f} ps ({step.seconds:.0f} s)")
     log("model phase error at the flop, ps: " + " ".join(f"{e * 1e12:.0f}" for e in step.errors))
     locked = measure.locked_cycles(run.ref_edges, run.div_edges, run.dco_edges, env.ndiv)
     static = measure.static_error(run.ref_edges, run.div_edges, last=10)

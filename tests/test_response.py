@@ -109,3 +109,120 @@ def test_agreement_catches_half_the_gain():
 def test_agreement_refuses_bad_values(bad):
     with pytest.raises((response.BadRecord, ValueError)):
         response.agreement_pct(*bad)
+
+
+# COMMON WINDOW
+
+TRANSISTOR_CYCLES = 18
+MODEL_CYCLES = 75
+
+
+def pair(g_model, g_transistors, seed=1, model_offset=5e-12, transistor_offset=5e-12,
+         model_step=300e-12, transistor_step=300e-12):
+    model = record(g_model, model_step, MODEL_CYCLES, model_offset, seed=seed + 100)
+    transistors = record(g_transistors, transistor_step, TRANSISTOR_CYCLES, transistor_offset, seed=seed)
+    return model, transistors
+
+
+@pytest.mark.parametrize("g, least", [(0.15, 0.17), (0.19, 0.20), (0.25, 0.255)])
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_tail_offset_biases_a_short_record(g, least, seed):
+    # the last 6 of 18 cycles at g = 0.19 still lie 8 to 24 ps above the offset
+    assert response.fit_decay(record(g, cycles=TRANSISTOR_CYCLES, seed=seed)).g > least
+
+
+@pytest.mark.parametrize("g", [0.15, 0.19, 0.25, 0.35])
+@pytest.mark.parametrize("offsets", [(5e-12, 5e-12), (-4e-12, -4e-12), (5e-12, -3e-12)])
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_common_known_answer(g, offsets, seed):
+    common = response.fit_common(*pair(g, g, seed, *offsets))
+    assert common.g_model == pytest.approx(g, rel=0.02)
+    assert common.g_transistors == pytest.approx(g, rel=0.02)
+    assert common.offset_model == pytest.approx(offsets[0], abs=2e-12)
+    assert common.offset_transistors == pytest.approx(offsets[1], abs=2e-12)
+
+
+@pytest.mark.parametrize("g", [0.15, 0.19, 0.25, 0.35])
+def test_common_mean_over_seeds(g):
+    # One 18-cycle record at 2 ps rms scatters by about 1.5% in g, so the
+    # bias is read from the mean of many.
+    common = [response.fit_common(*pair(g, g, seed)) for seed in range(100)]
+    assert np.mean([c.g_model for c in common]) == pytest.approx(g, rel=0.005)
+    assert np.mean([c.g_transistors for c in common]) == pytest.approx(g, rel=0.005)
+
+
+def test_common_of_a_negative_step():
+    model, transistors = pair(0.19, 0.19)
+    common = response.fit_common(-model, -transistors)
+    assert common.g_model == pytest.approx(0.19, rel=0.02)
+    assert common.g_transistors == pytest.approx(0.19, rel=0.02)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_common_agreement(seed):
+    same = response.fit_common(*pair(0.19, 0.19, seed))
+    apart = response.fit_common(*pair(0.19, 0.25, seed))
+    assert response.agreement_pct(same.g_model, same.g_transistors) < 3.0
+    # 100 (0.25 - 0.19) / 0.19
+    assert response.agreement_pct(apart.g_model, apart.g_transistors) == pytest.approx(31.6, abs=3.0)
+
+
+def test_common_agreement_mean_over_seeds():
+    apart = [response.fit_common(*pair(0.19, 0.25, seed)) for seed in range(100)]
+    figures = [response.agreement_pct(c.g_model, c.g_transistors) for c in apart]
+    assert np.mean(figures) == pytest.approx(31.6, abs=0.6)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_tail_offset_understates_the_gap(seed):
+    model, transistors = pair(0.19, 0.25, seed)
+    tail = response.agreement_pct(response.fit_decay(model[:TRANSISTOR_CYCLES]).g, response.fit_decay(transistors).g)
+    assert tail < 27.0
+
+
+@pytest.mark.parametrize("steps", [(300e-12, 360e-12), (330e-12, 270e-12)])
+def test_window_is_common(steps):
+    model, transistors = pair(0.19, 0.19, model_step=steps[0], transistor_step=steps[1])
+    common = response.fit_common(model, transistors)
+    assert common.g_model == pytest.approx(0.19, rel=0.02)
+    assert common.g_transistors == pytest.approx(0.19, rel=0.02)
+    assert common.upper == pytest.approx(min(steps), abs=8e-12)
+    for errors, offset, cycles in ((model, common.offset_model, common.cycles_model),
+                                   (transistors, common.offset_transistors, common.cycles_transistors)):
+        x = errors - offset
+        assert np.all(x[cycles] <= common.upper)
+        assert np.all(x[cycles] > common.lower)
+        assert np.all(x[:cycles.start] > common.upper)
+        assert cycles.stop == x.size or x[cycles.stop] <= common.lower
+
+    # the record with the higher start drops its first cycle
+    higher, lower = ((common.cycles_model, common.cycles_transistors) if steps[0] > steps[1]
+                     else (common.cycles_transistors, common.cycles_model))
+    assert higher.start == 1
+    assert lower.start == 0
+
+
+MODEL = record(0.19, cycles=MODEL_CYCLES, seed=101)
+TRANSISTORS = record(0.19, cycles=TRANSISTOR_CYCLES)
+
+
+@pytest.mark.parametrize("model, transistors", [
+    (MODEL, np.where(np.arange(TRANSISTOR_CYCLES) == 5, np.nan, TRANSISTORS)),
+    (np.where(np.arange(MODEL_CYCLES) == 40, np.nan, MODEL), TRANSISTORS),
+    (MODEL, TRANSISTORS[:8]),
+    (TRANSISTORS, TRANSISTORS),
+    (MODEL, np.zeros(TRANSISTOR_CYCLES)),
+    (np.zeros(MODEL_CYCLES), TRANSISTORS),
+    (MODEL, record(0.0, cycles=TRANSISTOR_CYCLES)),
+    (MODEL, 300e-12 * 1.2 ** np.arange(TRANSISTOR_CYCLES)),
+    (300e-12 * 1.05 ** np.arange(MODEL_CYCLES), TRANSISTORS),
+    (MODEL, np.array([1e-12, -1e-12] * 9)),
+    (MODEL, -TRANSISTORS),
+    (record(0.15, cycles=30, seed=101), TRANSISTORS),
+    (MODEL, record(0.9, cycles=TRANSISTOR_CYCLES)),
+], ids=["transistor nan", "model nan", "transistor short", "model short", "transistor zero", "model zero",
+        "no step", "transistor growing", "model growing", "alternating", "opposite signs", "model unsettled",
+        "window of one cycle"])
+def test_garbled_common_fails(model, transistors):
+    with pytest.raises(response.BadRecord):
+        response.fit_common(model, transistors)
