@@ -635,6 +635,10 @@ def vp_noise(folder, resistors, temperature, pump_current, rz, fref):
         if g.shape != f.shape or not np.allclose(g, f):
             raise BadNoise(f"vp_{half}.txt: frequencies differ from the idle run")
         excess = np.maximum(sum(on_totals.values()) - idle_total, 0.0)
+        # A half run no noisier than the idle one did not turn the half on or wrote the
+        # wrong plot; fail, since the pump line would otherwise drop out unseen.
+        if not np.any(excess > SUM_TOLERANCE * idle_total):
+            raise BadNoise(f"vp_{half}.txt: the {half} half adds no noise to the idle run")
         s_pump += pump_current / currents[half] * excess / impedance ** 2
     pump = impedance ** 2 * gated(f, f, s_pump, RESET_PULSE * fref, fref)
     return f, idle + bodies + pump, {"idle": idle, "resistors": bodies, "pump": pump, "ohms": ohms,
