@@ -76,8 +76,10 @@ dco-params:
 #   make trims RUN_NAME="..."
 CORNERS := ss_125C_1v71,tt_027C_1v80,ff_n40C_1v89
 
+# The sim exits 1 there, because the jitter row is measured at typical, N = 15
+# alone, so aaric/trims.py checks that all six runs left their fits.
 trims: all
-	signoff sim signoff/aaric.toml model --corner $(CORNERS) --at ndiv=10,15 -j 6 --out $(BUILD)/trims
+	-signoff sim signoff/aaric.toml model --corner $(CORNERS) --at ndiv=10,15 -j 6 --out $(BUILD)/trims
 	$(PYTHON) -m aaric.trims $(BUILD)/trims/spec/model "$(RUN_NAME)"
 
 $(BUILD)/model/%_tb.vvp: tb/%_tb.sv $(RTL)
