@@ -42,7 +42,7 @@ class RunFailed(RuntimeError):
 
 COARSE_EVERY = 51                   # global coarse codes 0, 51, ... 255 for Tmax and beta
 LOCAL_CODES = (-10, -5, 0, 5, 10)   # coarse codes about the prior's pick, measured with the global ones
-ROW_CYCLES = 6                      # whole periods a fine code; the stage pattern repeats every three
+ROW_CYCLES = 3                      # whole periods a fine code, once the stage pattern, which repeats every three
 ROW_CODES = (0, 2, 4, 6, 8, 10)     # fine codes measured; the local fit fills in the odd ones
 # Steps a DCO cycle in the fit's sweeps. The transistor runs use the same, and
 # the open-loop run measures the row's offset in place at that step, so the fit

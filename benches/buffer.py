@@ -15,7 +15,10 @@ TARGET = 750e6
 TOLERANCE = 3e6          # Hz, largest miss of TARGET that still counts as 750 MHz
 STEPS_PER_CYCLE = 150
 SETTLE_CYCLES = 6
-DUTY_CYCLES = 24
+# Against 24 cycles, 12 took the same codes and read the duty within 0.001 points, the
+# power within 0.0001 mW and the ring frequency within 0.01 MHz (typical and ten mismatch
+# samples at tt, 2026-12-23). The window holds three whole CK4 periods.
+DUTY_CYCLES = 12
 PERIOD_SPREAD = 0.01     # largest period deviation from the mean once settled
 RUNS = 4
 

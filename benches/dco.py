@@ -221,14 +221,14 @@ def sizing(env):
     log(f"coarse {centre}: {f[0.0] / 1e6:.1f} MHz with VP at mid-rail, {f[-vdd / 2] / 1e6:.1f} MHz with VP at ground")
     print(f"prop_share = {1 - f[-vdd / 2] / f[0.0]:.3f}")
 
-    # One reference period near 750 MHz, for the loop run length
+    # Model load and operating point near 750 MHz
     log(f"devices in dco_core: {device_count(env['netlist'])} MOSFETs and {len(wire_lines())} wire estimates")
-    for steps, length in ((50, 0.1e-9), (50, 20e-9), (200, 20e-9)):
-        segment = dco.Segment(dco.Code(centre), 750e6, 0.0, 0.0, length)
-        deck = dco.write_deck(folder / f"period_{steps}_{length * 1e9:g}ns.sp", env["header"], env["netlist"],
-                              vdd, [segment], steps_per_cycle=steps)
-        _, seconds = ngspice.run(deck)
-        log(f"{length * 1e9:g} ns at coarse {centre}, {steps} steps a DCO cycle: {seconds:.1f} s wall, one thread")
+    steps, length = 50, 0.1e-9
+    segment = dco.Segment(dco.Code(centre), 750e6, 0.0, 0.0, length)
+    deck = dco.write_deck(folder / f"period_{steps}_{length * 1e9:g}ns.sp", env["header"], env["netlist"],
+                          vdd, [segment], steps_per_cycle=steps)
+    _, seconds = ngspice.run(deck)
+    log(f"{length * 1e9:g} ns at coarse {centre}, {steps} steps a DCO cycle: {seconds:.1f} s wall, one thread")
 
 
 if __name__ == "__main__":

@@ -44,7 +44,10 @@ cdiv_wire div 0 10f
 * without a shunt. 1 Tohm takes milliseconds to move a 2 fF node.
 .option method=trap rshunt=1e12
 .control
-let settle = 4
+* Two rising edges of DIV settle a run. Against four, the runs at the three corners (2026-12-23)
+* read the same counts, ratios and highest frequencies, the duty within 0.001 points and the power
+* within 0.02%.
+let settle = 2
 let periods = 8
 let fcap = 4e9
 
@@ -80,6 +83,10 @@ let supply = 0
 let fvisit = 0
 let fmax = 0
 let margin = 0
+let tstep = 0
+let tstop = 0
+let spare = 0
+let trying = 0
 
 foreach nn 15 10
   alterparam n = $nn
@@ -91,19 +98,35 @@ foreach nn 15 10
   let going = 1
   while going
     alterparam fin = $&f
-    reset
     let tstep = 1/f/50
-    let tstop = (settle + periods + 3) * $nn / f
-    tran $&tstep $&tstop 0 $&tstep
-    let half = v(div_dd)[0]/2
 
-    * COUNT CHECK
+    * RUN AND COUNT CHECK
+    * A run holds one output period more than the edges it measures. The first rising edge of DIV
+    * came 0.3 to 1.3 periods after the start (three corners, 2026-12-23), so a run that ends short of
+    * its edges is run again from a fresh start with three periods to spare, and a late start is not
+    * taken for a miss.
     * Rising edges are counted on the vector before any measure, so no measure can fail.
     * ngspice has no sum(), and mean times length can land just under a whole count, so it is rounded.
-    let high = v(div) gt half
-    let points = length(high)
-    let rises = high[1,points-1] * (1 - high[0,points-2])
-    let count = floor(mean(rises) * length(rises) + 0.5)
+    let spare = 1
+    let trying = 1
+    while trying
+      reset
+      let tstop = (settle + periods + spare) * $nn / f
+      tran $&tstep $&tstop 0 $&tstep
+      let half = v(div_dd)[0]/2
+      let high = v(div) gt half
+      let points = length(high)
+      let rises = high[1,points-1] * (1 - high[0,points-2])
+      let count = floor(mean(rises) * length(rises) + 0.5)
+      let trying = 0
+      if count lt settle + periods
+        if spare lt 3
+          echo $&count rising edges at $&f Hz for N $nn: run again with three periods to spare
+          let spare = 3
+          let trying = 1
+        end
+      end
+    end
     let ok = 0
     if count ge settle + periods
       let ok = 1

@@ -68,22 +68,40 @@ let ratio_top = 0
 let duty_top = 0
 let fmax = 0
 let margin = 0
+let tstep = 0
+let tstop = 0
+let spare = 0
+let trying = 0
 
 while going
   alterparam fin = $&f
-  reset
   let tstep = 1/f/50
-  let tstop = (settle + periods + 3) * 4 / f
-  tran $&tstep $&tstop 0 $&tstep
-  let half = v(pre_dd)[0]/2
 
-  * COUNT CHECK
+  * RUN AND COUNT CHECK
+  * A run holds one CK4 period more than the edges it measures, and one that ends short of them is
+  * run again from a fresh start with three periods to spare, as in the divider bench.
   * Rising edges are counted on the vector before any measure, so no measure can fail.
   * ngspice has no sum(), and mean times length can land just under a whole count, so it is rounded.
-  let high = v(ck4) gt half
-  let points = length(high)
-  let rises = high[1,points-1] * (1 - high[0,points-2])
-  let count = floor(mean(rises) * length(rises) + 0.5)
+  let spare = 1
+  let trying = 1
+  while trying
+    reset
+    let tstop = (settle + periods + spare) * 4 / f
+    tran $&tstep $&tstop 0 $&tstep
+    let half = v(pre_dd)[0]/2
+    let high = v(ck4) gt half
+    let points = length(high)
+    let rises = high[1,points-1] * (1 - high[0,points-2])
+    let count = floor(mean(rises) * length(rises) + 0.5)
+    let trying = 0
+    if count lt settle + periods
+      if spare lt 3
+        echo $&count rising edges at $&f Hz: run again with three periods to spare
+        let spare = 3
+        let trying = 1
+      end
+    end
+  end
   let ok = 0
   if count ge settle + periods
     let ok = 1

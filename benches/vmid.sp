@@ -24,36 +24,38 @@ cwire VMID 0 8f
 .ends
 
 * SOURCES
-* Events: pump enable at 600 ns, a lone 1 ns UP pulse at 1000 ns, a lone 1 ns DN pulse at
-* 1200 ns, ten UP/DN pairs with REF 300 ps ahead from 1400 ns and ten with DIV ahead from 1800 ns.
+* Events: pump enable at 300 ns, a lone 1 ns UP pulse at 700 ns, a lone 1 ns DN pulse at
+* 900 ns, ten UP/DN pairs with REF 300 ps ahead from 1100 ns and ten with DIV ahead from 1500 ns.
+* VMID stood within 1 uV of its rest from 200 ns and each event's tail fell under 1 uV in about
+* 150 ns (tt_027C_1v80, by hand on 2026-12-23), so the run ends with the last event's window.
 vdd vdd 0 {vdd}
-ven en_source 0 pwl(0 0 600n 0 600.1n {vdd})
+ven en_source 0 pwl(0 0 300n 0 300.1n {vdd})
 vref ref_source 0 pwl(0 0
-+ 1000n 0 1000.1n {vdd} 1010n {vdd} 1010.1n 0
-+ 1201n 0 1201.1n {vdd} 1211n {vdd} 1211.1n 0
-+ 1400n 0 1400.1n {vdd} 1410n {vdd} 1410.1n 0 1420n 0 1420.1n {vdd} 1430n {vdd} 1430.1n 0
-+ 1440n 0 1440.1n {vdd} 1450n {vdd} 1450.1n 0 1460n 0 1460.1n {vdd} 1470n {vdd} 1470.1n 0
-+ 1480n 0 1480.1n {vdd} 1490n {vdd} 1490.1n 0 1500n 0 1500.1n {vdd} 1510n {vdd} 1510.1n 0
-+ 1520n 0 1520.1n {vdd} 1530n {vdd} 1530.1n 0 1540n 0 1540.1n {vdd} 1550n {vdd} 1550.1n 0
-+ 1560n 0 1560.1n {vdd} 1570n {vdd} 1570.1n 0 1580n 0 1580.1n {vdd} 1590n {vdd} 1590.1n 0
-+ 1800.3n 0 1800.4n {vdd} 1810.3n {vdd} 1810.4n 0 1820.3n 0 1820.4n {vdd} 1830.3n {vdd} 1830.4n 0
-+ 1840.3n 0 1840.4n {vdd} 1850.3n {vdd} 1850.4n 0 1860.3n 0 1860.4n {vdd} 1870.3n {vdd} 1870.4n 0
-+ 1880.3n 0 1880.4n {vdd} 1890.3n {vdd} 1890.4n 0 1900.3n 0 1900.4n {vdd} 1910.3n {vdd} 1910.4n 0
-+ 1920.3n 0 1920.4n {vdd} 1930.3n {vdd} 1930.4n 0 1940.3n 0 1940.4n {vdd} 1950.3n {vdd} 1950.4n 0
-+ 1960.3n 0 1960.4n {vdd} 1970.3n {vdd} 1970.4n 0 1980.3n 0 1980.4n {vdd} 1990.3n {vdd} 1990.4n 0)
++ 700n 0 700.1n {vdd} 710n {vdd} 710.1n 0
++ 901n 0 901.1n {vdd} 911n {vdd} 911.1n 0
++ 1100n 0 1100.1n {vdd} 1110n {vdd} 1110.1n 0 1120n 0 1120.1n {vdd} 1130n {vdd} 1130.1n 0
++ 1140n 0 1140.1n {vdd} 1150n {vdd} 1150.1n 0 1160n 0 1160.1n {vdd} 1170n {vdd} 1170.1n 0
++ 1180n 0 1180.1n {vdd} 1190n {vdd} 1190.1n 0 1200n 0 1200.1n {vdd} 1210n {vdd} 1210.1n 0
++ 1220n 0 1220.1n {vdd} 1230n {vdd} 1230.1n 0 1240n 0 1240.1n {vdd} 1250n {vdd} 1250.1n 0
++ 1260n 0 1260.1n {vdd} 1270n {vdd} 1270.1n 0 1280n 0 1280.1n {vdd} 1290n {vdd} 1290.1n 0
++ 1500.3n 0 1500.4n {vdd} 1510.3n {vdd} 1510.4n 0 1520.3n 0 1520.4n {vdd} 1530.3n {vdd} 1530.4n 0
++ 1540.3n 0 1540.4n {vdd} 1550.3n {vdd} 1550.4n 0 1560.3n 0 1560.4n {vdd} 1570.3n {vdd} 1570.4n 0
++ 1580.3n 0 1580.4n {vdd} 1590.3n {vdd} 1590.4n 0 1600.3n 0 1600.4n {vdd} 1610.3n {vdd} 1610.4n 0
++ 1620.3n 0 1620.4n {vdd} 1630.3n {vdd} 1630.4n 0 1640.3n 0 1640.4n {vdd} 1650.3n {vdd} 1650.4n 0
++ 1660.3n 0 1660.4n {vdd} 1670.3n {vdd} 1670.4n 0 1680.3n 0 1680.4n {vdd} 1690.3n {vdd} 1690.4n 0)
 vdiv div_source 0 pwl(0 0
-+ 1001n 0 1001.1n {vdd} 1011n {vdd} 1011.1n 0
-+ 1200n 0 1200.1n {vdd} 1210n {vdd} 1210.1n 0
-+ 1400.3n 0 1400.4n {vdd} 1410.3n {vdd} 1410.4n 0 1420.3n 0 1420.4n {vdd} 1430.3n {vdd} 1430.4n 0
-+ 1440.3n 0 1440.4n {vdd} 1450.3n {vdd} 1450.4n 0 1460.3n 0 1460.4n {vdd} 1470.3n {vdd} 1470.4n 0
-+ 1480.3n 0 1480.4n {vdd} 1490.3n {vdd} 1490.4n 0 1500.3n 0 1500.4n {vdd} 1510.3n {vdd} 1510.4n 0
-+ 1520.3n 0 1520.4n {vdd} 1530.3n {vdd} 1530.4n 0 1540.3n 0 1540.4n {vdd} 1550.3n {vdd} 1550.4n 0
-+ 1560.3n 0 1560.4n {vdd} 1570.3n {vdd} 1570.4n 0 1580.3n 0 1580.4n {vdd} 1590.3n {vdd} 1590.4n 0
-+ 1800n 0 1800.1n {vdd} 1810n {vdd} 1810.1n 0 1820n 0 1820.1n {vdd} 1830n {vdd} 1830.1n 0
-+ 1840n 0 1840.1n {vdd} 1850n {vdd} 1850.1n 0 1860n 0 1860.1n {vdd} 1870n {vdd} 1870.1n 0
-+ 1880n 0 1880.1n {vdd} 1890n {vdd} 1890.1n 0 1900n 0 1900.1n {vdd} 1910n {vdd} 1910.1n 0
-+ 1920n 0 1920.1n {vdd} 1930n {vdd} 1930.1n 0 1940n 0 1940.1n {vdd} 1950n {vdd} 1950.1n 0
-+ 1960n 0 1960.1n {vdd} 1970n {vdd} 1970.1n 0 1980n 0 1980.1n {vdd} 1990n {vdd} 1990.1n 0)
++ 701n 0 701.1n {vdd} 711n {vdd} 711.1n 0
++ 900n 0 900.1n {vdd} 910n {vdd} 910.1n 0
++ 1100.3n 0 1100.4n {vdd} 1110.3n {vdd} 1110.4n 0 1120.3n 0 1120.4n {vdd} 1130.3n {vdd} 1130.4n 0
++ 1140.3n 0 1140.4n {vdd} 1150.3n {vdd} 1150.4n 0 1160.3n 0 1160.4n {vdd} 1170.3n {vdd} 1170.4n 0
++ 1180.3n 0 1180.4n {vdd} 1190.3n {vdd} 1190.4n 0 1200.3n 0 1200.4n {vdd} 1210.3n {vdd} 1210.4n 0
++ 1220.3n 0 1220.4n {vdd} 1230.3n {vdd} 1230.4n 0 1240.3n 0 1240.4n {vdd} 1250.3n {vdd} 1250.4n 0
++ 1260.3n 0 1260.4n {vdd} 1270.3n {vdd} 1270.4n 0 1280.3n 0 1280.4n {vdd} 1290.3n {vdd} 1290.4n 0
++ 1500n 0 1500.1n {vdd} 1510n {vdd} 1510.1n 0 1520n 0 1520.1n {vdd} 1530n {vdd} 1530.1n 0
++ 1540n 0 1540.1n {vdd} 1550n {vdd} 1550.1n 0 1560n 0 1560.1n {vdd} 1570n {vdd} 1570.1n 0
++ 1580n 0 1580.1n {vdd} 1590n {vdd} 1590.1n 0 1600n 0 1600.1n {vdd} 1610n {vdd} 1610.1n 0
++ 1620n 0 1620.1n {vdd} 1630n {vdd} 1630.1n 0 1640n 0 1640.1n {vdd} 1650n {vdd} 1650.1n 0
++ 1660n 0 1660.1n {vdd} 1670n {vdd} 1670.1n 0 1680n 0 1680.1n {vdd} 1690n {vdd} 1690.1n 0)
 
 * TRIMS 0 AND 15
 xlow ref_source div_source en_source 0 0 0 0 vp_low vmid_low vdd vmid_slice
@@ -63,33 +65,33 @@ xhigh ref_source div_source en_source vdd vdd vdd vdd vp_high vmid_high vdd vmid
 
 .option method=trap trtol=1 reltol=1e-4
 .control
-tran 20p 2200n
+tran 20p 1700n
 linearize
 
 * WORST EXCURSION, SETTLING AND OFFSET
 * Each event is compared with the mean of VMID from 6 to 4 ns before it. Settling counts from
 * the event's last edge to the last sample outside the 1 mV band. The offset from VDD/2 is
-* taken from 990 to 995 ns, with the pump enabled and idle.
+* taken from 690 to 695 ns, with the pump enabled and idle.
 let step_mv = 0
 let settle_ns = 0
 let enable_mv = 0
 let enable_settle_ns = 0
 let offset_mv = 0
 foreach node vmid_low vmid_high
-  let quiet = (time ge 990n)*(time le 995n)
+  let quiet = (time ge 690n)*(time le 695n)
   let offset = 1e3*mean((v($node) - v(vdd)/2)*quiet)/mean(quiet)
   if abs(offset) > abs(offset_mv)
     let offset_mv = offset
   end
-  foreach event 600 1000 1200 1400 1800
+  foreach event 300 700 900 1100 1500
     let start = $event*1e-9
     let stop = start + 200n
     let last_edge = start + 1n
-    if $event = 600
+    if $event = 300
       let stop = start + 400n
       let last_edge = start
     end
-    if $event > 1300
+    if $event > 1000
       let last_edge = start + 180.4n
     end
     let before = (time ge start - 6n)*(time le start - 4n)
@@ -104,7 +106,7 @@ foreach node vmid_low vmid_high
     if settling < 0
       let settling = 0
     end
-    if $event = 600
+    if $event = 300
       if excursion > enable_mv
         let enable_mv = excursion
       end

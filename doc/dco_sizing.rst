@@ -258,10 +258,11 @@ dco --corner ss_125C_1v71,tt_027C_1v80,ff_n40C_1v89 -j 3`` took 842 s at ss,
 704 s at tt and 616 s at ff, with 1666 s, 1358 s and 1175 s of ngspice time in
 all.
 
-The ring has 1630 MOSFETs. One 20 ns reference period at 750 MHz takes 3 to 7
+The ring has 1630 MOSFETs. One 20 ns reference period at 750 MHz took 3 to 7
 s of ngspice time at 50 steps a DCO cycle and 10 to 17 s at 200 steps, on top
 of about 3 s to load the models (dco_sizing at all three corners, twice, with
-the spread coming from the load of other jobs).
+the spread coming from the load of other jobs). Those two runs are no longer
+part of the bench, which keeps the 0.1 ns run that loads the models.
 
 Not run
 -------

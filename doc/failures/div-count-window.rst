@@ -9,6 +9,8 @@ no sum function. At 600 MHz that product came to 13 − 1.8e-15, and the check
 for at least 13 edges failed.
 
 Fix: the count is rounded to the nearest whole number. Each run also lasts
-three output periods more than the edges it measures, because DIV can start
-high and give its first rising edge almost one period late. The prescaler
-testbench counts CK4 the same way and has the same fix.
+an output period more than the edges it measures, because DIV can start high
+and give its first rising edge almost one period late, and a run that ends
+short of its edges runs again with three periods to spare, so that a late
+start is never read as a miss. The prescaler testbench counts CK4 the same
+way and has the same fix.
