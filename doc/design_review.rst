@@ -294,9 +294,7 @@ Fourth review: the logic and the model as built
 
 Two reviewers read the logic with its benches, and the model, the agreement
 run and the jitter estimate, and recomputed from the clean-clone run of
-3873d97. Numbers follow the plan review's third round. The rows of the model
-and of the CI time (16, 17, 20, and the jitter part of 19) are not built yet
-and stand as pending.
+3873d97. Numbers follow the plan review's third round.
 
 .. list-table::
    :header-rows: 1
@@ -314,14 +312,28 @@ and stand as pending.
      - serious
      - A charge offset on each side and the transition's width, fitted from
        skews near ±10 and ±30 ps at each corner.
-     - Not built (``agreement`` row in ``signoff/pending``).
+     - The block fit's near-zero slice (trim 8, six skews within about 60 ps
+       of zero) and ``near_zero`` of ``aaric/blocks.py``, with known-answer
+       tests in both orders of the sides and a missing skew that fails. The
+       behavioural PFD's two early releases and UP release are solved at each
+       corner to meet the cell's offsets and its charge at zero skew: +5.10,
+       −2.18 and +1.28 fC in the cell at tt against +5.01, −2.18 and +1.29 in
+       the model (block fits at the three corners, by hand on 2026-12-23).
+       The transition's width is fitted (45 to 59 ps) and logged, but the
+       model's ramp is 20 to 32 ps wide, set by its offsets
+       (``doc/loop_model.rst``). The ``agreement`` row stays pending
+       (row 17).
    * - 17
      - The agreement fit takes its offset from cycles 12 to 17 of an
        unsettled 18-cycle record: a true g of 0.19 fits as 0.210.
      - serious
      - One common window of error for both records, with the offset free or
        taken from the model's long record, and a known-answer test.
-     - Not built (``agreement`` row in ``signoff/pending``).
+     - ``fit_common`` of ``aaric/response.py``, used by the ``loop`` bench,
+       and its tests in ``tests/test_response.py``: a true g of 0.19 on an
+       unsettled 18-cycle record reads within 2%, where the former fit read
+       0.210. The row itself stays unmet (``agreement`` in
+       ``signoff/pending``, ``doc/failures/model-agreement-fast.rst``).
    * - 18
      - In acquisition a long UP pulse lifts VP to I·R and the ring to 940 to
        954 MHz, while the twin logged the code's peak alone (766 to 790 MHz),
@@ -357,7 +369,14 @@ and stand as pending.
        test.
      - serious
      - Known-answer tests of both, with garbled inputs that fail.
-     - Not built.
+     - ``tests/test_jitter.py``: the VP noise of a filter with a closed-form
+       impedance (4kT/R of the resistor and the gated pump's noise, scaled
+       with its current) within 1% from 1 kHz to 10 GHz; a kicked ring whose
+       sensitivity peaks at a known phase, recovered within 1/64 cycle, with
+       the aligned and opposite noise in the closed-form ratio, which a
+       shift of 1/16 cycle fails; and each VP file missing, truncated,
+       garbled or on another sweep fails. A VP half that adds no noise now
+       fails too.
    * - 20
      - The clean-clone CI took 64 to 70 minutes on 8 cores and about 380
        CPU-minutes, over 190 minutes on 2 cores.

@@ -36,13 +36,21 @@ Each run fits its own blocks on transistors, through the corner's
      - ``pump_model``: a base current and one weight a trim bit, up and down,
        into the resistor to VMID
      - the charge a cycle of the transistor pump, driven by the transistor
-       PFD, against skew at trims 0, 1, 2, 4 and 8, and the resistance with
-       a current forced into VP
+       PFD, against skew at trims 0, 1, 2, 4, 8 and 15, and the resistance
+       with a current forced into VP
    * - sampling flop
      - ``bbpd_model`` with its flip skew
      - a search of DIV lags on the transistor flop with the detector's own
        input drivers
-   * - PFD and bias
+   * - PFD near zero skew
+     - ``pfd_model``: the early side released ``tearly_up`` or ``tearly_dn``
+       after the late one, and UPB released ``trelease_up`` after a late REF
+     - a slice of the transistor PFD and pump at trim 8 with six more skews
+       within about 60 ps of zero: a line on each side and the tanh
+       transition between them give the two offsets and the charge at zero
+       skew, and the three times are solved so that ``pfd_model`` with the
+       fitted ``pump_model`` meets all three
+   * - PFD's other timings, and bias
      - ``pfd_model`` and ``bias_model`` with their typical timings
      - not fitted at the corner; the ``models_check`` rows hold them to the
        cells at typical
@@ -84,8 +92,15 @@ errs towards a higher ki and more peaking.
 
 The same phase step runs in the ``loop`` bench beside the transistor loop,
 from the settled word and at the same trim, and ``loop.agreement_pct`` is the
-difference of the two fitted corrections over the smaller, on the cycles of
-the transistor record. Both records start at the fifth reference edge, the
+difference of the two fitted corrections over the smaller. The two are fitted
+over one window of error (``fit_common`` of ``aaric/response.py``), from the
+smaller of the two starts down to four times the larger of the two noises,
+both measured above each record's settled offset. The model's offset is the
+mean of its last 20 cycles. The transistor record ends after 18 cycles, before
+it has settled at a small g, so its offset is fitted with the decay over the
+whole record and then held. On an unsettled 18-cycle record with 2 ps of noise
+a true g of 0.19 reads within 2% (the known-answer test), where the former fit,
+with the offset from the last six cycles, read 0.210. Both records start at the fifth reference edge, the
 first that the pump acts on: in the transistor run as in the model, the
 pump's enable is the logic's own ``cp_en``, which it raises after its fourth
 edge of a manual start, and the modulator takes the preset word on the fifth.
@@ -107,42 +122,45 @@ corner to ``loop_fit.csv``. The script scales g with the pump current and picks
 for each group the trim whose worst g over the runs in it is nearest 0.25. A
 group that no run falls in takes the runs of its nearest groups.
 
-The table in the project came from the runs at trim 8 below (``signoff sim
-signoff/aaric.toml model`` at each corner and N, on 2026-12-23, on the
-schematic). g was 0.169 at ss_125C_1v71 and 0.327 at ff_n40C_1v89 at trim 8,
-which set the table to 5, 7, 9, 10, 13, 13, 13 and 13 for groups 0 to 7.
+The table in the project came from the runs below (``make trims``, that is
+``signoff sim signoff/aaric.toml model`` at each corner and N with the table
+of the run of 5f65515, on 2026-12-23, on the schematic), after the PFD model
+took the pump's charge near zero skew. The model then corrected 0.26 to 0.33
+of the error a cycle at the old table's trims, against 0.22 to 0.27 before,
+and the table fell to 4, 6, 7, 8, 10, 10, 10 and 10 for groups 0 to 7.
+Group 1 holds two runs, and its trim 6 leaves tt, N = 10 at 0.292.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, N
      - band (group)
-     - g at trim 8
-     - trim chosen
+     - trim run, g
+     - trim chosen, g predicted
    * - tt_027C_1v80, 15
      - 81 (2)
-     - 0.239
-     - 9
+     - 9, 0.288
+     - 7, 0.240
    * - tt_027C_1v80, 10
      - 39 (1)
-     - 0.275
-     - 7
+     - 7, 0.328
+     - 6, 0.292
    * - ss_125C_1v71, 15
      - 131 (4)
-     - 0.169
-     - 13
+     - 13, 0.311
+     - 10, 0.250
    * - ss_125C_1v71, 10
      - 72 (2)
-     - 0.231
-     - 9
+     - 9, 0.308
+     - 7, 0.258
    * - ff_n40C_1v89, 15
      - 46 (1)
-     - 0.289
-     - 7
+     - 7, 0.264
+     - 6, 0.235
    * - ff_n40C_1v89, 10
      - 15 (0)
-     - 0.327
-     - 5
+     - 5, 0.270
+     - 4, 0.232
 
 The figures after trim, which the rows judge, are in the README's results
 table with the run that made them.
@@ -160,16 +178,18 @@ simulated microsecond at typical, N = 15) and, at typical and N = 15 alone,
 Not modelled
 ------------
 
-- The PFD's timings and the bias are typical at every corner, and the filter
-  capacitor is not fitted.
+- The PFD's timings other than the three near zero skew, and the bias, are
+  typical at every corner, and the filter capacitor is not fitted.
 - The prescaler's delay is left out, since ck4 clocks only the modulator and
   the search's counts.
 - Device noise is absent in transient, so the model's phase error holds only
   the modulator's and the bang-bang loop's own dither. The jitter is the
   separate estimate of ``doc/jitter_budget.rst``.
-- The pump is linear in the skew on either side of zero. The transistor
-  pump's charge a cycle extrapolates to about +5 fC at zero skew from late
-  edges and −2 fC from early ones (block fit at typical, trim 8), a jump or a
-  steeper slope across zero that makes the transistor loop correct faster at
-  small errors;
-  it is why the agreement row is unmet (``doc/failures/model-agreement-fast.rst``).
+- The transition across zero skew is a ramp of the model's two early
+  releases, which the offsets set, so its width is not free. The tanh fit
+  reads it 20 to 32 ps wide in the model against 45 to 59 ps in the cell
+  (block fits at the three corners, by hand on 2026-12-23), so near zero the
+  model's charge changes faster with skew than the cell's.
+- The UP release that sets the charge at zero skew is fitted at trim 8, the
+  transistor loop's trim. In the model that charge scales with the trim
+  current, which the cell's need not.
