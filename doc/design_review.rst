@@ -319,6 +319,8 @@ run and the jitter estimate, and recomputed from the clean-clone run of
        corner to meet the cell's offsets and its charge at zero skew: +5.10,
        −2.18 and +1.28 fC in the cell at tt against +5.01, −2.18 and +1.29 in
        the model (block fits at the three corners, by hand on 2026-12-23).
+       With it and row 17 the row read 9.2, 9.0 and 20.4% at ss, tt and ff
+       in the clean-clone run of 125c897.
        The transition's width is fitted (45 to 59 ps) and logged, but the
        model's ramp is 20 to 32 ps wide, set by its offsets
        (``doc/loop_model.rst``). The ``agreement`` row stays pending
@@ -383,7 +385,14 @@ run and the jitter estimate, and recomputed from the clean-clone run of
      - serious
      - Fits from short sweeps, one deck for the pump trims, no more
        transistor periods than the records need.
-     - Not built. The README gives the CPU table of the run that it names.
+     - Partly. The loop's DCO fit measures the fine row over three periods,
+       the block benches keep only the records that their figures need, and
+       the pump fault runs the models check. The clean-clone run of 125c897
+       took 51 minutes and 297 CPU-minutes on 8 cores, against 91 and about
+       482 in the run of 5f65515, and is still over 45 and 200 (``ci_time``
+       in ``signoff/pending``). The three transistor loops and the
+       behavioural runs at 50 steps a DCO cycle take about 136 CPU-minutes
+       of it. The README gives the table of each bench.
    * - 21
      - The modulator's path from the fraction through the dithered sum, the
        carry, whole + carry, the clamp and the thermometer to ``fine_en``

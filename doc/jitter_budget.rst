@@ -123,6 +123,24 @@ The loop above assumes 15 ps rms at the flop. With σ taken as the budget's
 own total and the budget recomputed from the same simulations, it settles at
 4.96 ps after three passes, so the assumption errs on the safe side.
 
+Known-answer tests
+------------------
+
+``tests/test_jitter.py`` holds known answers for the two largest lines, on
+synthetic ngspice files and waveforms:
+
+- VP noise: the files of a filter of 3.44 kΩ beside 2 pF, whose noise at VP
+  is 4kT/R of the resistor and the gated pump's noise through that
+  impedance, read back within 1% from 1 kHz to 10 GHz. Doubling the pump
+  current doubles the pump part. A missing, truncated or garbled VP file, a
+  file on another sweep, and a pump half that adds no noise to the idle run
+  each fail.
+- ISF alignment: a ring whose edges move by a known sensitivity for kicks at
+  known phases, peaking at 0.3 of a cycle, gives its ISF back within 1/64 of
+  a cycle, and a noise source at that phase against one half a cycle away
+  gives the closed-form ratio of 2.6 within 1%. The same source 1/16 of a
+  cycle late falls outside that tolerance.
+
 Limits of the estimate
 ----------------------
 

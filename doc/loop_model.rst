@@ -168,12 +168,13 @@ table with the run that made them.
 Cost
 ----
 
-A run of the bench took 11.3 to 15.7 CPU-minutes (``cpu_s``, all child
-processes) in the clean-clone run of 3827039, and 7.8 to 12.4 when it reran
-under the pump fault: about 3 to 5 for the DCO fit, 2 for the block fit, 1
-for the phase step, 4 to 8 for the cold start (about 22 s of ngspice time a
-simulated microsecond at typical, N = 15) and, at typical and N = 15 alone,
-3 for the jitter estimate, which runs beside the cold start.
+A run of the bench took 9.7 to 14.3 CPU-minutes (``cpu_s``, all child
+processes) in the clean-clone run of 125c897. Its log gives each part's
+ngspice time, a wall time on a machine that the other benches shared: 252 to
+309 s for the DCO fit, 340 to 415 s for the block fit with the pump's
+near-zero slice and its behavioural decks (its runs go three side by side),
+94 to 137 s for the phase step and 304 to 431 s for the cold start. The
+jitter estimate runs at typical and N = 15 alone, beside the cold start.
 
 Not modelled
 ------------

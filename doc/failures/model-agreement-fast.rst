@@ -126,3 +126,59 @@ against 0.249). The transistor figures moved little and the model's fell. The
 model's records started at 353, 343 and 296 ps, the last after its rerun from
 the transistor run's 349 ps. No attempt was made on the
 row in that change, and the run of 3827039 keeps its best figures.
+
+Attempt 4: the pump near zero skew, and one window for both fits
+----------------------------------------------------------------
+
+The block fit now runs a slice of the transistor PFD and pump at trim 8 with
+six more skews within about 60 ps of zero (``aaric/blocks.py``). A line on
+each side from the far skews, and a tanh between them, give the cell's
+offsets and its charge at zero skew: +5.10, −2.18 and +1.28 fC at tt, +5.66,
+−2.61 and +1.18 at ss, and +5.29, −1.40 and +1.65 at ff, with transitions 50,
+59 and 45 ps wide (block fits by hand at the three corners, 2026-12-23). The
+behavioural PFD then takes three times per corner, solved from runs of the
+model slice: the early side's release after the late one (``tearly_up``,
+``tearly_dn``), which sets the two offsets, and UPB's release
+(``trelease_up``), which sets the charge of two pulses released together.
+With the offsets alone the model's charge at zero skew came out 3.2 fC at tt
+and 6.0 fC at ss, because its transition is a ramp from −``tearly_up`` to
+``tearly_dn``, centred well off zero. With all three the model meets the
+cell's three charges within 0.1 fC at every corner. Its ramp stays 20 to 32
+ps wide, since the offsets set it.
+
+A first try at those solves, with the model's decks at the pump deck's
+100 ps time step, gave offsets that moved by up to 1.8 fC between decks of
+the same settings, because the PFD model's bridges fire on the next time
+point. The model decks run at 5 ps.
+
+The agreement fit was also biased (review row 17): the transistor record's
+offset came from its last six cycles, which have not settled after 18. Both
+records are now fitted over one window of error with the transistor offset
+fitted free (``fit_common`` of ``aaric/response.py``). On the two records of
+a run of the loop bench at tt before this attempt (``signoff sim``,
+2026-12-23, which read 36.3% as the clean-clone run of 5f65515 did), that
+alone reads 26.8%.
+
+With both (``signoff sim signoff/aaric.toml loop`` at the three corners,
+2026-12-23) the row read 9.2% at ss (transistors 0.230, model 0.211), 9.0% at
+tt (0.284 against 0.261) and 20.4% at ff (0.335 against 0.278). Every other
+loop row held: 10, 10 and 11 locked cycles, starts of 359.4, 349.4 and 349.3
+ps, static error −9.9, −1.8 and 8.1 ps, spur −45.5, −47.7 and −45.4 dBc, and
+8.581 mW.
+
+At N = 10 and typical, run once outside CI (``signoff sim
+signoff/aaric.toml loop --corner tt_027C_1v80 --at ndiv=10``, 2026-12-23),
+the row read 83.3%: the transistor loop took the step from 304 to 140 and 36
+ps in two cycles (0.615 a cycle over cycles 1 to 3) while the model went from
+312 to 212 and 142 (0.336). Its other rows held there too (12 locked cycles,
+start 303.5 ps, static error −9.4 ps, spur −45.7 dBc). The transistor loop's
+correction at N = 10 is twice its correction at N = 15 with the same trim,
+where the model's rises by a sixth, so the model's loop gain at N = 10 is the
+next cause to take apart. The bandwidth row is judged on the model at N = 10
+as at 15, so this matters for the row as much as the agreement does.
+
+The clean-clone run of 125c897 (``.ci/run``, 2026-12-24) read the same three
+figures, 9.2, 9.0 and 20.4%, from the same records.
+
+Attempts: four. The row stays in ``signoff/pending`` at ff with the figures
+above; at ss and tt it is met.

@@ -13,7 +13,7 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 5f65515 on 2026-12-23 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which took 91 minutes (5471 s) and ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`, which holds the unmet agreement and bare-speed rows, the flow's rows and the parts not built yet. The three planted faults were all caught: the inverted search comparison failed the logic bench (126 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic took the model's bandwidth out of its row (5.582 MHz at typical, N = 10; 1.425 to 5.582 MHz over the six runs, one outside), and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz), and the model rows at N = 10 and 15.
+The figures below come from one run of `.ci/run` on a clean clone of commit 125c897 on 2026-12-24 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which took 51 minutes (3046 s) and ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`, which holds the agreement row (unmet at ff_n40C_1v89), the bare-speed row, the flow's rows and the parts not built yet. The three planted faults were all caught: the inverted search comparison failed the logic bench (126 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the models check's pump charge 144.3% off at typical, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz), and the model rows at N = 10 and 15.
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -34,25 +34,36 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 5f65
 | prescaler power (mW) | ≤ 0.5 | – | 0.033 | – | schematic | prescaler |
 | detector zero offset, worse of trims 0 and 15 (ps) | ± 50 | −6.45 | −4.42 | −9.71 | schematic | offset |
 | VMID step for a lone pump pulse or pair (mV) | ≤ 5 | 2.02 | 2.62 | 3.51 | schematic | vmid |
-| closed-loop bandwidth after trim, N = 10 / 15 (MHz) | 1 to 4 | 2.260 / 2.476 | 2.804 / 2.687 | 2.348 / 2.519 | model | model |
-| peaking after trim, N = 10 / 15 (dB) | ≤ 2 | 0.649 / 0.702 | 0.628 / 0.831 | 0.837 / 0.950 | model | model |
-| reset release to lock flag, N = 10 / 15 (us) | ≤ 15 | 12.128 / 12.208 | 10.928 / 11.068 | 11.128 / 11.128 | model | model |
-| integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | – | 4.83 | – | model and .noise, estimate | model |
-| settling run, locked cycles of 125 | ≥ 20 | 112 | 69 | 61 | schematic detector, model DCO and divider | settle |
-| transistor loop, locked cycles of 22 | ≥ 5 | 10 | 11 | 11 | schematic | loop |
+| closed-loop bandwidth after trim, N = 10 / 15 (MHz) | 1 to 4 | 2.711 / 2.829 | 2.659 / 2.535 | 2.496 / 2.441 | model | model |
+| peaking after trim, N = 10 / 15 (dB) | ≤ 2 | 0.576 / 0.699 | 0.620 / 0.699 | 0.887 / 0.842 | model | model |
+| reset release to lock flag, N = 10 / 15 (us) | ≤ 15 | 11.188 / 11.008 | 11.168 / 12.208 | 11.328 / 10.648 | model | model |
+| integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | – | 4.97 | – | model and .noise, estimate | model |
+| settling run, locked cycles of 125 | ≥ 20 | 112 | 60 | 63 | schematic detector, model DCO and divider | settle |
+| transistor loop, locked cycles of 22 | ≥ 5 | 10 | 10 | 11 | schematic | loop |
 | transistor loop, phase error at the first reference edge that the pump acts on in full (ps) | ≥ 300 | 359.4 | 349.4 | 349.3 | schematic | loop |
-| static phase error (ps) | ± 200 | −13.3 | −3.1 | 8.1 | schematic | loop |
-| worst spur at the reference and its sub-harmonics (dBc) | ≤ −33 | −45.6 | −42.7 | −45.4 | schematic | loop |
+| static phase error (ps) | ± 200 | −9.9 | −1.8 | 8.1 | schematic | loop |
+| worst spur at the reference and its sub-harmonics (dBc) | ≤ −33 | −45.5 | −47.7 | −45.4 | schematic | loop |
 | analog blocks and divider at 750 MHz (mW) | ≤ 18 | – | 8.58 | – | schematic | loop |
-| model against transistors, fitted correction a cycle after a phase step (%) | ≤ 20 | **33.3, unmet** | **36.3, unmet** | **40.9, unmet** | model and schematic | loop |
+| model against transistors, fitted correction a cycle after a phase step (%) | ≤ 20 | 9.2 | 9.0 | **20.4, unmet** | model and schematic | loop |
 | logic bench, failed checks | 0 | – | 0 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic bench, cases | ≥ 6 | – | 75 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic outputs unknown after reset | 0 | – | 0 | – | RTL | logic |
-| peak of the ring in acquisition, code and VP together (MHz), printed | – | 940.9 | 940.5 | 954.2 | RTL around the twin | logic |
+| peak of the ring in acquisition, code and VP together (MHz), printed | – | 904.0 | 907.5 | 932.8 | RTL around the twin | logic |
 
-The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model twice: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The pump trims after trim were 5 to 13 by band group (`rtl/aaric_trim_pkg.sv`) and gave corrections of 0.224 to 0.270 a cycle. The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.16, fine-code quantization 1.51, bang-bang dither 0.31, pump, resistor and VMID 3.26 and reference 0.52 ps rms (`doc/phase_noise.png`, from the same run). The agreement row compares the model with the loop bench's own transistor run on the same step, both recorded from the fifth reference edge, the first on which the pump acts in full once the logic's manual start has enabled it; the transistor pump now follows the logic's enable, as in the product. It misses at every corner: the transistor loop corrects 0.249, 0.311 and 0.352 of the error a cycle at ss, tt and ff, and the model 0.187, 0.228 and 0.249. In the run of 3827039, with the logic before its modulator was timed at fout/4, the same records read 0.252, 0.311 and 0.376 against 0.190, 0.252 and 0.299 (33.1, 23.5 and 25.7%, the row's best figures); the model's correction fell by 2, 10 and 17%, and what of that comes from the new logic and what from the settling runs that start both records was not taken apart. After three recorded attempts the cause left is the pump at small errors, where the transistor pump gives a few femtocoulombs more in the direction of the error than the linear pump model (`doc/failures/model-agreement-fast.rst`). The earlier figures of f1897b1 (0.7, 16.5 and 31.1%) came from a transistor run whose pump acted four edges before the logic's word and integral path, and are void.
+The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the pump's charge near zero skew, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model twice: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The behavioural PFD's early-side releases and UP release are solved at each corner so that, with the pump model, it meets the cell's charge offset on each side of zero skew and its charge at zero skew at trim 8. The pump trims after trim were 4 to 10 by band group (`rtl/aaric_trim_pkg.sv`, regenerated by `make trims` from the model with that fit) and gave corrections of 0.232 to 0.269 a cycle. The bandwidth after trim lies 1.441 to 1.829 MHz above the row's 1 MHz and 1.171 to 1.559 MHz below its 4 MHz at the six points:
 
-The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 13.75 us (13.75 at typical, 13.49 at ss_125C_1v71, 13.13 at ff_n40C_1v89), a new N relocks in 10.9 to 13.5 us, a restart written in lock relocks in 11.4 to 12.3 us, and the band moves one code each way under drift at every corner with no loss of lock.
+| Corner, N | bandwidth (MHz) | above 1 MHz | below 4 MHz |
+|---|---|---|---|
+| ss_125C_1v71, 10 | 2.711 | 1.711 | 1.289 |
+| ss_125C_1v71, 15 | 2.829 | 1.829 | 1.171 |
+| tt_027C_1v80, 10 | 2.659 | 1.659 | 1.341 |
+| tt_027C_1v80, 15 | 2.535 | 1.535 | 1.465 |
+| ff_n40C_1v89, 10 | 2.496 | 1.496 | 1.504 |
+| ff_n40C_1v89, 15 | 2.441 | 1.441 | 1.559 |
+
+The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.30, fine-code quantization 1.50, bang-bang dither 0.36, pump, resistor and VMID 3.34 and reference 0.50 ps rms. The agreement row compares the model with the loop bench's own transistor run on the same step, both recorded from the fifth reference edge, the first on which the pump acts in full once the logic's manual start has enabled it, and fits both records over one window of error with the transistor record's offset fitted free. It is met at ss and tt and missed at ff: the transistor loop corrects 0.230, 0.284 and 0.335 of the error a cycle at ss, tt and ff, and the model 0.211, 0.261 and 0.278. Run once outside CI at typical and N = 10 (`signoff sim signoff/aaric.toml loop --corner tt_027C_1v80 --at ndiv=10`, 2026-12-23), the row read 83.3%: the transistor loop corrected 0.615 a cycle and the model 0.336. Before the PFD model took the pump's charge near zero skew, the row read 33.3, 36.3 and 40.9% (clean-clone run of 5f65515). `doc/failures/model-agreement-fast.rst` gives the four attempts and the cause left.
+
+The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 14.31 us (14.31 at typical, 13.67 at ss_125C_1v71, 13.45 at ff_n40C_1v89), a new N relocks in 11.0 to 12.9 us, a restart written in lock relocks in 11.7 to 12.8 us, and the band moves one code each way under drift at every corner with no loss of lock.
 
 The logic's flow runs only to the clock tree (see Timing below), so its rows have no figure. They, the unmet bare-speed and agreement rows and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well. Each block's shortest bench was also run once outside CI at the crossings of the range (slow and cold, fast and hot at low supply, passives against transistors), and every row held there (`doc/crossings.rst`).
 
@@ -88,7 +99,7 @@ The `logic` bench (`benches/logic.py`) runs `tb/logic_tb.sv` in Icarus around `t
 
 ### Timing
 
-The fout/4 domain must be timed at the ring's peak in acquisition, not at the highest code. After the band search a long UP pulse lifts VP towards I·R, and the ring runs well above the code's own frequency. In the logic bench the whole frequency, code and VP together, peaked at 940.9, 940.5 and 954.2 MHz at ss_125C_1v71, typical and ff_n40C_1v89, against 769.3, 772.1 and 789.6 MHz for the code alone, and the shortest fout/4 period of the twin was 226.3 MHz (ss_125C_1v71). The model's cold starts peaked at 939.1 MHz over one ring period and 233.4 MHz over one fout/4 period (typical, N = 15). The twin's VP follows the pump at once, with no ripple capacitor, which is why its peak lies above the model's at typical. The design does not bound the peak, so the flow times fout/4 at 250 MHz (4.0 ns), above 954.2 MHz over four, div at 125 MHz (8.0 ns), that peak over the smallest ratio the register takes (8), and the reference at 50 MHz.
+The fout/4 domain must be timed at the ring's peak in acquisition, not at the highest code. After the band search a long UP pulse lifts VP towards I·R, and the ring runs well above the code's own frequency. In the logic bench of the clean-clone run of 5f65515 the whole frequency, code and VP together, peaked at 940.9, 940.5 and 954.2 MHz at ss_125C_1v71, typical and ff_n40C_1v89, against 769.3, 772.1 and 789.6 MHz for the code alone, and the shortest fout/4 period of the twin was 226.3 MHz (ss_125C_1v71); that run's model cold starts peaked at 939.1 MHz over one ring period and 233.4 MHz over one fout/4 period (typical, N = 15). With the lower trims of the present table the run above read 904.0, 907.5 and 932.8 MHz in the twin, with a shortest fout/4 period of 226.6 MHz, and 887.1 and 213.6 MHz in the model's cold starts. The twin's VP follows the pump at once, with no ripple capacitor, which is why its peak lies above the model's at typical. The design does not bound the peak, so the flow times fout/4 at 250 MHz (4.0 ns), above 954.2 MHz over four, div at 125 MHz (8.0 ns), that peak over the smallest ratio the register takes (8), and the reference at 50 MHz.
 
 `make timing` takes the logic through the kit's stock flow for sky130hd to its clock tree, with both corners given to the flow's repair, and then reads the slack of each domain with one Liberty loaded at a time, the slow one (ss, 100 °C, 1.60 V) and the fast one (ff, −40 °C, 1.95 V), with a 5% derate and the clock tree's propagated delays. Crossings are held to one period of the receiving clock by a max delay, since each enters a synchronizer or is a word held until its synchronized toggle takes it, and have no hold check. In the run named above (ns, worst path of each group):
 
@@ -112,38 +123,38 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 | `make rtl-test` | Icarus unit benches of the integral path and the modulator |
 | `make synth-check` | synthesises `aaric_logic` with Yosys as a check that it is synthesisable (part of `make`) |
 | `make dco-params DCO_RUN=... RUN_NAME=...` | regenerates `rtl/aaric_dco_pkg.sv` and the twin's corners from a dco run at the three corners |
-| `make trims RUN_NAME=...` | runs the `model` bench at the three corners, N = 10 and 15 (about 90 CPU-minutes), and regenerates the trim table `rtl/aaric_trim_pkg.sv` from its fits |
+| `make trims RUN_NAME=...` | runs the `model` bench at the three corners, N = 10 and 15 (about 70 CPU-minutes), and regenerates the trim table `rtl/aaric_trim_pkg.sv` from its fits |
 | `make timing` | takes `aaric_logic` through the kit's stock OpenROAD flow to its clock tree (`flow/config.mk`, `flow/aaric_logic.sdc`) and prints each domain's setup and hold slack with the slow and the fast Liberty (`flow/timing.tcl`); it fails on a negative slack or a group with no path |
 | `make test` | pytest, the unit benches, `make timing`, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make sim` | the transistor loop at typical and its lock transient in `doc/lock_transient.png` |
 | `make bringup` | the bring-up ladder at typical, one block more on transistors at each step (results in `doc/bringup.rst`) |
 | `make plots` | the tuning curves in `doc/tuning_curves.png` and the phase noise by source in `doc/phase_noise.png`, from the runs that `make test` leaves behind |
 
-`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`. In the run above it took 91 minutes on 8 cores (5471 s): 2 minutes to build, test the units and run `make timing`, 57 for the rows (signoff's spec check, 3397 s) and 32 for the three planted faults (1936 s). That is over the 45 minutes that it must keep, and under the 120 after which a landing is refused. Two things set it:
+`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`. In the run above it took 51 minutes on 8 cores (3046 s): 2 minutes to build, test the units and run `make timing`, 43 for the rows (signoff's spec check, 2567 s) and 6 for the three planted faults (378 s). `/usr/bin/time` over the whole of `.ci/run` counted 17563 s of user and 267 s of system time in its child processes, 297 CPU-minutes, so a machine of 2 cores would need at least 149 minutes. Both are over the 45 minutes and 200 CPU-minutes that CI must keep (`ci_time` in `signoff/pending`), and the 2-core figure is over the 120 minutes after which a landing is refused. The run of 5f65515 took 91 minutes and about 482 CPU-minutes.
 
-- Rows. signoff starts the runs in the order of the rows, and the `loop` bench's rows come after the `dco`, `buffer` and `model` rows, so its three corners started 10, 11 and 18 minutes in, when earlier runs ended, and took 35 to 38 minutes each, the last ending with the rows: a DCO fit of 3 to 5 minutes, 7 to 8 minutes for the settling run beside the open-loop run, the transistor run of 22 reference periods at 60.4 to 66.3 s a period, and the model's phase step. A period took 46.5 to 50.4 s in the run of 3827039. The same transistor deck ran as fast with the logic before and after this run's change (375 and 361 s for its first 106 ns, by hand on 2026-12-23), so the slower periods do not come from the logic, and their cause was not found; the loop bench is given 60 minutes.
-- Faults. signoff gives each of the three faults its share of the cores (8 over 3, so 2), and the pump fault reruns the `model` bench at the six points of the bandwidth row two at a time.
+- Rows. signoff starts the runs in the order of the rows, whatever the order of the benches in `signoff/aaric.toml`: the `loop` bench is listed first there, and its three corners still started after the `dco`, `buffer` and `model` runs, 10, 13 and 16 minutes in. They took 27 to 29 minutes each, the last ending with the rows: a DCO fit of 3.3 to 4.3 minutes beside the block fit, 6 to 7.5 minutes for the settling run beside the open-loop run, the transistor run of 22 reference periods at 42.1 to 46.8 s a period, and the model's phase step.
+- Faults. Each now runs the shortest bench that shows it: the pump's crossed trim bits fail the models check at typical (one run) where they reran the `model` bench at six points, and the divider's and the search's faults rerun the divider deck and the logic bench.
 
 Each Python bench prints `cpu_s`, the CPU time of its child processes (ngspice, Icarus and the compilers). The decks run one ngspice thread each, so their time is the span from the start of the run to its log, read from the run folder's files; that is an upper bound, since the machine was shared.
 
-| Bench | Runs in CI | CPU-minutes, all runs | Source of the time |
-|---|---|---|---|
-| loop | 3 | 122.0 | `cpu_s` |
-| model | 6 | 79.1 | `cpu_s` |
-| dco | 3 | 36.5 | `cpu_s` (50 steps a DCO cycle) |
-| buffer | 11 (typical and 10 samples) | 31.3 | `cpu_s` |
-| divider | 3 | 27.6 | run span |
-| settle | 3 | 26.3 | `cpu_s` |
-| vmid | 3 | 16.5 | run span |
-| models_check, dco_sizing | 1 each | 12.3 | `cpu_s` |
-| logic | 1 | 8.3 | `cpu_s` |
-| prescaler | 3 | 5.4 | run span |
-| offset | 3 | 3.4 | `cpu_s` |
-| `make timing` | 1 | about 3 | 2 min 51 s of user and system time in a run by hand |
-| rows and timing, in all | | about 372 | |
-| faults: model 6 runs, divider 3, logic 1 | | about 110 | `cpu_s` (model 86.1, logic 8.0), divider run span 16.3 |
+| Bench | Runs in CI | CPU-minutes, all runs | Run of 5f65515 | Source of the time |
+|---|---|---|---|---|
+| loop | 3 | 93.7 | 122.0 | `cpu_s` |
+| model | 6 | 66.3 | 79.1 | `cpu_s` |
+| dco | 3 | 30.6 | 36.5 | `cpu_s` (50 steps a DCO cycle) |
+| settle | 3 | 19.2 | 26.3 | `cpu_s` |
+| divider | 3 | 18.5 | 27.6 | run span |
+| buffer | 11 (typical and 10 samples) | 18.4 | 31.3 | `cpu_s` |
+| vmid | 3 | 10.4 | 16.5 | run span |
+| models_check, dco_sizing | 1 each | 7.7 | 12.3 | `cpu_s` |
+| logic | 1 | 5.5 | 8.3 | `cpu_s` |
+| prescaler | 3 | 4.2 | 5.4 | run span |
+| offset | 3 | 3.1 | 3.4 | `cpu_s` |
+| faults: divider 3 runs, models check 1, logic 1 | | 10.5 | about 110 | run span |
+| build, pytest, unit benches, `make timing`, and what the run spans leave out | | about 9 | | the whole less the rows above |
+| whole `.ci/run` | | 297.2 | about 482 | `/usr/bin/time` |
 
-About 482 CPU-minutes in all, so a machine of 2 cores would need at least 241 minutes, which is over the 120 after which a landing is refused. The `model` bench's six runs and their six reruns under the pump fault are about 165 of them, and the `loop` bench's three 122. The `logic` bench runs its 75 Icarus cases on every core and took 8.3 CPU-minutes, against 4.1 for its 69 cases in the run of 3827039. Each ngspice run of `dco_core` holds about 1.34 GB (read by hand on a code sweep, 2026-12-23), and the whole PLL 1.57 GB; the memory in use over the CI run was not read.
+What was cut, with no row, corner, sample or fault removed and the 50 steps a cycle kept: the loop's DCO fit measures the fine row over three periods in place of six (144 against 238 s at typical, the same model to 0.1%), the divider and prescaler decks keep one spare output period and rerun only a run that starts late, the divider settles on two DIV edges, the buffer's duty window holds 12 cycles, the vmid deck's events come 300 ns sooner, `dco_sizing` drops two timing runs that no row read, and the pump fault runs the models check. The block fit grew by the pump's near-zero slice and its behavioural decks, about 1.5 CPU-minutes a run. What is left cannot come under 200 CPU-minutes under the same rules: the three transistor loops run 27 reference periods each (the open-loop run to the fifth edge and the 22 of the closed run, which its step response, lock count and 12-period spur window need) at about 45 s a period, 61 CPU-minutes, and the behavioural runs at 50 steps a DCO cycle (six cold starts and phase steps, three settling runs in each of the `settle` and `loop` benches) take about 75 more, before the DCO sweeps, the fits and the block benches. Each ngspice run of `dco_core` holds about 1.34 GB (read by hand on a code sweep, 2026-12-23), and the whole PLL 1.57 GB. Four loop runs beside six model runs and other sweeps ran the machine's 23 GB out by hand on 2026-12-23, and ngspice was killed; the memory in use over the CI run was not read.
 
 ## Layout
 
