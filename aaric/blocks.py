@@ -103,7 +103,7 @@ class NearZero:
     q_early: float              # C, early side's line at zero skew
     centre: float               # s
     width: float                # s
-    q_zero: float = 0.0         # C, charge at zero skew, between the two skews nearest it
+    q_zero: float               # C, charge at zero skew, between the two skews nearest it
 
     def charge(self, skews):
         s = np.asarray(skews, dtype=float)
@@ -137,7 +137,7 @@ def near_zero(skews, charges):
         raise ValueError(f"charge does not rise with skew (UP {up:.3g} A, DN {down:.3g} A)")
 
     def residual(x):
-        trial = NearZero(up, down, q_late, q_early, x[0] * 1e-12, x[1] * 1e-12)
+        trial = NearZero(up, down, q_late, q_early, x[0] * 1e-12, x[1] * 1e-12, 0.0)
         return (trial.charge(s) - q) * 1e15
 
     fitted = least_squares(residual, [0.0, 20.0], bounds=([-NEAR_BAND * 1e12, 1.0], [NEAR_BAND * 1e12,
@@ -352,7 +352,8 @@ def pump_deck(header, netlist, vdd, trims=PUMP_TRIMS, skews=PUMP_SKEWS, models=N
     initial = []
     for name, trim, pfd, pump, bias, parameters in slices:
         bits = " ".join("vdd" if (trim >> bit) & 1 else "0" for bit in range(BITS))
-        lines += [f"* SLICE {name.upper()}, TRIM {trim}", *_front(name, "ref_source", "div_source", flop=False, pfd_cell=pfd),
+        lines += [f"* SLICE {name.upper()}, TRIM {trim}",
+                  *_front(name, "ref_source", "div_source", flop=False, pfd_cell=pfd),
                   f"xcp_{name} up_{name} upb_{name} dn_{name} dnb_{name} {bits} en hold ibias_{name} vp_{name} "
                   f"vmid_{name} vdd 0 {pump} {parameters}".rstrip(),
                   f"xbias_{name} en vmid_{name} ibias_{name} vdd 0 {bias}",

@@ -59,8 +59,10 @@ def test_pump_currents_garbled():
 
 # the pins' skews of the pump's near-zero slice at typical, and its fit there
 NEAR_PINS = np.array([193.7, -106.5, 393.7, -306.4, -48.5, -28.5, -8.6, 11.5, 31.5, 51.6]) * 1e-12
-TYPICAL = NearZero(iup=117.1e-6, idn=116.8e-6, q_late=5.07e-15, q_early=-2.20e-15, centre=1.5e-12, width=45e-12)
-SWAPPED = NearZero(iup=116.8e-6, idn=117.1e-6, q_late=2.20e-15, q_early=-5.07e-15, centre=-1.5e-12, width=45e-12)
+TYPICAL = NearZero(iup=117.1e-6, idn=116.8e-6, q_late=5.07e-15, q_early=-2.20e-15, centre=1.5e-12, width=45e-12,
+                   q_zero=1.28e-15)
+SWAPPED = NearZero(iup=116.8e-6, idn=117.1e-6, q_late=2.20e-15, q_early=-5.07e-15, centre=-1.5e-12, width=45e-12,
+                   q_zero=-1.28e-15)
 
 
 @pytest.mark.parametrize("truth", [TYPICAL, SWAPPED], ids=["late_larger", "early_larger"])
@@ -80,7 +82,7 @@ def test_near_zero_sides_not_swapped():
 
 
 def test_near_zero_of_a_linear_pump():
-    line = NearZero(117e-6, 117e-6, 0.0, 0.0, 0.0, 30e-12)
+    line = NearZero(117e-6, 117e-6, 0.0, 0.0, 0.0, 30e-12, 0.0)
     found = near_zero(NEAR_PINS, 117e-6 * NEAR_PINS)
     assert found.iup == pytest.approx(117e-6, rel=1e-3)
     assert found.q_late == pytest.approx(0.0, abs=0.05e-15)
