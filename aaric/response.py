@@ -88,6 +88,15 @@ class Decay:
     noise: float        # rms about it
 
 
+def _record(errors, shortest, name):
+    e = np.asarray(errors, dtype=float)
+    if e.ndim != 1 or e.size < shortest:
+        raise BadRecord(f"the {name} record needs at least {shortest} cycles")
+    if not np.all(np.isfinite(e)):
+        raise BadRecord(f"the {name} record holds a value that is not a number")
+    return e
+
+
 def fit_decay(errors):
     """Per-cycle correction g of a phase-error record that starts at a step.
 
@@ -96,11 +105,7 @@ def fit_decay(errors):
     sign and stays above NOISE_FLOOR times the noise, and fits a straight line
     e[n] = e[0] (1 - g)^n to them, so that the largest cycles weigh most.
     """
-    e = np.asarray(errors, dtype=float)
-    if e.ndim != 1 or e.size < TAIL + MIN_FIT:
-        raise BadRecord(f"a phase-step record needs at least {TAIL + MIN_FIT} cycles")
-    if not np.all(np.isfinite(e)):
-        raise BadRecord("the phase-step record holds a value that is not a number")
+    e = _record(errors, TAIL + MIN_FIT, "phase-step")
     offset = float(np.mean(e[-TAIL:]))
     noise = float(np.std(e[-TAIL:]))
     x = e - offset
@@ -156,15 +161,6 @@ class CommonDecay:
     offset_transistors: float
     noise_model: float          # s rms
     noise_transistors: float
-
-
-def _record(errors, shortest, name):
-    e = np.asarray(errors, dtype=float)
-    if e.ndim != 1 or e.size < shortest:
-        raise BadRecord(f"the {name} record needs at least {shortest} cycles")
-    if not np.all(np.isfinite(e)):
-        raise BadRecord(f"the {name} record holds a value that is not a number")
-    return e
 
 
 def _exponential(n, y, free_offset):
