@@ -1,6 +1,7 @@
+import math
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -633,14 +634,11 @@ def _flop_search(header, netlist, folder, vdd, log):
         raise FitFailed(str(error)) from None
 
 
-def _timing(header, netlist, folder, vdd, ndiv, log):
+def _flop(header, netlist, folder, vdd, log):
     try:
-        flip, flop_seconds = _flop_search(header, netlist, folder / "flop", vdd, log)
-        text, vectors, frequencies, stop = divider_deck(header, netlist, vdd, ndiv)
-        wave, divider_seconds = simulate(folder / "divider", "divider", text, vectors, stop)
-        return flip, flop_seconds, measure_divider(wave, vdd, frequencies, ndiv), divider_seconds
+        return _flop_search(header, netlist, folder / "flop", vdd, log)
     except (ValueError, KeyError) as error:
-        raise FitFailed(f"flop or divider: {error}") from None
+        raise FitFailed(f"flop: {error}") from None
 
 
 def _near_skews():
@@ -674,13 +672,15 @@ def _describe(fit):
             f"at {fit.centre * 1e12:+.1f} ps")
 
 
-def fit(header, netlist, folder, vdd, ndiv, log=print):
-    """Fit pump_model, bbpd_model and the divider delay to the transistor cells at one corner.
+def fit_cells(header, netlist, folder, vdd, log=print):
+    """Fit pump_model, pfd_model and bbpd_model to the transistor cells at one corner.
 
     header and netlist are the corner's model header and cell netlist, as
-    signoff writes them. Two ngspice runs go side by side: the pump deck, and
-    the flop's search followed by the divider deck. Each keeps its own folder,
-    because ngspice.run rewrites the start-up file beside its deck.
+    signoff writes them. The pump deck, the near-zero slice and the flop's
+    search go side by side, and the PFD model's runs follow the pump. Each
+    keeps its own folder, because ngspice.run rewrites the start-up file beside
+    its deck. The divider's delay is not fitted here, so it reads NaN until
+    fit_divider gives it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -695,8 +695,8 @@ def fit(header, netlist, folder, vdd, ndiv, log=print):
     with ThreadPoolExecutor(max_workers=3) as pool:
         pumping = pool.submit(simulate, folder / "pump", "pump", pump_text, pump_vectors, pump_stop)
         nearing = pool.submit(_pump_near_zero, header, netlist, folder / "near", vdd)
-        timing = pool.submit(_timing, header, netlist, folder, vdd, ndiv, say)
-        (tflip, lo, hi), flop_seconds, (div_delay, spread), divider_seconds = timing.result()
+        flopping = pool.submit(_flop, header, netlist, folder, vdd, say)
+        (tflip, lo, hi), flop_seconds = flopping.result()
         pump_wave, pump_seconds = pumping.result()
         (near_skews, near_charges), near_seconds = nearing.result()
 
@@ -740,9 +740,9 @@ def fit(header, netlist, folder, vdd, ndiv, log=print):
     wall = time.monotonic() - started
 
     result = BlockFit(iup=iup, idn=idn, iup0=iup0, idn0=idn0, wup=wup, wdn=wdn, rz=rz, tflip=tflip,
-                      tflip_bracket=(lo, hi), div_delay=div_delay, div_spread=spread, near=near,
+                      tflip_bracket=(lo, hi), div_delay=math.nan, div_spread=math.nan, near=near,
                       model_near=model_near, pfd_setting=setting,
-                      seconds=pump_seconds + near_seconds + flop_seconds + divider_seconds + model_seconds,
+                      seconds=pump_seconds + near_seconds + flop_seconds + model_seconds,
                       wall=wall, lines=lines)
     for trim in PUMP_TRIMS:
         skews, charges = cycles[trim]
@@ -763,7 +763,34 @@ def fit(header, netlist, folder, vdd, ndiv, log=print):
         + f" ({model_seconds:.0f} s)")
     say(f"flop, schematic: flips at a DIV lag of {tflip * 1e12:.2f} ps (early at {lo * 1e12:.2f}, "
         f"late at {hi * 1e12:.2f} ps) ({flop_seconds:.0f} s)")
-    say(f"ring tap to DIV at N = {ndiv}, schematic: {div_delay * 1e12:.1f} ps at {ndiv * FREF / 1e6:.0f} MHz, "
-        f"{spread * 1e12:+.1f} ps at {ndiv * FREF * DIVIDER_CHECK / 1e6:.1f} MHz ({divider_seconds:.0f} s)")
-    say(f"block fit: {result.seconds:.0f} s of ngspice, {wall:.0f} s wall")
+    say(f"cell fit: {result.seconds:.0f} s of ngspice, {wall:.0f} s wall")
     return result
+
+
+def fit_divider(header, netlist, folder, vdd, ndiv, log=print):
+    """Delay from the ring tap to DIV at ndiv: the delay, its spread at the slower check, the line logged and
+    the ngspice time."""
+    try:
+        text, vectors, frequencies, stop = divider_deck(header, netlist, vdd, ndiv)
+        wave, seconds = simulate(Path(folder) / "divider", "divider", text, vectors, stop)
+        delay, spread = measure_divider(wave, vdd, frequencies, ndiv)
+    except (ValueError, KeyError) as error:
+        raise FitFailed(f"divider: {error}") from None
+    line = (f"ring tap to DIV at N = {ndiv}, schematic: {delay * 1e12:.1f} ps at {ndiv * FREF / 1e6:.0f} MHz, "
+            f"{spread * 1e12:+.1f} ps at {ndiv * FREF * DIVIDER_CHECK / 1e6:.1f} MHz ({seconds:.0f} s)")
+    log(line)
+    return delay, spread, line, seconds
+
+
+def fit(header, netlist, folder, vdd, ndiv, log=print, cells=None):
+    """fit_cells and fit_divider side by side, in one BlockFit.
+
+    cells, where given, is called in place of fit_cells with no arguments, as
+    when another run may already have fitted the cells at this corner.
+    """
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        dividing = pool.submit(fit_divider, header, netlist, folder, vdd, ndiv, log)
+        fitted = cells() if cells else fit_cells(header, netlist, folder, vdd, log)
+        delay, spread, line, seconds = dividing.result()
+    return replace(fitted, div_delay=delay, div_spread=spread, seconds=fitted.seconds + seconds,
+                   lines=fitted.lines + [line])

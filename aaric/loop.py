@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from aaric import cosim, dco, measure, ngspice
+from aaric import cosim, dco, measure, ngspice, shared
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 50e6
@@ -354,16 +354,46 @@ class Settled:
     errors: np.ndarray = None   # phase error at each reference edge from the first that the pump acts on
 
 
-def settle(env, sweeps, folder, osdi, microseconds=2.5, offset=400e-12, fine_offset=1.0, models=(),
-           gear=0, trim=PUMP_TRIM, detector=None, div_delay=0.0, word=None):
+def settle(env, sweeps, folder, osdi, microseconds=2.5, **options):
     """Behavioural oscillator and divider, transistor detector, pump and bias, logic in d_cosim.
 
     Starts from the preset codes with a frequency error of fine_offset LSB (or
     from word) and the divided edge offset after the reference edge at which
     the pump starts. The detector blocks named in models run as their
     behavioural stand-ins, and detector, where given, replaces the detector's
-    lines whole.
+    lines whole. options are those of _settling_run.
     """
+    folder = Path(folder)
+    wave, seconds = _settling_run(env, sweeps, folder, osdi, microseconds, **options)
+    ref_edges, div_edges, dco_edges, enabled = _edges(wave, env.vdd, ref="v(refi)", dco_out="v(out)")
+    errors = measure.phase_errors(ref_edges, div_edges)
+    first = int(np.searchsorted(ref_edges, enabled[0]))
+    trace = cosim.read_fine_word(folder / "settle.vcd")
+    geared = [at for at, gear, _ in trace if gear]
+    final = [w for at, _, w in trace if at > microseconds * 1e-6 - 1e-6 and not math.isnan(w)]
+    if not final:
+        raise RunFailed("the fine word was not traced over the last microsecond")
+    return Settled(locked=measure.locked_cycles(ref_edges, div_edges, dco_edges, env.ndiv),
+                   start_error=errors[first], static_error=measure.static_error(ref_edges, div_edges, last=20),
+                   word=float(np.mean(final)), gear_at=geared[0] if geared else math.nan, seconds=seconds,
+                   errors=errors[first:])
+
+
+def first_error(env, sweeps, folder, osdi, **options):
+    """Phase error at the first reference edge that the pump acts on, and the ngspice time, from a settling run
+    stopped one reference period after that edge."""
+    stop = REF_EDGE + PUMP_EDGE / FREF
+    wave, seconds = _settling_run(env, sweeps, Path(folder), osdi, stop * 1e6, **options)
+    ref_edges, div_edges, _, enabled = _edges(wave, env.vdd, ref="v(refi)", dco_out="v(out)")
+    first = int(np.searchsorted(ref_edges, enabled[0]))
+    errors = measure.phase_errors(ref_edges, div_edges)
+    if first >= errors.size or not np.isfinite(errors[first]):
+        raise RunFailed(f"no phase error at the first reference edge that the pump acts on within {stop * 1e9:.0f} ns")
+    return float(errors[first]), seconds
+
+
+def _settling_run(env, sweeps, folder, osdi, microseconds, offset=400e-12, fine_offset=1.0, models=(),
+                  gear=0, trim=PUMP_TRIM, detector=None, div_delay=0.0, word=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = env.ndiv * FREF
@@ -392,20 +422,7 @@ def settle(env, sweeps, folder, osdi, microseconds=2.5, offset=400e-12, fine_off
     deck = write_deck(folder / "settle.sp", env, body, microseconds * 1e-6, step,
                       ["v(ref)", "v(div)", "v(out)", "v(vp)", "v(cp_en)", "v(refi)"],
                       vcd="settle.vcd", osdi=osdi)
-    wave, seconds = simulate(deck)
-
-    ref_edges, div_edges, dco_edges, enabled = _edges(wave, env.vdd, ref="v(refi)", dco_out="v(out)")
-    errors = measure.phase_errors(ref_edges, div_edges)
-    first = int(np.searchsorted(ref_edges, enabled[0]))
-    trace = cosim.read_fine_word(folder / "settle.vcd")
-    geared = [at for at, gear, _ in trace if gear]
-    final = [w for at, _, w in trace if at > microseconds * 1e-6 - 1e-6 and not math.isnan(w)]
-    if not final:
-        raise RunFailed("the fine word was not traced over the last microsecond")
-    return Settled(locked=measure.locked_cycles(ref_edges, div_edges, dco_edges, env.ndiv),
-                   start_error=errors[first], static_error=measure.static_error(ref_edges, div_edges, last=20),
-                   word=float(np.mean(final)), gear_at=geared[0] if geared else math.nan, seconds=seconds,
-                   errors=errors[first:])
+    return simulate(deck)
 
 
 def _edges(wave, vdd, ref, dco_out):
@@ -601,9 +618,22 @@ def supply_power(wave, vdd, start, stop):
 def fit_and_settle(env, log=print):
     """Build the logic and model, fit the DCO at this corner and settle the behavioural loop."""
     osdi, sweeps = _fit(env, log)
-    settled = settle(env, sweeps, env.folder / "settle", osdi)
+    settled = settle_once(env, sweeps, osdi, log)
     _log_settled(settled, log)
     return sweeps, settled
+
+
+def fit_dco_once(env, target, log=print):
+    """fit_dco at this corner, simulated by the first run that asks for target and taken by the rest."""
+    sweeps, _ = shared.once("dco fit", env, (target,), lambda: fit_dco(env, env.folder / "dco", target), log)
+    return sweeps
+
+
+def settle_once(env, sweeps, osdi, log=print):
+    """The bench's settling run from the DCO fit, simulated once for the settle and loop benches."""
+    values = (env.ndiv, sweeps.model, sweeps.coarse, sweeps.row)
+    settled, _ = shared.once("settling run", env, values, lambda: settle(env, sweeps, env.folder / "settle", osdi), log)
+    return settled
 
 
 def fit_settle_and_open(env, log=print, beside=None):
@@ -618,7 +648,7 @@ def fit_settle_and_open(env, log=print, beside=None):
     osdi, sweeps = _fit(env, log)
     whole = _whole(sweeps.row, env.ndiv * FREF)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        settling = pool.submit(settle, env, sweeps, env.folder / "settle", osdi)
+        settling = pool.submit(settle_once, env, sweeps, osdi, log)
         opening = pool.submit(open_loop, env, sweeps.coarse, whole, env.folder / "open")
         other = pool.submit(beside, env, log) if beside else None
         settled, open_run = settling.result(), opening.result()
@@ -630,7 +660,7 @@ def fit_settle_and_open(env, log=print, beside=None):
 def _fit(env, log):
     target = env.ndiv * FREF
     osdi = build(env.folder)
-    sweeps = fit_dco(env, env.folder / "dco", target)
+    sweeps = fit_dco_once(env, target, log)
     model = sweeps.model
     log(f"dco fit: Tmax {model.tmax * 1e9:.4f} ns, beta {model.beta:.4f}, beta_fine {model.beta_fine:.5f}, "
         f"Kdp {model.kdp / 1e9:.3f} GHz/V, coarse {sweeps.coarse}, fine row "

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from aaric import blocks as blocks_fit
-from aaric import cosim, dco, loop, measure, response
+from aaric import cosim, dco, loop, measure, response, shared
 
 ROOT = Path(__file__).resolve().parents[1]
 PACKAGE = ROOT / "rtl" / "aaric_trim_pkg.sv"
@@ -18,6 +18,7 @@ K_LOCK = 10                 # integral gain exponent in lock, the GAIN register'
 STEP_MICROSECONDS = 1.6     # phase-step run
 STEP = 300e-12
 STEP_TOLERANCE = 15e-12
+STEP_PROBES = 2             # short runs to the first pump cycle that set the step's offset
 
 
 # BLOCK PARAMETERS
@@ -40,7 +41,17 @@ class Blocks:
 
 def fit_blocks(env, log=print):
     """Behavioural pump, flop and divider delay fitted on transistors at this corner."""
-    fitted = blocks_fit.fit(env.header, env.netlist, env.folder / "blocks", env.vdd, env.ndiv, log=log)
+    folder = env.folder / "blocks"
+
+    def cells():
+        fitted, origin = shared.once("cell fit", env, (env.vdd,),
+                                     lambda: blocks_fit.fit_cells(env.header, env.netlist, folder, env.vdd, log), log)
+        if origin != str(env.folder):
+            for line in fitted.lines:
+                log(f"  {line}")
+        return fitted
+
+    fitted = blocks_fit.fit(env.header, env.netlist, folder, env.vdd, env.ndiv, log=log, cells=cells)
     currents = tuple(0.5 * (blocks_fit.trim_current(fitted.iup0, fitted.wup, trim)
                             + blocks_fit.trim_current(fitted.idn0, fitted.wdn, trim)) for trim in range(16))
     return Blocks(pump=fitted.pump_parameters(), flop=fitted.flop_parameters(), pfd=fitted.pfd_parameters(),
@@ -157,19 +168,23 @@ def phase_step(env, sweeps, blocks, folder, osdi, trim, step=STEP, word=None, mi
     """The loop model at the lock gain from the preset band and word, with a reference phase step.
 
     The first pump cycle lands some tens of picoseconds off the offset asked for,
-    so a start that misses step by more than STEP_TOLERANCE runs once more with
-    the offset corrected by the miss.
+    so short runs to the first pump cycle correct the offset by their miss, at
+    most STEP_PROBES of them, and the whole run starts from the offset of the
+    first probe within STEP_TOLERANCE of step, or else from the last correction.
     """
+    options = dict(fine_offset=0.0, gear=1, trim=trim, detector=detector(blocks), div_delay=blocks.div_delay,
+                   word=word)
     offset, seconds = step, 0.0
-    for attempt in range(2):
-        settled = loop.settle(env, sweeps, Path(folder) / f"run{attempt}", osdi, microseconds=microseconds,
-                              offset=offset, fine_offset=0.0, gear=1, trim=trim, detector=detector(blocks),
-                              div_delay=blocks.div_delay, word=word)
-        seconds += settled.seconds
-        miss = step - settled.start_error
+    for attempt in range(STEP_PROBES):
+        start, spent = loop.first_error(env, sweeps, Path(folder) / f"probe{attempt}", osdi, offset=offset, **options)
+        seconds += spent
+        miss = step - start
         if abs(miss) <= STEP_TOLERANCE:
             break
         offset += miss
+    settled = loop.settle(env, sweeps, Path(folder) / "run", osdi, microseconds=microseconds, offset=offset,
+                          **options)
+    seconds += settled.seconds
     errors = np.asarray(settled.errors, dtype=float)
     errors = errors[np.isfinite(errors)]
     decay = response.fit_decay(errors)

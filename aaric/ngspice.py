@@ -37,6 +37,9 @@ def run(deck, log=None):
 
 
 def cpu_seconds():
-    """CPU time of every child process that has finished, ngspice and compilers alike."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
+    """CPU time of this process and of every child process that has finished, ngspice and compilers alike."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        used = resource.getrusage(who)
+        total += used.ru_utime + used.ru_stime
+    return total

@@ -87,15 +87,18 @@ let tstep = 0
 let tstop = 0
 let spare = 0
 let trying = 0
+let broken = 0
 
-foreach nn 15 10
+* A ratio that counts wrong at 750 MHz fails its row, and the remaining ratios and the
+* search are not run, because a highest frequency of a divider that miscounts means nothing.
+foreach nn 10 15
   alterparam n = $nn
   let f = 750e6
   let stage = 0
   let fstep = 200e6
   let fpass = 0
   let ffail = fcap + 1
-  let going = 1
+  let going = 1 - broken
   while going
     alterparam fin = $&f
     let tstep = 1/f/50
@@ -162,6 +165,11 @@ foreach nn 15 10
       else
         echo no divided clock at 750 MHz for N = $nn
       end
+      if ok eq 0
+        echo N = $nn does not count right at 750 MHz: the rest of the deck is not run
+        let broken = 1
+        let going = 0
+      end
       let stage = 1
       let f = 400e6
     else
@@ -214,18 +222,20 @@ end
 if have_10
   echo div_ratio_n10 = $&ratio_10
 end
-let fmax = fmax_15
-if fmax_10 lt fmax
-  let fmax = fmax_10
+if broken eq 0
+  let fmax = fmax_15
+  if fmax_10 lt fmax
+    let fmax = fmax_10
+  end
+  let fmax_15 = fmax_15 / 1e6
+  let fmax_10 = fmax_10 / 1e6
+  let margin = fmax / fvisit
+  let fmax = fmax / 1e6
+  echo div_fmax_n15_mhz = $&fmax_15
+  echo div_fmax_n10_mhz = $&fmax_10
+  echo div_fmax_mhz = $&fmax
+  echo div_fmax_margin = $&margin
 end
-let fmax_15 = fmax_15 / 1e6
-let fmax_10 = fmax_10 / 1e6
-let margin = fmax / fvisit
-let fmax = fmax / 1e6
-echo div_fmax_n15_mhz = $&fmax_15
-echo div_fmax_n10_mhz = $&fmax_10
-echo div_fmax_mhz = $&fmax
-echo div_fmax_margin = $&margin
 rusage time
 .endc
 .end

@@ -24,7 +24,7 @@ def main():
     # FITS AT THIS CORNER
     osdi = loop.build(env.folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        sweeping = pool.submit(loop.fit_dco, env, env.folder / "dco", target)
+        sweeping = pool.submit(loop.fit_dco_once, env, target, log)
         fitting = pool.submit(model.fit_blocks, env, log)
         sweeps, stand_ins = sweeping.result(), fitting.result()
     fit = sweeps.model
