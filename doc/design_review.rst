@@ -159,11 +159,11 @@ First review
        both records from the fifth reference edge and the transistor pump on
        the logic's enable: in the clean-clone run of 3827039 it missed at
        every corner (33.1% at ss, 23.5% at tt, 25.7% at ff, its best figures;
-       33.3, 36.3 and 40.9% in the run of 5f65515), and stands in
-       ``signoff/pending`` after three recorded attempts
-       (``doc/failures/model-agreement-fast.rst``). The figures of f1897b1
-       came from records that started before the pump and the word were in
-       the same state.
+       33.3, 36.3 and 40.9% in the run of 5f65515). After the fifth
+       recorded attempt (``doc/failures/model-agreement-fast.rst``) it is met
+       at every corner: 9.2, 14.5 and 6.0% at ss, tt and ff in the
+       clean-clone run of bbdacf5. The figures of f1897b1 came from records
+       that started before the pump and the word were in the same state.
    * - 15
      - Capacitance-only extraction can't see a stage net's resistance: 180 Ω
        of minimum met2 to 190 fF adds about 17 ps to a 127 ps stage, so the
@@ -320,11 +320,11 @@ run and the jitter estimate, and recomputed from the clean-clone run of
        −2.18 and +1.28 fC in the cell at tt against +5.01, −2.18 and +1.29 in
        the model (block fits at the three corners, by hand on 2026-12-23).
        With it and row 17 the row read 9.2, 9.0 and 20.4% at ss, tt and ff
-       in the clean-clone run of 125c897.
+       in the clean-clone run of 125c897, and 9.2, 14.5 and 6.0% in that of
+       bbdacf5, once the model's step took its offset from probe runs.
        The transition's width is fitted (45 to 59 ps) and logged, but the
        model's ramp is 20 to 32 ps wide, set by its offsets
-       (``doc/loop_model.rst``). The ``agreement`` row stays pending
-       (row 17).
+       (``doc/loop_model.rst``).
    * - 17
      - The agreement fit takes its offset from cycles 12 to 17 of an
        unsettled 18-cycle record: a true g of 0.19 fits as 0.210.
@@ -334,8 +334,8 @@ run and the jitter estimate, and recomputed from the clean-clone run of
      - ``fit_common`` of ``aaric/response.py``, used by the ``loop`` bench,
        and its tests in ``tests/test_response.py``: a true g of 0.19 on an
        unsettled 18-cycle record reads within 2%, where the former fit read
-       0.210. The row itself stays unmet (``agreement`` in
-       ``signoff/pending``, ``doc/failures/model-agreement-fast.rst``).
+       0.210. The row is met at the three corners in the clean-clone run of
+       bbdacf5 (``doc/failures/model-agreement-fast.rst``).
    * - 18
      - In acquisition a long UP pulse lifts VP to I·R and the ring to 940 to
        954 MHz, while the twin logged the code's peak alone (766 to 790 MHz),
@@ -386,13 +386,18 @@ run and the jitter estimate, and recomputed from the clean-clone run of
      - Fits from short sweeps, one deck for the pump trims, no more
        transistor periods than the records need.
      - Partly. The loop's DCO fit measures the fine row over three periods,
-       the block benches keep only the records that their figures need, and
-       the pump fault runs the models check. The clean-clone run of 125c897
-       took 51 minutes and 297 CPU-minutes on 8 cores, against 91 and about
-       482 in the run of 5f65515, and is still over 45 and 200 (``ci_time``
-       in ``signoff/pending``). The three transistor loops and the
-       behavioural runs at 50 steps a DCO cycle take about 136 CPU-minutes
-       of it. The README gives the table of each bench.
+       the block benches keep only the records that their figures need, the
+       pump fault runs the models check and the divider fault stops at its
+       miscount, each corner's DCO fit, cell fit and settling run are
+       simulated once for the benches that share them (``aaric/shared.py``,
+       ``tests/test_shared.py``), and the model's phase step is aimed by
+       probe runs. The clean-clone run of bbdacf5 took 48 minutes and 278
+       CPU-minutes on 8 cores, against 51 and 297 in the run of 125c897 and
+       91 and about 482 in that of 5f65515, and is still over 45 and 200
+       (``ci_time`` in ``signoff/pending``). The three transistor loops take
+       about 65 CPU-minutes of it, the behavioural runs at 50 steps a DCO
+       cycle about 55, the DCO fits 25 and the dco bench 35. The README
+       gives the table of each bench.
    * - 21
      - The modulator's path from the fraction through the dithered sum, the
        carry, whole + carry, the clamp and the thermometer to ``fine_en``

@@ -75,10 +75,14 @@ Two runs follow the fits, side by side.
 - **Phase step.** The logic starts in manual mode at the lock gain, from the
   band and word that the fit puts at N × 50 MHz, at the trim that the table
   gives that band, aiming the divided edge 300 ps behind the reference edge at
-  which the pump first acts. A start that misses 300 ps by more than 15 ps is
-  run once more with the offset corrected by the miss, and the record starts
-  from the error measured at that edge (254 to 277 ps in the clean-clone runs
-  of f1897b1 and 3827039, which gave the model the same figures). The decay of the phase error gives
+  which the pump first acts. The first pump cycle lands some tens of
+  picoseconds off the offset asked for, so up to two short runs, stopped one
+  reference period after that edge, correct the offset by their miss until
+  one lands within 15 ps, and the step then runs once from that offset. The
+  record starts from the error measured at that edge. Before the short runs,
+  the step ran whole twice and kept the second run whatever its start, which
+  left the model's starts at 254 to 277 ps in the clean-clone runs of f1897b1,
+  3827039 and 125c897. The decay of the phase error gives
   the correction g a cycle (``aaric/response.py``, fitted on the cycles above
   four times the settled noise), and the settled cycles give the rms error at
   the flop.
@@ -109,7 +113,8 @@ calibrated the preset in place, so its divided edges follow that run's, and
 the reference is placed to put the divided edge 370 ps after the fifth
 reference edge. The model runs beside the transistor run on that planned
 step, and once more on the transistor run's own start should the two starts
-lie more than 15 ps apart.
+lie more than 15 ps apart. With the probe runs, no step ran twice in the
+clean-clone run of bbdacf5, and the two starts lay 4 to 14 ps apart.
 
 Trim table
 ----------
@@ -168,13 +173,19 @@ table with the run that made them.
 Cost
 ----
 
-A run of the bench took 9.7 to 14.3 CPU-minutes (``cpu_s``, all child
-processes) in the clean-clone run of 125c897. Its log gives each part's
-ngspice time, a wall time on a machine that the other benches shared: 252 to
-309 s for the DCO fit, 340 to 415 s for the block fit with the pump's
-near-zero slice and its behavioural decks (its runs go three side by side),
-94 to 137 s for the phase step and 304 to 431 s for the cold start. The
-jitter estimate runs at typical and N = 15 alone, beside the cold start.
+A run of the bench took 9.4 to 13.4 CPU-minutes (``cpu_s``, its own process
+and its child processes) in the clean-clone run of bbdacf5. Its log gives
+each part's ngspice time, a wall time on a machine that the other benches
+shared: 294 to 347 s for the DCO fit, 298 to 369 s for the cell fit with the
+pump's near-zero slice and its behavioural decks (its runs go three side by
+side), 43 to 63 s for the divider's delay, 61 to 99 s for the phase step with
+its probes and 326 to 481 s for the cold start. The DCO fit at a corner's
+target, the cell fit and the settling run are simulated by the first run that
+asks for them in a signoff run and taken by the others (``aaric/shared.py``).
+In the clean-clone run of bbdacf5 the N = 10 run made the cell fit at every
+corner, which the N = 15 run and the ``loop`` bench took, and the ``loop``
+and ``settle`` benches took the N = 15 run's DCO fit. The jitter estimate runs at
+typical and N = 15 alone, beside the cold start.
 
 Not modelled
 ------------

@@ -180,5 +180,41 @@ as at 15, so this matters for the row as much as the agreement does.
 The clean-clone run of 125c897 (``.ci/run``, 2026-12-24) read the same three
 figures, 9.2, 9.0 and 20.4%, from the same records.
 
-Attempts: four. The row stays in ``signoff/pending`` at ff with the figures
-above; at ss and tt it is met.
+Attempt 5: the model's own start (met)
+--------------------------------------
+
+In the run of 125c897 the model's phase step at ff first started at 316 ps,
+33 ps short of the transistor run's 349 ps, so the loop bench ran it again
+from that start. The step aimed its offset with whole runs of 1.6 us: a run
+that missed 300 ps by more than 15 ps ran once more with the offset corrected
+by the miss, and the second run was kept whatever its start. The first pump
+cycle of the model does not move one for one with the offset, so the second
+run often missed too (the model bench's steps started at 256 to 278 ps in that
+run), and the record that the agreement fit read had not started where it was
+aimed.
+
+The step now takes its offset from short probe runs, stopped one reference
+period after the first pump edge (110 ns), at most two of them, and then runs
+whole once from the last offset (``phase_step`` of ``aaric/model.py``). In
+``signoff sim`` of the loop bench at the three corners (2026-12-24) the
+model's steps started at 355.1, 363.4 and 355.7 ps against the transistor
+runs' 359.4, 349.4 and 349.3 ps, within 15 ps at every corner, so no step ran
+twice, and the row read 9.2% at ss (transistors 0.230, model 0.211), 14.5% at
+tt (0.306 against 0.267) and 6.0% at ff (0.343 against 0.324). The clean-clone
+run of bbdacf5 (``.ci/run``, 2026-12-24) read the same figures from the same
+records, and the row is met at every corner. The transistor records are the
+same as in the run of 125c897. The fitted transistor corrections differ
+because the common window starts at the smaller of the two starts.
+
+The model bench's own steps moved with the probes too: after trim they read
+0.241 to 0.277 a cycle, against 0.232 to 0.269, and the bandwidth 2.529 to
+2.841 MHz against 2.441 to 2.829, from starts of 290 to 297 ps.
+
+Left open: at ff and N = 10, outside CI (``signoff sim``, 2026-12-24), the loop
+bench failed, because only two cycles of the transistor record, which started
+at 288 ps, lay in the common window of 44 to 245 ps. The transistor loop
+corrects faster at N = 10 than at 15 with the same trim, as the run at tt and
+N = 10 above showed, and its start there lies under the ``lock_start`` row's
+300 ps, which is judged at N = 15 alone.
+
+Attempts: five. The row is met at the three corners.

@@ -13,7 +13,7 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 125c897 on 2026-12-24 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which took 51 minutes (3046 s) and ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`, which holds the agreement row (unmet at ff_n40C_1v89), the bare-speed row, the flow's rows and the parts not built yet. The three planted faults were all caught: the inverted search comparison failed the logic bench (126 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the models check's pump charge 144.3% off at typical, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz), and the model rows at N = 10 and 15.
+The figures below come from one run of `.ci/run` on a clean clone of commit bbdacf5 on 2026-12-24 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which took 48 minutes (2884 s) and ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`, which holds the bare-speed row, the flow's rows and the parts not built yet. The three planted faults were all caught: the inverted search comparison failed the logic bench (126 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the models check's pump charge 144.3% off at typical, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz), and the model rows at N = 10 and 15.
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -34,38 +34,38 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 125c
 | prescaler power (mW) | ≤ 0.5 | – | 0.033 | – | schematic | prescaler |
 | detector zero offset, worse of trims 0 and 15 (ps) | ± 50 | −6.45 | −4.42 | −9.71 | schematic | offset |
 | VMID step for a lone pump pulse or pair (mV) | ≤ 5 | 2.02 | 2.62 | 3.51 | schematic | vmid |
-| closed-loop bandwidth after trim, N = 10 / 15 (MHz) | 1 to 4 | 2.711 / 2.829 | 2.659 / 2.535 | 2.496 / 2.441 | model | model |
-| peaking after trim, N = 10 / 15 (dB) | ≤ 2 | 0.576 / 0.699 | 0.620 / 0.699 | 0.887 / 0.842 | model | model |
+| closed-loop bandwidth after trim, N = 10 / 15 (MHz) | 1 to 4 | 2.745 / 2.735 | 2.841 / 2.638 | 2.625 / 2.529 | model | model |
+| peaking after trim, N = 10 / 15 (dB) | ≤ 2 | 0.496 / 0.619 | 0.519 / 0.803 | 0.853 / 0.802 | model | model |
 | reset release to lock flag, N = 10 / 15 (us) | ≤ 15 | 11.188 / 11.008 | 11.168 / 12.208 | 11.328 / 10.648 | model | model |
-| integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | – | 4.97 | – | model and .noise, estimate | model |
+| integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | – | 4.87 | – | model and .noise, estimate | model |
 | settling run, locked cycles of 125 | ≥ 20 | 112 | 60 | 63 | schematic detector, model DCO and divider | settle |
 | transistor loop, locked cycles of 22 | ≥ 5 | 10 | 10 | 11 | schematic | loop |
 | transistor loop, phase error at the first reference edge that the pump acts on in full (ps) | ≥ 300 | 359.4 | 349.4 | 349.3 | schematic | loop |
 | static phase error (ps) | ± 200 | −9.9 | −1.8 | 8.1 | schematic | loop |
 | worst spur at the reference and its sub-harmonics (dBc) | ≤ −33 | −45.5 | −47.7 | −45.4 | schematic | loop |
 | analog blocks and divider at 750 MHz (mW) | ≤ 18 | – | 8.58 | – | schematic | loop |
-| model against transistors, fitted correction a cycle after a phase step (%) | ≤ 20 | 9.2 | 9.0 | **20.4, unmet** | model and schematic | loop |
+| model against transistors, fitted correction a cycle after a phase step (%) | ≤ 20 | 9.2 | 14.5 | 6.0 | model and schematic | loop |
 | logic bench, failed checks | 0 | – | 0 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic bench, cases | ≥ 6 | – | 75 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic outputs unknown after reset | 0 | – | 0 | – | RTL | logic |
 | peak of the ring in acquisition, code and VP together (MHz), printed | – | 904.0 | 907.5 | 932.8 | RTL around the twin | logic |
 
-The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the pump's charge near zero skew, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model twice: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The behavioural PFD's early-side releases and UP release are solved at each corner so that, with the pump model, it meets the cell's charge offset on each side of zero skew and its charge at zero skew at trim 8. The pump trims after trim were 4 to 10 by band group (`rtl/aaric_trim_pkg.sv`, regenerated by `make trims` from the model with that fit) and gave corrections of 0.232 to 0.269 a cycle. The bandwidth after trim lies 1.441 to 1.829 MHz above the row's 1 MHz and 1.171 to 1.559 MHz below its 4 MHz at the six points:
+The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the pump's charge near zero skew, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model twice: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The behavioural PFD's early-side releases and UP release are solved at each corner so that, with the pump model, it meets the cell's charge offset on each side of zero skew and its charge at zero skew at trim 8. The pump trims after trim were 4 to 10 by band group (`rtl/aaric_trim_pkg.sv`, regenerated by `make trims` from the model with that fit, before the phase step took its offset from short probe runs) and gave corrections of 0.241 to 0.277 a cycle in the run above. The bandwidth after trim lies 1.529 to 1.841 MHz above the row's 1 MHz and 1.159 to 1.471 MHz below its 4 MHz at the six points:
 
 | Corner, N | bandwidth (MHz) | above 1 MHz | below 4 MHz |
 |---|---|---|---|
-| ss_125C_1v71, 10 | 2.711 | 1.711 | 1.289 |
-| ss_125C_1v71, 15 | 2.829 | 1.829 | 1.171 |
-| tt_027C_1v80, 10 | 2.659 | 1.659 | 1.341 |
-| tt_027C_1v80, 15 | 2.535 | 1.535 | 1.465 |
-| ff_n40C_1v89, 10 | 2.496 | 1.496 | 1.504 |
-| ff_n40C_1v89, 15 | 2.441 | 1.441 | 1.559 |
+| ss_125C_1v71, 10 | 2.745 | 1.745 | 1.255 |
+| ss_125C_1v71, 15 | 2.735 | 1.735 | 1.265 |
+| tt_027C_1v80, 10 | 2.841 | 1.841 | 1.159 |
+| tt_027C_1v80, 15 | 2.638 | 1.638 | 1.362 |
+| ff_n40C_1v89, 10 | 2.625 | 1.625 | 1.375 |
+| ff_n40C_1v89, 15 | 2.529 | 1.529 | 1.471 |
 
-The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.30, fine-code quantization 1.50, bang-bang dither 0.36, pump, resistor and VMID 3.34 and reference 0.50 ps rms. The agreement row compares the model with the loop bench's own transistor run on the same step, both recorded from the fifth reference edge, the first on which the pump acts in full once the logic's manual start has enabled it, and fits both records over one window of error with the transistor record's offset fitted free. It is met at ss and tt and missed at ff: the transistor loop corrects 0.230, 0.284 and 0.335 of the error a cycle at ss, tt and ff, and the model 0.211, 0.261 and 0.278. Run once outside CI at typical and N = 10 (`signoff sim signoff/aaric.toml loop --corner tt_027C_1v80 --at ndiv=10`, 2026-12-23), the row read 83.3%: the transistor loop corrected 0.615 a cycle and the model 0.336. Before the PFD model took the pump's charge near zero skew, the row read 33.3, 36.3 and 40.9% (clean-clone run of 5f65515). `doc/failures/model-agreement-fast.rst` gives the four attempts and the cause left.
+The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.21, fine-code quantization 1.51, bang-bang dither 0.32, pump, resistor and VMID 3.29 and reference 0.51 ps rms. The agreement row compares the model with the loop bench's own transistor run on the same step, both recorded from the fifth reference edge, the first on which the pump acts in full once the logic's manual start has enabled it, and fits both records over one window of error with the transistor record's offset fitted free. The model's step takes its offset from short probe runs to its first pump cycle, so it starts within 15 ps of the transistor run, and it is met at the three corners: the transistor loop corrects 0.230, 0.306 and 0.343 of the error a cycle at ss, tt and ff, and the model 0.211, 0.267 and 0.324. In the run of 125c897, before the probes, the model at ff first started 33 ps short of the transistor run and ran again from its start, and the row read 9.2, 9.0 and 20.4%. Run once outside CI at typical and N = 10 (`signoff sim signoff/aaric.toml loop --corner tt_027C_1v80 --at ndiv=10`, 2026-12-23, before the probes), the row read 83.3%: the transistor loop corrected 0.615 a cycle and the model 0.336. At ff and N = 10 (`signoff sim` by hand, 2026-12-24, with the probes) the bench failed, because only two cycles of the transistor record, which started at 288 ps, lay in the common window of 44 to 245 ps, too few for the fit. `doc/failures/model-agreement-fast.rst` gives the five attempts.
 
 The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 14.31 us (14.31 at typical, 13.67 at ss_125C_1v71, 13.45 at ff_n40C_1v89), a new N relocks in 11.0 to 12.9 us, a restart written in lock relocks in 11.7 to 12.8 us, and the band moves one code each way under drift at every corner with no loss of lock.
 
-The logic's flow runs only to the clock tree (see Timing below), so its rows have no figure. They, the unmet bare-speed and agreement rows and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well. Each block's shortest bench was also run once outside CI at the crossings of the range (slow and cold, fast and hot at low supply, passives against transistors), and every row held there (`doc/crossings.rst`).
+The logic's flow runs only to the clock tree (see Timing below), so its rows have no figure. They, the unmet bare-speed row and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well. Each block's shortest bench was also run once outside CI at the crossings of the range (slow and cold, fast and hot at low supply, passives against transistors), and every row held there (`doc/crossings.rst`).
 
 Nothing is extracted yet. `doc/tuning_curves.png` and `doc/phase_noise.png` are drawn from the same run (`make plots`); `doc/lock_transient.png` is from the run of bf28f16, before the transistor pump followed the logic's enable.
 
@@ -105,11 +105,11 @@ The fout/4 domain must be timed at the ring's peak in acquisition, not at the hi
 
 | Domain | Clock | Setup, slow | Hold, slow | Setup, fast | Hold, fast |
 |---|---|---|---|---|---|
-| reference | ref_clk, 20 ns | 6.850 | 0.641 | 10.353 | 0.195 |
-| fout/4 | ck4, 4.0 ns | 0.101 | 0.606 | 2.064 | 0.179 |
-| divided | div, 8.0 ns | 3.397 | 0.685 | 6.514 | 0.210 |
-| crossings | max delay of the receiving period | 0.338 | – | 2.942 | – |
-| resets | recovery and removal in each domain | 1.577 | 0.170 | 3.104 | 0.116 |
+| reference | ref_clk, 20 ns | 6.664 | 0.666 | 10.155 | 0.204 |
+| fout/4 | ck4, 4.0 ns | 0.106 | 0.646 | 2.059 | 0.196 |
+| divided | div, 8.0 ns | 3.230 | 0.688 | 6.457 | 0.211 |
+| crossings | max delay of the receiving period | 0.371 | – | 2.951 | – |
+| resets | recovery and removal in each domain | 1.851 | 0.244 | 3.189 | 0.158 |
 
 The ck4 setup path is the search's fout/4 counter. The modulator's own loops are 4-bit sums, and its carry leaves through a registered three-way select. The routed flow and its rows come later and reuse `flow/aaric_logic.sdc`.
 
@@ -130,31 +130,43 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 | `make bringup` | the bring-up ladder at typical, one block more on transistors at each step (results in `doc/bringup.rst`) |
 | `make plots` | the tuning curves in `doc/tuning_curves.png` and the phase noise by source in `doc/phase_noise.png`, from the runs that `make test` leaves behind |
 
-`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`. In the run above it took 51 minutes on 8 cores (3046 s): 2 minutes to build, test the units and run `make timing`, 43 for the rows (signoff's spec check, 2567 s) and 6 for the three planted faults (378 s). `/usr/bin/time` over the whole of `.ci/run` counted 17563 s of user and 267 s of system time in its child processes, 297 CPU-minutes, so a machine of 2 cores would need at least 149 minutes. Both are over the 45 minutes and 200 CPU-minutes that CI must keep (`ci_time` in `signoff/pending`), and the 2-core figure is over the 120 minutes after which a landing is refused. The run of 5f65515 took 91 minutes and about 482 CPU-minutes.
+`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`. In the run above it took 48 minutes on 8 cores (2884 s): 2 minutes to build, test the units and run `make timing`, 42 for the rows (signoff's spec check, 2505 s) and 4.4 for the three planted faults (265 s). `/usr/bin/time` over the whole of `.ci/run` counted 16423 s of user and 264 s of system time in its child processes, 278 CPU-minutes, so a machine of 2 cores would need at least 139 minutes. Both are over the 45 minutes and 200 CPU-minutes that CI must keep (`ci_time` in `signoff/pending`), and the 2-core figure is over the 120 minutes after which a landing is refused. The run of 125c897 took 51 minutes and 297 CPU-minutes, and that of 5f65515 91 minutes and about 482.
 
-- Rows. signoff starts the runs in the order of the rows, whatever the order of the benches in `signoff/aaric.toml`: the `loop` bench is listed first there, and its three corners still started after the `dco`, `buffer` and `model` runs, 10, 13 and 16 minutes in. They took 27 to 29 minutes each, the last ending with the rows: a DCO fit of 3.3 to 4.3 minutes beside the block fit, 6 to 7.5 minutes for the settling run beside the open-loop run, the transistor run of 22 reference periods at 42.1 to 46.8 s a period, and the model's phase step.
-- Faults. Each now runs the shortest bench that shows it: the pump's crossed trim bits fail the models check at typical (one run) where they reran the `model` bench at six points, and the divider's and the search's faults rerun the divider deck and the logic bench.
+- Shared results. The DCO fit at a corner's target, the fit of the PFD, pump and flop cells, and the settling run are simulated once in a signoff run, by the first bench run that asks for them, and taken by the others (`aaric/shared.py`), so the `settle` bench takes the `loop` bench's settling run, and the `loop` bench the `model` bench's fits. A result is kept under a digest of the corner's model header and cell netlist (less their comment lines and N), the project's sources and the values it was made from, in `shared/` of the signoff run's folder, which signoff empties at each run. A run that finds another making the same result waits for it, and the log names the run folder that simulated it. The divider's delay is fitted in each run, at its own N.
+- Rows. signoff starts the runs in the order of the rows. The `loop` bench's three corners started 9, 12 and 15 minutes after the first run, behind the `dco`, `buffer` and `model` runs, and took 24.5 to 27.3 minutes: the settling run beside the open-loop run (6.5 to 8 minutes), then the transistor run of 22 reference periods at 47.6 to 54.6 s a period, the machine running 13 processes on its 8 cores, and the model's phase step. The last ended 42 minutes after the first run, with the rows.
+- Faults. Each runs the shortest bench that shows it. The divider deck runs N = 10 first and stops when a ratio miscounts at 750 MHz, so the divider's fault takes one ratio run at each corner in place of both frequency searches.
 
-Each Python bench prints `cpu_s`, the CPU time of its child processes (ngspice, Icarus and the compilers). The decks run one ngspice thread each, so their time is the span from the start of the run to its log, read from the run folder's files; that is an upper bound, since the machine was shared.
+Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes (ngspice, Icarus and the compilers); in the run of 125c897 it held the child processes alone. A result that one run simulates for others counts in that run. The decks run one ngspice thread each, so their time is the span from the start of the run to its log, read from the run folder's files; that is an upper bound, since the machine was shared.
 
-| Bench | Runs in CI | CPU-minutes, all runs | Run of 5f65515 | Source of the time |
+| Bench | Runs in CI | CPU-minutes, all runs | Run of 125c897 | Source of the time |
 |---|---|---|---|---|
-| loop | 3 | 93.7 | 122.0 | `cpu_s` |
-| model | 6 | 66.3 | 79.1 | `cpu_s` |
-| dco | 3 | 30.6 | 36.5 | `cpu_s` (50 steps a DCO cycle) |
-| settle | 3 | 19.2 | 26.3 | `cpu_s` |
-| divider | 3 | 18.5 | 27.6 | run span |
-| buffer | 11 (typical and 10 samples) | 18.4 | 31.3 | `cpu_s` |
-| vmid | 3 | 10.4 | 16.5 | run span |
-| models_check, dco_sizing | 1 each | 7.7 | 12.3 | `cpu_s` |
-| logic | 1 | 5.5 | 8.3 | `cpu_s` |
-| prescaler | 3 | 4.2 | 5.4 | run span |
-| offset | 3 | 3.1 | 3.4 | `cpu_s` |
-| faults: divider 3 runs, models check 1, logic 1 | | 10.5 | about 110 | run span |
-| build, pytest, unit benches, `make timing`, and what the run spans leave out | | about 9 | | the whole less the rows above |
-| whole `.ci/run` | | 297.2 | about 482 | `/usr/bin/time` |
+| loop | 3 | 87.5 | 93.7 | `cpu_s` |
+| model | 6 | 66.5 | 66.3 | `cpu_s` |
+| dco | 3 | 34.9 | 30.6 | `cpu_s` (50 steps a DCO cycle) |
+| buffer | 11 (typical and 10 samples) | 19.9 | 18.4 | `cpu_s` |
+| divider | 3 | 19.5 | 18.5 | run span |
+| vmid | 3 | 11.8 | 10.4 | run span |
+| models_check, dco_sizing | 1 each | 8.4 | 7.7 | `cpu_s` |
+| logic | 1 | 6.1 | 5.5 | `cpu_s` |
+| prescaler | 3 | 4.9 | 4.2 | run span |
+| offset | 3 | 3.4 | 3.1 | `cpu_s` |
+| settle | 3 | 0.1 | 19.2 | `cpu_s` (the settling runs count in `loop`) |
+| faults: divider 3 runs, models check 1, logic 1 | | 6.9 | 10.5 | run span |
+| build, pytest, unit benches, `make timing`, and what the run spans leave out | | about 8 | about 9 | the whole less the rows above |
+| whole `.ci/run` | | 278.1 | 297.2 | `/usr/bin/time` |
 
-What was cut, with no row, corner, sample or fault removed and the 50 steps a cycle kept: the loop's DCO fit measures the fine row over three periods in place of six (144 against 238 s at typical, the same model to 0.1%), the divider and prescaler decks keep one spare output period and rerun only a run that starts late, the divider settles on two DIV edges, the buffer's duty window holds 12 cycles, the vmid deck's events come 300 ns sooner, `dco_sizing` drops two timing runs that no row read, and the pump fault runs the models check. The block fit grew by the pump's near-zero slice and its behavioural decks, about 1.5 CPU-minutes a run. What is left cannot come under 200 CPU-minutes under the same rules: the three transistor loops run 27 reference periods each (the open-loop run to the fifth edge and the 22 of the closed run, which its step response, lock count and 12-period spur window need) at about 45 s a period, 61 CPU-minutes, and the behavioural runs at 50 steps a DCO cycle (six cold starts and phase steps, three settling runs in each of the `settle` and `loop` benches) take about 75 more, before the DCO sweeps, the fits and the block benches. Each ngspice run of `dco_core` holds about 1.34 GB (read by hand on a code sweep, 2026-12-23), and the whole PLL 1.57 GB. Four loop runs beside six model runs and other sweeps ran the machine's 23 GB out by hand on 2026-12-23, and ngspice was killed; the memory in use over the CI run was not read.
+The results shared above no longer repeat about 4300 s of ngspice time (two DCO fits, two cell fits and one settling run a corner, as their logs timed them in the run of 125c897), yet the whole fell by only 19 CPU-minutes. The benches that did not change took 5 to 14% more CPU time than in the run of 125c897 (`dco` 14%, `vmid` 13%, `logic` 11%, `buffer` 8%, `divider` 5%), and their `cpu_s` now holds their own Python too. The same runs also took longer: the typical loop's settling, open-loop and transistor runs took 462, 495 and 1146 s of wall time against 404, 442 and 1008 s, with 13 processes on the 8 cores, and 847 to 956 s for the transistor run in runs of the bench by hand with fewer beside it (`signoff sim`, 2026-12-24). Eight copies of one buffer run side by side took 93 to 109 s of CPU time each, against 92 s alone (by hand, 2026-12-24). What was cut in all, with no row, corner, sample or fault removed and the 50 steps a cycle kept:
+
+- the loop's DCO fit measures the fine row over three periods in place of six (144 against 238 s at typical, the same model to 0.1%);
+- the divider and prescaler decks keep one spare output period and rerun only a run that starts late, and the divider settles on two DIV edges;
+- the buffer's duty window holds 12 cycles, the vmid deck's events come 300 ns sooner, and `dco_sizing` drops two timing runs that no row read;
+- the pump fault runs the models check, and the divider fault stops at its miscount;
+- the DCO fit, the cell fit and the settling run are simulated once a corner, as above;
+- the model's phase step is aimed by probe runs of 110 ns in place of a second whole run of 1.6 us.
+
+Tried and not kept: ngspice sets trtol to 1 for the whole circuit once it holds an XSPICE device, where the other benches run at its default of 7. With `set xtrtol=7` the open-loop run took 40% less time, but in a run of the loop bench at typical by hand (`signoff sim`, 2026-12-24) the transistor loop's fitted correction read 0.243 and the model's 0.242, against 0.284 and 0.261 at trtol 1 in the run of 125c897, so the loop keeps trtol at 1.
+
+What is left cannot come under 200 CPU-minutes under the same rules: the three transistor loops run 27 reference periods each (the open-loop run to the fifth edge and the 22 of the closed run, which its step response, lock count and 12-period spur window need), about 65 CPU-minutes in the run above (their runs' wall time scaled by the bench's CPU time over its wall time, 0.83), the six cold starts and phase steps and three settling runs at 50 steps a DCO cycle about 55 more, the six DCO fits about 25, and the sweeps of the `dco` bench (about 100 codes a corner on the whole matrix) 35, with the buffer's eleven runs, the divider's searches and the vmid events about 50 beside them. Each ngspice run of `dco_core` holds about 1.34 GB (read by hand on a code sweep, 2026-12-23), and the whole PLL 1.57 GB. Four loop runs beside six model runs and other sweeps ran the machine's 23 GB out by hand on 2026-12-23, and ngspice was killed; the memory in use over the CI run was not read.
 
 ## Layout
 
