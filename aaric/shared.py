@@ -13,9 +13,10 @@ SOURCES = ("aaric", "model", "spice", "rtl")
 def store(run_folder):
     """Folder of the results shared by the runs of one signoff invocation.
 
-    signoff gives every run its own folder two levels under the invocation's
-    (spec/BENCH/RUN or faults/NAME/...), and empties the invocation's folder
-    when it starts, so a result lives as long as the runs that may share it.
+    signoff gives every run its own folder spec/BENCH/RUN, under the
+    invocation's folder or, for a planted fault, under the fault's, and
+    empties the invocation's folder when it starts, so a result lives as long
+    as the runs that may share it.
     AARIC_SHARED names another folder, for runs started by hand.
     """
     configured = os.environ.get("AARIC_SHARED")
