@@ -210,11 +210,16 @@ The model bench's own steps moved with the probes too: after trim they read
 0.241 to 0.277 a cycle, against 0.232 to 0.269, and the bandwidth 2.529 to
 2.841 MHz against 2.441 to 2.829, from starts of 290 to 297 ps.
 
-Left open: at ff and N = 10, outside CI (``signoff sim``, 2026-12-24), the loop
-bench failed, because only two cycles of the transistor record, which started
-at 288 ps, lay in the common window of 44 to 245 ps. The transistor loop
-corrects faster at N = 10 than at 15 with the same trim, as the run at tt and
-N = 10 above showed, and its start there lies under the ``lock_start`` row's
-300 ps, which is judged at N = 15 alone.
+Left open: at N = 10, outside CI, the probes did not change the figure at
+typical. ``signoff sim signoff/aaric.toml loop --corner tt_027C_1v80 --at
+ndiv=10`` (2026-12-24) read 82.6%, the transistor loop correcting 0.615 a
+cycle over cycles 1 to 3 and the model 0.337 over cycles 0 to 4, with 12
+locked cycles, a start of 303.5 ps, static error −9.4 ps and spur −45.7 dBc,
+so the model's loop gain at N = 10 is still the next cause. At ff and N = 10
+(``signoff sim``, 2026-12-24) the loop bench failed, because only two cycles
+of the transistor record, which started at 288 ps, lay in the common window
+of 44 to 245 ps. The transistor loop corrects faster at N = 10 than at 15 with
+the same trim, and its start there lies under the ``lock_start`` row's 300 ps,
+which is judged at N = 15 alone.
 
 Attempts: five. The row is met at the three corners.

@@ -61,7 +61,7 @@ The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the fi
 | ff_n40C_1v89, 10 | 2.625 | 1.625 | 1.375 |
 | ff_n40C_1v89, 15 | 2.529 | 1.529 | 1.471 |
 
-The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.21, fine-code quantization 1.51, bang-bang dither 0.32, pump, resistor and VMID 3.29 and reference 0.51 ps rms. The agreement row compares the model with the loop bench's own transistor run on the same step, both recorded from the fifth reference edge, the first on which the pump acts in full once the logic's manual start has enabled it, and fits both records over one window of error with the transistor record's offset fitted free. The model's step takes its offset from short probe runs to its first pump cycle, so it starts within 15 ps of the transistor run, and it is met at the three corners: the transistor loop corrects 0.230, 0.306 and 0.343 of the error a cycle at ss, tt and ff, and the model 0.211, 0.267 and 0.324. In the run of 125c897, before the probes, the model at ff first started 33 ps short of the transistor run and ran again from its start, and the row read 9.2, 9.0 and 20.4%. Run once outside CI at typical and N = 10 (`signoff sim signoff/aaric.toml loop --corner tt_027C_1v80 --at ndiv=10`, 2026-12-23, before the probes), the row read 83.3%: the transistor loop corrected 0.615 a cycle and the model 0.336. At ff and N = 10 (`signoff sim` by hand, 2026-12-24, with the probes) the bench failed, because only two cycles of the transistor record, which started at 288 ps, lay in the common window of 44 to 245 ps, too few for the fit. `doc/failures/model-agreement-fast.rst` gives the five attempts.
+The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.21, fine-code quantization 1.51, bang-bang dither 0.32, pump, resistor and VMID 3.29 and reference 0.51 ps rms. The agreement row compares the model with the loop bench's own transistor run on the same step, both recorded from the fifth reference edge, the first on which the pump acts in full once the logic's manual start has enabled it, and fits both records over one window of error with the transistor record's offset fitted free. The model's step takes its offset from short probe runs to its first pump cycle, so it starts within 15 ps of the transistor run, and it is met at the three corners: the transistor loop corrects 0.230, 0.306 and 0.343 of the error a cycle at ss, tt and ff, and the model 0.211, 0.267 and 0.324. In the run of 125c897, before the probes, the model at ff first started 33 ps short of the transistor run and ran again from its start, and the row read 9.2, 9.0 and 20.4%. Run outside CI at typical and N = 10 (`signoff sim signoff/aaric.toml loop --corner tt_027C_1v80 --at ndiv=10`), the row read 83.3% before the probes (2026-12-23) and 82.6% with them (2026-12-24): the transistor loop corrected 0.615 a cycle and the model 0.337, so the model's loop gain at N = 10 is the cause left there. At ff and N = 10 (`signoff sim` by hand, 2026-12-24, with the probes) the bench failed, because only two cycles of the transistor record, which started at 288 ps, lay in the common window of 44 to 245 ps, too few for the fit. `doc/failures/model-agreement-fast.rst` gives the five attempts.
 
 The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 14.31 us (14.31 at typical, 13.67 at ss_125C_1v71, 13.45 at ff_n40C_1v89), a new N relocks in 11.0 to 12.9 us, a restart written in lock relocks in 11.7 to 12.8 us, and the band moves one code each way under drift at every corner with no loss of lock.
 
