@@ -44,7 +44,7 @@ def fit_blocks(env, log=print):
     folder = env.folder / "blocks"
 
     def cells():
-        fitted, origin = shared.once("cell fit", env, (env.vdd,),
+        fitted, origin = shared.once("cell fit", env, (),
                                      lambda: blocks_fit.fit_cells(env.header, env.netlist, folder, env.vdd, log), log)
         if origin != str(env.folder):
             for line in fitted.lines:
