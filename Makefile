@@ -76,10 +76,10 @@ dco-params:
 #   make trims RUN_NAME="..."
 CORNERS := ss_125C_1v71,tt_027C_1v80,ff_n40C_1v89
 
-# The sim exits 1 there, because the jitter row is measured at typical, N = 15
-# alone, so aaric/trims.py checks that all six runs left their fits.
+# The sim exits 1 there, because the jitter row is measured at typical alone,
+# so aaric/trims.py checks that all three runs left their fits at both ratios.
 trims: all
-	-signoff sim signoff/aaric.toml model --corner $(CORNERS) --at ndiv=10,15 -j 6 --out $(BUILD)/trims
+	-signoff sim signoff/aaric.toml model --corner $(CORNERS) -j 3 --out $(BUILD)/trims
 	$(PYTHON) -m aaric.trims $(BUILD)/trims/spec/model "$(RUN_NAME)"
 
 $(BUILD)/model/%_tb.vvp: tb/%_tb.sv $(RTL)
@@ -117,7 +117,7 @@ bringup: all
 # Plots from the runs that make test leaves behind
 plots:
 	$(PYTHON) -m aaric.plots tuning build/signoff/aaric/spec/dco/*/dco_table.csv doc/tuning_curves.png
-	cp build/signoff/aaric/spec/model/$(TYPICAL)_ndiv_15/phase_noise.png doc/phase_noise.png
+	cp build/signoff/aaric/spec/model/$(TYPICAL)/phase_noise.png doc/phase_noise.png
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,7 @@
 import math
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -646,12 +646,12 @@ def _near_skews():
 
 
 def _pump_near_zero(header, netlist, folder, vdd):
-    """Transistor slice at NEAR_TRIM over the pump's skews and those near zero."""
+    """Transistor slice at NEAR_TRIM over the pump's skews and those near zero, with the filter resistance."""
     skews = _near_skews()
     text, vectors, first, stop = pump_deck(header, netlist, vdd, trims=(NEAR_TRIM,), skews=skews, data="near.txt")
     wave, seconds = simulate(folder, "near", text, vectors, stop)
-    _, cycles = measure_pump(wave, vdd, first, slices={NEAR_TRIM: f"t{NEAR_TRIM}"}, count=skews.size)
-    return cycles[NEAR_TRIM], seconds
+    rz, cycles = measure_pump(wave, vdd, first, slices={NEAR_TRIM: f"t{NEAR_TRIM}"}, count=skews.size)
+    return cycles[NEAR_TRIM], rz, seconds
 
 
 def _model_near_zero(header, netlist, folder, vdd, pump, releases, name):
@@ -672,7 +672,7 @@ def _describe(fit):
             f"at {fit.centre * 1e12:+.1f} ps")
 
 
-def fit_cells(header, netlist, folder, vdd, log=print):
+def fit_cells(header, netlist, folder, vdd, log=print, bits=True):
     """Fit pump_model, pfd_model and bbpd_model to the transistor cells at one corner.
 
     header and netlist are the corner's model header and cell netlist, as
@@ -681,6 +681,10 @@ def fit_cells(header, netlist, folder, vdd, log=print):
     keeps its own folder, because ngspice.run rewrites the start-up file beside
     its deck. The divider's delay is not fitted here, so it reads NaN until
     fit_divider gives it.
+
+    With bits False the pump deck of every trim bit is not run, and the pump
+    model carries the currents of the near-zero slice at NEAR_TRIM at every
+    trim, for a run that uses that trim alone.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -693,22 +697,26 @@ def fit_cells(header, netlist, folder, vdd, log=print):
     started = time.monotonic()
     pump_text, pump_vectors, pump_first, pump_stop = pump_deck(header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        pumping = pool.submit(simulate, folder / "pump", "pump", pump_text, pump_vectors, pump_stop)
+        pumping = (pool.submit(simulate, folder / "pump", "pump", pump_text, pump_vectors, pump_stop)
+                   if bits else None)
         nearing = pool.submit(_pump_near_zero, header, netlist, folder / "near", vdd)
         flopping = pool.submit(_flop, header, netlist, folder, vdd, say)
         (tflip, lo, hi), flop_seconds = flopping.result()
-        pump_wave, pump_seconds = pumping.result()
-        (near_skews, near_charges), near_seconds = nearing.result()
+        pump_wave, pump_seconds = pumping.result() if bits else (None, 0.0)
+        (near_skews, near_charges), near_rz, near_seconds = nearing.result()
 
     # PUMP
     try:
-        rz, cycles = measure_pump(pump_wave, vdd, pump_first)
-        iup, idn = {}, {}
+        near = near_zero(near_skews, near_charges)
+        if bits:
+            rz, cycles = measure_pump(pump_wave, vdd, pump_first)
+        else:
+            rz, cycles = near_rz, {}
+        iup, idn = {NEAR_TRIM: near.iup}, {NEAR_TRIM: near.idn}
         for trim, (skews, charges) in cycles.items():
             iup[trim], idn[trim] = pump_currents(skews, charges)
-        iup0, wup = bit_weights(iup)
-        idn0, wdn = bit_weights(idn)
-        near = near_zero(near_skews, near_charges)
+        iup0, wup = bit_weights(iup) if bits else (near.iup, (0.0,) * BITS)
+        idn0, wdn = bit_weights(idn) if bits else (near.idn, (0.0,) * BITS)
     except (ValueError, KeyError) as error:
         raise FitFailed(f"pump: {error}") from None
     pump = BlockFit.pump_words(iup0, wup, idn0, wdn, rz)
@@ -744,15 +752,18 @@ def fit_cells(header, netlist, folder, vdd, log=print):
                       model_near=model_near, pfd_setting=setting,
                       seconds=pump_seconds + near_seconds + flop_seconds + model_seconds,
                       wall=wall, lines=lines)
-    for trim in PUMP_TRIMS:
-        skews, charges = cycles[trim]
+    for trim, (skews, charges) in cycles.items():
         say(f"pump trim {trim:2d}, schematic: UP {iup[trim] * 1e6:7.2f} uA, DN {idn[trim] * 1e6:7.2f} uA; charge "
             + ", ".join(f"{q * 1e15:.2f} fC at {s * 1e12:.0f} ps" for s, q in zip(skews, charges)))
-    for side, base, weights in (("UP", iup0, wup), ("DN", idn0, wdn)):
-        say(f"pump {side}: {base * 1e6:.2f} uA at trim 0, bits "
-            + ", ".join(f"{w * 1e6:.2f}" for w in weights)
-            + f" uA; trim 15 {result.additivity(side.lower()):+.2f}% from the sum of its bits")
-    say(f"filter resistance, schematic: {rz:.1f} ohm ({pump_seconds:.0f} s)")
+    if bits:
+        for side, base, weights in (("UP", iup0, wup), ("DN", idn0, wdn)):
+            say(f"pump {side}: {base * 1e6:.2f} uA at trim 0, bits "
+                + ", ".join(f"{w * 1e6:.2f}" for w in weights)
+                + f" uA; trim 15 {result.additivity(side.lower()):+.2f}% from the sum of its bits")
+    else:
+        say(f"pump at trim {NEAR_TRIM} alone, from the near-zero slice: UP {near.iup * 1e6:.2f} uA, "
+            f"DN {near.idn * 1e6:.2f} uA at every trim")
+    say(f"filter resistance, schematic: {rz:.1f} ohm ({pump_seconds if bits else near_seconds:.0f} s)")
     say(f"pump near zero skew at trim {NEAR_TRIM}, schematic: {_describe(near)}; charge "
         + ", ".join(f"{q * 1e15:.2f} fC at {s * 1e12:.0f} ps" for s, q in zip(near_skews, near_charges))
         + f" ({near_seconds:.0f} s)")
@@ -780,17 +791,3 @@ def fit_divider(header, netlist, folder, vdd, ndiv, log=print):
             f"{spread * 1e12:+.1f} ps at {ndiv * FREF * DIVIDER_CHECK / 1e6:.1f} MHz ({seconds:.0f} s)")
     log(line)
     return delay, spread, line, seconds
-
-
-def fit(header, netlist, folder, vdd, ndiv, log=print, cells=None):
-    """fit_cells and fit_divider side by side, in one BlockFit.
-
-    cells, where given, is called in place of fit_cells with no arguments, as
-    when another run may already have fitted the cells at this corner.
-    """
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        dividing = pool.submit(fit_divider, header, netlist, folder, vdd, ndiv, log)
-        fitted = cells() if cells else fit_cells(header, netlist, folder, vdd, log)
-        delay, spread, line, seconds = dividing.result()
-    return replace(fitted, div_delay=delay, div_spread=spread, seconds=fitted.seconds + seconds,
-                   lines=fitted.lines + [line])

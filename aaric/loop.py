@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from aaric import cosim, dco, measure, ngspice, shared
+from aaric import cosim, dco, measure, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 50e6
@@ -28,9 +28,20 @@ STEP = 370e-12              # divided edge after the reference edge that the pum
 # (2026-12-23). The reference is placed that much further ahead.
 EARLY_PULSE = 75e-12
 FIRST_REF = 3e-9            # earliest first reference edge: reset is released at 2.05 ns
-# The open-loop run lasts until the divided edge that the pump's first
-# reference edge, PUMP_EDGE - 1 periods after the first, can be put before.
-OPEN_STOP = FIRST_REF + STEP + EARLY_PULSE + (PUMP_EDGE - 1) / FREF + 1.25 / FREF
+# The open-loop run measures the ring in place from 5 to 40 ns and ends at
+# 45 ns. The divided edges that the pump's first reference edge is placed
+# against come a period or three later, and are carried on from its last
+# divided edge at the ring's frequency over its last 25 ns. Against the edges
+# of runs to 108 ns at the three corners (signoff run on a clean clone of
+# a07a998, 2026-12-24) they came 0.3 to 6.8 ps off, where the frequency from
+# 5 to 40 ns put them up to 16 ps off.
+OPEN_STOP = 45e-9
+OPEN_LATE = 25e-9
+# Time step of the runs with the oscillator model. The model makes no waveform
+# at fout, so its fastest is fout/4, which the flow's ck4 clock of 250 MHz
+# bounds in acquisition: 50 steps a cycle of that. The phase step takes
+# ring_step instead (see there).
+MODEL_STEP = 1 / (50 * 250e6)
 MODELS = {"pfd": "pfd_model", "chargepump": "pump_model", "bias": "bias_model", "bbpd": "bbpd_model"}
 
 
@@ -41,9 +52,14 @@ class RunFailed(RuntimeError):
 # DCO FIT
 
 COARSE_EVERY = 51                   # global coarse codes 0, 51, ... 255 for Tmax and beta
-LOCAL_CODES = (-10, -5, 0, 5, 10)   # coarse codes about the prior's pick, measured with the global ones
+LOCAL_CODES = (-5, 0, 5)            # coarse codes about the prior's pick, measured with the global ones
 ROW_CYCLES = 3                      # whole periods a fine code, once the stage pattern, which repeats every three
-ROW_CODES = (0, 2, 4, 6, 8, 10)     # fine codes measured; the local fit fills in the odd ones
+ROW_CODES = (0, 5, 10)              # fine codes measured, none, one and two a stage; the local fit fills in the rest
+# The coarse codes are swept in two transients, split at this frequency, each
+# at the step of its own fastest code. Tmax and beta come from a fit to a
+# percent or two, which the split's step does not move. The sweeps of a fit
+# run one after another, because each run of dco_core holds 1.34 GB.
+COARSE_SPLIT = 600e6
 # Steps a DCO cycle in the fit's sweeps. The transistor runs use the same, and
 # the open-loop run measures the row's offset in place at that step, so the fit
 # needs the shape of the row, not its absolute frequency to a tenth of a percent.
@@ -58,31 +74,54 @@ def fit_dco(env, folder, target):
     at the chosen code gives beta_fine, Kdp and the frequencies that the
     presets are read from.
     """
+    return fit_dco_rows(env, folder, (target,))[0]
+
+
+def fit_dco_rows(env, folder, targets):
+    """fit_dco at several targets, from the global and local codes swept once and a row sweep a target.
+
+    Each target's row sweeps keep a folder of their own under folder where
+    there are several targets.
+    """
     folder = Path(folder)
     vdd = env.vdd
     prior = dco.prior_for(env.process, vdd, env.temp)
-    guess = min(range(dco.COARSE_CELLS + 1), key=lambda k: abs(prior.frequency(dco.Code(k)) - target))
-    local = {min(max(guess + d, 0), dco.COARSE_CELLS) for d in LOCAL_CODES}
-    coarse_codes = sorted(set(range(0, dco.COARSE_CELLS + 1, COARSE_EVERY)) | {dco.COARSE_CELLS} | local)
-    first = dco.sweep(env.header, env.netlist, folder / "coarse", vdd, [dco.Code(k) for k in coarse_codes],
-                      guess=prior.frequency, steps_per_cycle=FIT_STEPS)
-    table = dict(zip(first.codes, first.frequency))
+    guesses = [min(range(dco.COARSE_CELLS + 1), key=lambda k: abs(prior.frequency(dco.Code(k)) - target))
+               for target in targets]
+    locals_ = [{min(max(guess + d, 0), dco.COARSE_CELLS) for d in LOCAL_CODES} for guess in guesses]
+    coarse_codes = sorted(set(range(0, dco.COARSE_CELLS + 1, COARSE_EVERY)) | {dco.COARSE_CELLS}
+                          | set().union(*locals_))
+    # Fastest first in each, since the first code also carries the ring's start.
+    codes = [dco.Code(k) for k in reversed(coarse_codes)]
+    groups = {"fast": [code for code in codes if prior.frequency(code) >= COARSE_SPLIT],
+              "slow": [code for code in codes if prior.frequency(code) < COARSE_SPLIT]}
+    sweeps = [dco.sweep(env.header, env.netlist, folder / f"coarse_{name}", vdd, codes, guess=prior.frequency,
+                        steps_per_cycle=FIT_STEPS) for name, codes in groups.items() if codes]
+    table = {code: frequency for sweep in sweeps for code, frequency in zip(sweep.codes, sweep.frequency)}
+    tmax, beta, q = dco.fit_coarse(list(table.items()), rows=dco.ROWS)
 
+    names = [folder] if len(targets) == 1 else [folder / f"{target / 1e6:.0f}mhz" for target in targets]
+    seconds = sum(sweep.seconds for sweep in sweeps)
+    return [_fit_row_at(env, name, target, local, dict(table), (tmax, beta, q), seconds)
+            for target, local, name in zip(targets, locals_, names)]
+
+
+def _fit_row_at(env, folder, target, local, table, coarse_fit, seconds):
+    """The row sweeps of fit_dco at one target, from the global fit and the table of the first sweep."""
     # Global curve first, with the quarter-width fine cell at beta/4. The
     # global fit is good to a percent or two, so Tmax is scaled to the codes
     # measured about the target before the code is picked. Should the target
     # still miss the inside of the row, the row is measured again at a
     # corrected code.
-    tmax, beta, q = dco.fit_coarse(list(table.items()), rows=dco.ROWS)
+    tmax, beta, q = coarse_fit
     model = dco.Fit(tmax, beta, q, beta_fine=beta / 4, kdp=0.0, kdp_code=dco.Code(0))
     scale = np.mean([model.frequency(k, 0) / table[dco.Code(k)] for k in sorted(local)])
     model = replace(model, tmax=model.tmax * scale)
-    seconds = first.seconds
     for attempt in range(4):
         coarse, _ = dco.pick(model, target)
         row_codes = [dco.Code(coarse, j) for j in ROW_CODES]
         row_codes += [dco.Code(coarse, 0, -0.1), dco.Code(coarse, 0, 0.1)]
-        second = dco.sweep(env.header, env.netlist, folder / f"row{attempt}", vdd, row_codes,
+        second = dco.sweep(env.header, env.netlist, folder / f"row{attempt}", env.vdd, row_codes,
                            guess=lambda code: model.frequency(code.coarse, code.fine), cycles=ROW_CYCLES,
                            steps_per_cycle=FIT_STEPS)
         seconds += second.seconds
@@ -161,18 +200,25 @@ class Environment:
     ndiv: int
 
     @classmethod
-    def from_signoff(cls, environ):
-        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-                 "SIGNOFF_PROCESS", "SIGNOFF_NDIV")
+    def from_signoff(cls, environ, ndiv=None):
+        """The run's corner and folder from signoff's variables, at the ratio of SIGNOFF_NDIV or at ndiv."""
+        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS"]
+        if ndiv is None:
+            names.append("SIGNOFF_NDIV")
         missing = [name for name in names if not environ.get(name)]
         if missing:
             raise RunFailed(f"{', '.join(missing)} not set")
-        ndiv = float(environ["SIGNOFF_NDIV"])     # --at gives it as 15.0
-        if ndiv != round(ndiv) or not 8 <= ndiv <= 15:
-            raise RunFailed(f"division ratio {environ['SIGNOFF_NDIV']} is not a whole number from 8 to 15")
+        given = environ["SIGNOFF_NDIV"] if ndiv is None else ndiv
+        ratio = float(given)     # --at gives it as 15.0
+        if ratio != round(ratio) or not 8 <= ratio <= 15:
+            raise RunFailed(f"division ratio {given} is not a whole number from 8 to 15")
         return cls(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], Path(environ["SIGNOFF_DIR"]),
                    float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]),
-                   environ["SIGNOFF_PROCESS"], int(round(ndiv)))
+                   environ["SIGNOFF_PROCESS"], int(round(ratio)))
+
+    def at(self, ndiv, folder):
+        """The same corner at another ratio, working in folder."""
+        return replace(self, ndiv=ndiv, folder=Path(folder))
 
 
 def _sources(env, ref_delay):
@@ -195,10 +241,9 @@ def _sources(env, ref_delay):
 def _oscillator_model(model, ndiv, phase0, div_delay=0.0):
     lines = [
         "* OSCILLATOR AND DIVIDER MODEL",
-        f"ndco n1 n2 n3 n4 n5 m1 m2 m3 m4 m5 vp vmid out {'div_tap' if div_delay else 'div'} ck4_dco ph dco",
+        f"ndco n1 n2 n3 n4 n5 m1 m2 m3 m4 m5 vp vmid {'div_tap' if div_delay else 'div'} ck4_dco ph dco",
         f".model dco dco tmax={model.tmax:.9e} beta={model.beta:.6g} beta_fine={model.beta_fine:.6g} "
         f"kdp={model.kdp:.6g} ndiv={ndiv} vdd={{vdd}} phase0={phase0:.6f}",
-        "cout out 0 50f",
         "cdiv div 0 20f",
         "rck4 ck4_dco ck4 200",
         "cck4 ck4 0 10f",
@@ -365,7 +410,7 @@ def settle(env, sweeps, folder, osdi, microseconds=2.5, **options):
     """
     folder = Path(folder)
     wave, seconds = _settling_run(env, sweeps, folder, osdi, microseconds, **options)
-    ref_edges, div_edges, dco_edges, enabled = _edges(wave, env.vdd, ref="v(refi)", dco_out="v(out)")
+    ref_edges, div_edges, dco_edges, enabled = _edges(wave, env.vdd, ref="v(refi)")
     errors = measure.phase_errors(ref_edges, div_edges)
     first = int(np.searchsorted(ref_edges, enabled[0]))
     trace = cosim.read_fine_word(folder / "settle.vcd")
@@ -384,7 +429,7 @@ def first_error(env, sweeps, folder, osdi, **options):
     stopped one reference period after that edge."""
     stop = REF_EDGE + PUMP_EDGE / FREF
     wave, seconds = _settling_run(env, sweeps, Path(folder), osdi, stop * 1e6, **options)
-    ref_edges, div_edges, _, enabled = _edges(wave, env.vdd, ref="v(refi)", dco_out="v(out)")
+    ref_edges, div_edges, _, enabled = _edges(wave, env.vdd, ref="v(refi)")
     first = int(np.searchsorted(ref_edges, enabled[0]))
     errors = measure.phase_errors(ref_edges, div_edges)
     if first >= errors.size or not np.isfinite(errors[first]):
@@ -392,8 +437,19 @@ def first_error(env, sweeps, folder, osdi, **options):
     return float(errors[first]), seconds
 
 
+def ring_step(env):
+    """50 time steps a DCO cycle at the target.
+
+    The behavioural PFD and flop see DIV through bridges that fire at the
+    first time point past their threshold, so the phase step, whose fitted
+    correction sets the bandwidth rows and the agreement, keeps this step:
+    at MODEL_STEP its correction read 5 to 9% low at typical, N = 15.
+    """
+    return 1 / (env.ndiv * FREF * 50)
+
+
 def _settling_run(env, sweeps, folder, osdi, microseconds, offset=400e-12, fine_offset=1.0, models=(),
-                  gear=0, trim=PUMP_TRIM, detector=None, div_delay=0.0, word=None):
+                  gear=0, trim=PUMP_TRIM, detector=None, div_delay=0.0, word=None, step=MODEL_STEP):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = env.ndiv * FREF
@@ -418,21 +474,24 @@ def _settling_run(env, sweeps, folder, osdi, microseconds, offset=400e-12, fine_
     body = (_sources(env, REF_EDGE) + logic.splitlines()
             + _oscillator_model(sweeps.model, env.ndiv, phase0, div_delay)
             + (detector if detector is not None else _detector(models)))
-    step = 1 / (target * 50)
     deck = write_deck(folder / "settle.sp", env, body, microseconds * 1e-6, step,
-                      ["v(ref)", "v(div)", "v(out)", "v(vp)", "v(cp_en)", "v(refi)"],
+                      ["v(ref)", "v(div)", "v(ph)", "v(vp)", "v(cp_en)", "v(refi)"],
                       vcd="settle.vcd", osdi=osdi)
     return simulate(deck)
 
 
-def _edges(wave, vdd, ref, dco_out):
+def _edges(wave, vdd, ref):
+    """Reference, divided and DCO edges of a run with the oscillator model, and the pump's enable.
+
+    The model's DCO edges are the whole cycles of its phase.
+    """
     t = wave["time"]
     level = vdd / 2
     enabled = measure.crossings(t, wave["v(cp_en)"], level)
     if enabled.size == 0:
         raise RunFailed("the pump was never enabled")
     return (measure.crossings(t, wave[ref], level), measure.crossings(t, wave["v(div)"], level),
-            measure.crossings(t, wave[dco_out], level), enabled)
+            measure.cycle_edges(t, wave["v(ph)"]), enabled)
 
 
 # TRANSISTOR RUNS
@@ -526,6 +585,21 @@ class OpenLoop:
     ref_latency: float  # source edge to the detector's reference node
     seconds: float
     whole: int          # the integer fine word that it ran at
+    late_frequency: float = math.nan    # over the last OPEN_LATE of the run
+    ndiv: int = 0
+
+    def divided(self, until, shift=0.0):
+        """The divided edges of the run, then carried on every ndiv periods at late_frequency up to until.
+
+        With shift, the edges of the same start with the ring shift Hz faster
+        from the moment the logic first drives its enables.
+        """
+        if self.div_edges.size == 0 or not self.late_frequency > 0 or self.ndiv < 1:
+            raise RunFailed("the open-loop run gave no divided edge or late frequency to carry on")
+        count = max(0, int(math.ceil((until - self.div_edges[-1]) * self.late_frequency / self.ndiv)))
+        ahead = self.div_edges[-1] + np.arange(1, count + 1) * self.ndiv / self.late_frequency
+        edges = np.concatenate((self.div_edges, ahead))
+        return edges - shift * (edges - LOGIC_DELAY) / (self.late_frequency + shift)
 
 
 def open_loop(env, coarse, whole, folder, stop=OPEN_STOP, settle_time=5e-9, measure_until=40e-9,
@@ -549,14 +623,16 @@ def open_loop(env, coarse, whole, folder, stop=OPEN_STOP, settle_time=5e-9, meas
     if refi.size == 0:
         raise RunFailed("no reference edge reached the detector in the open-loop run")
     latency = float(np.mean(refi - (REF_EDGE + np.round((refi - REF_EDGE) * FREF) / FREF)))
-    edges = measure.crossings(t, wave["v(clk_out)"], env.vdd / 2)
-    edges = edges[(edges >= settle_time) & (edges <= measure_until)]
-    if edges.size < 10:
-        raise RunFailed(f"only {edges.size} DCO edges from {settle_time * 1e9:g} to {measure_until * 1e9:g} ns "
-                        "in the open-loop run")
-    frequency = (edges.size - 1) / (edges[-1] - edges[0])
-    return OpenLoop(frequency, measure.crossings(t, wave["v(div)"], env.vdd / 2), bool(wave["v(div)"][0] > env.vdd / 2),
-                    latency, seconds, whole)
+    rises = measure.crossings(t, wave["v(clk_out)"], env.vdd / 2)
+    frequencies = []
+    for start, end in ((settle_time, measure_until), (stop - OPEN_LATE, stop)):
+        edges = rises[(rises >= start) & (rises <= end)]
+        if edges.size < 10:
+            raise RunFailed(f"only {edges.size} DCO edges from {start * 1e9:g} to {end * 1e9:g} ns "
+                            "in the open-loop run")
+        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+    return OpenLoop(frequencies[0], measure.crossings(t, wave["v(div)"], env.vdd / 2),
+                    bool(wave["v(div)"][0] > env.vdd / 2), latency, seconds, whole, frequencies[1], env.ndiv)
 
 
 @dataclass
@@ -615,29 +691,9 @@ def supply_power(wave, vdd, start, stop):
 
 # BENCH START
 
-def fit_and_settle(env, log=print):
-    """Build the logic and model, fit the DCO at this corner and settle the behavioural loop."""
-    osdi, sweeps = _fit(env, log)
-    settled = settle_once(env, sweeps, osdi, log)
-    _log_settled(settled, log)
-    return sweeps, settled
-
-
-def fit_dco_once(env, target, log=print):
-    """fit_dco at this corner, simulated by the first run that asks for target and taken by the rest."""
-    sweeps, _ = shared.once("dco fit", env, (target,), lambda: fit_dco(env, env.folder / "dco", target), log)
-    return sweeps
-
-
-def settle_once(env, sweeps, osdi, log=print):
-    """The bench's settling run from the DCO fit, simulated once for the settle and loop benches."""
-    values = (env.ndiv, sweeps.model, sweeps.coarse, sweeps.row)
-    settled, _ = shared.once("settling run", env, values, lambda: settle(env, sweeps, env.folder / "settle", osdi), log)
-    return settled
-
-
 def fit_settle_and_open(env, log=print, beside=None):
-    """As fit_and_settle, with the open-loop run of the transistor PLL beside the settling run.
+    """Fit the DCO at this corner, then the behavioural settling run and the open-loop run of the transistor
+    PLL side by side.
 
     The open-loop run takes the integer part of the word for the target. The
     settled offset moves the word by a small fraction of an LSB, and should it
@@ -648,7 +704,7 @@ def fit_settle_and_open(env, log=print, beside=None):
     osdi, sweeps = _fit(env, log)
     whole = _whole(sweeps.row, env.ndiv * FREF)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        settling = pool.submit(settle_once, env, sweeps, osdi, log)
+        settling = pool.submit(settle, env, sweeps, env.folder / "settle", osdi)
         opening = pool.submit(open_loop, env, sweeps.coarse, whole, env.folder / "open")
         other = pool.submit(beside, env, log) if beside else None
         settled, open_run = settling.result(), opening.result()
@@ -660,7 +716,7 @@ def fit_settle_and_open(env, log=print, beside=None):
 def _fit(env, log):
     target = env.ndiv * FREF
     osdi = build(env.folder)
-    sweeps = fit_dco_once(env, target, log)
+    sweeps = fit_dco(env, env.folder / "dco", target)
     model = sweeps.model
     log(f"dco fit: Tmax {model.tmax * 1e9:.4f} ns, beta {model.beta:.4f}, beta_fine {model.beta_fine:.5f}, "
         f"Kdp {model.kdp / 1e9:.3f} GHz/V, coarse {sweeps.coarse}, fine row "
@@ -680,18 +736,19 @@ def _whole(row, frequency):
 
 # TRANSISTOR LOOP FROM THE SETTLED STATE
 
-def reference_delay(open_run):
+def reference_delay(open_run, shift=0.0):
     """Delay of the reference source that puts its PUMP_EDGE-th edge STEP ahead of a divided edge.
 
     The logic's start enables the pump just after its fourth reference edge,
     so it first acts in full on the fifth, and until then the closed run
-    follows the open-loop run: its pump is off and its ring starts at the
-    open-loop run's integer fine word. The edge is placed EARLY_PULSE further
-    ahead for the part of the fourth edge's pulse that the pump acts on. The
-    first reference edge must come after the reset release.
+    follows the open-loop run: its pump is off and its ring holds an integer
+    fine word, the open-loop run's or one shift Hz faster in place. The edge is
+    placed EARLY_PULSE further ahead for the part of the fourth edge's pulse
+    that the pump acts on. The first reference edge must come after the reset
+    release.
     """
     lead = STEP + EARLY_PULSE + open_run.ref_latency + (PUMP_EDGE - 1) / FREF
-    for edge in open_run.div_edges:
+    for edge in open_run.divided(FIRST_REF + lead + 1.25 / FREF, shift):
         if edge - lead >= FIRST_REF:
             return float(edge - lead)
     raise RunFailed(f"no divided edge of the open-loop run lies {(FIRST_REF + lead) * 1e9:.2f} ns or more "
@@ -705,27 +762,31 @@ def transistor_loop(env, sweeps, settled, folder, cycles, divider_model=False, l
     loop found, an open-loop run measures the DCO in place at the integer part
     of the word on dco_core alone (open_run, when it ran at that integer), and
     the closed run starts from the word that gives that offset in place, with
-    its ring at the open-loop run's integer until the modulator takes the word,
-    and its divided edge STEP after the reference edge that the pump first
-    acts on. The word in place may have another integer part than on dco_core
-    alone.
+    its divided edge STEP after the reference edge that the pump first acts on.
+    Until the modulator takes the word, the closed run's ring holds the word's
+    own integer part in place. Where that differs from the open-loop run's,
+    the divided edges that place the reference are carried from the open-loop
+    run's at the difference of the two codes on the fitted row.
     """
     folder = Path(folder)
     target = env.ndiv * FREF
     model_row = np.array([sweeps.model.frequency(sweeps.coarse, j) for j in range(dco.FINE_CELLS + 1)])
     offset = row_frequency(model_row, settled.word) - target
-    whole = _whole(sweeps.row, target + offset)
-    if open_run is None or open_run.whole != whole:
-        open_run = open_loop(env, sweeps.coarse, whole, folder / "open", divider_model=divider_model)
-    row = sweeps.row + (open_run.frequency - sweeps.row[whole])
+    alone = _whole(sweeps.row, target + offset)
+    if open_run is None or open_run.whole != alone:
+        open_run = open_loop(env, sweeps.coarse, alone, folder / "open", divider_model=divider_model)
+    row = sweeps.row + (open_run.frequency - sweeps.row[alone])
     word = word_for(row, target + offset)
-    delay = reference_delay(open_run)
-    log(f"open loop at fine {whole}: {open_run.frequency / 1e6:.3f} MHz against {sweeps.row[whole] / 1e6:.3f} MHz "
-        f"on dco_core alone; preset word {word:.4f} for {offset / 1e3:+.1f} kHz, reference delay "
-        f"{delay * 1e9:.3f} ns ({open_run.seconds:.0f} s)")
+    whole = _whole(row, target + offset)
+    shift = float(row[whole] - row[alone])
+    delay = reference_delay(open_run, shift)
+    log(f"open loop at fine {alone}: {open_run.frequency / 1e6:.3f} MHz against {sweeps.row[alone] / 1e6:.3f} MHz "
+        f"on dco_core alone; preset word {word:.4f} for {offset / 1e3:+.1f} kHz, the ring at fine {whole} "
+        f"({shift / 1e6:+.3f} MHz) until the modulator takes it, reference delay {delay * 1e9:.3f} ns "
+        f"({open_run.seconds:.0f} s)")
     idle = pfd_idle(env, folder / "closed", open_run.div_high)
     run = closed_loop(env, sweeps.coarse, word, folder / "closed", delay, cycles, idle, divider_model,
-                      start=open_run.whole)
+                      start=whole)
     start_error = measure.phase_errors(run.ref_edges, run.div_edges)[run.first]
     if not 0 <= start_error < 0.5 / FREF:
         raise RunFailed(f"the divided edge is {start_error * 1e9:.2f} ns from the reference edge that the pump "

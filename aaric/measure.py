@@ -127,6 +127,24 @@ def crossings(t, v, level, rising=True):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def cycle_edges(t, phase):
+    """Times at which a phase in cycles passes each whole cycle, by linear interpolation.
+
+    The phase may not fall by more than rounding, since an oscillator's phase
+    only advances, nor pass two whole cycles between samples.
+    """
+    t, phase = _waveform(t, phase)
+    if np.any(np.diff(phase) < -1e-6):
+        raise ValueError("the phase falls")
+    phase = np.maximum.accumulate(phase)
+    whole = np.floor(phase)
+    index = np.flatnonzero(whole[1:] > whole[:-1])
+    if np.any(whole[index + 1] - whole[index] > 1):
+        raise ValueError("the phase passes more than one cycle between two samples")
+    fraction = (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
 def _rising_edges(t, v, level, skip):
     edges = crossings(t, v, level)[skip:]
     if edges.size < 2:

@@ -1,13 +1,14 @@
 import math
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from aaric import blocks as blocks_fit
-from aaric import cosim, dco, loop, measure, response, shared
+from aaric import cosim, dco, loop, measure, response
 
 ROOT = Path(__file__).resolve().parents[1]
 PACKAGE = ROOT / "rtl" / "aaric_trim_pkg.sv"
@@ -39,24 +40,25 @@ class Blocks:
         return self.currents[trim]
 
 
-def fit_blocks(env, log=print):
-    """Behavioural pump, flop and divider delay fitted on transistors at this corner."""
+def fit_blocks(env, log=print, ratios=None, bits=True):
+    """Behavioural pump, flop and divider delay fitted on transistors at this corner.
+
+    The cells are fitted once, and the divider's delay at each ratio (by
+    default the run's own), beside them. Returns a Blocks a ratio. With bits
+    False the pump is fitted at NEAR_TRIM alone (blocks.fit_cells).
+    """
     folder = env.folder / "blocks"
-
-    def cells():
-        fitted, origin = shared.once("cell fit", env, (),
-                                     lambda: blocks_fit.fit_cells(env.header, env.netlist, folder, env.vdd, log), log)
-        if origin != str(env.folder):
-            for line in fitted.lines:
-                log(f"  {line}")
-        return fitted
-
-    fitted = blocks_fit.fit(env.header, env.netlist, folder, env.vdd, env.ndiv, log=log, cells=cells)
+    ratios = tuple(ratios or (env.ndiv,))
+    with ThreadPoolExecutor(max_workers=len(ratios)) as pool:
+        dividing = {ndiv: pool.submit(blocks_fit.fit_divider, env.header, env.netlist, folder / f"n{ndiv}", env.vdd,
+                                      ndiv, log) for ndiv in ratios}
+        fitted = blocks_fit.fit_cells(env.header, env.netlist, folder, env.vdd, log, bits)
+        delays = {ndiv: future.result()[0] for ndiv, future in dividing.items()}
     currents = tuple(0.5 * (blocks_fit.trim_current(fitted.iup0, fitted.wup, trim)
                             + blocks_fit.trim_current(fitted.idn0, fitted.wdn, trim)) for trim in range(16))
-    return Blocks(pump=fitted.pump_parameters(), flop=fitted.flop_parameters(), pfd=fitted.pfd_parameters(),
-                  div_delay=fitted.div_delay,
-                  currents=currents, rz=fitted.rz)
+    return {ndiv: Blocks(pump=fitted.pump_parameters(), flop=fitted.flop_parameters(), pfd=fitted.pfd_parameters(),
+                         div_delay=delay, currents=currents, rz=fitted.rz)
+            for ndiv, delay in delays.items()}
 
 
 def detector(blocks, bias_enable="bias_en_tie"):
@@ -124,8 +126,8 @@ def cold_start(env, fit, blocks, folder, osdi, trims, stop=LOCK_STOP):
     logic = cosim.logic_deck(os.path.relpath(image, folder), dco.COARSE_CELLS, clock_to_output=loop.LOGIC_DELAY)
     body = (loop._sources(env, loop.REF_EDGE) + logic.splitlines()
             + loop._oscillator_model(fit, env.ndiv, 0.0, blocks.div_delay) + detector(blocks, "bias_en"))
-    step = 1 / (env.ndiv * loop.FREF * 50)
-    probes = (["v(rst_n)", "v(lock)", "v(refi)", "v(div)", "v(out)", "v(ck4)"]
+    step = loop.MODEL_STEP
+    probes = (["v(rst_n)", "v(lock)", "v(refi)", "v(div)", "v(ph)", "v(ck4)"]
               + [f"v(cp_trim{bit})" for bit in range(4)])
     deck = loop.write_deck(folder / "cold_start.sp", env, body, stop, step, probes, vcd="cold_start.vcd", osdi=osdi,
                            stop_when=f"v(lock) > {0.8 * env.vdd:.3f}")
@@ -147,7 +149,7 @@ def cold_start(env, fit, blocks, folder, osdi, trims, stop=LOCK_STOP):
     if errors.size < LOCK_WINDOW // 2:
         raise loop.RunFailed(f"only {errors.size} phase errors in the lock window")
     span = (t >= released[0]) & (t <= locked[0])
-    ring_peak = 1 / measure.periods(t[span], wave["v(out)"][span], level, skip=1).min()
+    ring_peak = 1 / np.diff(measure.cycle_edges(t[span], wave["v(ph)"][span])[1:]).min()
     ck4_peak = 1 / measure.periods(t[span], wave["v(ck4)"][span], level, skip=1).min()
     return ColdStart(float(locked[0] - released[0]), float(released[0]), trim, float(np.std(errors)), seconds,
                      float(ring_peak), float(ck4_peak))
@@ -173,7 +175,7 @@ def phase_step(env, sweeps, blocks, folder, osdi, trim, step=STEP, word=None, mi
     first probe within STEP_TOLERANCE of step, or else from the last correction.
     """
     options = dict(fine_offset=0.0, gear=1, trim=trim, detector=detector(blocks), div_delay=blocks.div_delay,
-                   word=word)
+                   word=word, step=loop.ring_step(env))
     offset, seconds = step, 0.0
     for attempt in range(STEP_PROBES):
         start, spent = loop.first_error(env, sweeps, Path(folder) / f"probe{attempt}", osdi, offset=offset, **options)

@@ -2,8 +2,8 @@
 
     python3 -m aaric.trims RUN_FOLDER "RUN NAME"
 
-RUN_FOLDER holds <corner>_ndiv_<N>/loop_fit.csv, as the model bench leaves them
-under build/signoff/<run>/spec/model/. Each gives the band of the run, its
+RUN_FOLDER holds <corner>/loop_fit_n<N>.csv for N = 10 and 15, as the model bench
+leaves them under build/signoff/<run>/spec/model/. Each gives the band of the run, its
 trim, the fitted correction g a cycle and the pump current of every trim at
 that corner. The script writes rtl/aaric_trim_pkg.sv, which says that it is
 generated.
@@ -70,9 +70,9 @@ def table(fits):
 
 
 def main(folder, run):
-    paths = sorted(Path(folder).glob("*/loop_fit.csv"))
+    paths = sorted(Path(folder).glob("*/loop_fit_n*.csv"))
     if not paths:
-        sys.exit(f"no loop_fit.csv under {folder}")
+        sys.exit(f"no loop_fit_n*.csv under {folder}")
     fits = [read_fit(path) for path in paths]
     points = {(fit["corner"], fit["ndiv"]) for fit in fits}
     corners = {corner for corner, _ in points}

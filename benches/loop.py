@@ -24,7 +24,12 @@ def log(text):
 
 def main():
     env = loop.Environment.from_signoff(os.environ)
-    sweeps, settled, open_run, stand_ins = loop.fit_settle_and_open(env, log, beside=model.fit_blocks)
+    # The loop's model runs at the transistor loop's trim alone.
+    def fit_at_trim(env, log):
+        return model.fit_blocks(env, log, bits=False)
+
+    sweeps, settled, open_run, fitted = loop.fit_settle_and_open(env, log, beside=fit_at_trim)
+    stand_ins = fitted[env.ndiv]
 
     # Model on the same step, from the settled word at the same trim, both
     # recorded from the first reference edge that the pump acts on. The model
@@ -68,6 +73,7 @@ def main():
         + " ".join(f"{e * 1e12:.0f}" for e in errors))
     log(f"worst spur at {spur_at / 1e6:.2f} MHz")
 
+    print(f"settle_locked_cycles = {settled.locked}")
     print(f"locked_cycles = {locked}")
     print(f"start_error_ps = {start_error * 1e12:.1f}")
     print(f"static_error_ps = {static * 1e12:.1f}")

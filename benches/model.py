@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 from aaric import blocks, jitter, loop, model, ngspice, response  # noqa: E402
 
+RATIOS = (10, 15)           # the ends of the output range, 500 and 750 MHz
 JITTER_NDIV = 15            # the budget is stated at 750 MHz
 JITTER_PROCESS = "tt"       # and at the typical corner alone, so the other corners skip its 2 to 4 CPU-minutes
 JITTER_PLOT = "phase_noise.png"
@@ -17,60 +18,90 @@ def log(text):
     print(text, flush=True)
 
 
+def fits(corner):
+    """DCO rows at both targets and the behavioural blocks at both ratios, fitted once at this corner."""
+    targets = [ndiv * loop.FREF for ndiv in RATIOS]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sweeping = pool.submit(loop.fit_dco_rows, corner, corner.folder / "dco", targets)
+        fitting = pool.submit(model.fit_blocks, corner, log, RATIOS)
+        rows, stand_ins = sweeping.result(), fitting.result()
+    sweeps = dict(zip(RATIOS, rows))
+    for ndiv, found in sweeps.items():
+        fit = found.model
+        log(f"dco fit for N = {ndiv}: Tmax {fit.tmax * 1e9:.4f} ns, beta {fit.beta:.4f}, Q {fit.q:.1f}, "
+            f"beta_fine {fit.beta_fine:.5f}, Kdp {fit.kdp / 1e9:.3f} GHz/V, coarse {found.coarse}, fine row "
+            f"{found.row[0] / 1e6:.2f} to {found.row[-1] / 1e6:.2f} MHz ({found.seconds:.0f} s with the coarse sweep)")
+    for ndiv, fitted in stand_ins.items():
+        log(f"behavioural blocks for N = {ndiv}: pfd {fitted.pfd}; pump {fitted.pump}; flop {fitted.flop}; "
+            f"divider delay {fitted.div_delay * 1e12:.1f} ps")
+    return sweeps, stand_ins
+
+
+def step_response(env, sweeps, stand_ins, osdi, trim):
+    """The phase step at one ratio, with its sampled loop and the fit that aaric/trims.py reads."""
+    step = model.phase_step(env, sweeps, stand_ins, env.folder / "step", osdi, trim)
+    word = loop.word_for(sweeps.row, env.ndiv * loop.FREF)
+    sampled, lsb = model.sampled_loop(step.decay.g, step.sigma, sweeps.row, word)
+    log(f"N = {env.ndiv}: phase step at trim {trim} from {step.start_error * 1e12:.1f} ps: correction "
+        f"{step.decay.g:.4f} a cycle over {step.decay.cycles} cycles, settled rms {step.sigma * 1e12:.2f} ps, fine LSB "
+        f"{lsb / 1e6:.3f} MHz, linearised integral gain {sampled.ki:.5f} at k = {model.K_LOCK} ({step.seconds:.0f} s)")
+    log(f"N = {env.ndiv}: phase error at the flop, ps: " + " ".join(f"{e * 1e12:.0f}" for e in step.errors))
+    model.write_loop_fit(env.folder.parent / f"loop_fit_n{env.ndiv}.csv", os.environ.get("SIGNOFF_CORNER", ""),
+                         env.ndiv, sweeps.coarse, trim, step.decay.g, stand_ins)
+    return sampled, lsb
+
+
+def estimate_jitter(env, sweeps, stand_ins, response_at, trim):
+    sampled, lsb = response_at
+    return jitter.estimate(env.header, env.netlist, env.folder / "jitter", env.vdd, sweeps.model, sweeps.coarse,
+                           sampled, env.ndiv * loop.FREF, env.ndiv, loop.FREF, lsb, model.K_LOCK,
+                           stand_ins.pump_current(trim), stand_ins.rz, log=log)
+
+
 def main():
-    env = loop.Environment.from_signoff(os.environ)
-    target = env.ndiv * loop.FREF
+    corner = loop.Environment.from_signoff(os.environ, ndiv=RATIOS[-1])
+    osdi = loop.build(corner.folder)
+    sweeps, stand_ins = fits(corner)
 
-    # FITS AT THIS CORNER
-    osdi = loop.build(env.folder)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        sweeping = pool.submit(loop.fit_dco_once, env, target, log)
-        fitting = pool.submit(model.fit_blocks, env, log)
-        sweeps, stand_ins = sweeping.result(), fitting.result()
-    fit = sweeps.model
-    log(f"dco fit: Tmax {fit.tmax * 1e9:.4f} ns, beta {fit.beta:.4f}, Q {fit.q:.1f}, beta_fine {fit.beta_fine:.5f}, "
-        f"Kdp {fit.kdp / 1e9:.3f} GHz/V, coarse {sweeps.coarse}, fine row {sweeps.row[0] / 1e6:.2f} to "
-        f"{sweeps.row[-1] / 1e6:.2f} MHz ({sweeps.seconds:.0f} s)")
-    log(f"behavioural blocks: pfd {stand_ins.pfd}; pump {stand_ins.pump}; flop {stand_ins.flop}; "
-        f"divider delay {stand_ins.div_delay * 1e12:.1f} ps")
-
-    # LOOP MODEL
+    # LOOP MODEL AT EACH RATIO
+    # The jitter estimate needs the phase step at its ratio, and runs beside the cold starts.
     table = model.trim_table()
-    trim = model.trim_for(table, sweeps.coarse)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        starting = pool.submit(model.cold_start, env, fit, stand_ins, env.folder / "cold", osdi, table)
-        step = model.phase_step(env, sweeps, stand_ins, env.folder / "step", osdi, trim)
-        word = loop.word_for(sweeps.row, target)
-        sampled, lsb = model.sampled_loop(step.decay.g, step.sigma, sweeps.row, word)
-        log(f"phase step at trim {trim} from {step.start_error * 1e12:.1f} ps: correction {step.decay.g:.4f} a cycle "
-            f"over {step.decay.cycles} cycles, settled rms {step.sigma * 1e12:.2f} ps, fine LSB {lsb / 1e6:.3f} MHz, "
-            f"linearised integral gain {sampled.ki:.5f} at k = {model.K_LOCK} ({step.seconds:.0f} s)")
-        log("phase error at the flop, ps: " + " ".join(f"{e * 1e12:.0f}" for e in step.errors))
-        model.write_loop_fit(env.folder / "loop_fit.csv", os.environ.get("SIGNOFF_CORNER", ""), env.ndiv,
-                             sweeps.coarse, trim, step.decay.g, stand_ins)
-        print(f"bw_mhz = {sampled.bandwidth() / 1e6:.3f}")
-        print(f"peaking_db = {sampled.peaking_db():.3f}")
+    envs = {ndiv: corner.at(ndiv, corner.folder / f"n{ndiv}") for ndiv in RATIOS}
+    trims = {ndiv: model.trim_for(table, sweeps[ndiv].coarse) for ndiv in RATIOS}
+    budget = None
+    with ThreadPoolExecutor(max_workers=2 * len(RATIOS)) as pool:
+        starting = {ndiv: pool.submit(model.cold_start, env, sweeps[ndiv].model, stand_ins[ndiv], env.folder / "cold",
+                                      osdi, table) for ndiv, env in envs.items()}
+        stepping = {ndiv: pool.submit(step_response, env, sweeps[ndiv], stand_ins[ndiv], osdi, trims[ndiv])
+                    for ndiv, env in envs.items()}
+        responses = {ndiv: future.result() for ndiv, future in stepping.items()}
+        if corner.process == JITTER_PROCESS:
+            budget = estimate_jitter(envs[JITTER_NDIV], sweeps[JITTER_NDIV], stand_ins[JITTER_NDIV],
+                                     responses[JITTER_NDIV], trims[JITTER_NDIV])
+        colds = {ndiv: future.result() for ndiv, future in starting.items()}
 
-        if env.ndiv == JITTER_NDIV and env.process != JITTER_PROCESS:
-            log(f"jitter estimate: not run at process {env.process}, since the specification states it at typical")
-        elif env.ndiv == JITTER_NDIV:
-            trim_current = stand_ins.pump_current(trim)
-            budget = jitter.estimate(env.header, env.netlist, env.folder / "jitter", env.vdd, fit, sweeps.coarse,
-                                     sampled, target, env.ndiv, loop.FREF, lsb, model.K_LOCK, trim_current,
-                                     stand_ins.rz, log=log)
-            for name, value in budget.lines:
-                log(f"jitter estimate, {name}: {value:.2f} ps rms")
-            jitter.plot(budget, env.folder / JITTER_PLOT)
-            print(f"jitter_ps = {budget.total_ps:.2f}")
+    for ndiv in RATIOS:
+        sampled, _ = responses[ndiv]
+        cold = colds[ndiv]
+        log(f"N = {ndiv}: cold start: reset released at {cold.release * 1e9:.2f} ns, lock flag "
+            f"{cold.lock_time * 1e6:.3f} us later at trim {cold.trim}, rms error over the lock window "
+            f"{cold.sigma * 1e12:.2f} ps ({cold.seconds:.0f} s)")
+        log(f"N = {ndiv}: cold start peaks, code and VP together: ring {cold.ring_peak / 1e6:.1f} MHz over one "
+            f"period, fout/4 {cold.ck4_peak / 1e6:.1f} MHz")
+        print(f"bw_mhz_n{ndiv} = {sampled.bandwidth() / 1e6:.3f}")
+        print(f"peaking_db_n{ndiv} = {sampled.peaking_db():.3f}")
+        print(f"lock_time_us_n{ndiv} = {cold.lock_time * 1e6:.3f}")
+    print(f"ring_peak_mhz = {max(cold.ring_peak for cold in colds.values()) / 1e6:.1f}")
+    print(f"ck4_peak_mhz = {max(cold.ck4_peak for cold in colds.values()) / 1e6:.1f}")
 
-        cold = starting.result()
-    log(f"cold start: reset released at {cold.release * 1e9:.2f} ns, lock flag {cold.lock_time * 1e6:.3f} us later "
-        f"at trim {cold.trim}, rms error over the lock window {cold.sigma * 1e12:.2f} ps ({cold.seconds:.0f} s)")
-    log(f"cold start peaks, code and VP together: ring {cold.ring_peak / 1e6:.1f} MHz over one period, "
-        f"fout/4 {cold.ck4_peak / 1e6:.1f} MHz")
-    print(f"lock_time_us = {cold.lock_time * 1e6:.3f}")
-    print(f"ring_peak_mhz = {cold.ring_peak / 1e6:.1f}")
-    print(f"ck4_peak_mhz = {cold.ck4_peak / 1e6:.1f}")
+    # JITTER ESTIMATE
+    if budget is None:
+        log(f"jitter estimate: not run at process {corner.process}, since the specification states it at typical")
+        return
+    for name, value in budget.lines:
+        log(f"jitter estimate, {name}: {value:.2f} ps rms")
+    jitter.plot(budget, corner.folder / JITTER_PLOT)
+    print(f"jitter_ps = {budget.total_ps:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module dco(n1, n2, n3, n4, n5, m1, m2, m3, m4, m5, vp, vmid, out, div, ck4, ph);
+module dco(n1, n2, n3, n4, n5, m1, m2, m3, m4, m5, vp, vmid, div, ck4, ph);
     input n1, n2, n3, n4, n5;     // matrix cells on in each stage, 1 V a cell
     input m1, m2, m3, m4, m5;     // fine cells on in each stage, 1 V a cell
     input vp, vmid;
-    output out, div, ck4;
+    output div, ck4;
     inout ph;                     // phase in DCO cycles
-    electrical n1, n2, n3, n4, n5, m1, m2, m3, m4, m5, vp, vmid, out, div, ck4, ph;
+    electrical n1, n2, n3, n4, n5, m1, m2, m3, m4, m5, vp, vmid, div, ck4, ph;
 
     parameter real tmax = 2.381e-9 from (0:inf);
     parameter real beta = 0.11 from [0:inf);
@@ -40,8 +40,8 @@ module dco(n1, n2, n3, n4, n5, m1, m2, m3, m4, m5, vp, vmid, out, div, ck4, ph);
 
         // CLOCKS
         // Each clock is a tanh of a sine of its own phase, with the gain scaled by
-        // the division so that every edge has the same slope in time.
-        I(out) <+ (V(out) - 0.5 * vdd * (1.0 + tanh(sharpness * sin(`M_TWO_PI * V(ph))))) / rout;
+        // the division so that every edge has the same slope in time. The ring's
+        // own edges are the phase's whole cycles, so no waveform at fout is made.
         I(div) <+ (V(div) - 0.5 * vdd * (1.0 + tanh(sharpness * ndiv * sin(`M_TWO_PI * V(ph) / ndiv)))) / rout;
         I(ck4) <+ (V(ck4) - 0.5 * vdd * (1.0 + tanh(sharpness * 4.0 * sin(`M_TWO_PI * V(ph) / 4.0)))) / rout;
     end

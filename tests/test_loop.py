@@ -170,3 +170,38 @@ def test_damaged_raw_file_raises(name, message):
 def test_raw_file_cut_between_points_raises():
     with pytest.raises(RunFailed):
         loop._last_point(CASES / "cut_at_point.raw")
+
+
+# DIVIDED EDGES OF THE OPEN-LOOP RUN
+
+def open_run(div_edges, late=750e6, ndiv=15):
+    return loop.OpenLoop(late, np.asarray(div_edges), False, 100e-12, 1.0, 5, late, ndiv)
+
+
+def test_divided_edges_carried_on_at_the_late_frequency():
+    run = open_run([7e-9, 27e-9], late=751e6)
+    edges = run.divided(80e-9)
+    assert edges[:2] == pytest.approx([7e-9, 27e-9])
+    assert np.diff(edges[1:]) == pytest.approx([15 / 751e6] * (edges.size - 2), rel=1e-12)
+    assert edges[-1] >= 80e-9 > edges[-2]
+
+
+def test_divided_edges_use_the_ratio():
+    edges = open_run([7e-9], late=500e6, ndiv=10).divided(50e-9)
+    assert edges == pytest.approx([7e-9, 27e-9, 47e-9, 67e-9])
+
+
+def test_divided_edges_need_an_edge_and_a_frequency():
+    with pytest.raises(RunFailed):
+        open_run([]).divided(80e-9)
+    with pytest.raises(RunFailed):
+        open_run([7e-9], late=float("nan")).divided(80e-9)
+
+
+def test_reference_delay_from_carried_edges():
+    # The fifth reference edge lands STEP + EARLY_PULSE + latency ahead of a divided edge.
+    run = open_run([7e-9, 27e-9])
+    delay = loop.reference_delay(run)
+    lead = loop.STEP + loop.EARLY_PULSE + 100e-12 + 4 / loop.FREF
+    assert delay >= loop.FIRST_REF
+    assert np.min(np.abs(run.divided(200e-9) - (delay + lead))) < 1e-15

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aaric.measure import (crossings, duty_cycle, frequency, integrate_jitter, locked_cycles,
+from aaric.measure import (crossings, cycle_edges, duty_cycle, frequency, integrate_jitter, locked_cycles,
                            period_stats, periods, phase_errors, read_wrdata, spur_dbc, spur_levels,
                            static_error)
 
@@ -401,3 +401,40 @@ def test_jitter_accepts_printed_band_edge():
     f = np.array([1e4, 2.49999999e7])
     value = integrate_jitter(f, [-100.0, -100.0], 10e3, 25e6, 750e6)
     assert value == pytest.approx(math.sqrt(2 * 1e-10 * (25e6 - 10e3)) / (2 * math.pi * 750e6), rel=1e-6, abs=0)
+
+
+# PHASE IN CYCLES
+
+def test_cycle_edges_of_a_steady_phase():
+    t = np.linspace(0, 20e-9, 3001)
+    edges = cycle_edges(t, 0.25 + 750e6 * t)
+    assert edges == pytest.approx((np.arange(1, 16) - 0.25) / 750e6, abs=1e-15)
+
+
+def test_cycle_edges_follow_a_frequency_step():
+    # 500 MHz for 10 ns, then 600 MHz: edges 2 ns apart, then 1.667 ns
+    t = np.linspace(0, 20e-9, 4001)
+    phase = np.where(t < 10e-9, 500e6 * t, 5 + 600e6 * (t - 10e-9))
+    edges = cycle_edges(t, phase)
+    assert np.diff(edges[:4]) == pytest.approx([2e-9] * 3, rel=1e-9)
+    assert np.diff(edges[-3:]) == pytest.approx([1 / 600e6] * 2, rel=1e-9)
+    assert edges.size == 11
+
+
+def test_cycle_edges_reject_a_falling_phase():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError, match="falls"):
+        cycle_edges(t, 5 - 1e9 * t)
+
+
+def test_cycle_edges_reject_a_skipped_cycle():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError, match="more than one cycle"):
+        cycle_edges(t, 3e9 * t)
+
+
+def test_cycle_edges_reject_garbled_input():
+    with pytest.raises(ValueError):
+        cycle_edges([0.0, 1e-9, 2e-9], [0.0, np.nan, 2.0])
+    with pytest.raises(ValueError):
+        cycle_edges([0.0], [0.0])
