@@ -49,6 +49,10 @@ cdiv_wire div 0 10f
 * within 0.02%.
 let settle = 2
 let periods = 8
+* The frequency search checks the count over four periods a run. Against eight,
+* the run at typical (2026-12-24) found the same highest frequencies.
+let search_periods = 4
+let measured = 0
 let fcap = 4e9
 
 * Every vector is made here, in the constant plot, because one made after a run
@@ -102,6 +106,10 @@ foreach nn 10 15
   while going
     alterparam fin = $&f
     let tstep = 1/f/50
+    let measured = periods
+    if stage gt 0
+      let measured = search_periods
+    end
 
     * RUN AND COUNT CHECK
     * A run holds one output period more than the edges it measures. The first rising edge of DIV
@@ -114,7 +122,7 @@ foreach nn 10 15
     let trying = 1
     while trying
       reset
-      let tstop = (settle + periods + spare) * $nn / f
+      let tstop = (settle + measured + spare) * $nn / f
       tran $&tstep $&tstop 0 $&tstep
       let half = v(div_dd)[0]/2
       let high = v(div) gt half
@@ -122,7 +130,7 @@ foreach nn 10 15
       let rises = high[1,points-1] * (1 - high[0,points-2])
       let count = floor(mean(rises) * length(rises) + 0.5)
       let trying = 0
-      if count lt settle + periods
+      if count lt settle + measured
         if spare lt 3
           echo $&count rising edges at $&f Hz for N $nn: run again with three periods to spare
           let spare = 3
@@ -131,7 +139,7 @@ foreach nn 10 15
       end
     end
     let ok = 0
-    if count ge settle + periods
+    if count ge settle + measured
       let ok = 1
       let edge = settle
       meas tran tstart when v(div)=$&half rise=$&edge > /dev/null
@@ -139,7 +147,7 @@ foreach nn 10 15
       let tprev = tstart
       let hightime = 0
       let j = 0
-      while j lt periods
+      while j lt measured
         let edge = edge + 1
         meas tran tnext when v(div)=$&half rise=$&edge > /dev/null
         meas tran tdown when v(div)=$&half fall=1 td=$&tprev > /dev/null
@@ -150,7 +158,7 @@ foreach nn 10 15
         let tprev = tnext
         let j = j + 1
       end
-      let ratio = (tprev - first) * f / periods
+      let ratio = (tprev - first) * f / measured
       let duty = 100 * hightime / (tprev - first)
       meas tran idiv avg i(vdiv_dd) from=$&first to=$&tprev > /dev/null
     end

@@ -65,7 +65,9 @@ xhigh ref_source div_source en_source vdd vdd vdd vdd vp_high vmid_high vdd vmid
 
 .option method=trap trtol=1 reltol=1e-4
 .control
-tran 20p 1700n
+* Against 20 ps steps, 50 ps moved every figure by 0.4% or less at typical
+* (by hand, 2026-12-24).
+tran 50p 1700n
 linearize
 
 * WORST EXCURSION, SETTLING AND OFFSET
