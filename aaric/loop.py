@@ -249,9 +249,15 @@ def _oscillator_model(model, ndiv, phase0, div_delay=0.0):
         "cck4 ck4 0 10f",
     ]
     if div_delay:
-        # The divider's delay is a line matched to the model's 100-ohm output and
-        # open at its end, because OpenVAF's absdelay compiles but is wrong.
-        lines.append(f"tdivider div_tap 0 div 0 z0=100 td={div_delay:.6e}")
+        # The divider's delay is a line, because OpenVAF's absdelay compiles but
+        # is wrong. It is matched at both ends, to the model's 100-ohm output and
+        # to a 100-ohm load whose half swing a gain of 2 restores, so that no
+        # wave returns: open at its end, each bend of one end's wave set a
+        # breakpoint at the other a delay later, and these multiplied until runs
+        # stalled on steps of about 1e-17 s (doc/failures/model-line-breakpoints.rst).
+        lines += [f"tdivider div_tap 0 div_far 0 z0=100 td={div_delay:.6e}",
+                  "rdivider_end div_far 0 100",
+                  "ediv div 0 div_far 0 2"]
     return lines + [""]
 
 

@@ -82,5 +82,5 @@ Not run
 -------
 
 The ladder has been run at typical only. The other corners run the last
-settling step (``settle`` bench) and the last transistor step (``loop``
-bench) in CI.
+settling step and the last transistor step in CI, both in the ``loop``
+bench.

@@ -416,3 +416,83 @@ run and the jitter estimate, and recomputed from the clean-clone run of
        benches ``sdm_tb`` and ``integral_tb`` and the logic bench keep every
        case (``doc/failures/logic-modulator-timing.rst``). The routed flow's
        rows are pending.
+
+Fifth review: the logic at its clocks and the model close-out
+-------------------------------------------------------------
+
+One reviewer read the change from 3873d97 to a07a998 (the modulator and
+integral path rebuilt for fout/4, the flow's timing scripts, the PFD and pump
+fitted near zero skew, the common-window agreement fit, the results store, the
+model's probe runs and the retargeted pump fault), and a second ran the loop
+bench at typical and N = 10 and took its records apart cycle by cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - At typical, N = 10 and trim 8 the agreement read 82.6%: the transistor
+       ring held the integer of the open-loop run on ``dco_core`` alone (5)
+       while the word in the whole PLL was 4.32, so it ran one fine code fast
+       until the modulator took the word, and the error fell before the pump
+       acted.
+     - serious
+     - Both rings start on the integer of the word that the whole PLL needs.
+     - Partly. The transistor ring holds the integer of the word in place,
+       with the reference placed against divided edges carried from the
+       open-loop run at the difference of the two codes on the fitted row
+       (``transistor_loop`` and ``OpenLoop.divided`` in ``aaric/loop.py``,
+       with tests; ``doc/failures/loop-start-integer.rst``). The model's ring
+       holds the integer of its own word. The loop bench runs at N = 15 alone
+       in CI, so the rows at typical and N = 10 are not run
+       (``loop_n10`` in ``signoff/pending``).
+   * - 23
+     - Benches shared results through a store (``aaric/shared.py``), so the
+       settle bench's rows and one model run in two printed figures that
+       their own run did not simulate, and the store's key left out
+       ``benches/``.
+     - serious
+     - The store goes; each bench simulates what it prints, with fewer
+       benches: the loop bench prints its own settling run's locked cycles,
+       and one model run a corner fits the blocks once and runs the model at
+       N = 10 and 15.
+     - In place: ``aaric/shared.py``, its tests and the settle bench are
+       removed, ``loop.settle_locked_cycles`` is the settling rows' figure,
+       and the model bench prints the rows of both ratios
+       (``benches/model.py``). The rows and their cost are in the README.
+   * - 24
+     - No planted circuit fault moved a row of the model: pump_trim_bits
+       failed a typical-only models check whose pump keeps fixed weights.
+     - serious
+     - pump_trim_bits fails the bandwidth row at N = 10 on the merged model
+       run (three runs).
+     - The fault's ``fails = "spec:bandwidth_n10"``; its result is in the
+       README's run.
+   * - 25
+     - The models check runs ``pfd_model`` with its defaults (trelease_up
+       491 ps) while the loop model runs each corner's fit (508.7 ps at tt),
+       and the near-zero fit is made at trim 8 alone, where the table runs
+       trims 4 to 10.
+     - serious
+     - The models check takes the corner's fitted PFD and pump settings, and
+       the near-zero fit covers the table's trims.
+     - Pending (``models_check_settings`` in ``signoff/pending``).
+   * - 26
+     - Nothing holds the flow's fout/4 clock (250 MHz) to the measured peak:
+       ``ck4_peak_mhz`` has no row, and the margin is 5 to 10%.
+     - serious
+     - A project row holds the logic bench's and the model's ck4 peak under
+       the SDC's clock, and the twin runs once with trim 15 written.
+     - Pending (``ck4_peak_bound`` in ``signoff/pending``).
+   * - 27
+     - The transistor loop and settling runs hold trim 8, which the table
+       never selects at N = 15 (7 at tt, 10 at ss, 6 at ff).
+     - serious
+     - The transistor and settling runs take the trim from the logic's
+       cp_trim, and the model runs at the same trim.
+     - Pending (``loop_trim`` in ``signoff/pending``).
