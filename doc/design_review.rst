@@ -387,17 +387,19 @@ run and the jitter estimate, and recomputed from the clean-clone run of
        transistor periods than the records need.
      - Partly. The loop's DCO fit measures the fine row over three periods,
        the block benches keep only the records that their figures need, the
-       pump fault runs the models check and the divider fault stops at its
-       miscount, each corner's DCO fit, cell fit and settling run are
-       simulated once for the benches that share them (``aaric/shared.py``,
-       ``tests/test_shared.py``), and the model's phase step is aimed by
-       probe runs. The clean-clone run of bbdacf5 took 48 minutes and 278
-       CPU-minutes on 8 cores, against 51 and 297 in the run of 125c897 and
-       91 and about 482 in that of 5f65515, and is still over 45 and 200
-       (``ci_time`` in ``signoff/pending``). The three transistor loops take
-       about 65 CPU-minutes of it, the behavioural runs at 50 steps a DCO
-       cycle about 55, the DCO fits 25 and the dco bench 35. The README
-       gives the table of each bench.
+       divider fault stops at its miscount, and the model's phase step is
+       aimed by probe runs. Results are no longer shared (row 23): one model
+       run a corner serves both ratios, the settling rows read the loop
+       bench's own run, the behavioural runs other than the phase step take
+       80 ps steps, and the model's divider line no longer stalls runs on its
+       breakpoints (``doc/failures/model-line-breakpoints.rst``). The
+       clean-clone run of fe905a3 took 61 minutes and 320 CPU-minutes on 8
+       cores, at least 160 minutes on 2, on a machine whose unchanged benches
+       ran 18 to 36% slower than in the run of a07a998 (42.2 minutes and 256
+       CPU-minutes for ``signoff run`` alone, with shared results); the pump
+       fault's three model runs (row 24) took 13.7 minutes of it. Over 45
+       minutes and 240 CPU-minutes (``ci_time`` in ``signoff/pending``). The
+       README gives each bench's time, the attempts and what is left.
    * - 21
      - The modulator's path from the fraction through the dithered sum, the
        carry, whole + carry, the clamp and the thermometer to ``fine_en``
@@ -471,8 +473,10 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
      - serious
      - pump_trim_bits fails the bandwidth row at N = 10 on the merged model
        run (three runs).
-     - The fault's ``fails = "spec:bandwidth_n10"``; its result is in the
-       README's run.
+     - The fault's ``fails = "spec:bandwidth_n10"``. In the clean-clone run
+       of fe905a3 the model under the fault read 4.940 MHz at typical against
+       3.005 without it, outside the row's 4 MHz (3.907 at ss_125C_1v71 and
+       1.751 at ff_n40C_1v89), and the fault was caught.
    * - 25
      - The models check runs ``pfd_model`` with its defaults (trelease_up
        491 ps) while the loop model runs each corner's fit (508.7 ps at tt),

@@ -189,19 +189,23 @@ table with the run that made them.
 Cost
 ----
 
-A run of the bench took 9.4 to 13.4 CPU-minutes (``cpu_s``, its own process
-and its child processes) in the clean-clone run of bbdacf5. Its log gives
-each part's ngspice time, a wall time on a machine that the other benches
-shared: 294 to 347 s for the DCO fit, 298 to 369 s for the cell fit with the
-pump's near-zero slice and its behavioural decks (its runs go three side by
-side), 43 to 63 s for the divider's delay, 61 to 99 s for the phase step with
-its probes and 326 to 481 s for the cold start. The DCO fit at a corner's
-target, the cell fit and the settling run are simulated by the first run that
-asks for them in a signoff run and taken by the others (``aaric/shared.py``).
-In the clean-clone run of bbdacf5 the N = 10 run made the cell fit at every
-corner, which the N = 15 run and the ``loop`` bench took, and the ``loop``
-and ``settle`` benches took the N = 15 run's DCO fit. The jitter estimate runs at
-typical and N = 15 alone, beside the cold start.
+A run of the bench took 14.5 to 19.4 CPU-minutes (``cpu_s``, its own process
+and its child processes) and 766 to 993 s of wall time in the clean-clone run
+of fe905a3, on a machine that the other benches shared. Its log gives each
+part's time: 408 to 462 s of ngspice (267 to 305 s of wall time) for the cell
+fit, whose decks go three side by side, 319 to 367 s for each ratio's DCO fit
+with the coarse sweep that the two share, 56 to 102 s for each divider delay,
+73 to 99 s for each phase step with its probes, and 247 to 387 s for each cold
+start. The jitter estimate runs at typical and N = 15 alone, beside the cold
+starts, and took 461 s of ngspice there. The bench simulates everything that it
+prints, and so does the ``loop`` bench, which makes its own DCO fit at N = 15
+and its own cell fit at trim 8, from the pump's near-zero slice, without the
+bit-by-bit pump deck that only the trim table needs.
+
+The divider's delay is a line matched at both ends. Open at its far end, it
+set breakpoints back and forth until one cold start took 959 s in the run of
+0cdd2cc, and one under the pump fault 1831 s
+(``doc/failures/model-line-breakpoints.rst``).
 
 Not modelled
 ------------

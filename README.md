@@ -13,7 +13,7 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit bbdacf5 on 2026-12-24 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which took 48 minutes (2884 s) and ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`, which holds the bare-speed row, the flow's rows and the parts not built yet. The three planted faults were all caught: the inverted search comparison failed the logic bench (126 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the models check's pump charge 144.3% off at typical, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz), and the model rows at N = 10 and 15.
+The figures below come from one run of `.ci/run` on a clean clone of commit fe905a3 on 2026-12-24 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which took 61 minutes (3660 s) and ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`, which holds the bare-speed row, the flow's rows and the parts not built yet. The three planted faults were all caught: the inverted search comparison failed the logic bench (126 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at N = 10 at 4.940 MHz at typical (3.907 at ss_125C_1v71 and 1.751 at ff_n40C_1v89, where the table's trims miss the crossed bits less), and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz), and the model rows at N = 10 and 15, both from one model run a corner. Each bench simulates everything that it prints.
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -34,34 +34,36 @@ The figures below come from one run of `.ci/run` on a clean clone of commit bbda
 | prescaler power (mW) | ≤ 0.5 | – | 0.033 | – | schematic | prescaler |
 | detector zero offset, worse of trims 0 and 15 (ps) | ± 50 | −6.45 | −4.42 | −9.71 | schematic | offset |
 | VMID step for a lone pump pulse or pair (mV) | ≤ 5 | 2.02 | 2.62 | 3.51 | schematic | vmid |
-| closed-loop bandwidth after trim, N = 10 / 15 (MHz) | 1 to 4 | 2.745 / 2.735 | 2.841 / 2.638 | 2.625 / 2.529 | model | model |
-| peaking after trim, N = 10 / 15 (dB) | ≤ 2 | 0.496 / 0.619 | 0.519 / 0.803 | 0.853 / 0.802 | model | model |
-| reset release to lock flag, N = 10 / 15 (us) | ≤ 15 | 11.188 / 11.008 | 11.168 / 12.208 | 11.328 / 10.648 | model | model |
-| integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | – | 4.87 | – | model and .noise, estimate | model |
-| settling run, locked cycles of 125 | ≥ 20 | 112 | 60 | 63 | schematic detector, model DCO and divider | settle |
-| transistor loop, locked cycles of 22 | ≥ 5 | 10 | 10 | 11 | schematic | loop |
-| transistor loop, phase error at the first reference edge that the pump acts on in full (ps) | ≥ 300 | 359.4 | 349.4 | 349.3 | schematic | loop |
-| static phase error (ps) | ± 200 | −9.9 | −1.8 | 8.1 | schematic | loop |
-| worst spur at the reference and its sub-harmonics (dBc) | ≤ −33 | −45.5 | −47.7 | −45.4 | schematic | loop |
+| closed-loop bandwidth after trim, N = 10 / 15 (MHz) | 1 to 4 | 2.521 / 2.551 | 3.005 / 2.453 | 1.947 / 2.512 | model | model |
+| peaking after trim, N = 10 / 15 (dB) | ≤ 2 | 0.520 / 0.547 | 0.542 / 0.829 | 0.872 / 0.769 | model | model |
+| reset release to lock flag, N = 10 / 15 (us) | ≤ 15 | 12.168 / 11.008 | 13.488 / 11.048 | 11.208 / 10.888 | model | model |
+| integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | – | 5.10 | – | model and .noise, estimate | model |
+| settling run, locked cycles of 125 | ≥ 20 | 111 | 67 | 61 | schematic detector, model DCO and divider | loop |
+| transistor loop, locked cycles of 22 | ≥ 5 | 10 | 9 | 12 | schematic | loop |
+| transistor loop, phase error at the first reference edge that the pump acts on in full (ps) | ≥ 300 | 368.3 | 362.1 | 360.9 | schematic | loop |
+| static phase error (ps) | ± 200 | 1.3 | 3.1 | 7.0 | schematic | loop |
+| worst spur at the reference and its sub-harmonics (dBc) | ≤ −33 | −46.0 | −43.9 | −44.6 | schematic | loop |
 | analog blocks and divider at 750 MHz (mW) | ≤ 18 | – | 8.58 | – | schematic | loop |
-| model against transistors, fitted correction a cycle after a phase step (%) | ≤ 20 | 9.2 | 14.5 | 6.0 | model and schematic | loop |
+| model against transistors, fitted correction a cycle after a phase step (%) | ≤ 20 | 7.0 | 9.4 | 11.3 | model and schematic | loop |
 | logic bench, failed checks | 0 | – | 0 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic bench, cases | ≥ 6 | – | 75 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic outputs unknown after reset | 0 | – | 0 | – | RTL | logic |
 | peak of the ring in acquisition, code and VP together (MHz), printed | – | 904.0 | 907.5 | 932.8 | RTL around the twin | logic |
 
-The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the pump's charge near zero skew, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model twice: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The behavioural PFD's early-side releases and UP release are solved at each corner so that, with the pump model, it meets the cell's charge offset on each side of zero skew and its charge at zero skew at trim 8. The pump trims after trim were 4 to 10 by band group (`rtl/aaric_trim_pkg.sv`, regenerated by `make trims` from the model with that fit, before the phase step took its offset from short probe runs) and gave corrections of 0.241 to 0.277 a cycle in the run above. The bandwidth after trim lies 1.529 to 1.841 MHz above the row's 1 MHz and 1.159 to 1.471 MHz below its 4 MHz at the six points:
+The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the pump's charge near zero skew, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model at N = 10 and 15: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The cells are fitted once a corner and the DCO's coarse codes swept once for both ratios; the fine row and the divider's delay are measured at each. The behavioural PFD's early-side releases and UP release are solved at each corner so that, with the pump model, it meets the cell's charge offset on each side of zero skew and its charge at zero skew at trim 8. The pump trims after trim were 4 to 10 by band group (`rtl/aaric_trim_pkg.sv`, regenerated by `make trims` from the model with that fit, before the phase step took its offset from short probe runs) and gave corrections of 0.189 to 0.289 a cycle in the run above. The bandwidth after trim lies 0.947 to 2.005 MHz above the row's 1 MHz and 0.995 to 2.053 MHz below its 4 MHz at the six points:
 
 | Corner, N | bandwidth (MHz) | above 1 MHz | below 4 MHz |
 |---|---|---|---|
-| ss_125C_1v71, 10 | 2.745 | 1.745 | 1.255 |
-| ss_125C_1v71, 15 | 2.735 | 1.735 | 1.265 |
-| tt_027C_1v80, 10 | 2.841 | 1.841 | 1.159 |
-| tt_027C_1v80, 15 | 2.638 | 1.638 | 1.362 |
-| ff_n40C_1v89, 10 | 2.625 | 1.625 | 1.375 |
-| ff_n40C_1v89, 15 | 2.529 | 1.529 | 1.471 |
+| ss_125C_1v71, 10 | 2.521 | 1.521 | 1.479 |
+| ss_125C_1v71, 15 | 2.551 | 1.551 | 1.449 |
+| tt_027C_1v80, 10 | 3.005 | 2.005 | 0.995 |
+| tt_027C_1v80, 15 | 2.453 | 1.453 | 1.547 |
+| ff_n40C_1v89, 10 | 1.947 | 0.947 | 2.053 |
+| ff_n40C_1v89, 15 | 2.512 | 1.512 | 1.488 |
 
-The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.21, fine-code quantization 1.51, bang-bang dither 0.32, pump, resistor and VMID 3.29 and reference 0.51 ps rms. The agreement row compares the model with the loop bench's own transistor run on the same step, both recorded from the fifth reference edge, the first on which the pump acts in full once the logic's manual start has enabled it, and fits both records over one window of error with the transistor record's offset fitted free. The model's step takes its offset from short probe runs to its first pump cycle, so it starts within 15 ps of the transistor run, and it is met at the three corners: the transistor loop corrects 0.230, 0.306 and 0.343 of the error a cycle at ss, tt and ff, and the model 0.211, 0.267 and 0.324. In the run of 125c897, before the probes, the model at ff first started 33 ps short of the transistor run and ran again from its start, and the row read 9.2, 9.0 and 20.4%. Run outside CI at typical and N = 10 (`signoff sim signoff/aaric.toml loop --corner tt_027C_1v80 --at ndiv=10`), the row read 83.3% before the probes (2026-12-23) and 82.6% with them (2026-12-24): the transistor loop corrected 0.615 a cycle and the model 0.337, so the model's loop gain at N = 10 is the cause left there. At ff and N = 10 (`signoff sim` by hand, 2026-12-24, with the probes) the bench failed, because only two cycles of the transistor record, which started at 288 ps, lay in the common window of 44 to 245 ps, too few for the fit. `doc/failures/model-agreement-fast.rst` gives the five attempts.
+At ff_n40C_1v89 and N = 10 the bandwidth read 2.625 MHz in the run of a07a998 (a clean clone run by hand, see CI time below) and 1.947 here (1.744 in the run of 0cdd2cc). The DCO fit there now picks coarse code 16, whose fine row runs 492.09 to 512.95 MHz, where it picked 15 (484.09 to 505.36 MHz), since the coarse codes of both ratios are swept together; the preset word moves from about 7.5 to about 3.8. The phase-step record falls 279, 263, 248, 209 and 120 ps where it fell 290, 239, 199, 137 and 93 ps, and the fit over its first 7 cycles reads 0.189 a cycle against 0.246. Until the modulator takes the word, 4.5 fout/4 cycles (36 ns) after it is launched at N = 10, the ring holds the word's integer, here 0.8 of a fine code (1.7 MHz) slow, which matches a record that falls slowly over its first cycles; this is the bias that depends on the word's fraction in finding 22 of the design review, and the two causes were not run apart (`loop_n10` in `signoff/pending`). The row holds at both picks.
+
+The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.36, fine-code quantization 1.59, bang-bang dither 0.37, pump, resistor and VMID 3.43 and reference 0.49 ps rms. The agreement row compares the model with the loop bench's own transistor run on the same step, both recorded from the fifth reference edge, the first on which the pump acts in full once the logic's manual start has enabled it, and fits both records over one window of error with the transistor record's offset fitted free. Until the modulator takes the word, the transistor ring holds the integer of the word in place, with the reference placed against divided edges carried from the open-loop run (`doc/failures/loop-start-integer.rst`). The model's step takes its offset from short probe runs to its first pump cycle, and the row is met at the three corners: the transistor loop corrects 0.191, 0.249 and 0.312 of the error a cycle at ss, tt and ff, and the model 0.204, 0.228 and 0.280. Run outside CI at typical and N = 10 (`signoff sim signoff/aaric.toml loop --corner tt_027C_1v80 --at ndiv=10`), the row read 83.3% before the probes (2026-12-23) and 82.6% with them (2026-12-24), before the transistor ring held the integer of the word in place; it has not been run there since. At ff and N = 10 (`signoff sim` by hand, 2026-12-24, with the probes) the bench failed, because only two cycles of the transistor record, which started at 288 ps, lay in the common window of 44 to 245 ps, too few for the fit. `doc/failures/model-agreement-fast.rst` gives the five attempts.
 
 The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 14.31 us (14.31 at typical, 13.67 at ss_125C_1v71, 13.45 at ff_n40C_1v89), a new N relocks in 11.0 to 12.9 us, a restart written in lock relocks in 11.7 to 12.8 us, and the band moves one code each way under drift at every corner with no loss of lock.
 
@@ -123,50 +125,121 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 | `make rtl-test` | Icarus unit benches of the integral path and the modulator |
 | `make synth-check` | synthesises `aaric_logic` with Yosys as a check that it is synthesisable (part of `make`) |
 | `make dco-params DCO_RUN=... RUN_NAME=...` | regenerates `rtl/aaric_dco_pkg.sv` and the twin's corners from a dco run at the three corners |
-| `make trims RUN_NAME=...` | runs the `model` bench at the three corners, N = 10 and 15 (about 70 CPU-minutes), and regenerates the trim table `rtl/aaric_trim_pkg.sv` from its fits |
+| `make trims RUN_NAME=...` | runs the `model` bench at the three corners, N = 10 and 15 (about 50 CPU-minutes), and regenerates the trim table `rtl/aaric_trim_pkg.sv` from its fits |
 | `make timing` | takes `aaric_logic` through the kit's stock OpenROAD flow to its clock tree (`flow/config.mk`, `flow/aaric_logic.sdc`) and prints each domain's setup and hold slack with the slow and the fast Liberty (`flow/timing.tcl`); it fails on a negative slack or a group with no path |
 | `make test` | pytest, the unit benches, `make timing`, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make sim` | the transistor loop at typical and its lock transient in `doc/lock_transient.png` |
 | `make bringup` | the bring-up ladder at typical, one block more on transistors at each step (results in `doc/bringup.rst`) |
 | `make plots` | the tuning curves in `doc/tuning_curves.png` and the phase noise by source in `doc/phase_noise.png`, from the runs that `make test` leaves behind |
 
-`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`. In the run above it took 48 minutes on 8 cores (2884 s): 2 minutes to build, test the units and run `make timing`, 42 for the rows (signoff's spec check, 2505 s) and 4.4 for the three planted faults (265 s). `/usr/bin/time` over the whole of `.ci/run` counted 16423 s of user and 264 s of system time in its child processes, 278 CPU-minutes, so a machine of 2 cores would need at least 139 minutes. Both are over the 45 minutes and 200 CPU-minutes that CI must keep (`ci_time` in `signoff/pending`), and the 2-core figure is over the 120 minutes after which a landing is refused. The run of 125c897 took 51 minutes and 297 CPU-minutes, and that of 5f65515 91 minutes and about 482.
+`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`.
 
-- Shared results. The DCO fit at a corner's target, the fit of the PFD, pump and flop cells, and the settling run are simulated once in a signoff run, by the first bench run that asks for them, and taken by the others (`aaric/shared.py`), so the `settle` bench takes the `loop` bench's settling run, and the `loop` bench the `model` bench's fits. A result is kept under a digest of the corner's model header and cell netlist (less their comment lines and N), the project's sources and the values it was made from, in `shared/` of the signoff run's folder, which signoff empties at each run. A run that finds another making the same result waits for it, and the log names the run folder that simulated it. The divider's delay is fitted in each run, at its own N.
-- Rows. signoff starts the runs in the order of the rows. The `loop` bench's three corners started 9, 12 and 15 minutes after the first run, behind the `dco`, `buffer` and `model` runs, and took 24.5 to 27.3 minutes: the settling run beside the open-loop run (6.5 to 8 minutes), then the transistor run of 22 reference periods at 47.6 to 54.6 s a period, the machine running 13 processes on its 8 cores, and the model's phase step. The last ended 42 minutes after the first run, with the rows.
-- Faults. Each runs the shortest bench that shows it. The divider deck runs N = 10 first and stops when a ratio miscounts at 750 MHz, so the divider's fault takes one ratio run at each corner in place of both frequency searches.
+### CI time
 
-Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes (ngspice, Icarus and the compilers); in the run of 125c897 it held the child processes alone. A result that one run simulates for others counts in that run. The decks run one ngspice thread each, so their time is the span from the start of the run to its log, read from the run folder's files; that is an upper bound, since the machine was shared.
+In the run above `.ci/run` took 61 minutes on 8 cores (3660 s): about 2 minutes to build, test the units and run `make timing`, 45.2 for the rows (signoff's spec check, 2713 s) and 13.7 for the three planted faults (820 s). `/usr/bin/time` over the whole of `.ci/run` counted 18876 s of user and 321 s of system time in its child processes, 320 CPU-minutes, so a machine of 2 cores would need at least 160 minutes. Both are over the 45 minutes and 240 CPU-minutes that CI must keep (200 is the aim), and the 2-core figure is over the 120 minutes after which a landing is refused, so `ci_time` stays in `signoff/pending`. On 8 cores the run is inside the 120 minutes.
 
-| Bench | Runs in CI | CPU-minutes, all runs | Run of 125c897 | Source of the time |
-|---|---|---|---|---|
-| loop | 3 | 87.5 | 93.7 | `cpu_s` |
-| model | 6 | 66.5 | 66.3 | `cpu_s` |
-| dco | 3 | 34.9 | 30.6 | `cpu_s` (50 steps a DCO cycle) |
-| buffer | 11 (typical and 10 samples) | 19.9 | 18.4 | `cpu_s` |
-| divider | 3 | 19.5 | 18.5 | run span |
-| vmid | 3 | 11.8 | 10.4 | run span |
-| models_check, dco_sizing | 1 each | 8.4 | 7.7 | `cpu_s` |
-| logic | 1 | 6.1 | 5.5 | `cpu_s` |
-| prescaler | 3 | 4.9 | 4.2 | run span |
-| offset | 3 | 3.4 | 3.1 | `cpu_s` |
-| settle | 3 | 0.1 | 19.2 | `cpu_s` (the settling runs count in `loop`) |
-| faults: divider 3 runs, models check 1, logic 1 | | 6.9 | 10.5 | run span |
-| build, pytest, unit benches, `make timing`, and what the run spans leave out | | about 8 | about 9 | the whole less the rows above |
-| whole `.ci/run` | | 278.1 | 297.2 | `/usr/bin/time` |
+The machine ran slower than in the run of a07a998, a clean clone of that commit run by hand earlier on 2026-12-24 (`signoff run` alone, 42.2 minutes and 256 CPU-minutes, with results shared between benches): the benches that did not change since took 18 to 36% more CPU time (`dco` 24%, `buffer` 30%, `models_check` 32%, `offset` 36%, `dco_sizing` 18%), and a reference deck, one ngspice run of a DCO row sweep on one thread, took 74.6 s just after this run's rows against 56 to 89 s at other times of that day. A bench alone runs faster than beside seven others: the model bench at typical took 1054 s of CPU time alone (`signoff sim`, 2026-12-24) and 1164 s in the run above.
 
-The results shared above no longer repeat about 4300 s of ngspice time (two DCO fits, two cell fits and one settling run a corner, as their logs timed them in the run of 125c897), yet the whole fell by only 19 CPU-minutes. The benches that did not change took 5 to 14% more CPU time than in the run of 125c897 (`dco` 14%, `vmid` 13%, `logic` 11%, `buffer` 8%, `divider` 5%), and their `cpu_s` now holds their own Python too. The same runs also took longer: the typical loop's settling, open-loop and transistor runs took 462, 495 and 1146 s of wall time against 404, 442 and 1008 s, with 13 processes on the 8 cores, and 847 to 956 s for the transistor run in runs of the bench by hand with fewer beside it (`signoff sim`, 2026-12-24). Eight copies of one buffer run side by side took 93 to 109 s of CPU time each, against 92 s alone (by hand, 2026-12-24). What was cut in all, with no row, corner, sample or fault removed and the 50 steps a cycle kept:
+- Rows. signoff starts the runs in the order of the rows. The `loop` bench's three corners started 8 to 10 minutes after the first run, behind the `dco`, `buffer` and `model` runs, and took 1957 to 2127 s: the DCO fit at N = 15, then the settling run beside the open-loop run and the cell fit (364 to 414 s), then the transistor run of 22 reference periods at 58.6 to 67.2 s a period (1289 to 1478 s) with the model's phase step beside it. The last ended 45 minutes after the first run, with the rows.
+- Faults. A fault reruns its row at every corner, with the cores shared among the faults. The pump fault's three model runs went two at a time (448 and 508 s, then 370 s at ff_n40C_1v89), 818 s in all; the divider's fault took 105 s and the logic's 140 s.
 
-- the loop's DCO fit measures the fine row over three periods in place of six (144 against 238 s at typical, the same model to 0.1%);
-- the divider and prescaler decks keep one spare output period and rerun only a run that starts late, and the divider settles on two DIV edges;
-- the buffer's duty window holds 12 cycles, the vmid deck's events come 300 ns sooner, and `dco_sizing` drops two timing runs that no row read;
-- the pump fault runs the models check, and the divider fault stops at its miscount;
-- the DCO fit, the cell fit and the settling run are simulated once a corner, as above;
-- the model's phase step is aimed by probe runs of 110 ns in place of a second whole run of 1.6 us.
+Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes (ngspice, Icarus and the compilers). The decks run one ngspice thread each, so their time is the span from the start of the run to its log, read from the run folder's files, an upper bound on a shared machine; the rows below add to 327 CPU-minutes against the 320 that `/usr/bin/time` counted. The wall time is that of the bench's longest run in the run above, and each time-out is at least twice it.
 
-Tried and not kept: ngspice sets trtol to 1 for the whole circuit once it holds an XSPICE device, where the other benches run at its default of 7. With `set xtrtol=7` the open-loop run took 40% less time, but in a run of the loop bench at typical by hand (`signoff sim`, 2026-12-24) the transistor loop's fitted correction read 0.243 and the model's 0.242, against 0.284 and 0.261 at trtol 1 in the run of 125c897, so the loop keeps trtol at 1.
+| Bench | Runs in CI | CPU-minutes | Run of a07a998 | Longest run (s) | Time-out (min) | Source of the time |
+|---|---|---|---|---|---|---|
+| loop | 3 | 103.0 | 82.2 | 2127 | 90 | `cpu_s` |
+| model | 3 (6 in the run of a07a998) | 49.6 | 66.4 | 993 | 50 | `cpu_s` |
+| dco | 3 | 41.1 | 33.1 | 833 | 40 | `cpu_s` |
+| buffer | 11 (typical and 10 samples) | 24.1 | 18.6 | 380 | 30 | `cpu_s` |
+| divider | 3 | 21.5 | 15.9 | 497 | 30 | run span |
+| vmid | 3 | 6.6 | 10.7 | 136 | 30 | run span |
+| models_check | 1 | 6.6 | 5.0 | 254 | 30 | `cpu_s` |
+| logic | 1 | 5.7 | 5.4 | 138 | 30 | `cpu_s` |
+| prescaler | 3 | 5.0 | 4.2 | 113 | 30 | run span |
+| dco_sizing | 1 | 4.0 | 3.4 | 248 | 30 | `cpu_s` |
+| offset | 3 | 3.8 | 2.8 | 83 | 30 | `cpu_s` |
+| settle | removed | – | 0.1 | – | – | its rows read the `loop` bench's own settling run |
+| faults: pump (3 model runs), logic, divider (3 runs) | | 45.1, 7.8, 2.8 | 3.7 (models check), 5.9, 1.2 | 508 | as their benches | `cpu_s`, run span |
+| whole `.ci/run` | | 320.0 | 256 (`signoff run` alone) | 3660 | | `/usr/bin/time` |
 
-What is left cannot come under 200 CPU-minutes under the same rules: the three transistor loops run 27 reference periods each (the open-loop run to the fifth edge and the 22 of the closed run, which its step response, lock count and 12-period spur window need), about 65 CPU-minutes in the run above (their runs' wall time scaled by the bench's CPU time over its wall time, 0.83), the six cold starts and phase steps and three settling runs at 50 steps a DCO cycle about 55 more, the six DCO fits about 25, and the sweeps of the `dco` bench (about 100 codes a corner on the whole matrix) 35, with the buffer's eleven runs, the divider's searches and the vmid events about 50 beside them. Each ngspice run of `dco_core` holds about 1.34 GB (read by hand on a code sweep, 2026-12-23), and the whole PLL 1.57 GB. Four loop runs beside six model runs and other sweeps ran the machine's 23 GB out by hand on 2026-12-23, and ngspice was killed; the memory in use over the CI run was not read.
+The `loop` bench now makes its own DCO fit and cell fit at each corner, which the `model` bench's runs made for it before, and the pump's fault runs the model at every corner where it ran the models check, as finding 24 of the design review asks; the `model` bench runs the model at both ratios from one fit a corner. Scaled by the reference deck's fastest reading of that day (56 s against 74.6 s), the same work would take about 240 CPU-minutes, at the limit and over the aim of 200. What is left cannot come under 240 CPU-minutes on this machine under the same rules: the three transistor loops run 27 reference periods each (the open-loop run to the fifth edge and the 22 of the closed run, which its step response, lock count and 12-period spur window need), about 69 CPU-minutes of the `loop` bench's 103 (their wall times, on one thread each), its fits, settling, open-loop and model runs about 34 more, the model and its fault 95, the sweeps of the `dco` bench (about 80 codes a corner on the whole matrix) 41, and the buffer's eleven runs and the decks 57 beside them. Each ngspice run of `dco_core` holds about 1.34 GB and the whole PLL 1.57 GB; the largest process of the run above held 1.58 GB.
+
+The attempts, each a clean clone on 8 cores: 125c897, 51 minutes and 297 CPU-minutes; bbdacf5, with results shared between benches, 48 and 278; c1cbbb5, with the store removed and ngspice's device bypass, 50.6 and 285, failed at ff_n40C_1v89 in the model bench; 0cdd2cc, rows in 47.3 minutes, then a fault run stalled on the divider line's breakpoints and the run was stopped 27 minutes into the faults; fe905a3, the run above.
+
+What changed against the run of a07a998, with no row, corner, sample or fault removed:
+
+- No results are shared. `aaric/shared.py` and the `settle` bench are gone: the settling rows read the `loop` bench's own settling run (`loop.settle_locked_cycles`), and the model rows of both ratios come from one `model` run a corner, which fits the cells once, sweeps the DCO's coarse codes once for both targets, fits the divider's delay at each N, and runs the model at N = 10 and 15 side by side. The `loop` bench makes its own DCO fit at N = 15 and its own cell fit at trim 8, from the pump's near-zero slice, without the bit-by-bit pump deck that only the model's trim table needs.
+- The model's cold starts and the settling runs take a time step of 80 ps (50 a cycle of fout/4 at the flow's 250 MHz ck4 clock); the phase steps, whose fitted correction sets the bandwidth rows and the agreement, keep 50 steps a DCO cycle (`doc/loop_model.rst`). The model's ring makes no waveform at fout: its edges are the whole cycles of its phase.
+- The open-loop run stops at 45 ns, and where the word's integer in place differs from the open-loop run's, the reference is placed against divided edges carried from that run rather than from a second open-loop run (`doc/failures/loop-start-integer.rst`).
+- The divider deck's frequency searches count 4 periods a run (its 750 MHz figures keep 8), and the vmid deck steps 50 ps where it stepped 20.
+- The model's divider delay line is matched at both ends. Open at its end, it multiplied ngspice's breakpoints until runs stalled on steps of 1e-17 s: a cold start at ff, N = 10 took 959 s in the run of 0cdd2cc, and one under the pump fault 1831 s (`doc/failures/model-line-breakpoints.rst`).
+- ngspice's device bypass (`options = "bypass=1"`), tried in the run of c1cbbb5, is not used: it cut the benches' time by 11 to 20% but bent the pump's charge at ff_n40C_1v89, and the model bench failed there.
+
+Tried and not kept (each by hand with `signoff sim` or on a bench's own decks, 2026-12-23 and 2026-12-24):
+
+- `set xtrtol=7` in the transistor decks: the closed run took 35% less time, but the static error read 53 ps, the spur −39.5 dBc and the frequency in place 1.7 MHz lower at typical.
+- The buffer at 50 time steps a cycle read the duty 0.03 to 0.09 points low, and 100 steps saved no time, so it keeps 150.
+- The dco bench at one ring cycle a code read the fine span 3.9% and every cell on 0.4% high.
+- Softer ck4 edges in the DCO model saved 11% and raised the settled phase noise; a model step of 160 ps read a settled rms error of 18.8 ps.
+- No RC on the enable lines saved no time.
+- ngspice's Sparse solver for the behavioural decks stalled as KLU did on the pump fault's cold start, and a line with breakpoint thresholds of 10 (`rel=10 abs=10`) moved the phase step's record by up to 11 ps a cycle.
+
+The figures of every row in the run of a07a998 and in the run above, side by side (the values that `signoff` wrote to `build/signoff/aaric/spec/values.csv`; a range is that of the buffer's 10 samples or of the offset's two trims):
+
+| Row | ss_125C_1v71, a07a998 / fe905a3 | tt_027C_1v80, a07a998 / fe905a3 | ff_n40C_1v89, a07a998 / fe905a3 |
+|---|---|---|---|
+| dco_low | 187.0 / 187.0 | 261.66 / 261.66 | 360.45 / 360.45 |
+| dco_high | 1237.66 / 1237.66 | 1669.68 / 1669.68 | 2280.63 / 2280.63 |
+| fine_span | 1.982 / 1.982 | 2.111 / 2.111 | 2.237 / 2.237 |
+| duty | – | 49.728 to 51.003 / 49.728 to 51.003 | – |
+| bandwidth_n10 | 2.745 / 2.521 | 2.841 / 3.005 | 2.625 / 1.947 |
+| bandwidth_n15 | 2.735 / 2.551 | 2.638 / 2.453 | 2.529 / 2.512 |
+| peaking_n10 | 0.496 / 0.52 | 0.519 / 0.542 | 0.853 / 0.872 |
+| peaking_n15 | 0.619 / 0.547 | 0.803 / 0.829 | 0.802 / 0.769 |
+| lock_time_n10 | 11.188 / 12.168 | 11.168 / 13.488 | 11.328 / 11.208 |
+| lock_time_n15 | 11.008 / 11.008 | 12.208 / 11.048 | 10.648 / 10.888 |
+| jitter | – | 4.87 / 5.1 | – |
+| jitter_stretch | – | 4.87 / 5.1 | – |
+| lock_typical | – | 10.0 / 9.0 | – |
+| lock_corners | 10.0 / 10.0 | 10.0 / 9.0 | 11.0 / 12.0 |
+| lock_start | 359.4 / 368.3 | 349.4 / 362.1 | 349.3 / 360.9 |
+| settle_corners | 112.0 / 111.0 | 60.0 / 67.0 | 63.0 / 61.0 |
+| spur | -45.5 / -46.0 | -47.7 / -43.9 | -45.4 / -44.6 |
+| static_error | -9.9 / 1.3 | -1.8 / 3.1 | 8.1 / 7.0 |
+| power | – | 8.581 / 8.583 | – |
+| agreement | 9.2 / 7.0 | 14.5 / 9.4 | 6.0 / 11.3 |
+| logic_bench | – | 0.0 / 0.0 | – |
+| logic_cases | – | 75.0 / 75.0 | – |
+| logic_reset | – | 0.0 / 0.0 | – |
+| dco_step | 4.511 / 4.511 | 6.312 / 6.312 | 9.038 / 9.038 |
+| dco_kdp | – | 0.4203 / 0.4203 | – |
+| dco_power | – | 7.636 / 7.636 | – |
+| div_ratio_n10 | 10.0 / 10.0 | 10.0 / 10.0 | 10.0 / 10.0 |
+| div_ratio_n15 | 15.0 / 15.0 | 15.0 / 15.0 | 15.0 / 15.0 |
+| div_duty | 46.5779 / 46.5779 | 46.66 / 46.66 | 46.6588 / 46.6588 |
+| div_fmax | 1.54167 / 1.54167 | 1.53125 / 1.53125 | 1.6 / 1.6 |
+| div_power | – | 0.0746697 / 0.0746697 | – |
+| presc_ratio | 4.0 / 4.0 | 4.0 / 4.0 | 4.0 / 4.0 |
+| presc_ratio_top | 4.0 / 4.0 | 4.0 / 4.0 | 4.0 / 4.0 |
+| presc_duty | 49.9408 / 49.9408 | 50.0441 / 50.0441 | 50.0159 / 50.0159 |
+| presc_duty_top | 49.8637 / 49.8637 | 50.1122 / 50.1122 | 50.0362 / 50.0362 |
+| presc_fmax | 2.54167 / 2.54167 | 2.3125 / 2.3125 | 2.275 / 2.275 |
+| presc_power | – | 0.0326364 / 0.0326364 | – |
+| buffer_power | – | 0.2144 / 0.2144 | – |
+| offset | -6.45 to -0.07 / -6.45 to -0.07 | -4.42 to -4.05 / -4.42 to -4.05 | -9.71 to -4.89 / -9.71 to -4.89 |
+| vmid_step | 2.02453 / 2.0171 | 2.62111 / 2.61473 | 3.50527 / 3.49447 |
+| vmid_enable | 0.540098 / 0.541001 | 0.533159 / 0.535446 | 0.588916 / 0.576274 |
+| vmid_settle | 2.2 / 2.2 | 2.12 / 2.1 | 1.94 / 1.95 |
+| vmid_enable_settle | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| pump_model_charge | – | -4.21 / -4.21 | – |
+| pfd_model_charge | – | -3.42 / -3.42 | – |
+| bias_model_charge | – | -0.25 / -0.25 | – |
+| chain_charge | – | 5.13 / 5.13 | – |
+| reset_pulse | – | 9.65 / 9.65 | – |
+| flop_decision | – | 1.0 / 1.0 | – |
+| dco_bare_high | 1435.3 / 1435.3 | – | – |
+
+The rows of the block benches read the same, and the vmid deck, whose step went from 20 to 50 ps, within 2.2%. The transistor loop's rows moved with its start: the ring now holds the integer of the word in place until the modulator takes the word, so its locked cycles, spur (−47.7 to −43.9 dBc at typical), static error and agreement read otherwise, each still within its row. The model's rows moved with its numerics (one DCO sweep for both ratios, 80 ps steps in the cold start, the matched divider line): the bandwidth by −8 to +6% at five points and by −26% at ff_n40C_1v89 and N = 10 (2.625 to 1.947 MHz), where the DCO fit now picks another coarse code (see Results above), the peaking by at most 0.07 dB, and the lock time by −1.2 to +2.3 us, in steps of the lock watch's 64-cycle window (1.28 us). Two of these lie outside the spread of the earlier runs, whose lock times at one point differed by 1.1 us (12.208 and 11.108 us at typical and N = 15 in the runs of a07a998 and 0cdd2cc): the bandwidth at ff_n40C_1v89 and N = 10, and the lock time at typical and N = 10 (11.168 to 13.488 us, 12.268 in the run of 0cdd2cc), so not every figure stayed within the old spread. Every row that was met before is met.
 
 ## Layout
 
