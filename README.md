@@ -136,7 +136,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 
 ### CI time
 
-In the run above `.ci/run` took 61 minutes on 8 cores (3660 s): about 2 minutes to build, test the units and run `make timing`, 45.2 for the rows (signoff's spec check, 2713 s) and 13.7 for the three planted faults (820 s). `/usr/bin/time` over the whole of `.ci/run` counted 18876 s of user and 321 s of system time in its child processes, 320 CPU-minutes, so a machine of 2 cores would need at least 160 minutes. Both are over the 45 minutes and 240 CPU-minutes that CI must keep (200 is the aim), and the 2-core figure is over the 120 minutes after which a landing is refused, so `ci_time` stays in `signoff/pending`. On 8 cores the run is inside the 120 minutes.
+In the run above `.ci/run` took 61 minutes on 8 cores (3660 s): about 2 minutes to build, test the units and run `make timing`, 45.2 for the rows (signoff's spec check, 2713 s) and 13.7 for the three planted faults (820 s). `/usr/bin/time` over the whole of `.ci/run` counted 18876 s of user and 321 s of system time in its child processes, 320 CPU-minutes, so a machine of 2 cores would need at least 160 minutes. Both are over the 45 minutes and 240 CPU-minutes that CI must keep (200 is the aim), and the 2-core figure is over the 120 minutes after which a landing is refused, so `ci_time` stays in `signoff/pending`. On 8 cores the run is inside the 120 minutes. A second clean clone, of b44666c, which differs from fe905a3 in the documents and `signoff/pending` alone, ran `.ci/run` once more at the end (2026-12-24, 22:52 to 23:44) with every figure the same: it took 51.8 minutes (3108 s; rows 2184 s, faults 797 s) and 265 CPU-minutes (15623 s of user and 268 s of system time), so at least 132 minutes on 2 cores, also over 45 and 240, and ended in SIGNOFF OPEN with all three faults caught. Its longest runs (loop 1754 s, model 784, dco 711, divider 400, buffer 318) lie inside half of each time-out as well. The tables below are from the run of fe905a3.
 
 The machine ran slower than in the run of a07a998, a clean clone of that commit run by hand earlier on 2026-12-24 (`signoff run` alone, 42.2 minutes and 256 CPU-minutes, with results shared between benches): the benches that did not change since took 18 to 36% more CPU time (`dco` 24%, `buffer` 30%, `models_check` 32%, `offset` 36%, `dco_sizing` 18%), and a reference deck, one ngspice run of a DCO row sweep on one thread, took 74.6 s just after this run's rows against 56 to 89 s at other times of that day. A bench alone runs faster than beside seven others: the model bench at typical took 1054 s of CPU time alone (`signoff sim`, 2026-12-24) and 1164 s in the run above.
 
