@@ -25,7 +25,7 @@ WINDOW_BEFORE = 3e-9
 FORCED = 10e-6                         # into VP of the disabled pump
 
 # PUMP NEAR ZERO SKEW
-NEAR_TRIM = 8                          # the transistor loop's trim
+NEAR_TRIM = 8                          # the near-zero slice's trim in the model bench, mid-range
 # DIV reaches the pins 34 to 59 ps after REF over the corners, so these put at
 # least two skews within 60 ps of zero on either side at every corner.
 NEAR_SKEWS = np.array([-90, -70, -50, -30, -10, 10]) * 1e-12
@@ -324,20 +324,21 @@ def _control(data, stop, step, vectors, options="method=trap trtol=1 reltol=1e-4
     ]
 
 
-def pump_deck(header, netlist, vdd, trims=PUMP_TRIMS, skews=PUMP_SKEWS, models=None, data="pump.txt", step=100e-12):
+def pump_deck(header, netlist, vdd, trims=PUMP_TRIMS, skews=PUMP_SKEWS, models=None, data="pump.txt", step=100e-12,
+              near_trim=NEAR_TRIM):
     """One detector slice a trim, each driven through the same skews.
 
     With models, a list of (pfd parameters, pump parameters), each pair is a
-    slice of the behavioural PFD, pump and bias at trim NEAR_TRIM instead.
+    slice of the behavioural PFD, pump and bias at trim near_trim instead.
     """
     schedule = [0.0] * PUMP_LEAD + list(skews)
     first = PUMP_PERIOD / 2
     stop = first + len(schedule) * PUMP_PERIOD
     slices = ([(f"t{trim}", trim, "pfd", "chargepump", "bias", "") for trim in trims] if models is None else
-              [(f"m{k}", NEAR_TRIM, f"pfd_model {pfd}", "pump_model", "bias_model", pump)
+              [(f"m{k}", near_trim, f"pfd_model {pfd}", "pump_model", "bias_model", pump)
                for k, (pfd, pump) in enumerate(models)])
     title = (f"trims {', '.join(map(str, trims))}" if models is None
-             else f"behavioural blocks at trim {NEAR_TRIM}")
+             else f"behavioural blocks at trim {near_trim}")
     extra = [ROOT / "model" / "blocks.spice"] if models is not None else []
     lines = _deck_head(f"pump of AARIC, charge a cycle against skew, {title}", header, netlist, extra)
     lines += [
@@ -551,8 +552,8 @@ class BlockFit:
     tflip_bracket: tuple        # s, skews last early and first late
     div_delay: float            # s, ring tap to DIV
     div_spread: float           # s, delay at the slower check ring less div_delay
-    near: NearZero              # transistor PFD and pump at NEAR_TRIM
-    model_near: NearZero        # pfd_model and pump_model at NEAR_TRIM with pfd_setting
+    near: NearZero              # transistor PFD and pump at the near-zero trim
+    model_near: NearZero        # pfd_model and pump_model at the near-zero trim with pfd_setting
     pfd_setting: tuple          # s, pfd_model's tearly_up, tearly_dn and trelease_up
     seconds: float              # ngspice time, all runs added
     wall: float                 # s, from first run to last
@@ -645,21 +646,21 @@ def _near_skews():
     return np.concatenate([PUMP_SKEWS, NEAR_SKEWS])
 
 
-def _pump_near_zero(header, netlist, folder, vdd):
-    """Transistor slice at NEAR_TRIM over the pump's skews and those near zero, with the filter resistance."""
+def _pump_near_zero(header, netlist, folder, vdd, trim=NEAR_TRIM):
+    """Transistor slice at one trim over the pump's skews and those near zero, with the filter resistance."""
     skews = _near_skews()
-    text, vectors, first, stop = pump_deck(header, netlist, vdd, trims=(NEAR_TRIM,), skews=skews, data="near.txt")
+    text, vectors, first, stop = pump_deck(header, netlist, vdd, trims=(trim,), skews=skews, data="near.txt")
     wave, seconds = simulate(folder, "near", text, vectors, stop)
-    rz, cycles = measure_pump(wave, vdd, first, slices={NEAR_TRIM: f"t{NEAR_TRIM}"}, count=skews.size)
-    return cycles[NEAR_TRIM], rz, seconds
+    rz, cycles = measure_pump(wave, vdd, first, slices={trim: f"t{trim}"}, count=skews.size)
+    return cycles[trim], rz, seconds
 
 
-def _model_near_zero(header, netlist, folder, vdd, pump, releases, name):
+def _model_near_zero(header, netlist, folder, vdd, pump, releases, name, trim=NEAR_TRIM):
     """Behavioural slices over the same skews, one for each setting of the PFD model."""
     skews = _near_skews()
     models = [(pfd_parameters(*setting), pump) for setting in releases]
     text, vectors, first, stop = pump_deck(header, netlist, vdd, skews=skews, models=models, data=f"{name}.txt",
-                                           step=PFD_STEP)
+                                           step=PFD_STEP, near_trim=trim)
     wave, seconds = simulate(folder, name, text, vectors, stop)
     _, cycles = measure_pump(wave, vdd, first, slices={k: f"m{k}" for k in range(len(models))}, count=skews.size)
     return [cycles[k] for k in range(len(models))], seconds
@@ -672,7 +673,7 @@ def _describe(fit):
             f"at {fit.centre * 1e12:+.1f} ps")
 
 
-def fit_cells(header, netlist, folder, vdd, log=print, bits=True):
+def fit_cells(header, netlist, folder, vdd, log=print, bits=True, near_trim=NEAR_TRIM):
     """Fit pump_model, pfd_model and bbpd_model to the transistor cells at one corner.
 
     header and netlist are the corner's model header and cell netlist, as
@@ -682,9 +683,10 @@ def fit_cells(header, netlist, folder, vdd, log=print, bits=True):
     its deck. The divider's delay is not fitted here, so it reads NaN until
     fit_divider gives it.
 
-    With bits False the pump deck of every trim bit is not run, and the pump
-    model carries the currents of the near-zero slice at NEAR_TRIM at every
-    trim, for a run that uses that trim alone.
+    The near-zero slice and the PFD model's runs are at near_trim. With bits
+    False the pump deck of every trim bit is not run, and the pump model
+    carries the currents of the near-zero slice at near_trim at every trim,
+    for a run that uses that trim alone.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -699,7 +701,7 @@ def fit_cells(header, netlist, folder, vdd, log=print, bits=True):
     with ThreadPoolExecutor(max_workers=3) as pool:
         pumping = (pool.submit(simulate, folder / "pump", "pump", pump_text, pump_vectors, pump_stop)
                    if bits else None)
-        nearing = pool.submit(_pump_near_zero, header, netlist, folder / "near", vdd)
+        nearing = pool.submit(_pump_near_zero, header, netlist, folder / "near", vdd, near_trim)
         flopping = pool.submit(_flop, header, netlist, folder, vdd, say)
         (tflip, lo, hi), flop_seconds = flopping.result()
         pump_wave, pump_seconds = pumping.result() if bits else (None, 0.0)
@@ -712,7 +714,7 @@ def fit_cells(header, netlist, folder, vdd, log=print, bits=True):
             rz, cycles = measure_pump(pump_wave, vdd, pump_first)
         else:
             rz, cycles = near_rz, {}
-        iup, idn = {NEAR_TRIM: near.iup}, {NEAR_TRIM: near.idn}
+        iup, idn = {near_trim: near.iup}, {near_trim: near.idn}
         for trim, (skews, charges) in cycles.items():
             iup[trim], idn[trim] = pump_currents(skews, charges)
         iup0, wup = bit_weights(iup) if bits else (near.iup, (0.0,) * BITS)
@@ -732,7 +734,8 @@ def fit_cells(header, netlist, folder, vdd, log=print, bits=True):
     try:
         settings = [PFD_DEFAULT] + [tuple(value + PFD_PROBE * (k == j) for j, value in enumerate(PFD_DEFAULT))
                                     for k in range(len(PFD_DEFAULT))]
-        records, spent = _model_near_zero(header, netlist, model_folder, vdd, pump, settings, "pfd_model_lines")
+        records, spent = _model_near_zero(header, netlist, model_folder, vdd, pump, settings, "pfd_model_lines",
+                                          near_trim)
         model_seconds += spent
         fits = [near_zero(*record) for record in records]
         slopes = charge_slopes(*fits)
@@ -740,7 +743,7 @@ def fit_cells(header, netlist, folder, vdd, log=print, bits=True):
         for attempt in range(PFD_PASSES):
             setting = pfd_settings(slopes, model_near, near, setting)
             records, spent = _model_near_zero(header, netlist, model_folder, vdd, pump, [setting],
-                                              f"pfd_model_check{attempt}")
+                                              f"pfd_model_check{attempt}", near_trim)
             model_seconds += spent
             model_near = near_zero(*records[0])
     except (ValueError, KeyError) as error:
@@ -761,15 +764,15 @@ def fit_cells(header, netlist, folder, vdd, log=print, bits=True):
                 + ", ".join(f"{w * 1e6:.2f}" for w in weights)
                 + f" uA; trim 15 {result.additivity(side.lower()):+.2f}% from the sum of its bits")
     else:
-        say(f"pump at trim {NEAR_TRIM} alone, from the near-zero slice: UP {near.iup * 1e6:.2f} uA, "
+        say(f"pump at trim {near_trim} alone, from the near-zero slice: UP {near.iup * 1e6:.2f} uA, "
             f"DN {near.idn * 1e6:.2f} uA at every trim")
     say(f"filter resistance, schematic: {rz:.1f} ohm ({pump_seconds if bits else near_seconds:.0f} s)")
-    say(f"pump near zero skew at trim {NEAR_TRIM}, schematic: {_describe(near)}; charge "
+    say(f"pump near zero skew at trim {near_trim}, schematic: {_describe(near)}; charge "
         + ", ".join(f"{q * 1e15:.2f} fC at {s * 1e12:.0f} ps" for s, q in zip(near_skews, near_charges))
         + f" ({near_seconds:.0f} s)")
     say(f"pfd_model early releases {setting[0] * 1e12:.2f} ps (UP) and {setting[1] * 1e12:.2f} ps (DN), UP release "
         f"{setting[2] * 1e12:.2f} ps; "
-        f"behavioural PFD and pump at trim {NEAR_TRIM}: {_describe(model_near)}; charge "
+        f"behavioural PFD and pump at trim {near_trim}: {_describe(model_near)}; charge "
         + ", ".join(f"{q * 1e15:.2f} fC at {s * 1e12:.0f} ps" for s, q in zip(*records[0]))
         + f" ({model_seconds:.0f} s)")
     say(f"flop, schematic: flips at a DIV lag of {tflip * 1e12:.2f} ps (early at {lo * 1e12:.2f}, "

@@ -172,11 +172,14 @@ def logic_deck(vvp, cells, source_r=1e3, load_c=2e-15, bridge_delay=20e-12, edge
     lines_in = [f"d_fe{k}" for k in range(FINE_CELLS)] + [f"d_ce{k}" for k in range(cells)]
     lines_in += [f"d_{name}" for name in CONTROL] + ["d_lock"]
     lines_out = [name[2:] + "_s" for name in lines_in]
-    # One dac_bridge of about 200 ports or more fails in ngspice with a negative
-    # realloc, so the lines go through bridges of 32.
-    for first in range(0, len(lines_in), 32):
-        lines.append(f"alogic_out{first // 32} [{' '.join(lines_in[first:first + 32])}] "
-                     f"[{' '.join(lines_out[first:first + 32])}] logic_out")
+    # One bridge a line. A code model keeps a partial of every output against
+    # every input and clears them all at each iteration, so bridges of 32 lines
+    # took a fifth of the load time of a cold start's first 3 us, and 5% of a
+    # whole cold start; one bridge of about 200 ports or more fails in ngspice
+    # with a negative realloc. Split, a cold start wrote the same waveforms to
+    # the last digit (by hand on 2026-12-25).
+    for line_in, line_out in zip(lines_in, lines_out):
+        lines.append(f"alogic_{line_out} [{line_in}] [{line_out}] logic_out")
     lines.append(f".model logic_out dac_bridge out_low=0 out_high={{vdd}} "
                  f"t_rise={edge:g} t_fall={edge:g}")
     for name in lines_out:

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -18,7 +19,6 @@ REF_EDGE = 10e-9            # first reference edge
 LAUNCH_EDGE = 5
 PUMP_EDGE = 5
 LOGIC_DELAY = 300e-12       # d_cosim output delay, register and line driver
-PUMP_TRIM = 8               # mid-range, until the trim table sets it by band
 STEP = 370e-12              # divided edge after the reference edge that the pump first acts on
 # The logic raises cp_en 300 ps after its fourth reference edge, within that
 # edge's UP pulse, so the pump acts on the rest of it and takes part of the
@@ -455,7 +455,8 @@ def ring_step(env):
 
 
 def _settling_run(env, sweeps, folder, osdi, microseconds, offset=400e-12, fine_offset=1.0, models=(),
-                  gear=0, trim=PUMP_TRIM, detector=None, div_delay=0.0, word=None, step=MODEL_STEP):
+                  gear=0, trim=None, detector=None, div_delay=0.0, word=None, step=MODEL_STEP):
+    """With trim None, the logic carries the trim table and its cp_trim gives the trim of the preset band."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = env.ndiv * FREF
@@ -474,7 +475,8 @@ def _settling_run(env, sweeps, folder, osdi, microseconds, offset=400e-12, fine_
              + start * (edge - word_at))
     phase0 = -phase % env.ndiv
 
-    plusargs = {"coarse": sweeps.coarse, "fine": f"{word:.6f}", "gear": gear, "ndiv": env.ndiv, "trim": trim}
+    plusargs = {"coarse": sweeps.coarse, "fine": f"{word:.6f}", "gear": gear, "ndiv": env.ndiv}
+    plusargs |= table_trim(sweeps.coarse) if trim is None else {"trim": trim}
     image = cosim.build_logic(folder, plusargs, cells=dco.COARSE_CELLS)
     logic = cosim.logic_deck(os.path.relpath(image, folder), dco.COARSE_CELLS, clock_to_output=LOGIC_DELAY)
     body = (_sources(env, REF_EDGE) + logic.splitlines()
@@ -498,6 +500,38 @@ def _edges(wave, vdd, ref):
         raise RunFailed("the pump was never enabled")
     return (measure.crossings(t, wave[ref], level), measure.crossings(t, wave["v(div)"], level),
             measure.cycle_edges(t, wave["v(ph)"]), enabled)
+
+
+# TRIM TABLE
+
+TRIM_PACKAGE = ROOT / "rtl" / "aaric_trim_pkg.sv"
+
+
+def trim_table(package=TRIM_PACKAGE):
+    """The 32-bit pump trim table, band group 0 in its low nibble, from the logic's package."""
+    text = Path(package).read_text()
+    match = re.search(r"TRIM_TABLE\s*=\s*32'h([0-9a-fA-F_]+)", text)
+    if not match:
+        raise RunFailed(f"{package} holds no TRIM_TABLE")
+    return int(match.group(1).replace("_", ""), 16)
+
+
+def trim_for(table, coarse, cells=dco.COARSE_CELLS):
+    """Trim of the band group that holds a coarse code: the top three of the code's bits, as the logic's cp_trim."""
+    bits = max(1, math.ceil(math.log2(cells + 1)))
+    group = coarse >> (bits - 3)
+    return (table >> (4 * group)) & 0xF
+
+
+def table_trim(coarse):
+    """Presets of the logic with the trim table, and the trim that its cp_trim gives at a coarse code.
+
+    The transistor runs hold the pump's trim lines at that trim from the
+    operating point, since d_cosim drives its outputs low until its first
+    step, and the closed run checks them against the logic's cp_trim.
+    """
+    table = trim_table()
+    return {"trims": table, "trim": trim_for(table, coarse)}
 
 
 # TRANSISTOR RUNS
@@ -618,7 +652,7 @@ def open_loop(env, coarse, whole, folder, stop=OPEN_STOP, settle_time=5e-9, meas
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    plusargs = {"coarse": coarse, "fine": f"{whole:.6f}", "gear": 1, "ndiv": env.ndiv, "trim": PUMP_TRIM, "hold": 1}
+    plusargs = {"coarse": coarse, "fine": f"{whole:.6f}", "gear": 1, "ndiv": env.ndiv, "hold": 1} | table_trim(coarse)
     step = 1 / (env.ndiv * FREF * 50)
     body, prefix = _pll_body(env, plusargs, REF_EDGE, folder, False, divider_model=divider_model)
     deck = write_deck(folder / "open_loop.sp", env, body, stop, step,
@@ -658,14 +692,14 @@ def closed_loop(env, coarse, word, folder, ref_delay, cycles, pfd_state, divider
     word's integer part)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    plusargs = {"coarse": coarse, "fine": f"{word:.6f}", "gear": 1, "ndiv": env.ndiv, "trim": PUMP_TRIM}
+    plusargs = {"coarse": coarse, "fine": f"{word:.6f}", "gear": 1, "ndiv": env.ndiv} | table_trim(coarse)
     if start is not None:
         plusargs["start"] = int(start)
     step = 1 / (env.ndiv * FREF * 50)
     stop = ref_delay + cycles / FREF
     body, prefix = _pll_body(env, plusargs, ref_delay, folder, True, pfd_state, divider_model)
     probes = ["v(ref)", f"v({prefix}xdetector.refi)", "v(div)", "v(clk_out)", "v(vp)", "v(vmid)", "i(vdd_pll)",
-              "v(cp_en)"]
+              "v(cp_en)"] + [f"v(cp_trim{bit})" for bit in range(4)]
     deck = write_deck(folder / "closed_loop.sp", env, body, stop, step, probes)
     wave, seconds = simulate(deck)
     wave["refi"] = wave.pop(f"v({prefix}xdetector.refi)")
@@ -681,6 +715,15 @@ def closed_loop(env, coarse, word, folder, ref_delay, cycles, pfd_state, divider
     if first != PUMP_EDGE - 1:
         raise RunFailed(f"the pump was enabled at {enabled[0] * 1e9:.2f} ns, before reference edge {first + 1}, "
                         f"where the logic's start puts it before edge {PUMP_EDGE}")
+    # The pump's trim lines are held at the table's trim from the start; the
+    # logic's own cp_trim must give the same from the pump's first edge on.
+    acting = t >= enabled[0]
+    for bit in range(4):
+        wanted = (plusargs["trim"] >> bit) & 1
+        driven = wave[f"v(cp_trim{bit})"][acting] > level
+        if not np.all(driven == bool(wanted)):
+            raise RunFailed(f"the logic's cp_trim bit {bit} left {wanted} while the pump acted, against the held trim "
+                            f"{plusargs['trim']}")
     return ClosedLoop(wave, ref_edges, div_edges, measure.crossings(t, wave["v(clk_out)"], level), seconds, first)
 
 
@@ -704,15 +747,18 @@ def fit_settle_and_open(env, log=print, beside=None):
     The open-loop run takes the integer part of the word for the target. The
     settled offset moves the word by a small fraction of an LSB, and should it
     cross an integer, transistor_loop runs the open loop again at the new one.
-    A function beside, given env and log, runs in the same pool, and its
+    A function beside, given env, log and the pump trim that the logic's
+    table gives at the fitted coarse code, runs in the same pool, and its
     result is returned last.
     """
     osdi, sweeps = _fit(env, log)
     whole = _whole(sweeps.row, env.ndiv * FREF)
+    trim = table_trim(sweeps.coarse)["trim"]
+    log(f"pump trim {trim}, the logic's table at coarse {sweeps.coarse}")
     with ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settle, env, sweeps, env.folder / "settle", osdi)
         opening = pool.submit(open_loop, env, sweeps.coarse, whole, env.folder / "open")
-        other = pool.submit(beside, env, log) if beside else None
+        other = pool.submit(beside, env, log, trim) if beside else None
         settled, open_run = settling.result(), opening.result()
         result = other.result() if other else None
     _log_settled(settled, log)

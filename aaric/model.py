@@ -1,6 +1,4 @@
-import math
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +9,6 @@ from aaric import blocks as blocks_fit
 from aaric import cosim, dco, loop, measure, response
 
 ROOT = Path(__file__).resolve().parents[1]
-PACKAGE = ROOT / "rtl" / "aaric_trim_pkg.sv"
 LOCK_STOP = 25e-6           # simulated length that a cold start may take to its lock flag
 SETTLE_CYCLES = 16          # bias settle, the SETTLE register's reset value
 LOCK_WINDOW = 64            # reference cycles of the lock watch before the flag
@@ -40,19 +37,20 @@ class Blocks:
         return self.currents[trim]
 
 
-def fit_blocks(env, log=print, ratios=None, bits=True):
+def fit_blocks(env, log=print, ratios=None, bits=True, near_trim=blocks_fit.NEAR_TRIM):
     """Behavioural pump, flop and divider delay fitted on transistors at this corner.
 
     The cells are fitted once, and the divider's delay at each ratio (by
-    default the run's own), beside them. Returns a Blocks a ratio. With bits
-    False the pump is fitted at NEAR_TRIM alone (blocks.fit_cells).
+    default the run's own), beside them. Returns a Blocks a ratio. The
+    near-zero slice is at near_trim, and with bits False the pump is fitted
+    there alone (blocks.fit_cells).
     """
     folder = env.folder / "blocks"
     ratios = tuple(ratios or (env.ndiv,))
     with ThreadPoolExecutor(max_workers=len(ratios)) as pool:
         dividing = {ndiv: pool.submit(blocks_fit.fit_divider, env.header, env.netlist, folder / f"n{ndiv}", env.vdd,
                                       ndiv, log) for ndiv in ratios}
-        fitted = blocks_fit.fit_cells(env.header, env.netlist, folder, env.vdd, log, bits)
+        fitted = blocks_fit.fit_cells(env.header, env.netlist, folder, env.vdd, log, bits, near_trim)
         delays = {ndiv: future.result()[0] for ndiv, future in dividing.items()}
     currents = tuple(0.5 * (blocks_fit.trim_current(fitted.iup0, fitted.wup, trim)
                             + blocks_fit.trim_current(fitted.idn0, fitted.wdn, trim)) for trim in range(16))
@@ -76,24 +74,6 @@ def detector(blocks, bias_enable="bias_en_tie"):
         "cvp vp 0 12f",
         "",
     ]
-
-
-# TRIM TABLE
-
-def trim_table(package=PACKAGE):
-    """The 32-bit pump trim table, band group 0 in its low nibble, from the DCO package."""
-    text = Path(package).read_text()
-    match = re.search(r"TRIM_TABLE\s*=\s*32'h([0-9a-fA-F_]+)", text)
-    if not match:
-        raise loop.RunFailed(f"{package} holds no TRIM_TABLE")
-    return int(match.group(1).replace("_", ""), 16)
-
-
-def trim_for(table, coarse, cells=dco.COARSE_CELLS):
-    """Trim of the band group that holds a coarse code: the top three of the code's bits."""
-    bits = max(1, math.ceil(math.log2(cells + 1)))
-    group = coarse >> (bits - 3)
-    return (table >> (4 * group)) & 0xF
 
 
 def write_loop_fit(path, corner, ndiv, coarse, trim, g, blocks):

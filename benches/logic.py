@@ -80,6 +80,11 @@ def cases(corners):
                 out.append((f"cold_{short}_n{ndiv}_p{k}", name,
                             base + ["+case=cold", f"+ndiv={ndiv}", f"+offset={offset:.0f}",
                                     f"+div_start={int(counted * ndiv)}"]))
+        # The highest trim written while the bias settles, for the fout/4 peak at
+        # the highest pump current that the registers allow.
+        for ndiv in (10, 15):
+            out.append((f"cold_trim15_{short}_n{ndiv}", name,
+                        base + ["+case=cold", f"+ndiv={ndiv}", "+trim_all=15", "+offset=0", "+div_start=0"]))
         coarse, word = dco.pick(model, 15 * REFERENCE)
         out.append((f"preset_{short}_n15", name,
                     base + ["+case=preset", "+ndiv=15", f"+band={coarse}", f"+fine={word:.6f}"]))

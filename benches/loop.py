@@ -24,12 +24,14 @@ def log(text):
 
 def main():
     env = loop.Environment.from_signoff(os.environ)
-    # The loop's model runs at the transistor loop's trim alone.
-    def fit_at_trim(env, log):
-        return model.fit_blocks(env, log, bits=False)
+    # The loop's model runs at the transistor loop's trim alone, the one that
+    # the logic's table gives at the fitted band.
+    def fit_at_trim(env, log, trim):
+        return model.fit_blocks(env, log, bits=False, near_trim=trim)
 
     sweeps, settled, open_run, fitted = loop.fit_settle_and_open(env, log, beside=fit_at_trim)
     stand_ins = fitted[env.ndiv]
+    trim = loop.table_trim(sweeps.coarse)["trim"]
 
     # Model on the same step, from the settled word at the same trim, both
     # recorded from the first reference edge that the pump acts on. The model
@@ -38,7 +40,7 @@ def main():
     # lie further apart than the model's own tolerance.
     def model_step(planned, attempt):
         return model.phase_step(env, sweeps, stand_ins, env.folder / f"model_step{attempt}",
-                                env.folder / "dco.osdi", loop.PUMP_TRIM, step=planned, word=settled.word)
+                                env.folder / "dco.osdi", trim, step=planned, word=settled.word)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         beside = pool.submit(model_step, loop.STEP, 0)

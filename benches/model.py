@@ -65,9 +65,9 @@ def main():
 
     # LOOP MODEL AT EACH RATIO
     # The jitter estimate needs the phase step at its ratio, and runs beside the cold starts.
-    table = model.trim_table()
+    table = loop.trim_table()
     envs = {ndiv: corner.at(ndiv, corner.folder / f"n{ndiv}") for ndiv in RATIOS}
-    trims = {ndiv: model.trim_for(table, sweeps[ndiv].coarse) for ndiv in RATIOS}
+    trims = {ndiv: loop.trim_for(table, sweeps[ndiv].coarse) for ndiv in RATIOS}
     budget = None
     with ThreadPoolExecutor(max_workers=2 * len(RATIOS)) as pool:
         starting = {ndiv: pool.submit(model.cold_start, env, sweeps[ndiv].model, stand_ins[ndiv], env.folder / "cold",

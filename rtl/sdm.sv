@@ -32,7 +32,11 @@ module sdm #(
     // fraction is taken, with either sign of dither ready, an edge before the
     // rest, once req has passed the synchronizer's first stage, because its
     // carries take three cycles to leave the modulator. The max delay of the
-    // crossing keeps it within one fout/4 period of req.
+    // crossing keeps it within one fout/4 period of req. The load enable of the
+    // fraction comes from the first stage, so a first stage that settles late
+    // in its cycle can leave the fraction part loaded; the fraction is loaded
+    // again at the next edge, while ack still differs from that stage, so a
+    // part load lasts one cycle and moves at most one carry.
     logic [1:0]           req_sync;
     logic [CODE_BITS-1:0] coarse_word;
     logic [3:0]           whole;

@@ -154,11 +154,17 @@ module logic_tb;
     // CASES
     string case_name;
     real   tmax, beta, beta_fine, kdp, ceiling, scale, fine_word;
-    int    ndiv, band, div_start, direction;
+    int    ndiv, band, div_start, direction, trim_all;
 
     task automatic cold_start();
         real taken;
         reset_and_release(4'(ndiv));
+        // +trim_all writes one trim to every band group while the bias settles,
+        // so that the search and acquisition run at that pump current.
+        if (trim_all >= 0) begin
+            write_register(4'h6, {4{4'(trim_all)}});
+            write_register(4'h7, {4{4'(trim_all)}});
+        end
         wait_lock(released_at, 40.0, taken);
         check("locks", lock, "");
         $display("lock_time_us = %.3f", taken);
@@ -374,6 +380,7 @@ module logic_tb;
         if (!$value$plusargs("band=%d", band)) band = aaric_dco_pkg::BAND_750;
         if (!$value$plusargs("fine=%f", fine_word)) fine_word = 5.0;
         if (!$value$plusargs("direction=%d", direction)) direction = 1;
+        if (!$value$plusargs("trim_all=%d", trim_all)) trim_all = -1;
         twin.tmax = tmax;
         twin.beta = beta;
         twin.beta_fine = beta_fine;

@@ -176,6 +176,63 @@ module sdm_tb;
             check("ack after 2 to 3 edges", wait_edges >= 2 && wait_edges <= 3);
         end
 
+        // REQ ON THE CAPTURE EDGE
+        // req and the word change first in the time step of a modulator edge,
+        // where the first synchronizer stage takes req at once, and then just
+        // after an edge, where it takes req at the next, as a first stage that
+        // settles to the old value would. The fraction's load enable comes from
+        // that stage, so a stage that settles late could leave the fraction
+        // registers part old and part new for one cycle. Such a part load is
+        // written into them after the first load edge; the next edge, with ack
+        // still behind req, must load the fraction whole, and the word must
+        // then be taken whole and its mean kept.
+        for (int late = 0; late < 2; late++) begin
+            logic [11:0] old_fine, new_fine;
+            logic signed [9:0] mixed;
+            integer sum, edges;
+            real mean;
+            old_fine = word_fine;
+            new_fine = (old_fine == 12'h5e1) ? 12'h31f : 12'h5e1;
+            @(posedge ck4);
+            if (late) #0.01;
+            word_coarse = 8'd36;
+            word_fine = new_fine;
+            req = !req;
+            #0.1;
+            edges = 0;
+            while (dut.req_sync[0] == dut.ack && edges < 4) begin
+                @(posedge ck4);
+                #0.1;
+                edges++;
+            end
+            check(late ? "first stage takes req at the next edge" : "first stage takes req at its edge",
+                  edges == late);
+            @(posedge ck4);
+            #0.1;
+            check("fraction loaded after the first stage", dut.fraction_down == $signed({2'b00, new_fine[7:0]}) - 10'sd1);
+            mixed = {dut.fraction_down[9:4], 4'(old_fine[3:0] - 4'd1)};
+            dut.fraction_down = mixed;
+            dut.fraction_up = mixed + 10'sd2;
+            @(posedge ck4);
+            #0.1;
+            check("part load replaced by the whole fraction at the next edge",
+                  dut.fraction_down == $signed({2'b00, new_fine[7:0]}) - 10'sd1
+                  && dut.fraction_up == $signed({2'b00, new_fine[7:0]}) + 10'sd1);
+            wait (ack == req);
+            @(posedge ck4);
+            #0.1;
+            check("integer and band taken with the fraction", dut.whole == new_fine[11:8] && dut.coarse_word == 8'd36);
+            sum = 0;
+            for (int n = 0; n < WINDOW; n++) begin
+                @(posedge ck4);
+                #0.1;
+                sum += count;
+            end
+            mean = real'(sum) / WINDOW;
+            check($sformatf("mean %.4f after a part load, word %.4f", mean, new_fine / 256.0),
+                  mean > new_fine / 256.0 - 2.0 / WINDOW && mean < new_fine / 256.0 + 2.0 / WINDOW);
+        end
+
         $display("sdm_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "sdm_tb failed");
         $finish;

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from aaric import model, trims
+from aaric import loop, trims
 
 CASES = Path(__file__).parent / "cases" / "trims"
 
@@ -49,7 +49,7 @@ def test_table_fills_empty_groups_from_the_nearest():
 
 def test_trim_of_a_band_group():
     table = 0x76543210
-    assert model.trim_for(table, 0) == 0
-    assert model.trim_for(table, 82) == 2
-    assert model.trim_for(table, 131) == 4
-    assert model.trim_for(table, 255) == 7
+    assert loop.trim_for(table, 0) == 0
+    assert loop.trim_for(table, 82) == 2
+    assert loop.trim_for(table, 131) == 4
+    assert loop.trim_for(table, 255) == 7

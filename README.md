@@ -87,13 +87,13 @@ Writes are taken on a reference edge with `reg_write` high, from the third refer
 | 3 | FINE | [11:0] fine word, 4 integer and 8 fractional bits | 0 | read only |
 | 4 | PRESET_BAND | [7:0] | `BAND_750` (82) | band of a manual start |
 | 5 | PRESET_FINE | [11:0] | 0x500 (5.0) | fine word of a manual start |
-| 6, 7 | TRIMS | four 4-bit pump trims a register, band group 0 in [3:0] of 6 | 0xa975, 0xdddd | pump current trim of each band group of 32 codes |
+| 6, 7 | TRIMS | four 4-bit pump trims a register, band group 0 in [3:0] of 6 | `TRIM_TABLE`, low and high half | pump current trim of each band group of 32 codes |
 | 8 to b | FRACTIONS | two 8-bit fractions a register, group 0 in [7:0] of 8 | from `STEP_IN_FINE` | coarse step in fine cells of each band group, 4 integer and 4 fractional bits |
 | c | GAIN | [3:0] k acquiring, [7:4] k in lock, [11:8] reversals a gear | 0x04a3 | integral step is 2^−k of a fine cell; the middle k is (k acquiring + k in lock + 1)/2 |
 | d | SEARCH | [9:0] codes for a rise of the all-off frequency, 6.4 bits | `CODES_PER_STEP` (705, 44.07) | the search's prediction |
 | e | SETTLE | [7:0] reference cycles of bias settle | 0x10 | |
 
-The transistor loop and settling runs hold every trim at 8, the trim at which their rows were first met; the model runs take the table.
+Every run of the loop takes the pump trim from the table by band group, as the chip does: the model's cold start from the logic's `cp_trim`, and the model's phase step, the settling run and the transistor loop at the table's trim for the band of the run, which the transistor loop checks against the logic's `cp_trim` while the pump acts. The loop bench fits the cells with the pump's near-zero slice at that trim.
 
 ### Logic bench
 
@@ -113,7 +113,7 @@ The fout/4 domain must be timed at the ring's peak in acquisition, not at the hi
 | crossings | max delay of the receiving period | 0.371 | – | 2.951 | – |
 | resets | recovery and removal in each domain | 1.851 | 0.244 | 3.189 | 0.158 |
 
-The ck4 setup path is the search's fout/4 counter. The modulator's own loops are 4-bit sums, and its carry leaves through a registered three-way select. The routed flow and its rows come later and reuse `flow/aaric_logic.sdc`.
+The ck4 setup path is the search's fout/4 counter. The modulator's own loops are 4-bit sums, and its carry leaves through a registered three-way select. The modulator takes the fraction of a new word one edge before its integer and band, on the first stage of the synchronizer of req, so that the fraction's carries leave with the new integer. A first stage that settles late in its cycle can leave the twenty fraction registers part loaded, but the next edge loads the fraction again, since ack still differs from that stage, so a part load lasts one fout/4 cycle and moves at most one carry, a fine code for one cycle. `sdm_tb` toggles req in the time step of a modulator edge and just after one, writes a part load into the fraction registers after the first load, and checks that the next edge replaces it, that the word is then taken whole and that its mean over 4096 cycles holds. The routed flow and its rows come later and reuse `flow/aaric_logic.sdc`.
 
 ## Building and testing
 
