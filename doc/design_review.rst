@@ -445,14 +445,21 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
        acted.
      - serious
      - Both rings start on the integer of the word that the whole PLL needs.
-     - Partly. The transistor ring holds the integer of the word in place,
+     - In place. The transistor ring holds the integer of the word in place,
        with the reference placed against divided edges carried from the
        open-loop run at the difference of the two codes on the fitted row
        (``transistor_loop`` and ``OpenLoop.divided`` in ``aaric/loop.py``,
-       with tests; ``doc/failures/loop-start-integer.rst``). The model's ring
-       holds the integer of its own word. The loop bench runs at N = 15 alone
-       in CI, so the rows at typical and N = 10 are not run
-       (``loop_n10`` in ``signoff/pending``).
+       with tests; ``doc/failures/loop-start-integer.rst``), and the model's
+       ring holds the integer of its own word, so both start on the integer
+       of the word that the whole PLL needs. The loop bench runs at typical
+       and N = 10 in CI, with rows ``agreement_n10``, ``lock_n10``,
+       ``spur_n10`` and ``static_error_n10``: ``signoff sim`` of the loop
+       bench there (2026-12-25, trim 6) read 6.6% (transistors 0.2856 a cycle,
+       model 0.2679), 9 locked cycles, a start of 345.6 ps, static error
+       −17.3 ps and spur −39.8 dBc. At ff and N = 10, outside CI, at trim 4 of
+       the former table (``signoff sim``, 2026-12-25), five transistor cycles
+       lay in the common window and the fit read 29.2% (transistors 0.2386,
+       model 0.1847); it stays open as ``loop_n10`` in ``signoff/pending``.
    * - 23
      - Benches shared results through a store (``aaric/shared.py``), so the
        settle bench's rows and one model run in two printed figures that
@@ -492,11 +499,35 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
      - serious
      - A project row holds the logic bench's and the model's ck4 peak under
        the SDC's clock, and the twin runs once with trim 15 written.
-     - Pending (``ck4_peak_bound`` in ``signoff/pending``).
+     - In place. Rows ``ck4_peak_model`` (the model's cold starts at N = 10
+       and 15, every corner) and ``ck4_peak_twin_ss``, ``_tt`` and ``_ff``
+       (the logic bench at each corner's fit) hold the shortest fout/4
+       period under 250 MHz, and the logic bench's cases ``cold_trim15_*``
+       write trim 15 to every band group while the bias settles, at N = 10
+       and 15 and each corner's fit. ``signoff sim`` of the logic bench
+       (2026-12-25) read 220.3, 226.6 and 210.9 MHz at the ss, tt and ff
+       fits, with the trim-15 cases locked in 10.85 to 11.81 us, and of the
+       model bench 191.7, 209.1 and 193.5 MHz at ss, tt and ff. The peak
+       stays under the clock, so the design adds no bound. The modulator
+       still takes the fraction on the first stage of req's synchronizer:
+       the reasoning is in the README's Timing section and in
+       ``rtl/sdm.sv``, and ``sdm_tb`` toggles req in the time step of a
+       capture edge and just after one, writes a part-loaded fraction, and
+       checks that the next edge replaces it and that the word's mean holds.
    * - 27
      - The transistor loop and settling runs hold trim 8, which the table
        never selects at N = 15 (7 at tt, 10 at ss, 6 at ff).
      - serious
      - The transistor and settling runs take the trim from the logic's
        cp_trim, and the model runs at the same trim.
-     - Pending (``loop_trim`` in ``signoff/pending``).
+     - In place. The transistor loop, its settling run and the loop bench's
+       model step take the table's trim for the band of the run
+       (``table_trim`` in ``aaric/loop.py``), the transistor run checks that
+       the logic's ``cp_trim`` equals it while the pump acts, and the loop
+       bench fits the cells with the near-zero slice at that trim.
+       ``signoff sim`` of the loop bench at N = 15 (2026-12-25), at trims 10,
+       7 and 6 at ss_125C_1v71, typical and ff_n40C_1v89, met every row: 10,
+       10 and 11 locked cycles, starts of 357.2, 367.7 and 379.9 ps, static
+       error 1.0, 4.8 and 11.5 ps, spur −43.2, −42.3 and −40.4 dBc, 8.561 mW,
+       agreement 1.9, 9.2 and 15.5%, and 111, 91 and 63 locked cycles of the
+       settling run.

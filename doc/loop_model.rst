@@ -41,8 +41,8 @@ The ``loop`` bench makes the same fits for its own copy of the phase step.
      - the charge a cycle of the transistor pump, driven by the transistor
        PFD, against skew at trims 0, 1, 2, 4, 8 and 15, and the resistance
        with a current forced into VP. The ``loop`` bench, whose model runs at
-       trim 8 alone, takes that trim's currents from the near-zero slice
-       below and gives every trim the same
+       the table's trim for its band alone, takes that trim's currents from
+       the near-zero slice below and gives every trim the same
    * - sampling flop
      - ``bbpd_model`` with its flip skew
      - a search of DIV lags on the transistor flop with the detector's own
@@ -50,8 +50,9 @@ The ``loop`` bench makes the same fits for its own copy of the phase step.
    * - PFD near zero skew
      - ``pfd_model``: the early side released ``tearly_up`` or ``tearly_dn``
        after the late one, and UPB released ``trelease_up`` after a late REF
-     - a slice of the transistor PFD and pump at trim 8 with six more skews
-       within about 60 ps of zero: a line on each side and the tanh
+     - a slice of the transistor PFD and pump with six more skews within
+       about 60 ps of zero, at trim 8 in the ``model`` bench and at the
+       run's trim in the ``loop`` bench: a line on each side and the tanh
        transition between them give the two offsets and the charge at zero
        skew, and the three times are solved so that ``pfd_model`` with the
        fitted ``pump_model`` meets all three
@@ -199,8 +200,17 @@ with the coarse sweep that the two share, 56 to 102 s for each divider delay,
 start. The jitter estimate runs at typical and N = 15 alone, beside the cold
 starts, and took 461 s of ngspice there. The bench simulates everything that it
 prints, and so does the ``loop`` bench, which makes its own DCO fit at N = 15
-and its own cell fit at trim 8, from the pump's near-zero slice, without the
-bit-by-bit pump deck that only the trim table needs.
+and its own cell fit at the table's trim for its band, from the pump's
+near-zero slice, without the bit-by-bit pump deck that only the trim table
+needs.
+
+The logic's 276 lines into the analog deck (the fine and coarse enables, the
+pump's trim and enable, VP hold, the bias enable, the divider's ratio bits and
+lock) go through one ``dac_bridge``
+each. Bridges of 32 lines, as before, cost more: the code model clears each
+output's partials against every input at each iteration. A cold start at
+typical and N = 15 run with each form (by hand, 2026-12-25) wrote the same
+waveforms byte for byte and took 125.5 s against 131.6 s.
 
 The divider's delay is a line matched at both ends. Open at its far end, it
 set breakpoints back and forth until one cold start took 959 s in the run of
@@ -222,6 +232,7 @@ Not modelled
   reads it 20 to 32 ps wide in the model against 45 to 59 ps in the cell
   (block fits at the three corners, by hand on 2026-12-23), so near zero the
   model's charge changes faster with skew than the cell's.
-- The UP release that sets the charge at zero skew is fitted at trim 8, the
-  transistor loop's trim. In the model that charge scales with the trim
-  current, which the cell's need not.
+- The UP release that sets the charge at zero skew is fitted at trim 8 in
+  the ``model`` bench, where the table selects trims 6 to 10, and at the
+  run's trim in the ``loop`` bench. In the model that charge scales with the
+  trim current, which the cell's need not.

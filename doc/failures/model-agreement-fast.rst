@@ -223,3 +223,25 @@ the same trim, and its start there lies under the ``lock_start`` row's 300 ps,
 which is judged at N = 15 alone.
 
 Attempts: five. The row is met at the three corners.
+
+At the table's trim and at N = 10
+---------------------------------
+
+The loop now runs at the trim that the table gives the band of its run, as
+the chip does, where it ran at trim 8 (review row 27). ``signoff sim
+signoff/aaric.toml loop`` at the three corners and N = 15, and at typical and
+N = 10 (2026-12-25), met every row: the agreement read 1.9% at ss_125C_1v71
+(trim 10), 9.2% at typical (trim 7) and 15.5% at ff_n40C_1v89 (trim 6), and
+6.6% at typical and N = 10 (trim 6; transistors 0.2856 a cycle, model 0.2679),
+where it read 82.6% before the transistor ring held the integer of the word.
+
+At ff_n40C_1v89 and N = 10, outside CI (``signoff sim signoff/aaric.toml loop
+--corner ff_n40C_1v89 --at ndiv=10``, 2026-12-25, trim 4 of the table before
+it was regenerated), the transistor record started at 372.9 ps, five of its
+cycles lay in the common window of 350.8 to 86.9 ps, and the fit read 29.2%:
+the transistors corrected 0.2386 a cycle over cycles 1 to 5 and the model
+0.1847. Its other figures were 5 locked cycles, static error −3.9 ps, spur
+−36.7 dBc and 6.62 mW. Its settling run counted no locked cycle: the error
+stayed within 27 ps over its last 50 cycles, but its steps from cycle to cycle
+reached 28.9 ps against the count's 25 ps. No attempt has been made on that
+point, which no row holds; the regenerated table gives its band trim 6.

@@ -168,7 +168,7 @@ The attempts, each a clean clone on 8 cores: 125c897, 51 minutes and 297 CPU-min
 
 What changed against the run of a07a998, with no row, corner, sample or fault removed:
 
-- No results are shared. `aaric/shared.py` and the `settle` bench are gone: the settling rows read the `loop` bench's own settling run (`loop.settle_locked_cycles`), and the model rows of both ratios come from one `model` run a corner, which fits the cells once, sweeps the DCO's coarse codes once for both targets, fits the divider's delay at each N, and runs the model at N = 10 and 15 side by side. The `loop` bench makes its own DCO fit at N = 15 and its own cell fit at trim 8, from the pump's near-zero slice, without the bit-by-bit pump deck that only the model's trim table needs.
+- No results are shared. `aaric/shared.py` and the `settle` bench are gone: the settling rows read the `loop` bench's own settling run (`loop.settle_locked_cycles`), and the model rows of both ratios come from one `model` run a corner, which fits the cells once, sweeps the DCO's coarse codes once for both targets, fits the divider's delay at each N, and runs the model at N = 10 and 15 side by side. The `loop` bench makes its own DCO fit at its N and its own cell fit at the table's trim for its band, from the pump's near-zero slice, without the bit-by-bit pump deck that only the model's trim table needs.
 - The model's cold starts and the settling runs take a time step of 80 ps (50 a cycle of fout/4 at the flow's 250 MHz ck4 clock); the phase steps, whose fitted correction sets the bandwidth rows and the agreement, keep 50 steps a DCO cycle (`doc/loop_model.rst`). The model's ring makes no waveform at fout: its edges are the whole cycles of its phase.
 - The open-loop run stops at 45 ns, and where the word's integer in place differs from the open-loop run's, the reference is placed against divided edges carried from that run rather than from a second open-loop run (`doc/failures/loop-start-integer.rst`).
 - The divider deck's frequency searches count 4 periods a run (its 750 MHz figures keep 8), and the vmid deck steps 50 ps where it stepped 20.
