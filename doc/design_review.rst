@@ -456,10 +456,14 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
        ``spur_n10`` and ``static_error_n10``: ``signoff sim`` of the loop
        bench there (2026-12-25, trim 6) read 6.6% (transistors 0.2856 a cycle,
        model 0.2679), 9 locked cycles, a start of 345.6 ps, static error
-       −17.3 ps and spur −39.8 dBc. At ff and N = 10, outside CI, at trim 4 of
-       the former table (``signoff sim``, 2026-12-25), five transistor cycles
-       lay in the common window and the fit read 29.2% (transistors 0.2386,
-       model 0.1847); it stays open as ``loop_n10`` in ``signoff/pending``.
+       −17.3 ps and spur −39.8 dBc; the clean-clone run of 90d8056 read
+       12.6%, 2 locked cycles, 344.6 ps, −17.2 ps and −40.0 dBc, so
+       ``lock_n10`` is unmet (``signoff/pending``,
+       ``doc/failures/loop-lock-count-n10.rst``). At ff and N = 10, outside
+       CI, at trim 4 of the former table (``signoff sim``, 2026-12-25), five
+       transistor cycles lay in the common window and the fit read 29.2%
+       (transistors 0.2386, model 0.1847); it stays open as ``loop_n10`` in
+       ``signoff/pending``.
    * - 23
      - Benches shared results through a store (``aaric/shared.py``), so the
        settle bench's rows and one model run in two printed figures that
@@ -530,4 +534,7 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
        10 and 11 locked cycles, starts of 357.2, 367.7 and 379.9 ps, static
        error 1.0, 4.8 and 11.5 ps, spur −43.2, −42.3 and −40.4 dBc, 8.561 mW,
        agreement 1.9, 9.2 and 15.5%, and 111, 91 and 63 locked cycles of the
-       settling run.
+       settling run. The clean-clone run of 90d8056, whose table differs in
+       band group 0 alone, read 10, 10 and 12 locked cycles, 357.2, 367.7 and
+       382.1 ps, −0.3, 4.8 and 12.9 ps, −44.2, −42.3 and −43.1 dBc, 8.561 mW,
+       5.3, 9.2 and 12.8%, and 113, 91 and 63, every row met.
