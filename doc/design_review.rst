@@ -456,7 +456,7 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
        ``spur_n10`` and ``static_error_n10``: ``signoff sim`` of the loop
        bench there (2026-12-25, trim 6) read 6.6% (transistors 0.2856 a cycle,
        model 0.2679), 9 locked cycles, a start of 345.6 ps, static error
-       −17.3 ps and spur −39.8 dBc; the clean-clone run of 90d8056 read
+       −17.3 ps and spur −39.8 dBc; the clean-clone run of 75df046 read
        12.6%, 2 locked cycles, 344.6 ps, −17.2 ps and −40.0 dBc, so
        ``lock_n10`` is unmet (``signoff/pending``,
        ``doc/failures/loop-lock-count-n10.rst``). At ff and N = 10, outside
@@ -487,7 +487,9 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
      - The fault's ``fails = "spec:bandwidth_n10"``. In the clean-clone run
        of fe905a3 the model under the fault read 4.940 MHz at typical against
        3.005 without it, outside the row's 4 MHz (3.907 at ss_125C_1v71 and
-       1.751 at ff_n40C_1v89), and the fault was caught.
+       1.751 at ff_n40C_1v89), and the fault was caught. In the run of
+       75df046, with band group 0 at trim 6, it read 4.940, 3.907 and 3.455
+       MHz, and the fault was caught.
    * - 25
      - The models check runs ``pfd_model`` with its defaults (trelease_up
        491 ps) while the loop model runs each corner's fit (508.7 ps at tt),
@@ -534,7 +536,7 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
        10 and 11 locked cycles, starts of 357.2, 367.7 and 379.9 ps, static
        error 1.0, 4.8 and 11.5 ps, spur −43.2, −42.3 and −40.4 dBc, 8.561 mW,
        agreement 1.9, 9.2 and 15.5%, and 111, 91 and 63 locked cycles of the
-       settling run. The clean-clone run of 90d8056, whose table differs in
+       settling run. The clean-clone run of 75df046, whose table differs in
        band group 0 alone, read 10, 10 and 12 locked cycles, 357.2, 367.7 and
        382.1 ps, −0.3, 4.8 and 12.9 ps, −44.2, −42.3 and −43.1 dBc, 8.561 mW,
        5.3, 9.2 and 12.8%, and 113, 91 and 63, every row met.

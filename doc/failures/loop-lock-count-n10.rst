@@ -6,8 +6,8 @@ loop's 22 whose divided count is right, whose error lies within 200 ps and
 whose error moved by at most 25 ps from the cycle before
 (``measure.locked_cycles``, the count of the rows at N = 15). At typical and
 N = 10, trim 6, it read 9 in ``signoff sim signoff/aaric.toml loop`` at the
-three corners and N = 10 (2026-12-25), and 2 in the clean-clone run of
-b343c7d (2026-12-25), against 5.
+three corners and N = 10 (2026-12-25), and 2 in the clean-clone runs of
+b343c7d, 90d8056 and 75df046 (2026-12-25), against 5.
 
 The two runs differ only in the trim table's band group 0 (trim 4, then 6).
 The run's band lies in group 1, so the difference reaches the deck only as

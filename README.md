@@ -13,7 +13,7 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit fe905a3 on 2026-12-24 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which took 61 minutes (3660 s) and ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`, which holds the bare-speed row, the flow's rows and the parts not built yet. The three planted faults were all caught: the inverted search comparison failed the logic bench (126 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at N = 10 at 4.940 MHz at typical (3.907 at ss_125C_1v71 and 1.751 at ff_n40C_1v89, where the table's trims miss the crossed bits less), and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz), and the model rows at N = 10 and 15, both from one model run a corner. Each bench simulates everything that it prints.
+The figures below come from one run of `.ci/run` on a clean clone of commit 75df046 on 2026-12-25 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which took 59.7 minutes (3581 s) and ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`, which holds the locked cycles of the transistor loop at typical and N = 10, the bare-speed row, the flow's rows and the parts not built yet. The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at N = 10 at 4.940 MHz at typical, outside the row's 4 MHz (3.907 at ss_125C_1v71 and 3.455 at ff_n40C_1v89), and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15, both from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -33,24 +33,30 @@ The figures below come from one run of `.ci/run` on a clean clone of commit fe90
 | CK4 duty at 750 MHz (%) | 45 to 55 | 49.94 | 50.04 | 50.02 | schematic | prescaler |
 | prescaler power (mW) | ≤ 0.5 | – | 0.033 | – | schematic | prescaler |
 | detector zero offset, worse of trims 0 and 15 (ps) | ± 50 | −6.45 | −4.42 | −9.71 | schematic | offset |
-| VMID step for a lone pump pulse or pair (mV) | ≤ 5 | 2.02 | 2.62 | 3.51 | schematic | vmid |
-| closed-loop bandwidth after trim, N = 10 / 15 (MHz) | 1 to 4 | 2.521 / 2.551 | 3.005 / 2.453 | 1.947 / 2.512 | model | model |
-| peaking after trim, N = 10 / 15 (dB) | ≤ 2 | 0.520 / 0.547 | 0.542 / 0.829 | 0.872 / 0.769 | model | model |
-| reset release to lock flag, N = 10 / 15 (us) | ≤ 15 | 12.168 / 11.008 | 13.488 / 11.048 | 11.208 / 10.888 | model | model |
+| VMID step for a lone pump pulse or pair (mV) | ≤ 5 | 2.02 | 2.61 | 3.49 | schematic | vmid |
+| closed-loop bandwidth after trim, N = 10 / 15 (MHz) | 1 to 4 | 2.521 / 2.551 | 3.005 / 2.453 | 2.188 / 2.512 | model | model |
+| peaking after trim, N = 10 / 15 (dB) | ≤ 2 | 0.520 / 0.547 | 0.542 / 0.829 | 0.619 / 0.769 | model | model |
+| reset release to lock flag, N = 10 / 15 (us) | ≤ 15 | 12.748 / 10.888 | 13.488 / 11.048 | 11.068 / 10.948 | model | model |
 | integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | – | 5.10 | – | model and .noise, estimate | model |
-| settling run, locked cycles of 125 | ≥ 20 | 111 | 67 | 61 | schematic detector, model DCO and divider | loop |
-| transistor loop, locked cycles of 22 | ≥ 5 | 10 | 9 | 12 | schematic | loop |
-| transistor loop, phase error at the first reference edge that the pump acts on in full (ps) | ≥ 300 | 368.3 | 362.1 | 360.9 | schematic | loop |
-| static phase error (ps) | ± 200 | 1.3 | 3.1 | 7.0 | schematic | loop |
-| worst spur at the reference and its sub-harmonics (dBc) | ≤ −33 | −46.0 | −43.9 | −44.6 | schematic | loop |
-| analog blocks and divider at 750 MHz (mW) | ≤ 18 | – | 8.58 | – | schematic | loop |
-| model against transistors, fitted correction a cycle after a phase step (%) | ≤ 20 | 7.0 | 9.4 | 11.3 | model and schematic | loop |
+| shortest fout/4 period, reset release to lock flag, N = 10 and 15 (MHz) | ≤ 250 | 191.7 | 209.1 | 193.5 | model | model |
+| settling run, locked cycles of 125, N = 15 (trim 10 / 7 / 6) | ≥ 20 | 113 | 91 | 63 | schematic detector, model DCO and divider | loop |
+| transistor loop, locked cycles of 22, N = 15 (trim 10 / 7 / 6) | ≥ 5 | 10 | 10 | 12 | schematic | loop |
+| transistor loop, phase error at the first reference edge that the pump acts on in full, N = 15 (trim 10 / 7 / 6) (ps) | ≥ 300 | 357.2 | 367.7 | 382.1 | schematic | loop |
+| static phase error, N = 15 (trim 10 / 7 / 6) (ps) | ± 200 | −0.3 | 4.8 | 12.9 | schematic | loop |
+| worst spur at the reference and its sub-harmonics, N = 15 (trim 10 / 7 / 6) (dBc) | ≤ −33 | −44.2 | −42.3 | −43.1 | schematic | loop |
+| analog blocks and divider at 750 MHz, trim 7 (mW) | ≤ 18 | – | 8.56 | – | schematic | loop |
+| model against transistors, fitted correction a cycle after a phase step, N = 15 (trim 10 / 7 / 6) (%) | ≤ 20 | 5.3 | 9.2 | 12.8 | model and schematic | loop |
+| the same at N = 10, trim 6 (%) | ≤ 20 | – | 12.6 | – | model and schematic | loop |
+| transistor loop, locked cycles of 22, N = 10, trim 6 | ≥ 5 | – | **2, unmet** | – | schematic | loop |
+| static phase error, N = 10, trim 6 (ps) | ± 200 | – | −17.2 | – | schematic | loop |
+| worst spur, N = 10, trim 6 (dBc) | ≤ −33 | – | −40.0 | – | schematic | loop |
 | logic bench, failed checks | 0 | – | 0 | – | RTL around the twin, each corner's DCO fit | logic |
-| logic bench, cases | ≥ 6 | – | 75 | – | RTL around the twin, each corner's DCO fit | logic |
+| logic bench, cases | ≥ 6 | – | 81 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic outputs unknown after reset | 0 | – | 0 | – | RTL | logic |
-| peak of the ring in acquisition, code and VP together (MHz), printed | – | 904.0 | 907.5 | 932.8 | RTL around the twin | logic |
+| shortest fout/4 period of the twin over its cases, trim 15 written among them (MHz) | ≤ 250 | 220.3 | 226.6 | 210.9 | RTL around the twin, each corner's DCO fit | logic |
+| peak of the ring in acquisition, code and VP together (MHz), printed | – | 965.1 | 1039.5 | 1125.7 | RTL around the twin | logic |
 
-The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the pump's charge near zero skew, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model at N = 10 and 15: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The cells are fitted once a corner and the DCO's coarse codes swept once for both ratios; the fine row and the divider's delay are measured at each. The behavioural PFD's early-side releases and UP release are solved at each corner so that, with the pump model, it meets the cell's charge offset on each side of zero skew and its charge at zero skew at trim 8. The pump trims after trim were 4 to 10 by band group (`rtl/aaric_trim_pkg.sv`, regenerated by `make trims` from the model with that fit, before the phase step took its offset from short probe runs) and gave corrections of 0.189 to 0.289 a cycle in the run above. The bandwidth after trim lies 0.947 to 2.005 MHz above the row's 1 MHz and 0.995 to 2.053 MHz below its 4 MHz at the six points:
+The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the pump's charge near zero skew, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model at N = 10 and 15: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The cells are fitted once a corner and the DCO's coarse codes swept once for both ratios; the fine row and the divider's delay are measured at each. The behavioural PFD's early-side releases and UP release are solved at each corner so that, with the pump model, it meets the cell's charge offset on each side of zero skew and its charge at zero skew at trim 8. The pump trims after trim are 6 to 10 by band group (`rtl/aaric_trim_pkg.sv`, regenerated by `make trims` from the model bench's runs at the three corners on 2026-12-25, whose phase steps start on the integer of their own word and take their offset from short probe runs; the table moved band group 0, which holds the band at ff_n40C_1v89 and N = 10, from trim 4 to 6 and kept every other group) and gave corrections of 0.219 to 0.289 a cycle in the run above. The bandwidth after trim lies 1.188 to 2.005 MHz above the row's 1 MHz and 0.995 to 1.812 MHz below its 4 MHz at the six points:
 
 | Corner, N | bandwidth (MHz) | above 1 MHz | below 4 MHz |
 |---|---|---|---|
@@ -58,16 +64,16 @@ The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the fi
 | ss_125C_1v71, 15 | 2.551 | 1.551 | 1.449 |
 | tt_027C_1v80, 10 | 3.005 | 2.005 | 0.995 |
 | tt_027C_1v80, 15 | 2.453 | 1.453 | 1.547 |
-| ff_n40C_1v89, 10 | 1.947 | 0.947 | 2.053 |
+| ff_n40C_1v89, 10 | 2.188 | 1.188 | 1.812 |
 | ff_n40C_1v89, 15 | 2.512 | 1.512 | 1.488 |
 
-At ff_n40C_1v89 and N = 10 the bandwidth read 2.625 MHz in the run of a07a998 (a clean clone run by hand, see CI time below) and 1.947 here (1.744 in the run of 0cdd2cc). The DCO fit there now picks coarse code 16, whose fine row runs 492.09 to 512.95 MHz, where it picked 15 (484.09 to 505.36 MHz), since the coarse codes of both ratios are swept together; the preset word moves from about 7.5 to about 3.8. The phase-step record falls 279, 263, 248, 209 and 120 ps where it fell 290, 239, 199, 137 and 93 ps, and the fit over its first 7 cycles reads 0.189 a cycle against 0.246. Until the modulator takes the word, 4.5 fout/4 cycles (36 ns) after it is launched at N = 10, the ring holds the word's integer, here 0.8 of a fine code (1.7 MHz) slow, which matches a record that falls slowly over its first cycles; this is the bias that depends on the word's fraction in finding 22 of the design review, and the two causes were not run apart (`loop_n10` in `signoff/pending`). The row holds at both picks.
+At ff_n40C_1v89 and N = 10 the bandwidth read 2.625 MHz in the run of a07a998 (a clean clone run by hand, see CI time below), 1.947 at trim 4 in the run of fe905a3, and 2.188 here at trim 6, the table's new trim for that band, where `aaric/trims.py` predicted a correction of 0.251 a cycle from the current ratio and the step read 0.219 from a start of 272.0 ps. The DCO fit there picks coarse code 16, whose fine row runs 492.09 to 512.95 MHz, since the coarse codes of both ratios are swept together; the preset word is about 3.8. Until the modulator takes the word, 4.5 fout/4 cycles (36 ns) after it is launched at N = 10, the ring holds the word's integer, here 0.8 of a fine code (1.7 MHz) slow, as the transistor ring in the loop bench does (finding 22 of the design review).
 
-The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.36, fine-code quantization 1.59, bang-bang dither 0.37, pump, resistor and VMID 3.43 and reference 0.49 ps rms. The agreement row compares the model with the loop bench's own transistor run on the same step, both recorded from the fifth reference edge, the first on which the pump acts in full once the logic's manual start has enabled it, and fits both records over one window of error with the transistor record's offset fitted free. Until the modulator takes the word, the transistor ring holds the integer of the word in place, with the reference placed against divided edges carried from the open-loop run (`doc/failures/loop-start-integer.rst`). The model's step takes its offset from short probe runs to its first pump cycle, and the row is met at the three corners: the transistor loop corrects 0.191, 0.249 and 0.312 of the error a cycle at ss, tt and ff, and the model 0.204, 0.228 and 0.280. Run outside CI at typical and N = 10 (`signoff sim signoff/aaric.toml loop --corner tt_027C_1v80 --at ndiv=10`), the row read 83.3% before the probes (2026-12-23) and 82.6% with them (2026-12-24), before the transistor ring held the integer of the word in place; it has not been run there since. At ff and N = 10 (`signoff sim` by hand, 2026-12-24, with the probes) the bench failed, because only two cycles of the transistor record, which started at 288 ps, lay in the common window of 44 to 245 ps, too few for the fit. `doc/failures/model-agreement-fast.rst` gives the five attempts.
+The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.36, fine-code quantization 1.59, bang-bang dither 0.37, pump, resistor and VMID 3.43 and reference 0.49 ps rms. The agreement row compares the model with the loop bench's own transistor run on the same step, both recorded from the fifth reference edge, the first on which the pump acts in full once the logic's manual start has enabled it, and fits both records over one window of error with the transistor record's offset fitted free. Until the modulator takes the word, the transistor ring holds the integer of the word in place, with the reference placed against divided edges carried from the open-loop run (`doc/failures/loop-start-integer.rst`). The model's step takes its offset from short probe runs to its first pump cycle, and the row is met at the three corners at N = 15: the transistor loop corrects 0.229, 0.227 and 0.259 of the error a cycle at ss, tt and ff, and the model 0.241, 0.208 and 0.229. At typical and N = 10, now in CI, it reads 12.6% (transistors 0.302, model 0.268), where it read 82.6% (`signoff sim`, 2026-12-24) before the transistor ring held the integer of the word in place; the loop's other rows there are met, but not its locked cycles, 2 against 5, because the settled error steps by up to 25 ps from cycle to cycle at N = 10, at the count's own 25 ps (`lock_n10` in `signoff/pending`). At ff and N = 10, run outside CI at the former table's trim 4 (`signoff sim signoff/aaric.toml loop --corner ff_n40C_1v89 --at ndiv=10`, 2026-12-25), five cycles of the transistor record lay in the common window and the row read 29.2% (transistors 0.239, model 0.185), against the 20% of the rows (`loop_n10` in `signoff/pending`). `doc/failures/model-agreement-fast.rst` gives the attempts.
 
-The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 14.31 us (14.31 at typical, 13.67 at ss_125C_1v71, 13.45 at ff_n40C_1v89), a new N relocks in 11.0 to 12.9 us, a restart written in lock relocks in 11.7 to 12.8 us, and the band moves one code each way under drift at every corner with no loss of lock.
+The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 14.31 us (14.31 at typical, 13.67 at ss_125C_1v71, 13.19 at ff_n40C_1v89), the cold starts with trim 15 written to every band group lock in 10.85 to 11.81 us, a new N relocks in 12.09 to 12.87 us, a restart written in lock relocks in 11.69 to 12.75 us, and the band moves one code each way under drift at every corner with no loss of lock.
 
-The logic's flow runs only to the clock tree (see Timing below), so its rows have no figure. They, the unmet bare-speed row and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well. Each block's shortest bench was also run once outside CI at the crossings of the range (slow and cold, fast and hot at low supply, passives against transistors), and every row held there (`doc/crossings.rst`).
+The logic's flow runs only to the clock tree (see Timing below), so its rows have no figure. They, the unmet bare-speed row, the unmet locked cycles at N = 10 and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well. Each block's shortest bench was also run once outside CI at the crossings of the range (slow and cold, fast and hot at low supply, passives against transistors), and every row held there (`doc/crossings.rst`).
 
 Nothing is extracted yet. `doc/tuning_curves.png` and `doc/phase_noise.png` are drawn from the same run (`make plots`); `doc/lock_transient.png` is from the run of bf28f16, before the transistor pump followed the logic's enable.
 
@@ -101,7 +107,7 @@ The `logic` bench (`benches/logic.py`) runs `tb/logic_tb.sv` in Icarus around `t
 
 ### Timing
 
-The fout/4 domain must be timed at the ring's peak in acquisition, not at the highest code. After the band search a long UP pulse lifts VP towards I·R, and the ring runs well above the code's own frequency. In the logic bench of the clean-clone run of 5f65515 the whole frequency, code and VP together, peaked at 940.9, 940.5 and 954.2 MHz at ss_125C_1v71, typical and ff_n40C_1v89, against 769.3, 772.1 and 789.6 MHz for the code alone, and the shortest fout/4 period of the twin was 226.3 MHz (ss_125C_1v71); that run's model cold starts peaked at 939.1 MHz over one ring period and 233.4 MHz over one fout/4 period (typical, N = 15). With the lower trims of the present table the run above read 904.0, 907.5 and 932.8 MHz in the twin, with a shortest fout/4 period of 226.6 MHz, and 887.1 and 213.6 MHz in the model's cold starts. The twin's VP follows the pump at once, with no ripple capacitor, which is why its peak lies above the model's at typical. The design does not bound the peak, so the flow times fout/4 at 250 MHz (4.0 ns), above 954.2 MHz over four, div at 125 MHz (8.0 ns), that peak over the smallest ratio the register takes (8), and the reference at 50 MHz.
+The fout/4 domain must be timed at the ring's peak in acquisition, not at the highest code. After the band search a long UP pulse lifts VP towards I·R, and the ring runs well above the code's own frequency. In the logic bench of the clean-clone run of 5f65515 the whole frequency, code and VP together, peaked at 940.9, 940.5 and 954.2 MHz at ss_125C_1v71, typical and ff_n40C_1v89, against 769.3, 772.1 and 789.6 MHz for the code alone, and the shortest fout/4 period of the twin was 226.3 MHz (ss_125C_1v71); that run's model cold starts peaked at 939.1 MHz over one ring period and 233.4 MHz over one fout/4 period (typical, N = 15). In the run above, whose logic bench also writes trim 15 to every band group while the bias settles, the twin's ring peaked at 965.1, 1039.5 and 1125.7 MHz at the ss_125C_1v71, typical and ff_n40C_1v89 fits, all three in those trim-15 cases (at most 904.0, 907.5 and 932.8 MHz in the others), and its shortest fout/4 period was 220.3, 226.6 and 210.9 MHz; the model's cold starts peaked at 766.8, 867.8 and 773.9 MHz over one ring period and 191.7, 209.1 and 193.5 MHz over one fout/4 period. The twin's VP follows the pump at once, with no ripple capacitor, which is why its peak lies above the model's. The flow times fout/4 at 250 MHz (4.0 ns), and the rows `ck4_peak_model` and `ck4_peak_twin_ss`, `_tt` and `_ff` hold the shortest fout/4 period under it, so the design does not bound the peak. A fout/4 period is four ring periods: the ring's fastest single period over four would read 281 MHz at ff_n40C_1v89 with trim 15, but no four periods in a row run that fast. The flow times div at 125 MHz (8.0 ns), set from the former peak of 954.2 MHz over the smallest ratio that the register takes (8). The logic bench runs N = 10 to 15, where the highest peak of any case over 10 is 112.6 MHz; no case runs N = 8 or 9, which the register takes outside the specification's range, and there the former reckoning no longer holds, since 1125.7 MHz over 8 is 140.7 MHz (`div_clock_low_n` in `signoff/pending`). The reference is timed at 50 MHz.
 
 `make timing` takes the logic through the kit's stock flow for sky130hd to its clock tree, with both corners given to the flow's repair, and then reads the slack of each domain with one Liberty loaded at a time, the slow one (ss, 100 °C, 1.60 V) and the fast one (ff, −40 °C, 1.95 V), with a 5% derate and the clock tree's propagated delays. Crossings are held to one period of the receiving clock by a max delay, since each enters a synchronizer or is a word held until its synchronized toggle takes it, and have no hold check. In the run named above (ns, worst path of each group):
 
@@ -136,37 +142,42 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 
 ### CI time
 
-In the run above `.ci/run` took 61 minutes on 8 cores (3660 s): about 2 minutes to build, test the units and run `make timing`, 45.2 for the rows (signoff's spec check, 2713 s) and 13.7 for the three planted faults (820 s). `/usr/bin/time` over the whole of `.ci/run` counted 18876 s of user and 321 s of system time in its child processes, 320 CPU-minutes, so a machine of 2 cores would need at least 160 minutes. Both are over the 45 minutes and 240 CPU-minutes that CI must keep (200 is the aim), and the 2-core figure is over the 120 minutes after which a landing is refused, so `ci_time` stays in `signoff/pending`. On 8 cores the run is inside the 120 minutes. A second clean clone, of b44666c, which differs from fe905a3 in the documents and `signoff/pending` alone, ran `.ci/run` once more at the end (2026-12-24, 22:52 to 23:44) with every figure the same: it took 51.8 minutes (3108 s; rows 2184 s, faults 797 s) and 265 CPU-minutes (15623 s of user and 268 s of system time), so at least 132 minutes on 2 cores, also over 45 and 240, and ended in SIGNOFF OPEN with all three faults caught. Its longest runs (loop 1754 s, model 784, dco 711, divider 400, buffer 318) lie inside half of each time-out as well. The tables below are from the run of fe905a3.
+In the run above `.ci/run` took 59.7 minutes on 8 cores (3581 s): about 2 minutes to build, test the units and run `make timing`, 44.2 for the rows (signoff's spec check, 2649 s) and 13.7 for the three planted faults (821 s). `/usr/bin/time` over the whole of `.ci/run` counted 19680 s of user and 188 s of system time in its child processes, 331 CPU-minutes, so a machine of 2 cores would need at least 166 minutes. Both are over the 45 minutes and 240 CPU-minutes that CI must keep (200 is the aim), and the 2-core figure is over the 120 minutes after which a landing is refused, so `ci_time` stays in `signoff/pending`. On 8 cores the run is inside the 120 minutes. Two clean clones before it, of b343c7d and 90d8056, which differ from 75df046 in `signoff/pending` and the documents alone, read every row the same (rows in 3162 and 2949 s); each ended its rows in SIGNOFF FAIL, because `lock_n10` was not yet listed under its key, and each was stopped by hand in its faults.
 
-The machine ran slower than in the run of a07a998, a clean clone of that commit run by hand earlier on 2026-12-24 (`signoff run` alone, 42.2 minutes and 256 CPU-minutes, with results shared between benches): the benches that did not change since took 18 to 36% more CPU time (`dco` 24%, `buffer` 30%, `models_check` 32%, `offset` 36%, `dco_sizing` 18%), and a reference deck, one ngspice run of a DCO row sweep on one thread, took 74.6 s just after this run's rows against 56 to 89 s at other times of that day. A bench alone runs faster than beside seven others: the model bench at typical took 1054 s of CPU time alone (`signoff sim`, 2026-12-24) and 1164 s in the run above.
+- Rows. signoff starts the runs in the order of the rows. The `loop` bench's four runs started 8 to 13 minutes after the first run (480 to 762 s), behind the `dco`, `buffer` and `model` runs, and took 1546 to 2123 s: the DCO fit at the run's N, then the settling run beside the open-loop run and the cell fit (156 to 346 s each), then the transistor run of 22 reference periods at 48.5 to 67.6 s a period (1067 to 1487 s) with the model's phase step beside it. The last, at ff_n40C_1v89, ended 44.2 minutes after the first run, with the rows.
+- Faults. A fault reruns its row at every corner, with the cores shared among the faults. The pump fault's three model runs went two at a time (two of 767 and 1020 s of CPU, then 864 s at ff_n40C_1v89), 820 s in all; the divider's fault took 51 s a run and the logic's 146 s.
 
-- Rows. signoff starts the runs in the order of the rows. The `loop` bench's three corners started 8 to 10 minutes after the first run, behind the `dco`, `buffer` and `model` runs, and took 1957 to 2127 s: the DCO fit at N = 15, then the settling run beside the open-loop run and the cell fit (364 to 414 s), then the transistor run of 22 reference periods at 58.6 to 67.2 s a period (1289 to 1478 s) with the model's phase step beside it. The last ended 45 minutes after the first run, with the rows.
-- Faults. A fault reruns its row at every corner, with the cores shared among the faults. The pump fault's three model runs went two at a time (448 and 508 s, then 370 s at ff_n40C_1v89), 818 s in all; the divider's fault took 105 s and the logic's 140 s.
+Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes (ngspice, Icarus and the compilers). The decks run one ngspice thread each, so their time is the span from the start of the run to its last file, read from the run folder, an upper bound on a shared machine; the rows below add to 335 CPU-minutes against the 331 that `/usr/bin/time` counted. The wall time is that of the bench's longest run in the run above, and each time-out is at least twice it.
 
-Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes (ngspice, Icarus and the compilers). The decks run one ngspice thread each, so their time is the span from the start of the run to its log, read from the run folder's files, an upper bound on a shared machine; the rows below add to 327 CPU-minutes against the 320 that `/usr/bin/time` counted. The wall time is that of the bench's longest run in the run above, and each time-out is at least twice it.
-
-| Bench | Runs in CI | CPU-minutes | Run of a07a998 | Longest run (s) | Time-out (min) | Source of the time |
+| Bench | Runs in CI | CPU-minutes | Run of fe905a3 | Longest run (s) | Time-out (min) | Source of the time |
 |---|---|---|---|---|---|---|
-| loop | 3 | 103.0 | 82.2 | 2127 | 90 | `cpu_s` |
-| model | 3 (6 in the run of a07a998) | 49.6 | 66.4 | 993 | 50 | `cpu_s` |
-| dco | 3 | 41.1 | 33.1 | 833 | 40 | `cpu_s` |
-| buffer | 11 (typical and 10 samples) | 24.1 | 18.6 | 380 | 30 | `cpu_s` |
-| divider | 3 | 21.5 | 15.9 | 497 | 30 | run span |
-| vmid | 3 | 6.6 | 10.7 | 136 | 30 | run span |
-| models_check | 1 | 6.6 | 5.0 | 254 | 30 | `cpu_s` |
-| logic | 1 | 5.7 | 5.4 | 138 | 30 | `cpu_s` |
-| prescaler | 3 | 5.0 | 4.2 | 113 | 30 | run span |
-| dco_sizing | 1 | 4.0 | 3.4 | 248 | 30 | `cpu_s` |
-| offset | 3 | 3.8 | 2.8 | 83 | 30 | `cpu_s` |
-| settle | removed | – | 0.1 | – | – | its rows read the `loop` bench's own settling run |
-| faults: pump (3 model runs), logic, divider (3 runs) | | 45.1, 7.8, 2.8 | 3.7 (models check), 5.9, 1.2 | 508 | as their benches | `cpu_s`, run span |
-| whole `.ci/run` | | 320.0 | 256 (`signoff run` alone) | 3660 | | `/usr/bin/time` |
+| loop | 4 (3 in the run of fe905a3) | 125.0 (N = 15: 98.4) | 103.0 | 2123 | 90 | `cpu_s` |
+| model | 3 | 44.1 | 49.6 | 963 | 50 | `cpu_s` |
+| dco | 3 | 39.3 | 41.1 | 863 | 40 | `cpu_s` |
+| buffer | 11 (typical and 10 samples) | 22.2 | 24.1 | 395 | 30 | `cpu_s` |
+| divider | 3 | 16.6 | 21.5 | 414 | 30 | run span |
+| vmid | 3 | 6.8 | 6.6 | 143 | 30 | run span |
+| logic | 1 | 6.8 | 5.7 | 145 | 30 | `cpu_s` |
+| models_check | 1 | 6.3 | 6.6 | 246 | 30 | `cpu_s` |
+| prescaler | 3 | 4.7 | 5.0 | 109 | 30 | run span |
+| dco_sizing | 1 | 3.8 | 4.0 | 230 | 30 | `cpu_s` |
+| offset | 3 | 3.5 | 3.8 | 74 | 30 | `cpu_s` |
+| faults: pump (3 model runs), logic, divider (3 runs) | | 44.2, 8.8, 2.5 | 45.1, 7.8, 2.8 | 567 | as their benches | `cpu_s`, run span |
+| whole `.ci/run` | | 331.1 | 320.0 | 3581 | | `/usr/bin/time` |
 
-The `loop` bench now makes its own DCO fit and cell fit at each corner, which the `model` bench's runs made for it before, and the pump's fault runs the model at every corner where it ran the models check, as finding 24 of the design review asks; the `model` bench runs the model at both ratios from one fit a corner. Scaled by the reference deck's fastest reading of that day (56 s against 74.6 s), the same work would take about 240 CPU-minutes, at the limit and over the aim of 200. What is left cannot come under 240 CPU-minutes on this machine under the same rules: the three transistor loops run 27 reference periods each (the open-loop run to the fifth edge and the 22 of the closed run, which its step response, lock count and 12-period spur window need), about 69 CPU-minutes of the `loop` bench's 103 (their wall times, on one thread each), its fits, settling, open-loop and model runs about 34 more, the model and its fault 95, the sweeps of the `dco` bench (about 80 codes a corner on the whole matrix) 41, and the buffer's eleven runs and the decks 57 beside them. Each ngspice run of `dco_core` holds about 1.34 GB and the whole PLL 1.57 GB; the largest process of the run above held 1.58 GB.
+The `loop` bench now runs a fourth point, typical at N = 10, for its rows there, 26.6 CPU-minutes and about 31 minutes of wall time beside the other three; without it the bench took 98.4 CPU-minutes, against 103.0. The model bench, whose deck now bridges each of the logic's lines alone, took 44.1 CPU-minutes against 49.6. What is left cannot come under 240 CPU-minutes on this machine under the same rules: the four transistor loops run 27 reference periods each (the open-loop run to the fifth edge and the 22 of the closed run, which its step response, lock count and 12-period spur window need), about 87 CPU-minutes of the `loop` bench's 125 (their wall times, on one thread each), its fits, settling, open-loop and model runs about 38 more, the model and its fault 88, the sweeps of the `dco` bench (about 80 codes a corner on the whole matrix) 39, and the buffer's eleven runs and the decks 71 beside them. Each ngspice run of `dco_core` holds about 1.34 GB and the whole PLL 1.57 GB; the largest process of the run above held 1.58 GB.
 
-The attempts, each a clean clone on 8 cores: 125c897, 51 minutes and 297 CPU-minutes; bbdacf5, with results shared between benches, 48 and 278; c1cbbb5, with the store removed and ngspice's device bypass, 50.6 and 285, failed at ff_n40C_1v89 in the model bench; 0cdd2cc, rows in 47.3 minutes, then a fault run stalled on the divider line's breakpoints and the run was stopped 27 minutes into the faults; fe905a3, the run above.
+The attempts, each a clean clone on 8 cores: 125c897, 51 minutes and 297 CPU-minutes; bbdacf5, with results shared between benches, 48 and 278; c1cbbb5, with the store removed and ngspice's device bypass, 50.6 and 285, failed at ff_n40C_1v89 in the model bench; 0cdd2cc, rows in 47.3 minutes, then a fault run stalled on the divider line's breakpoints and the run was stopped 27 minutes into the faults; fe905a3, 61 and 320; b44666c, the same code, 51.8 and 265; 75df046, with the loop at N = 10 added, the run above, 59.7 and 331.
 
-What changed against the run of a07a998, with no row, corner, sample or fault removed:
+What changed against the run of fe905a3, with no row, corner, sample or fault removed:
+
+- The transistor loop, its settling run and the loop bench's model step run at the table's trim for the band of the run (they held trim 8), and the loop bench's cell fit makes its near-zero slice at that trim.
+- The loop bench runs at typical and N = 10 too, with the rows `agreement_n10`, `lock_n10`, `spur_n10` and `static_error_n10`.
+- The model deck bridges each of the logic's 276 lines into the analog deck alone, where it bridged them 32 at a time: a cold start at typical and N = 15 wrote the same waveforms byte for byte and took 125.5 s against 131.6 (by hand, 2026-12-25; `doc/loop_model.rst`).
+- The trim table's band group 0 takes trim 6 where it took 4 (`make trims`, 2026-12-25).
+- The logic bench runs six more cases, cold starts with trim 15 written to every band group, and prints the twin's shortest fout/4 period for its rows.
+
+What changed before, between the runs of a07a998 and fe905a3, with no row, corner, sample or fault removed:
 
 - No results are shared. `aaric/shared.py` and the `settle` bench are gone: the settling rows read the `loop` bench's own settling run (`loop.settle_locked_cycles`), and the model rows of both ratios come from one `model` run a corner, which fits the cells once, sweeps the DCO's coarse codes once for both targets, fits the divider's delay at each N, and runs the model at N = 10 and 15 side by side. The `loop` bench makes its own DCO fit at its N and its own cell fit at the table's trim for its band, from the pump's near-zero slice, without the bit-by-bit pump deck that only the model's trim table needs.
 - The model's cold starts and the settling runs take a time step of 80 ps (50 a cycle of fout/4 at the flow's 250 MHz ck4 clock); the phase steps, whose fitted correction sets the bandwidth rows and the agreement, keep 50 steps a DCO cycle (`doc/loop_model.rst`). The model's ring makes no waveform at fout: its edges are the whole cycles of its phase.
@@ -175,7 +186,7 @@ What changed against the run of a07a998, with no row, corner, sample or fault re
 - The model's divider delay line is matched at both ends. Open at its end, it multiplied ngspice's breakpoints until runs stalled on steps of 1e-17 s: a cold start at ff, N = 10 took 959 s in the run of 0cdd2cc, and one under the pump fault 1831 s (`doc/failures/model-line-breakpoints.rst`).
 - ngspice's device bypass (`options = "bypass=1"`), tried in the run of c1cbbb5, is not used: it cut the benches' time by 11 to 20% but bent the pump's charge at ff_n40C_1v89, and the model bench failed there.
 
-Tried and not kept (each by hand with `signoff sim` or on a bench's own decks, 2026-12-23 and 2026-12-24):
+Tried and not kept (each by hand with `signoff sim` or on a bench's own decks, 2026-12-23 to 2026-12-25):
 
 - `set xtrtol=7` in the transistor decks: the closed run took 35% less time, but the static error read 53 ps, the spur −39.5 dBc and the frequency in place 1.7 MHz lower at typical.
 - The buffer at 50 time steps a cycle read the duty 0.03 to 0.09 points low, and 100 steps saved no time, so it keeps 150.
@@ -183,33 +194,34 @@ Tried and not kept (each by hand with `signoff sim` or on a bench's own decks, 2
 - Softer ck4 edges in the DCO model saved 11% and raised the settled phase noise; a model step of 160 ps read a settled rms error of 18.8 ps.
 - No RC on the enable lines saved no time.
 - ngspice's Sparse solver for the behavioural decks stalled as KLU did on the pump fault's cold start, and a line with breakpoint thresholds of 10 (`rel=10 abs=10`) moved the phase step's record by up to 11 ps a cycle.
+- The ring's stage counts in the model deck as one B-source sum of the enable lines each (a G-element sum): the model bench at typical took 6.6% less time, but its figures moved through the sum's rounding, the bandwidth at N = 10 to 2.855 MHz against 3.005 and the lock time at N = 10 to 12.088 us against 13.488 (`signoff sim`, 2026-12-25).
 
-The figures of every row in the run of a07a998 and in the run above, side by side (the values that `signoff` wrote to `build/signoff/aaric/spec/values.csv`; a range is that of the buffer's 10 samples or of the offset's two trims):
+The figures of every row in the run of fe905a3 and in the run above, side by side (the values that `signoff` wrote to `build/signoff/aaric/spec/values.csv`; a range is that of the buffer's 10 samples or of the offset's two trims):
 
-| Row | ss_125C_1v71, a07a998 / fe905a3 | tt_027C_1v80, a07a998 / fe905a3 | ff_n40C_1v89, a07a998 / fe905a3 |
+| Row | ss_125C_1v71, fe905a3 / 75df046 | tt_027C_1v80, fe905a3 / 75df046 | ff_n40C_1v89, fe905a3 / 75df046 |
 |---|---|---|---|
 | dco_low | 187.0 / 187.0 | 261.66 / 261.66 | 360.45 / 360.45 |
 | dco_high | 1237.66 / 1237.66 | 1669.68 / 1669.68 | 2280.63 / 2280.63 |
 | fine_span | 1.982 / 1.982 | 2.111 / 2.111 | 2.237 / 2.237 |
 | duty | – | 49.728 to 51.003 / 49.728 to 51.003 | – |
-| bandwidth_n10 | 2.745 / 2.521 | 2.841 / 3.005 | 2.625 / 1.947 |
-| bandwidth_n15 | 2.735 / 2.551 | 2.638 / 2.453 | 2.529 / 2.512 |
-| peaking_n10 | 0.496 / 0.52 | 0.519 / 0.542 | 0.853 / 0.872 |
-| peaking_n15 | 0.619 / 0.547 | 0.803 / 0.829 | 0.802 / 0.769 |
-| lock_time_n10 | 11.188 / 12.168 | 11.168 / 13.488 | 11.328 / 11.208 |
-| lock_time_n15 | 11.008 / 11.008 | 12.208 / 11.048 | 10.648 / 10.888 |
-| jitter | – | 4.87 / 5.1 | – |
-| jitter_stretch | – | 4.87 / 5.1 | – |
-| lock_typical | – | 10.0 / 9.0 | – |
-| lock_corners | 10.0 / 10.0 | 10.0 / 9.0 | 11.0 / 12.0 |
-| lock_start | 359.4 / 368.3 | 349.4 / 362.1 | 349.3 / 360.9 |
-| settle_corners | 112.0 / 111.0 | 60.0 / 67.0 | 63.0 / 61.0 |
-| spur | -45.5 / -46.0 | -47.7 / -43.9 | -45.4 / -44.6 |
-| static_error | -9.9 / 1.3 | -1.8 / 3.1 | 8.1 / 7.0 |
-| power | – | 8.581 / 8.583 | – |
-| agreement | 9.2 / 7.0 | 14.5 / 9.4 | 6.0 / 11.3 |
+| bandwidth_n10 | 2.521 / 2.521 | 3.005 / 3.005 | 1.947 / 2.188 |
+| bandwidth_n15 | 2.551 / 2.551 | 2.453 / 2.453 | 2.512 / 2.512 |
+| peaking_n10 | 0.52 / 0.52 | 0.542 / 0.542 | 0.872 / 0.619 |
+| peaking_n15 | 0.547 / 0.547 | 0.829 / 0.829 | 0.769 / 0.769 |
+| lock_time_n10 | 12.168 / 12.748 | 13.488 / 13.488 | 11.208 / 11.068 |
+| lock_time_n15 | 11.008 / 10.888 | 11.048 / 11.048 | 10.888 / 10.948 |
+| jitter | – | 5.1 / 5.1 | – |
+| jitter_stretch | – | 5.1 / 5.1 | – |
+| lock_typical | – | 9.0 / 10.0 | – |
+| lock_corners | 10.0 / 10.0 | 9.0 / 10.0 | 12.0 / 12.0 |
+| lock_start | 368.3 / 357.2 | 362.1 / 367.7 | 360.9 / 382.1 |
+| settle_corners | 111.0 / 113.0 | 67.0 / 91.0 | 61.0 / 63.0 |
+| spur | -46.0 / -44.2 | -43.9 / -42.3 | -44.6 / -43.1 |
+| static_error | 1.3 / -0.3 | 3.1 / 4.8 | 7.0 / 12.9 |
+| power | – | 8.583 / 8.561 | – |
+| agreement | 7.0 / 5.3 | 9.4 / 9.2 | 11.3 / 12.8 |
 | logic_bench | – | 0.0 / 0.0 | – |
-| logic_cases | – | 75.0 / 75.0 | – |
+| logic_cases | – | 75.0 / 81.0 | – |
 | logic_reset | – | 0.0 / 0.0 | – |
 | dco_step | 4.511 / 4.511 | 6.312 / 6.312 | 9.038 / 9.038 |
 | dco_kdp | – | 0.4203 / 0.4203 | – |
@@ -227,9 +239,9 @@ The figures of every row in the run of a07a998 and in the run above, side by sid
 | presc_power | – | 0.0326364 / 0.0326364 | – |
 | buffer_power | – | 0.2144 / 0.2144 | – |
 | offset | -6.45 to -0.07 / -6.45 to -0.07 | -4.42 to -4.05 / -4.42 to -4.05 | -9.71 to -4.89 / -9.71 to -4.89 |
-| vmid_step | 2.02453 / 2.0171 | 2.62111 / 2.61473 | 3.50527 / 3.49447 |
-| vmid_enable | 0.540098 / 0.541001 | 0.533159 / 0.535446 | 0.588916 / 0.576274 |
-| vmid_settle | 2.2 / 2.2 | 2.12 / 2.1 | 1.94 / 1.95 |
+| vmid_step | 2.0171 / 2.0171 | 2.61473 / 2.61473 | 3.49447 / 3.49447 |
+| vmid_enable | 0.541001 / 0.541001 | 0.535446 / 0.535446 | 0.576274 / 0.576274 |
+| vmid_settle | 2.2 / 2.2 | 2.1 / 2.1 | 1.95 / 1.95 |
 | vmid_enable_settle | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
 | pump_model_charge | – | -4.21 / -4.21 | – |
 | pfd_model_charge | – | -3.42 / -3.42 | – |
@@ -238,8 +250,16 @@ The figures of every row in the run of a07a998 and in the run above, side by sid
 | reset_pulse | – | 9.65 / 9.65 | – |
 | flop_decision | – | 1.0 / 1.0 | – |
 | dco_bare_high | 1435.3 / 1435.3 | – | – |
+| agreement_n10 | – | – / 12.6 | – |
+| lock_n10 | – | – / 2.0 | – |
+| spur_n10 | – | – / -40.0 | – |
+| static_error_n10 | – | – / -17.2 | – |
+| ck4_peak_model | – / 191.7 | – / 209.1 | – / 193.5 |
+| ck4_peak_twin_ss | – | – / 220.3 | – |
+| ck4_peak_twin_tt | – | – / 226.6 | – |
+| ck4_peak_twin_ff | – | – / 210.9 | – |
 
-The rows of the block benches read the same, and the vmid deck, whose step went from 20 to 50 ps, within 2.2%. The transistor loop's rows moved with its start: the ring now holds the integer of the word in place until the modulator takes the word, so its locked cycles, spur (−47.7 to −43.9 dBc at typical), static error and agreement read otherwise, each still within its row. The model's rows moved with its numerics (one DCO sweep for both ratios, 80 ps steps in the cold start, the matched divider line): the bandwidth by −8 to +6% at five points and by −26% at ff_n40C_1v89 and N = 10 (2.625 to 1.947 MHz), where the DCO fit now picks another coarse code (see Results above), the peaking by at most 0.07 dB, and the lock time by −1.2 to +2.3 us, in steps of the lock watch's 64-cycle window (1.28 us). Two of these lie outside the spread of the earlier runs, whose lock times at one point differed by 1.1 us (12.208 and 11.108 us at typical and N = 15 in the runs of a07a998 and 0cdd2cc): the bandwidth at ff_n40C_1v89 and N = 10, and the lock time at typical and N = 10 (11.168 to 13.488 us, 12.268 in the run of 0cdd2cc), so not every figure stayed within the old spread. Every row that was met before is met.
+The rows of the block benches, the DCO, the jitter and the logic read the same. The loop's rows moved with its trim, 8 before and now the table's 10, 7 and 6 at ss_125C_1v71, typical and ff_n40C_1v89, each within its row. The model's rows moved at ff_n40C_1v89 and N = 10, whose band took trim 6 where it took 4 (bandwidth 1.947 to 2.188 MHz, peaking 0.872 to 0.619 dB), and in the lock times of the cold starts that pass through band group 0 in the search (12.168 to 12.748 us at ss_125C_1v71 and N = 10, the others by 0.06 to 0.14 us). The loop's figures move with changes that barely reach it: `signoff sim` of the loop bench at the table's trims before band group 0 moved (2026-12-25), whose decks differ from this run's only in the trim lines' value over the first nanoseconds, read the agreement 1.9, 9.2 and 15.5% where this run read 5.3, 9.2 and 12.8%, the spur −43.2, −42.3 and −40.4 dBc where it read −44.2, −42.3 and −43.1, and at typical and N = 10 6.6% and 9 locked cycles where it read 12.6% and 2. That spread is the noise of these figures. Every row that was met before is met; `lock_n10` is new and unmet.
 
 ## Layout
 
