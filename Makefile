@@ -82,13 +82,14 @@ trims: all
 	-signoff sim signoff/aaric.toml model --corner $(CORNERS) -j 3 --out $(BUILD)/trims
 	$(PYTHON) -m aaric.trims $(BUILD)/trims/spec/model "$(RUN_NAME)"
 
-$(BUILD)/model/%_tb.vvp: tb/%_tb.sv $(RTL)
+$(BUILD)/model/%_tb.vvp: $(RTL) tb/%_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s $*_tb -o $@ $^
 
-rtl-test: $(BUILD)/model/integral_tb.vvp $(BUILD)/model/sdm_tb.vvp
+rtl-test: $(BUILD)/model/integral_tb.vvp $(BUILD)/model/sdm_tb.vvp $(BUILD)/model/capture_tb.vvp
 	vvp -n $(BUILD)/model/integral_tb.vvp
 	vvp -n $(BUILD)/model/sdm_tb.vvp
+	vvp -n $(BUILD)/model/capture_tb.vvp
 
 # CHECKS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -1,7 +1,8 @@
 # CLOCKS
 # fout/4 and div are timed at the acquisition peak of the ring, code and VP
-# together (954 MHz at most in the logic bench's twin), rounded up: ck4 at
-# 250 MHz, and div at that peak over the smallest ratio the register takes (8).
+# together: ck4 at 250 MHz, which the rows ck4_peak_model and ck4_peak_twin_*
+# hold, and div at 125 MHz, above the twin's highest peak of 1125.7 MHz over
+# the smallest ratio that the register takes (10).
 set ref_period 20.0
 set ck4_period 4.0
 set div_period 8.0
@@ -31,13 +32,20 @@ foreach from {ref ck4 div} {
 set_false_path -from [get_ports rst_n]
 
 # PORTS
-# The SoC's register port and the sampling flop's decision are launched by the
-# reference, and the controls are taken by the analog blocks as levels.
-set ref_inputs [get_ports {early reg_address* reg_write_data* reg_write}]
+# The SoC's register port is launched by the reference, and the controls are
+# taken by the analog blocks as levels.
+set ref_inputs [get_ports {reg_address* reg_write_data* reg_write}]
 set ref_outputs [get_ports {reg_read_data* lock cal_failed cp_trim* p* cp_en vp_hold bias_en}]
 set ring_outputs [get_ports {coarse_en* fine_en*}]
 
 set_input_delay [expr 0.2 * $ref_period] -clock ref $ref_inputs
+
+# The sampling flop launches early on the reference's rising edge and the logic
+# takes it on the falling edge. Its clock-to-output on the schematic runs from
+# 0.219 ns (a clear decision at ff_n40C_1v89) to 0.552 ns (near zero skew at
+# ss_125C_1v71), as the loop bench's flop fit prints it.
+set_input_delay -max 0.6 -clock ref [get_ports early]
+set_input_delay -min 0.2 -clock ref [get_ports early]
 set_output_delay [expr 0.2 * $ref_period] -clock ref $ref_outputs
 set_output_delay [expr 0.2 * $ck4_period] -clock ck4 $ring_outputs
 

@@ -35,6 +35,20 @@ foreach group $groups label $labels {
     }
 }
 
+# The sampling flop's decision into its capture register, on the falling edge
+foreach {delay check} {max setup min hold} {
+    set paths [find_timing_paths -from [get_ports early] -path_delay $delay -group_path_count 1]
+    if {[llength $paths] == 0} {
+        puts stderr "timing: no $check path from early at $::env(CORNER)"
+        exit 1
+    }
+    set path [lindex $paths 0]
+    set slack [get_property $path slack]
+    puts [format "slack %s early %s %.3f %s" $::env(CORNER) $check $slack [get_full_name [get_property $path endpoint]]]
+    if {$slack < 0} { incr negative }
+}
+report_checks -from [get_ports early] -path_delay min_max -format full_clock_expanded > $::env(CORNER).early.rpt
+
 report_checks -path_delay max -group_path_count 1 -format full_clock_expanded > $::env(CORNER).setup.rpt
 report_checks -path_delay min -group_path_count 1 -format full_clock_expanded > $::env(CORNER).hold.rpt
 

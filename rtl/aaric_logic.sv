@@ -50,6 +50,17 @@ module aaric_logic
     reset_sync ck4_reset (.clk(ck4), .rst_n, .rst_n_out(ck4_rst_n));
     reset_sync div_reset (.clk(div), .rst_n, .rst_n_out(div_rst_n));
 
+    // DETECTOR DECISION
+    // The sampling flop's output settles about 0.3 ns after the reference edge,
+    // and later near zero skew, on the edge that clocks this logic. It is taken
+    // once on the falling edge, so that every consumer reads one copy a cycle on.
+    logic early_held;
+
+    always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) early_held <= 1'b0;
+        else            early_held <= early;
+    end
+
     // REGISTERS
     logic [3:0]           ndiv, k_acquire, k_lock, reversals;
     logic                 manual, open_loop, start_locked, new_ndiv, restart;
@@ -104,7 +115,7 @@ module aaric_logic
     logic [11:0]          word_fine;
 
     integral #(.CODE_BITS(CODE_BITS), .CODE_MAX(M), .GROUP_BITS(GROUP_BITS)) integral_path (
-        .clk(ref_clk), .rst_n(ref_rst_n), .enable(loop_on), .load(search_load || preset_load), .reacquire(lost_run), .early,
+        .clk(ref_clk), .rst_n(ref_rst_n), .enable(loop_on), .load(search_load || preset_load), .reacquire(lost_run), .early(early_held),
         .preset_coarse(search_load ? search_code : preset_band),
         .preset_fine(search_load ? 12'h500 : preset_fine),
         .preset_gear(search_load ? 1'b0 : start_locked),
@@ -121,7 +132,7 @@ module aaric_logic
     logic [COUNT_BITS-1:0] div_count;
 
     lock_detect #(.COUNT_BITS(COUNT_BITS)) lock_watch (
-        .clk(ref_clk), .rst_n(ref_rst_n), .active(loop_on), .early, .gear, .band_move,
+        .clk(ref_clk), .rst_n(ref_rst_n), .active(loop_on), .early(early_held), .gear, .band_move,
         .div_window, .div_count, .div_valid, .lock, .lost_count, .lost_run
     );
 

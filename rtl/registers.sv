@@ -61,10 +61,10 @@ module registers #(
     localparam logic [3:0] SEARCH_ADDRESS   = 4'hd;
     localparam logic [3:0] SETTLE_ADDRESS   = 4'he;
 
-    // The divider takes 8 to 15. A write of any other ratio leaves the old one.
+    // The output range is N = 10 to 15. A write of any other ratio leaves the old one.
     logic ndiv_valid;
 
-    assign ndiv_valid = write_data[3];
+    assign ndiv_valid = write_data[3:0] >= 4'd10;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

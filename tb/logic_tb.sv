@@ -90,6 +90,9 @@ module logic_tb;
     int      searches = 0;
 
     always @(posedge ref_clk) if (dut.search_start) searches++;
+    int      ratio_changes = 0;
+
+    always @(posedge ref_clk) if (dut.new_ndiv) ratio_changes++;
     always @(posedge ref_clk) begin
         if (dut.lost_run)   $display("note: lock lost on a one-sided run at %.3f us", microseconds($realtime));
         if (dut.lost_count) $display("note: lock lost on the divided count at %.3f us", microseconds($realtime));
@@ -316,6 +319,8 @@ module logic_tb;
 
     task automatic registers();
         logic [15:0] data;
+        int          changed;
+        int          refused [4] = '{0, 7, 8, 9};
         logic [3:0]  addresses [13];
         logic [15:0] values [13];
         string       names [13];
@@ -339,7 +344,7 @@ module logic_tb;
         @(negedge ref_clk);
         rst_n = 1'b1;
         repeat (3) @(negedge ref_clk);
-        // Writable registers read back; the ratio is kept when bit 3 is clear.
+        // Writable registers read back.
         write_register(4'h6, 16'h1234);
         read_register(4'h6, data);
         check("trim table writes", data == 16'h1234 && dut.trims[1] == 4'h3, $sformatf("(%h)", data));
@@ -352,9 +357,18 @@ module logic_tb;
         write_register(4'hd, 16'h02c0);
         read_register(4'hd, data);
         check("search step writes", data == 16'h02c0, $sformatf("(%h)", data));
-        write_register(4'h0, 16'h0007);
+        // Ratios outside 10 to 15 leave the ratio as it was, with no new-ratio pulse.
+        foreach (refused[i]) begin
+            changed = ratio_changes;
+            write_register(4'h0, 16'(refused[i]));
+            read_register(4'h0, data);
+            check($sformatf("ratio %0d refused", refused[i]),
+                  data[3:0] == 4'hf && p == 3'd7 && ratio_changes == changed,
+                  $sformatf("(%h, p %0d, %0d new-ratio pulses)", data, p, ratio_changes - changed));
+        end
+        write_register(4'h0, 16'h000a);
         read_register(4'h0, data);
-        check("ratio below 8 refused", data[3:0] == 4'hf, $sformatf("(%h)", data));
+        check("ratio 10 taken", data[3:0] == 4'ha && p == 3'd2, $sformatf("(%h, p %0d)", data, p));
         write_register(4'h0, 16'h000c);
         read_register(4'h0, data);
         check("ratio 12 taken", data[3:0] == 4'hc && p == 3'd4, $sformatf("(%h, p %0d)", data, p));
