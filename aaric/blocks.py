@@ -509,6 +509,57 @@ def measure_flop(wave, vdd, first, count):
     return np.array(skews), np.array(decisions)
 
 
+def flop_delays(wave, vdd, first, count):
+    """Clock-to-output of each slice's output changes: (skew, delay) for the cycles at FLOP_FAR and at their skews.
+
+    A delay runs from REF at the flop's pin to EARLY's crossing of mid-rail,
+    for every edge after which EARLY changes within the cycle.
+    """
+    t = wave["time"]
+    level = vdd / 2
+    clear, skewed = [], []
+    for k in range(count):
+        name = f"s{k}"
+        refs = measure.crossings(t, wave[f"v(ref_{name})"], level)
+        skews = edge_skews(t, wave[f"v(ref_{name})"], wave[f"v(div_{name})"], level, first + FLOP_PERIOD * np.arange(4))
+        changes = np.sort(np.concatenate([measure.crossings(t, wave[f"v(early_{name})"], level, rising=edge)
+                                          for edge in (True, False)]))
+        for index in range(4):
+            start = first + index * FLOP_PERIOD
+            ref = refs[(refs > start - FLOP_PERIOD / 4) & (refs < start + FLOP_PERIOD / 4)]
+            if ref.size != 1:
+                raise FitFailed(f"slice {k} of the flop has {ref.size} reference edges about {start * 1e9:.2f} ns")
+            after = changes[(changes > ref[0]) & (changes < ref[0] + 0.8 * FLOP_PERIOD)]
+            if after.size > 1:
+                raise FitFailed(f"the flop of slice {k} changed {after.size} times after one reference edge")
+            if after.size:
+                (clear if index % 2 == 0 else skewed).append((float(skews[index]), float(after[0] - ref[0])))
+    return clear, skewed
+
+
+@dataclass(frozen=True)
+class FlopTiming:
+    clear_fastest: float        # s, clock-to-output of a decision at FLOP_FAR either way
+    clear_slowest: float
+    near_slowest: float         # s, slowest change after a skew within the flip's bracket and FLOP_MARGIN
+    near_skew: float            # s, the skew of that change
+
+    def describe(self):
+        return (f"clock to output {self.clear_fastest * 1e12:.0f} to {self.clear_slowest * 1e12:.0f} ps at "
+                f"{FLOP_FAR * 1e12:.0f} ps of skew, {self.near_slowest * 1e12:.0f} ps at {self.near_skew * 1e12:.2f} "
+                "ps, the slowest near the flip")
+
+
+def flop_timing(clear, skewed, low, high):
+    """FlopTiming from flop_delays' records and the bracket of the flip."""
+    near = [(skew, delay) for skew, delay in skewed if low - FLOP_MARGIN <= skew <= high + FLOP_MARGIN]
+    if not clear or not near:
+        raise FitFailed("the flop's records hold no output change at a clear decision or near the flip")
+    delays = [delay for _, delay in clear]
+    skew, slowest = max(near, key=lambda pair: pair[1])
+    return FlopTiming(min(delays), max(delays), slowest, skew)
+
+
 def measure_divider(wave, vdd, frequencies, ndiv):
     t = wave["time"]
     found = {}
@@ -550,6 +601,7 @@ class BlockFit:
     rz: float                   # ohm
     tflip: float                # s, DIV lag at which EARLY falls
     tflip_bracket: tuple        # s, skews last early and first late
+    flop_timing: FlopTiming
     div_delay: float            # s, ring tap to DIV
     div_spread: float           # s, delay at the slower check ring less div_delay
     near: NearZero              # transistor PFD and pump at the near-zero trim
@@ -593,6 +645,7 @@ def _flop_search(header, netlist, folder, vdd, log):
     drivers, which the coarse pass measures.
     """
     skews, decisions, seconds = [], [], 0.0
+    clear, skewed = [], []
     targets = FLOP_COARSE
     offset = DRIVER_OFFSET
     fine = False
@@ -602,6 +655,9 @@ def _flop_search(header, netlist, folder, vdd, log):
         wave, spent = simulate(folder, f"flop{attempt}", text, vectors, stop)
         seconds += spent
         measured, pairs = measure_flop(wave, vdd, first, len(sources))
+        delays = flop_delays(wave, vdd, first, len(sources))
+        clear += delays[0]
+        skewed += delays[1]
         offset = float(np.mean(measured - sources))
         skews += list(measured)
         decisions += list(pairs)
@@ -630,9 +686,10 @@ def _flop_search(header, netlist, folder, vdd, log):
     else:
         raise FitFailed(f"no flip of the flop found in {FLOP_PASSES} passes")
     try:
-        return flip_skew(values, pairs[:, 0], pairs[:, 1]), seconds
+        flip = flip_skew(values, pairs[:, 0], pairs[:, 1])
     except ValueError as error:
         raise FitFailed(str(error)) from None
+    return flip, flop_timing(clear, skewed, flip[1], flip[2]), seconds
 
 
 def _flop(header, netlist, folder, vdd, log):
@@ -673,15 +730,15 @@ def _describe(fit):
             f"at {fit.centre * 1e12:+.1f} ps")
 
 
-def fit_cells(header, netlist, folder, vdd, log=print, bits=True, near_trim=NEAR_TRIM):
+def fit_cells(header, netlist, folder, vdd, log=print, bits=True, near_trim=NEAR_TRIM, workers=1):
     """Fit pump_model, pfd_model and bbpd_model to the transistor cells at one corner.
 
     header and netlist are the corner's model header and cell netlist, as
     signoff writes them. The pump deck, the near-zero slice and the flop's
-    search go side by side, and the PFD model's runs follow the pump. Each
-    keeps its own folder, because ngspice.run rewrites the start-up file beside
-    its deck. The divider's delay is not fitted here, so it reads NaN until
-    fit_divider gives it.
+    search run in that order, up to workers of them side by side, and the PFD
+    model's runs follow the pump. Each keeps its own folder, because
+    ngspice.run rewrites the start-up file beside its deck. The divider's
+    delay is not fitted here, so it reads NaN until fit_divider gives it.
 
     The near-zero slice and the PFD model's runs are at near_trim. With bits
     False the pump deck of every trim bit is not run, and the pump model
@@ -698,12 +755,12 @@ def fit_cells(header, netlist, folder, vdd, log=print, bits=True, near_trim=NEAR
 
     started = time.monotonic()
     pump_text, pump_vectors, pump_first, pump_stop = pump_deck(header, netlist, vdd)
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         pumping = (pool.submit(simulate, folder / "pump", "pump", pump_text, pump_vectors, pump_stop)
                    if bits else None)
         nearing = pool.submit(_pump_near_zero, header, netlist, folder / "near", vdd, near_trim)
         flopping = pool.submit(_flop, header, netlist, folder, vdd, say)
-        (tflip, lo, hi), flop_seconds = flopping.result()
+        (tflip, lo, hi), flop_timing_fit, flop_seconds = flopping.result()
         pump_wave, pump_seconds = pumping.result() if bits else (None, 0.0)
         (near_skews, near_charges), near_rz, near_seconds = nearing.result()
 
@@ -751,7 +808,8 @@ def fit_cells(header, netlist, folder, vdd, log=print, bits=True, near_trim=NEAR
     wall = time.monotonic() - started
 
     result = BlockFit(iup=iup, idn=idn, iup0=iup0, idn0=idn0, wup=wup, wdn=wdn, rz=rz, tflip=tflip,
-                      tflip_bracket=(lo, hi), div_delay=math.nan, div_spread=math.nan, near=near,
+                      tflip_bracket=(lo, hi), flop_timing=flop_timing_fit, div_delay=math.nan, div_spread=math.nan,
+                      near=near,
                       model_near=model_near, pfd_setting=setting,
                       seconds=pump_seconds + near_seconds + flop_seconds + model_seconds,
                       wall=wall, lines=lines)
@@ -776,7 +834,7 @@ def fit_cells(header, netlist, folder, vdd, log=print, bits=True, near_trim=NEAR
         + ", ".join(f"{q * 1e15:.2f} fC at {s * 1e12:.0f} ps" for s, q in zip(*records[0]))
         + f" ({model_seconds:.0f} s)")
     say(f"flop, schematic: flips at a DIV lag of {tflip * 1e12:.2f} ps (early at {lo * 1e12:.2f}, "
-        f"late at {hi * 1e12:.2f} ps) ({flop_seconds:.0f} s)")
+        f"late at {hi * 1e12:.2f} ps), {flop_timing_fit.describe()} ({flop_seconds:.0f} s)")
     say(f"cell fit: {result.seconds:.0f} s of ngspice, {wall:.0f} s wall")
     return result
 

@@ -201,7 +201,8 @@ def test_bit_weights_not_finite():
 def fitted(**changes):
     values = dict(iup={0: 26.7e-6, 15: 189.7e-6}, idn={0: 25.3e-6, 15: 195.9e-6}, iup0=26.7e-6, idn0=25.3e-6,
                   wup=WEIGHTS, wdn=(11.7e-6, 23.3e-6, 46.3e-6, 91.7e-6), rz=3444.3, tflip=-1.79e-12,
-                  tflip_bracket=(-3.5e-12, 0.0), div_delay=803.2e-12, div_spread=0.2e-12, near=TYPICAL,
+                  tflip_bracket=(-3.5e-12, 0.0),
+                  flop_timing=blocks.FlopTiming(280e-12, 310e-12, 520e-12, -1.8e-12), div_delay=803.2e-12, div_spread=0.2e-12, near=TYPICAL,
                   model_near=TYPICAL, pfd_setting=(43.07e-12, 18.84e-12, 510.3e-12), seconds=87.0, wall=47.0)
     values.update(changes)
     return BlockFit(**values)
@@ -483,3 +484,66 @@ def test_pump_model_weights_change_one_bit():
     expression = line.split("i=", 1)[1].replace(" ", "")
     assert source_current(expression, params, 4) == pytest.approx(params["iup0"] + 100e-6)
     assert source_current(expression, params, 3) == pytest.approx(params["iup0"] + params["wup0"] + params["wup1"])
+
+
+# FLOP CLOCK TO OUTPUT
+
+def flop_record(skews, delays, vdd=1.8, first=2.5e-9, step=2e-12):
+    """One slice: REF at first + k FLOP_PERIOD, DIV skews[k] later, EARLY changing delays[k] after REF
+    (None: no change), starting low."""
+    t = np.arange(0, first + 4 * blocks.FLOP_PERIOD, step)
+
+    def square(rises):
+        v = np.zeros_like(t)
+        for rise in rises:
+            v[(t >= rise) & (t < rise + blocks.FLOP_PERIOD / 2)] = vdd
+        return v
+
+    refs = first + blocks.FLOP_PERIOD * np.arange(4) + 0.5 * step
+    early = np.zeros_like(t)
+    level = 0.0
+    for ref, delay in zip(refs, delays):
+        if delay is not None:
+            level = vdd - level
+            early[t >= ref + delay] = level
+    return {"time": t, "v(ref_s0)": square(refs), "v(div_s0)": square(refs + np.asarray(skews)), "v(early_s0)": early}
+
+
+def test_flop_delays_known_answer():
+    skews = [-300e-12, 4e-12, 300e-12, -2e-12]
+    wave = flop_record(skews, [290e-12, 640e-12, 305e-12, 700e-12])
+    clear, skewed = blocks.flop_delays(wave, 1.8, 2.5e-9, 1)
+    assert [d for _, d in clear] == pytest.approx([290e-12, 305e-12], abs=3e-12)
+    assert [s for s, _ in skewed] == pytest.approx([4e-12, -2e-12], abs=3e-12)
+    assert [d for _, d in skewed] == pytest.approx([640e-12, 700e-12], abs=3e-12)
+
+
+def test_flop_delays_skip_edges_without_change():
+    wave = flop_record([-300e-12, -5e-12, 300e-12, 5e-12], [290e-12, None, 305e-12, None])
+    clear, skewed = blocks.flop_delays(wave, 1.8, 2.5e-9, 1)
+    assert len(clear) == 2 and skewed == []
+
+
+def test_flop_delays_garbled_record_fails():
+    wave = flop_record([-300e-12, 4e-12, 300e-12, -2e-12], [290e-12, 640e-12, 305e-12, 700e-12])
+    wave["v(early_s0)"] = np.where((wave["time"] > 3.5e-9) & (wave["time"] < 3.6e-9), 0.0, wave["v(early_s0)"])
+    with pytest.raises(FitFailed):
+        blocks.flop_delays(wave, 1.8, 2.5e-9, 1)
+    del wave["v(early_s0)"]
+    with pytest.raises(KeyError):
+        blocks.flop_delays(wave, 1.8, 2.5e-9, 1)
+
+
+def test_flop_timing_picks_in_either_order():
+    clear = [(-300e-12, 290e-12), (300e-12, 310e-12)]
+    skewed = [(1e-12, 500e-12), (-1e-12, 650e-12), (40e-12, 900e-12)]
+    for order in (1, -1):
+        timing = blocks.flop_timing(clear[::order], skewed[::order], -2e-12, 2e-12)
+        assert timing.clear_fastest == 290e-12 and timing.clear_slowest == 310e-12
+        # 40 ps lies outside the bracket and its margin, so its slow change is not the flip's
+        assert timing.near_slowest == 650e-12 and timing.near_skew == -1e-12
+
+
+def test_flop_timing_without_near_change_fails():
+    with pytest.raises(FitFailed):
+        blocks.flop_timing([(-300e-12, 290e-12)], [(40e-12, 500e-12)], -2e-12, 2e-12)

@@ -53,3 +53,26 @@ def test_trim_of_a_band_group():
     assert loop.trim_for(table, 82) == 2
     assert loop.trim_for(table, 131) == 4
     assert loop.trim_for(table, 255) == 7
+
+
+def test_group_beyond_trim_15_fails():
+    # g 0.1 at trim 8 (120.4 uA) wants 301 uA for 0.25, above trim 15's 203 uA (g 0.169)
+    with pytest.raises(trims.OutOfReach, match="group 2 needs a pump trim above 15"):
+        trims.table([fit(82, 0.1), fit(131, 0.25)])
+    # a second run of the group above the target at trim 15 keeps the group in reach
+    assert trims.table([fit(70, 0.1), fit(82, 0.3)])[2] == trims.best_trim([fit(70, 0.1), fit(82, 0.3)])
+
+
+def test_group_below_trim_0_fails():
+    # g 0.8 at trim 8 wants 37.6 uA, below trim 0's 26 uA only if trim 0 still corrects over 0.25: 0.173 does not
+    assert trims.table([fit(82, 0.8)])[2] == 1
+    # g 1.9 at trim 8 gives 0.410 at trim 0
+    with pytest.raises(trims.OutOfReach, match="below 0"):
+        trims.table([fit(82, 1.9)])
+
+
+def test_headroom_of_a_group():
+    fits = [fit(82, 0.2), fit(131, 0.2)]
+    ratios = trims.headroom(fits, [0, 0, 10, 0, 8, 0, 0, 0])
+    assert ratios[2] == pytest.approx((26 + 15 * 11.8) / (26 + 10 * 11.8))
+    assert ratios[4] == pytest.approx((26 + 15 * 11.8) / (26 + 8 * 11.8))
