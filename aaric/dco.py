@@ -1,5 +1,4 @@
 import math
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -504,9 +503,9 @@ def sweep(header, netlist, folder, vdd, codes, guess=None, skip=0.5, cycles=2, c
 
     With runs = 1 the codes are simulated in the order given, in one
     transient. With more, they are split by expected frequency into that
-    many transients, which run side by side, one thread each, all at the
-    step of the fastest code: a step that changed between runs moved the
-    codes on either side of a split apart, and read a step 4% large.
+    many transients, which run one after another, all at the step of the
+    fastest code: a step that changed between runs moved the codes on either
+    side of a split apart, and read a step 4% large.
 
     guess maps a Code to an expected frequency in Hz and sets the dwell and the
     time step. The default is the slow-corner prior, which gives long dwells
@@ -536,8 +535,7 @@ def sweep(header, netlist, folder, vdd, codes, guess=None, skip=0.5, cycles=2, c
         frequency, power = analyse(read_wrdata(output), segments, vdd)
         return deck, seconds, dict(zip(group, zip(frequency, power)))
 
-    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        results = list(pool.map(one, range(1, len(groups) + 1), groups))
+    results = [one(index, group) for index, group in enumerate(groups, start=1)]
     measured = {}
     for _, _, table in results:
         measured.update(table)

@@ -654,25 +654,62 @@ def corner_temperature(header):
 
 # BUDGET
 
+@dataclass
+class Sources:
+    """The free-running noise of the ring and of VP at the locked code, from the simulations of the estimate."""
+    ring: np.ndarray        # L(f) of the ring, dBc/Hz as a ratio, on OFFSETS
+    ring_white: np.ndarray  # its white part
+    vp: np.ndarray          # L(f) of the VP noise through Kdp
+    seconds: float
+    figures: dict
+
+
 def estimate(header, netlist, folder, vdd, fit, coarse, loop, fdco, ndiv, fref, lsb_hz, k, pump_current, rz,
              log=print):
     """Random jitter budget, 10 kHz to 25 MHz, at one corner. An estimate: ngspice
     has no periodic noise analysis, so the ring's noise comes from .noise at
     bias points and an ISF from kicks."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     if not math.isclose(loop.fref, fref, rel_tol=1e-9):
         raise ValueError(f"the loop runs at {loop.fref:g} Hz, not {fref:g}")
-    if not math.isclose(fdco, ndiv * fref, rel_tol=0.01):
-        raise ValueError(f"{fdco / 1e6:.1f} MHz is not N = {ndiv} times {fref / 1e6:.1f} MHz")
+    sources = simulate_sources(header, netlist, folder, vdd, fit, coarse, fdco, ndiv, fref, pump_current, rz, log)
+    return budget(sources, loop, fdco, ndiv, lsb_hz, k, log)
+
+
+@dataclass
+class NoiseRuns:
+    """The estimate's simulations, which need neither the DCO fit nor the loop."""
+    sense: object           # the ring's ISF from the kicks
+    phase: np.ndarray       # of the stage's bias points
+    frequency: np.ndarray   # of the stage .noise sweep
+    stage: dict             # the stage's noise sources
+    resistors: list         # the kit resistors of the VP deck
+    folder: Path
+    temperature: float
+    seconds: float
+    stage_seconds: float
+    vp_seconds: float
+
+
+def simulate_sources(header, netlist, folder, vdd, fit, coarse, fdco, ndiv, fref, pump_current, rz, log=print):
+    """The estimate's simulations and the sources that they give at the locked code."""
+    runs = noise_runs(header, netlist, folder, vdd, fit.period(0), log)
+    return sources_at(runs, fit, coarse, fdco, ndiv, fref, pump_current, rz, log)
+
+
+def noise_runs(header, netlist, folder, vdd, guess, log=print):
+    """The ring's period and ISF at every cell off, the stage .noise at its bias points and the VP .noise.
+
+    guess is the ring's period at every cell off to a few percent, which sets
+    the length of the run that measures it.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     temperature = corner_temperature(header)
     seconds = 0.0
-    figures = {}
 
     # Ring period at every cell off
     # The fit's Tmax missed the period at code 0 by 3% at typical, which is as
     # much as the kicks' phase step, so the kick schedule takes a measured period.
-    guess = fit.period(0)
     data, spent = run_ring(folder / "jitter_period.sp", header, netlist, vdd, guess, (FIRST_KICK + 2) * guess)
     seconds += spent
     period = settled_period(data, vdd)
@@ -694,14 +731,28 @@ def estimate(header, netlist, folder, vdd, fit, coarse, loop, fdco, ndiv, fref, 
     files = write_stage_deck(deck, header, netlist, vdd, vin, vout)
     for path in files:
         path.unlink(missing_ok=True)
-    _, spent = ngspice.run(deck)
-    seconds += spent
-    frequency, sources = stage_sources(files)
+    _, stage_seconds = ngspice.run(deck)
+    frequency, stage = stage_sources(files)
+
+    # VP noise
+    deck = folder / "jitter_vp.sp"
+    resistors = write_vp_deck(deck, header, netlist, vdd)
+    _, vp_seconds = ngspice.run(deck)
+    return NoiseRuns(sense, phase, frequency, stage, resistors, folder, temperature,
+                     seconds + stage_seconds + vp_seconds, stage_seconds, vp_seconds)
+
+
+def sources_at(runs, fit, coarse, fdco, ndiv, fref, pump_current, rz, log=print):
+    """The ring's and VP's free-running noise at the code of the fit that gives fdco."""
+    if not math.isclose(fdco, ndiv * fref, rel_tol=0.01):
+        raise ValueError(f"{fdco / 1e6:.1f} MHz is not N = {ndiv} times {fref / 1e6:.1f} MHz")
+    figures = {}
+    sense = runs.sense
     grid = np.arange(GRID) / GRID
     isf = periodic(sense.phase, sense.isf, grid)
     f0 = 1 / sense.period
-    sigma2, sigma2_white = cycle_variance(isf, phase, sources, frequency, f0, OFFSETS)
-    _, white_only = cycle_variance(isf, phase, sources, frequency, f0, [SHAPE_REFERENCE])
+    sigma2, sigma2_white = cycle_variance(isf, runs.phase, runs.stage, runs.frequency, f0, OFFSETS)
+    _, white_only = cycle_variance(isf, runs.phase, runs.stage, runs.frequency, f0, [SHAPE_REFERENCE])
     try:
         word = fine_word(fit, coarse, fdco)
     except ValueError as problem:
@@ -710,36 +761,39 @@ def estimate(header, netlist, folder, vdd, fit, coarse, loop, fdco, ndiv, fref, 
     reduction = theta_at_code(fit, coarse, word)
     figures.update(period_jitter_max_fs=math.sqrt(white_only[0]) * 1e15, theta=reduction, fine_word=word,
                    period_jitter_fs=math.sqrt(white_only[0] * (1 - reduction)) * 1e15)
-    log(f"stage .noise at {BIAS_POINTS} bias points: {spent:.1f} s; period jitter from white noise "
+    log(f"stage .noise at {BIAS_POINTS} bias points: {runs.stage_seconds:.1f} s; period jitter from white noise "
         f"{figures['period_jitter_max_fs']:.0f} fs at every cell off, theta {reduction:.3f} at coarse {coarse} "
         f"fine {word:.2f}, so {figures['period_jitter_fs']:.0f} fs")
     ring = free_running(sigma2 * (1 - reduction), fdco, OFFSETS)
 
     # VP noise
-    deck = folder / "jitter_vp.sp"
-    resistors = write_vp_deck(deck, header, netlist, vdd)
-    _, spent = ngspice.run(deck)
-    seconds += spent
-    f_vp, s_vp, parts = vp_noise(folder, resistors, temperature, pump_current, rz, fref)
+    resistors = runs.resistors
+    f_vp, s_vp, parts = vp_noise(runs.folder, resistors, runs.temperature, pump_current, rz, fref)
     vp = frequency_noise(fit.kdp ** 2 * _loglog(OFFSETS, f_vp, s_vp), OFFSETS)
-    log(f"VP .noise and resistor transfers: {spent:.1f} s; rz {rz / 1e3:.2f} kOhm given, measured "
+    log(f"VP .noise and resistor transfers: {runs.vp_seconds:.1f} s; rz {rz / 1e3:.2f} kOhm given, measured "
         + ", ".join(f"{name} {r / 1e3:.2f} kOhm" for (name, *_), r in zip(resistors, parts["ohms"]))
         + "; pump halves " + ", ".join(f"{h} {i * 1e6:.0f} uA" for h, i in parts["half_currents"].items())
         + f"; VP noise at 1 MHz {math.sqrt(_loglog([1e6], f_vp, s_vp)[0]) * 1e9:.1f} nV/rtHz")
 
+    return Sources(ring, free_running(sigma2_white * (1 - reduction), fdco, OFFSETS), vp, runs.seconds, figures)
+
+
+def budget(sources, loop, fdco, ndiv, lsb_hz, k, log=print):
+    """The sources shaped by the loop, with quantization, dither and the reference, line by line."""
+    figures = dict(sources.figures)
+
     # Loop
     free = {
-        "ring": ring,
+        "ring": sources.ring,
         "fine-code quantization": modulator(lsb_hz, fdco / MODULATOR_DIVIDE, OFFSETS),
-        "pump, resistor and VMID": vp,
+        "pump, resistor and VMID": sources.vp,
     }
     by_source = {name: shaped(loop, l, OFFSETS) for name, l in free.items()}
     by_source["bang-bang dither"] = dither(loop, lsb_hz, k, fdco, OFFSETS)
     by_source["reference"] = reference(loop, ndiv, OFFSETS)
     lines = [(name, jitter_ps(by_source[name], OFFSETS, fdco)) for name in LINE_NAMES]
     total = rss(ps for _, ps in lines)
-    ring_white = jitter_ps(shaped(loop, free_running(sigma2_white * (1 - reduction), fdco, OFFSETS), OFFSETS),
-                           OFFSETS, fdco)
+    ring_white = jitter_ps(shaped(loop, sources.ring_white, OFFSETS), OFFSETS, fdco)
     figures.update(ring_white_ps=ring_white, ring_flicker_ps=math.sqrt(max(lines[0][1] ** 2 - ring_white ** 2, 0.0)),
                    bandwidth_hz=loop.bandwidth(), peaking_db=loop.peaking_db())
 
@@ -749,9 +803,9 @@ def estimate(header, netlist, folder, vdd, fit, coarse, loop, fdco, ndiv, fref, 
         log(f"  {name:<26} {ps:6.2f} ps rms")
     log(f"  {'total (rss)':<26} {total:6.2f} ps rms")
     log(f"  ring white {ring_white:.2f} ps, flicker {figures['ring_flicker_ps']:.2f} ps; "
-        f"ngspice {seconds:.1f} s")
+        f"ngspice {sources.seconds:.1f} s")
     return Budget(lines, total, OFFSETS.copy(), {name: 10 * np.log10(l) for name, l in by_source.items()},
-                  seconds, fdco, figures)
+                  sources.seconds, fdco, figures)
 
 
 def plot(budget, path):

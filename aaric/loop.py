@@ -57,8 +57,9 @@ ROW_CYCLES = 3                      # whole periods a fine code, once the stage 
 ROW_CODES = (0, 5, 10)              # fine codes measured, none, one and two a stage; the local fit fills in the rest
 # The coarse codes are swept in two transients, split at this frequency, each
 # at the step of its own fastest code. Tmax and beta come from a fit to a
-# percent or two, which the split's step does not move. The sweeps of a fit
-# run one after another, because each run of dco_core holds 1.34 GB.
+# percent or two, which the split's step does not move. Each run of dco_core
+# holds 1.34 GB, so the sweeps of a fit run one after another, except in the
+# model bench, which runs the two side by side (benches/model.py).
 COARSE_SPLIT = 600e6
 # Steps a DCO cycle in the fit's sweeps. The transistor runs use the same, and
 # the open-loop run measures the row's offset in place at that step, so the fit
@@ -77,11 +78,12 @@ def fit_dco(env, folder, target):
     return fit_dco_rows(env, folder, (target,))[0]
 
 
-def fit_dco_rows(env, folder, targets):
+def fit_dco_rows(env, folder, targets, side_by_side=False):
     """fit_dco at several targets, from the global and local codes swept once and a row sweep a target.
 
     Each target's row sweeps keep a folder of their own under folder where
-    there are several targets.
+    there are several targets. With side_by_side the two coarse sweeps run at
+    once, and then the targets' row sweeps.
     """
     folder = Path(folder)
     vdd = env.vdd
@@ -95,15 +97,24 @@ def fit_dco_rows(env, folder, targets):
     codes = [dco.Code(k) for k in reversed(coarse_codes)]
     groups = {"fast": [code for code in codes if prior.frequency(code) >= COARSE_SPLIT],
               "slow": [code for code in codes if prior.frequency(code) < COARSE_SPLIT]}
-    sweeps = [dco.sweep(env.header, env.netlist, folder / f"coarse_{name}", vdd, codes, guess=prior.frequency,
-                        steps_per_cycle=FIT_STEPS) for name, codes in groups.items() if codes]
+    def coarse_sweep(name, codes):
+        return dco.sweep(env.header, env.netlist, folder / f"coarse_{name}", vdd, codes, guess=prior.frequency,
+                         steps_per_cycle=FIT_STEPS)
+
+    workers = 2 if side_by_side else 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        sweeps = list(pool.map(coarse_sweep, *zip(*[(name, codes) for name, codes in groups.items() if codes])))
     table = {code: frequency for sweep in sweeps for code, frequency in zip(sweep.codes, sweep.frequency)}
     tmax, beta, q = dco.fit_coarse(list(table.items()), rows=dco.ROWS)
 
     names = [folder] if len(targets) == 1 else [folder / f"{target / 1e6:.0f}mhz" for target in targets]
     seconds = sum(sweep.seconds for sweep in sweeps)
-    return [_fit_row_at(env, name, target, local, dict(table), (tmax, beta, q), seconds)
-            for target, local, name in zip(targets, locals_, names)]
+
+    def row_at(target, local, name):
+        return _fit_row_at(env, name, target, local, dict(table), (tmax, beta, q), seconds)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(row_at, targets, locals_, names))
 
 
 def _fit_row_at(env, folder, target, local, table, coarse_fit, seconds):
@@ -740,29 +751,21 @@ def supply_power(wave, vdd, start, stop):
 
 # BENCH START
 
-def fit_settle_and_open(env, log=print, beside=None):
-    """Fit the DCO at this corner, then the behavioural settling run and the open-loop run of the transistor
-    PLL side by side.
+def fit_settle_and_open(env, log=print):
+    """Fit the DCO at this corner, then run the open-loop run of the transistor PLL and the behavioural
+    settling run, one after another.
 
     The open-loop run takes the integer part of the word for the target. The
     settled offset moves the word by a small fraction of an LSB, and should it
     cross an integer, transistor_loop runs the open loop again at the new one.
-    A function beside, given env, log and the pump trim that the logic's
-    table gives at the fitted coarse code, runs in the same pool, and its
-    result is returned last.
     """
     osdi, sweeps = _fit(env, log)
     whole = _whole(sweeps.row, env.ndiv * FREF)
-    trim = table_trim(sweeps.coarse)["trim"]
-    log(f"pump trim {trim}, the logic's table at coarse {sweeps.coarse}")
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        settling = pool.submit(settle, env, sweeps, env.folder / "settle", osdi)
-        opening = pool.submit(open_loop, env, sweeps.coarse, whole, env.folder / "open")
-        other = pool.submit(beside, env, log, trim) if beside else None
-        settled, open_run = settling.result(), opening.result()
-        result = other.result() if other else None
+    log(f"pump trim {table_trim(sweeps.coarse)['trim']}, the logic's table at coarse {sweeps.coarse}")
+    open_run = open_loop(env, sweeps.coarse, whole, env.folder / "open")
+    settled = settle(env, sweeps, env.folder / "settle", osdi)
     _log_settled(settled, log)
-    return (sweeps, settled, open_run, result) if beside else (sweeps, settled, open_run)
+    return sweeps, settled, open_run
 
 
 def _fit(env, log):

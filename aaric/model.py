@@ -30,6 +30,7 @@ class Blocks:
     div_delay: float = 0.0
     currents: tuple = ()    # A, effective pump current of each trim, mean of up and down
     rz: float = 0.0         # ohm, filter resistance
+    flop_timing: object = None      # blocks.FlopTiming of the transistor flop
 
     def pump_current(self, trim):
         if len(self.currents) != 16:
@@ -37,25 +38,30 @@ class Blocks:
         return self.currents[trim]
 
 
-def fit_blocks(env, log=print, ratios=None, bits=True, near_trim=blocks_fit.NEAR_TRIM):
+def fit_blocks(env, log=print, ratios=None, bits=True, near_trim=blocks_fit.NEAR_TRIM, workers=1):
     """Behavioural pump, flop and divider delay fitted on transistors at this corner.
 
     The cells are fitted once, and the divider's delay at each ratio (by
-    default the run's own), beside them. Returns a Blocks a ratio. The
-    near-zero slice is at near_trim, and with bits False the pump is fitted
-    there alone (blocks.fit_cells).
+    default the run's own). Returns a Blocks a ratio. The near-zero slice is
+    at near_trim, and with bits False the pump is fitted there alone
+    (blocks.fit_cells). With workers above 1 the cells' decks and the
+    dividers' run side by side, that many at a time.
     """
     folder = env.folder / "blocks"
     ratios = tuple(ratios or (env.ndiv,))
-    with ThreadPoolExecutor(max_workers=len(ratios)) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, workers - 1)) as pool:
         dividing = {ndiv: pool.submit(blocks_fit.fit_divider, env.header, env.netlist, folder / f"n{ndiv}", env.vdd,
-                                      ndiv, log) for ndiv in ratios}
-        fitted = blocks_fit.fit_cells(env.header, env.netlist, folder, env.vdd, log, bits, near_trim)
+                                      ndiv, log) for ndiv in ratios} if workers > 1 else {}
+        fitted = blocks_fit.fit_cells(env.header, env.netlist, folder, env.vdd, log, bits, near_trim,
+                                      workers=workers)
         delays = {ndiv: future.result()[0] for ndiv, future in dividing.items()}
+        delays.update({ndiv: blocks_fit.fit_divider(env.header, env.netlist, folder / f"n{ndiv}", env.vdd, ndiv,
+                                                    log)[0]
+                       for ndiv in ratios if ndiv not in delays})
     currents = tuple(0.5 * (blocks_fit.trim_current(fitted.iup0, fitted.wup, trim)
                             + blocks_fit.trim_current(fitted.idn0, fitted.wdn, trim)) for trim in range(16))
     return {ndiv: Blocks(pump=fitted.pump_parameters(), flop=fitted.flop_parameters(), pfd=fitted.pfd_parameters(),
-                         div_delay=delay, currents=currents, rz=fitted.rz)
+                         div_delay=delay, currents=currents, rz=fitted.rz, flop_timing=fitted.flop_timing)
             for ndiv, delay in delays.items()}
 
 

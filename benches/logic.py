@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 from aaric import dco, ngspice  # noqa: E402
 
 CORNERS = ROOT / "tests" / "cases" / "logic" / "dco_corners.csv"
+WORKERS = 2
 FILES = ROOT / "rtl" / "aaric_logic.f"
 REFERENCE = 50e6
 
@@ -142,10 +143,11 @@ def main():
     image = compile_bench(folder, "logic_tb", ["tb/pll_twin.sv", "tb/logic_tb.sv"])
     reset_image = compile_bench(folder, "reset_tb", ["tb/reset_tb.sv"])
 
+    # Two cases at a time, the two cores that signoff gives a planted fault
+    # when three run together.
     todo = cases(corners)
-    workers = max(1, os.cpu_count() or 1)
-    log(f"{len(todo)} cases on {workers} workers")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    log(f"{len(todo)} cases on {WORKERS} workers")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda case: run_case(folder, image, case), todo))
 
     failures = 0

@@ -1,6 +1,5 @@
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,11 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from aaric import blocks, loop, measure, model, ngspice, response  # noqa: E402
 
-# Reference periods of the transistor run. A period took 45 to 58 s of ngspice
-# time with the three corners and the settling bench running side by side.
-# The pump first acts on the fifth reference edge, and the loop came back from
-# the phase step in six to ten periods, so 22 leave the spur window of 13
-# periods at its end.
+# Reference periods of the transistor run. The pump first acts on the fifth
+# reference edge, and the loop came back from the phase step in six to ten
+# periods, so 22 leave the spur window of 13 periods at its end.
 CYCLES = 22
 SPUR_CYCLES = 12        # whole multiple of the sub-harmonics 2, 3 and 4
 
@@ -23,30 +20,27 @@ def log(text):
 
 
 def main():
+    # Every deck of this bench runs one after another, the transistor run
+    # first, so that its four runs take one core each.
     env = loop.Environment.from_signoff(os.environ)
+    sweeps, settled, open_run = loop.fit_settle_and_open(env, log)
+    run, start_error = loop.transistor_loop(env, sweeps, settled, env.folder, CYCLES, log=log, open_run=open_run)
+
     # The loop's model runs at the transistor loop's trim alone, the one that
     # the logic's table gives at the fitted band.
-    def fit_at_trim(env, log, trim):
-        return model.fit_blocks(env, log, bits=False, near_trim=trim)
-
-    sweeps, settled, open_run, fitted = loop.fit_settle_and_open(env, log, beside=fit_at_trim)
-    stand_ins = fitted[env.ndiv]
     trim = loop.table_trim(sweeps.coarse)["trim"]
+    stand_ins = model.fit_blocks(env, log, bits=False, near_trim=trim, workers=1)[env.ndiv]
 
     # Model on the same step, from the settled word at the same trim, both
     # recorded from the first reference edge that the pump acts on. The model
-    # runs beside the transistor run on the step that the reference delay
-    # plans, and again on the transistor run's own start should the two starts
-    # lie further apart than the model's own tolerance.
+    # runs on the step that the reference delay plans, and again on the
+    # transistor run's own start should the two starts lie further apart than
+    # the model's own tolerance.
     def model_step(planned, attempt):
         return model.phase_step(env, sweeps, stand_ins, env.folder / f"model_step{attempt}",
                                 env.folder / "dco.osdi", trim, step=planned, word=settled.word)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        beside = pool.submit(model_step, loop.STEP, 0)
-        run, start_error = loop.transistor_loop(env, sweeps, settled, env.folder, CYCLES, log=log,
-                                                open_run=open_run)
-        step = beside.result()
+    step = model_step(loop.STEP, 0)
     if abs(step.start_error - start_error) > model.STEP_TOLERANCE:
         log(f"model start {step.start_error * 1e12:.1f} ps against the transistor run's {start_error * 1e12:.1f} ps: "
             "the model runs again from the transistor run's start")
@@ -82,6 +76,10 @@ def main():
     print(f"spur_dbc = {spur:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"agreement_pct = {agreement:.1f}")
+    timing = stand_ins.flop_timing
+    print(f"flop_clock_to_output_fast_ps = {timing.clear_fastest * 1e12:.1f}")
+    print(f"flop_clock_to_output_ps = {timing.clear_slowest * 1e12:.1f}")
+    print(f"flop_clock_to_output_near_ps = {timing.near_slowest * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -12,20 +12,30 @@ RATIOS = (10, 15)           # the ends of the output range, 500 and 750 MHz
 JITTER_NDIV = 15            # the budget is stated at 750 MHz
 JITTER_PROCESS = "tt"       # and at the typical corner alone, so the other corners skip its 2 to 4 CPU-minutes
 JITTER_PLOT = "phase_noise.png"
+# The bench runs up to seven decks side by side, at a lower priority than the
+# benches that run theirs one after another. In the rows it takes the cores
+# that they leave, and after them, under a planted fault, it has the machine's
+# idle cores to itself and fits and runs in about six minutes, where one deck
+# at a time would take fifteen.
+NICENESS = 10
+CELL_WORKERS = 3
 
 
 def log(text):
     print(text, flush=True)
 
 
-def fits(corner):
-    """DCO rows at both targets and the behavioural blocks at both ratios, fitted once at this corner."""
+def fits(corner, pool, after_dco):
+    """DCO rows at both targets and the behavioural blocks at both ratios, fitted once at this corner.
+
+    after_dco is called with the DCO's fits as soon as they are made, beside the cells' fits.
+    """
     targets = [ndiv * loop.FREF for ndiv in RATIOS]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        sweeping = pool.submit(loop.fit_dco_rows, corner, corner.folder / "dco", targets)
-        fitting = pool.submit(model.fit_blocks, corner, log, RATIOS)
-        rows, stand_ins = sweeping.result(), fitting.result()
-    sweeps = dict(zip(RATIOS, rows))
+    sweeping = pool.submit(loop.fit_dco_rows, corner, corner.folder / "dco", targets, side_by_side=True)
+    fitting = pool.submit(model.fit_blocks, corner, log, RATIOS, workers=CELL_WORKERS)
+    sweeps = dict(zip(RATIOS, sweeping.result()))
+    after = after_dco(sweeps)
+    stand_ins = fitting.result()
     for ndiv, found in sweeps.items():
         fit = found.model
         log(f"dco fit for N = {ndiv}: Tmax {fit.tmax * 1e9:.4f} ns, beta {fit.beta:.4f}, Q {fit.q:.1f}, "
@@ -34,7 +44,7 @@ def fits(corner):
     for ndiv, fitted in stand_ins.items():
         log(f"behavioural blocks for N = {ndiv}: pfd {fitted.pfd}; pump {fitted.pump}; flop {fitted.flop}; "
             f"divider delay {fitted.div_delay * 1e12:.1f} ps")
-    return sweeps, stand_ins
+    return sweeps, stand_ins, after
 
 
 def step_response(env, sweeps, stand_ins, osdi, trim):
@@ -51,33 +61,40 @@ def step_response(env, sweeps, stand_ins, osdi, trim):
     return sampled, lsb
 
 
-def estimate_jitter(env, sweeps, stand_ins, response_at, trim):
-    sampled, lsb = response_at
-    return jitter.estimate(env.header, env.netlist, env.folder / "jitter", env.vdd, sweeps.model, sweeps.coarse,
-                           sampled, env.ndiv * loop.FREF, env.ndiv, loop.FREF, lsb, model.K_LOCK,
-                           stand_ins.pump_current(trim), stand_ins.rz, log=log)
-
-
 def main():
+    os.nice(NICENESS)
     corner = loop.Environment.from_signoff(os.environ, ndiv=RATIOS[-1])
     osdi = loop.build(corner.folder)
-    sweeps, stand_ins = fits(corner)
 
-    # LOOP MODEL AT EACH RATIO
-    # The jitter estimate needs the phase step at its ratio, and runs beside the cold starts.
-    table = loop.trim_table()
-    envs = {ndiv: corner.at(ndiv, corner.folder / f"n{ndiv}") for ndiv in RATIOS}
-    trims = {ndiv: loop.trim_for(table, sweeps[ndiv].coarse) for ndiv in RATIOS}
-    budget = None
-    with ThreadPoolExecutor(max_workers=2 * len(RATIOS)) as pool:
+    # The jitter estimate's decks need the DCO fit alone, and start beside the cells' fits.
+    def noise_runs(sweeps):
+        if corner.process != JITTER_PROCESS:
+            return None
+        return pool.submit(jitter.noise_runs, corner.header, corner.netlist,
+                           corner.folder / f"n{JITTER_NDIV}" / "jitter", corner.vdd,
+                           sweeps[JITTER_NDIV].model.period(0), log=log)
+
+    with ThreadPoolExecutor(max_workers=2 * len(RATIOS) + 3) as pool:
+        sweeps, stand_ins, noise = fits(corner, pool, noise_runs)
+
+        # LOOP MODEL AT EACH RATIO
+        # The jitter estimate's budget is shaped by the phase step's loop.
+        table = loop.trim_table()
+        envs = {ndiv: corner.at(ndiv, corner.folder / f"n{ndiv}") for ndiv in RATIOS}
+        trims = {ndiv: loop.trim_for(table, sweeps[ndiv].coarse) for ndiv in RATIOS}
+        budget = None
         starting = {ndiv: pool.submit(model.cold_start, env, sweeps[ndiv].model, stand_ins[ndiv], env.folder / "cold",
                                       osdi, table) for ndiv, env in envs.items()}
         stepping = {ndiv: pool.submit(step_response, env, sweeps[ndiv], stand_ins[ndiv], osdi, trims[ndiv])
                     for ndiv, env in envs.items()}
         responses = {ndiv: future.result() for ndiv, future in stepping.items()}
-        if corner.process == JITTER_PROCESS:
-            budget = estimate_jitter(envs[JITTER_NDIV], sweeps[JITTER_NDIV], stand_ins[JITTER_NDIV],
-                                     responses[JITTER_NDIV], trims[JITTER_NDIV])
+        if noise:
+            fitted, trim = sweeps[JITTER_NDIV], trims[JITTER_NDIV]
+            sources = jitter.sources_at(noise.result(), fitted.model, fitted.coarse, JITTER_NDIV * loop.FREF,
+                                        JITTER_NDIV, loop.FREF, stand_ins[JITTER_NDIV].pump_current(trim),
+                                        stand_ins[JITTER_NDIV].rz, log=log)
+            sampled, lsb = responses[JITTER_NDIV]
+            budget = jitter.budget(sources, sampled, JITTER_NDIV * loop.FREF, JITTER_NDIV, lsb, model.K_LOCK, log=log)
         colds = {ndiv: future.result() for ndiv, future in starting.items()}
 
     for ndiv in RATIOS:

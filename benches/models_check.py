@@ -1,7 +1,6 @@
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -221,8 +220,7 @@ def main():
     (work / ".spiceinit").write_text(SPICEINIT)
 
     # SIMULATIONS
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        waves = dict(zip(TRIMS, pool.map(lambda trim: simulate(trim, env), TRIMS)))
+    waves = {trim: simulate(trim, env) for trim in TRIMS}
     runs = {trim: measure(waves[trim], vdd) for trim in TRIMS}
 
     # COMPARISONS
