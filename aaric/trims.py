@@ -124,6 +124,9 @@ endpackage
               f"{fit['trim']}, {predicted(fit, trims[group]):.3f} at trim {trims[group]}")
     print("trims by group, 0 first: " + " ".join(str(t) for t in trims))
     for group, ratio in sorted(headroom(fits, trims).items()):
+        print(f"band group {group}: trim {trims[group]} of {TRIMS - 1}, current at trim {TRIMS - 1} over its own "
+              f"{ratio:.2f}")
+    for group, ratio in sorted(headroom(fits, trims).items()):
         print(f"group {group}: trim {trims[group]} of at most {TRIMS - 1}, trim {TRIMS - 1} gives {ratio:.2f} times "
               "its current")
 

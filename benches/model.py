@@ -15,8 +15,9 @@ JITTER_PLOT = "phase_noise.png"
 # The bench runs up to seven decks side by side, at a lower priority than the
 # benches that run theirs one after another. In the rows it takes the cores
 # that they leave, and after them, under a planted fault, it has the machine's
-# idle cores to itself and fits and runs in about six minutes, where one deck
-# at a time would take fifteen.
+# idle cores to itself: at typical it took 4.5 minutes of wall time for 12.2
+# CPU-minutes (signoff sim, 2026-12-25), which one deck at a time would spread
+# over 12 minutes or more.
 NICENESS = 10
 CELL_WORKERS = 3
 
