@@ -484,12 +484,20 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
      - serious
      - pump_trim_bits fails the bandwidth row at N = 10 on the merged model
        run (three runs).
-     - The fault's ``fails = "spec:bandwidth_n10"``. In the clean-clone run
-       of fe905a3 the model under the fault read 4.940 MHz at typical against
-       3.005 without it, outside the row's 4 MHz (3.907 at ss_125C_1v71 and
-       1.751 at ff_n40C_1v89), and the fault was caught. In the run of
-       75df046, with band group 0 at trim 6, it read 4.940, 3.907 and 3.455
-       MHz, and the fault was caught.
+     - In the clean-clone run of fe905a3 the fault was
+       ``fails = "spec:bandwidth_n10"``, and the model under the fault read
+       4.940 MHz at typical against 3.005 without it, outside the row's 4 MHz
+       (3.907 at ss_125C_1v71 and 1.751 at ff_n40C_1v89), and the fault was
+       caught; in the run of 75df046 it read 4.940, 3.907 and 3.455 MHz.
+       That fault reran the model at three corners, 13.7 minutes of CI, and
+       only typical left its row. The fault now fails
+       ``bandwidth_centre_n10``, a project row at typical that holds the
+       bandwidth after trim within 1 MHz of the middle of 1 to 4 MHz, where
+       the trim table's aim is set, so it reruns the model at typical alone.
+       In the clean-clone run of 0d11dff the model under the fault read
+       4.940 MHz at typical, outside the row's 3.5 MHz, and the fault was
+       caught; the faults' part of CI took 319 s, against 821 s in the run
+       of 75df046.
    * - 25
      - The models check runs ``pfd_model`` with its defaults (trelease_up
        491 ps) while the loop model runs each corner's fit (508.7 ps at tt),
@@ -540,3 +548,76 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
        band group 0 alone, read 10, 10 and 12 locked cycles, 357.2, 367.7 and
        382.1 ps, −0.3, 4.8 and 12.9 ps, −44.2, −42.3 and −43.1 dBc, 8.561 mW,
        5.3, 9.2 and 12.8%, and 113, 91 and 63, every row met.
+
+Sixth review: the loop at its operating points as built
+--------------------------------------------------------
+
+One reviewer read the change from a07a998 to 0fee574 (the loop at the
+table's trims and at N = 10, the step's start, the regenerated trims, the
+fout/4 peak rows) with the logic, the SDC and the records of a clean-clone
+run, and worked the lock detector, the trims at N = 11 to 14, the extracted
+core's margins and the mode changes by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The sampling flop's decision EARLY entered about fifty flops of the
+       logic directly (the integral path's raised or lowered word, its band
+       moves and sign hold, the lock detector's counts), clocked by the same
+       reference edge after their tree's insertion delay, while the flop's
+       output changes 0.2 to 0.6 ns after that edge. Flops of one cycle
+       could read different decisions, and one torn capture could move the
+       word by a fine code or the band without its fraction. The SDC gave
+       EARLY 4.0 ns of input delay with no minimum.
+     - serious
+     - One register, ``early_held`` in ``rtl/aaric_logic.sv``, takes EARLY
+       on the reference's falling edge, and every consumer reads it on the
+       next rising edge, the same cycle of latency as before. The SDC gives
+       EARLY a -max input delay of 0.6 ns and a -min of 0.2 ns from the
+       flop's clock-to-output at the three corners.
+     - In place. ``tb/capture_tb.sv`` (in ``make rtl-test``) drives EARLY
+       changing in the rising edge's own time step, 300 ps after it, 50 ps
+       before the falling edge and 1 ps before it, and checks on every cycle
+       that the accumulator takes only the raised or the lowered word and
+       that a band move carries its fraction: 984 checks passed, 0 failed,
+       where the logic before the register failed 70 of them. The loop
+       bench's flop fit prints the clock-to-output for a clear decision and
+       near zero skew (``flop_clock_to_output_fast_ps``, ``_ps`` and
+       ``_near_ps``); fits of the flop by hand on 2026-12-25 read 219 to 250
+       ps for a clear decision at ff_n40C_1v89, 287 to 325 at typical and 381
+       to 431 at ss_125C_1v71, and 317, 470 and 552 ps near zero skew.
+       ``make timing`` prints EARLY's path to its register as its own row
+       (README, Timing). The logic bench keeps 0 failures on its 81 cases
+       with every figure as before, and the co-simulated logic is the RTL
+       itself, so the model and the transistor loop carry the register.
+   * - 29
+     - At ss and N = 15 the table already selects trim 10, and trim 15 gives
+       1.34 times its current. After extraction Kdp and the fine LSB fall
+       with the ring's speed, and the table would clamp at 15 with no
+       message.
+     - serious
+     - ``make trims`` fails when a band group needs a trim above 15 (or
+       below 0), and the drawn core keeps the proportional cell's share of
+       stage current.
+     - In place for the table: ``aaric/trims.py`` raises ``OutOfReach``
+       and ``make trims`` stops with "trim table not written", with pytest
+       cases of a known answer (``tests/test_trims.py``); the README gives
+       each band group's trim and its current at trim 15 over the current at
+       that trim. The drawn core's share of stage current is pending with
+       the layout.
+   * - 30
+     - Between N = 10 and 15 the model's correction lies more than 20% below
+       the transistors': at typical and N = 12, trim 6, the agreement read
+       22.3% in the reviewer's run outside CI.
+     - serious
+     - The cause is found from the N = 12 records cycle by cycle and mended
+       in the model or the step's start, and a make target outside CI runs
+       the loop at typical at N = 11 to 14.
+     - Pending (``loop_n11_14`` in ``signoff/pending``): not run here.

@@ -187,22 +187,71 @@ Group 1 holds two runs, and its trim 6 leaves tt, N = 10 at 0.292.
 The figures after trim, which the rows judge, are in the README's results
 table with the run that made them.
 
+
+Runs at the operating points
+----------------------------
+
+The notes below go with the figures of the clean-clone run of 75df046
+(2026-12-25); the README's results table gives the latest run.
+
+At ff_n40C_1v89 and N = 10 the bandwidth read 2.625 MHz in the run of a07a998
+(a clean clone run by hand, ``doc/ci_time.rst``), 1.947 at trim 4 in the run
+of fe905a3, and 2.188 in the run of 75df046 at trim 6, the table's new trim
+for that band, where ``aaric/trims.py`` predicted a correction of 0.251 a
+cycle from the current ratio and the step read 0.219 from a start of 272.0 ps.
+The DCO fit there picks coarse code 16, whose fine row runs 492.09 to 512.95
+MHz, since the coarse codes of both ratios are swept together; the preset word
+is about 3.8. Until the modulator takes the word, 4.5 fout/4 cycles (36 ns)
+after it is launched at N = 10, the ring holds the word's integer, here 0.8 of
+a fine code (1.7 MHz) slow, as the transistor ring in the loop bench does
+(finding 22 of the design review).
+
+The agreement row compares the model with the loop bench's own transistor run
+on the same step, both recorded from the fifth reference edge, the first on
+which the pump acts in full once the logic's manual start has enabled it, and
+fits both records over one window of error with the transistor record's offset
+fitted free. Until the modulator takes the word, the transistor ring holds the
+integer of the word in place, with the reference placed against divided edges
+carried from the open-loop run (``doc/failures/loop-start-integer.rst``). The
+model's step takes its offset from short probe runs to its first pump cycle,
+and the row was met at the three corners at N = 15 in that run: the transistor
+loop corrects 0.229, 0.227 and 0.259 of the error a cycle at ss, tt and ff,
+and the model 0.241, 0.208 and 0.229. At typical and N = 10, in CI, it read
+12.6% in the clean-clone run of 75df046 (transistors 0.302, model 0.268),
+where it read 82.6% (``signoff sim``, 2026-12-24) before the transistor ring
+held the integer of the word in place; the loop's other rows there are met,
+but not its locked cycles, 2 against 5, because the settled error steps by up
+to 25 ps from cycle to cycle at N = 10, at the count's own 25 ps (``lock_n10``
+in ``signoff/pending``). At ff and N = 10, run outside CI at the former
+table's trim 4 (``signoff sim signoff/aaric.toml loop --corner ff_n40C_1v89
+--at ndiv=10``, 2026-12-25), five cycles of the transistor record lay in the
+common window and the row read 29.2% (transistors 0.239, model 0.185), against
+the 20% of the rows (``loop_n10`` in ``signoff/pending``).
+``doc/failures/model-agreement-fast.rst`` gives the attempts.
+
 Cost
 ----
 
-A run of the bench took 14.5 to 19.4 CPU-minutes (``cpu_s``, its own process
-and its child processes) and 766 to 993 s of wall time in the clean-clone run
-of fe905a3, on a machine that the other benches shared. Its log gives each
-part's time: 408 to 462 s of ngspice (267 to 305 s of wall time) for the cell
-fit, whose decks go three side by side, 319 to 367 s for each ratio's DCO fit
-with the coarse sweep that the two share, 56 to 102 s for each divider delay,
-73 to 99 s for each phase step with its probes, and 247 to 387 s for each cold
-start. The jitter estimate runs at typical and N = 15 alone, beside the cold
-starts, and took 461 s of ngspice there. The bench simulates everything that it
-prints, and so does the ``loop`` bench, which makes its own DCO fit at N = 15
-and its own cell fit at the table's trim for its band, from the pump's
-near-zero slice, without the bit-by-bit pump deck that only the trim table
-needs.
+The bench runs up to seven decks side by side, at a niceness of 10, so that
+in the rows it takes the cores that the benches running one deck at a time
+leave, and under the pump fault, which reruns it at typical, it has the idle
+cores. ``signoff sim`` of the bench at typical (2026-12-25), beside the
+``loop`` bench at typical, took 272 s of wall time and 730 s of CPU
+(``cpu_s``, its own process and its child processes). Its log gives each
+part's time: 107 s of ngspice in 75 s of wall time for the cell fit, whose
+decks go three side by side, 129 and 130 s for the two ratios' DCO fits, side
+by side with their coarse sweeps, 19 and 23 s for the phase steps with their
+probes, and 109 and 97 s for the cold starts at N = 10 and 15. The jitter
+estimate runs at typical and N = 15 alone: its decks start as soon as the
+DCO fit is made, beside the cells' fits, and took 181 s of ngspice. The same
+bench with one deck at a time would spread its CPU over 12 minutes or more.
+In the clean-clone run of 0d11dff, beside the other benches, its three runs
+took 814 to 884 s of wall time and 12.7 to 16.3 CPU-minutes, and its rerun at
+typical under the pump fault 317 s and 16.4 CPU-minutes. The bench simulates everything that it prints, and so
+does the ``loop`` bench, which makes its own DCO fit at its N and its own cell
+fit at the table's trim for its band, from the pump's near-zero slice,
+without the bit-by-bit pump deck that only the trim table needs; its decks go
+one after another.
 
 The logic's 276 lines into the analog deck (the fine and coarse enables, the
 pump's trim and enable, VP hold, the bias enable, the divider's ratio bits and

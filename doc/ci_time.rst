@@ -1,0 +1,423 @@
+CI time
+=======
+
+CI must keep a clean-clone run of ``.ci/run``, planted faults included, under
+45 minutes on 8 cores and 240 CPU-minutes (200 is the aim), and inside the 120
+minutes after which a landing is refused on a machine of 2 cores. The README
+gives the latest run and its table bench by bench; this note keeps the runs
+before it, what each changed and what was tried and not kept. Each run named
+here is a clean clone of the named commit, run with ``/usr/bin/time -v`` over
+``.ci/run`` on 8 cores of the same kind of machine.
+
+Run of 0d11dff
+--------------
+
+The README's CI time gives this run and its table bench by bench: 37.3
+minutes (2240 s) and 249.5 CPU-minutes, rows in 1824 s and faults in 319 s,
+SIGNOFF OPEN with every fault caught and every figure equal to the run of
+75df046. signoff started the ``loop`` bench's four runs, the ``dco`` run at
+typical and the three ``model`` runs first (0 s), since they are the first
+rows. The ``model`` runs ended at 814 to 884 s, and the ``dco`` runs at ss
+and ff started on their cores at 702 and 815 s. The ``loop`` runs, each one
+deck at a time, took 1372 s (typical, N = 10), 1555 s (ss_125C_1v71), 1616 s
+(typical, N = 15) and 1823 s (ff_n40C_1v89), the last ending with the rows.
+The buffer's samples, the logic, the divider, the prescaler, the offset, the
+vmid decks, ``dco_sizing`` and the models check ran from 839 to 1790 s on the
+cores that the model and dco runs left. Under the faults, which started
+together, the divider's three runs took 20 s at most, the logic bench 198 s
+and the model bench at typical under the pump fault 317 s, with 16.4
+CPU-minutes.
+
+This is the eighth recorded attempt on ``ci_time``: the wall time is within
+the 45 minutes, but the 249.5 CPU-minutes are over 240, and a machine of 2
+cores would take at least 125 minutes, over the 120 after which a landing is
+refused.
+
+Run of 75df046
+--------------
+
+In the clean-clone run of 75df046 (2026-12-25) ``.ci/run`` took 59.7 minutes on 8 cores (3581 s): about 2 minutes to build, test the units and run ``make timing``, 44.2 for the rows (signoff's spec check, 2649 s) and 13.7 for the three planted faults (821 s). ``/usr/bin/time`` over the whole of ``.ci/run`` counted 19680 s of user and 188 s of system time in its child processes, 331 CPU-minutes, so a machine of 2 cores would need at least 166 minutes. Both are over the 45 minutes and 240 CPU-minutes that CI must keep (200 is the aim), and the 2-core figure is over the 120 minutes after which a landing is refused, so ``ci_time`` stays in ``signoff/pending``. On 8 cores the run is inside the 120 minutes. Two clean clones before it, of b343c7d and 90d8056, which differ from 75df046 in ``signoff/pending`` and the documents alone, read every row the same (rows in 3162 and 2949 s); each ended its rows in SIGNOFF FAIL, because ``lock_n10`` was not yet listed under its key, and each was stopped by hand in its faults.
+
+- Rows. signoff starts the runs in the order of the rows. The ``loop`` bench's four runs started 8 to 13 minutes after the first run (480 to 762 s), behind the ``dco``, ``buffer`` and ``model`` runs, and took 1546 to 2123 s: the DCO fit at the run's N, then the settling run beside the open-loop run and the cell fit (156 to 346 s each), then the transistor run of 22 reference periods at 48.5 to 67.6 s a period (1067 to 1487 s) with the model's phase step beside it. The last, at ff_n40C_1v89, ended 44.2 minutes after the first run, with the rows.
+- Faults. A fault reruns its row at every corner, with the cores shared among the faults. The pump fault's three model runs went two at a time (two of 767 and 1020 s of CPU, then 864 s at ff_n40C_1v89), 820 s in all; the divider's fault took 51 s a run and the logic's 146 s.
+
+Each Python bench prints ``cpu_s``, the CPU time of its own process and of its child processes (ngspice, Icarus and the compilers). The decks run one ngspice thread each, so their time is the span from the start of the run to its last file, read from the run folder, an upper bound on a shared machine; the rows below add to 335 CPU-minutes against the 331 that ``/usr/bin/time`` counted. The wall time is that of the bench's longest run in that run, and each time-out is at least twice it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - CPU-minutes
+     - Run of fe905a3
+     - Longest run (s)
+     - Time-out (min)
+     - Source of the time
+   * - loop
+     - 4 (3 in the run of fe905a3)
+     - 125.0 (N = 15: 98.4)
+     - 103.0
+     - 2123
+     - 90
+     - ``cpu_s``
+   * - model
+     - 3
+     - 44.1
+     - 49.6
+     - 963
+     - 50
+     - ``cpu_s``
+   * - dco
+     - 3
+     - 39.3
+     - 41.1
+     - 863
+     - 40
+     - ``cpu_s``
+   * - buffer
+     - 11 (typical and 10 samples)
+     - 22.2
+     - 24.1
+     - 395
+     - 30
+     - ``cpu_s``
+   * - divider
+     - 3
+     - 16.6
+     - 21.5
+     - 414
+     - 30
+     - run span
+   * - vmid
+     - 3
+     - 6.8
+     - 6.6
+     - 143
+     - 30
+     - run span
+   * - logic
+     - 1
+     - 6.8
+     - 5.7
+     - 145
+     - 30
+     - ``cpu_s``
+   * - models_check
+     - 1
+     - 6.3
+     - 6.6
+     - 246
+     - 30
+     - ``cpu_s``
+   * - prescaler
+     - 3
+     - 4.7
+     - 5.0
+     - 109
+     - 30
+     - run span
+   * - dco_sizing
+     - 1
+     - 3.8
+     - 4.0
+     - 230
+     - 30
+     - ``cpu_s``
+   * - offset
+     - 3
+     - 3.5
+     - 3.8
+     - 74
+     - 30
+     - ``cpu_s``
+   * - faults: pump (3 model runs), logic, divider (3 runs)
+     -
+     - 44.2, 8.8, 2.5
+     - 45.1, 7.8, 2.8
+     - 567
+     - as their benches
+     - ``cpu_s``, run span
+   * - whole ``.ci/run``
+     -
+     - 331.1
+     - 320.0
+     - 3581
+     -
+     - ``/usr/bin/time``
+
+
+The ``loop`` bench now runs a fourth point, typical at N = 10, for its rows there, 26.6 CPU-minutes and about 31 minutes of wall time beside the other three; without it the bench took 98.4 CPU-minutes, against 103.0. The model bench, whose deck now bridges each of the logic's lines alone, took 44.1 CPU-minutes against 49.6. What is left cannot come under 240 CPU-minutes on this machine under the same rules: the four transistor loops run 27 reference periods each (the open-loop run to the fifth edge and the 22 of the closed run, which its step response, lock count and 12-period spur window need), about 87 CPU-minutes of the ``loop`` bench's 125 (their wall times, on one thread each), its fits, settling, open-loop and model runs about 38 more, the model and its fault 88, the sweeps of the ``dco`` bench (about 80 codes a corner on the whole matrix) 39, and the buffer's eleven runs and the decks 71 beside them. Each ngspice run of ``dco_core`` holds about 1.34 GB and the whole PLL 1.57 GB; the largest process of the run above held 1.58 GB.
+
+The attempts, each a clean clone on 8 cores: 125c897, 51 minutes and 297 CPU-minutes; bbdacf5, with results shared between benches, 48 and 278; c1cbbb5, with the store removed and ngspice's device bypass, 50.6 and 285, failed at ff_n40C_1v89 in the model bench; 0cdd2cc, rows in 47.3 minutes, then a fault run stalled on the divider line's breakpoints and the run was stopped 27 minutes into the faults; fe905a3, 61 and 320; b44666c, the same code, 51.8 and 265; 75df046, with the loop at N = 10 added, 59.7 and 331.
+
+What changed against the run of fe905a3, with no row, corner, sample or fault removed:
+
+- The transistor loop, its settling run and the loop bench's model step run at the table's trim for the band of the run (they held trim 8), and the loop bench's cell fit makes its near-zero slice at that trim.
+- The loop bench runs at typical and N = 10 too, with the rows ``agreement_n10``, ``lock_n10``, ``spur_n10`` and ``static_error_n10``.
+- The model deck bridges each of the logic's 276 lines into the analog deck alone, where it bridged them 32 at a time: a cold start at typical and N = 15 wrote the same waveforms byte for byte and took 125.5 s against 131.6 (by hand, 2026-12-25; ``doc/loop_model.rst``).
+- The trim table's band group 0 takes trim 6 where it took 4 (``make trims``, 2026-12-25).
+- The logic bench runs six more cases, cold starts with trim 15 written to every band group, and prints the twin's shortest fout/4 period for its rows.
+
+What changed before, between the runs of a07a998 and fe905a3, with no row, corner, sample or fault removed:
+
+- No results are shared. ``aaric/shared.py`` and the ``settle`` bench are gone: the settling rows read the ``loop`` bench's own settling run (``loop.settle_locked_cycles``), and the model rows of both ratios come from one ``model`` run a corner, which fits the cells once, sweeps the DCO's coarse codes once for both targets, fits the divider's delay at each N, and runs the model at N = 10 and 15 side by side. The ``loop`` bench makes its own DCO fit at its N and its own cell fit at the table's trim for its band, from the pump's near-zero slice, without the bit-by-bit pump deck that only the model's trim table needs.
+- The model's cold starts and the settling runs take a time step of 80 ps (50 a cycle of fout/4 at the flow's 250 MHz ck4 clock); the phase steps, whose fitted correction sets the bandwidth rows and the agreement, keep 50 steps a DCO cycle (``doc/loop_model.rst``). The model's ring makes no waveform at fout: its edges are the whole cycles of its phase.
+- The open-loop run stops at 45 ns, and where the word's integer in place differs from the open-loop run's, the reference is placed against divided edges carried from that run rather than from a second open-loop run (``doc/failures/loop-start-integer.rst``).
+- The divider deck's frequency searches count 4 periods a run (its 750 MHz figures keep 8), and the vmid deck steps 50 ps where it stepped 20.
+- The model's divider delay line is matched at both ends. Open at its end, it multiplied ngspice's breakpoints until runs stalled on steps of 1e-17 s: a cold start at ff, N = 10 took 959 s in the run of 0cdd2cc, and one under the pump fault 1831 s (``doc/failures/model-line-breakpoints.rst``).
+- ngspice's device bypass (``options = "bypass=1"``), tried in the run of c1cbbb5, is not used: it cut the benches' time by 11 to 20% but bent the pump's charge at ff_n40C_1v89, and the model bench failed there.
+
+Tried and not kept (each by hand with ``signoff sim`` or on a bench's own decks, 2026-12-23 to 2026-12-25):
+
+- ``set xtrtol=7`` in the transistor decks: the closed run took 35% less time, but the static error read 53 ps, the spur −39.5 dBc and the frequency in place 1.7 MHz lower at typical.
+- The buffer at 50 time steps a cycle read the duty 0.03 to 0.09 points low, and 100 steps saved no time, so it keeps 150.
+- The dco bench at one ring cycle a code read the fine span 3.9% and every cell on 0.4% high.
+- Softer ck4 edges in the DCO model saved 11% and raised the settled phase noise; a model step of 160 ps read a settled rms error of 18.8 ps.
+- No RC on the enable lines saved no time.
+- ngspice's Sparse solver for the behavioural decks stalled as KLU did on the pump fault's cold start, and a line with breakpoint thresholds of 10 (``rel=10 abs=10``) moved the phase step's record by up to 11 ps a cycle.
+- The ring's stage counts in the model deck as one B-source sum of the enable lines each (a G-element sum): the model bench at typical took 6.6% less time, but its figures moved through the sum's rounding, the bandwidth at N = 10 to 2.855 MHz against 3.005 and the lock time at N = 10 to 12.088 us against 13.488 (``signoff sim``, 2026-12-25).
+
+The figures of every row in the run of fe905a3 and in the run of 75df046, side by side (the values that ``signoff`` wrote to ``build/signoff/aaric/spec/values.csv``; a range is that of the buffer's 10 samples or of the offset's two trims):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_125C_1v71, fe905a3 / 75df046
+     - tt_027C_1v80, fe905a3 / 75df046
+     - ff_n40C_1v89, fe905a3 / 75df046
+   * - dco_low
+     - 187.0 / 187.0
+     - 261.66 / 261.66
+     - 360.45 / 360.45
+   * - dco_high
+     - 1237.66 / 1237.66
+     - 1669.68 / 1669.68
+     - 2280.63 / 2280.63
+   * - fine_span
+     - 1.982 / 1.982
+     - 2.111 / 2.111
+     - 2.237 / 2.237
+   * - duty
+     - –
+     - 49.728 to 51.003 / 49.728 to 51.003
+     - –
+   * - bandwidth_n10
+     - 2.521 / 2.521
+     - 3.005 / 3.005
+     - 1.947 / 2.188
+   * - bandwidth_n15
+     - 2.551 / 2.551
+     - 2.453 / 2.453
+     - 2.512 / 2.512
+   * - peaking_n10
+     - 0.52 / 0.52
+     - 0.542 / 0.542
+     - 0.872 / 0.619
+   * - peaking_n15
+     - 0.547 / 0.547
+     - 0.829 / 0.829
+     - 0.769 / 0.769
+   * - lock_time_n10
+     - 12.168 / 12.748
+     - 13.488 / 13.488
+     - 11.208 / 11.068
+   * - lock_time_n15
+     - 11.008 / 10.888
+     - 11.048 / 11.048
+     - 10.888 / 10.948
+   * - jitter
+     - –
+     - 5.1 / 5.1
+     - –
+   * - jitter_stretch
+     - –
+     - 5.1 / 5.1
+     - –
+   * - lock_typical
+     - –
+     - 9.0 / 10.0
+     - –
+   * - lock_corners
+     - 10.0 / 10.0
+     - 9.0 / 10.0
+     - 12.0 / 12.0
+   * - lock_start
+     - 368.3 / 357.2
+     - 362.1 / 367.7
+     - 360.9 / 382.1
+   * - settle_corners
+     - 111.0 / 113.0
+     - 67.0 / 91.0
+     - 61.0 / 63.0
+   * - spur
+     - -46.0 / -44.2
+     - -43.9 / -42.3
+     - -44.6 / -43.1
+   * - static_error
+     - 1.3 / -0.3
+     - 3.1 / 4.8
+     - 7.0 / 12.9
+   * - power
+     - –
+     - 8.583 / 8.561
+     - –
+   * - agreement
+     - 7.0 / 5.3
+     - 9.4 / 9.2
+     - 11.3 / 12.8
+   * - logic_bench
+     - –
+     - 0.0 / 0.0
+     - –
+   * - logic_cases
+     - –
+     - 75.0 / 81.0
+     - –
+   * - logic_reset
+     - –
+     - 0.0 / 0.0
+     - –
+   * - dco_step
+     - 4.511 / 4.511
+     - 6.312 / 6.312
+     - 9.038 / 9.038
+   * - dco_kdp
+     - –
+     - 0.4203 / 0.4203
+     - –
+   * - dco_power
+     - –
+     - 7.636 / 7.636
+     - –
+   * - div_ratio_n10
+     - 10.0 / 10.0
+     - 10.0 / 10.0
+     - 10.0 / 10.0
+   * - div_ratio_n15
+     - 15.0 / 15.0
+     - 15.0 / 15.0
+     - 15.0 / 15.0
+   * - div_duty
+     - 46.5779 / 46.5779
+     - 46.66 / 46.66
+     - 46.6588 / 46.6588
+   * - div_fmax
+     - 1.54167 / 1.54167
+     - 1.53125 / 1.53125
+     - 1.6 / 1.6
+   * - div_power
+     - –
+     - 0.0746697 / 0.0746697
+     - –
+   * - presc_ratio
+     - 4.0 / 4.0
+     - 4.0 / 4.0
+     - 4.0 / 4.0
+   * - presc_ratio_top
+     - 4.0 / 4.0
+     - 4.0 / 4.0
+     - 4.0 / 4.0
+   * - presc_duty
+     - 49.9408 / 49.9408
+     - 50.0441 / 50.0441
+     - 50.0159 / 50.0159
+   * - presc_duty_top
+     - 49.8637 / 49.8637
+     - 50.1122 / 50.1122
+     - 50.0362 / 50.0362
+   * - presc_fmax
+     - 2.54167 / 2.54167
+     - 2.3125 / 2.3125
+     - 2.275 / 2.275
+   * - presc_power
+     - –
+     - 0.0326364 / 0.0326364
+     - –
+   * - buffer_power
+     - –
+     - 0.2144 / 0.2144
+     - –
+   * - offset
+     - -6.45 to -0.07 / -6.45 to -0.07
+     - -4.42 to -4.05 / -4.42 to -4.05
+     - -9.71 to -4.89 / -9.71 to -4.89
+   * - vmid_step
+     - 2.0171 / 2.0171
+     - 2.61473 / 2.61473
+     - 3.49447 / 3.49447
+   * - vmid_enable
+     - 0.541001 / 0.541001
+     - 0.535446 / 0.535446
+     - 0.576274 / 0.576274
+   * - vmid_settle
+     - 2.2 / 2.2
+     - 2.1 / 2.1
+     - 1.95 / 1.95
+   * - vmid_enable_settle
+     - 0.0 / 0.0
+     - 0.0 / 0.0
+     - 0.0 / 0.0
+   * - pump_model_charge
+     - –
+     - -4.21 / -4.21
+     - –
+   * - pfd_model_charge
+     - –
+     - -3.42 / -3.42
+     - –
+   * - bias_model_charge
+     - –
+     - -0.25 / -0.25
+     - –
+   * - chain_charge
+     - –
+     - 5.13 / 5.13
+     - –
+   * - reset_pulse
+     - –
+     - 9.65 / 9.65
+     - –
+   * - flop_decision
+     - –
+     - 1.0 / 1.0
+     - –
+   * - dco_bare_high
+     - 1435.3 / 1435.3
+     - –
+     - –
+   * - agreement_n10
+     - –
+     - – / 12.6
+     - –
+   * - lock_n10
+     - –
+     - – / 2.0
+     - –
+   * - spur_n10
+     - –
+     - – / -40.0
+     - –
+   * - static_error_n10
+     - –
+     - – / -17.2
+     - –
+   * - ck4_peak_model
+     - – / 191.7
+     - – / 209.1
+     - – / 193.5
+   * - ck4_peak_twin_ss
+     - –
+     - – / 220.3
+     - –
+   * - ck4_peak_twin_tt
+     - –
+     - – / 226.6
+     - –
+   * - ck4_peak_twin_ff
+     - –
+     - – / 210.9
+     - –
+
+
+The rows of the block benches, the DCO, the jitter and the logic read the same. The loop's rows moved with its trim, 8 before and now the table's 10, 7 and 6 at ss_125C_1v71, typical and ff_n40C_1v89, each within its row. The model's rows moved at ff_n40C_1v89 and N = 10, whose band took trim 6 where it took 4 (bandwidth 1.947 to 2.188 MHz, peaking 0.872 to 0.619 dB), and in the lock times of the cold starts that pass through band group 0 in the search (12.168 to 12.748 us at ss_125C_1v71 and N = 10, the others by 0.06 to 0.14 us). The loop's figures move with changes that barely reach it: ``signoff sim`` of the loop bench at the table's trims before band group 0 moved (2026-12-25), whose decks differ from this run's only in the trim lines' value over the first nanoseconds, read the agreement 1.9, 9.2 and 15.5% where this run read 5.3, 9.2 and 12.8%, the spur −43.2, −42.3 and −40.4 dBc where it read −44.2, −42.3 and −43.1, and at typical and N = 10 6.6% and 9 locked cycles where it read 12.6% and 2. That spread is the noise of these figures. Every row that was met before is met; ``lock_n10`` is new and unmet.
