@@ -671,7 +671,8 @@ def estimate(header, netlist, folder, vdd, fit, coarse, loop, fdco, ndiv, fref, 
     bias points and an ISF from kicks."""
     if not math.isclose(loop.fref, fref, rel_tol=1e-9):
         raise ValueError(f"the loop runs at {loop.fref:g} Hz, not {fref:g}")
-    sources = simulate_sources(header, netlist, folder, vdd, fit, coarse, fdco, ndiv, fref, pump_current, rz, log)
+    runs = noise_runs(header, netlist, folder, vdd, fit.period(0), log)
+    sources = sources_at(runs, fit, coarse, fdco, ndiv, fref, pump_current, rz, log)
     return budget(sources, loop, fdco, ndiv, lsb_hz, k, log)
 
 
@@ -688,12 +689,6 @@ class NoiseRuns:
     seconds: float
     stage_seconds: float
     vp_seconds: float
-
-
-def simulate_sources(header, netlist, folder, vdd, fit, coarse, fdco, ndiv, fref, pump_current, rz, log=print):
-    """The estimate's simulations and the sources that they give at the locked code."""
-    runs = noise_runs(header, netlist, folder, vdd, fit.period(0), log)
-    return sources_at(runs, fit, coarse, fdco, ndiv, fref, pump_current, rz, log)
 
 
 def noise_runs(header, netlist, folder, vdd, guess, log=print):

@@ -49,15 +49,17 @@ def fit_blocks(env, log=print, ratios=None, bits=True, near_trim=blocks_fit.NEAR
     """
     folder = env.folder / "blocks"
     ratios = tuple(ratios or (env.ndiv,))
+    # With one worker the dividers' decks wait in the pool until the cells' are done.
     with ThreadPoolExecutor(max_workers=max(1, workers - 1)) as pool:
-        dividing = {ndiv: pool.submit(blocks_fit.fit_divider, env.header, env.netlist, folder / f"n{ndiv}", env.vdd,
-                                      ndiv, log) for ndiv in ratios} if workers > 1 else {}
+        def divide():
+            return {ndiv: pool.submit(blocks_fit.fit_divider, env.header, env.netlist, folder / f"n{ndiv}", env.vdd,
+                                      ndiv, log) for ndiv in ratios}
+
+        dividing = divide() if workers > 1 else None
         fitted = blocks_fit.fit_cells(env.header, env.netlist, folder, env.vdd, log, bits, near_trim,
                                       workers=workers)
+        dividing = dividing or divide()
         delays = {ndiv: future.result()[0] for ndiv, future in dividing.items()}
-        delays.update({ndiv: blocks_fit.fit_divider(env.header, env.netlist, folder / f"n{ndiv}", env.vdd, ndiv,
-                                                    log)[0]
-                       for ndiv in ratios if ndiv not in delays})
     currents = tuple(0.5 * (blocks_fit.trim_current(fitted.iup0, fitted.wup, trim)
                             + blocks_fit.trim_current(fitted.idn0, fitted.wdn, trim)) for trim in range(16))
     return {ndiv: Blocks(pump=fitted.pump_parameters(), flop=fitted.flop_parameters(), pfd=fitted.pfd_parameters(),

@@ -126,9 +126,6 @@ endpackage
     for group, ratio in sorted(headroom(fits, trims).items()):
         print(f"band group {group}: trim {trims[group]} of {TRIMS - 1}, current at trim {TRIMS - 1} over its own "
               f"{ratio:.2f}")
-    for group, ratio in sorted(headroom(fits, trims).items()):
-        print(f"group {group}: trim {trims[group]} of at most {TRIMS - 1}, trim {TRIMS - 1} gives {ratio:.2f} times "
-              "its current")
 
 
 if __name__ == "__main__":
