@@ -9,6 +9,22 @@ before it, what each changed and what was tried and not kept. Each run named
 here is a clean clone of the named commit, run with ``/usr/bin/time -v`` over
 ``.ci/run`` on 8 cores of the same kind of machine.
 
+Run of 2ef7f5d
+--------------
+
+A second clean clone, of 2ef7f5d, whose code differs from 0d11dff in the
+structure of three Python functions (the trim table's printout, the divider
+fits' submission and the jitter estimate's calls) and in no figure, ran on the
+same machine from 13:46 and took 85.6 minutes and 422.6 CPU-minutes: rows in
+4601 s, faults in 313 s, SIGNOFF OPEN, every fault caught and every row's
+figure as in the run of 0d11dff. Through its rows the hypervisor took about a
+fifth of the machine's CPU time (steal in ``/proc/stat``: 19% from 14:13 to
+15:05), and the benches took 1.8 to 4.5 times their wall time and 1.5 to 4.6
+times their CPU-minutes in the run of 0d11dff; the ``loop`` bench's slowest
+run, at ff_n40C_1v89, took 4560 s, 76 of its 90 minutes. The faults, after the
+steal had fallen, took 313 s. It is the ninth recorded attempt on
+``ci_time``, and over both bounds.
+
 Run of 0d11dff
 --------------
 

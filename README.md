@@ -13,7 +13,7 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 0d11dff on 2026-12-25 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`. The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads; nothing is extracted yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
+The figures below come from one run of `.ci/run` on a clean clone of commit 0d11dff on 2026-12-25, and a second clean-clone run, of 2ef7f5d (which changes three Python functions' structure and no figure), read every row's figure the same, value by value (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`. The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads; nothing is extracted yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -159,27 +159,29 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 
 ### CI time
 
-In the run named above `.ci/run` took 37.3 minutes on 8 cores (2240 s): about 1.6 minutes to build, test the units and run `make timing`, 30.4 for the rows (signoff's spec check, 1824 s) and 5.3 for the three planted faults (319 s). `/usr/bin/time` over the whole of `.ci/run` counted 14688 s of user and 281 s of system time in its child processes, 249.5 CPU-minutes, so a machine of 2 cores would need at least 125 minutes. The wall time is inside the 45 minutes that CI must keep; the CPU time is over the 240 CPU-minutes (200 is the aim), and the 2-core figure is over the 120 minutes that CI may take on such a machine, so `ci_time` stays in `signoff/pending`. The largest process held 1.58 GB. Every figure of every row equals, value by value, the clean-clone run of 75df046 (`doc/ci_time.rst`), beside which the table below is set; the two centred bandwidth rows are new. A clean clone of 0fee574, which differs from 75df046 in documents alone, run on another machine of the same kind took 1 h 39 min and 615 CPU-minutes (rows 4608 s, faults 1175 s) with every figure equal; its times bench by bench are not in the project.
+In the run of 0d11dff `.ci/run` took 37.3 minutes on 8 cores (2240 s): about 1.6 minutes to build, test the units and run `make timing`, 30.4 for the rows (signoff's spec check, 1824 s) and 5.3 for the three planted faults (319 s). `/usr/bin/time` over the whole of `.ci/run` counted 14688 s of user and 281 s of system time in its child processes, 249.5 CPU-minutes, so a machine of 2 cores would need at least 125 minutes. The wall time is inside the 45 minutes that CI must keep; the CPU time is over the 240 CPU-minutes (200 is the aim), and the 2-core figure is over the 120 minutes that CI may take on such a machine, so `ci_time` stays in `signoff/pending`. The largest process held 1.58 GB. Every figure of every row equals, value by value, the clean-clone run of 75df046 (`doc/ci_time.rst`), beside which the table below is set; the two centred bandwidth rows are new. A clean clone of 0fee574, which differs from 75df046 in documents alone, run on another machine of the same kind took 1 h 39 min and 615 CPU-minutes (rows 4608 s, faults 1175 s) with every figure equal; its times bench by bench are not in the project.
 
 Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes; for the deck benches the CPU time is the span of each run, from its command file to its last log line, an upper bound, since each runs one ngspice thread. The longest run is that of the bench's longest run, and each time-out is at least twice it.
 
-| Bench | Runs | CPU-minutes | Run of 75df046 | Longest run (s) | Run of 75df046 (s) | Time-out (min) | Source of the CPU time |
-|---|---|---|---|---|---|---|---|
-| loop | 4 | 104.5 | 125.0 | 1823 | 2123 | 90 | `cpu_s` |
-| model | 3 | 42.2 | 44.1 | 884 | 963 | 50 | `cpu_s` |
-| dco | 3 | 31.9 | 39.3 | 758 | 863 | 40 | `cpu_s` |
-| buffer | 11 (typical and 10 samples) | 17.0 | 22.2 | 169 | 395 | 30 | `cpu_s` |
-| divider | 3 | 8.6 | 16.6 | 190 | 414 | 30 | run span |
-| logic | 1 | 4.2 | 6.8 | 145 | 145 | 30 | `cpu_s` |
-| models_check | 1 | 3.6 | 6.3 | 217 | 246 | 30 | `cpu_s` |
-| prescaler | 3 | 3.3 | 4.7 | 75 | 109 | 30 | run span |
-| vmid | 3 | 3.1 | 6.8 | 63 | 143 | 30 | run span |
-| dco_sizing | 1 | 3.0 | 3.8 | 180 | 230 | 30 | `cpu_s` |
-| offset | 3 | 2.1 | 3.5 | 45 | 74 | 30 | `cpu_s` |
-| faults: pump (1 model run, 3 in the run of 75df046), logic, divider (3 runs) | 5 | 16.4, 6.3, 0.9 | 44.2, 8.8, 2.5 | 317 | 567 | as their benches | `cpu_s`, run span |
-| whole `.ci/run` | | 249.5 | 331.1 | 2240 | 3581 | | `/usr/bin/time` |
+| Bench | Runs | CPU-minutes, 0d11dff | 2ef7f5d | 75df046 | Longest run (s), 0d11dff | 2ef7f5d | 75df046 | Time-out (min) | Source of the CPU time |
+|---|---|---|---|---|---|---|---|---|---|
+| loop | 4 | 104.5 | 182.6 | 125.0 | 1823 | 4560 | 2123 | 90 | `cpu_s` |
+| model | 3 | 42.2 | 78.5 | 44.1 | 884 | 2363 | 963 | 50 | `cpu_s` |
+| dco | 3 | 31.9 | 52.4 | 39.3 | 758 | 1985 | 863 | 40 | `cpu_s` |
+| buffer | 11 (typical and 10 samples) | 17.0 | 28.8 | 22.2 | 169 | 385 | 395 | 30 | `cpu_s` |
+| divider | 3 | 8.6 | 16.1 | 16.6 | 190 | 373 | 414 | 30 | run span |
+| logic | 1 | 4.2 | 6.2 | 6.8 | 145 | 265 | 145 | 30 | `cpu_s` |
+| models_check | 1 | 3.6 | 10.2 | 6.3 | 217 | 672 | 246 | 30 | `cpu_s` |
+| prescaler | 3 | 3.3 | 7.2 | 4.7 | 75 | 197 | 109 | 30 | run span |
+| vmid | 3 | 3.1 | 14.2 | 6.8 | 63 | 286 | 143 | 30 | run span |
+| dco_sizing | 1 | 3.0 | 5.3 | 3.8 | 180 | 370 | 230 | 30 | `cpu_s` |
+| offset | 3 | 2.1 | 3.4 | 3.5 | 45 | 133 | 74 | 30 | `cpu_s` |
+| faults: pump (1 model run, 3 in the run of 75df046), logic, divider (3 runs) | 5 | 16.4, 6.3, 0.9 | 14.5, 5.8, 0.8 | 44.2, 8.8, 2.5 | 317 | 313 | 567 | as their benches | `cpu_s`, run span |
+| whole `.ci/run` |  | 249.5 | 422.6 | 331.1 | 2240 | 5133 | 3581 |  | `/usr/bin/time` |
 
-The benches add to 247.1 CPU-minutes against the 249.5 that `/usr/bin/time` counted. What changed against the run of 75df046, with no row, corner, sample or fault removed: the benches that run decks of the ring or of the whole PLL run them one after another (the `loop` bench's fits, settling, open-loop and transistor runs, the `dco` bench's sweeps and the models check's trims), so that about one ngspice process ran a core and the `loop` bench's four runs, the longest, started first and ended with the rows; the `logic` bench runs two cases at a time; the `model` bench runs up to seven decks at a niceness of 10, so that it takes the cores that the others leave, with the jitter estimate's decks beside its cell fits; and the pump fault fails the centred bandwidth row at typical, where the trim table's aim is set, so it reruns the model bench at one corner where it ran three. `doc/ci_time.rst` keeps the earlier runs, what each changed and what was tried and not kept.
+The benches add to 247.1 CPU-minutes against the 249.5 that `/usr/bin/time` counted in the run of 0d11dff.
+
+The second clean-clone run, of 2ef7f5d, the last code in the project, started at 13:46 on the same machine and took 85.6 minutes (5133 s) and 422.6 CPU-minutes (24952 s of user and 404 s of system time): rows in 4601 s, faults in 313 s, SIGNOFF OPEN with every fault caught (logic 132 failed checks, pump 4.940 MHz on `bandwidth_centre_n10`, divider 12 at N = 10) and every row's figure as in the run of 0d11dff. Through its rows the machine's hypervisor took about a fifth of its CPU time (steal in `/proc/stat`: 19% from 14:13 to 15:05, 22% over ten seconds at 14:13), and the benches took 1.8 to 4.5 times their longest run's wall time and 1.5 to 4.6 times their CPU-minutes in the run of 0d11dff; its faults, after the steal had fallen, took 313 s against 319. That run is over the 45 minutes and the 240 CPU-minutes. Every bench stayed within its time-out there, the `loop` bench's slowest run at 76 of its 90 minutes, the `model` bench at 39 of 50 and the `dco` bench at 33 of 40; each time-out is at least twice the bench's longest run in the run of 0d11dff, and that on a machine of the same kind is what the time-outs are set from. What changed against the run of 75df046, with no row, corner, sample or fault removed: the benches that run decks of the ring or of the whole PLL run them one after another (the `loop` bench's fits, settling, open-loop and transistor runs, the `dco` bench's sweeps and the models check's trims), so that about one ngspice process ran a core and the `loop` bench's four runs, the longest, started first and ended with the rows; the `logic` bench runs two cases at a time; the `model` bench runs up to seven decks at a niceness of 10, so that it takes the cores that the others leave, with the jitter estimate's decks beside its cell fits; and the pump fault fails the centred bandwidth row at typical, where the trim table's aim is set, so it reruns the model bench at one corner where it ran three. `doc/ci_time.rst` keeps the earlier runs, what each changed and what was tried and not kept.
 
 ## Layout
 
