@@ -25,7 +25,7 @@ WINDOW_BEFORE = 3e-9
 FORCED = 10e-6                         # into VP of the disabled pump
 
 # PUMP NEAR ZERO SKEW
-NEAR_TRIM = 8                          # the near-zero slice's trim in the model bench, mid-range
+NEAR_TRIM = 8                          # the near-zero slice's trim by default, mid-range
 # DIV reaches the pins 34 to 59 ps after REF over the corners, so these put at
 # least two skews within 60 ps of zero on either side at every corner.
 NEAR_SKEWS = np.array([-90, -70, -50, -30, -10, 10]) * 1e-12
@@ -604,9 +604,9 @@ class BlockFit:
     flop_timing: FlopTiming
     div_delay: float            # s, ring tap to DIV
     div_spread: float           # s, delay at the slower check ring less div_delay
-    near: NearZero              # transistor PFD and pump at the near-zero trim
-    model_near: NearZero        # pfd_model and pump_model at the near-zero trim with pfd_setting
-    pfd_setting: tuple          # s, pfd_model's tearly_up, tearly_dn and trelease_up
+    near: dict                  # NearZero of the transistor PFD and pump at each near-zero trim
+    model_near: dict            # NearZero of pfd_model and pump_model at each near-zero trim with its setting
+    pfd_setting: dict           # s, pfd_model's tearly_up, tearly_dn and trelease_up at each near-zero trim
     seconds: float              # ngspice time, all runs added
     wall: float                 # s, from first run to last
     lines: list = field(default_factory=list)
@@ -630,8 +630,11 @@ class BlockFit:
     def flop_parameters(self):
         return f"tflip={self.tflip * 1e12:.2f}p"
 
-    def pfd_parameters(self):
-        return pfd_parameters(*self.pfd_setting)
+    def pfd_parameters(self, trim):
+        """pfd_model's instance parameters for a loop that runs at trim, one of the near-zero trims."""
+        if trim not in self.pfd_setting:
+            raise FitFailed(f"pfd_model was fitted at trims {sorted(self.pfd_setting)}, not at {trim}")
+        return pfd_parameters(*self.pfd_setting[trim])
 
 
 def pfd_parameters(up, down, release):
@@ -730,20 +733,54 @@ def _describe(fit):
             f"at {fit.centre * 1e12:+.1f} ps")
 
 
-def fit_cells(header, netlist, folder, vdd, log=print, bits=True, near_trim=NEAR_TRIM, workers=1):
+def _fit_pfd(header, netlist, folder, vdd, pump, near, trim):
+    """pfd_model's settings that, with pump_model, meet the transistors' near-zero fit at trim.
+
+    The two early releases set the model's offsets, and the UP release the
+    charge of two pulses released together, which is its charge at zero skew.
+    The model is read at its present settings and with each moved by
+    PFD_PROBE, the settings are solved for the transistors' three charges,
+    and each check at the solution is solved from again with the same slopes.
+    Returns the setting, the model's near-zero fit and record there, and the
+    ngspice time.
+    """
+    seconds = 0.0
+    try:
+        settings = [PFD_DEFAULT] + [tuple(value + PFD_PROBE * (k == j) for j, value in enumerate(PFD_DEFAULT))
+                                    for k in range(len(PFD_DEFAULT))]
+        records, spent = _model_near_zero(header, netlist, folder, vdd, pump, settings, "pfd_model_lines", trim)
+        seconds += spent
+        fits = [near_zero(*record) for record in records]
+        slopes = charge_slopes(*fits)
+        model_near, setting = fits[0], PFD_DEFAULT
+        for attempt in range(PFD_PASSES):
+            setting = pfd_settings(slopes, model_near, near, setting)
+            records, spent = _model_near_zero(header, netlist, folder, vdd, pump, [setting],
+                                              f"pfd_model_check{attempt}", trim)
+            seconds += spent
+            model_near = near_zero(*records[0])
+    except (ValueError, KeyError) as error:
+        raise FitFailed(f"pfd model at trim {trim}: {error}") from None
+    return setting, model_near, records[0], seconds
+
+
+def fit_cells(header, netlist, folder, vdd, log=print, bits=True, near_trims=(NEAR_TRIM,), workers=1):
     """Fit pump_model, pfd_model and bbpd_model to the transistor cells at one corner.
 
     header and netlist are the corner's model header and cell netlist, as
-    signoff writes them. The pump deck, the near-zero slice and the flop's
-    search run in that order, up to workers of them side by side, and the PFD
-    model's runs follow the pump. Each keeps its own folder, because
-    ngspice.run rewrites the start-up file beside its deck. The divider's
-    delay is not fitted here, so it reads NaN until fit_divider gives it.
+    signoff writes them. The pump deck and the flop's search start first, then
+    a near-zero slice at each of near_trims, up to workers of them side by
+    side, and the PFD model's runs at each trim follow the pump. Each keeps
+    its own folder, because ngspice.run rewrites the start-up file beside its
+    deck. The divider's delay is not fitted here, so it reads NaN until
+    fit_divider gives it.
 
-    The near-zero slice and the PFD model's runs are at near_trim. With bits
-    False the pump deck of every trim bit is not run, and the pump model
-    carries the currents of the near-zero slice at near_trim at every trim,
-    for a run that uses that trim alone.
+    near_trims are the trims that the loop runs at, or a function that gives
+    them and may wait for them (the model bench knows its bands only once the
+    DCO is swept): pfd_model's settings are solved at each, as the loop runs
+    each trim with its own. With bits False the pump deck of every trim bit is
+    not run, and the pump model carries the currents of the one near-zero
+    slice at every trim, for a run that uses that trim alone.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -758,59 +795,47 @@ def fit_cells(header, netlist, folder, vdd, log=print, bits=True, near_trim=NEAR
     with ThreadPoolExecutor(max_workers=workers) as pool:
         pumping = (pool.submit(simulate, folder / "pump", "pump", pump_text, pump_vectors, pump_stop)
                    if bits else None)
-        nearing = pool.submit(_pump_near_zero, header, netlist, folder / "near", vdd, near_trim)
         flopping = pool.submit(_flop, header, netlist, folder, vdd, say)
+        trims = tuple(sorted(set(near_trims() if callable(near_trims) else near_trims)))
+        if not trims or (not bits and len(trims) != 1):
+            raise FitFailed(f"near-zero trims {trims}: one or more are needed, and one alone without the trim bits")
+        nearing = {trim: pool.submit(_pump_near_zero, header, netlist, folder / f"near{trim}", vdd, trim)
+                   for trim in trims}
         (tflip, lo, hi), flop_timing_fit, flop_seconds = flopping.result()
         pump_wave, pump_seconds = pumping.result() if bits else (None, 0.0)
-        (near_skews, near_charges), near_rz, near_seconds = nearing.result()
+        nears = {trim: future.result() for trim, future in nearing.items()}
 
-    # PUMP
-    try:
-        near = near_zero(near_skews, near_charges)
-        if bits:
-            rz, cycles = measure_pump(pump_wave, vdd, pump_first)
-        else:
-            rz, cycles = near_rz, {}
-        iup, idn = {near_trim: near.iup}, {near_trim: near.idn}
-        for trim, (skews, charges) in cycles.items():
-            iup[trim], idn[trim] = pump_currents(skews, charges)
-        iup0, wup = bit_weights(iup) if bits else (near.iup, (0.0,) * BITS)
-        idn0, wdn = bit_weights(idn) if bits else (near.idn, (0.0,) * BITS)
-    except (ValueError, KeyError) as error:
-        raise FitFailed(f"pump: {error}") from None
-    pump = BlockFit.pump_words(iup0, wup, idn0, wdn, rz)
+        # PUMP
+        try:
+            near = {trim: near_zero(*record) for trim, (record, _, _) in nears.items()}
+            if bits:
+                rz, cycles = measure_pump(pump_wave, vdd, pump_first)
+                iup, idn = {}, {}
+                for trim, (skews, charges) in cycles.items():
+                    iup[trim], idn[trim] = pump_currents(skews, charges)
+                iup0, wup = bit_weights(iup)
+                idn0, wdn = bit_weights(idn)
+            else:
+                (trim,) = trims
+                rz, cycles = nears[trim][1], {}
+                iup, idn = {trim: near[trim].iup}, {trim: near[trim].idn}
+                iup0, wup, idn0, wdn = near[trim].iup, (0.0,) * BITS, near[trim].idn, (0.0,) * BITS
+        except (ValueError, KeyError) as error:
+            raise FitFailed(f"pump: {error}") from None
+        pump = BlockFit.pump_words(iup0, wup, idn0, wdn, rz)
 
-    # PFD MODEL NEAR ZERO SKEW
-    # The two early releases set the model's offsets, and the UP release the
-    # charge of two pulses released together, which is its charge at zero skew.
-    # The model is read at its present settings and with each moved by
-    # PFD_PROBE, the settings are solved for the transistors' three charges,
-    # and each check at the solution is solved from again with the same slopes.
-    model_folder = folder / "pfd_model"
-    model_seconds = 0.0
-    try:
-        settings = [PFD_DEFAULT] + [tuple(value + PFD_PROBE * (k == j) for j, value in enumerate(PFD_DEFAULT))
-                                    for k in range(len(PFD_DEFAULT))]
-        records, spent = _model_near_zero(header, netlist, model_folder, vdd, pump, settings, "pfd_model_lines",
-                                          near_trim)
-        model_seconds += spent
-        fits = [near_zero(*record) for record in records]
-        slopes = charge_slopes(*fits)
-        model_near, setting = fits[0], PFD_DEFAULT
-        for attempt in range(PFD_PASSES):
-            setting = pfd_settings(slopes, model_near, near, setting)
-            records, spent = _model_near_zero(header, netlist, model_folder, vdd, pump, [setting],
-                                              f"pfd_model_check{attempt}", near_trim)
-            model_seconds += spent
-            model_near = near_zero(*records[0])
-    except (ValueError, KeyError) as error:
-        raise FitFailed(f"pfd model: {error}") from None
+        # PFD MODEL NEAR ZERO SKEW, AT EACH TRIM
+        solving = {trim: pool.submit(_fit_pfd, header, netlist, folder / f"pfd_model{trim}", vdd, pump, near[trim],
+                                     trim) for trim in trims}
+        solved = {trim: future.result() for trim, future in solving.items()}
     wall = time.monotonic() - started
+    near_seconds = sum(seconds for _, _, seconds in nears.values())
+    model_seconds = sum(seconds for *_, seconds in solved.values())
 
     result = BlockFit(iup=iup, idn=idn, iup0=iup0, idn0=idn0, wup=wup, wdn=wdn, rz=rz, tflip=tflip,
                       tflip_bracket=(lo, hi), flop_timing=flop_timing_fit, div_delay=math.nan, div_spread=math.nan,
-                      near=near,
-                      model_near=model_near, pfd_setting=setting,
+                      near=near, model_near={trim: entry[1] for trim, entry in solved.items()},
+                      pfd_setting={trim: entry[0] for trim, entry in solved.items()},
                       seconds=pump_seconds + near_seconds + flop_seconds + model_seconds,
                       wall=wall, lines=lines)
     for trim, (skews, charges) in cycles.items():
@@ -822,17 +847,19 @@ def fit_cells(header, netlist, folder, vdd, log=print, bits=True, near_trim=NEAR
                 + ", ".join(f"{w * 1e6:.2f}" for w in weights)
                 + f" uA; trim 15 {result.additivity(side.lower()):+.2f}% from the sum of its bits")
     else:
-        say(f"pump at trim {near_trim} alone, from the near-zero slice: UP {near.iup * 1e6:.2f} uA, "
-            f"DN {near.idn * 1e6:.2f} uA at every trim")
+        say(f"pump at trim {trims[0]} alone, from the near-zero slice: UP {iup0 * 1e6:.2f} uA, "
+            f"DN {idn0 * 1e6:.2f} uA at every trim")
     say(f"filter resistance, schematic: {rz:.1f} ohm ({pump_seconds if bits else near_seconds:.0f} s)")
-    say(f"pump near zero skew at trim {near_trim}, schematic: {_describe(near)}; charge "
-        + ", ".join(f"{q * 1e15:.2f} fC at {s * 1e12:.0f} ps" for s, q in zip(near_skews, near_charges))
-        + f" ({near_seconds:.0f} s)")
-    say(f"pfd_model early releases {setting[0] * 1e12:.2f} ps (UP) and {setting[1] * 1e12:.2f} ps (DN), UP release "
-        f"{setting[2] * 1e12:.2f} ps; "
-        f"behavioural PFD and pump at trim {near_trim}: {_describe(model_near)}; charge "
-        + ", ".join(f"{q * 1e15:.2f} fC at {s * 1e12:.0f} ps" for s, q in zip(*records[0]))
-        + f" ({model_seconds:.0f} s)")
+    for trim in trims:
+        (skews, charges), _, seconds = nears[trim]
+        setting, model_near, record, spent = solved[trim]
+        say(f"pump near zero skew at trim {trim}, schematic: {_describe(near[trim])}; charge "
+            + ", ".join(f"{q * 1e15:.2f} fC at {s * 1e12:.0f} ps" for s, q in zip(skews, charges))
+            + f" ({seconds:.0f} s)")
+        say(f"pfd_model at trim {trim}: early releases {setting[0] * 1e12:.2f} ps (UP) and {setting[1] * 1e12:.2f} "
+            f"ps (DN), UP release {setting[2] * 1e12:.2f} ps; behavioural PFD and pump: {_describe(model_near)}; "
+            "charge " + ", ".join(f"{q * 1e15:.2f} fC at {s * 1e12:.0f} ps" for s, q in zip(*record))
+            + f" ({spent:.0f} s)")
     say(f"flop, schematic: flips at a DIV lag of {tflip * 1e12:.2f} ps (early at {lo * 1e12:.2f}, "
         f"late at {hi * 1e12:.2f} ps), {flop_timing_fit.describe()} ({flop_seconds:.0f} s)")
     say(f"cell fit: {result.seconds:.0f} s of ngspice, {wall:.0f} s wall")

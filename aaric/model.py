@@ -38,17 +38,29 @@ class Blocks:
         return self.currents[trim]
 
 
-def fit_blocks(env, log=print, ratios=None, bits=True, near_trim=blocks_fit.NEAR_TRIM, workers=1):
+def fit_blocks(env, log=print, ratios=None, bits=True, trims=None, workers=1):
     """Behavioural pump, flop and divider delay fitted on transistors at this corner.
 
     The cells are fitted once, and the divider's delay at each ratio (by
-    default the run's own). Returns a Blocks a ratio. The near-zero slice is
-    at near_trim, and with bits False the pump is fitted there alone
-    (blocks.fit_cells). With workers above 1 the cells' decks and the
-    dividers' run side by side, that many at a time.
+    default the run's own). Returns a Blocks a ratio. trims gives the pump
+    trim that each ratio's loop runs at, a dict or a function that returns one
+    and may wait for it: pfd_model is fitted at each of those trims near zero
+    skew, and each ratio's Blocks carries the setting of its own trim. With
+    bits False the pump is fitted at the one trim alone (blocks.fit_cells).
+    With workers above 1 the cells' decks and the dividers' run side by side,
+    that many at a time.
     """
     folder = env.folder / "blocks"
     ratios = tuple(ratios or (env.ndiv,))
+    known = {}
+
+    def near_trims():
+        known.update(trims() if callable(trims) else trims)
+        missing = [ndiv for ndiv in ratios if ndiv not in known]
+        if missing:
+            raise blocks_fit.FitFailed(f"no pump trim for N = {missing}")
+        return tuple(known[ndiv] for ndiv in ratios)
+
     # With one worker the dividers' decks wait in the pool until the cells' are done.
     with ThreadPoolExecutor(max_workers=max(1, workers - 1)) as pool:
         def divide():
@@ -56,14 +68,15 @@ def fit_blocks(env, log=print, ratios=None, bits=True, near_trim=blocks_fit.NEAR
                                       ndiv, log) for ndiv in ratios}
 
         dividing = divide() if workers > 1 else None
-        fitted = blocks_fit.fit_cells(env.header, env.netlist, folder, env.vdd, log, bits, near_trim,
+        fitted = blocks_fit.fit_cells(env.header, env.netlist, folder, env.vdd, log, bits, near_trims,
                                       workers=workers)
         dividing = dividing or divide()
         delays = {ndiv: future.result()[0] for ndiv, future in dividing.items()}
     currents = tuple(0.5 * (blocks_fit.trim_current(fitted.iup0, fitted.wup, trim)
                             + blocks_fit.trim_current(fitted.idn0, fitted.wdn, trim)) for trim in range(16))
-    return {ndiv: Blocks(pump=fitted.pump_parameters(), flop=fitted.flop_parameters(), pfd=fitted.pfd_parameters(),
-                         div_delay=delay, currents=currents, rz=fitted.rz, flop_timing=fitted.flop_timing)
+    return {ndiv: Blocks(pump=fitted.pump_parameters(), flop=fitted.flop_parameters(),
+                         pfd=fitted.pfd_parameters(known[ndiv]), div_delay=delay, currents=currents, rz=fitted.rz,
+                         flop_timing=fitted.flop_timing)
             for ndiv, delay in delays.items()}
 
 

@@ -29,7 +29,7 @@ def main():
     # The loop's model runs at the transistor loop's trim alone, the one that
     # the logic's table gives at the fitted band.
     trim = loop.table_trim(sweeps.coarse)["trim"]
-    stand_ins = model.fit_blocks(env, log, bits=False, near_trim=trim, workers=1)[env.ndiv]
+    stand_ins = model.fit_blocks(env, log, bits=False, trims={env.ndiv: trim}, workers=1)[env.ndiv]
 
     # Model on the same step, from the settled word at the same trim, both
     # recorded from the first reference edge that the pump acts on. The model

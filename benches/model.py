@@ -33,7 +33,14 @@ def fits(corner, pool, after_dco):
     """
     targets = [ndiv * loop.FREF for ndiv in RATIOS]
     sweeping = pool.submit(loop.fit_dco_rows, corner, corner.folder / "dco", targets, side_by_side=True)
-    fitting = pool.submit(model.fit_blocks, corner, log, RATIOS, workers=CELL_WORKERS)
+
+    # The PFD model is fitted at the trim of each ratio's band, which the
+    # table gives once the DCO is swept; the cells' other decks start at once.
+    def trims():
+        table = loop.trim_table()
+        return {ndiv: loop.trim_for(table, found.coarse) for ndiv, found in zip(RATIOS, sweeping.result())}
+
+    fitting = pool.submit(model.fit_blocks, corner, log, RATIOS, trims=trims, workers=CELL_WORKERS)
     sweeps = dict(zip(RATIOS, sweeping.result()))
     after = after_dco(sweeps)
     stand_ins = fitting.result()

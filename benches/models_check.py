@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from aaric.detector_offset import (decision_delay, edge_skews, levels_at,  # noqa: E402
                                    window_integrals, zero_crossing)
-from aaric import ngspice  # noqa: E402
+from aaric import blocks, ngspice  # noqa: E402
 from aaric.measure import crossings, read_wrdata  # noqa: E402
 
 PERIOD = 20e-9
@@ -21,6 +21,9 @@ WINDOW_BEFORE = 3e-9
 SKEWS = np.array([300, -300, 20, -20, 300, -300, -20, 20, -30, -10, 10, 30]) * 1e-12
 TRIMS = (0, 8, 15)
 FORCED = 10e-6
+# The PFD model's releases are solved near zero skew at this trim, the middle
+# of TRIMS, as the loop model solves them at the trim that it runs.
+FIT_TRIM = blocks.NEAR_TRIM
 
 # one detector slice for each swap, against the all-transistor slice
 SLICES = {
@@ -66,10 +69,10 @@ vhold HOLD 0 0
 vmid_probe vmid_probe 0 {{vdd/2}}
 xbias_filter EN vmid_filter ibias_filter vdd 0 bias
 xcp_filter 0 vdd 0 vdd 0 0 0 0 0 0 ibias_filter vp_filter_cells vmid_probe vdd 0 chargepump
-xmodel_filter 0 vdd 0 vdd 0 0 0 0 0 0 ibias_filter_model vp_filter_models vmid_probe vdd 0 pump_model
+xmodel_filter 0 vdd 0 vdd 0 0 0 0 0 0 ibias_filter_model vp_filter_models vmid_probe vdd 0 pump_model {pump_words}
 xbias_hold EN vmid_hold ibias_hold vdd 0 bias
 xcp_hold 0 vdd 0 vdd 0 0 0 0 0 vdd ibias_hold vp_hold_cells vmid_probe vdd 0 chargepump
-xmodel_hold 0 vdd 0 vdd 0 0 0 0 0 vdd ibias_hold_model vp_hold_models vmid_probe vdd 0 pump_model
+xmodel_hold 0 vdd 0 vdd 0 0 0 0 0 vdd ibias_hold_model vp_hold_models vmid_probe vdd 0 pump_model {pump_words}
 iforce_filter_cells 0 vp_filter_cells {forced}
 iforce_filter_models 0 vp_filter_models {forced}
 iforce_hold_cells 0 vp_hold_cells {forced}
@@ -114,12 +117,19 @@ def div_pwl(skews, vdd):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def slice_text(name, cells):
+def with_settings(cell, settings):
+    """The cell's name, followed by the corner's fitted parameters where it is a behavioural model."""
+    words = settings.get(cell, "")
+    return f"{cell} {words}".rstrip()
+
+
+def slice_text(name, cells, settings):
     pfd, pump, bias, flop = cells
     title = ", ".join(cell for cell in cells if cell)
-    text = SLICE.format(name=name, title=title.upper(), pfd=pfd, pump=pump, bias=bias)
+    text = SLICE.format(name=name, title=title.upper(), pfd=with_settings(pfd, settings),
+                        pump=with_settings(pump, settings), bias=with_settings(bias, settings))
     if flop:
-        text += FLOP.format(name=name, flop=flop)
+        text += FLOP.format(name=name, flop=with_settings(flop, settings))
     return text
 
 
@@ -132,7 +142,15 @@ def vector_names():
     return names
 
 
-def simulate(trim, env):
+def fit(env):
+    """The behavioural blocks' parameters fitted on the transistor cells at this corner, as the loop model's."""
+    fitted = blocks.fit_cells(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], Path(env["SIGNOFF_DIR"]) / "fit",
+                              float(env["SIGNOFF_VDD"]), log=print, bits=True, near_trims=(FIT_TRIM,))
+    return {"pfd_model": fitted.pfd_parameters(FIT_TRIM), "pump_model": fitted.pump_parameters(),
+            "bbpd_model": fitted.flop_parameters()}
+
+
+def simulate(trim, env, settings):
     work = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     schedule = [0.0] * LEAD_CYCLES + list(SKEWS)
@@ -146,7 +164,8 @@ def simulate(trim, env):
                        models=ROOT / "model" / "blocks.spice", first=FIRST_EDGE, edge=SOURCE_EDGE,
                        high=PERIOD / 2 - SOURCE_EDGE, period=PERIOD, div_pwl=div_pwl(schedule, vdd),
                        trim_sources=trim_sources,
-                       slices="\n".join(slice_text(s, cells) for s, cells in SLICES.items()),
+                       slices="\n".join(slice_text(s, cells, settings) for s, cells in SLICES.items()),
+                       pump_words=settings["pump_model"],
                        forced=FORCED, initial=initial, stop=FIRST_EDGE + len(schedule) * PERIOD,
                        data=data, vectors=" ".join(f"v({n})" for n in names))
     path = work / f"{name}.sp"
@@ -220,7 +239,10 @@ def main():
     (work / ".spiceinit").write_text(SPICEINIT)
 
     # SIMULATIONS
-    waves = {trim: simulate(trim, env) for trim in TRIMS}
+    settings = fit(env)
+    for cell, words in settings.items():
+        print(f"{cell} as fitted here: {words}")
+    waves = {trim: simulate(trim, env, settings) for trim in TRIMS}
     runs = {trim: measure(waves[trim], vdd) for trim in TRIMS}
 
     # COMPARISONS

@@ -506,7 +506,26 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
      - serious
      - The models check takes the corner's fitted PFD and pump settings, and
        the near-zero fit covers the table's trims.
-     - Pending (``models_check_settings`` in ``signoff/pending``).
+     - In place. The models check fits the blocks on the transistor cells
+       at its corner first (``blocks.fit_cells``: the pump bit by bit, the
+       filter, the flop and the PFD's three times near zero skew at trim 8,
+       the middle of its trims) and runs ``pfd_model``, ``pump_model`` and
+       ``bbpd_model`` with those settings, as the loop model does. The PFD's
+       near-zero fit is made at the trim that each run of the loop model
+       takes: in the ``model`` bench at the table's trim for each ratio's
+       band, once the DCO sweep has given the bands, and in the ``loop``
+       bench at the run's trim; ``pfd_parameters`` refuses a trim that was
+       not fitted (``tests/test_blocks.py``). ``signoff sim`` of the models
+       check at typical (2026-12-25) read the pump's charge −6.07%, the
+       PFD's −5.61%, the bias's −0.24%, the chain's −9.34%, the reset pulse
+       10.07% and the flop's decisions the same, against −4.21, −3.42,
+       −0.25, 5.13, 9.65 and the same with the defaults in the clean-clone
+       run of 0d11dff; the chain's worst is at trim 0 and −300 ps, a trim
+       that the table never selects. At typical the fit put ``tearly_dn`` at
+       31.41 ps at trim 6 and 23.34 ps at trim 7, and the model's bandwidth
+       moved from 3.005 to 2.863 MHz at N = 10 and from 2.453 to 2.405 MHz at
+       N = 15. With the fit at each run's trim, ``make trims`` moved band
+       group 0 from trim 6 to 8 (``doc/loop_model.rst``).
    * - 26
      - Nothing holds the flow's fout/4 clock (250 MHz) to the measured peak:
        ``ck4_peak_mhz`` has no row, and the margin is 5 to 10%.

@@ -51,15 +51,19 @@ The ``loop`` bench makes the same fits for its own copy of the phase step.
      - ``pfd_model``: the early side released ``tearly_up`` or ``tearly_dn``
        after the late one, and UPB released ``trelease_up`` after a late REF
      - a slice of the transistor PFD and pump with six more skews within
-       about 60 ps of zero, at trim 8 in the ``model`` bench and at the
-       run's trim in the ``loop`` bench: a line on each side and the tanh
-       transition between them give the two offsets and the charge at zero
-       skew, and the three times are solved so that ``pfd_model`` with the
-       fitted ``pump_model`` meets all three
+       about 60 ps of zero, at the trim that each run of the loop model
+       takes: in the ``model`` bench at the table's trim for each ratio's
+       band, once the DCO sweep has given the bands, and in the ``loop``
+       bench at the run's trim. A line on each side and the tanh transition
+       between them give the two offsets and the charge at zero skew, and the
+       three times are solved so that ``pfd_model`` with the fitted
+       ``pump_model`` meets all three, so a ratio whose band takes another
+       trim runs its own setting
    * - PFD's other timings, and bias
      - ``pfd_model`` and ``bias_model`` with their typical timings
      - not fitted at the corner; the ``models_check`` rows hold them to the
-       cells at typical
+       cells at typical, with ``pfd_model``, ``pump_model`` and
+       ``bbpd_model`` fitted there as the loop model's are
 
 The divider's delay moves the divided edge but not the loop's correction, yet
 leaving it out changed the fitted correction at typical from 0.25 to 0.31 a
@@ -144,13 +148,21 @@ with the pump current and picks for each group the trim whose worst g over
 the runs in it is nearest 0.25. A group that no run falls in takes the runs of
 its nearest groups.
 
-The table in the project came from the runs below (``make trims``, that is
-``signoff sim signoff/aaric.toml model`` at each corner and N with the table
-of the run of 5f65515, on 2026-12-23, on the schematic), after the PFD model
-took the pump's charge near zero skew. The model then corrected 0.26 to 0.33
-of the error a cycle at the old table's trims, against 0.22 to 0.27 before,
-and the table fell to 4, 6, 7, 8, 10, 10, 10 and 10 for groups 0 to 7.
-Group 1 holds two runs, and its trim 6 leaves tt, N = 10 at 0.292.
+The table in the project, trims 8, 6, 7, 8, 10, 10, 10 and 10 for groups 0
+to 7, came from ``signoff sim signoff/aaric.toml model`` on the schematic
+(2026-12-25), after the PFD model's three times came to be fitted at each
+run's own trim. ``make trims`` on the table that stood before (6, 6, 7, 8,
+10, 10, 10, 10) left every group but group 0: the model at ff_n40C_1v89 and
+N = 10 corrected 0.170 of the error a cycle at trim 6 and the script gave the
+group trim 10. At trim 10 the same run corrected 0.313, and the script, on
+that run with the others, gave 8; at trim 8 it corrected 0.241 and the script
+kept 8, so on the runs below every band's table trim is the one that it ran
+at. The runs at ss_125C_1v71 and typical held the former table, whose group
+0 none of their bands reaches. At ff_n40C_1v89 and N = 10 each fit took 4
+cycles, with a settled rms of 14.0, 17.5 and 15.1 ps at trims 6, 10 and 8:
+one fine code there, 2.165 MHz on a 500 MHz ring held for an 8 ns fout/4
+cycle, moves the phase by about 35 ps, and the fit keeps only the cycles that
+stay above four times that rms.
 
 .. list-table::
    :header-rows: 1
@@ -161,28 +173,28 @@ Group 1 holds two runs, and its trim 6 leaves tt, N = 10 at 0.292.
      - trim chosen, g predicted
    * - tt_027C_1v80, 15
      - 81 (2)
-     - 9, 0.288
-     - 7, 0.240
+     - 7, 0.228
+     - 7, 0.228
    * - tt_027C_1v80, 10
      - 39 (1)
-     - 7, 0.328
-     - 6, 0.292
+     - 6, 0.278
+     - 6, 0.278
    * - ss_125C_1v71, 15
      - 131 (4)
-     - 13, 0.311
-     - 10, 0.250
+     - 10, 0.258
+     - 10, 0.258
    * - ss_125C_1v71, 10
      - 72 (2)
-     - 9, 0.308
+     - 7, 0.258
      - 7, 0.258
    * - ff_n40C_1v89, 15
      - 46 (1)
-     - 7, 0.264
-     - 6, 0.235
+     - 6, 0.233
+     - 6, 0.233
    * - ff_n40C_1v89, 10
-     - 15 (0)
-     - 5, 0.270
-     - 4, 0.232
+     - 16 (0)
+     - 8, 0.241
+     - 8, 0.241
 
 The figures after trim, which the rows judge, are in the README's results
 table with the run that made them.
@@ -281,7 +293,9 @@ Not modelled
   reads it 20 to 32 ps wide in the model against 45 to 59 ps in the cell
   (block fits at the three corners, by hand on 2026-12-23), so near zero the
   model's charge changes faster with skew than the cell's.
-- The UP release that sets the charge at zero skew is fitted at trim 8 in
-  the ``model`` bench, where the table selects trims 6 to 10, and at the
-  run's trim in the ``loop`` bench. In the model that charge scales with the
-  trim current, which the cell's need not.
+- The three PFD times are fitted at the trim of the run alone. At another
+  trim the model's charge near zero skew scales with the trim current, which
+  the cell's need not: at typical the fit put ``tearly_dn`` at 31.4 ps at
+  trim 6 and 23.3 ps at trim 7 (``signoff sim`` of the model bench,
+  2026-12-25). The ``models_check`` bench judges the blocks at trims 0, 8 and
+  15 with the setting fitted at trim 8.

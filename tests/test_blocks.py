@@ -202,8 +202,9 @@ def fitted(**changes):
     values = dict(iup={0: 26.7e-6, 15: 189.7e-6}, idn={0: 25.3e-6, 15: 195.9e-6}, iup0=26.7e-6, idn0=25.3e-6,
                   wup=WEIGHTS, wdn=(11.7e-6, 23.3e-6, 46.3e-6, 91.7e-6), rz=3444.3, tflip=-1.79e-12,
                   tflip_bracket=(-3.5e-12, 0.0),
-                  flop_timing=blocks.FlopTiming(280e-12, 310e-12, 520e-12, -1.8e-12), div_delay=803.2e-12, div_spread=0.2e-12, near=TYPICAL,
-                  model_near=TYPICAL, pfd_setting=(43.07e-12, 18.84e-12, 510.3e-12), seconds=87.0, wall=47.0)
+                  flop_timing=blocks.FlopTiming(280e-12, 310e-12, 520e-12, -1.8e-12), div_delay=803.2e-12, div_spread=0.2e-12, near={7: TYPICAL},
+                  model_near={7: TYPICAL}, pfd_setting={7: (43.07e-12, 18.84e-12, 510.3e-12)}, seconds=87.0,
+                  wall=47.0)
     values.update(changes)
     return BlockFit(**values)
 
@@ -219,7 +220,13 @@ def test_parameter_strings():
     assert sorted(words) == sorted(["iup0", "idn0", "rz"] + [f"w{side}{bit}" for side in ("up", "dn")
                                                             for bit in range(4)])
     assert result.flop_parameters() == "tflip=-1.79p"
-    assert result.pfd_parameters() == "tearly_up=43.07p tearly_dn=18.84p trelease_up=510.30p"
+    assert result.pfd_parameters(7) == "tearly_up=43.07p tearly_dn=18.84p trelease_up=510.30p"
+
+
+def test_pfd_parameters_only_at_a_fitted_trim():
+    # a loop at a trim whose near-zero fit was not made gets no setting of another trim
+    with pytest.raises(blocks.FitFailed):
+        fitted().pfd_parameters(8)
 
 
 def test_additivity_sign():

@@ -36,12 +36,66 @@ carry moves. At N = 10 a fine code
 is 1.35 MHz on a 501 MHz ring (typical, coarse code 39), and one fout/4 cycle
 is 8 ns, so a carry moves the phase by about 1.35 / 501 × 8 ns = 21.6 ps. At
 N = 15 the same reckoning gives 1.42 / 750 × 5.33 ns = 10.1 ps, which is why
-the count holds 10 to 12 cycles there. The step is the first-order
-modulator's own quantum at fout/4, so the proportional path, which acts on
-the error and not on its step, does not shrink it, and neither would another
-trim.
+the count holds 10 to 12 cycles there. The proportional path adds to the
+jump: with a correction g a cycle the settled error obeys e[k+1] =
+(1 − g)·e[k] + q[k], where q[k] is the phase that the carries add in cycle k,
+so the step across a carry is q less g times the error just before it, the
+most negative of the sawtooth. At the word's fraction of 0.30 the carries
+repeat every four reference cycles (2.5 fout/4 cycles a reference period),
+and with g = 0.3 that reckoning gives a jump of 18.5 ps for a carry of 16 ps.
+The earlier form of this note said that another trim would not shrink the
+step; the runs below show that it does.
 
-Fix: none yet. A smaller step needs a finer fine code at the low end of the
-range or the modulator on a faster clock than fout/4, whose timing at the
-flow's 250 MHz clock has 0.1 ns of setup slack now. The row stays in
-``signoff/pending`` with its figure; no attempt on it has been run.
+Attempts, each ``signoff sim signoff/aaric.toml loop --corner tt_027C_1v80
+--at ndiv=10`` on a copy of the tree at 2f3043d changed as stated, outside CI
+(2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt and named cause
+     - Locked cycles
+     - Settled error, last ten cycles (ps)
+     - Other figures
+   * - 1. Band group 1, which holds this band, at trim 4 against 6: the
+       proportional path's share of the jump
+     - 9
+     - −14, −26, −24, −22, −34, −40, −21, −31 (cycles 14 to 21), steps of
+       at most 24 ps, carry jumps of 19 ps
+     - agreement 12.6%, static error −19.5 ps, spur −46.9 dBc, 6.00 mW
+   * - 2. The same group at trim 5
+     - 9
+     - −4, −19, −17, −14, −28, −32, −13, −24, −33, −12, carry jumps of 19
+       and 21 ps
+     - agreement 13.8% (transistors 0.2660 a cycle, model 0.2337), static
+       error −19.6 ps, spur −46.4 dBc, 6.02 mW
+   * - 3. The fine cell's enable pair at L = 0.85 µm against 0.7, trim 6:
+       the carry's quantum, which the fine cell sets
+     - 10
+     - −11, −14, −18, −19, −19, −18, −21, −19, −21, −19
+     - agreement 22.7% (transistors 0.2867, model 0.2336), static error
+       −17.8 ps, spur −45.3 dBc; the dco bench read the fine span at 1.959
+       of the largest coarse step at typical, against 2.111
+
+Each attempt met the count. Attempt 3 shows more than the quantum: its fine
+code was 7% smaller, but its word's fraction moved from 0.30 to 0.62, where
+the carries at this spacing left the error within 4 ps from cycle to cycle,
+so the count there says as much about the fraction as about the cell. Its
+agreement, 22.7%, misses the 20% of ``agreement_n10``. The enable pair sets
+little of the fine cell's share: at ss_125C_1v71 the fine span fell from
+1.982 to 1.805 at L = 1.0 µm and to 1.769 at 1.25 µm (dco bench, 2026-12-25),
+since the cell's minimum-width signal pair loads the stage net as before.
+
+Why the table keeps trim 6 for the group: the trim is the trim table's, and
+``make trims`` sets each band group to the trim whose worst run lies nearest
+a correction of 0.25 a cycle on the model. Band group 1 holds this band and
+that of ff_n40C_1v89 at N = 15; on this tree's model runs the two correct
+0.278 and 0.233 a cycle at trim 6, and trim 5 would put the second at 0.205.
+The transistors correct faster than the model (at this point 0.302 against
+0.268 in the clean-clone run of 75df046), so the table, aimed on the model,
+selects a higher trim than the transistors need. That bias is open as
+``loop_n11_14`` in ``signoff/pending``, and the table is regenerated from the
+model once it is mended.
+
+Fix: none adopted. The row stays in ``signoff/pending`` with its figure and
+the three attempts above.
