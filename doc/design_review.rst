@@ -462,8 +462,13 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
        ``doc/failures/loop-lock-count-n10.rst``). At ff and N = 10, outside
        CI, at trim 4 of the former table (``signoff sim``, 2026-12-25), five
        transistor cycles lay in the common window and the fit read 29.2%
-       (transistors 0.2386, model 0.1847); it stays open as ``loop_n10`` in
-       ``signoff/pending``.
+       (transistors 0.2386, model 0.1847); at trim 8, the present table's
+       for that band (``signoff sim``, 2026-12-25), three transistor cycles
+       lay in it and the fit read 12.6% (transistors 0.3071, model 0.2727),
+       with 5 locked cycles, static error 1.8 ps and spur −35.5 dBc; at ss
+       and N = 10, trim 7, the fit read 18.7% (transistors 0.2760, model
+       0.2325), with 9 locked cycles. Neither point is in CI; they stay open
+       as ``loop_n10`` in ``signoff/pending``.
    * - 23
      - Benches shared results through a store (``aaric/shared.py``), so the
        settle bench's rows and one model run in two printed figures that

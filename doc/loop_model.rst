@@ -238,7 +238,11 @@ in ``signoff/pending``). At ff and N = 10, run outside CI at the former
 table's trim 4 (``signoff sim signoff/aaric.toml loop --corner ff_n40C_1v89
 --at ndiv=10``, 2026-12-25), five cycles of the transistor record lay in the
 common window and the row read 29.2% (transistors 0.239, model 0.185), against
-the 20% of the rows (``loop_n10`` in ``signoff/pending``).
+the 20% of the rows; at the present table's trim 8 for that band it read 12.6%
+(transistors 0.307 over three cycles, model 0.273), with 5 locked cycles
+(the same command, 2026-12-25), and at ss_125C_1v71 and N = 10, trim 7, 18.7%
+(transistors 0.276, model 0.233), with 9. Those points are not in CI (``loop_n10`` in
+``signoff/pending``).
 ``doc/failures/model-agreement-fast.rst`` gives the attempts.
 
 Cost

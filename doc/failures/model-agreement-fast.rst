@@ -243,5 +243,19 @@ the transistors corrected 0.2386 a cycle over cycles 1 to 5 and the model
 0.1847. Its other figures were 5 locked cycles, static error −3.9 ps, spur
 −36.7 dBc and 6.62 mW. Its settling run counted no locked cycle: the error
 stayed within 27 ps over its last 50 cycles, but its steps from cycle to cycle
-reached 28.9 ps against the count's 25 ps. No attempt has been made on that
-point, which no row holds; the regenerated table gives its band trim 6.
+reached 28.9 ps against the count's 25 ps.
+
+The same run at trim 8, which the present table (``32'haaaa_8768``) gives
+that band (coarse code 16, band group 0), read 12.6%: the record started at
+329.1 ps, three of its cycles lay in the common window of 324.0 to 71.6 ps,
+the transistors corrected 0.3071 a cycle over cycles 1 to 3 and the model
+0.2727 over cycles 0 to 3. Its other figures were 5 locked cycles, static
+error 1.8 ps, spur −35.5 dBc and 6.745 mW, and its settling run again counted
+no locked cycle. The cycles in the window are few because the record falls
+in four cycles from 324 ps to below 71.6 ps, four times the larger of the two
+records' noise (17.9 ps), where the common window ends; the fit takes the
+cycles that lie in it and prints how many. At ss_125C_1v71 and N = 10, trim 7
+(the same command at that corner, 2026-12-25), it read 18.7%: the transistors
+corrected 0.2760 a cycle over cycles 1 to 6 and the model 0.2325 over cycles 0
+to 6, with 9 locked cycles, static error −27.9 ps and spur −46.4 dBc. No row
+holds either point in CI.
