@@ -9,6 +9,32 @@ before it, what each changed and what was tried and not kept. Each run named
 here is a clean clone of the named commit, run with ``/usr/bin/time -v`` over
 ``.ci/run`` on 8 cores of the same kind of machine.
 
+Run of 89aa5ee
+--------------
+
+A clean clone of 89aa5ee, which fits the behavioural PFD at the trim that each
+model run takes, runs the models check on the blocks fitted at its corner and
+holds the trim table that its generator returns unchanged, took 38.2 minutes
+(2294 s) and 248.4 CPU-minutes (14639 s of user and 266 s of system time) on
+the same machine from 18:49, with the hypervisor's steal under 1% of the CPU
+time: rows in 1894 s, faults in 308 s, every fault caught. It ended in
+SIGNOFF FAIL for one item alone: ``lock_n10``, which read 11 locked cycles
+there, still stood in ``signoff/pending``, and signoff fails a pending row
+under which nothing fails. Its CPU-minutes bench by bench (longest run in
+seconds): ``loop`` 104.2 (1819), ``model`` 40.4 (835), ``dco`` 32.7 (830),
+``buffer`` 18.2 (172), ``divider`` 8.4 (186), ``models_check`` 5.3 (320),
+``logic`` 4.7 (159), ``vmid`` 3.3 (71), ``dco_sizing`` 3.2 (192),
+``prescaler`` 3.1 (73), ``offset`` 2.1 (43), and the pump, logic and divider
+faults 14.4, 5.6 and 0.7 (308), 246.3 in all against the 248.4 that
+``/usr/bin/time`` counted. Against the run of 0d11dff the models check took
+1.7 CPU-minutes more, for its fit of the pump bit by bit, the PFD, the flop
+and the bias at typical, and the ``model`` bench and its fault 3.8 less. It is
+the tenth recorded attempt on ``ci_time``: within the 45 minutes, over the 240
+CPU-minutes, and a machine of 2 cores would take at least 124 minutes. The
+run of ba9fe34 that the README gives, which differs from it in
+``signoff/pending`` and a failure note, is the eleventh: the same figures,
+40.6 minutes and 270.2 CPU-minutes, on the same machine straight after it.
+
 Run of 2ef7f5d
 --------------
 
@@ -23,12 +49,17 @@ fifth of the machine's CPU time (steal in ``/proc/stat``: 19% from 14:13 to
 times their CPU-minutes in the run of 0d11dff; the ``loop`` bench's slowest
 run, at ff_n40C_1v89, took 4560 s, 76 of its 90 minutes. The faults, after the
 steal had fallen, took 313 s. It is the ninth recorded attempt on
-``ci_time``, and over both bounds.
+``ci_time``, and over both bounds. Its CPU-minutes bench by bench (longest run
+in seconds): ``loop`` 182.6 (4560), ``model`` 78.5 (2363), ``dco`` 52.4
+(1985), ``buffer`` 28.8 (385), ``divider`` 16.1 (373), ``vmid`` 14.2 (286),
+``models_check`` 10.2 (672), ``prescaler`` 7.2 (197), ``logic`` 6.2 (265),
+``dco_sizing`` 5.3 (370), ``offset`` 3.4 (133), and the pump, logic and
+divider faults 14.5, 5.8 and 0.8 (313).
 
 Run of 0d11dff
 --------------
 
-The README's CI time gives this run and its table bench by bench: 37.3
+The README's CI time table gives this run bench by bench: 37.3
 minutes (2240 s) and 249.5 CPU-minutes, rows in 1824 s and faults in 319 s,
 SIGNOFF OPEN with every fault caught and every figure equal to the run of
 75df046. signoff started the ``loop`` bench's four runs, the ``dco`` run at

@@ -458,8 +458,10 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
        model 0.2679), 9 locked cycles, a start of 345.6 ps, static error
        −17.3 ps and spur −39.8 dBc; the clean-clone run of 75df046 read
        12.6%, 2 locked cycles, 344.6 ps, −17.2 ps and −40.0 dBc, so
-       ``lock_n10`` is unmet (``signoff/pending``,
-       ``doc/failures/loop-lock-count-n10.rst``). At ff and N = 10, outside
+       ``lock_n10`` was unmet there, and the clean-clone run of 89aa5ee,
+       at the same trim, read 6.6%, 11 locked cycles, 344.2 ps, −12.3 ps
+       and −51.5 dBc, every row met; the count sits near its bound at this
+       point (``doc/failures/loop-lock-count-n10.rst``). At ff and N = 10, outside
        CI, at trim 4 of the former table (``signoff sim``, 2026-12-25), five
        transistor cycles lay in the common window and the fit read 29.2%
        (transistors 0.2386, model 0.1847); at trim 8, the present table's
@@ -502,7 +504,9 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
        In the clean-clone run of 0d11dff the model under the fault read
        4.940 MHz at typical, outside the row's 3.5 MHz, and the fault was
        caught; the faults' part of CI took 319 s, against 821 s in the run
-       of 75df046.
+       of 75df046. In the clean-clone run of 89aa5ee, with the PFD fitted at
+       each run's trim, it read 4.940 MHz again, against 2.863 without the
+       fault, and was caught.
    * - 25
      - The models check runs ``pfd_model`` with its defaults (trelease_up
        491 ps) while the loop model runs each corner's fit (508.7 ps at tt),
@@ -530,7 +534,9 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
        31.41 ps at trim 6 and 23.34 ps at trim 7, and the model's bandwidth
        moved from 3.005 to 2.863 MHz at N = 10 and from 2.453 to 2.405 MHz at
        N = 15. With the fit at each run's trim, ``make trims`` moved band
-       group 0 from trim 6 to 8 (``doc/loop_model.rst``).
+       group 0 from trim 6 to 8 (``doc/loop_model.rst``). The clean-clone
+       run of 89aa5ee read the models check's figures as above, and on its
+       model runs ``aaric/trims.py`` returns the table unchanged.
    * - 26
      - Nothing holds the flow's fout/4 clock (250 MHz) to the measured peak:
        ``ck4_peak_mhz`` has no row, and the margin is 5 to 10%.
@@ -571,7 +577,12 @@ bench at typical and N = 10 and took its records apart cycle by cycle.
        settling run. The clean-clone run of 75df046, whose table differs in
        band group 0 alone, read 10, 10 and 12 locked cycles, 357.2, 367.7 and
        382.1 ps, −0.3, 4.8 and 12.9 ps, −44.2, −42.3 and −43.1 dBc, 8.561 mW,
-       5.3, 9.2 and 12.8%, and 113, 91 and 63, every row met.
+       5.3, 9.2 and 12.8%, and 113, 91 and 63, every row met. The
+       clean-clone run of 89aa5ee, whose table differs again in band group
+       0 alone and whose model step runs the PFD fitted at the run's trim,
+       read 10, 10 and 10 locked cycles, 357.1, 368.3 and 376.0 ps, −1.6,
+       5.5 and 14.1 ps, −44.3, −42.7 and −39.3 dBc, 8.561 mW, 3.6, 8.2 and
+       15.7%, and 113, 91 and 63, every row met.
 
 Sixth review: the loop at its operating points as built
 --------------------------------------------------------

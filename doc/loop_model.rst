@@ -203,15 +203,15 @@ table with the run that made them.
 Runs at the operating points
 ----------------------------
 
-The notes below go with the figures of the clean-clone run of 75df046
-(2026-12-25); the README's results table gives the latest run.
+The notes below go with the figures of the clean-clone runs of 89aa5ee and
+ba9fe34 (2026-12-25), which read every row the same; the README's results
+table gives them.
 
 At ff_n40C_1v89 and N = 10 the bandwidth read 2.625 MHz in the run of a07a998
 (a clean clone run by hand, ``doc/ci_time.rst``), 1.947 at trim 4 in the run
-of fe905a3, and 2.188 in the run of 75df046 at trim 6, the table's new trim
-for that band, where ``aaric/trims.py`` predicted a correction of 0.251 a
-cycle from the current ratio and the step read 0.219 from a start of 272.0 ps.
-The DCO fit there picks coarse code 16, whose fine row runs 492.09 to 512.95
+of fe905a3, 2.188 in the run of 75df046 at trim 6, and 2.392 in the run of
+89aa5ee at trim 8, the present table's trim for that band, with the PFD fitted
+at trim 8; the step there corrected 0.241 a cycle. The DCO fit there picks coarse code 16, whose fine row runs 492.09 to 512.95
 MHz, since the coarse codes of both ratios are swept together; the preset word
 is about 3.8. Until the modulator takes the word, 4.5 fout/4 cycles (36 ns)
 after it is launched at N = 10, the ring holds the word's integer, here 0.8 of
@@ -226,15 +226,15 @@ fitted free. Until the modulator takes the word, the transistor ring holds the
 integer of the word in place, with the reference placed against divided edges
 carried from the open-loop run (``doc/failures/loop-start-integer.rst``). The
 model's step takes its offset from short probe runs to its first pump cycle,
-and the row was met at the three corners at N = 15 in that run: the transistor
-loop corrects 0.229, 0.227 and 0.259 of the error a cycle at ss, tt and ff,
-and the model 0.241, 0.208 and 0.229. At typical and N = 10, in CI, it read
-12.6% in the clean-clone run of 75df046 (transistors 0.302, model 0.268),
-where it read 82.6% (``signoff sim``, 2026-12-24) before the transistor ring
-held the integer of the word in place; the loop's other rows there are met,
-but not its locked cycles, 2 against 5, because the settled error steps by up
-to 25 ps from cycle to cycle at N = 10, at the count's own 25 ps (``lock_n10``
-in ``signoff/pending``). At ff and N = 10, run outside CI at the former
+and the row was met at the three corners at N = 15 in those runs: the
+transistor loop corrects 0.230, 0.225 and 0.257 of the error a cycle at ss, tt
+and ff, and the model 0.238, 0.208 and 0.222 (3.6, 8.2 and 15.7%). At typical
+and N = 10, in CI, it read 6.6% (transistors 0.300, model 0.282), where it
+read 82.6% (``signoff sim``, 2026-12-24) before the transistor ring held the
+integer of the word in place, and the locked cycles read 11; in the four
+clean-clone runs before those they read 2, because the settled error steps by
+up to about 25 ps from cycle to cycle at N = 10, at the count's own 25 ps
+(``doc/failures/loop-lock-count-n10.rst``). At ff and N = 10, run outside CI at the former
 table's trim 4 (``signoff sim signoff/aaric.toml loop --corner ff_n40C_1v89
 --at ndiv=10``, 2026-12-25), five cycles of the transistor record lay in the
 common window and the row read 29.2% (transistors 0.239, model 0.185), against
@@ -261,9 +261,9 @@ probes, and 109 and 97 s for the cold starts at N = 10 and 15. The jitter
 estimate runs at typical and N = 15 alone: its decks start as soon as the
 DCO fit is made, beside the cells' fits, and took 181 s of ngspice. The same
 bench with one deck at a time would spread its CPU over 12 minutes or more.
-In the clean-clone run of 0d11dff, beside the other benches, its three runs
-took 814 to 884 s of wall time and 12.7 to 16.3 CPU-minutes, and its rerun at
-typical under the pump fault 317 s and 16.4 CPU-minutes. The bench simulates everything that it prints, and so
+In the clean-clone run of 89aa5ee, beside the other benches, its three runs
+took up to 835 s of wall time and 40.4 CPU-minutes together, and its rerun at
+typical under the pump fault 308 s and 14.4 CPU-minutes. The bench simulates everything that it prints, and so
 does the ``loop`` bench, which makes its own DCO fit at its N and its own cell
 fit at the table's trim for its band, from the pump's near-zero slice,
 without the bit-by-bit pump deck that only the trim table needs; its decks go

@@ -97,14 +97,14 @@ selects a higher trim than the transistors need. That bias is open as
 ``loop_n11_14`` in ``signoff/pending``, and the table is regenerated from the
 model once it is mended.
 
-Fix: none adopted in the circuit or the table. In the clean-clone run of
-89aa5ee (2026-12-25), with band group 1 still at trim 6, the count read 11:
+Fix: none adopted in the circuit or the table. In the clean-clone runs of
+89aa5ee and ba9fe34 (2026-12-25), with band group 1 still at trim 6, the count read 11:
 the table's band group 0 had moved from trim 6 to 8 (``make trims``), which
 reaches this deck only as the trim lines' value in its first nanoseconds, as
 between the two records above, and the record ended −9, 5, −14, −21, −3, −15,
-−12, −10, −21, −23 ps (cycles 11 to 20), with steps of at most 18 ps. The
+−12, −10, −21, −23 ps (cycles 11 to 20), with steps of at most 19 ps. The
 other figures there: agreement 6.6% (transistors 0.3002 a cycle, model
-0.2815), static error −12.3 ps, spur −51.5 dBc. The row is met in that run
+0.2815), static error −12.3 ps, spur −51.5 dBc. The row is met in those runs
 and leaves ``signoff/pending``, as signoff requires of a pending row under
 which nothing fails. The cause above stays: the carries' steps lie within a
 few picoseconds of the count's 25 ps at this point, so a change that barely

@@ -13,7 +13,7 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 0d11dff on 2026-12-25, and a second clean-clone run, of 2ef7f5d (which changes three Python functions' structure and no figure), read every row's figure the same, value by value (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`. The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads; nothing is extracted yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
+The figures below come from one run of `.ci/run` on a clean clone of commit ba9fe34 on 2026-12-25 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`. A clean-clone run of 89aa5ee, whose tree differs only in `signoff/pending` and a failure note, read every row's figure the same, value by value, and ended in SIGNOFF FAIL because `lock_n10`, met there, still stood in that list. The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads; nothing is extracted yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -34,60 +34,60 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 0d11
 | prescaler power (mW) | ≤ 0.5 | – | 0.033 | – | schematic | prescaler |
 | detector zero offset, worse of trims 0 and 15 (ps) | ± 50 | −6.45 | −4.42 | −9.71 | schematic | offset |
 | VMID step for a lone pump pulse or pair (mV) | ≤ 5 | 2.02 | 2.61 | 3.49 | schematic | vmid |
-| closed-loop bandwidth after trim, N = 10 / 15 (MHz) | 1 to 4 | 2.521 / 2.551 | 3.005 / 2.453 | 2.188 / 2.512 | model | model |
-| the same at typical, centred in the range, N = 10 / 15 (MHz) | 1.5 to 3.5 | – | 3.005 / 2.453 | – | model | model |
-| peaking after trim, N = 10 / 15 (dB) | ≤ 2 | 0.520 / 0.547 | 0.542 / 0.829 | 0.619 / 0.769 | model | model |
-| reset release to lock flag, N = 10 / 15 (us) | ≤ 15 | 12.748 / 10.888 | 13.488 / 11.048 | 11.068 / 10.948 | model | model |
-| integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | – | 5.10 | – | model and .noise, estimate | model |
-| shortest fout/4 period, reset release to lock flag, N = 10 and 15 (MHz) | ≤ 250 | 191.7 | 209.1 | 193.5 | model | model |
+| closed-loop bandwidth after trim, N = 10 / 15 (MHz) | 1 to 4 | 2.611 / 2.663 | 2.863 / 2.405 | 2.392 / 2.444 | model | model |
+| the same at typical, centred in the range, N = 10 / 15 (MHz) | 1.5 to 3.5 | – | 2.863 / 2.405 | – | model | model |
+| peaking after trim, N = 10 / 15 (dB) | ≤ 2 | 0.524 / 0.636 | 0.529 / 0.867 | 0.496 / 0.818 | model | model |
+| reset release to lock flag, N = 10 / 15 (us) | ≤ 15 | 12.448 / 10.928 | 11.988 / 11.048 | 10.808 / 12.368 | model | model |
+| integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | – | 5.16 | – | model and .noise, estimate | model |
+| shortest fout/4 period, reset release to lock flag, N = 10 and 15 (MHz) | ≤ 250 | 191.7 | 208.9 | 193.5 | model | model |
 | settling run, locked cycles of 125, N = 15 (trim 10 / 7 / 6) | ≥ 20 | 113 | 91 | 63 | schematic detector, model DCO and divider | loop |
-| transistor loop, locked cycles of 22, N = 15 (trim 10 / 7 / 6) | ≥ 5 | 10 | 10 | 12 | schematic | loop |
-| transistor loop, phase error at the first reference edge that the pump acts on in full, N = 15 (trim 10 / 7 / 6) (ps) | ≥ 300 | 357.2 | 367.7 | 382.1 | schematic | loop |
-| static phase error, N = 15 (trim 10 / 7 / 6) (ps) | ± 200 | −0.3 | 4.8 | 12.9 | schematic | loop |
-| worst spur at the reference and its sub-harmonics, N = 15 (trim 10 / 7 / 6) (dBc) | ≤ −33 | −44.2 | −42.3 | −43.1 | schematic | loop |
+| transistor loop, locked cycles of 22, N = 15 (trim 10 / 7 / 6) | ≥ 5 | 10 | 10 | 10 | schematic | loop |
+| transistor loop, phase error at the first reference edge that the pump acts on in full, N = 15 (trim 10 / 7 / 6) (ps) | ≥ 300 | 357.1 | 368.3 | 376.0 | schematic | loop |
+| static phase error, N = 15 (trim 10 / 7 / 6) (ps) | ± 200 | −1.6 | 5.5 | 14.1 | schematic | loop |
+| worst spur at the reference and its sub-harmonics, N = 15 (trim 10 / 7 / 6) (dBc) | ≤ −33 | −44.3 | −42.7 | −39.3 | schematic | loop |
 | analog blocks and divider at 750 MHz, trim 7 (mW) | ≤ 18 | – | 8.56 | – | schematic | loop |
 | sampling flop clock-to-output, clear decision (ps), printed | – | 381 to 431 | 287 to 325 | 219 to 250 | schematic | loop |
 | sampling flop clock-to-output near zero skew, slowest (ps), printed | – | 552 | 470 | 317 | schematic | loop |
-| model against transistors, fitted correction a cycle after a phase step, N = 15 (trim 10 / 7 / 6) (%) | ≤ 20 | 5.3 | 9.2 | 12.8 | model and schematic | loop |
-| the same at N = 10, trim 6 (%) | ≤ 20 | – | 12.6 | – | model and schematic | loop |
-| transistor loop, locked cycles of 22, N = 10, trim 6 | ≥ 5 | – | **2, unmet** | – | schematic | loop |
-| static phase error, N = 10, trim 6 (ps) | ± 200 | – | −17.2 | – | schematic | loop |
-| worst spur, N = 10, trim 6 (dBc) | ≤ −33 | – | −40.0 | – | schematic | loop |
+| model against transistors, fitted correction a cycle after a phase step, N = 15 (trim 10 / 7 / 6) (%) | ≤ 20 | 3.6 | 8.2 | 15.7 | model and schematic | loop |
+| the same at N = 10, trim 6 (%) | ≤ 20 | – | 6.6 | – | model and schematic | loop |
+| transistor loop, locked cycles of 22, N = 10, trim 6 | ≥ 5 | – | 11 | – | schematic | loop |
+| static phase error, N = 10, trim 6 (ps) | ± 200 | – | −12.3 | – | schematic | loop |
+| worst spur, N = 10, trim 6 (dBc) | ≤ −33 | – | −51.5 | – | schematic | loop |
 | logic bench, failed checks | 0 | – | 0 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic bench, cases | ≥ 6 | – | 81 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic outputs unknown after reset | 0 | – | 0 | – | RTL | logic |
 | shortest fout/4 period of the twin over its cases, trim 15 written among them (MHz) | ≤ 250 | 220.3 | 226.6 | 210.9 | RTL around the twin, each corner's DCO fit | logic |
 | peak of the ring in acquisition, code and VP together (MHz), printed | – | 965.1 | 1039.5 | 1125.7 | RTL around the twin | logic |
 
-The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the pump's charge near zero skew, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model at N = 10 and 15: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The cells are fitted once a corner and the DCO's coarse codes swept once for both ratios; the fine row and the divider's delay are measured at each. The behavioural PFD's early-side releases and UP release are solved at each corner so that, with the pump model, it meets the cell's charge offset on each side of zero skew and its charge at zero skew at trim 8. The pump trims are 6 to 10 by band group (`rtl/aaric_trim_pkg.sv`, generated by `make trims` from the model bench's runs at the three corners; `doc/loop_model.rst` gives the runs). The bandwidth after trim lies 1.188 to 2.005 MHz above the row's 1 MHz and 0.995 to 1.812 MHz below its 4 MHz at the six points:
+The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the pump's charge near zero skew, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model at N = 10 and 15: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The cells are fitted once a corner and the DCO's coarse codes swept once for both ratios; the fine row and the divider's delay are measured at each. The behavioural PFD's early-side releases and UP release are solved at each corner and at the trim that each ratio's run takes from the table, so that, with the pump model, it meets the cell's charge offset on each side of zero skew and its charge at zero skew at that trim. The pump trims are 6 to 10 by band group (`rtl/aaric_trim_pkg.sv`, generated by `make trims` from the model bench's runs at the three corners; `doc/loop_model.rst` gives the runs). The bandwidth after trim lies 1.392 to 1.863 MHz above the row's 1 MHz and 1.137 to 1.608 MHz below its 4 MHz at the six points:
 
 | Corner, N | bandwidth (MHz) | above 1 MHz | below 4 MHz |
 |---|---|---|---|
-| ss_125C_1v71, 10 | 2.521 | 1.521 | 1.479 |
-| ss_125C_1v71, 15 | 2.551 | 1.551 | 1.449 |
-| tt_027C_1v80, 10 | 3.005 | 2.005 | 0.995 |
-| tt_027C_1v80, 15 | 2.453 | 1.453 | 1.547 |
-| ff_n40C_1v89, 10 | 2.188 | 1.188 | 1.812 |
-| ff_n40C_1v89, 15 | 2.512 | 1.512 | 1.488 |
+| ss_125C_1v71, 10 | 2.611 | 1.611 | 1.389 |
+| ss_125C_1v71, 15 | 2.663 | 1.663 | 1.337 |
+| tt_027C_1v80, 10 | 2.863 | 1.863 | 1.137 |
+| tt_027C_1v80, 15 | 2.405 | 1.405 | 1.595 |
+| ff_n40C_1v89, 10 | 2.392 | 1.392 | 1.608 |
+| ff_n40C_1v89, 15 | 2.444 | 1.444 | 1.556 |
 
 The trim's reach: each band group of 32 codes takes a trim of 0 to 15, and `make trims` stops with "trim table not written" when a group's runs need more current than trim 15 gives (or less than trim 0). In the run above each group with a run of the model bench in it stands at this trim, with the pump current at trim 15 over the current at that trim for the group's worst run (`headroom` of `aaric/trims.py`, read from the run's `loop_fit_n10.csv` and `loop_fit_n15.csv`); the groups with no run take the trims of their nearest groups:
 
 | Band group (codes) | Runs in it | Trim of 15 | Current at trim 15 over its own |
 |---|---|---|---|
-| 0 (0 to 31) | ff_n40C_1v89, N = 10 | 6 | 2.08 |
+| 0 (0 to 31) | ff_n40C_1v89, N = 10 | 8 | 1.70 |
 | 1 (32 to 63) | ff_n40C_1v89, N = 15; tt_027C_1v80, N = 10 | 6 | 2.07 |
 | 2 (64 to 95) | ss_125C_1v71, N = 10; tt_027C_1v80, N = 15 | 7 | 1.84 |
 | 3 (96 to 127) | none; takes the runs of groups 2 and 4 | 8 | – |
 | 4 (128 to 159) | ss_125C_1v71, N = 15 | 10 | 1.41 |
 | 5 to 7 (160 to 255) | none; take the run of group 4 | 10 | – |
 
-At ss_125C_1v71 and N = 15 the table already selects trim 10, so after extraction, where the oscillator gain and the fine LSB fall with the ring's speed, the drawn core must keep the proportional cell's share of stage current. The table is not yet a fixed point of its generator: run on this run's fits, `aaric/trims.py` would give band group 0 trim 7 (a correction of 0.246 a cycle predicted at ff_n40C_1v89 and N = 10, where trim 6 read 0.219) and keep every other group. The table stays at 6 for that group, whose rows are met (bandwidth 2.188 MHz, peaking 0.619 dB).
+At ss_125C_1v71 and N = 15 the table already selects trim 10, so after extraction, where the oscillator gain and the fine LSB fall with the ring's speed, the drawn core must keep the proportional cell's share of stage current. The table is a fixed point of its generator: run on this run's fits, `aaric/trims.py` gives every group the trim that it holds (corrections of 0.228 to 0.278 a cycle at the six points).
 
-The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.36, fine-code quantization 1.59, bang-bang dither 0.37, pump, resistor and VMID 3.43 and reference 0.49 ps rms. The agreement row compares the model with the loop bench's own transistor run on the same phase step (`doc/loop_model.rst`): in the run above the transistor loop corrected 0.229, 0.227 and 0.259 of the error a cycle at ss_125C_1v71, typical and ff_n40C_1v89 at N = 15, and the model 0.241, 0.208 and 0.229; at typical and N = 10 the transistors 0.302 and the model 0.268. At typical and N = 10 the loop's other rows are met but not its locked cycles, 2 against 5, because the settled error steps by up to 25 ps from cycle to cycle there, at the count's own 25 ps (`lock_n10` in `signoff/pending`, `doc/failures/loop-lock-count-n10.rst`). The loop at ff_n40C_1v89 and N = 10, and at N = 11 to 14, is not in CI and is listed in `signoff/pending` (`loop_n10`, `loop_n11_14`).
+The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.40, fine-code quantization 1.59, bang-bang dither 0.37, pump, resistor and VMID 3.48 and reference 0.49 ps rms. The agreement row compares the model with the loop bench's own transistor run on the same phase step (`doc/loop_model.rst`): in the run above the transistor loop corrected 0.230, 0.225 and 0.257 of the error a cycle at ss_125C_1v71, typical and ff_n40C_1v89 at N = 15, and the model 0.238, 0.208 and 0.222; at typical and N = 10 the transistors 0.300 and the model 0.282. At typical and N = 10 the locked cycles read 11 against 5; in the four clean-clone runs before, at the same trim, they read 2, because the settled error steps there by up to about 25 ps from cycle to cycle, at the count's own 25 ps, so the count moves with changes that barely reach the deck (`doc/failures/loop-lock-count-n10.rst`). The loop at ss_125C_1v71 and ff_n40C_1v89 and N = 10 met the four N = 10 rows outside CI at the table's trims 7 and 8 (`signoff sim`, 2026-12-25: agreement 18.7 and 12.6%, 9 and 5 locked cycles, static error −27.9 and 1.8 ps, spur −46.4 and −35.5 dBc); those points, and N = 11 to 14, are not in CI and are listed in `signoff/pending` (`loop_n10`, `loop_n11_14`).
 
-The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 14.31 us (14.31 at typical, 13.67 at ss_125C_1v71, 13.19 at ff_n40C_1v89), the cold starts with trim 15 written to every band group lock in 10.85 to 11.81 us, a new N relocks in 12.09 to 12.87 us, a restart written in lock relocks in 11.69 to 12.75 us, and the band moves one code each way under drift at every corner with no loss of lock.
+The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 14.31 us (14.31 at typical, 13.67 at ss_125C_1v71, 13.19 at ff_n40C_1v89), the cold starts with trim 15 written to every band group lock in 10.85 to 11.81 us, a new N relocks in 10.31 to 12.87 us, a restart written in lock relocks in 11.69 to 12.75 us, and the band moves one code each way under drift at every corner with no loss of lock.
 
-The logic's flow runs only to the clock tree (see Timing below), so its rows have no figure. They, the unmet bare-speed row, the unmet locked cycles at N = 10 and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well. Each block's shortest bench was also run once outside CI at the crossings of the range (slow and cold, fast and hot at low supply, passives against transistors), and every row held there (`doc/crossings.rst`).
+The logic's flow runs only to the clock tree (see Timing below), so its rows have no figure. They, the unmet bare-speed row and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well, with each model set as the bench fits it at typical (PFD at trim 8, pump bit by bit, flop's flip skew): pump −6.07%, PFD −5.61%, bias −0.24%, the chain −9.34% (its worst at trim 0) and the reset pulse 10.07%, against ±10% (±20% for the reset pulse), and the flop's decisions all agree. Each block's shortest bench was also run once outside CI at the crossings of the range (slow and cold, fast and hot at low supply, passives against transistors), and every row held there (`doc/crossings.rst`).
 
 `doc/tuning_curves.png` and `doc/phase_noise.png` are drawn from the same run (`make plots`); `doc/lock_transient.png` is from the run of bf28f16, before the transistor pump followed the logic's enable.
 
@@ -129,14 +129,14 @@ The fout/4 domain must be timed at the ring's peak in acquisition, not at the hi
 
 | Domain | Clock | Setup, slow | Hold, slow | Setup, fast | Hold, fast |
 |---|---|---|---|---|---|
-| reference | ref_clk, 20 ns | 2.382 | 0.666 | 7.554 | 0.204 |
-| EARLY to its register | ref_clk falling edge | 10.025 | 8.876 | 9.727 | 9.673 |
-| fout/4 | ck4, 4.0 ns | 0.105 | 0.594 | 2.069 | 0.176 |
-| divided | div, 8.0 ns | 3.183 | 0.688 | 6.441 | 0.211 |
-| crossings | max delay of the receiving period | 0.323 | – | 2.885 | – |
-| resets | recovery and removal in each domain | 1.564 | 0.163 | 3.085 | 0.111 |
+| reference | ref_clk, 20 ns | 2.555 | 0.678 | 7.544 | 0.208 |
+| EARLY to its register | ref_clk falling edge | 9.939 | 8.940 | 9.696 | 9.697 |
+| fout/4 | ck4, 4.0 ns | 0.122 | 0.624 | 2.067 | 0.188 |
+| divided | div, 8.0 ns | 3.202 | 0.673 | 6.445 | 0.205 |
+| crossings | max delay of the receiving period | 0.268 | – | 2.868 | – |
+| resets | recovery and removal in each domain | 1.521 | 0.237 | 3.087 | 0.131 |
 
-The ck4 setup path is the search's fout/4 counter. The modulator's own loops are 4-bit sums, and its carry leaves through a registered three-way select. The modulator takes the fraction of a new word one edge before its integer and band, on the first stage of the synchronizer of req, so that the fraction's carries leave with the new integer. A first stage that settles late in its cycle can leave the twenty fraction registers part loaded, but the next edge loads the fraction again, since ack still differs from that stage, so a part load lasts one fout/4 cycle and moves at most one carry, a fine code for one cycle. `sdm_tb` toggles req in the time step of a modulator edge and just after one, writes a part load into the fraction registers after the first load, and checks that the next edge replaces it, that the word is then taken whole and that its mean over 4096 cycles holds. The routed flow and its rows come later and reuse `flow/aaric_logic.sdc`.
+The worst ck4 setup path at the slow corner ends at the modulator's register `high[3]`, and at the fast corner at the output `coarse_en[43]`. The modulator's own loops are 4-bit sums, and its carry leaves through a registered three-way select. The modulator takes the fraction of a new word one edge before its integer and band, on the first stage of the synchronizer of req, so that the fraction's carries leave with the new integer. A first stage that settles late in its cycle can leave the twenty fraction registers part loaded, but the next edge loads the fraction again, since ack still differs from that stage, so a part load lasts one fout/4 cycle and moves at most one carry, a fine code for one cycle. `sdm_tb` toggles req in the time step of a modulator edge and just after one, writes a part load into the fraction registers after the first load, and checks that the next edge replaces it, that the word is then taken whole and that its mean over 4096 cycles holds. The routed flow and its rows come later and reuse `flow/aaric_logic.sdc`.
 
 ## Building and testing
 
@@ -159,29 +159,27 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 
 ### CI time
 
-In the run of 0d11dff `.ci/run` took 37.3 minutes on 8 cores (2240 s): about 1.6 minutes to build, test the units and run `make timing`, 30.4 for the rows (signoff's spec check, 1824 s) and 5.3 for the three planted faults (319 s). `/usr/bin/time` over the whole of `.ci/run` counted 14688 s of user and 281 s of system time in its child processes, 249.5 CPU-minutes, so a machine of 2 cores would need at least 125 minutes. The wall time is inside the 45 minutes that CI must keep; the CPU time is over the 240 CPU-minutes (200 is the aim), and the 2-core figure is over the 120 minutes that CI may take on such a machine, so `ci_time` stays in `signoff/pending`. The largest process held 1.58 GB. Every figure of every row equals, value by value, the clean-clone run of 75df046 (`doc/ci_time.rst`), beside which the table below is set; the two centred bandwidth rows are new. A clean clone of 0fee574, which differs from 75df046 in documents alone, run on another machine of the same kind took 1 h 39 min and 615 CPU-minutes (rows 4608 s, faults 1175 s) with every figure equal; its times bench by bench are not in the project.
+In the run of ba9fe34 `.ci/run` took 40.6 minutes on 8 cores (2434 s): about 1.5 minutes to build, test the units and run `make timing`, 34.8 for the rows (signoff's spec check, 2085 s) and 4.3 for the three planted faults (259 s). `/usr/bin/time` over the whole of `.ci/run` counted 15966 s of user and 247 s of system time in its child processes, 270.2 CPU-minutes, so a machine of 2 cores would need at least 135 minutes. The wall time is inside the 45 minutes that CI must keep; the CPU time is over the 240 CPU-minutes (200 is the aim), and the 2-core figure is over the 120 minutes that CI may take on such a machine, so `ci_time` stays in `signoff/pending`. The largest process held 1.58 GB. The run of 89aa5ee, the same code on the same machine just before it, took 38.2 minutes and 248.4 CPU-minutes with every figure equal, value by value; the hypervisor's steal was under 1% of the machine's CPU time through both (`/proc/stat`), and in the second each bench took 4 to 15% more CPU time than in the first. `doc/ci_time.rst` keeps the earlier runs, what each changed and what was tried and not kept.
 
-Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes; for the deck benches the CPU time is the span of each run, from its command file to its last log line, an upper bound, since each runs one ngspice thread. The longest run is that of the bench's longest run, and each time-out is at least twice it.
+Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes; for the deck benches the CPU time is the span of each run, from its command file to its last file, an upper bound, since each runs one ngspice thread. The longest run is that of the bench's longest run, and each time-out is at least twice the longest run in the run of ba9fe34.
 
-| Bench | Runs | CPU-minutes, 0d11dff | 2ef7f5d | 75df046 | Longest run (s), 0d11dff | 2ef7f5d | 75df046 | Time-out (min) | Source of the CPU time |
+| Bench | Runs | CPU-minutes, ba9fe34 | 89aa5ee | 0d11dff | Longest run (s), ba9fe34 | 89aa5ee | 0d11dff | Time-out (min) | Source of the CPU time |
 |---|---|---|---|---|---|---|---|---|---|
-| loop | 4 | 104.5 | 182.6 | 125.0 | 1823 | 4560 | 2123 | 90 | `cpu_s` |
-| model | 3 | 42.2 | 78.5 | 44.1 | 884 | 2363 | 963 | 50 | `cpu_s` |
-| dco | 3 | 31.9 | 52.4 | 39.3 | 758 | 1985 | 863 | 40 | `cpu_s` |
-| buffer | 11 (typical and 10 samples) | 17.0 | 28.8 | 22.2 | 169 | 385 | 395 | 30 | `cpu_s` |
-| divider | 3 | 8.6 | 16.1 | 16.6 | 190 | 373 | 414 | 30 | run span |
-| logic | 1 | 4.2 | 6.2 | 6.8 | 145 | 265 | 145 | 30 | `cpu_s` |
-| models_check | 1 | 3.6 | 10.2 | 6.3 | 217 | 672 | 246 | 30 | `cpu_s` |
-| prescaler | 3 | 3.3 | 7.2 | 4.7 | 75 | 197 | 109 | 30 | run span |
-| vmid | 3 | 3.1 | 14.2 | 6.8 | 63 | 286 | 143 | 30 | run span |
-| dco_sizing | 1 | 3.0 | 5.3 | 3.8 | 180 | 370 | 230 | 30 | `cpu_s` |
-| offset | 3 | 2.1 | 3.4 | 3.5 | 45 | 133 | 74 | 30 | `cpu_s` |
-| faults: pump (1 model run, 3 in the run of 75df046), logic, divider (3 runs) | 5 | 16.4, 6.3, 0.9 | 14.5, 5.8, 0.8 | 44.2, 8.8, 2.5 | 317 | 313 | 567 | as their benches | `cpu_s`, run span |
-| whole `.ci/run` |  | 249.5 | 422.6 | 331.1 | 2240 | 5133 | 3581 |  | `/usr/bin/time` |
+| loop | 4 | 114.5 | 104.2 | 104.5 | 2005 | 1819 | 1823 | 90 | `cpu_s` |
+| model | 3 | 45.0 | 40.4 | 42.2 | 942 | 835 | 884 | 50 | `cpu_s` |
+| dco | 3 | 36.4 | 32.7 | 31.9 | 930 | 830 | 758 | 40 | `cpu_s` |
+| buffer | 11 (typical and 10 samples) | 21.0 | 18.2 | 17.0 | 203 | 172 | 169 | 30 | `cpu_s` |
+| divider | 3 | 8.7 | 8.4 | 8.6 | 193 | 186 | 190 | 30 | run span |
+| models_check | 1 | 5.6 | 5.3 | 3.6 | 335 | 320 | 217 | 30 | `cpu_s` |
+| logic | 1 | 4.9 | 4.7 | 4.2 | 166 | 159 | 145 | 30 | `cpu_s` |
+| vmid | 3 | 3.7 | 3.3 | 3.1 | 77 | 71 | 63 | 30 | run span |
+| dco_sizing | 1 | 3.6 | 3.2 | 3.0 | 216 | 192 | 180 | 30 | `cpu_s` |
+| prescaler | 3 | 3.3 | 3.1 | 3.3 | 77 | 73 | 75 | 30 | run span |
+| offset | 3 | 2.2 | 2.1 | 2.1 | 50 | 43 | 45 | 30 | `cpu_s` |
+| faults: pump (1 model run), logic, divider (3 runs) | 5 | 12.8, 5.5, 0.8 | 14.4, 5.6, 0.7 | 16.4, 6.3, 0.9 | 259 | 308 | 317 | as their benches | `cpu_s`, run span |
+| whole `.ci/run` |  | 270.2 | 248.4 | 249.5 | 2434 | 2294 | 2240 |  | `/usr/bin/time` |
 
-The benches add to 247.1 CPU-minutes against the 249.5 that `/usr/bin/time` counted in the run of 0d11dff.
-
-The second clean-clone run, of 2ef7f5d, the last code in the project, started at 13:46 on the same machine and took 85.6 minutes (5133 s) and 422.6 CPU-minutes (24952 s of user and 404 s of system time): rows in 4601 s, faults in 313 s, SIGNOFF OPEN with every fault caught (logic 132 failed checks, pump 4.940 MHz on `bandwidth_centre_n10`, divider 12 at N = 10) and every row's figure as in the run of 0d11dff. Through its rows the machine's hypervisor took about a fifth of its CPU time (steal in `/proc/stat`: 19% from 14:13 to 15:05, 22% over ten seconds at 14:13), and the benches took 1.8 to 4.5 times their longest run's wall time and 1.5 to 4.6 times their CPU-minutes in the run of 0d11dff; its faults, after the steal had fallen, took 313 s against 319. That run is over the 45 minutes and the 240 CPU-minutes. Every bench stayed within its time-out there, the `loop` bench's slowest run at 76 of its 90 minutes, the `model` bench at 39 of 50 and the `dco` bench at 33 of 40; each time-out is at least twice the bench's longest run in the run of 0d11dff, and that on a machine of the same kind is what the time-outs are set from. What changed against the run of 75df046, with no row, corner, sample or fault removed: the benches that run decks of the ring or of the whole PLL run them one after another (the `loop` bench's fits, settling, open-loop and transistor runs, the `dco` bench's sweeps and the models check's trims), so that about one ngspice process ran a core and the `loop` bench's four runs, the longest, started first and ended with the rows; the `logic` bench runs two cases at a time; the `model` bench runs up to seven decks at a niceness of 10, so that it takes the cores that the others leave, with the jitter estimate's decks beside its cell fits; and the pump fault fails the centred bandwidth row at typical, where the trim table's aim is set, so it reruns the model bench at one corner where it ran three. `doc/ci_time.rst` keeps the earlier runs, what each changed and what was tried and not kept.
+The benches add to 268.0 CPU-minutes against the 270.2 that `/usr/bin/time` counted in the run of ba9fe34 (246.3 against 248.4 in the run of 89aa5ee). Against the run of 0d11dff the models check fits the pump bit by bit, the PFD, the flop and the bias at typical before it judges the behavioural blocks, 1.7 to 2.0 CPU-minutes more, and the `model` bench fits the PFD at the trim of each ratio's run. The `loop` bench's slowest run, at ff_n40C_1v89, took 2005 s, 33 of its 90 minutes, the `model` bench 942 s of 50 minutes and the `dco` bench 930 s of 40.
 
 ## Layout
 
