@@ -38,7 +38,7 @@ class Blocks:
         return self.currents[trim]
 
 
-def fit_blocks(env, log=print, ratios=None, bits=True, trims=None, workers=1):
+def fit_blocks(env, log=print, ratios=None, bits=True, *, trims, workers=1):
     """Behavioural pump, flop and divider delay fitted on transistors at this corner.
 
     The cells are fitted once, and the divider's delay at each ratio (by
