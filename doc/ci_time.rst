@@ -33,7 +33,9 @@ the tenth recorded attempt on ``ci_time``: within the 45 minutes, over the 240
 CPU-minutes, and a machine of 2 cores would take at least 124 minutes. The
 run of ba9fe34 that the README gives, which differs from it in
 ``signoff/pending`` and a failure note, is the eleventh: the same figures,
-40.6 minutes and 270.2 CPU-minutes, on the same machine straight after it.
+40.6 minutes and 270.2 CPU-minutes, on the same machine straight after it. The twelfth, of cc45266, which makes the pump trims a required argument of
+``model.fit_blocks``, read the same figures in 40.1 minutes and 265.4
+CPU-minutes.
 
 Run of 2ef7f5d
 --------------

@@ -13,7 +13,7 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit ba9fe34 on 2026-12-25 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`. A clean-clone run of 89aa5ee, whose tree differs only in `signoff/pending` and a failure note, read every row's figure the same, value by value, and ended in SIGNOFF FAIL because `lock_n10`, met there, still stood in that list. The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads; nothing is extracted yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
+The figures below come from one run of `.ci/run` on a clean clone of commit ba9fe34 on 2026-12-25 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`. A clean-clone run of 89aa5ee, whose tree differs only in `signoff/pending` and a failure note, read every row's figure the same, value by value, and ended in SIGNOFF FAIL because `lock_n10`, met there, still stood in that list; a third, of cc45266, which makes one argument of `model.fit_blocks` required and changes no figure, read every row's figure the same and ended in SIGNOFF OPEN. The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads; nothing is extracted yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -159,7 +159,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 
 ### CI time
 
-In the run of ba9fe34 `.ci/run` took 40.6 minutes on 8 cores (2434 s): about 1.5 minutes to build, test the units and run `make timing`, 34.8 for the rows (signoff's spec check, 2085 s) and 4.3 for the three planted faults (259 s). `/usr/bin/time` over the whole of `.ci/run` counted 15966 s of user and 247 s of system time in its child processes, 270.2 CPU-minutes, so a machine of 2 cores would need at least 135 minutes. The wall time is inside the 45 minutes that CI must keep; the CPU time is over the 240 CPU-minutes (200 is the aim), and the 2-core figure is over the 120 minutes that CI may take on such a machine, so `ci_time` stays in `signoff/pending`. The largest process held 1.58 GB. The run of 89aa5ee, the same code on the same machine just before it, took 38.2 minutes and 248.4 CPU-minutes with every figure equal, value by value; the hypervisor's steal was under 1% of the machine's CPU time through both (`/proc/stat`), and in the second each bench took 4 to 15% more CPU time than in the first. `doc/ci_time.rst` keeps the earlier runs, what each changed and what was tried and not kept.
+In the run of ba9fe34 `.ci/run` took 40.6 minutes on 8 cores (2434 s): about 1.5 minutes to build, test the units and run `make timing`, 34.8 for the rows (signoff's spec check, 2085 s) and 4.3 for the three planted faults (259 s). `/usr/bin/time` over the whole of `.ci/run` counted 15966 s of user and 247 s of system time in its child processes, 270.2 CPU-minutes, so a machine of 2 cores would need at least 135 minutes. The wall time is inside the 45 minutes that CI must keep; the CPU time is over the 240 CPU-minutes (200 is the aim), and the 2-core figure is over the 120 minutes that CI may take on such a machine, so `ci_time` stays in `signoff/pending`. The largest process held 1.58 GB. The run of 89aa5ee, the same code on the same machine just before it, took 38.2 minutes and 248.4 CPU-minutes with every figure equal, value by value; the hypervisor's steal was under 1% of the machine's CPU time through both (`/proc/stat`), and in the second each bench took 4 to 15% more CPU time than in the first. The run of cc45266, the last code, on the same machine after them, took 40.1 minutes (2409 s: rows 2047 s, faults 254 s) and 265.4 CPU-minutes (15677 s of user and 248 s of system time), with every fault caught; bench by bench its CPU-minutes lay within 12% of those of ba9fe34 (`loop` 111.7, `model` 42.8, `dco` 35.9, `buffer` 20.9, the pump fault 13.1). `doc/ci_time.rst` keeps the earlier runs, what each changed and what was tried and not kept.
 
 Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes; for the deck benches the CPU time is the span of each run, from its command file to its last file, an upper bound, since each runs one ngspice thread. The longest run is that of the bench's longest run, and each time-out is at least twice the longest run in the run of ba9fe34.
 
