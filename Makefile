@@ -5,9 +5,9 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all netlists models cosim synth-check timing dco-params trims rtl-test sim bringup plots pytest test clean
+.PHONY: all netlists models cosim synth-check layout timing dco-params trims rtl-test sim bringup plots pytest test clean
 
-all: netlists models cosim synth-check
+all: netlists models cosim synth-check layout
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -19,6 +19,27 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) $(notdir $<) >/dev/null
 	@test -s $@
+
+# LAYOUT
+# layout/dco_core.tcl draws the ring core in Magic (dco_slice is one column of
+# it). The drawn core's schematic for LVS is spice/dco_core.spice with its
+# rows and leaf cells and without the wire estimates, which stand in for the
+# drawn wire only where the core is simulated from its schematic.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DCO_LEAVES := $(addprefix $(BUILD)/xschem/,dco_inv.spice dco_tristate.spice dco_fine.spice dco_prop.spice)
+
+layout: $(BUILD)/layout/dco_core.gds $(BUILD)/layout/dco_core.spice
+
+$(BUILD)/layout/dco_%.gds: layout/dco_core.tcl
+	@mkdir -p $(@D)
+	printf 'set ::part %s\nsource layout/dco_core.tcl\nquit -noprompt\n' $* > $(@D)/run_$*.tcl
+	$(MAGIC) $(@D)/run_$*.tcl > $(@D)/dco_$*.log 2>&1
+	@test -s $@
+
+$(BUILD)/layout/dco_core.spice: $(DCO_LEAVES) spice/dco_row.spice spice/dco_core.spice
+	@mkdir -p $(@D)
+	cat $(DCO_LEAVES) spice/dco_row.spice > $@
+	grep -v '^\.include\|^xwire' spice/dco_core.spice >> $@
 
 # VERILOG-A MODELS
 models: $(OSDI)
@@ -119,6 +140,7 @@ bringup: all
 plots:
 	$(PYTHON) -m aaric.plots tuning build/signoff/aaric/spec/dco/*/dco_table.csv doc/tuning_curves.png
 	cp build/signoff/aaric/spec/model/$(TYPICAL)/phase_noise.png doc/phase_noise.png
+	$(PYTHON) -m aaric.plots layout $(BUILD)/layout/dco_core.gds doc/layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -54,11 +54,53 @@ def tuning_curves(tables, output):
     figure.savefig(output)
 
 
+# GDS layers drawn in the layout plot, bottom first: (layer, datatype), colour
+LAYOUT_LAYERS = [
+    ((64, 20), "#d8d8d8"),   # nwell
+    ((65, 20), "#5aa05a"),   # diffusion
+    ((66, 20), "#d04040"),   # poly
+    ((67, 20), "#9060c0"),   # li
+    ((68, 20), "#4070d0"),   # metal1
+    ((69, 20), "#d09030"),   # metal2
+    ((70, 20), "#30a0a0"),   # metal3
+]
+
+
+def layout(gds, output):
+    """The drawn core's main layers, from its GDS."""
+    import klayout.db as kdb
+    from matplotlib.collections import PolyCollection
+
+    source = kdb.Layout()
+    source.read(str(gds))
+    top = source.top_cell()
+    box = top.bbox()
+    figure, axis = plt.subplots(figsize=(3.2, 8), dpi=100)
+    for (layer, datatype), colour in LAYOUT_LAYERS:
+        index = source.find_layer(layer, datatype)
+        if index is None:
+            continue
+        region = kdb.Region(top.begin_shapes_rec(index)).merged()
+        polygons = [[(p.x * source.dbu, p.y * source.dbu) for p in polygon.each_point_hull()]
+                    for polygon in region.each()]
+        axis.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=0.55))
+    axis.set_xlim(box.left * source.dbu, box.right * source.dbu)
+    axis.set_ylim(box.bottom * source.dbu, box.top * source.dbu)
+    axis.set_aspect("equal")
+    axis.set_xlabel("um")
+    axis.set_title(f"{top.name}, {box.width() * source.dbu:.1f} x {box.height() * source.dbu:.1f} um", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 if __name__ == "__main__":
     if len(sys.argv) == 4 and sys.argv[1] == "lock":
         lock_transient(sys.argv[2], sys.argv[3])
     elif len(sys.argv) >= 4 and sys.argv[1] == "tuning":
         tuning_curves(sys.argv[2:-1], sys.argv[-1])
+    elif len(sys.argv) == 4 and sys.argv[1] == "layout":
+        layout(sys.argv[2], sys.argv[3])
     else:
         sys.exit("usage: python3 -m aaric.plots lock RUN_FOLDER OUTPUT.png\n"
-                 "       python3 -m aaric.plots tuning TABLE.csv ... OUTPUT.png")
+                 "       python3 -m aaric.plots tuning TABLE.csv ... OUTPUT.png\n"
+                 "       python3 -m aaric.plots layout CELL.gds OUTPUT.png")

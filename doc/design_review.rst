@@ -143,7 +143,14 @@ First review
      - The drawn core starts from one extracted stage slice, measures k, and
        sizes the cell from it with the power row checked. The logic and model
        take every DCO figure from the code sweep at run time.
-     - Pending with the drawn core (``signoff/pending``).
+     - In part. The core is drawn (``layout/dco_core.tcl``) and signed off
+       alone (``signoff/dco_core.toml``): its ring bench reads every cell on
+       at 1065.2, 1420.3 and 1912.1 MHz extracted at ss, tt and ff, an
+       extraction factor of 0.742 against the schematic with no wire at ss,
+       with 185 to 214 fF of drawn wire on each stage net
+       (``doc/layout.rst``). At 1065 MHz the cells are not resized. The power
+       near 750 MHz, the fine span and the coarse step on the extracted core
+       are pending with the loop on it (``signoff/pending``, ``layout``).
    * - 14
      - After a 300 ps step the error decays as (1 − g)^n. With g = 0.39 on
        transistors and 0.25 in the model, a per-cycle comparison passes at
@@ -171,7 +178,11 @@ First review
      - serious
      - Stage nets and OUT in met2 or above with a path resistance under
        about 60 Ω, recorded in the layout note and printed by the ring bench.
-     - Pending with the drawn core (``signoff/pending``).
+     - Row ``stage_net_resistance`` of ``signoff/dco_core.toml``: the ring
+       bench's post script measures each stage net on the drawn GDS, two
+       1.2 um metal2 spines and a metal3 jumper, end to end at the corner's
+       sheet resistance; the worst is 50.29 Ω at ss_125C_1v71, 45.19 at
+       typical and 40.09 at ff, against 60 (``doc/layout.rst``).
 
 Second review
 -------------

@@ -13,7 +13,7 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit ba9fe34 on 2026-12-25 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`. A clean-clone run of 89aa5ee, whose tree differs only in `signoff/pending` and a failure note, read every row's figure the same, value by value, and ended in SIGNOFF FAIL because `lock_n10`, met there, still stood in that list; a third, of cc45266, which makes one argument of `model.fit_blocks` required and changes no figure, read every row's figure the same and ended in SIGNOFF OPEN. The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure is from the schematic, with junction areas and estimated wire loads; nothing is extracted yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
+The figures below come from one run of `.ci/run` on a clean clone of commit ba9fe34 on 2026-12-25 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`. A clean-clone run of 89aa5ee, whose tree differs only in `signoff/pending` and a failure note, read every row's figure the same, value by value, and ended in SIGNOFF FAIL because `lock_n10`, met there, still stood in that list; a third, of cc45266, which makes one argument of `model.fit_blocks` required and changes no figure, read every row's figure the same and ended in SIGNOFF OPEN. The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure of `signoff/aaric.toml` is from the schematic, with junction areas and estimated wire loads; the drawn ring core is extracted and signed off alone (Drawn core, below), and the loop does not run on it yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -91,6 +91,17 @@ The logic's flow runs only to the clock tree (see Timing below), so its rows hav
 
 `doc/tuning_curves.png` and `doc/phase_noise.png` are drawn from the same run (`make plots`); `doc/lock_transient.png` is from the run of bf28f16, before the transistor pump followed the logic's enable.
 
+### Drawn core
+
+The ring core (`dco_core`: the five main inverters, the 255 matrix cells, the ten fine cells and the five proportional cells) is drawn by `layout/dco_core.tcl` in Magic, one column a stage, with each stage net on two 1.2 um metal2 spines and a metal3 jumper (`doc/layout.rst`, `doc/layout.png`). `signoff/dco_core.toml` signs it off alone with the kit's DRC decks, LVS against the core's schematic without its wire estimates, extraction of capacitance, and the ring bench at the three corners, every cell on and VP at mid-rail. In the run named below it ended in SIGNOFF PASS:
+
+| Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
+|---|---|---|---|---|---|---|
+| every cell on (MHz) | ≥ 790 | 1065.2 | 1420.3 | 1912.1 | extracted | ring |
+| worst stage net, end to end (ohm), project row | ≤ 60 | 50.29 | 45.19 | 40.09 | drawn GDS | ring |
+
+The core is 44.4 by 211.2 um; signoff's area figure is 9375.1 um². Against the schematic with no wire, the extraction factor is 0.742 at ss_125C_1v71; the drawn wire on each stage net is 185 to 214 fF, against the schematic's estimate of about 60 fF. The planted layout fault, the last stage's jumper drawn without the wrap to the first column, is caught by LVS. The loop's benches still simulate the core's schematic (`signoff/pending`, `layout`).
+
 ## Logic
 
 `rtl/aaric_logic.sv` is the whole logic, one block a file, listed in order in `rtl/aaric_logic.f`. Everything is clocked at the reference except the modulator and the fout/4 counter of the search, which run at fout/4, and the divided count of the lock watch, which runs on div; each count is kept in its own domain and handed over once its window closes. The sampling flop's decision EARLY is taken by one register on the reference's falling edge, and every consumer reads that copy (see Timing). The integral path's word is held from its request until the modulator's acknowledge returns. On taking a word the modulator forms the codes of its integer less one, the integer and the integer plus one, and a registered carry selects one of them into `fine_en`, which leaves a register on the same edge as `coarse_en`. The residue is added a nibble a cycle, so each of the modulator's one-cycle loops is a 4-bit sum. After reset the sequencer enables the bias, waits `SETTLE` reference cycles with VP held at mid-rail, and runs the band search; it then releases VP and enables the pump and the integral path, and the lock watch declares lock. The search counts fout/4 at code 0 for 64 cycles, predicts the band from the step per code (register `SEARCH`), and steps by 8, 4, 2, 1 and 1 codes on counts of 32, 32, 32, 64 and 64 cycles, keeping the nearer of the last two codes when the target lies between them. A search that finds code 0 too fast, the top code too slow, or no count at all raises `cal_failed`, and lock is never declared. The integral path starts at the acquiring gain (k = 3), where a reversal counts once three decisions in a row go against the swing; after four it moves to a middle gain (k = 7, halfway to the lock gain rounded up), where every turn counts, and after four more to the lock gain, each change loading the mean of the last two extremes. It moves the band by one code when the fine word leaves 1 to 10, by the fraction of the band group crossed. Lock needs a 64-cycle window of the lock gain with no band move, early decisions within 32 ± 16 and a divided count of 63 to 65. In lock a divided count off by two or more over 256 cycles, or a new N, clears lock and reruns the search; a run of 64 one-sided decisions outside the 128 cycles after a band move clears lock and returns the integral path to the acquiring gain. A band move in lock resumes at the middle gain. The pump trim is taken from the trim table by band group (the top three bits of the band), whose reset values are in `rtl/aaric_trim_pkg.sv`, generated by `aaric/trims.py` from the model bench's phase-step fits at the three corners (`make trims`, `doc/loop_model.rst`). The reset values that come from the DCO (`BAND_750`, `CODES_PER_STEP`, the fractions) are in `rtl/aaric_dco_pkg.sv`, generated by `aaric/twin.py` from the dco bench's code sweep at typical (`make dco-params`); a resized core changes that package only.
@@ -140,11 +151,12 @@ The worst ck4 setup path at the slow corner ends at the modulator's register `hi
 
 ## Building and testing
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenVAF, OpenROAD with its stock flow under `$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`. `signoff` judges every row of the specification on the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenVAF, OpenROAD with its stock flow under `$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib and pytest, Magic and KLayout's Python module for the drawn core, and the sign-off command `signoff`. `signoff` judges every row of the specification on the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaves, compiles the Verilog-A DCO and the logic for d_cosim, and synthesises the logic |
+| `make` | netlists the xschem leaves, compiles the Verilog-A DCO and the logic for d_cosim, synthesises the logic and draws the ring core |
+| `make layout` | draws the ring core in Magic (`build/layout/dco_core.gds`) and writes its schematic for LVS; `make build/layout/dco_slice.gds` draws one column alone (part of `make`) |
 | `make rtl-test` | Icarus unit benches of the integral path, the modulator and the capture of EARLY |
 | `make synth-check` | synthesises `aaric_logic` with Yosys as a check that it is synthesisable (part of `make`) |
 | `make dco-params DCO_RUN=... RUN_NAME=...` | regenerates `rtl/aaric_dco_pkg.sv` and the twin's corners from a dco run at the three corners |
@@ -153,7 +165,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 | `make test` | pytest, the unit benches, `make timing`, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make sim` | the transistor loop at typical and its lock transient in `doc/lock_transient.png` |
 | `make bringup` | the bring-up ladder at typical, one block more on transistors at each step (results in `doc/bringup.rst`) |
-| `make plots` | the tuning curves in `doc/tuning_curves.png` and the phase noise by source in `doc/phase_noise.png`, from the runs that `make test` leaves behind |
+| `make plots` | the tuning curves in `doc/tuning_curves.png`, the phase noise by source in `doc/phase_noise.png` and the drawn core in `doc/layout.png`, from the runs and the layout that `make test` leaves behind |
 
 `.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`.
 
@@ -187,6 +199,7 @@ The benches add to 268.0 CPU-minutes against the 270.2 that `/usr/bin/time` coun
 |---|---|
 | xschem | leaf cells and the xschemrc |
 | spice | hand-written levels above the leaves (dco_core, divider, detector, aaric_pll) |
+| layout | the Magic script that draws the ring core |
 | rtl, tb | the logic, its unit benches, the logic bench with its twin of the loop, and the reset test |
 | flow | the stock flow's configuration and constraints of the logic, and its timing script |
 | model | the Verilog-A DCO, the behavioural PFD, pump, bias and flop, and the d_cosim top, which runs aaric_logic from a preset or from reset |
@@ -194,4 +207,4 @@ The benches add to 268.0 CPU-minutes against the 270.2 that `/usr/bin/time` coun
 | aaric | Python measurements, DCO and block fits, loop and model runs, the sampled-loop response, the jitter budget and the generators of the logic's packages |
 | signoff | configuration, copy of the locked limits, pending list |
 | tests | pytest cases and their inputs |
-| doc | design notes (DCO sizing, loop model, jitter budget, crossings, bring-up, CI time), the review table, the failure notes and the plots |
+| doc | design notes (DCO sizing, drawn core, loop model, jitter budget, crossings, bring-up, CI time), the review table, the failure notes and the plots |
