@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -370,13 +371,28 @@ def _levels(segments, value):
     return points
 
 
+def holds_subckt(netlist, name):
+    """Whether the netlist file defines the subcircuit name."""
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s", re.IGNORECASE)
+    with open(netlist) as lines:
+        return any(pattern.match(line) for line in lines)
+
+
+def core_lines(netlist, core=CORE):
+    """The .include of the core's schematic, unless signoff's netlist holds the
+    drawn core (dco_core listed with its layout), whose extraction then stands."""
+    if Path(core) == CORE and holds_subckt(netlist, "dco_core"):
+        return ["* dco_core: the extracted drawn core from signoff's netlist"]
+    return [f".include {core}"]
+
+
 def deck_head(title, header, netlist, core=CORE):
     """Title, includes and options of a deck around dco_core."""
     return [
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
-        f".include {core}",
+        *core_lines(netlist, core),
         "* KLU gives the same edges to a tenth of a picosecond, a quarter sooner.",
         ".option method=trap klu",
         "",

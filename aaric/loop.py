@@ -358,6 +358,7 @@ def write_deck(path, env, body, stop, step, probes, vcd=None, osdi=None, stop_wh
         f"AARIC loop, N = {env.ndiv}",
         f".include {env.header}",
         f".include {env.netlist}",
+        *dco.core_lines(env.netlist),
         f".include {ROOT / 'spice' / 'aaric_pll.spice'}",
         f".include {ROOT / 'model' / 'blocks.spice'}",
         "* The TSPC nodes float at DC, and the kit resistor admits a false operating",

@@ -60,7 +60,7 @@ def write_deck(path, header, netlist, vdd, code):
         f"* buffer behind dco_core, coarse {coarse} fine {fine}",
         f".include {header}",
         f".include {netlist}",
-        f".include {dco.CORE}",
+        *dco.core_lines(netlist),
         f".include {ROOT / 'spice' / 'divider.spice'}",
         "",
         "* SUPPLIES",

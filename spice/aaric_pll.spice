@@ -1,4 +1,5 @@
-.include dco_core.spice
+* dco_core comes from the deck: its schematic, spice/dco_core.spice, or the
+* extracted drawn core in signoff's netlist.
 .include divider.spice
 .include detector.spice
 
