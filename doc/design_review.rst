@@ -148,9 +148,12 @@ First review
        at 1065.2, 1420.3 and 1912.1 MHz extracted at ss, tt and ff, an
        extraction factor of 0.742 against the schematic with no wire at ss,
        with 185 to 214 fF of drawn wire on each stage net
-       (``doc/layout.rst``). At 1065 MHz the cells are not resized. The power
-       near 750 MHz, the fine span and the coarse step on the extracted core
-       are pending with the loop on it (``signoff/pending``, ``layout``).
+       (``doc/layout.rst``). At 1065 MHz the cells are not resized. Outside
+       CI, the ``dco`` bench on the extracted core (``signoff sim``,
+       2026-12-25, ``doc/layout.rst``) read the power near 750 MHz at 9.25 mW
+       at typical against 7.64 on the schematic, under the row's 10 mW, with
+       every dco row met at its corners; in CI the loop's benches still run
+       the schematic (``signoff/pending``, ``layout``).
    * - 14
      - After a 300 ps step the error decays as (1 − g)^n. With g = 0.39 on
        transistors and 0.25 in the model, a per-cycle comparison passes at
@@ -656,8 +659,10 @@ core's margins and the mode changes by hand.
        and ``make trims`` stops with "trim table not written", with pytest
        cases of a known answer (``tests/test_trims.py``); the README gives
        each band group's trim and its current at trim 15 over the current at
-       that trim. The drawn core's share of stage current is pending with
-       the layout.
+       that trim. On the drawn core, outside CI, the ``dco`` bench read Kdp
+       near 750 MHz at 0.259 GHz/V at ss_125C_1v71, 0.344 at typical and
+       0.443 at ff_n40C_1v89 (0.420 at typical on the schematic); the trims
+       refitted from the extracted core are pending with the loop on it.
    * - 30
      - Between N = 10 and 15 the model's correction lies more than 20% below
        the transistors': at typical and N = 12, trim 6, the agreement read

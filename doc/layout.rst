@@ -151,8 +151,54 @@ Attempts
    the spines were widened to 1.2 um before the first run of the bench.
    This is the drawing above.
 
-Not in this note: the core's code sweep, the loop on the extracted core,
-and the refitted model and trims.
+The code sweep on the extracted core, outside CI
+------------------------------------------------
+
+The ``dco`` bench was run on the extracted core at the three corners, and the
+``loop`` bench at typical and N = 15, outside CI, each with ``signoff sim
+signoff/aaric.toml BENCH --corner CORNER`` on 2026-12-25 on a copy of commit
+2fd77ba with two changes that are not committed: ``dco_core`` listed with
+its layout in ``signoff/aaric.toml`` (for those two benches), and the DCO
+priors' ``Tmax`` in ``aaric/dco.py`` made 1.3 times slower, since the first
+runs with the schematic's priors planned windows too short for the slower
+ring (``Code(coarse=255, fine=0)``: one whole cycle in its window, two
+needed). The rows of the schematic, from the clean-clone run that the README
+names, are beside them:
+
+=================================  ====================  ====================  ====================
+Figure (row limit)                 ss_125C_1v71          tt_027C_1v80          ff_n40C_1v89
+=================================  ====================  ====================  ====================
+every cell off (<= 475 MHz)        160.25 (187.0)        220.52 (261.7)        300.36 (360.5)
+every cell on (>= 790 MHz)         1064.5 (1237.7)       1415.4 (1669.7)       1905.7 (2280.6)
+fine span / coarse step (>= 1.5)   2.051 (1.982)         2.027 (2.111)         2.287 (2.237)
+largest coarse step (<= 10 MHz)    3.741 (4.51)          5.451 (6.31)          7.315 (9.04)
+Kdp near 750 MHz (0.3 to 0.6)      0.2591                0.3437 (0.420)        0.4427
+power near 750 MHz (<= 10 mW)      8.553                 9.251 (7.64)          10.248
+bench CPU time (s)                 2179                  1684                  1337
+=================================  ====================  ====================  ====================
+
+Kdp and the power are rows at typical alone; there both hold on the
+extracted core, the power at 9.25 mW, 21% above the schematic's and 7.5%
+under the row. At ss the oscillator gain falls to 0.259 GHz/V and at ff the
+power rises to 10.25 mW; neither is a row there, but the trims at ss must
+make up a gain about a fifth lower (design review, finding 29). The code
+nearest 750 MHz at typical moves from 82 to 110. The cells are not resized
+on these figures.
+
+The loop bench at typical and N = 15 on the same copy, with the present
+band constants and trim table (code 109 near 750 MHz, trim 8), met every
+row that it prints: 94 locked cycles in the settling run, 10 of 22 in the
+transistor run, 368.8 ps at the first full pump edge, static error 13.4 ps,
+worst spur -45.0 dBc, 10.246 mW for the analog blocks and divider (8.56 on
+the schematic at trim 7), and an agreement of 5.3% (transistors 0.2134 a
+cycle, model 0.2027). It took 2909 s of CPU, 1.7 times its schematic run in
+the README's CI table, with 99.5 s of ngspice a reference period in the
+transistor run; the extracted netlist's 12,082 capacitors make each deck
+that holds the core slower, and the loop's four runs in CI would grow to
+about 190 CPU-minutes (``signoff/pending``, ``ci_time``).
+
+Not in this note: the loop on the extracted core in CI, and the model, the
+band search's constants and the trim table refitted from its code sweep.
 
 The ring deck's enables
 -----------------------

@@ -100,7 +100,7 @@ The ring core (`dco_core`: the five main inverters, the 255 matrix cells, the te
 | every cell on (MHz) | ≥ 790 | 1065.2 | 1420.3 | 1912.1 | extracted | ring |
 | worst stage net, end to end (ohm), project row | ≤ 60 | 50.29 | 45.19 | 40.09 | drawn GDS | ring |
 
-The core is 44.4 by 211.2 um; signoff's area figure is 9375.1 um². Against the schematic with no wire, the extraction factor is 0.742 at ss_125C_1v71; the drawn wire on each stage net is 185 to 214 fF, against the schematic's estimate of about 60 fF. The planted layout fault, the last stage's jumper drawn without the wrap to the first column, is caught by LVS. The loop's benches still simulate the core's schematic (`signoff/pending`, `layout`).
+The core is 44.4 by 211.2 um; signoff's area figure is 9375.1 um². Against the schematic with no wire, the extraction factor is 0.742 at ss_125C_1v71; the drawn wire on each stage net is 185 to 214 fF, against the schematic's estimate of about 60 fF. The planted layout fault, the last stage's jumper drawn without the wrap to the first column, is caught by LVS. The loop's benches still simulate the core's schematic (`signoff/pending`, `layout`). Outside CI, the `dco` bench run on the extracted core (`signoff sim`, 2026-12-25, on a copy of 2fd77ba with the core listed with its layout; `doc/layout.rst`) met every dco row at its corners: at typical every cell off at 220.5 MHz, every cell on at 1415.4, fine span 2.027 coarse steps, largest coarse step 5.45 MHz, Kdp 0.344 GHz/V and 9.25 mW near 750 MHz, against the schematic's 7.64 mW.
 
 ## Logic
 
