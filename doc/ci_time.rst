@@ -9,6 +9,30 @@ before it, what each changed and what was tried and not kept. Each run named
 here is a clean clone of the named commit, run with ``/usr/bin/time -v`` over
 ``.ci/run`` on 8 cores of the same kind of machine.
 
+Run of d929f1e
+--------------
+
+A clean clone of d929f1e, which adds the drawn core and its own
+configuration, ``signoff/dco_core.toml`` (make layout, DRC, LVS, extraction,
+the ring bench at three corners and the layout fault), and changes no figure
+of ``signoff/aaric.toml``, took 42.0 minutes (2518 s) and 270.6 CPU-minutes
+(15963 s of user and 272 s of system time) on the same machine from 23:57,
+with the hypervisor's steal at 0.6% of the CPU time: the rows of
+``signoff/aaric.toml`` in 2062 s and its faults in 287 s, every fault caught
+and every figure equal, value by value, to the run of cc45266; then
+``signoff/dco_core.toml`` in about 80 s, SIGNOFF PASS. Its CPU-minutes bench
+by bench (longest run in seconds): ``loop`` 113.1 (1983), ``model`` 44.3
+(905), ``dco`` 36.0 (932), ``buffer`` 21.1 (202), ``divider`` 8.6 (188),
+``models_check`` 5.7 (340), ``logic`` 4.6 (158), ``vmid`` 3.7 (78),
+``dco_sizing`` 3.6 (216), ``prescaler`` 3.3 (80), ``offset`` 2.3 (48), the
+pump, logic and divider faults 13.3, 5.2 and 0.6 (287), and the drawn core's
+``ring`` 2.8 (58) with its DRC, LVS, extraction and fault under half a
+CPU-minute. It is the thirteenth recorded attempt on ``ci_time``: within the
+45 minutes, over the 240 CPU-minutes; a machine of 2 cores would take at least
+135 minutes. The loop's benches do not run the extracted core yet; run on it
+outside CI, the ``loop`` bench at typical took 1.7 times its CPU time here
+(``doc/layout.rst``).
+
 Run of 89aa5ee
 --------------
 

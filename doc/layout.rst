@@ -11,10 +11,12 @@ with its rows and leaf cells, without the wire estimates);
 ``signoff/dco_core.toml`` signs the core off alone: the kit's DRC decks,
 LVS, extraction of capacitance, and the ring bench at the three corners.
 
-The figures below are from ``signoff run signoff/dco_core.toml`` on the
-working tree that became the commit adding this note, on 2026-12-25 (logs in
+The figures below are from ``signoff run signoff/dco_core.toml`` in the
+clean-clone run of ``.ci/run`` of d929f1e on 2026-12-25 (logs in
 ``build/signoff/dco_core``), which ended in SIGNOFF PASS, and from the
-extracted netlist that that run simulated at typical.
+extracted netlist that that run simulated at typical; a run of the same
+configuration on the working tree that became 4dd0596 read the same
+figures.
 
 Floor plan
 ----------

@@ -13,7 +13,7 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit ba9fe34 on 2026-12-25 (`signoff run signoff/aaric.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric` and `build/flow`), which ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`. A clean-clone run of 89aa5ee, whose tree differs only in `signoff/pending` and a failure note, read every row's figure the same, value by value, and ended in SIGNOFF FAIL because `lock_n10`, met there, still stood in that list; a third, of cc45266, which makes one argument of `model.fit_blocks` required and changes no figure, read every row's figure the same and ended in SIGNOFF OPEN. The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure of `signoff/aaric.toml` is from the schematic, with junction areas and estimated wire loads; the drawn ring core is extracted and signed off alone (Drawn core, below), and the loop does not run on it yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
+The figures below come from one run of `.ci/run` on a clean clone of commit d929f1e on 2026-12-25 (`signoff run signoff/aaric.toml`, `signoff run signoff/dco_core.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric`, `build/signoff/dco_core` and `build/flow`), which ended in SIGNOFF OPEN for `aaric`, every item that failed standing in `signoff/pending`, and in SIGNOFF PASS for `dco_core`. Every figure of `aaric` in it equals, value by value, those of the clean-clone runs of ba9fe34 and cc45266 before the drawn core was added. A clean-clone run of 89aa5ee, whose tree differs only in `signoff/pending` and a failure note, read every row's figure the same, value by value, and ended in SIGNOFF FAIL because `lock_n10`, met there, still stood in that list; a third, of cc45266, which makes one argument of `model.fit_blocks` required and changes no figure, read every row's figure the same and ended in SIGNOFF OPEN. The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure of `signoff/aaric.toml` is from the schematic, with junction areas and estimated wire loads; the drawn ring core is extracted and signed off alone (Drawn core, below), and the loop does not run on it yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The logic's flow runs only to the clock tree (see Timing below), so its rows hav
 
 ### Drawn core
 
-The ring core (`dco_core`: the five main inverters, the 255 matrix cells, the ten fine cells and the five proportional cells) is drawn by `layout/dco_core.tcl` in Magic, one column a stage, with each stage net on two 1.2 um metal2 spines and a metal3 jumper (`doc/layout.rst`, `doc/layout.png`). `signoff/dco_core.toml` signs it off alone with the kit's DRC decks, LVS against the core's schematic without its wire estimates, extraction of capacitance, and the ring bench at the three corners, every cell on and VP at mid-rail. In the run named below it ended in SIGNOFF PASS:
+The ring core (`dco_core`: the five main inverters, the 255 matrix cells, the ten fine cells and the five proportional cells) is drawn by `layout/dco_core.tcl` in Magic, one column a stage, with each stage net on two 1.2 um metal2 spines and a metal3 jumper (`doc/layout.rst`, `doc/layout.png`). `signoff/dco_core.toml` signs it off alone with the kit's DRC decks, LVS against the core's schematic without its wire estimates, extraction of capacitance, and the ring bench at the three corners, every cell on and VP at mid-rail. In the run named above it ended in SIGNOFF PASS:
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -171,27 +171,28 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 
 ### CI time
 
-In the run of ba9fe34 `.ci/run` took 40.6 minutes on 8 cores (2434 s): about 1.5 minutes to build, test the units and run `make timing`, 34.8 for the rows (signoff's spec check, 2085 s) and 4.3 for the three planted faults (259 s). `/usr/bin/time` over the whole of `.ci/run` counted 15966 s of user and 247 s of system time in its child processes, 270.2 CPU-minutes, so a machine of 2 cores would need at least 135 minutes. The wall time is inside the 45 minutes that CI must keep; the CPU time is over the 240 CPU-minutes (200 is the aim), and the 2-core figure is over the 120 minutes that CI may take on such a machine, so `ci_time` stays in `signoff/pending`. The largest process held 1.58 GB. The run of 89aa5ee, the same code on the same machine just before it, took 38.2 minutes and 248.4 CPU-minutes with every figure equal, value by value; the hypervisor's steal was under 1% of the machine's CPU time through both (`/proc/stat`), and in the second each bench took 4 to 15% more CPU time than in the first. The run of cc45266, the last code, on the same machine after them, took 40.1 minutes (2409 s: rows 2047 s, faults 254 s) and 265.4 CPU-minutes (15677 s of user and 248 s of system time), with every fault caught; bench by bench its CPU-minutes lay within 12% of those of ba9fe34 (`loop` 111.7, `model` 42.8, `dco` 35.9, `buffer` 20.9, the pump fault 13.1). `doc/ci_time.rst` keeps the earlier runs, what each changed and what was tried and not kept.
+In the run of d929f1e `.ci/run` took 42.0 minutes on 8 cores (2518 s): about 1.5 minutes to build, draw the core, test the units and run `make timing`, 34.4 for the rows of `aaric` (signoff's spec check, 2062 s), 4.8 for its three planted faults (287 s), and about 1.3 for `dco_core` (its DRC, LVS and extraction, the ring bench at three corners side by side in 63 s, and its layout fault in 5 s). `/usr/bin/time` over the whole of `.ci/run` counted 15963 s of user and 272 s of system time in its child processes, 270.6 CPU-minutes, so a machine of 2 cores would need at least 135 minutes. The wall time is inside the 45 minutes that CI must keep; the CPU time is over the 240 CPU-minutes (200 is the aim), and the 2-core figure is over the 120 minutes that CI may take on such a machine, so `ci_time` stays in `signoff/pending`. The largest process held 1.90 GB. The hypervisor's steal was 0.6% of the machine's CPU time (`/proc/stat`). The runs of ba9fe34 and 89aa5ee, before the drawn core, took 40.6 and 38.2 minutes and 270.2 and 248.4 CPU-minutes with every figure equal, and that of cc45266 40.1 minutes and 265.4 CPU-minutes. The loop's benches do not run the extracted core yet; outside CI the `loop` bench at typical took 1.7 times its CPU time on it (`doc/layout.rst`). `doc/ci_time.rst` keeps the earlier runs, what each changed and what was tried and not kept.
 
-Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes; for the deck benches the CPU time is the span of each run, from its command file to its last file, an upper bound, since each runs one ngspice thread. The longest run is that of the bench's longest run, and each time-out is at least twice the longest run in the run of ba9fe34.
+Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes; for the deck benches the CPU time is the span of each run, from its command file to its last file, an upper bound, since each runs one ngspice thread. The longest run is that of the bench's longest run, and each time-out is at least twice the longest run in the run of d929f1e.
 
-| Bench | Runs | CPU-minutes, ba9fe34 | 89aa5ee | 0d11dff | Longest run (s), ba9fe34 | 89aa5ee | 0d11dff | Time-out (min) | Source of the CPU time |
+| Bench | Runs | CPU-minutes, d929f1e | ba9fe34 | 89aa5ee | Longest run (s), d929f1e | ba9fe34 | 89aa5ee | Time-out (min) | Source of the CPU time |
 |---|---|---|---|---|---|---|---|---|---|
-| loop | 4 | 114.5 | 104.2 | 104.5 | 2005 | 1819 | 1823 | 90 | `cpu_s` |
-| model | 3 | 45.0 | 40.4 | 42.2 | 942 | 835 | 884 | 50 | `cpu_s` |
-| dco | 3 | 36.4 | 32.7 | 31.9 | 930 | 830 | 758 | 40 | `cpu_s` |
-| buffer | 11 (typical and 10 samples) | 21.0 | 18.2 | 17.0 | 203 | 172 | 169 | 30 | `cpu_s` |
-| divider | 3 | 8.7 | 8.4 | 8.6 | 193 | 186 | 190 | 30 | run span |
-| models_check | 1 | 5.6 | 5.3 | 3.6 | 335 | 320 | 217 | 30 | `cpu_s` |
-| logic | 1 | 4.9 | 4.7 | 4.2 | 166 | 159 | 145 | 30 | `cpu_s` |
-| vmid | 3 | 3.7 | 3.3 | 3.1 | 77 | 71 | 63 | 30 | run span |
-| dco_sizing | 1 | 3.6 | 3.2 | 3.0 | 216 | 192 | 180 | 30 | `cpu_s` |
-| prescaler | 3 | 3.3 | 3.1 | 3.3 | 77 | 73 | 75 | 30 | run span |
-| offset | 3 | 2.2 | 2.1 | 2.1 | 50 | 43 | 45 | 30 | `cpu_s` |
-| faults: pump (1 model run), logic, divider (3 runs) | 5 | 12.8, 5.5, 0.8 | 14.4, 5.6, 0.7 | 16.4, 6.3, 0.9 | 259 | 308 | 317 | as their benches | `cpu_s`, run span |
-| whole `.ci/run` |  | 270.2 | 248.4 | 249.5 | 2434 | 2294 | 2240 |  | `/usr/bin/time` |
+| loop | 4 | 113.1 | 114.5 | 104.2 | 1983 | 2005 | 1819 | 90 | `cpu_s` |
+| model | 3 | 44.3 | 45.0 | 40.4 | 905 | 942 | 835 | 50 | `cpu_s` |
+| dco | 3 | 36.0 | 36.4 | 32.7 | 932 | 930 | 830 | 40 | `cpu_s` |
+| buffer | 11 (typical and 10 samples) | 21.1 | 21.0 | 18.2 | 202 | 203 | 172 | 30 | `cpu_s` |
+| divider | 3 | 8.6 | 8.7 | 8.4 | 188 | 193 | 186 | 30 | run span |
+| models_check | 1 | 5.7 | 5.6 | 5.3 | 340 | 335 | 320 | 30 | `cpu_s` |
+| logic | 1 | 4.6 | 4.9 | 4.7 | 158 | 166 | 159 | 30 | `cpu_s` |
+| vmid | 3 | 3.7 | 3.7 | 3.3 | 78 | 77 | 71 | 30 | run span |
+| dco_sizing | 1 | 3.6 | 3.6 | 3.2 | 216 | 216 | 192 | 30 | `cpu_s` |
+| prescaler | 3 | 3.3 | 3.3 | 3.1 | 80 | 77 | 73 | 30 | run span |
+| offset | 3 | 2.3 | 2.2 | 2.1 | 48 | 50 | 43 | 30 | `cpu_s` |
+| faults: pump (1 model run), logic, divider (3 runs) | 5 | 13.3, 5.2, 0.6 | 12.8, 5.5, 0.8 | 14.4, 5.6, 0.7 | 287 | 259 | 308 | as their benches | `cpu_s`, run span |
+| ring (`dco_core`), with its DRC, LVS, extraction and fault | 3 | 3.2 | – | – | 58 | – | – | 20 | run span |
+| whole `.ci/run` |  | 270.6 | 270.2 | 248.4 | 2518 | 2434 | 2294 |  | `/usr/bin/time` |
 
-The benches add to 268.0 CPU-minutes against the 270.2 that `/usr/bin/time` counted in the run of ba9fe34 (246.3 against 248.4 in the run of 89aa5ee). Against the run of 0d11dff the models check fits the pump bit by bit, the PFD, the flop and the bias at typical before it judges the behavioural blocks, 1.7 to 2.0 CPU-minutes more, and the `model` bench fits the PFD at the trim of each ratio's run. The `loop` bench's slowest run, at ff_n40C_1v89, took 2005 s, 33 of its 90 minutes, the `model` bench 942 s of 50 minutes and the `dco` bench 930 s of 40.
+The benches add to 268.6 CPU-minutes against the 270.6 that `/usr/bin/time` counted in the run of d929f1e (268.0 against 270.2 in the run of ba9fe34). The `loop` bench's slowest run, at ff_n40C_1v89, took 1983 s, 33 of its 90 minutes, the `model` bench 905 s of 50 minutes, the `dco` bench 932 s of 40 and the `ring` bench 58 s of 20.
 
 ## Layout
 
