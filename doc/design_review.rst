@@ -661,8 +661,11 @@ core's margins and the mode changes by hand.
        each band group's trim and its current at trim 15 over the current at
        that trim. On the drawn core, outside CI, the ``dco`` bench read Kdp
        near 750 MHz at 0.259 GHz/V at ss_125C_1v71, 0.344 at typical and
-       0.443 at ff_n40C_1v89 (0.420 at typical on the schematic); the trims
-       refitted from the extracted core are pending with the loop on it.
+       0.443 at ff_n40C_1v89 (0.420 at typical on the schematic), and
+       ``make trims`` on the extracted core, outside CI, needed trim 13 at
+       ss and N = 15, where trim 15 gives 1.13 times its current
+       (``doc/layout.rst``); the trims refitted in the product are pending
+       with the loop on the drawn core.
    * - 30
      - Between N = 10 and 15 the model's correction lies more than 20% below
        the transistors': at typical and N = 12, trim 6, the agreement read

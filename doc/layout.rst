@@ -199,8 +199,25 @@ transistor run; the extracted netlist's 12,082 capacitors make each deck
 that holds the core slower, and the loop's four runs in CI would grow to
 about 190 CPU-minutes (``signoff/pending``, ``ci_time``).
 
+On the same copy, after ``python3 -m aaric.twin`` regenerated the DCO
+package from those three dco runs (code 110 nearest 750 MHz at typical,
+45.97 codes a step) and with ``dco_core`` listed for the ``model`` bench as
+well, ``make trims`` ran the model bench at the three corners on the
+extracted core (11.2 minutes, 50.9 CPU-minutes of user time). With the
+present trim table it met every model row: bandwidth after trim 2.410,
+2.594 and 2.847 MHz at N = 10 and 2.241, 2.556 and 2.723 MHz at N = 15 (ss,
+tt, ff), peaking at most 1.102 dB, lock in at most 13.048 us, fout/4 peak at
+most 193.1 MHz, and the jitter estimate 4.17 ps rms at typical. From its
+fits ``aaric/trims.py`` gave the table 32'hddda_9767 (trims 7, 6, 7, 9, 10,
+13, 13 and 13 by band group, group 0 first) against the committed
+32'haaaa_8768: at ss and N = 15 the band moves to code 164 and needs trim
+13, where trim 15 gives only 1.13 times its current (design review,
+finding 29). Neither package is committed; the loop's move to the drawn
+core regenerates both in the product.
+
 Not in this note: the loop on the extracted core in CI, and the model, the
-band search's constants and the trim table refitted from its code sweep.
+band search's constants and the trim table refitted from its code sweep in
+the product.
 
 The ring deck's enables
 -----------------------
