@@ -61,7 +61,7 @@ the next column's reading spine, and the last column's to the first. So a
 stage net runs the height of two columns and one jumper, in metal2 and
 metal3; OUT is the last column's net.
 
-Extraction here is of capacitance only (the project's notes), so the ring
+Extraction here is of capacitance only (Tool notes for AARIC, ngspice), so the ring
 bench's post script, ``benches/ring_wire.py``, measures each net on the
 drawn GDS: the path from the far end of one spine to the far end of the
 other, at the corner's sheet resistance from the kit's resistance files
@@ -122,15 +122,14 @@ The measured k of 0.74 lies inside the 0.45 to 0.8 that the plan allowed
 for, near its upper end. Every cell on at ss runs at 1065 MHz extracted,
 35% above the 790 MHz of ``ring_high`` and 28% above the 830 MHz below
 which the core would be resized, so the cells are not resized for speed.
-What the extra capacitance does to the power near 750 MHz, the fine span and
-the coarse step is decided by the code sweep of the extracted core in the
-loop's benches, which do not run on it yet: ``signoff/aaric.toml`` still
-simulates the core's schematic with its wire estimates (``signoff/pending``,
-row ``layout``). At the same frequency the switched capacitance of a stage
-net rises from about 435 fF (375 of devices, estimated from the frequencies
-with and without the wire estimates at ss, and 60 of estimate) to about
-575 fF, so the core's power near 750 MHz may rise by up to a third from
-the schematic's 7.64 mW, against the row's 10 mW; the sweep will tell.
+At the same frequency the switched capacitance of a stage net rises from
+about 435 fF (375 of devices, estimated from the frequencies with and
+without the wire estimates at ss, and 60 of estimate) to about 575 fF, so
+the core's power near 750 MHz could rise by up to a third from the
+schematic's 7.64 mW, against the row's 10 mW. The code sweep of the
+extracted core, run outside CI (below), read 9.25 mW, 21% more; in CI the
+loop's benches still simulate the core's schematic with its wire estimates
+(``signoff/pending``, row ``layout``).
 
 The stage slice
 ---------------
@@ -193,8 +192,8 @@ row that it prints: 94 locked cycles in the settling run, 10 of 22 in the
 transistor run, 368.8 ps at the first full pump edge, static error 13.4 ps,
 worst spur -45.0 dBc, 10.246 mW for the analog blocks and divider (8.56 on
 the schematic at trim 7), and an agreement of 5.3% (transistors 0.2134 a
-cycle, model 0.2027). It took 2909 s of CPU, 1.7 times its schematic run in
-the README's CI table, with 99.5 s of ngspice a reference period in the
+cycle, model 0.2027). It took 2909 s of CPU, 1.7 times the 1724 s of its
+run on the schematic in the clean-clone run of d929f1e, with 99.5 s of ngspice a reference period in the
 transistor run; the extracted netlist's 12,082 capacitors make each deck
 that holds the core slower, and the loop's four runs in CI would grow to
 about 190 CPU-minutes (``signoff/pending``, ``ci_time``).
