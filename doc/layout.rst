@@ -194,9 +194,15 @@ worst spur -45.0 dBc, 10.246 mW for the analog blocks and divider (8.56 on
 the schematic at trim 7), and an agreement of 5.3% (transistors 0.2134 a
 cycle, model 0.2027). It took 2909 s of CPU, 1.7 times the 1724 s of its
 run on the schematic in the clean-clone run of d929f1e, with 99.5 s of ngspice a reference period in the
-transistor run; the extracted netlist's 12,082 capacitors make each deck
-that holds the core slower, and the loop's four runs in CI would grow to
-about 190 CPU-minutes (``signoff/pending``, ``ci_time``).
+transistor run. Each deck that holds the extracted core runs slower, and
+the loop's four runs in CI would grow to about 190 CPU-minutes
+(``signoff/pending``, ``ci_time``). The capacitors are not the cause: with
+every coupling to a quiet net (the supplies, VP and the enables) moved to
+ground and the rest kept, 12,082 capacitors became 4,360 with every
+femtofarad kept, and the ring deck at typical over 6 ns ran at 1418.4 MHz
+in 120 s against 1420.9 MHz in 110 s with the full extraction (ngspice by
+hand, 2026-12-25, outside the project's benches). The drawn fingers give
+the extracted core 2,230 transistors against the schematic's 1,630.
 
 On the same copy, after ``python3 -m aaric.twin`` regenerated the DCO
 package from those three dco runs (code 110 nearest 750 MHz at typical,
