@@ -324,10 +324,10 @@ proc prop_row {X Y ybus} {
 
 # ---------------------------------------------------------------- column
 # Column c at X: rows from the bottom Y0. en: list of 51 matrix enable names,
-# fen: the two fine enables; ntrack: tracks a row (2 for a slice, 10 for the
-# core) and t0: this column's first track. Returns the rails (y and net) and
+# fen: the two fine enables; t0: this column's first enable track of a row
+# (0 for a slice, 2c for column c of the core). Returns the rails (y and net) and
 # the top of the column; labels the enable tracks at the left edge XL.
-proc column {X Y0 ybus XL ntrack t0 en fen} {
+proc column {X Y0 ybus XL t0 en fen} {
     set rails [list [list $Y0 VSS]]
     set y $Y0
     set y [expr {$y + [prop_row $X $y $ybus]}]
@@ -393,9 +393,9 @@ set P 7.6                ;# column pitch
 set Y0 0.0
 set ybus -1.2
 if {$::part eq "slice"} {
-    set cell dco_slice ; set ncol 1 ; set ntrack 2
+    set cell dco_slice ; set ncol 1
 } else {
-    set cell dco_core ; set ncol 5 ; set ntrack 10
+    set cell dco_core ; set ncol 5
 }
 load $cell -force
 set XL [expr {-$P / 2.0 - 3.2}]
@@ -405,7 +405,7 @@ for {set c 0} {$c < $ncol} {incr c} {
     set en {}
     for {set r 0} {$r < 51} {incr r} { lappend en CEN[expr {5 * $r + $c}] }
     set fen [list FEN$c FEN[expr {$c + 5}]]
-    lassign [column [expr {$c * $P}] $Y0 $ybus $XL $ntrack [expr {2 * $c}] $en $fen] rails ytop
+    lassign [column [expr {$c * $P}] $Y0 $ybus $XL [expr {2 * $c}] $en $fen] rails ytop
     if {$c == 0} { set allrails $rails }
 }
 supplies $allrails $XL $XR [expr {$Y0 - 0.24}] [expr {$ytop + 0.24}]
