@@ -115,7 +115,8 @@ power, every cell on (mW)   11.88         17.00         24.84
 The schematic with no wire at ss is the ``dco_sizing`` bench's figure and
 with the estimates the ``dco`` bench's, both from the clean-clone run that
 the README names; the one at typical with no wire is a run of the ring deck
-on the schematic here, outside the project's benches. The power is of the
+on the schematic here, outside the project's benches, on 2026-12-25 (ngspice
+by hand, enables on their own source). The power is of the
 core and the buffer's input pair.
 
 The measured k of 0.74 lies inside the 0.45 to 0.8 that the plan allowed
