@@ -5,9 +5,10 @@ ring: the drawn core alone, every cell on, VP at mid-rail
 * The extracted netlist carries the capacitance of the drawn wire.
 vdd vdd 0 {vdd}
 vvp vp 0 {vdd/2}
-* The enables from a source of their own: tied to the supply node itself, the
-* same deck ran the schematic at 905 MHz instead of 1916 at typical in ngspice,
-* for a reason not found.
+* The enables from a source of their own. ngspice braces a parameter's name
+* past the 99th node of a subcircuit call, so on vdd, which signoff's header
+* defines as a parameter, CEN85 to CEN254 sat on a floating node {vdd} and the
+* schematic ran at 905 MHz instead of 1916 at typical.
 ven en 0 {vdd}
 xdut out vp vdd 0
 + en en en en en en en en en en en en en en en en en en en en
@@ -30,11 +31,16 @@ xbufn out_b out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 * The ring starts from alternate levels on its stage nets, every other node
 * at ground (uic: the operating point of a ring has no use), and runs at its
 * rate from the third rising edge. 50 steps a cycle of 2 GHz, above the
-* fastest corner's extracted core; the period is read over rising edges 3 to
-* 9, which the slowest corner reaches inside the 10 ns.
+* fastest corner's extracted core; the period is read over rising edges 3 to 9.
 .ic v(xdut.stage1)=0 v(xdut.stage2)={vdd} v(xdut.stage3)=0 v(xdut.stage4)={vdd}
 .option method=trap klu
-.tran 10p 10n 0 10p uic
+
+* The stop is twelve periods of the row ring_high's 790 MHz, so that a ring
+* down to about 580 MHz still reaches rising edge 9 and fails on that row
+* rather than on a missing edge.
+.param ring_high = 790e6
+.param stop_time = {12 / ring_high}
+.tran 10p {stop_time} 0 10p uic
 .control
 run
 let vhalf = v(vdd)[0] / 2
