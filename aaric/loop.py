@@ -568,26 +568,8 @@ def pfd_idle(env, folder, div_high):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    fall = "20n" if div_high else "3n"
     deck = folder / "pfd_idle.sp"
-    deck.write_text("\n".join([
-        "PFD at rest",
-        f".include {env.header}",
-        f".include {env.netlist}",
-        "vdd vdd 0 {vdd}",
-        "vref ref 0 pulse(0 {vdd} 1n 100p 100p 3n 40n)",
-        f"vdiv div 0 pulse(0 {{vdd}} 1.2n 100p 100p {fall} 40n)",
-        "xpfd ref div up upb dn dnb vdd 0 pfd",
-        "cup up 0 10f",
-        "cdn dn 0 10f",
-        ".control",
-        "set filetype=ascii",
-        "tran 10p 8n",
-        "write pfd_idle.raw",
-        "quit",
-        ".endc",
-        ".end",
-    ]) + "\n")
+    deck.write_text(pfd_idle_deck(env, div_high))
     raw = folder / "pfd_idle.raw"
     raw.unlink(missing_ok=True)
     try:
@@ -606,6 +588,28 @@ def pfd_idle(env, folder, div_high):
     if state.get("up", 1.0) > 0.1 or state.get("dn", 1.0) > 0.1:
         raise RunFailed("the PFD did not come to rest")
     return state
+
+
+def pfd_idle_deck(env, div_high):
+    fall = "20n" if div_high else "3n"
+    return "\n".join([
+        "PFD at rest",
+        f".include {env.header}",
+        f".include {env.netlist}",
+        "vdd vdd 0 {vdd}",
+        "vref ref 0 pulse(0 {vdd} 1n 100p 100p 3n 40n)",
+        f"vdiv div 0 pulse(0 {{vdd}} 1.2n 100p 100p {fall} 40n)",
+        "xpfd ref div up upb dn dnb vdd 0 pfd",
+        "cup up 0 10f",
+        "cdn dn 0 10f",
+        ".control",
+        "set filetype=ascii",
+        "tran 10p 8n",
+        "write pfd_idle.raw",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
 
 
 def _last_point(raw):

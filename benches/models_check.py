@@ -150,26 +150,29 @@ def fit(env):
             "bbpd_model": fitted.flop_parameters()}
 
 
-def simulate(trim, env, settings):
-    work = Path(env["SIGNOFF_DIR"])
+def deck_text(trim, env, settings, data):
     vdd = float(env["SIGNOFF_VDD"])
     schedule = [0.0] * LEAD_CYCLES + list(SKEWS)
-    name = f"trim{trim}"
-    data = work / f"{name}.txt"
     trim_sources = "\n".join(f"vt{bit} T{bit} 0 {{vdd*{(trim >> bit) & 1}}}" for bit in range(4))
     # The DC solution can put VP and VMID of the transistor pump far outside the rails.
     initial = " ".join(f"v(vp_{s})={{vdd/2}} v(vmid_{s})={{vdd/2}}" for s in SLICES)
-    names = vector_names()
-    deck = DECK.format(trim=trim, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+    return DECK.format(trim=trim, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
                        models=ROOT / "model" / "blocks.spice", first=FIRST_EDGE, edge=SOURCE_EDGE,
                        high=PERIOD / 2 - SOURCE_EDGE, period=PERIOD, div_pwl=div_pwl(schedule, vdd),
                        trim_sources=trim_sources,
                        slices="\n".join(slice_text(s, cells, settings) for s, cells in SLICES.items()),
                        pump_words=settings["pump_model"],
                        forced=FORCED, initial=initial, stop=FIRST_EDGE + len(schedule) * PERIOD,
-                       data=data, vectors=" ".join(f"v({n})" for n in names))
+                       data=data, vectors=" ".join(f"v({n})" for n in vector_names()))
+
+
+def simulate(trim, env, settings):
+    work = Path(env["SIGNOFF_DIR"])
+    name = f"trim{trim}"
+    data = work / f"{name}.txt"
+    names = vector_names()
     path = work / f"{name}.sp"
-    path.write_text(deck)
+    path.write_text(deck_text(trim, env, settings, data))
     data.unlink(missing_ok=True)
     log = work / f"{name}.log"
     with open(log, "w") as out:

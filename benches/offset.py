@@ -77,18 +77,22 @@ def div_pwl(skews, vdd):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
+def deck_text(trim, schedule, env, data):
+    vdd = float(env["SIGNOFF_VDD"])
+    trim_sources = "\n".join(f"vt{bit} T{bit} 0 {{vdd*{(trim >> bit) & 1}}}" for bit in range(4))
+    return DECK.format(trim=trim, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                       first=FIRST_EDGE, edge=SOURCE_EDGE, high=PERIOD / 2 - SOURCE_EDGE,
+                       period=PERIOD, div_pwl=div_pwl(schedule, vdd), trim_sources=trim_sources,
+                       stop=FIRST_EDGE + len(schedule) * PERIOD, data=data)
+
+
 def simulate(name, trim, skews, env):
     work = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     schedule = [0.0] * LEAD_CYCLES + list(skews)
     data = work / f"{name}.txt"
-    trim_sources = "\n".join(f"vt{bit} T{bit} 0 {{vdd*{(trim >> bit) & 1}}}" for bit in range(4))
-    deck = DECK.format(trim=trim, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                       first=FIRST_EDGE, edge=SOURCE_EDGE, high=PERIOD / 2 - SOURCE_EDGE,
-                       period=PERIOD, div_pwl=div_pwl(schedule, vdd), trim_sources=trim_sources,
-                       stop=FIRST_EDGE + len(schedule) * PERIOD, data=data)
     path = work / f"{name}.sp"
-    path.write_text(deck)
+    path.write_text(deck_text(trim, schedule, env, data))
     data.unlink(missing_ok=True)
     ngspice.run(path)
     if not data.exists():

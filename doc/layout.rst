@@ -228,7 +228,15 @@ the product.
 The ring deck's enables
 -----------------------
 
-With its 265 enable ports tied to the supply node itself, the ring deck ran
+With its 265 enable ports tied to the supply node vdd, the ring deck ran
 the schematic at 905 MHz at typical instead of 1916 MHz with the enables on
-a source of their own, in ngspice; the cause was not found. The deck drives
-the enables from their own source.
+a source of their own. ngspice 45 puts braces around a parameter's name that
+stands past the 99th node of a subcircuit call, and signoff's header defines
+vdd as a parameter. From the 100th node on (CEN85 to CEN254) the enables
+were therefore a separate, floating node named {vdd}, and 170 matrix cells
+stayed tri-stated. The deck's uic start hides that node, while a plain start
+reports a singular matrix at {vdd} (Tool notes for AARIC, ngspice).
+
+The deck drives the enables from their own source. ``tests/test_deck_nodes.py``
+checks every deck that the project keeps or writes for a node past the 99th
+of a call that is named like a parameter of signoff's header or of the deck.
