@@ -11,6 +11,17 @@ create_clock -name ref -period $ref_period [get_ports ref_clk]
 create_clock -name ck4 -period $ck4_period [get_ports ck4]
 create_clock -name div -period $div_period [get_ports div]
 
+# REFERENCE DUTY
+# Nothing specifies the reference's duty cycle. We time it for 40 to 60%, the
+# range that an SoC's clock source and pad buffers usually hold, so its falling
+# edge may lie 2 ns either side of mid-period. The half-period paths (EARLY into
+# early_held, and early_held into the integral path) lose that much of their
+# setup and hold.
+set ref_duty_min 0.40
+set ref_edge_shift [expr {(0.5 - $ref_duty_min) * $ref_period}]
+set_clock_uncertainty -rise_from [get_clocks ref] -fall_to [get_clocks ref] $ref_edge_shift
+set_clock_uncertainty -fall_from [get_clocks ref] -rise_to [get_clocks ref] $ref_edge_shift
+
 # DERATE
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95
@@ -51,3 +62,16 @@ set_output_delay [expr 0.2 * $ck4_period] -clock ck4 $ring_outputs
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.02 [all_outputs]
+
+# ENABLE LOADS
+# Each enable drives one matrix or fine cell of dco_core and the route to it.
+# The drawn load is that of the worst enable of the core as extracted by
+# signoff run signoff/dco_core.toml on 2026-12-26 (layout of 94776e8), CEN14
+# with 10.2 fF of wiring on its net and 16.7 fF of gate charge over a full
+# swing at tt_027C_1v80. The route is taken as 400 um of metal1 at the flow's
+# capacitance per micron (setRC.tcl), up to 211 um along the core's enable
+# tracks and the rest between the logic's ports and the core.
+set enable_drawn_load 0.027
+set enable_route_um 400
+set metal1_pf_per_um 1.72375e-4
+set_load [expr {$enable_drawn_load + $enable_route_um * $metal1_pf_per_um}] $ring_outputs
