@@ -1,7 +1,5 @@
 import os
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -198,9 +196,7 @@ def simulate(env, code, index):
     deck = write_deck(folder / f"buffer_{index}.sp", env["header"], env["netlist"], float(env["vdd"]), code)
     output = deck.with_suffix(".txt")
     output.unlink(missing_ok=True)
-    started = time.monotonic()
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    seconds = time.monotonic() - started
+    run, seconds = ngspice.batch(deck, cwd=folder, capture_output=True, text=True)
     deck.with_suffix(".log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not output.exists():
         raise BenchFailed(f"ngspice failed on {deck.name} (exit {run.returncode}); see {deck.with_suffix('.log').name}")

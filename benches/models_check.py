@@ -173,8 +173,7 @@ def simulate(trim, env, settings):
     data.unlink(missing_ok=True)
     log = work / f"{name}.log"
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=work, stdout=out,
-                                stderr=subprocess.STDOUT)
+        result, _ = ngspice.batch(path.name, cwd=work, stdout=out, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not data.exists():
         raise RuntimeError(f"ngspice failed on {path}, see {log}")
     return read_wrdata(data, columns=[f"v({n})" for n in names])
