@@ -12,14 +12,15 @@ RATIOS = (10, 15)           # the ends of the output range, 500 and 750 MHz
 JITTER_NDIV = 15            # the budget is stated at 750 MHz
 JITTER_PROCESS = "tt"       # and at the typical corner alone, so the other corners skip its 2 to 4 CPU-minutes
 JITTER_PLOT = "phase_noise.png"
-# The bench runs up to seven decks side by side, at a lower priority than the
-# benches that run theirs one after another. In the rows it takes the cores
-# that they leave, and after them, under a planted fault, it has the machine's
-# idle cores to itself: at typical it took 4.5 minutes of wall time for 12.2
-# CPU-minutes (signoff sim, 2026-12-25), which one deck at a time would spread
-# over 12 minutes or more.
+# The bench runs its decks side by side, at a lower priority than the
+# benches that run theirs one after another. Its whole-ring decks (the DCO
+# sweeps and the jitter's ring runs) take the process's one whole-ring slot in
+# turn. The cells' decks run two at a time and the dividers' one at a time
+# beside them, because the pump deck alone holds 0.76 GB and the three model
+# runs start with the loop's four (the CI time note, memory bound). The
+# behavioural runs, 0.06 GB each, go side by side.
 NICENESS = 10
-CELL_WORKERS = 3
+CELL_WORKERS = 2
 
 
 def log(text):
@@ -32,7 +33,7 @@ def fits(corner, pool, after_dco):
     after_dco is called with the DCO's fits as soon as they are made, beside the cells' fits.
     """
     targets = [ndiv * loop.FREF for ndiv in RATIOS]
-    sweeping = pool.submit(loop.fit_dco_rows, corner, corner.folder / "dco", targets, side_by_side=True)
+    sweeping = pool.submit(loop.fit_dco_rows, corner, corner.folder / "dco", targets)
 
     # The PFD model is fitted at the trim of each ratio's band, which the
     # table gives once the DCO is swept; the cells' other decks start at once.
