@@ -9,6 +9,237 @@ before it, what each changed and what was tried and not kept. Each run named
 here is a clean clone of the named commit, run with ``/usr/bin/time -v`` over
 ``.ci/run`` on 8 cores of the same kind of machine.
 
+Memory bound
+------------
+
+CI must also keep its used memory, MemTotal less MemAvailable in
+``/proc/meminfo``, under 16 GB of the machine's 24. In the review's clean
+clone of 94776e8 it peaked at 22.0 GB, when the three model runs each ran up
+to seven decks side by side beside the four loop runs and the dco run
+(design review, finding 32), and a deck that holds the drawn core is larger
+than one that holds its schematic. ``.ci/run`` samples used memory and the
+number of ngspice processes every 5 s through the whole run, and prints the
+peak, with its time, whatever the exit. Memory here is in the kB that
+``/proc`` and ``/usr/bin/time`` report, over 10^6, as in the runs below.
+
+We bound the decks that hold the ring core by count:
+
+- Every deck that instantiates ``dco_core`` or ``aaric_pll`` runs in one of
+  four whole-ring slots that every bench process of the machine shares.
+  ``aaric/ngspice.py`` reads the deck's instances and, for such a deck, takes
+  an exclusive ``flock`` on one of ``slot0`` to ``slot3`` in
+  ``/tmp/aaric-ring-slots`` before it starts ngspice.
+- ngspice inherits the slot's descriptor, so the slot stays taken until
+  ngspice exits, even when its bench is killed first, and the kernel frees it
+  then.
+- A process holds one slot at most. Its other threads wait for that slot,
+  never for a second one, so no process waits while it holds a slot and the
+  slots cannot deadlock. The model bench's DCO sweeps and jitter ring runs
+  therefore go one after another.
+- Waiters queue on one more lock, and the first of them tries the slots once
+  a second. A deck that waited a second or more prints its wait, which its
+  own time leaves out.
+- Smaller decks take no slot. The model bench fits its cells two decks at a
+  time (three before) and its dividers one at a time beside them.
+- The buffer bench and the models check start ngspice through the same path.
+  The plain decks that signoff runs for ``signoff/aaric.toml`` hold no ring,
+  which a test checks. The ring bench of ``signoff/dco_core.toml`` runs its
+  three corners side by side after the rows, outside the slots, at about
+  5.7 GB.
+
+The decks were measured on 2026-12-26 on a copy of 94776e8 with
+``dco_core`` listed with its layout in ``signoff/aaric.toml`` for the benches
+that hold the ring and the DCO priors' Tmax 1.3 times slower, as in the drawn
+core note (the code sweep on the extracted core), and the present
+``aaric/ngspice.py``. None of it is committed. The bench runs used
+``signoff sim signoff/aaric.toml BENCH --corner tt_027C_1v80`` on 2 cores
+under ``/usr/bin/time -v``, with each ngspice process's VmHWM sampled every
+2 s. The whole-PLL decks were the loop bench's closed-loop deck at typical and
+N = 15, written by its own functions, cut to 5 ns and run by hand with
+``ngspice -b`` on one thread. The smaller decks of the plain benches were
+measured the same way on the schematic, which they do not hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Memory (GB)
+     - Run
+   * - whole PLL, extracted core
+     - 2.07
+     - closed-loop deck to 5 ns, 27.6 s
+   * - whole PLL, schematic core
+     - 1.57
+     - the same deck, 21.4 s
+   * - buffer behind the extracted core
+     - 1.94
+     - ``buffer``, 22 decks
+   * - code sweep or jitter ring, extracted core
+     - 1.83
+     - ``dco`` (4 decks) and ``model`` (6 decks)
+   * - pump slices of the cell fit, models check
+     - 0.76
+     - ``model``, ``models_check``
+   * - flop search
+     - 0.53
+     - ``model``
+   * - divider and vmid decks
+     - 0.88
+     - ``divider``, ``vmid``
+   * - divider fit, near-zero pump slice
+     - 0.24, 0.18
+     - ``model``
+   * - prescaler, offset decks
+     - 0.35, 0.23
+     - ``prescaler``, ``offset``
+   * - behavioural model runs
+     - 0.04 to 0.06
+     - ``model``
+   * - a bench's Python process, signoff
+     - 0.10, 0.14
+     - ``ps`` during ``model``
+
+With every slot holding a whole-PLL deck of 2.07 GB, the worst case in the
+rows is at their start. Signoff then runs the four loop runs, the three model
+runs and the dco run at typical, the model runs fit their pump and flop with
+a divider beside them (1.53 GB each), and the loop runs that wait for a slot
+hold no deck. With 0.94 GB for the bench processes and signoff and 0.5 GB
+for the system, that is 8.3 + 4.6 + 1.4 = 14.3 GB. Later in the rows four runs
+outside the slots hold 0.88 GB at most, and a model run 0.3 GB beside its
+own slot, 14.1 GB at worst. Five slots would reach 16.4 GB. On the schematic
+the same count gives 12.3 GB at worst.
+
+The slots cost wall time, not CPU time, because a deck that waits holds no
+core. We estimated it with a list schedule of the rows and faults in
+signoff's order, eight runs at a time, each run cut into its whole-ring decks
+and the rest, the slots taken first come first served, over 200 orders of
+the first eight runs' first requests (by hand, 2026-12-26). On the schematic
+it gives 42.6 minutes without slots, as the run of d929f1e measured 42.0, and
+about 56 minutes (55.6 to 57.6) with four. The longest runs under the slots
+are in the table below.
+
+A burst of six whole-PLL decks of the extracted core, started at once through
+``aaric.ngspice.run`` on 2 cores (2026-12-26), ran four at a time: the first
+four took 67 to 70 s, and the last two waited 67 and 68 s and ran in 29 s.
+
+The loop on the extracted core
+------------------------------
+
+Once the loop's benches hold the extracted core, we expect CI to take about
+454 CPU-minutes, 1.7 times the 270.6 of the run of d929f1e, with about 2 for
+the build, the unit tests and ``make timing``. On 8 cores the
+schedule above gives about 112 minutes (108 to 116), inside the 120 minutes
+after which a landing is refused but well over the 45 that CI must keep.
+Without the slots it would give 73 minutes and pass 16 GB. On 2 cores CI
+would take at least 227 minutes, nearly twice the 120, so the move cannot
+land on such a machine as it stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes, d929f1e
+     - CPU-minutes, extracted core
+     - Longest run (min), d929f1e
+     - Longest run under the slots (min, estimated), schematic / extracted
+     - Time-out (min)
+   * - loop
+     - 4
+     - 113.1
+     - 190.8, scaled
+     - 33.1
+     - 44.7 / 72.1
+     - 150
+   * - dco
+     - 3
+     - 36.0
+     - 86.7, measured
+     - 15.5
+     - 37.0 / 80.5
+     - 165
+   * - buffer
+     - 11
+     - 21.1
+     - 61.1, measured
+     - 3.4
+     - 21.5 / 20.1
+     - 45
+   * - model
+     - 3
+     - 44.3
+     - 51, measured
+     - 15.1
+     - 32.7 / 62.9
+     - 130
+   * - dco_sizing
+     - 1
+     - 3.6
+     - 3.6, its own bare core
+     - 3.6
+     - 3.6 / 4.6
+     - 30
+   * - divider, models_check, logic, vmid, prescaler, offset
+     - 12
+     - 28.2
+     - 28.2, no ring
+     - 5.7
+     - 5.7 / 5.7
+     - 30
+   * - faults: pump (1 model run), logic, divider (3 runs)
+     - 5
+     - 19.1
+     - 26.9, the pump's measured
+     - 4.8
+     - 7.2 / 15.2
+     - as their benches
+   * - ring (``dco_core``), with its DRC, LVS, extraction and fault
+     - 3
+     - 3.2
+     - 3.2, already extracted
+     - 1.0
+     -
+     - 20
+   * - whole ``.ci/run`` on 8 cores
+     -
+     - 270.6
+     - about 454
+     - 42.0
+     - 56 / 112
+     -
+
+The extracted core's figures come from these runs:
+
+- ``loop``: the bench at typical and N = 15 took 2909 s of CPU on the
+  extracted core against 1724 s on the schematic (the drawn core note, the
+  code sweep on the extracted core), and the other three runs are scaled by
+  the same 1.69.
+- ``dco``: 2179, 1684 and 1337 s at ss_125C_1v71, typical and ff_n40C_1v89
+  (the same note, 2026-12-25). Run again at typical on 2026-12-26 it took
+  26.5 minutes and 1572 s of CPU, with the same figures.
+- ``model``: ``make trims`` took 50.9 CPU-minutes of user time at the three
+  corners (the same note). At typical on 2026-12-26 it took 15.6 minutes and
+  1263 s of CPU on 2 cores with the slots, and met every model row as there.
+- ``buffer``: the 11 runs took 61.1 CPU-minutes and 1.94 GB a deck
+  (2026-12-26). Each ran two decks, because the slower priors first picked a
+  code at 802 MHz; with priors fitted to the extracted core most runs would
+  need one, about 31 CPU-minutes.
+- ``dco_sizing`` simulates its own copy of the schematic core without wire
+  estimates, and the other benches hold no ring.
+
+Each time-out in ``signoff/aaric.toml`` is at least twice the worst longest
+run in the schedule, on the extracted core, so the move does not need new
+ones. The slots stretch the longest runs of ``dco``, ``model`` and
+``buffer`` most, since their whole-ring decks wait behind the loop's
+transistor runs, which hold all four slots for 31 to 41 minutes on the
+extracted core.
+
+For the move to land on 2 cores, CI must come down to about 230
+CPU-minutes. The largest parts on the extracted core are the loop's four
+transistor runs (about 145 CPU-minutes), the dco sweeps at three corners
+(87), the buffer's eleven runs (31 to 61) and the model's sweeps and jitter
+runs.
+
 Run of d929f1e
 --------------
 
