@@ -40,12 +40,16 @@ We bound the decks that hold the ring core by count:
   a second. A deck that waited a second or more prints its wait, which its
   own time leaves out.
 - Smaller decks take no slot. The model bench fits its cells two decks at a
-  time (three before) and its dividers one at a time beside them.
+  time (three before) and its dividers one at a time beside them. So run at
+  typical on the schematic (``signoff sim``, 2026-12-26, 2 cores), it took
+  8.5 minutes and 860 s of CPU, held at most 2.86 GB of decks at once, and
+  read 2.863 MHz at N = 10 as in the review's clean clone (design review,
+  finding 35).
 - The buffer bench and the models check start ngspice through the same path.
   The plain decks that signoff runs for ``signoff/aaric.toml`` hold no ring,
   which a test checks. The ring bench of ``signoff/dco_core.toml`` runs its
-  three corners side by side after the rows, outside the slots, at about
-  5.7 GB.
+  three corners side by side after the rows, outside the slots, three decks
+  of about 1.9 GB.
 
 The decks were measured on 2026-12-26 on a copy of 94776e8 with
 ``dco_core`` listed with its layout in ``signoff/aaric.toml`` for the benches
@@ -56,8 +60,8 @@ core note (the code sweep on the extracted core), and the present
 under ``/usr/bin/time -v``, with each ngspice process's VmHWM sampled every
 2 s. The whole-PLL decks were the loop bench's closed-loop deck at typical and
 N = 15, written by its own functions, cut to 5 ns and run by hand with
-``ngspice -b`` on one thread. The smaller decks of the plain benches were
-measured the same way on the schematic, which they do not hold.
+``ngspice -b`` on one thread. The plain benches, which hold no ring, were
+measured the same way on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -103,8 +107,8 @@ With every slot holding a whole-PLL deck of 2.07 GB, the worst case in the
 rows is at their start. Signoff then runs the four loop runs, the three model
 runs and the dco run at typical, the model runs fit their pump and flop with
 a divider beside them (1.53 GB each), and the loop runs that wait for a slot
-hold no deck. With 0.94 GB for the bench processes and signoff and 0.5 GB
-for the system, that is 8.3 + 4.6 + 1.4 = 14.3 GB. Later in the rows four runs
+hold no deck. With 0.94 GB for the bench processes and signoff and an
+estimated 0.5 GB for the system, that is 8.3 + 4.6 + 1.4 = 14.3 GB. Later in the rows four runs
 outside the slots hold 0.88 GB at most, and a model run 0.3 GB beside its
 own slot, 14.1 GB at worst. Five slots would reach 16.4 GB. On the schematic
 the same count gives 12.3 GB at worst.
@@ -115,12 +119,15 @@ signoff's order, eight runs at a time, each run cut into its whole-ring decks
 and the rest, the slots taken first come first served, over 200 orders of
 the first eight runs' first requests (by hand, 2026-12-26). On the schematic
 it gives 42.6 minutes without slots, as the run of d929f1e measured 42.0, and
-about 56 minutes (55.6 to 57.6) with four. The longest runs under the slots
-are in the table below.
+about 56 minutes (55.6 to 57.6) with four, which puts the present tree over
+the 45 minutes. Five slots would give about 50 minutes there, but not the
+memory bound on the extracted core. The longest runs under the slots are in
+the table below.
 
 A burst of six whole-PLL decks of the extracted core, started at once through
-``aaric.ngspice.run`` on 2 cores (2026-12-26), ran four at a time: the first
-four took 67 to 70 s, and the last two waited 67 and 68 s and ran in 29 s.
+``aaric.ngspice.run`` on 2 cores by a script outside the project
+(2026-12-26), ran four at a time. The first four took 67 to 70 s, and the
+last two waited 67 and 68 s before they ran in 29 s.
 
 The loop on the extracted core
 ------------------------------
@@ -180,7 +187,7 @@ land on such a machine as it stands.
      - 3.6 / 4.6
      - 30
    * - divider, models_check, logic, vmid, prescaler, offset
-     - 12
+     - 14
      - 28.2
      - 28.2, no ring
      - 5.7
@@ -219,17 +226,18 @@ The extracted core's figures come from these runs:
   26.5 minutes and 1572 s of CPU, with the same figures.
 - ``model``: ``make trims`` took 50.9 CPU-minutes of user time at the three
   corners (the same note). At typical on 2026-12-26 it took 15.6 minutes and
-  1263 s of CPU on 2 cores with the slots, and met every model row as there.
+  1263 s of CPU on 2 cores with the slots, with the note's figures at
+  typical.
 - ``buffer``: the 11 runs took 61.1 CPU-minutes and 1.94 GB a deck
   (2026-12-26). Each ran two decks, because the slower priors first picked a
-  code at 802 MHz; with priors fitted to the extracted core most runs would
+  code at 802 MHz. With priors fitted to the extracted core most runs would
   need one, about 31 CPU-minutes.
 - ``dco_sizing`` simulates its own copy of the schematic core without wire
   estimates, and the other benches hold no ring.
 
-Each time-out in ``signoff/aaric.toml`` is at least twice the worst longest
-run in the schedule, on the extracted core, so the move does not need new
-ones. The slots stretch the longest runs of ``dco``, ``model`` and
+Each time-out in ``signoff/aaric.toml`` is at least twice the worst of its
+bench's longest runs in the schedule, on the extracted core and on the
+schematic, so the move does not need new ones. The slots stretch the longest runs of ``dco``, ``model`` and
 ``buffer`` most, since their whole-ring decks wait behind the loop's
 transistor runs, which hold all four slots for 31 to 41 minutes on the
 extracted core.
