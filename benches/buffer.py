@@ -196,6 +196,9 @@ def simulate(env, code, index):
     deck = write_deck(folder / f"buffer_{index}.sp", env["header"], env["netlist"], float(env["vdd"]), code)
     output = deck.with_suffix(".txt")
     output.unlink(missing_ok=True)
+    # The kit's models read differently without signoff's start-up settings,
+    # which ngspice takes from the run folder.
+    (folder / ".spiceinit").write_text(ngspice.START_FILE)
     run, seconds = ngspice.batch(deck, cwd=folder, capture_output=True, text=True)
     deck.with_suffix(".log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not output.exists():
