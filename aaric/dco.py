@@ -27,6 +27,14 @@ VP_OHMS = 3e3
 VP_FARADS = 0.5e-12
 VP_SETTLE = 8e-9
 
+# Time-step control of the decks whose ring frequencies are compared: the code
+# sweeps that fit the loop's DCO and the dco bench's, and the loop's transistor
+# decks. Each runs trap at STEPS a cycle of the frequency at which it is
+# compared, and at trtol 7, ngspice's default, which a deck that holds an
+# XSPICE device keeps only through xtrtol.
+STEPS = 50
+TRTOL = 7
+
 
 # CODES
 
@@ -394,7 +402,7 @@ def deck_head(title, header, netlist, core=CORE):
         f".include {netlist}",
         *core_lines(netlist, core),
         "* KLU gives the same edges to a tenth of a picosecond, a quarter sooner.",
-        ".option method=trap klu",
+        f".option method=trap klu trtol={TRTOL}",
         "",
     ]
 
@@ -484,6 +492,16 @@ def step_for(segments, steps_per_cycle=100, cap_hz=850e6):
     return 1.0 / (steps_per_cycle * min(cap_hz, max(s.expected for s in segments)))
 
 
+def compared_step(frequency, steps_per_cycle=STEPS):
+    """Time step of a deck compared at frequency (Hz): steps_per_cycle a cycle of it."""
+    frequency, steps_per_cycle = float(frequency), float(steps_per_cycle)
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"{frequency} Hz is not a frequency to step at")
+    if not (math.isfinite(steps_per_cycle) and steps_per_cycle >= 1):
+        raise ValueError(f"{steps_per_cycle} steps a cycle")
+    return 1.0 / (steps_per_cycle * frequency)
+
+
 def split(codes, guess, runs, skip=0.5, cycles=2):
     """Codes in runs groups of neighbouring expected frequency, with the
     longest run (in simulated time) as short as the grouping allows."""
@@ -514,7 +532,7 @@ def split(codes, guess, runs, skip=0.5, cycles=2):
 
 
 def sweep(header, netlist, folder, vdd, codes, guess=None, skip=0.5, cycles=2, core=CORE, steps_per_cycle=100,
-          runs=1):
+          runs=1, compared_at=None):
     """Frequency and power of dco_core at each code.
 
     With runs = 1 the codes are simulated in the order given, in one
@@ -525,8 +543,9 @@ def sweep(header, netlist, folder, vdd, codes, guess=None, skip=0.5, cycles=2, c
 
     guess maps a Code to an expected frequency in Hz and sets the dwell and the
     time step. The default is the slow-corner prior, which gives long dwells
-    and fewer steps a cycle at faster corners. Raises RuntimeError when ngspice
-    fails and ValueError when a code shows too few cycles.
+    and fewer steps a cycle at faster corners. With compared_at (Hz) the step
+    is steps_per_cycle a cycle of that frequency instead. Raises RuntimeError
+    when ngspice fails and ValueError when a code shows too few cycles.
     """
     if not codes:
         raise ValueError("no codes to sweep")
@@ -537,7 +556,10 @@ def sweep(header, netlist, folder, vdd, codes, guess=None, skip=0.5, cycles=2, c
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     groups = [codes] if runs == 1 else split(codes, guess, runs, skip, cycles)
-    step = step_for(schedule(codes, guess, skip, cycles), steps_per_cycle)
+    if compared_at is None:
+        step = step_for(schedule(codes, guess, skip, cycles), steps_per_cycle)
+    else:
+        step = compared_step(compared_at, steps_per_cycle)
 
     def one(index, group):
         segments = schedule(group, guess, skip, cycles)

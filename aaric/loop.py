@@ -61,10 +61,10 @@ ROW_CODES = (0, 5, 10)              # fine codes measured, none, one and two a s
 # holds 1.34 GB, so the sweeps of a fit run one after another, except in the
 # model bench, which runs the two side by side (benches/model.py).
 COARSE_SPLIT = 600e6
-# Steps a DCO cycle in the fit's sweeps. The transistor runs use the same, and
-# the open-loop run measures the row's offset in place at that step, so the fit
-# needs the shape of the row, not its absolute frequency to a tenth of a percent.
-FIT_STEPS = 50
+# The row sweeps are stepped as the transistor runs are, at dco.STEPS a cycle
+# of the target and trtol 7, because the open-loop run measures the row's
+# offset in place against them. The coarse sweeps only place the row.
+FIT_STEPS = dco.STEPS
 
 
 def fit_dco(env, folder, target):
@@ -134,7 +134,7 @@ def _fit_row_at(env, folder, target, local, table, coarse_fit, seconds):
         row_codes += [dco.Code(coarse, 0, -0.1), dco.Code(coarse, 0, 0.1)]
         second = dco.sweep(env.header, env.netlist, folder / f"row{attempt}", env.vdd, row_codes,
                            guess=lambda code: model.frequency(code.coarse, code.fine), cycles=ROW_CYCLES,
-                           steps_per_cycle=FIT_STEPS)
+                           steps_per_cycle=FIT_STEPS, compared_at=target)
         seconds += second.seconds
         measured = dict(zip(second.codes, second.frequency))
         row = np.array([measured[dco.Code(coarse, j)] for j in ROW_CODES])
@@ -353,7 +353,7 @@ def _pll(vdd, pump, trim, ndiv, divider_model=False):
     return lines, prefix
 
 
-def write_deck(path, env, body, stop, step, probes, vcd=None, osdi=None, stop_when=None):
+def write_deck(path, env, body, stop, step, probes, vcd=None, osdi=None, stop_when=None, trtol=None):
     lines = [
         f"AARIC loop, N = {env.ndiv}",
         f".include {env.header}",
@@ -374,6 +374,9 @@ def write_deck(path, env, body, stop, step, probes, vcd=None, osdi=None, stop_wh
         "option method=trap klu",
         f"save {' '.join(probes)}",
         *([f"stop when {stop_when}"] if stop_when else []),
+        # ngspice holds a deck with XSPICE devices at trtol 1 unless xtrtol
+        # says otherwise, and the transistor decks must run as the code sweeps do.
+        *([f"set xtrtol={trtol}"] if trtol else []),
         f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -665,10 +668,10 @@ def open_loop(env, coarse, whole, folder, stop=OPEN_STOP, settle_time=5e-9, meas
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     plusargs = {"coarse": coarse, "fine": f"{whole:.6f}", "gear": 1, "ndiv": env.ndiv, "hold": 1} | table_trim(coarse)
-    step = 1 / (env.ndiv * FREF * 50)
+    step = dco.compared_step(env.ndiv * FREF)
     body, prefix = _pll_body(env, plusargs, REF_EDGE, folder, False, divider_model=divider_model)
     deck = write_deck(folder / "open_loop.sp", env, body, stop, step,
-                      ["v(div)", "v(clk_out)", f"v({prefix}xdetector.refi)"])
+                      ["v(div)", "v(clk_out)", f"v({prefix}xdetector.refi)"], trtol=dco.TRTOL)
     wave, seconds = simulate(deck)
     t = wave["time"]
     refi = measure.crossings(t, wave[f"v({prefix}xdetector.refi)"], env.vdd / 2)
@@ -707,12 +710,12 @@ def closed_loop(env, coarse, word, folder, ref_delay, cycles, pfd_state, divider
     plusargs = {"coarse": coarse, "fine": f"{word:.6f}", "gear": 1, "ndiv": env.ndiv} | table_trim(coarse)
     if start is not None:
         plusargs["start"] = int(start)
-    step = 1 / (env.ndiv * FREF * 50)
+    step = dco.compared_step(env.ndiv * FREF)
     stop = ref_delay + cycles / FREF
     body, prefix = _pll_body(env, plusargs, ref_delay, folder, True, pfd_state, divider_model)
     probes = ["v(ref)", f"v({prefix}xdetector.refi)", "v(div)", "v(clk_out)", "v(vp)", "v(vmid)", "i(vdd_pll)",
               "v(cp_en)"] + [f"v(cp_trim{bit})" for bit in range(4)]
-    deck = write_deck(folder / "closed_loop.sp", env, body, stop, step, probes)
+    deck = write_deck(folder / "closed_loop.sp", env, body, stop, step, probes, trtol=dco.TRTOL)
     wave, seconds = simulate(deck)
     wave["refi"] = wave.pop(f"v({prefix}xdetector.refi)")
     t, level = wave["time"], env.vdd / 2

@@ -30,11 +30,13 @@ def environment():
 # kit's models loaded, and four a corner beside the buffer bench's samples
 # ran the machine's 23 GB out.
 RUNS = 2
-# Time steps a DCO cycle, as in the loop's transistor runs. Against 100, at
-# typical on 15 codes (by hand, 2026-12-23), 50 read every frequency 0.2 to
-# 0.3% lower (every cell on 0.85% lower), coarse steps within 0.3 MHz, the
-# fine span within 0.1 MHz and Kdp 1% lower, in 132 s of ngspice against 247.
-STEPS = 50
+# Time steps a cycle of 750 MHz, where the logic's band and the loop at N = 15
+# read the ring, as in the loop's transistor runs. Against 100, at typical on
+# 15 codes (by hand, 2026-12-23), 50 read every frequency 0.2 to 0.3% lower
+# (every cell on 0.85% lower), coarse steps within 0.3 MHz, the fine span
+# within 0.1 MHz and Kdp 1% lower, in 132 s of ngspice against 247.
+STEPS = dco.STEPS
+COMPARED_AT = 750e6
 
 
 def log_table(codes, table, power):
@@ -51,7 +53,7 @@ def code_sweep(env):
     # First sweep and band plan
     try:
         first = dco.sweep(env["header"], env["netlist"], Path(env["dir"]) / "first", vdd, dco.first_codes(),
-                          guess=prior.frequency, runs=RUNS, steps_per_cycle=STEPS)
+                          guess=prior.frequency, runs=RUNS, steps_per_cycle=STEPS, compared_at=COMPARED_AT)
     except (ValueError, RuntimeError) as error:
         sys.exit(f"first sweep failed: {error}")
     log(f"first sweep: {time.monotonic() - started:.1f} s ({first.seconds:.1f} s in ngspice over "
@@ -76,7 +78,7 @@ def code_sweep(env):
              if code not in table or code.coarse in window or code.coarse == dco.COARSE_CELLS]
     swept = time.monotonic()
     result = dco.sweep(env["header"], env["netlist"], env["dir"], vdd, again, guess=curve.frequency, runs=RUNS,
-                       steps_per_cycle=STEPS)
+                       steps_per_cycle=STEPS, compared_at=COMPARED_AT)
     log(f"run time: {time.monotonic() - swept:.1f} s ({result.seconds:.1f} s in ngspice over "
         f"{len(result.decks)} runs side by side), {time.monotonic() - started:.1f} s with the first sweep")
 

@@ -174,6 +174,33 @@ def test_analyse_with_too_few_cycles_raises():
         dco.analyse(data, [Segment(Code(0), 1e9, 0.0, 0.0, 6e-9)], vdd)
 
 
+# TIME STEP
+
+def test_compared_step_is_a_fraction_of_the_compared_period():
+    assert dco.compared_step(750e6) == pytest.approx(1 / 37.5e9, rel=1e-12)
+    assert dco.compared_step(500e6) == pytest.approx(40e-12, rel=1e-12)
+    assert dco.compared_step(750e6, 100) == pytest.approx(0.5 * dco.compared_step(750e6), rel=1e-12)
+
+
+@pytest.mark.parametrize("frequency, steps", [(0.0, 50), (-750e6, 50), (math.nan, 50), (math.inf, 50),
+                                              (750e6, 0), (750e6, math.nan), ("fast", 50)])
+def test_compared_step_rejects_bad_input(frequency, steps):
+    with pytest.raises(ValueError):
+        dco.compared_step(frequency, steps)
+
+
+def test_sweep_deck_holds_the_step_and_trtol(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no dco_core here\n")
+    segments = [Segment(Code(81), 760e6, 0.0, 2e-9, 6e-9), Segment(Code(81, 10), 770e6, 6e-9, 8e-9, 12e-9)]
+    step = dco.compared_step(750e6)
+    deck = dco.write_deck(tmp_path / "sweep.sp", "header.spice", netlist, 1.8, segments, step=step)
+    lines = deck.read_text().splitlines()
+    assert ".option method=trap klu trtol=7" in lines
+    assert f".tran {step:.4g} 1.2e-08 0 {step:.4g}" in lines
+    assert not any("xtrtol" in line for line in lines)
+
+
 # SPLIT INTO RUNS
 
 def test_split_keeps_every_code_once_in_frequency_order():

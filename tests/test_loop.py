@@ -205,3 +205,30 @@ def test_reference_delay_from_carried_edges():
     lead = loop.STEP + loop.EARLY_PULSE + 100e-12 + 4 / loop.FREF
     assert delay >= loop.FIRST_REF
     assert np.min(np.abs(run.divided(200e-9) - (delay + lead))) < 1e-15
+
+
+# DECK CONTROL
+
+def loop_environment(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no dco_core here\n")
+    return loop.Environment("header.spice", str(netlist), tmp_path, VDD, 27.0, "tt", 15)
+
+
+def control_block(deck):
+    lines = deck.read_text().splitlines()
+    return lines[lines.index(".control") + 1:lines.index(".endc")]
+
+
+def test_transistor_deck_sets_xtrtol_before_its_transient(tmp_path):
+    env = loop_environment(tmp_path)
+    deck = loop.write_deck(tmp_path / "open_loop.sp", env, ["* BODY"], 45e-9, 2.667e-11, ["v(div)"], trtol=7)
+    control = control_block(deck)
+    assert "set xtrtol=7" in control
+    assert control.index("set xtrtol=7") < next(k for k, line in enumerate(control) if line.startswith("tran "))
+
+
+def test_deck_without_trtol_leaves_ngspice_its_own(tmp_path):
+    env = loop_environment(tmp_path)
+    deck = loop.write_deck(tmp_path / "settle.sp", env, ["* BODY"], 2.5e-6, 8e-11, ["v(div)"])
+    assert not any("trtol=" in line for line in deck.read_text().splitlines())
