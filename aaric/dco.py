@@ -28,10 +28,9 @@ VP_FARADS = 0.5e-12
 VP_SETTLE = 8e-9
 
 # Time-step control of the decks whose ring frequencies are compared: the code
-# sweeps that fit the loop's DCO and the dco bench's, and the loop's transistor
-# decks. Each runs trap at STEPS a cycle of the frequency at which it is
-# compared, and at trtol 7, ngspice's default, which a deck that holds an
-# XSPICE device keeps only through xtrtol.
+# sweeps and the loop's transistor decks run trap at STEPS a cycle and at
+# trtol 7. That is ngspice's default, at which the sweeps run, but a deck that
+# holds an XSPICE device keeps it only through xtrtol.
 STEPS = 50
 TRTOL = 7
 
@@ -343,6 +342,7 @@ class Sweep:
     power: np.ndarray      # W, from VDD of dco_core
     seconds: float         # ngspice wall time, summed over the runs
     decks: list
+    step: float = math.nan  # s, the time step of every run
 
 
 def schedule(codes, guess, skip=0.5, cycles=2, margin=0.85):
@@ -402,7 +402,7 @@ def deck_head(title, header, netlist, core=CORE):
         f".include {netlist}",
         *core_lines(netlist, core),
         "* KLU gives the same edges to a tenth of a picosecond, a quarter sooner.",
-        f".option method=trap klu trtol={TRTOL}",
+        ".option method=trap klu",
         "",
     ]
 
@@ -581,4 +581,5 @@ def sweep(header, netlist, folder, vdd, codes, guess=None, skip=0.5, cycles=2, c
                  np.array([measured[code][0] for code in codes]),
                  np.array([measured[code][1] for code in codes]),
                  sum(seconds for _, seconds, _ in results),
-                 [deck for deck, _, _ in results])
+                 [deck for deck, _, _ in results],
+                 step)

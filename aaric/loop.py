@@ -61,9 +61,9 @@ ROW_CODES = (0, 5, 10)              # fine codes measured, none, one and two a s
 # holds 1.34 GB, so the sweeps of a fit run one after another, except in the
 # model bench, which runs the two side by side (benches/model.py).
 COARSE_SPLIT = 600e6
-# The row sweeps are stepped as the transistor runs are, at dco.STEPS a cycle
-# of the target and trtol 7, because the open-loop run measures the row's
-# offset in place against them. The coarse sweeps only place the row.
+# Steps a DCO cycle in the fit's sweeps, at the fastest code of each. The
+# transistor decks take the row sweep's own time step and trtol, because the
+# open-loop run measures the row's offset in place against it.
 FIT_STEPS = dco.STEPS
 
 
@@ -134,7 +134,7 @@ def _fit_row_at(env, folder, target, local, table, coarse_fit, seconds):
         row_codes += [dco.Code(coarse, 0, -0.1), dco.Code(coarse, 0, 0.1)]
         second = dco.sweep(env.header, env.netlist, folder / f"row{attempt}", env.vdd, row_codes,
                            guess=lambda code: model.frequency(code.coarse, code.fine), cycles=ROW_CYCLES,
-                           steps_per_cycle=FIT_STEPS, compared_at=target)
+                           steps_per_cycle=FIT_STEPS)
         seconds += second.seconds
         measured = dict(zip(second.codes, second.frequency))
         row = np.array([measured[dco.Code(coarse, j)] for j in ROW_CODES])
@@ -150,7 +150,8 @@ def _fit_row_at(env, folder, target, local, table, coarse_fit, seconds):
             break
     else:
         raise RunFailed(f"no coarse code puts {target / 1e6:.1f} MHz inside its fine row")
-    return Sweeps(model=local_fit, coarse=coarse, row=smooth, measured=row, seconds=seconds, rows=attempt + 1)
+    return Sweeps(model=local_fit, coarse=coarse, row=smooth, measured=row, seconds=seconds, rows=attempt + 1,
+                  step=second.step)
 
 
 @dataclass
@@ -161,6 +162,7 @@ class Sweeps:
     measured: np.ndarray    # Hz at the fine codes ROW_CODES, as simulated
     seconds: float
     rows: int = 1           # row sweeps that it took
+    step: float = math.nan  # s, time step of the row sweep, which the transistor decks take
 
 
 def _fit_row(model, coarse, row):
@@ -657,18 +659,24 @@ class OpenLoop:
         return edges - shift * (edges - LOGIC_DELAY) / (self.late_frequency + shift)
 
 
-def open_loop(env, coarse, whole, folder, stop=OPEN_STOP, settle_time=5e-9, measure_until=40e-9,
+def _check_step(step):
+    if not (math.isfinite(step) and 0 < step < 1e-9):
+        raise RunFailed(f"time step {step} s: the transistor decks take the row sweep's step")
+    return step
+
+
+def open_loop(env, coarse, whole, folder, step, stop=OPEN_STOP, settle_time=5e-9, measure_until=40e-9,
               divider_model=False):
-    """Whole PLL on transistors with the pump off and an integer fine word.
+    """Whole PLL on transistors with the pump off and an integer fine word, at the time step of the fit's row sweep.
 
     Gives the DCO frequency in place, with its real loads, bias and VP, from
     the DCO edges between settle_time and measure_until, and the divided edges
     of the start up to stop, which the closed run repeats until the pump acts.
     """
+    _check_step(step)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     plusargs = {"coarse": coarse, "fine": f"{whole:.6f}", "gear": 1, "ndiv": env.ndiv, "hold": 1} | table_trim(coarse)
-    step = dco.compared_step(env.ndiv * FREF)
     body, prefix = _pll_body(env, plusargs, REF_EDGE, folder, False, divider_model=divider_model)
     deck = write_deck(folder / "open_loop.sp", env, body, stop, step,
                       ["v(div)", "v(clk_out)", f"v({prefix}xdetector.refi)"], trtol=dco.TRTOL)
@@ -700,17 +708,18 @@ class ClosedLoop:
     first: int          # index of the first reference edge that the pump acts on
 
 
-def closed_loop(env, coarse, word, folder, ref_delay, cycles, pfd_state, divider_model=False, start=None):
-    """Whole PLL on transistors, locked gear, from the preset word, for cycles reference periods.
+def closed_loop(env, coarse, word, folder, ref_delay, cycles, pfd_state, step, divider_model=False, start=None):
+    """Whole PLL on transistors, locked gear, from the preset word, for cycles reference periods, at the time
+    step of the fit's row sweep.
 
     Until the modulator takes the word, start fine cells are on (by default the
     word's integer part)."""
+    _check_step(step)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     plusargs = {"coarse": coarse, "fine": f"{word:.6f}", "gear": 1, "ndiv": env.ndiv} | table_trim(coarse)
     if start is not None:
         plusargs["start"] = int(start)
-    step = dco.compared_step(env.ndiv * FREF)
     stop = ref_delay + cycles / FREF
     body, prefix = _pll_body(env, plusargs, ref_delay, folder, True, pfd_state, divider_model)
     probes = ["v(ref)", f"v({prefix}xdetector.refi)", "v(div)", "v(clk_out)", "v(vp)", "v(vmid)", "i(vdd_pll)",
@@ -766,7 +775,7 @@ def fit_settle_and_open(env, log=print):
     osdi, sweeps = _fit(env, log)
     whole = _whole(sweeps.row, env.ndiv * FREF)
     log(f"pump trim {table_trim(sweeps.coarse)['trim']}, the logic's table at coarse {sweeps.coarse}")
-    open_run = open_loop(env, sweeps.coarse, whole, env.folder / "open")
+    open_run = open_loop(env, sweeps.coarse, whole, env.folder / "open", sweeps.step)
     settled = settle(env, sweeps, env.folder / "settle", osdi)
     _log_settled(settled, log)
     return sweeps, settled, open_run
@@ -833,7 +842,7 @@ def transistor_loop(env, sweeps, settled, folder, cycles, divider_model=False, l
     offset = row_frequency(model_row, settled.word) - target
     alone = _whole(sweeps.row, target + offset)
     if open_run is None or open_run.whole != alone:
-        open_run = open_loop(env, sweeps.coarse, alone, folder / "open", divider_model=divider_model)
+        open_run = open_loop(env, sweeps.coarse, alone, folder / "open", sweeps.step, divider_model=divider_model)
     row = sweeps.row + (open_run.frequency - sweeps.row[alone])
     word = word_for(row, target + offset)
     whole = _whole(row, target + offset)
@@ -844,7 +853,7 @@ def transistor_loop(env, sweeps, settled, folder, cycles, divider_model=False, l
         f"({shift / 1e6:+.3f} MHz) until the modulator takes it, reference delay {delay * 1e9:.3f} ns "
         f"({open_run.seconds:.0f} s)")
     idle = pfd_idle(env, folder / "closed", open_run.div_high)
-    run = closed_loop(env, sweeps.coarse, word, folder / "closed", delay, cycles, idle, divider_model,
+    run = closed_loop(env, sweeps.coarse, word, folder / "closed", delay, cycles, idle, sweeps.step, divider_model,
                       start=whole)
     start_error = measure.phase_errors(run.ref_edges, run.div_edges)[run.first]
     if not 0 <= start_error < 0.5 / FREF:

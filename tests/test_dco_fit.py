@@ -189,16 +189,16 @@ def test_compared_step_rejects_bad_input(frequency, steps):
         dco.compared_step(frequency, steps)
 
 
-def test_sweep_deck_holds_the_step_and_trtol(tmp_path):
+def test_sweep_deck_holds_the_step_at_the_default_trtol(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no dco_core here\n")
     segments = [Segment(Code(81), 760e6, 0.0, 2e-9, 6e-9), Segment(Code(81, 10), 770e6, 6e-9, 8e-9, 12e-9)]
     step = dco.compared_step(750e6)
     deck = dco.write_deck(tmp_path / "sweep.sp", "header.spice", netlist, 1.8, segments, step=step)
     lines = deck.read_text().splitlines()
-    assert ".option method=trap klu trtol=7" in lines
+    assert ".option method=trap klu" in lines
     assert f".tran {step:.4g} 1.2e-08 0 {step:.4g}" in lines
-    assert not any("xtrtol" in line for line in lines)
+    assert not any("trtol=" in line for line in lines)
 
 
 # SPLIT INTO RUNS

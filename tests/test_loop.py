@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -232,3 +233,13 @@ def test_deck_without_trtol_leaves_ngspice_its_own(tmp_path):
     env = loop_environment(tmp_path)
     deck = loop.write_deck(tmp_path / "settle.sp", env, ["* BODY"], 2.5e-6, 8e-11, ["v(div)"])
     assert not any("trtol=" in line for line in deck.read_text().splitlines())
+
+
+@pytest.mark.parametrize("step", [math.nan, 0.0, -2.667e-11, 2.667e-9])
+def test_transistor_decks_refuse_a_step_that_is_not_the_sweeps(tmp_path, step):
+    env = loop_environment(tmp_path)
+    with pytest.raises(RunFailed):
+        loop.open_loop(env, 81, 6, tmp_path / "open", step)
+    with pytest.raises(RunFailed):
+        loop.closed_loop(env, 81, 5.8, tmp_path / "closed", 6.8e-9, 22, {}, step)
+    assert not (tmp_path / "open").exists() and not (tmp_path / "closed").exists()
