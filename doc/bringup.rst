@@ -75,8 +75,17 @@ last 10 transistor periods.
 The phase error at the start of the two transistor runs was 368.8 and
 390.2 ps, and one reference period took 50.6 and 48.3 s of ngspice time.
 The fine word of the transistor runs is lower than that of the settling runs
-because the open-loop run found the ring 1.8 MHz faster in place, with its
-real loads and at 50 steps a cycle, than the fit's row.
+because the open-loop run found the ring 1.8 MHz faster in place than the
+fit's row. Little of that was the loads. In these runs the transistor decks
+ran at trtol 1, which ngspice sets in a deck with XSPICE devices, and the
+fit's sweeps at 7, and on the loop bench's open-loop deck at typical that
+difference alone reads the ring 1.67 MHz faster (750.19 against 748.52 MHz,
+by hand, 2026-12-26). Both now take one time step and trtol (Loop model,
+Time step). Under it the ring reads 0.30 MHz slower in place than on
+``dco_core`` alone at N = 15, as it does at 200 steps a cycle, which is the
+loads' own share, and the ``loop`` bench, which compares with a row fitted
+through three fine codes, logs it 0.55 MHz slower. The ladder has not been
+run again under that control.
 
 Not run
 -------

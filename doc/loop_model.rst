@@ -28,8 +28,9 @@ The ``loop`` bench makes the same fits for its own copy of the phase step.
      - short code sweeps of ``dco_core``: six codes over the range and three
        about each target (the codes below 600 MHz in a transient of their
        own, at 50 steps a cycle of its fastest code), then fine codes 0, 5
-       and 10 and VP steps of ±100 mV at the code chosen for each target:
-       Tmax, β, Q, β_fine, Kdp
+       and 10 and VP steps of ±100 mV at the code chosen for each target, at
+       50 steps a cycle of the row's fastest code, the step that the
+       transistor decks take (Time step, below): Tmax, β, Q, β_fine, Kdp
    * - divider
      - the DCO's phase over N, delayed by a lossless line matched to the
        model's 100 Ω output
@@ -244,6 +245,192 @@ the 20% of the rows; at the present table's trim 8 for that band it read 12.6%
 (transistors 0.276, model 0.233), with 9. Those points are not in CI (``loop_n10`` in
 ``signoff/pending``).
 ``doc/failures/model-agreement-fast.rst`` gives the attempts.
+
+Time step
+---------
+
+The fit's code sweeps and the loop bench's transistor decks read the same
+ring, and the open-loop run sets the preset word from the difference between
+them, so they run under one time-step control: the trapezoidal rule at trtol
+7 and one time step. The fit's row sweep steps at 50 a cycle of its fastest
+code, and the open-loop run and the closed run take that same step (26.47 ps
+at typical and N = 15, 50.4 steps a cycle of 750 MHz). ngspice lowers trtol
+to 1 in any deck that holds an XSPICE device unless the control block sets
+``xtrtol``, so the transistor decks, which hold the logic in d_cosim and its
+bridges, set ``xtrtol=7``, the default at which the sweeps run. The ``dco``
+bench's sweep, from which the logic's DCO package is generated, steps at 50
+a cycle of 750 MHz (26.67 ps), where it stepped at 850 MHz before. The
+behavioural decks with the Verilog-A DCO keep trtol 1 and the steps given
+under Runs.
+
+Before, the transistor decks ran at trtol 1 and the sweeps at 7, and on the
+same deck the loop's control read the ring 0.22% faster than the sweeps'
+(the design review, finding 36). We measured one deck of each kind at
+typical and N = 15 by hand (``ngspice -b``, one thread, 2026-12-26, on the
+decks of tree 94776e8): the loop bench's open-loop deck at coarse 81 and fine
+6, read from 5 to 40 ns as the bench reads it, and a row sweep of the same
+code written by ``dco.write_deck`` (fine 0, 5, 6 and 10 and VP ±100 mV, three
+cycles a code). The runs at about 200 steps a cycle are the converged
+reference. The CPU times come from a shared machine under load, and repeats
+differed by up to 15%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, control, step
+     - Ring at fine 6 (MHz)
+     - Against the reference
+     - Time points (rejected)
+     - CPU (s)
+   * - open loop, trtol 1, 26.67 ps (the loop before)
+     - 750.189
+     - −0.154%
+     - 3,595 (1,004)
+     - 122, 127
+   * - open loop, trtol 1, 13.33 ps
+     - 750.695
+     - −0.086%
+     - 3,516 (49)
+     - 114
+   * - open loop, trtol 7, 26.67 ps
+     - 748.522
+     - −0.375%
+     - 1,757 (8)
+     - 64, 73
+   * - open loop, trtol 7, 26.47 ps (chosen)
+     - 748.287
+     - −0.407%
+     - 1,770 (9)
+     - 68
+   * - open loop, trtol 7, 13.33 ps
+     - 750.659
+     - −0.091%
+     - 3,440 (2)
+     - 123
+   * - open loop, trtol 7, 6.67 ps (reference)
+     - 751.343
+     - 
+     - 6,801 (0)
+     - 199
+   * - row sweep, trtol 7, 26.50 ps (50 a cycle of its fastest code)
+     - 748.450
+     - −0.425%
+     - 2,371 (0)
+     - 64, 69
+   * - row sweep, trtol 7, 26.47 ps (chosen)
+     - 748.583
+     - −0.407%
+     - 2,372 (0)
+     - 61
+   * - row sweep, trtol 1, 26.50 ps
+     - 750.319
+     - −0.176%
+     - 4,373 (1,128)
+     - 111
+   * - row sweep, trtol 7, 13.25 ps
+     - 750.959
+     - −0.091%
+     - 4,704 (0)
+     - 112, 123
+   * - row sweep, trtol 7, 6.62 ps (reference)
+     - 751.642
+     - 
+     - 9,367 (0)
+     - 168
+
+At the reference the ring at this code runs at 751.34 MHz in place and at
+751.64 MHz on ``dco_core`` alone, so its loads in the PLL slow it by 0.30 MHz
+(0.04%). We keep 50 steps a cycle because it costs least: under trtol 7 the
+transistor decks take half the time points of trtol 1 and the sweeps keep
+theirs, whereas 100 steps, which would bring both biases to 0.09%, would
+leave the transistor decks' cost where trtol 1 had it and raise every
+sweep's about 1.8 times. The bias that remains at typical and 750 MHz:
+
+- Both kinds of deck read the ring 0.41% low at the chosen step, the sweep
+  0.36 to 0.48% over the row's codes, and Kdp 1.1% low (420.3 against
+  425.1 MHz/V).
+- At one step the two agree to 0.001%, so the open-loop run reads the ring
+  0.30 MHz slower in place than the sweep, as the reference does, and the
+  shift in place measures the loads.
+- Each reading moves with the exact step by more than that. From 26.47 to
+  26.67 ps the open-loop run read 0.24 MHz higher, and from 26.47 to
+  26.50 ps the sweep read fine 6 0.13 MHz lower and fine 10 0.41 MHz
+  lower. A sweep reads each code over three cycles, and the loop bench's
+  row is a fit through fine 0, 5 and 10, so the shift that the bench logs
+  scatters by a few tenths of a megahertz about the loads' own.
+
+At N = 10 the decks step at 39.41 ps (50.7 a cycle of 500 MHz), and we did
+not measure the bias there by hand.
+
+We first stepped the fit's row sweeps at 50 a cycle of the target. That moved
+the fit through the same scatter (β_fine 0.02616 to 0.02419 in the loop
+bench's fit at typical and N = 15), and at ff_n40C_1v89 and N = 10 the model's
+phase step then corrected 0.546 a cycle over four cycles and the bandwidth
+read 6.844 MHz, outside the row's 4 MHz (``signoff sim signoff/aaric.toml
+model --corner ff_n40C_1v89`` on 52a0117, 2026-12-26). The row sweeps
+therefore keep their step, the model bench's decks are the same as before this
+change, and the transistor decks follow them.
+
+The loop bench's log now reads the ring 0.55 MHz slower in place than the
+fitted row at N = 15 (748.287 against 748.835 MHz at fine 6) and 0.23 MHz
+slower at N = 10 (499.216 against 499.447 MHz at fine 5), where it read it
+1.354 and 1.598 MHz faster before. Both come from ``signoff sim
+signoff/aaric.toml loop --corner tt_027C_1v80 --at ndiv=15`` and ``--at
+ndiv=10`` on 2026-12-26, before on 94776e8 and after on 9b0f974:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - N = 15, before
+     - N = 15, after
+     - N = 10, before
+     - N = 10, after
+   * - settling run, locked cycles
+     - 91
+     - 91
+     - 57
+     - 57
+   * - transistor loop, locked cycles
+     - 10
+     - 11
+     - 11
+     - 10
+   * - phase error where the pump first acts in full (ps)
+     - 368.3
+     - 392.1
+     - 344.2
+     - 365.6
+   * - static phase error (ps)
+     - 5.5
+     - 19.3
+     - −12.3
+     - −18.0
+   * - worst spur (dBc)
+     - −42.7
+     - −43.5
+     - −51.5
+     - −41.5
+   * - power (mW)
+     - 8.561
+     - 8.568
+     - 6.044
+     - 6.054
+   * - agreement (%)
+     - 8.2
+     - 4.7
+     - 6.6
+     - 8.4
+   * - transistor run, ngspice time a reference period (s)
+     - 54.9
+     - 25.6
+     - 41.1
+     - 20.1
+   * - ``cpu_s``
+     - 1630
+     - 962
+     - 1328
+     - 779
 
 Cost
 ----
