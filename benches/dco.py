@@ -31,10 +31,10 @@ def environment():
 # ran the machine's 23 GB out.
 RUNS = 2
 # Time steps a cycle of 750 MHz, where the logic's band and the loop at N = 15
-# read the ring, as in the loop's transistor runs. Against 100, at typical on
-# 15 codes (by hand, 2026-12-23), 50 read every frequency 0.2 to 0.3% lower
-# (every cell on 0.85% lower), coarse steps within 0.3 MHz, the fine span
-# within 0.1 MHz and Kdp 1% lower, in 132 s of ngspice against 247.
+# read the ring, within 1% of the transistor decks' step there. Against 100,
+# at typical on 15 codes (by hand, 2026-12-23), 50 read every frequency 0.2 to
+# 0.3% lower (every cell on 0.85% lower), coarse steps within 0.3 MHz, the
+# fine span within 0.1 MHz and Kdp 1% lower, in 132 s of ngspice against 247.
 STEPS = dco.STEPS
 COMPARED_AT = 750e6
 
