@@ -349,9 +349,9 @@ sweep's about 1.8 times. The bias that remains at typical and 750 MHz:
 - Both kinds of deck read the ring 0.41% low at the chosen step, the sweep
   0.36 to 0.48% over the row's codes, and Kdp 1.1% low (420.3 against
   425.1 MHz/V).
-- At one step the two agree to 0.001%, so the open-loop run reads the ring
-  0.30 MHz slower in place than the sweep, as the reference does, and the
-  shift in place measures the loads.
+- At one step the two agreed at fine 6 to 0.001%, so the open-loop run read
+  the ring 0.30 MHz slower in place than the sweep, as the reference does,
+  and the shift in place measures the loads.
 - Each reading moves with the exact step by more than that. From 26.47 to
   26.67 ps the open-loop run read 0.24 MHz higher, and from 26.47 to
   26.50 ps the sweep read fine 6 0.13 MHz lower and fine 10 0.41 MHz
