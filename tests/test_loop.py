@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -205,3 +206,40 @@ def test_reference_delay_from_carried_edges():
     lead = loop.STEP + loop.EARLY_PULSE + 100e-12 + 4 / loop.FREF
     assert delay >= loop.FIRST_REF
     assert np.min(np.abs(run.divided(200e-9) - (delay + lead))) < 1e-15
+
+
+# DECK CONTROL
+
+def loop_environment(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no dco_core here\n")
+    return loop.Environment("header.spice", str(netlist), tmp_path, VDD, 27.0, "tt", 15)
+
+
+def control_block(deck):
+    lines = deck.read_text().splitlines()
+    return lines[lines.index(".control") + 1:lines.index(".endc")]
+
+
+def test_transistor_deck_sets_xtrtol_before_its_transient(tmp_path):
+    env = loop_environment(tmp_path)
+    deck = loop.write_deck(tmp_path / "open_loop.sp", env, ["* BODY"], 45e-9, 2.667e-11, ["v(div)"], trtol=7)
+    control = control_block(deck)
+    assert "set xtrtol=7" in control
+    assert control.index("set xtrtol=7") < next(k for k, line in enumerate(control) if line.startswith("tran "))
+
+
+def test_deck_without_trtol_leaves_ngspice_its_own(tmp_path):
+    env = loop_environment(tmp_path)
+    deck = loop.write_deck(tmp_path / "settle.sp", env, ["* BODY"], 2.5e-6, 8e-11, ["v(div)"])
+    assert not any("trtol=" in line for line in deck.read_text().splitlines())
+
+
+@pytest.mark.parametrize("step", [math.nan, 0.0, -2.667e-11, 2.667e-9])
+def test_transistor_decks_refuse_a_step_that_is_not_the_sweeps(tmp_path, step):
+    env = loop_environment(tmp_path)
+    with pytest.raises(RunFailed):
+        loop.open_loop(env, 81, 6, tmp_path / "open", step)
+    with pytest.raises(RunFailed):
+        loop.closed_loop(env, 81, 5.8, tmp_path / "closed", 6.8e-9, 22, {}, step)
+    assert not (tmp_path / "open").exists() and not (tmp_path / "closed").exists()
