@@ -20,11 +20,11 @@ set ngbehavior=hsa
 # A deck that holds the ring core, alone or in the whole PLL, takes one of
 # these slots for as long as its ngspice runs, whichever bench starts it. On
 # the extracted core such a deck holds 1.83 GB (the ring alone) to 2.07 GB
-# (the whole PLL), so four of them beside the smaller decks and the benches'
+# (the whole PLL), so five of them beside the smaller decks and the benches'
 # own processes keep CI under 16 GB of used memory (the CI time note, memory
 # bound).
 RING_CELLS = ("dco_core", "aaric_pll")
-SLOTS = 4
+SLOTS = 5
 # Every bench process of the machine must see the same folder, the planted
 # faults' copies of the tree too, so it lies outside the project.
 SLOT_FOLDER = Path("/tmp/aaric-ring-slots")

@@ -15,12 +15,12 @@ JITTER_PLOT = "phase_noise.png"
 # The bench runs its decks side by side, at a lower priority than the
 # benches that run theirs one after another. Its whole-ring decks (the DCO
 # sweeps and the jitter's ring runs) take the process's one whole-ring slot in
-# turn. The cells' decks run two at a time and the dividers' one at a time
-# beside them, because the pump deck alone holds 0.76 GB and the three model
-# runs start with the loop's four (the CI time note, memory bound). The
-# behavioural runs, 0.06 GB each, go side by side.
+# turn. Beside them the cells' decks and then the dividers' run one at a time,
+# because the pump deck alone holds 0.76 GB and the three model runs start
+# with the loop's four (the CI time note, memory bound). The behavioural
+# runs, 0.06 GB each, go side by side.
 NICENESS = 10
-CELL_WORKERS = 2
+CELL_WORKERS = 1
 
 
 def log(text):
