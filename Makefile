@@ -5,7 +5,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all netlists models cosim synth-check layout timing dco-params trims rtl-test sim bringup plots pytest test clean
+.PHONY: all netlists models cosim synth-check layout ring-rc timing dco-params trims rtl-test sim bringup plots pytest test clean
 
 all: netlists models cosim synth-check layout
 
@@ -40,6 +40,20 @@ $(BUILD)/layout/dco_core.spice: $(DCO_LEAVES) spice/dco_row.spice spice/dco_core
 	@mkdir -p $(@D)
 	cat $(DCO_LEAVES) spice/dco_row.spice > $@
 	grep -v '^\.include\|^xwire' spice/dco_core.spice >> $@
+
+# Outside CI: the ring bench on the core extracted with resistance, from a
+# copy of signoff/dco_core.toml with parasitics = "rc" and without the post
+# script and rows that read a capacitance-only netlist, beside the same bench
+# on capacitance alone, at ss and typical.
+RC_CORNERS := ss_125C_1v71,tt_027C_1v80
+
+ring-rc: layout
+	@mkdir -p $(BUILD)/ring_rc
+	awk '/^# PROJECT ROWS/ {exit} /^post = / {next} {print} /^\[library\]/ {print "parasitics = \"rc\""}' \
+	  signoff/dco_core.toml > $(BUILD)/ring_rc/dco_core_rc.toml
+	signoff sim signoff/dco_core.toml ring --corner $(RC_CORNERS) -j 2 --out $(BUILD)/ring_rc/c
+	signoff sim $(BUILD)/ring_rc/dco_core_rc.toml ring --corner $(RC_CORNERS) -j 2 --out $(BUILD)/ring_rc/rc
+	@grep -H f_max_mhz $(BUILD)/ring_rc/*/spec/ring/*/run.log
 
 # VERILOG-A MODELS
 models: $(OSDI)

@@ -10,10 +10,13 @@
 # that neighbours share a supply rail (metal1, horizontal, the whole width).
 # Each column carries two stage nets as vertical metal2 spines: the stage it
 # drives (OUT spine, at the column's centre) and the stage it reads (IN
-# spine, 1.5 um right of it). Metal3 jumpers above the array join each
-# column's OUT spine to the next column's IN spine, and the last column's to
-# the first. Enables run on metal3 to the left edge, one track a cell. VP runs
-# on a metal3 bus under the array.
+# spine, 1.5 um left of it), so that every stage net spans one pitch less
+# 1.5 um and neighbouring nets share no x. Joints join each column's OUT spine
+# to the next column's IN spine beside the main inverters, in four channels up
+# the array and above it: a metal3 lane with a 2 x 2 via2 array on each spine,
+# and for the wrap from the last column to the first a metal4 lane over the
+# others. Enables run on metal3 to the left edge, one track a cell. VP runs on
+# a metal3 bus under the array.
 #
 # Units are um. A cell is drawn in a local frame (lx, ly): lx = 0 is the
 # column's centre line and ly = 0 the centre of the row's VSS rail; the frame
@@ -139,8 +142,8 @@ proc centre {nb nt pb pt sides} {
     }
     pcont 0 [expr {$pt + 0.33}]
     R mcon -0.085 [expr {$pt + 0.245}] 0.085 [expr {$pt + 0.415}]
-    R m1 -0.145 [expr {$pt + 0.2}] 1.66 [expr {$pt + 0.46}]
-    via1 1.5 [expr {$pt + 0.33}]
+    R m1 -1.66 [expr {$pt + 0.2}] 0.145 [expr {$pt + 0.46}]
+    via1 -1.5 [expr {$pt + 0.33}]
     R li -0.085 [expr {$nb - 0.02}] 0.085 [expr {$pt + 0.02}]
     set gm [expr {($nt + $pb) / 2.0}]
     R mcon -0.085 [expr {$gm - 0.085}] 0.085 [expr {$gm + 0.085}]
@@ -231,6 +234,11 @@ proc inv_row {X Y flip} {
     }
     frame $X $y0 1 $sy
     centre $nb $nt $pb $pt AB
+    # The stage's fixed driver carries the whole net's charge, so its drains
+    # reach the spine through a column of mcon and via1 cuts along their li.
+    R mcon -0.085 [expr {$nb + 0.1}] 0.085 [expr {$pt - 0.1}]
+    R m1 -0.15 $nb 0.15 $pt
+    R via1 -0.13 [expr {$nb + 0.1}] 0.13 [expr {$pt - 0.1}]
     taps $H 3.6
     R nwell -3.8 [expr {$pb - 0.18}] 3.8 [expr {$H + 0.35}]
     return $H
@@ -273,8 +281,8 @@ proc prop_row {X Y ybus} {
     R poly -1.15 [expr {$nt + 0.47}] 1.15 [expr {$nt + 0.8}]
     pcont 0 $yi
     R mcon -0.085 [expr {$yi - 0.085}] 0.085 [expr {$yi + 0.085}]
-    R m1 -0.145 [expr {$yi - 0.145}] 1.66 [expr {$yi + 0.145}]
-    via1 1.5 $yi
+    R m1 -1.66 [expr {$yi - 0.145}] 0.145 [expr {$yi + 0.145}]
+    via1 -1.5 $yi
     # M2
     strip p -1.005 $p2b $p2t [list $c $g $c $g $c $g $c $g $c]
     foreach x {-0.645 -0.215 0.215 0.645} {
@@ -325,14 +333,20 @@ proc prop_row {X Y ybus} {
 # ---------------------------------------------------------------- column
 # Column c at X: rows from the bottom Y0. en: list of 51 matrix enable names,
 # fen: the two fine enables; t0: this column's first enable track of a row
-# (0 for a slice, 2c for column c of the core). Returns the rails (y and net) and
-# the top of the column; labels the enable tracks at the left edge XL.
+# (0 for a slice, 2c for column c of the core). Returns the rails (y and net),
+# the joints' heights and the top of the column; labels the enable tracks at
+# the left edge XL.
+set CHANNEL 1.0      ;# gap in the enable tracks for a joint lane, at a VSS rail
+set CHANNELS {5 11 17 23}  ;# rows below which a channel opens, a quarter of the array apart at most
 proc column {X Y0 ybus XL t0 en fen} {
     set rails [list [list $Y0 VSS]]
     set y $Y0
     set y [expr {$y + [prop_row $X $y $ybus]}]
     lappend rails [list $y VDD]
-    set y [expr {$y + [inv_row $X $y 1]}]
+    set h [inv_row $X $y 1]
+    # beside the main inverter's drains, which the flipped row puts at H - gm
+    set joints [list [expr {$y + $h - 3.3}]]
+    set y [expr {$y + $h}]
     lappend rails [list $y VSS]
     # fine row, then 26 matrix rows; the flip alternates from here
     set rows [list [list fine $fen]]
@@ -342,6 +356,7 @@ proc column {X Y0 ybus XL t0 en fen} {
         lappend rows [list matrix $names]
     }
     set flip 0
+    set k 0
     foreach row $rows {
         lassign $row kind names
         if {$kind eq "fine"} { set hp 0.63; set hn 0.42 } else { set hp 2.52; set hn 1.68 }
@@ -357,36 +372,62 @@ proc column {X Y0 ybus XL t0 en fen} {
         }
         set y [expr {$y + $::HROW}]
         lappend rails [list $y [expr {$flip ? "VSS" : "VDD"}]]
+        if {$k in $::CHANNELS} {
+            lappend joints [expr {$y + $::CHANNEL / 2.0}]
+            set y [expr {$y + $::CHANNEL}]
+            lappend rails [list $y VSS]
+        }
         set flip [expr {!$flip}]
+        incr k
     }
-    return [list $rails $y]
+    return [list $rails $joints $y]
 }
 
-# Supply rails across the array, fed from vertical metal2 straps at both edges.
+# Supply rails across the array, fed from vertical metal2 straps at both
+# edges, each strap pinned at both ends.
 proc supplies {rails XL XR ybot ytop} {
-    set sv [list VSS [expr {$XL + 0.9}] VDD [expr {$XL + 2.3}]]
-    set sr [list VSS [expr {$XR - 0.9}] VDD [expr {$XR - 2.3}]]
+    set sv [list VSS [expr {$XL + 1.4}] VDD [expr {$XL + 3.8}]]
+    set sr [list VSS [expr {$XR - 1.4}] VDD [expr {$XR - 3.8}]]
     foreach {net x} [concat $sv $sr] {
-        A m2 [expr {$x - 0.5}] $ybot [expr {$x + 0.5}] $ytop
+        A m2 [expr {$x - 1.0}] $ybot [expr {$x + 1.0}] $ytop
         L metal2 $x [expr {$ytop - 0.5}] $net
+        L metal2 $x [expr {$ybot + 0.5}] $net
     }
+    set prev {}
     foreach r $rails {
         lassign $r y net
         A m1 $XL [expr {$y - 0.24}] $XR [expr {$y + 0.24}]
         foreach x [list [dict get $sv $net] [dict get $sr $net]] {
-            A via1 [expr {$x - 0.4}] [expr {$y - 0.13}] [expr {$x + 0.4}] [expr {$y + 0.13}]
+            A via1 [expr {$x - 0.9}] [expr {$y - 0.13}] [expr {$x + 0.9}] [expr {$y + 0.13}]
         }
+        # a channel's two rails are one
+        if {$prev ne "" && [lindex $prev 1] eq $net && $y - [lindex $prev 0] < 2.0} {
+            A m1 $XL [lindex $prev 0] $XR $y
+        }
+        set prev $r
     }
 }
 
 # ---------------------------------------------------------------- top
-# Stage spines: OUT of column c at its centre, IN 1.5 um right, 1.2 um wide.
+# Stage spines: OUT of column c at its centre, IN 1.5 um left, 1.2 um wide.
 proc spine {x y1 y2} { A m2 [expr {$x - 0.6}] $y1 [expr {$x + 0.6}] $y2 }
-# Metal3 jumper from the spine at x1 to the spine at x2 at height y, with
-# a via2 array on each spine.
-proc jumper {x1 x2 y} {
-    A m3 [expr {min($x1, $x2) - 0.6}] [expr {$y - 0.4}] [expr {max($x1, $x2) + 0.6}] [expr {$y + 0.4}]
-    foreach x [list $x1 $x2] { A via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] }
+# A joint's via2 array on a spine: 2 x 2 cuts.
+proc via2_array {x y} { A via2 [expr {$x - 0.5}] [expr {$y - 0.4}] [expr {$x + 0.5}] [expr {$y + 0.4}] }
+# A metal3 lane from the spine at x1 to the spine at x2 at height y.
+proc lane {x1 x2 y} {
+    A m3 [expr {min($x1, $x2) - 0.6}] [expr {$y - 0.5}] [expr {max($x1, $x2) + 0.6}] [expr {$y + 0.5}]
+    via2_array $x1 $y
+    via2_array $x2 $y
+}
+# The wrap's lane on metal4 over the others, with a metal3 pad and a 2 x 2
+# via3 array on each spine.
+proc wrap {x1 x2 y} {
+    A m4 [expr {min($x1, $x2) - 0.6}] [expr {$y - 0.5}] [expr {max($x1, $x2) + 0.6}] [expr {$y + 0.5}]
+    foreach x [list $x1 $x2] {
+        A m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        via2_array $x $y
+        A via3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    }
 }
 
 set P 7.6                ;# column pitch
@@ -398,14 +439,14 @@ if {$::part eq "slice"} {
     set cell dco_core ; set ncol 5
 }
 load $cell -force
-set XL [expr {-$P / 2.0 - 3.2}]
-set XR [expr {($ncol - 0.5) * $P + 3.2}]
+set XL [expr {-$P / 2.0 - 4.6}]
+set XR [expr {($ncol - 0.5) * $P + 4.6}]
 set allrails {}
 for {set c 0} {$c < $ncol} {incr c} {
     set en {}
     for {set r 0} {$r < 51} {incr r} { lappend en CEN[expr {5 * $r + $c}] }
     set fen [list FEN$c FEN[expr {$c + 5}]]
-    lassign [column [expr {$c * $P}] $Y0 $ybus $XL [expr {2 * $c}] $en $fen] rails ytop
+    lassign [column [expr {$c * $P}] $Y0 $ybus $XL [expr {2 * $c}] $en $fen] rails joints ytop
     if {$c == 0} { set allrails $rails }
 }
 supplies $allrails $XL $XR [expr {$Y0 - 0.24}] [expr {$ytop + 0.24}]
@@ -413,23 +454,28 @@ A m3 $XL [expr {$ybus - 0.2}] $XR [expr {$ybus + 0.2}]
 L metal3 [expr {$XL + 0.2}] $ybus VP
 
 set yb [expr {$Y0 + 1.0}]
+set yt [expr {$ytop + 1.2}]
+lappend joints $yt
 if {$::part eq "slice"} {
-    spine 0 $yb [expr {$ytop + 1.5}]
-    spine 1.5 $yb [expr {$ytop + 1.5}]
-    L metal2 0 [expr {$ytop + 1.2}] OUT
-    L metal2 1.5 [expr {$ytop + 1.2}] IN
+    spine 0 $yb [expr {$yt + 0.5}]
+    spine -1.5 $yb [expr {$yt + 0.5}]
+    L metal2 0 $yt OUT
+    L metal2 -1.5 $yt IN
 } else {
     # stage net c+1 runs on column c's OUT spine and column c+1's IN spine
-    set lv {1.2 2.4 1.2 2.4 3.6}
     for {set c 0} {$c < 5} {incr c} {
-        set yj [expr {$ytop + [lindex $lv $c]}]
         set xo [expr {$c * $P}]
-        set xi [expr {(($c + 1) % 5) * $P + 1.5}]
-        spine $xo $yb [expr {$yj + 0.4}]
-        spine $xi $yb [expr {$yj + 0.4}]
-        jumper $xo $xi $yj
-        set net [expr {$c == 4 ? "OUT" : "stage[expr {$c + 1}]"}]
-        L metal3 [expr {($xo + $xi) / 2.0}] $yj $net
+        set xi [expr {(($c + 1) % 5) * $P - 1.5}]
+        spine $xo $yb [expr {$yt + 0.5}]
+        spine $xi $yb [expr {$yt + 0.5}]
+        foreach y $joints {
+            if {$c == 4} { wrap $xo $xi $y } else { lane $xo $xi $y }
+        }
+        if {$c == 4} {
+            L metal3 $xi [expr {$yt + 0.45}] OUT
+        } else {
+            L metal3 [expr {($xo + $xi) / 2.0}] $yt stage[expr {$c + 1}]
+        }
     }
 }
 
