@@ -44,12 +44,14 @@ $(BUILD)/layout/dco_core.spice: $(DCO_LEAVES) spice/dco_row.spice spice/dco_core
 # Outside CI: the ring bench on the core extracted with resistance, from a
 # copy of signoff/dco_core.toml with parasitics = "rc" and without the post
 # script and rows that read a capacitance-only netlist, beside the same bench
-# on capacitance alone, at ss and typical.
+# on capacitance alone, at ss and typical. Each deck with resistance runs for
+# more than 20 minutes.
 RC_CORNERS := ss_125C_1v71,tt_027C_1v80
 
 ring-rc: layout
 	@mkdir -p $(BUILD)/ring_rc
-	awk '/^# PROJECT ROWS/ {exit} /^post = / {next} {print} /^\[library\]/ {print "parasitics = \"rc\""}' \
+	awk '/^# PROJECT ROWS/ {exit} /^post = / {next} /^minutes = / {print "minutes = 120"; next} {print} \
+	  /^\[library\]/ {print "parasitics = \"rc\""}' \
 	  signoff/dco_core.toml > $(BUILD)/ring_rc/dco_core_rc.toml
 	signoff sim signoff/dco_core.toml ring --corner $(RC_CORNERS) -j 2 --out $(BUILD)/ring_rc/c
 	signoff sim $(BUILD)/ring_rc/dco_core_rc.toml ring --corner $(RC_CORNERS) -j 2 --out $(BUILD)/ring_rc/rc

@@ -32,7 +32,7 @@ that each via1 reaches in the GDS.
 Drivers and loads. The lag is counted as if every matrix cell (code 255)
 and every fine cell were enabled, with the full gate of each on the net,
 and as if the main inverter alone drove it. The locked code near 750 MHz
-enables fewer cells (code 110 at typical on the extracted core, 22 of 51 a
+enables fewer cells (code 110 at typical on the core's earlier drawing, 22 of 51 a
 stage), and a disabled cell's signal pair loads its input with less than its
 full gate capacitance. The enabled cells also drive the net from along the
 driving spine, which shortens the delay. So the figure here is an upper
@@ -69,7 +69,7 @@ EPS_OX = 3.9 * 8.854e-12
 DIFF, POLY, LICON, LI, MCON = (65, 20), (66, 20), (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 MET3_TEXT = ((70, 5), (70, 16), (70, 20))
-OPTIONAL = (VIA3, MET4)  # the present core has no metal4
+OPTIONAL = (VIA3, MET4)  # a drawing may have no metal4
 METALS = (MET2, MET3, MET4)
 JOINS = {VIA2: (MET2, MET3), VIA3: (MET3, MET4)}
 SHEET = {MET2: "rm2", MET3: "rm3", MET4: "rm4"}

@@ -25,9 +25,9 @@ peak, with its time, whatever the exit. Memory here is in the kB that
 We bound the decks that hold the ring core by count:
 
 - Every deck that instantiates ``dco_core`` or ``aaric_pll`` runs in one of
-  four whole-ring slots that every bench process of the machine shares.
+  five whole-ring slots that every bench process of the machine shares.
   ``aaric/ngspice.py`` reads the deck's instances and, for such a deck, takes
-  an exclusive ``flock`` on one of ``slot0`` to ``slot3`` in
+  an exclusive ``flock`` on one of ``slot0`` to ``slot4`` in
   ``/tmp/aaric-ring-slots`` before it starts ngspice.
 - ngspice inherits the slot's descriptor, so the slot stays taken until
   ngspice exits, even when its bench is killed first, and the kernel frees it
@@ -39,12 +39,13 @@ We bound the decks that hold the ring core by count:
 - Waiters queue on one more lock, and the first of them tries the slots once
   a second. A deck that waited a second or more prints its wait, which its
   own time leaves out.
-- Smaller decks take no slot. The model bench fits its cells two decks at a
-  time (three before) and its dividers one at a time beside them. So run at
-  typical on the schematic (``signoff sim``, 2026-12-26, 2 cores), it took
+- Smaller decks take no slot. Beside its slot the model bench fits its cells
+  one deck at a time and then its dividers one at a time (three cell decks
+  and the dividers side by side before). With two cell decks at a time, run
+  at typical on the schematic (``signoff sim``, 2026-12-26, 2 cores), it took
   8.5 minutes and 860 s of CPU, held at most 2.86 GB of decks at once, and
   read 2.863 MHz at N = 10 as in the review's clean clone (design review,
-  finding 35).
+  finding 35). One deck at a time was not measured alone.
 - The buffer bench and the models check start ngspice through the same path.
   The plain decks that signoff runs for ``signoff/aaric.toml`` hold no ring,
   which a test checks. The ring bench of ``signoff/dco_core.toml`` runs its
@@ -103,15 +104,14 @@ measured the same way on the schematic.
      - 0.10, 0.14
      - ``ps`` during ``model``
 
-With every slot holding a whole-PLL deck of 2.07 GB, the worst case in the
-rows is at their start. Signoff then runs the four loop runs, the three model
-runs and the dco run at typical, the model runs fit their pump and flop with
-a divider beside them (1.53 GB each), and the loop runs that wait for a slot
-hold no deck. With 0.94 GB for the bench processes and signoff and an
-estimated 0.5 GB for the system, that is 8.3 + 4.6 + 1.4 = 14.3 GB. Later in the rows four runs
-outside the slots hold 0.88 GB at most, and a model run 0.3 GB beside its
-own slot, 14.1 GB at worst. Five slots would reach 16.4 GB. On the schematic
-the same count gives 12.3 GB at worst.
+With every slot holding a whole-PLL deck of 2.07 GB, the five slots hold
+10.35 GB. At the start of the rows signoff runs the four loop runs, the three
+model runs and the dco run at typical, and each model run fits its pump
+beside them (0.76 GB), 2.28 GB for the three. Later in the rows three runs
+outside the slots hold 0.88 GB at most, 2.64 GB. With 0.94 GB for the bench
+processes and signoff and an estimated 0.5 GB for the system, the worst is
+10.35 + 2.64 + 1.44 = 14.4 GB. A sixth slot would bring it to about 16.1 GB.
+On the schematic the same count gives 11.9 GB at worst.
 
 The slots cost wall time, not CPU time, because a deck that waits holds no
 core. We estimated it with a list schedule of the rows and faults in
@@ -119,10 +119,12 @@ signoff's order, eight runs at a time, each run cut into its whole-ring decks
 and the rest, the slots taken first come first served, over 200 orders of
 the first eight runs' first requests (by hand, 2026-12-26). On the schematic
 it gives 42.6 minutes without slots, as the run of d929f1e measured 42.0, and
-about 56 minutes (55.6 to 57.6) with four, which puts the present tree over
-the 45 minutes. Five slots would give about 50 minutes there, but not the
-memory bound on the extracted core. The longest runs under the slots are in
-the table below.
+about 56 minutes (55.6 to 57.6) with four. Once the loop's transistor decks
+took the fit's time-step control (``doc/loop_model.rst``, time step), which
+cut the loop's runs by about 40% of their CPU time and the dco bench's by
+about 30%, the same schedule gave about 45 minutes with four slots and about
+40 with five, so the tree keeps five. @CIRUN@ The longest runs under the
+slots are in the table below.
 
 A burst of six whole-PLL decks of the extracted core, started at once through
 ``aaric.ngspice.run`` on 2 cores by a script outside the project
@@ -481,7 +483,7 @@ What changed before, between the runs of a07a998 and fe905a3, with no row, corne
 
 Tried and not kept (each by hand with ``signoff sim`` or on a bench's own decks, 2026-12-23 to 2026-12-25):
 
-- ``set xtrtol=7`` in the transistor decks: the closed run took 35% less time, but the static error read 53 ps, the spur −39.5 dBc and the frequency in place 1.7 MHz lower at typical.
+- ``set xtrtol=7`` in the transistor decks alone, with the fit's sweeps stepped as before: the closed run took 35% less time, but the static error read 53 ps, the spur −39.5 dBc and the frequency in place 1.7 MHz lower at typical. The transistor decks now set it together with the fit's row-sweep step (``doc/loop_model.rst``, time step), which is kept.
 - The buffer at 50 time steps a cycle read the duty 0.03 to 0.09 points low, and 100 steps saved no time, so it keeps 150.
 - The dco bench at one ring cycle a code read the fine span 3.9% and every cell on 0.4% high.
 - Softer ck4 edges in the DCO model saved 11% and raised the settled phase noise; a model step of 160 ps read a settled rms error of 18.8 ps.

@@ -181,11 +181,12 @@ First review
      - serious
      - Stage nets and OUT in met2 or above with a path resistance under
        about 60 Ω, recorded in the layout note and printed by the ring bench.
-     - Row ``stage_net_resistance`` of ``signoff/dco_core.toml``: the ring
-       bench's post script measures each stage net on the drawn GDS, two
-       1.2 um metal2 spines and a metal3 jumper, end to end at the corner's
-       sheet resistance; the worst is 50.29 Ω at ss_125C_1v71, 45.19 at
-       typical and 40.09 at ff, against 60 (``doc/layout.rst``).
+     - Rows ``stage_net_resistance`` and ``stage_net_lag`` of
+       ``signoff/dco_core.toml``: the ring bench's post script traces each
+       stage net on the drawn GDS through its joints, counts every via cut,
+       and prints the worst path, 15.09 Ω at ss_125C_1v71 against 60, and
+       the Elmore bound on its delay, 3.964% of the stage against 5%
+       (``doc/layout.rst``; seventh review, finding 31).
 
 Second review
 -------------
@@ -675,3 +676,109 @@ core's margins and the mode changes by hand.
        in the model or the step's start, and a make target outside CI runs
        the loop at typical at N = 11 to 14.
      - Pending (``loop_n11_14`` in ``signoff/pending``): not run here.
+
+Seventh review: the drawn ring core, and CI before the loop moves onto it
+--------------------------------------------------------------------------
+
+One reviewer read the drawn core and the records of the clean-clone run of
+94776e8, measured the core extracted with resistance and the run's used
+memory, and worked the stage nets' resistance and the loop's time-step
+control by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Each stage net's two metal2 spines were joined only by a metal3
+       jumper above the array, with one via2 cut at each end in series,
+       while its drivers and largest loads sit at the foot of the columns.
+       The worst path was 61.7 to 63.5 Ω at ss counted in series (50.29
+       printed) and the lag 8 to 11% of the stage. Extracted with
+       resistance, every cell on ran 28% slower at typical and 23% at ss.
+       The supply straps, pinned at the top, dropped an estimated 45 to 50
+       mV at the main inverters.
+     - serious
+     - Joints beside the main inverters and at least every quarter of the
+       height with 2 x 2 via2 cuts; every cut counted; a lag row; supplies
+       fed so that the main inverters see under 1% drop; the ring run once
+       with resistance at ss and typical, within 10% of capacitance alone.
+     - In place (``doc/layout.rst``). Joints at six heights, at most 44.3
+       um apart, each with 2 x 2 via2 cuts, the main inverter's drains on 20
+       via1 cuts, 2.0 um straps pinned at both ends. ``benches/ring_wire.py``
+       counts the cuts from the GDS and prints the Elmore bound, with
+       known-answer cases in ``tests/test_ring_wire.py``: worst path 15.09
+       Ω, 12.96 and 11.07 at ss, typical and ff (row
+       ``stage_net_resistance``), lag 3.964, 3.120 and 2.570% (row
+       ``stage_net_lag``). ``make ring-rc``: @RCROW@
+   * - 32
+     - Used memory peaked at 22.0 GB of 24.1 in the review's clean clone,
+       with 23 ngspice processes, and the extracted core's decks are larger.
+     - serious
+     - Bound the decks that run at once across CI to stay under 16 GB with
+       every whole-ring deck at the extracted core's size; sample used
+       memory in CI and print its peak; time-outs at least twice each
+       bench's longest run.
+     - In place (``doc/ci_time.rst``, memory bound). Five whole-ring slots
+       shared by every bench process of the machine (``aaric/ngspice.py``,
+       with tests in ``tests/test_ngspice.py``), the model bench's cell and
+       divider decks one at a time beside its slot, a worst case of 14.4 GB
+       with every slot at the measured 2.07 GB of an extracted whole-PLL
+       deck. ``.ci/run`` samples used memory every 5 s: @MEMROW@
+   * - 33
+     - ngspice braces a parameter's name past the 99th node of a subcircuit
+       call, so the ring deck's enables tied to vdd left 170 matrix cells
+       tri-stated on a floating node, and the layout note gave the cause as
+       not found.
+     - minor
+     - The note gives the cause; a pytest checks every deck.
+     - In place. ``doc/layout.rst`` (the ring deck's enables) and
+       ``doc/failures/ring-deck-start.rst`` give the cause;
+       ``tests/test_deck_nodes.py`` checks every deck that the project keeps
+       or writes.
+   * - 34
+     - Small faults at the core's edges: the resistance test drew every net
+       the same; the ring deck's 10 ns window needed about 950 MHz at ss;
+       the SDC loaded the enables with 0.02 pF against 27 to 30 fF of drawn
+       cell alone; the half-period path from ``early_held`` had no duty
+       allowance.
+     - minor
+     - Unequal nets in both orders in the test; the stop time from
+       ``ring_high``; the drawn enable load and a route in the SDC; a stated
+       duty range.
+     - In place. ``tests/test_ring_wire.py`` draws unequal nets in three
+       orders; ``benches/ring.sp`` stops at twelve periods of 790 MHz;
+       ``flow/aaric_logic.sdc`` loads the enables with the printed 35.4 fF
+       plus 400 um of metal1 and times the reference for a 40 to 60% duty.
+       ``make timing`` on 2026-12-26 read positive slack in every domain,
+       the least 0.113 ns for ck4 setup at the slow corner (README,
+       Timing).
+   * - 35
+     - The bandwidth and peaking rows read one fit of a 300 ps step from
+       the preset start, while the loop corrects a larger share of a small
+       error, so the small-signal bandwidth may sit near 4 MHz at N = 10.
+     - serious
+     - Measure the small-signal transfer in lock and judge the rows on it.
+     - Pending (``small_signal`` in ``signoff/pending``): not built yet.
+   * - 36
+     - The code sweeps ran at trtol 7 and the loop's transistor decks at 1,
+       so the loop's shift in place measured the time-step control more
+       than the loads.
+     - moderate
+     - One control for both, and the converged reference and remaining
+       bias in ``doc/``.
+     - In place. The transistor decks set ``xtrtol=7`` and take the fit's
+       row-sweep step; ``doc/loop_model.rst`` (time step) gives the
+       converged reference, the bias left (0.41% low on both) and the loop
+       rows before and after.
+   * - 37
+     - The spur rows read the last 12 of 22 periods after the step, while
+       the record still settles.
+     - moderate
+     - Take the spur from a settled record and state the settling.
+     - Pending (``spur_settled`` in ``signoff/pending``): not built yet.

@@ -65,13 +65,14 @@ set_load 0.02 [all_outputs]
 
 # ENABLE LOADS
 # Each enable drives one matrix or fine cell of dco_core and the route to it.
-# The drawn load is that of the worst enable of the core as extracted by
-# signoff run signoff/dco_core.toml on 2026-12-26 (layout of 94776e8), CEN14
-# with 10.2 fF of wiring on its net and 16.7 fF of gate charge over a full
-# swing at tt_027C_1v80. The route is taken as 400 um of metal1 at the flow's
-# capacitance per micron (setRC.tcl), up to 211 um along the core's enable
-# tracks and the rest between the logic's ports and the core.
-set enable_drawn_load 0.027
+# The drawn load is the worst enable's, wire and gates, that the ring bench's
+# post script prints from the extracted core (cen_load_ff_max) in signoff run
+# signoff/dco_core.toml on 2026-12-26: 35.36 fF for CEN229 at ff_n40C_1v89,
+# 34.60 at tt_027C_1v80 and 33.91 at ss_125C_1v71. The route is taken as
+# 400 um of metal1 at the flow's capacitance per micron (setRC.tcl), up to
+# 211 um along the core's enable tracks and the rest between the logic's
+# ports and the core.
+set enable_drawn_load 0.0354
 set enable_route_um 400
 set metal1_pf_per_um 1.72375e-4
 set_load [expr {$enable_drawn_load + $enable_route_um * $metal1_pf_per_um}] $ring_outputs

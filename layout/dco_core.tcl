@@ -220,22 +220,42 @@ proc pair_row {X Y flip hp hn sides tracks} {
 }
 
 # The main inverter: P 2 x 3.3 um and N 2 x 2.2 um, both fingers sharing OUT.
+# Its gates are fed from a poly bar at each end, and its sources and drains
+# are strapped on metal1, because it carries more current than any other
+# cell of its stage.
 proc inv_row {X Y flip} {
     set hn 2.2 ; set hp 3.3
-    set nb 0.5 ; set nt [expr {$nb + $hn}] ; set pb [expr {$nt + $::GAP}] ; set pt [expr {$pb + $hp}]
+    set nb 1.3 ; set nt [expr {$nb + $hn}] ; set pb [expr {$nt + $::GAP}] ; set pt [expr {$pb + $hp}]
     set H [expr {$pt + 0.85}]
     if {$flip} { set y0 [expr {$Y + $H}]; set sy -1 } else { set y0 $Y; set sy 1 }
     foreach k {-1 1} {
         frame $X $y0 $k $sy
         strip n -0.145 $nb $nt {{c} {g 0.15} {c}}
         strip p -0.145 $pb $pt {{c} {g 0.15} {c}}
-        R li 0.345 0 0.515 $nb
-        R li 0.345 $pt 0.515 $H
+        R li 0.345 0 0.9 $nb
+        R li 0.345 $pt 0.9 $H
+        # source straps; on the A side the IN bars leave them no way to the rails
+        R mcon 0.345 [expr {$nb + 0.06}] 0.515 [expr {$nt - 0.06}]
+        R mcon 0.345 [expr {$pb + 0.06}] 0.515 [expr {$pt - 0.06}]
+        if {$k > 0} {
+            R m1 0.29 0 0.575 $nt
+            R m1 0.29 $pb 0.575 $H
+        } else {
+            R m1 0.29 $nb 0.575 $nt
+            R m1 0.29 $pb 0.575 $pt
+        }
+        # the NMOS gate's own bar below the strip
+        R poly 0.14 [expr {$nb - 0.665}] 0.29 [expr {$nb - 0.13}]
     }
     frame $X $y0 1 $sy
     centre $nb $nt $pb $pt AB
-    # The stage's fixed driver carries the whole net's charge, so its drains
-    # reach the spine through a column of mcon and via1 cuts along their li.
+    set yg [expr {$nb - 0.5}]
+    R poly -0.29 [expr {$yg - 0.165}] 0.29 [expr {$yg + 0.165}]
+    pcont 0 $yg
+    R mcon -0.085 [expr {$yg - 0.085}] 0.085 [expr {$yg + 0.085}]
+    R m1 -1.66 [expr {$yg - 0.145}] 0.145 [expr {$yg + 0.145}]
+    via1 -1.5 $yg
+    # drains to the spine through a column of mcon and via1 cuts
     R mcon -0.085 [expr {$nb + 0.1}] 0.085 [expr {$pt - 0.1}]
     R m1 -0.15 $nb 0.15 $pt
     R via1 -0.13 [expr {$nb + 0.1}] 0.13 [expr {$pt - 0.1}]
@@ -344,8 +364,9 @@ proc column {X Y0 ybus XL t0 en fen} {
     set y [expr {$y + [prop_row $X $y $ybus]}]
     lappend rails [list $y VDD]
     set h [inv_row $X $y 1]
-    # beside the main inverter's drains, which the flipped row puts at H - gm
-    set joints [list [expr {$y + $h - 3.3}]]
+    # beside the main inverter's drains, which the flipped row puts 4.1 um
+    # under its top
+    set joints [list [expr {$y + $h - 4.1}]]
     set y [expr {$y + $h}]
     lappend rails [list $y VSS]
     # fine row, then 26 matrix rows; the flip alternates from here

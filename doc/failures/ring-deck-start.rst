@@ -13,6 +13,10 @@ figure.
 2. The next run counted only 10 rising edges in 15 ns: 642 MHz extracted,
    and 905 MHz on the schematic in the same deck. With the 265 enables on a
    source of their own, the same decks read 1420 and 1916 MHz. Cause: the
-   enables were tied to the supply node itself; why ngspice then runs the
-   ring at about half its speed was not found. Fix: the deck drives the
-   enables from their own source, as the logic does.
+   enables were tied to the supply node vdd, which signoff's header
+   defines as a parameter too, and ngspice braces a parameter's name past
+   the 99th node of a subcircuit call, so CEN85 to CEN254 sat on a floating
+   node named {vdd} and 170 matrix cells stayed off (Tool notes for AARIC,
+   ngspice). Fix: the deck drives the enables from their own source, as the
+   logic does, and ``tests/test_deck_nodes.py`` checks every deck for such a
+   node.

@@ -93,46 +93,19 @@ The logic's flow runs only to the clock tree (see Timing below), so its rows hav
 
 ### Drawn core
 
-The ring core (`dco_core`: the five main inverters, the 255 matrix cells, the ten fine cells and the five proportional cells) is drawn by `layout/dco_core.tcl` in Magic, one column a stage, with each stage net on two 1.2 um metal2 spines and a metal3 jumper (`doc/layout.rst`, `doc/layout.png`). `signoff/dco_core.toml` signs it off alone with the kit's DRC decks, LVS against the core's schematic without its wire estimates, extraction of capacitance, and the ring bench at the three corners, every cell on and VP at mid-rail. In the run named above it ended in SIGNOFF PASS:
+The ring core (`dco_core`: the five main inverters, the 255 matrix cells, the ten fine cells and the five proportional cells) is drawn by `layout/dco_core.tcl` in Magic, one column a stage, with each stage net on two 1.2 um metal2 spines joined at six heights, beside the main inverters, up the array and above it, through 2 x 2 via2 cuts (`doc/layout.rst`, `doc/layout.png`). `signoff/dco_core.toml` signs it off alone with the kit's DRC decks, LVS against the core's schematic without its wire estimates, extraction of capacitance, and the ring bench at the three corners, every cell on and VP at mid-rail. Extraction here is of capacitance only, so the ring bench's post script traces each stage net on the drawn GDS, counts every via cut, and prints the worst path between its drivers and loads and a bound on its Elmore delay as a share of the 133 ps stage at 750 MHz. In the run named above it ended in SIGNOFF PASS:
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
-| every cell on (MHz) | ≥ 790 | 1065.2 | 1420.3 | 1912.1 | extracted | ring |
-| worst stage net, end to end (ohm), project row | ≤ 60 | 50.29 | 45.19 | 40.09 | drawn GDS | ring |
+| every cell on (MHz) | ≥ 790 | 1034.87 | 1378.81 | 1855.92 | extracted | ring |
+| worst stage-net path, every via counted (ohm), project row | ≤ 60 | 15.09 | 12.96 | 11.07 | drawn GDS | ring |
+| stage-net delay bound, of the stage at 750 MHz (%), project row | ≤ 5 | 3.964 | 3.120 | 2.570 | drawn GDS and extracted capacitance | ring |
 
-The core is 44.4 by 211.2 um; signoff's area figure is 9375.1 um². Against the schematic with no wire, the extraction factor is 0.742 at ss_125C_1v71; the drawn wire on each stage net is 185 to 214 fF, against the schematic's estimate of about 60 fF. The planted layout fault, the last stage's jumper drawn without the wrap to the first column, is caught by LVS. The loop's benches still simulate the core's schematic (`signoff/pending`, `layout`). Outside CI, the `dco` bench run on the extracted core (`signoff sim`, 2026-12-25, on a copy of 2fd77ba with the core listed with its layout; `doc/layout.rst`) met every dco row at its corners: at typical every cell off at 220.5 MHz, every cell on at 1415.4, fine span 2.027 coarse steps, largest coarse step 5.45 MHz, Kdp 0.344 GHz/V and 9.25 mW near 750 MHz, against the schematic's 7.64 mW.
-
-## Logic
-
-`rtl/aaric_logic.sv` is the whole logic, one block a file, listed in order in `rtl/aaric_logic.f`. Everything is clocked at the reference except the modulator and the fout/4 counter of the search, which run at fout/4, and the divided count of the lock watch, which runs on div; each count is kept in its own domain and handed over once its window closes. The sampling flop's decision EARLY is taken by one register on the reference's falling edge, and every consumer reads that copy (see Timing). The integral path's word is held from its request until the modulator's acknowledge returns. On taking a word the modulator forms the codes of its integer less one, the integer and the integer plus one, and a registered carry selects one of them into `fine_en`, which leaves a register on the same edge as `coarse_en`. The residue is added a nibble a cycle, so each of the modulator's one-cycle loops is a 4-bit sum. After reset the sequencer enables the bias, waits `SETTLE` reference cycles with VP held at mid-rail, and runs the band search; it then releases VP and enables the pump and the integral path, and the lock watch declares lock. The search counts fout/4 at code 0 for 64 cycles, predicts the band from the step per code (register `SEARCH`), and steps by 8, 4, 2, 1 and 1 codes on counts of 32, 32, 32, 64 and 64 cycles, keeping the nearer of the last two codes when the target lies between them. A search that finds code 0 too fast, the top code too slow, or no count at all raises `cal_failed`, and lock is never declared. The integral path starts at the acquiring gain (k = 3), where a reversal counts once three decisions in a row go against the swing; after four it moves to a middle gain (k = 7, halfway to the lock gain rounded up), where every turn counts, and after four more to the lock gain, each change loading the mean of the last two extremes. It moves the band by one code when the fine word leaves 1 to 10, by the fraction of the band group crossed. Lock needs a 64-cycle window of the lock gain with no band move, early decisions within 32 ± 16 and a divided count of 63 to 65. In lock a divided count off by two or more over 256 cycles, or a new N, clears lock and reruns the search; a run of 64 one-sided decisions outside the 128 cycles after a band move clears lock and returns the integral path to the acquiring gain. A band move in lock resumes at the middle gain. The pump trim is taken from the trim table by band group (the top three bits of the band), whose reset values are in `rtl/aaric_trim_pkg.sv`, generated by `aaric/trims.py` from the model bench's phase-step fits at the three corners (`make trims`, `doc/loop_model.rst`). The reset values that come from the DCO (`BAND_750`, `CODES_PER_STEP`, the fractions) are in `rtl/aaric_dco_pkg.sv`, generated by `aaric/twin.py` from the dco bench's code sweep at typical (`make dco-params`); a resized core changes that package only.
-
-### Registers
-
-Writes are taken on a reference edge with `reg_write` high, from the third reference edge after reset release; reads are combinational on `reg_address`. Unused addresses read 0.
-
-| Address | Name | Bits | Reset | Meaning |
-|---|---|---|---|---|
-| 0 | CONTROL | [3:0] N, [4] manual, [5] open_loop, [6] start_locked, [8] restart (write 1, reads 0) | 0x000f | N is taken only from 10 to 15, and a write outside leaves it as it was; a new N reruns the search. Manual starts from the preset band and word with no search; open_loop keeps the pump off, VP held and the word frozen; start_locked starts the integral path at the lock gain |
-| 1 | STATUS | [0] lock, [1] cal_failed, [2] lock gain, [6:4] sequencer phase (0 off, 1 bias, 2 search, 3 run, 4 failed) | 0x0000 | read only |
-| 2 | BAND | [7:0] coarse code | 0 | read only |
-| 3 | FINE | [11:0] fine word, 4 integer and 8 fractional bits | 0 | read only |
-| 4 | PRESET_BAND | [7:0] | `BAND_750` (82) | band of a manual start |
-| 5 | PRESET_FINE | [11:0] | 0x500 (5.0) | fine word of a manual start |
-| 6, 7 | TRIMS | four 4-bit pump trims a register, band group 0 in [3:0] of 6 | `TRIM_TABLE`, low and high half | pump current trim of each band group of 32 codes |
-| 8 to b | FRACTIONS | two 8-bit fractions a register, group 0 in [7:0] of 8 | from `STEP_IN_FINE` | coarse step in fine cells of each band group, 4 integer and 4 fractional bits |
-| c | GAIN | [3:0] k acquiring, [7:4] k in lock, [11:8] reversals a gear | 0x04a3 | integral step is 2^−k of a fine cell; the middle k is (k acquiring + k in lock + 1)/2 |
-| d | SEARCH | [9:0] codes for a rise of the all-off frequency, 6.4 bits | `CODES_PER_STEP` (705, 44.07) | the search's prediction |
-| e | SETTLE | [7:0] reference cycles of bias settle | 0x10 | |
-
-Every run of the loop takes the pump trim from the table by band group, as the chip does: the model's cold start from the logic's `cp_trim`, and the model's phase step, the settling run and the transistor loop at the table's trim for the band of the run, which the transistor loop checks against the logic's `cp_trim` while the pump acts. The loop bench fits the cells with the pump's near-zero slice at that trim.
-
-### Logic bench
-
-The `logic` bench (`benches/logic.py`) runs `tb/logic_tb.sv` in Icarus around `tb/pll_twin.sv`, an event-driven twin of the loop: the DCO on the period equation with each corner's Tmax, β, β_fine and Kdp (`tests/cases/logic/dco_corners.csv`, generated by `aaric/twin.py` from the dco bench's sweeps at the three corners), the divider, the prescaler, the PFD and pump into the resistor (currents of the pump model at typical), and the sampling flop, with assumed delays of 300 ps for the enables, 400 ps for div and 200 ps for ck4. Its 81 cases are cold starts at N = 10 to 15 at each corner from three starting phases, a manual start from the preset at each corner, a new N in lock, a restart written in lock (lock clears, the search runs again and the loop relocks), cold starts with trim 15 written to every band group, a lost lock after a 4% step, a band move in lock under a drift of 15 kHz/us each way (the ring slowing, which moves the band up, and speeding up, which moves it down), two calibrations that can't succeed (a ring three times slower and three times faster than typical), and the registers' access and reset values, with writes of N = 0, 7, 8 and 9 refused. Every case prints its checks and its lock time, and a case that fails is listed as a miss. The twin logs the peak of the ring's whole frequency, code and VP together, and the shortest fout/4 period, and every case checks that peak against the frequency to which the divider and prescaler rows are run. `tb/reset_tb.sv` checks that no output is unknown in reset or for 400 cycles after it. It runs two cases at a time.
+The core is 47.2 by 212.85 um; signoff's area figure is 10047 um². Against the schematic with no wire, the extraction factor is 0.721 at ss_125C_1v71; the drawn wire on each stage net is 195 to 240 fF. The supplies are fed from 2.0 um straps at both edges, each pinned at both ends, and the level above must join all eight supply pins. Extracted with resistance (`make ring-rc`, outside CI), @RCREADME@ The enables' drawn loads are 25.4 to 35.4 fF (coarse) and 9.5 to 17.7 fF (fine) over the corners. The planted layout fault, the joints loop stopped at the fourth stage net so that the ring is open, is caught by LVS. The loop's benches still simulate the core's schematic (`signoff/pending`, `layout`). Outside CI, the `dco` bench run on the core's earlier drawing, joined only above the array (`signoff sim`, 2026-12-25, on a copy of 2fd77ba with the core listed with its layout; `doc/layout.rst`), met every dco row at its corners: at typical every cell off at 220.5 MHz, every cell on at 1415.4, fine span 2.027 coarse steps, largest coarse step 5.45 MHz, Kdp 0.344 GHz/V and 9.25 mW near 750 MHz, against the schematic's 7.64 mW.
 
 ### Timing
 
-The sampling flop decides at the reference's rising edge, and its output EARLY changes some hundreds of picoseconds later: on the loop bench's flop fit in the run named above, a clear decision leaves it 381 to 431 ps after the edge at ss_125C_1v71, 287 to 325 ps at typical and 219 to 250 ps at ff_n40C_1v89, and a decision near zero skew as late as 552, 470 and 317 ps. The logic's flops are clocked after their tree's insertion delay, which reaches `early_held` 0.53 to 0.59 ns after the clock port at the fast corner and 1.36 to 1.51 ns at the slow one (`build/flow/*.early.rpt`), so read directly they could take the new decision in some flops and the old one in others, and a torn capture could move the word by a fine code or the band without its fraction. One register, `early_held`, takes EARLY on the reference's falling edge, ten nanoseconds after the decision and far from both its edges, and the integral path's raised or lowered word, its band moves and sign hold and the lock detector's counts all read that one copy on the next rising edge: the same cycle of latency as when each read EARLY there directly, so the twin and the co-simulated loop keep their timing. `flow/aaric_logic.sdc` gives EARLY a -max input delay of 0.6 ns, above the slowest clock-to-output near zero skew (ss_125C_1v71), and a -min of 0.2 ns, below the fastest for a clear decision (ff_n40C_1v89). `tb/capture_tb.sv` drives EARLY changing in the rising edge's own time step, 300 ps after it, 50 ps before the falling edge and 1 ps before it, and checks on every cycle that the accumulator takes only the raised or the lowered word and that a band move carries its fraction (984 checks, 0 failed; the logic without the register failed 70). The half period from `early_held` to the integral path's step is the reference domain's worst setup path at the slow corner.
+The sampling flop decides at the reference's rising edge, and its output EARLY changes some hundreds of picoseconds later: on the loop bench's flop fit in the run named above, a clear decision leaves it 381 to 431 ps after the edge at ss_125C_1v71, 287 to 325 ps at typical and 219 to 250 ps at ff_n40C_1v89, and a decision near zero skew as late as 552, 470 and 317 ps. The logic's flops are clocked after their tree's insertion delay, which reaches `early_held` 0.53 to 0.58 ns after the clock port at the fast corner and 1.35 to 1.49 ns at the slow one (`build/flow/*.early.rpt`), so read directly they could take the new decision in some flops and the old one in others, and a torn capture could move the word by a fine code or the band without its fraction. One register, `early_held`, takes EARLY on the reference's falling edge, ten nanoseconds after the decision and far from both its edges, and the integral path's raised or lowered word, its band moves and sign hold and the lock detector's counts all read that one copy on the next rising edge: the same cycle of latency as when each read EARLY there directly, so the twin and the co-simulated loop keep their timing. `flow/aaric_logic.sdc` gives EARLY a -max input delay of 0.6 ns, above the slowest clock-to-output near zero skew (ss_125C_1v71), and a -min of 0.2 ns, below the fastest for a clear decision (ff_n40C_1v89). `tb/capture_tb.sv` drives EARLY changing in the rising edge's own time step, 300 ps after it, 50 ps before the falling edge and 1 ps before it, and checks on every cycle that the accumulator takes only the raised or the lowered word and that a band move carries its fraction (984 checks, 0 failed; the logic without the register failed 70). The half period from `early_held` to the integral path's step is the reference domain's worst setup path at the slow corner.
 
 The fout/4 domain must be timed at the ring's peak in acquisition, not at the highest code: after the band search a long UP pulse lifts VP towards I·R, and the ring runs well above the code's own frequency. In the run named above the logic bench's twin, which writes trim 15 to every band group in some cases, peaked at 965.1, 1039.5 and 1125.7 MHz at the ss_125C_1v71, typical and ff_n40C_1v89 fits, and its shortest fout/4 period was 220.3, 226.6 and 210.9 MHz; the model's cold starts' shortest fout/4 period was 191.7, 209.1 and 193.5 MHz at the same corners. The twin's VP follows the pump at once, with no ripple capacitor, which is why its peak lies above the model's. The flow times fout/4 at 250 MHz (4.0 ns), and the rows `ck4_peak_model` and `ck4_peak_twin_ss`, `_tt` and `_ff` hold the shortest fout/4 period under it. A fout/4 period is four ring periods: the ring's fastest single period over four would read 281 MHz at ff_n40C_1v89 with trim 15, but no four periods in a row run that fast. The flow times div at 125 MHz (8.0 ns). The register takes N = 10 to 15 alone, and the twin's highest ring peak over 10 is 112.6 MHz. The reference is timed at 50 MHz.
 
@@ -140,14 +113,14 @@ The fout/4 domain must be timed at the ring's peak in acquisition, not at the hi
 
 | Domain | Clock | Setup, slow | Hold, slow | Setup, fast | Hold, fast |
 |---|---|---|---|---|---|
-| reference | ref_clk, 20 ns | 2.555 | 0.678 | 7.544 | 0.208 |
-| EARLY to its register | ref_clk falling edge | 9.939 | 8.940 | 9.696 | 9.697 |
-| fout/4 | ck4, 4.0 ns | 0.122 | 0.624 | 2.067 | 0.188 |
-| divided | div, 8.0 ns | 3.202 | 0.673 | 6.445 | 0.205 |
-| crossings | max delay of the receiving period | 0.268 | – | 2.868 | – |
-| resets | recovery and removal in each domain | 1.521 | 0.237 | 3.087 | 0.131 |
+| reference | ref_clk, 20 ns | 0.971 | 0.647 | 5.790 | 0.196 |
+| EARLY to its register | ref_clk falling edge | 7.977 | 6.921 | 7.709 | 7.690 |
+| fout/4 | ck4, 4.0 ns | 0.113 | 0.609 | 2.010 | 0.181 |
+| divided | div, 8.0 ns | 3.281 | 0.691 | 6.470 | 0.212 |
+| crossings | max delay of the receiving period | 0.309 | – | 2.880 | – |
+| resets | recovery and removal in each domain | 1.639 | 0.236 | 3.107 | 0.152 |
 
-The worst ck4 setup path at the slow corner ends at the modulator's register `high[3]`, and at the fast corner at the output `coarse_en[43]`. The modulator's own loops are 4-bit sums, and its carry leaves through a registered three-way select. The modulator takes the fraction of a new word one edge before its integer and band, on the first stage of the synchronizer of req, so that the fraction's carries leave with the new integer. A first stage that settles late in its cycle can leave the twenty fraction registers part loaded, but the next edge loads the fraction again, since ack still differs from that stage, so a part load lasts one fout/4 cycle and moves at most one carry, a fine code for one cycle. `sdm_tb` toggles req in the time step of a modulator edge and just after one, writes a part load into the fraction registers after the first load, and checks that the next edge replaces it, that the word is then taken whole and that its mean over 4096 cycles holds. The routed flow and its rows come later and reuse `flow/aaric_logic.sdc`.
+The SDC loads `coarse_en` and `fine_en` with the drawn core's largest enable load, 35.4 fF (`doc/layout.rst`), plus 400 um of metal1 route, and times the reference's half-period paths, from `early_held` among them, for a duty of 40 to 60%, which nothing in the specification fixes. The worst ck4 setup path at the slow corner ends at the modulator's register `high[3]`, and at the fast corner at the output `coarse_en[120]`. The modulator's own loops are 4-bit sums, and its carry leaves through a registered three-way select. The modulator takes the fraction of a new word one edge before its integer and band, on the first stage of the synchronizer of req, so that the fraction's carries leave with the new integer. A first stage that settles late in its cycle can leave the twenty fraction registers part loaded, but the next edge loads the fraction again, since ack still differs from that stage, so a part load lasts one fout/4 cycle and moves at most one carry, a fine code for one cycle. `sdm_tb` toggles req in the time step of a modulator edge and just after one, writes a part load into the fraction registers after the first load, and checks that the next edge replaces it, that the word is then taken whole and that its mean over 4096 cycles holds. The routed flow and its rows come later and reuse `flow/aaric_logic.sdc`.
 
 ## Building and testing
 
