@@ -58,8 +58,8 @@ ROW_CODES = (0, 5, 10)              # fine codes measured, none, one and two a s
 # The coarse codes are swept in two transients, split at this frequency, each
 # at the step of its own fastest code. Tmax and beta come from a fit to a
 # percent or two, which the split's step does not move. Each run of dco_core
-# holds 1.34 GB, so the sweeps of a fit run one after another, except in the
-# model bench, which runs the two side by side (benches/model.py).
+# holds 1.34 GB, so the sweeps of a fit run one after another, in the one
+# whole-ring slot that a bench process holds (aaric/ngspice.py).
 COARSE_SPLIT = 600e6
 # Steps a DCO cycle in the fit's sweeps, at the fastest code of each. The
 # transistor decks take the row sweep's own time step and trtol, because the

@@ -25,10 +25,9 @@ def environment():
 
 # CODE SWEEP
 
-# Transients side by side, one thread each. One alone took 29 minutes at the
-# slow corner, close to a run's 30-minute limit. Each holds 1.34 GB with the
-# kit's models loaded, and four a corner beside the buffer bench's samples
-# ran the machine's 23 GB out.
+# Transients a sweep is cut into, one thread each. One alone took 29 minutes
+# at the slow corner. Each holds 1.34 GB with the kit's models loaded, so they
+# take the process's one whole-ring slot in turn (aaric/ngspice.py).
 RUNS = 2
 # Time steps a cycle of 750 MHz, where the logic's band and the loop at N = 15
 # read the ring, within 1% of the transistor decks' step there. Against 100,

@@ -429,6 +429,37 @@ proc supplies {rails XL XR ybot ytop} {
     }
 }
 
+# Metal3 buses across the main inverters' row, one on each of its rails, so
+# that the five main inverters, the cells that draw most of a stage's current,
+# reach the straps at both edges on metal3 instead of along their metal1
+# rails. Each column drops to both rails through a via1 and via2 stack in the
+# metal2 free between its OUT spine and the next column's IN spine.
+proc inverter_buses {vdd_rail vss_rail XL XR P ncol} {
+    set sx [dict create VSS [list [expr {$XL + 1.4}] [expr {$XR - 1.4}]] VDD [list [expr {$XL + 3.8}] [expr {$XR - 3.8}]]]
+    set windows {}
+    for {set c 0} {$c < $ncol} {incr c} {
+        set right [expr {$c == $ncol - 1 ? $c * $P + 3.3 : $c * $P + 5.1}]
+        lappend windows [list [expr {$c * $P + 1.0}] $right]
+    }
+    # offsets from the rail into the row: VDD's row lies above it, VSS's below
+    foreach {net rail d} [list VDD $vdd_rail 1 VSS $vss_rail -1] {
+        set y [list]
+        foreach o {0.6 0.24 0.5 0.25 1.75 0.75 1.65 0.18} { lappend y [expr {$rail + $d * $o}] }
+        lassign $y m1_end via1_a via1_b bus_a bus_b via2_a via2_b pad_a
+        A m3 $XL $bus_a $XR $bus_b
+        foreach x [dict get $sx $net] {
+            A via2 [expr {$x - 0.9}] $via2_a [expr {$x + 0.9}] $via2_b
+        }
+        foreach w $windows {
+            lassign $w xa xb
+            A m1 $xa $rail $xb $m1_end
+            A via1 [expr {$xa + 0.1}] $via1_a [expr {$xb - 0.1}] $via1_b
+            A m2 $xa $pad_a $xb $bus_b
+            A via2 [expr {$xa + 0.1}] $via2_a [expr {$xb - 0.1}] $via2_b
+        }
+    }
+}
+
 # ---------------------------------------------------------------- top
 # Stage spines: OUT of column c at its centre, IN 1.5 um left, 1.2 um wide.
 proc spine {x y1 y2} { A m2 [expr {$x - 0.6}] $y1 [expr {$x + 0.6}] $y2 }
@@ -471,6 +502,7 @@ for {set c 0} {$c < $ncol} {incr c} {
     if {$c == 0} { set allrails $rails }
 }
 supplies $allrails $XL $XR [expr {$Y0 - 0.24}] [expr {$ytop + 0.24}]
+inverter_buses [lindex $allrails 1 0] [lindex $allrails 2 0] $XL $XR $P $ncol
 A m3 $XL [expr {$ybus - 0.2}] $XR [expr {$ybus + 0.2}]
 L metal3 [expr {$XL + 0.2}] $ybus VP
 
