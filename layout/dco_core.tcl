@@ -429,6 +429,32 @@ proc supplies {rails XL XR ybot ytop} {
     }
 }
 
+# A metal4 ring for each supply: a strap over each metal2 strap, joined to it
+# wherever metal3 is free at the edges (the proportional cells' row, the
+# inverter row's buses and the channels), and a bus across the top and the
+# bottom joining the two straps of a net. A deck that feeds the core at one
+# pin then sees the straps of both edges, as the level above does.
+proc supply_ring {XL XR ybot ytop levels buses} {
+    set straps [list VSS [expr {$XL + 1.4}] VSS [expr {$XR - 1.4}] VDD [expr {$XL + 3.8}] VDD [expr {$XR - 3.8}]]
+    set reach [dict create VDD 2.4 VSS 3.8]
+    foreach {net x} $straps {
+        set r [dict get $reach $net]
+        A m4 [expr {$x - 1.0}] [expr {$ybot - $r}] [expr {$x + 1.0}] [expr {$ytop + $r + 0.8}]
+        foreach y $levels {
+            A m3 [expr {$x - 1.0}] [expr {$y - 0.5}] [expr {$x + 1.0}] [expr {$y + 0.5}]
+            A via2 [expr {$x - 0.9}] [expr {$y - 0.4}] [expr {$x + 0.9}] [expr {$y + 0.4}]
+            A via3 [expr {$x - 0.9}] [expr {$y - 0.4}] [expr {$x + 0.9}] [expr {$y + 0.4}]
+        }
+        set y [dict get $buses $net]
+        A via3 [expr {$x - 0.9}] [expr {$y - 0.4}] [expr {$x + 0.9}] [expr {$y + 0.4}]
+    }
+    foreach net {VDD VSS} inset {3.8 1.4} {
+        set r [dict get $reach $net]
+        A m4 [expr {$XL + $inset - 1.0}] [expr {$ybot - $r}] [expr {$XR - $inset + 1.0}] [expr {$ybot - $r + 1.0}]
+        A m4 [expr {$XL + $inset - 1.0}] [expr {$ytop + $r - 0.2}] [expr {$XR - $inset + 1.0}] [expr {$ytop + $r + 0.8}]
+    }
+}
+
 # Metal3 buses across the main inverters' row, one on each of its rails, so
 # that the five main inverters, the cells that draw most of a stage's current,
 # reach the straps at both edges on metal3 instead of along their metal1
@@ -503,6 +529,12 @@ for {set c 0} {$c < $ncol} {incr c} {
 }
 supplies $allrails $XL $XR [expr {$Y0 - 0.24}] [expr {$ytop + 0.24}]
 inverter_buses [lindex $allrails 1 0] [lindex $allrails 2 0] $XL $XR $P $ncol
+if {$::part ne "slice"} {
+    set vdd_rail [lindex $allrails 1 0] ; set vss_rail [lindex $allrails 2 0]
+    supply_ring $XL $XR [expr {$Y0 - 0.24}] [expr {$ytop + 0.24}] \
+        [concat [list [expr {$Y0 + 7.0}]] [lrange $joints 1 end]] \
+        [dict create VDD [expr {$vdd_rail + 1.0}] VSS [expr {$vss_rail - 1.0}]]
+}
 A m3 $XL [expr {$ybus - 0.2}] $XR [expr {$ybus + 0.2}]
 L metal3 [expr {$XL + 0.2}] $ybus VP
 
