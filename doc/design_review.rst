@@ -708,14 +708,20 @@ control by hand.
        height with 2 x 2 via2 cuts; every cut counted; a lag row; supplies
        fed so that the main inverters see under 1% drop; the ring run once
        with resistance at ss and typical, within 10% of capacitance alone.
-     - In place (``doc/layout.rst``). Joints at six heights, at most 44.3
-       um apart, each with 2 x 2 via2 cuts, the main inverter's drains on 20
-       via1 cuts, 2.0 um straps pinned at both ends. ``benches/ring_wire.py``
+     - In place but for the 10% (``doc/layout.rst``). Joints at six
+       heights, at most 45.1 um apart, each with 2 x 2 via2 cuts; the main
+       inverter's drains on 20 via1 cuts, its gates fed from both ends and
+       its sources on metal1; each supply a ring of metal2 and metal4 with a
+       metal3 bus along the main inverters' rails. ``benches/ring_wire.py``
        counts the cuts from the GDS and prints the Elmore bound, with
-       known-answer cases in ``tests/test_ring_wire.py``: worst path 15.09
-       Ω, 12.96 and 11.07 at ss, typical and ff (row
-       ``stage_net_resistance``), lag 3.964, 3.120 and 2.570% (row
-       ``stage_net_lag``). ``make ring-rc``: @RCROW@
+       known-answer cases in ``tests/test_ring_wire.py``: worst path 15.14
+       Ω, 13.01 and 11.11 at ss, typical and ff (row
+       ``stage_net_resistance``), lag 3.976, 3.126 and 2.572% (row
+       ``stage_net_lag``). ``make ring-rc``: every cell on with
+       resistance 12.3% below capacitance alone at ss and 15.8% at typical,
+       against 22.6 and 27.9% before, so the 10% is not met; the nets that
+       hold the rest were measured (the layout note) and the row stands in
+       ``signoff/pending`` (``ring_rc``).
    * - 32
      - Used memory peaked at 22.0 GB of 24.1 in the review's clean clone,
        with 23 ngspice processes, and the extracted core's decks are larger.
@@ -753,7 +759,7 @@ control by hand.
        duty range.
      - In place. ``tests/test_ring_wire.py`` draws unequal nets in three
        orders; ``benches/ring.sp`` stops at twelve periods of 790 MHz;
-       ``flow/aaric_logic.sdc`` loads the enables with the printed 35.4 fF
+       ``flow/aaric_logic.sdc`` loads the enables with the printed 35.8 fF
        plus 400 um of metal1 and times the reference for a 40 to 60% duty.
        ``make timing`` on 2026-12-26 read positive slack in every domain,
        the least 0.113 ns for ck4 setup at the slow corner (README,

@@ -9,29 +9,30 @@ schematic for LVS, ``build/layout/dco_core.spice`` (``spice/dco_core.spice``
 with its rows and leaf cells, without the wire estimates);
 ``make build/layout/dco_slice.gds`` draws one column alone, the stage slice.
 ``signoff/dco_core.toml`` signs the core off alone: the kit's DRC decks,
-LVS, extraction of capacitance, and the ring bench at the three corners.
+LVS, extraction of capacitance, the ring bench at the three corners and the
+two wire rows that its post script prints.
 
-The figures below are from ``signoff run signoff/dco_core.toml`` in the
-clean-clone run of ``.ci/run`` of d929f1e on 2026-12-25 (logs in
-``build/signoff/dco_core``), which ended in SIGNOFF PASS, and from the
-extracted netlist that that run simulated at typical; a run of the same
-configuration on the working tree that became 4dd0596 read the same
-figures.
+The figures below are from ``signoff run signoff/dco_core.toml`` on the
+tree of f2f5328 on 2026-12-26 (logs in ``build/signoff/dco_core``), which
+ended in SIGNOFF PASS, and from the configuration that ``make ring-rc``
+writes, run on the same tree with ``signoff sim``. The clean-clone run that
+the README names holds the same drawing and read the same figures.
 
 Floor plan
 ----------
 
-One column a stage, 7.6 um apart, each 206 um tall. From the bottom, a
-column holds the proportional cell (15.45 um), the main inverter (8.05 um),
-a row with the two fine cells and 26 rows with the 51 matrix cells, two a
-row and one in the last (6.75 um a row). The two cells of a row face each
-other and share their output diffusion. Each cell is a PMOS strip over an
-NMOS strip with the gates vertical, as in a standard cell, and its enable
-inverter at the outer end. Rows are mirrored in turn so that neighbours
-share a supply rail: metal1, 0.48 um, across the whole array, with a tap
-strip under it, fed at both ends from vertical metal2 straps. The core is
-44.4 by 211.2 um with its straps, pins and jumpers; signoff's figure
-``dco_core.area_um2`` is 9375.1 um².
+One column a stage, 7.6 um apart. From the bottom, a column holds the
+proportional cell (15.45 um), the main inverter (8.85 um), a row with the
+two fine cells and 26 rows with the 51 matrix cells, two a row and one in
+the last (6.75 um a row). The two cells of a row face each other and share
+their output diffusion. Each cell is a PMOS strip over an NMOS strip with
+the gates vertical, as in a standard cell, and its enable inverter at the
+outer end. Rows are mirrored in turn so that neighbours share a supply rail
+(metal1, 0.48 um, across the whole array, with a tap strip under it). Above
+matrix rows 5, 11, 17 and 23, counted from the bottom, the shared VSS rail is split into two with a
+1.0 um channel between them, free of enable tracks, for the stage nets'
+joints. The core is 47.2 by 219.43 um with its straps, supply ring, pins and
+joints; signoff's figure ``dco_core.area_um2`` is 10357 um².
 
 Every device has the schematic's width and length; where the schematic has
 one wide device, the layout has fingers of the strip's width, which LVS
@@ -44,7 +45,8 @@ matrix cell            enable pairs 2 x 2.52 um (P, L 0.7) and 2 x 1.68 um (N,
                        L 0.7); signal pair 2.52 / 1.68 um; inverter 0.63 / 0.42
 fine cell              the same at a quarter: 2 x 0.63 and 2 x 0.42 um enable
                        fingers, signal pair 0.63 / 0.42 um
-main inverter          P 2 x 3.3 um, N 2 x 2.2 um, sharing OUT
+main inverter          P 2 x 3.3 um, N 2 x 2.2 um, sharing OUT; gates fed from
+                       a poly bar at each end, sources and drains on metal1
 proportional cell      M4 (VP) and M3 (IN) four fingers of 3.0 um in one NMOS
                        strip; M2 (IN) four of 4.5 um and M1 (pbias) four of
                        3.5 um in two PMOS strips; M6 and M5 beside them
@@ -53,47 +55,169 @@ proportional cell      M4 (VP) and M3 (IN) four fingers of 3.0 um in one NMOS
 Stage nets
 ----------
 
-Each column carries two stage nets as vertical metal2 spines, 1.2 um wide:
-the net it drives (at its centre line) and the net it reads (1.5 um to the
-right). A cell reaches them on li and metal1 through one via1 each. Metal3
-jumpers, 0.8 um wide, above the array join each column's driving spine to
-the next column's reading spine, and the last column's to the first. So a
-stage net runs the height of two columns and one jumper, in metal2 and
-metal3; OUT is the last column's net.
+Each column carries two stage nets as vertical metal2 spines, 1.2 um wide
+and 211.25 um tall: the net it drives (OUT spine, at its centre line) and the
+net it reads (IN spine, 1.5 um to the left). A cell reaches them on li and
+metal1 through one via1 each. The main inverter, which drives its net from
+the foot of the column, reaches its spine through a column of 20 via1 cuts
+over 23 mcon cuts along its drains, because every other cell's charge on the
+net passes through it when it is the only cell on.
 
-Extraction here is of capacitance only (Tool notes for AARIC, ngspice), so the ring
-bench's post script, ``benches/ring_wire.py``, measures each net on the
-drawn GDS: the path from the far end of one spine to the far end of the
-other, at the corner's sheet resistance from the kit's resistance files
-(metal2 0.139, 0.125 and 0.111 ohm/sq at res high, typical and low). It
-bounds the resistance between any driver of the net and any load. Vias are
-not counted. At ss_125C_1v71 (res high):
+Joints join each column's OUT spine to the next column's IN spine at six
+heights: beside the main inverters (20.2 um), in the four channels (65.3,
+106.8, 148.3 and 189.8 um) and above the array (211.75 um). They are at
+most 45.1 um apart, about a fifth of the spine. With the IN spine on the
+left, a stage net spans 6.1 um and its neighbours' spans do not overlap, so
+the joints of stage1 to stage4 share one metal3 lane, 1.0 um wide, at each
+height. OUT runs from the last column to the first over the others on a
+metal4 lane, with a metal3 pad on each spine. Each joint lands on a spine
+through a via2 array of 2 x 2 cuts (1.0 by 0.8 um), and OUT's pads go up
+through a via3 array of 2 x 2 cuts.
 
-=======  ============================  =====================  ===========
-Net      metal2 spines                 metal3 jumper          path (ohm)
-=======  ============================  =====================  ===========
-stage1   2 x 206.3 um x 1.2 um, 23.9   9.1 x 0.8 um, 0.61     48.4
-stage2   2 x 207.6 um x 1.2 um, 24.0   9.1 x 0.8 um, 0.61     48.7
-stage3   2 x 206.3 um x 1.2 um, 23.9   9.1 x 0.8 um, 0.61     48.4
-stage4   2 x 207.6 um x 1.2 um, 24.0   9.1 x 0.8 um, 0.61     48.7
-OUT      2 x 208.8 um x 1.2 um, 24.2   28.9 x 0.8 um, 1.93    50.3
-=======  ============================  =====================  ===========
+Extraction here is of capacitance only (Tool notes for AARIC, ngspice), so
+the ring bench's post script, ``benches/ring_wire.py``, measures the nets on
+the drawn GDS. It traces each net from its label through metal2 to metal4
+and the cuts between them, and solves the resistor network of the drawn
+rectangles at the corner's sheet resistance, with each via array a
+resistor of the kit's value a cut divided by the cuts counted in the GDS.
+It prints the worst path between any driving and any reading via1, and the
+Elmore delay from the main inverter's output, through its via1 cuts, to the
+farthest gate. For the delay the net's extracted capacitance is spread over
+its metal by area and the devices' gate and junction capacitance (zero-bias
+estimates from the kit's model cards) sits behind each cell's via1, with
+every cell's gate counted and the main inverter alone driving, so the
+figure bounds the delay at any code. At ss_125C_1v71 (res high):
 
-The worst path is 50.29 ohm at ss, 45.19 at typical and 40.09 at ff, under
-the 60 ohm of the project's row ``stage_net_resistance``, which the design
-review (finding 15) set as the resistance whose distributed delay with about
-190 fF of gates stays under 5% of the 127 ps stage delay at 790 MHz: 50.29 ohm x
-190 fF / 2 is 4.8 ps, 3.8%. Counting the whole load of a net instead, about
-575 fF with the drawn wire (below), the same product is 14.5 ps, 11%; that
-is a bound, since the drivers lie along the same spines as the loads. The
-row bounds the resistance; the delay that it adds is not simulated.
+=======  ===========  ==========  =========  ==========  ==========  =========
+Net      wire (fF)    gates (fF)  junctions  worst path  lag (ps)    of 133 ps
+                                  (fF)       (ohm)
+=======  ===========  ==========  =========  ==========  ==========  =========
+stage1   231.4        376.4       100.5      13.99       4.56        3.42%
+stage2   218.9        376.4       100.5      13.99       4.48        3.36%
+stage3   208.4        376.4       100.5      13.99       4.42        3.31%
+stage4   200.3        376.4       100.5      13.99       4.36        3.27%
+OUT      247.0        376.4       100.5      15.14       5.30        3.98%
+=======  ===========  ==========  =========  ==========  ==========  =========
 
-The extracted netlist at typical holds 12,082 capacitors. On each stage net
-they sum to 185.3 to 213.8 fF: 31 to 60 fF to the enables (the metal3 tracks
-that cross the spines), 55 to 58 fF to the neighbouring stage nets, 46 to
-48 fF to the supplies and about 50 fF to the cells' own source and enable
-nodes. That is the 200 fF a net that the sizing budgeted, against about
-60 fF of the schematic's wire estimates.
+The two project rows hold at the three corners:
+
+==============================  =====  ============  ============  ============
+Row                             Limit  ss_125C_1v71  tt_027C_1v80  ff_n40C_1v89
+==============================  =====  ============  ============  ============
+``stage_net_resistance`` (ohm)  <= 60  15.14         13.01         11.11
+``stage_net_lag`` (%)           <= 5   3.976         3.126         2.572
+==============================  =====  ============  ============  ============
+
+The wire on a stage net is 200 to 247 fF, against the 200 fF a net that the
+sizing budgeted: the enable tracks that cross the spines, the neighbouring
+nets, the supplies and the cells' own nodes. OUT, whose metal4 lanes cross
+the whole array six times, carries the most.
+
+Supplies
+--------
+
+VDD and VSS are fed from vertical metal2 straps, 2.0 um wide, at both edges
+of the array: VSS outermost, 1.4 um in from the edge, and VDD 2.4 um inside
+it. Every rail lands on the straps of its net through a via1 array of five
+cuts at each end. Each strap is pinned at both ends, so the core has four
+VDD and four VSS pins, at its top and bottom corners. A metal4 strap lies
+over each metal2 strap and is joined to it through via2 and via3 arrays of
+eight cuts wherever metal3 is free at the edges: in the proportional cells'
+row, in the four channels and on the inverter row's buses. Metal4 buses
+across the top and the bottom join the two straps of each net, so each
+supply is one ring around the array.
+
+The main inverters, which draw most of their stages' current, sit on the
+rails at 15.45 um (VDD) and 24.3 um (VSS). A metal3 bus, 1.5 um wide, runs
+along each of these two rails across the whole core. Each column drops it
+to its rail through nine via1 cuts and twenty via2 cuts in the metal2
+between its OUT spine and the next column's IN spine, and the bus lands on
+the straps at both edges.
+
+The level above should join each supply at its pins at both edges, and
+should at least join one of them. Signoff's extraction with resistance
+makes one pin of each net the port, VSS and VDD at the bottom of the right
+straps, so the ring bench extracted with resistance (below) feeds the core
+at those two pins alone, and the rest of the current reaches the array
+through the metal4 ring.
+
+With every cell on at ss_125C_1v71 the core draws 6.92 mA (11.837 mW at
+1.71 V). By hand, the metal from a pin to the main inverters' rails drops
+less than 3 mV: each edge's metal2 and metal4 straps in parallel are about
+4.2 ohm end to end at res high, the bus along a rail 1.7 ohm, and each
+column's drop to its rail about 1.6 ohm. Solved as a resistor network (by
+hand, 2026-12-26, on the netlist of the run below), 413 nodes of VSS lie
+within 12.9 ohm of its port and 347 of VDD within 20 ohm, most of it in the
+0.48 um metal1 rails of the matrix rows, which each carry about a
+twenty-seventh of the current; the other nodes, in the taps' diffusion and
+the well, lie 100 ohm or more away. The transistors' own terminals lie 95 to 589 ohm (VSS) and 48 to 669 ohm (VDD)
+from the port, behind their diffusion contacts (296 ohm an ndiff contact
+and 789 ohm a pdiff contact at res high) and the diffusion itself. We
+measured the average drop at the main inverters' source terminals on the
+core extracted with resistance, every cell on at ss (the ring deck with an
+average of each terminal's voltage from rising edge 3 to 9, ngspice by hand,
+2026-12-26): 11.0 to 15.2 mV on VDD and 11.7 to 15.4 mV on VSS at the ten
+terminals of each, diffusion contacts included, under the 18 mV that is 1%
+of the supply. Before the buses and the ring (attempt 4 below) VSS read 19.3
+to 23.2 mV there.
+
+The resistance measured
+-----------------------
+
+``make ring-rc`` (outside CI) writes a copy of ``signoff/dco_core.toml``
+into ``build/ring_rc`` with ``parasitics = "rc"``, without the post script
+and the project rows, which read a capacitance-only netlist, and with a
+time-out of 120 minutes, since each deck with resistance runs for more than
+20. It runs the ring bench on the core so extracted at ss and typical,
+beside the same bench on capacitance alone. Every cell on, with each
+drawing's capacitance-only figure from its own ``signoff run``:
+
+=================================  =======  =======  ======  =======  =======  ======
+Drawing                            ss C     ss RC    loss    tt C     tt RC    loss
+                                   (MHz)    (MHz)            (MHz)    (MHz)
+=================================  =======  =======  ======  =======  =======  ======
+earlier, jumper above the array    1065.2   824.2    22.6%   1420.3   1023.7   27.9%
+joints (attempt 4)                 1034.87  878.57   15.1%   1378.81  1114.01  19.2%
+main inverter's gates (5)          1031.04  883.12   14.3%   1373.62  1120.94  18.4%
+inverter-row buses (6)             1028.26  886.03   13.8%   1369.79  1126.68  17.7%
+supply ring (7, this drawing)      1026.62  900.20   12.3%   1367.55  1151.23  15.8%
+=================================  =======  =======  ======  =======  =======  ======
+
+The earlier drawing's figures are the design review's (finding 31). The
+others are from runs on 2026-12-26, each drawing at its own commit or
+working tree (attempts below). Extracted with resistance, every cell on
+still runs 12.3% below capacitance alone at ss and 15.8% at typical, over the
+10% of the design review's fix (finding 31), and 14% above ``ring_high`` at ss. The loop's
+figures, taken with capacitance alone, are optimistic by about that much.
+
+We found which nets hold the rest on the netlists of attempt 4, each run
+again with one group's resistors set to 1 milliohm in a copy (ngspice by hand,
+2026-12-26):
+
+=======================================  ============  ============
+Resistors at 1 milliohm                  ss_125C_1v71  tt_027C_1v80
+=======================================  ============  ============
+none (attempt 4 with resistance)         878.57        1114.01
+stage1 to stage4 and OUT (2,878)         926.27        1190.82
+VDD and VSS, with the wells (26,346)     958.73        1244.38
+=======================================  ============  ============
+
+The runs of the remaining 5,010 resistors (the enables, VP and the cells'
+inner nodes) were stopped after 52 and 48 minutes of CPU without a figure.
+The supply group held the most: at 1 milliohm it raised the speed by 9.1%
+at ss and 11.7% at typical. Attempts 5 to 7, mostly on the supplies, cut the
+loss by 2.8 and 3.4 points. What is
+left of it lies in the transistors' own source connections, not in the
+drawn supply metal (Supplies, above): the terminals sit 48 to 669 ohm behind
+their diffusion contacts while the metal lies within 20 ohm of the pins.
+The stage nets at 1 milliohm raised the speed by 5.4% at ss and 6.9% at
+typical. Their drawn metal is
+bounded by the lag row at under 4%, and the rest is the cells' gate poly,
+fed from one end in the matrix cells, and their drains' li and diffusion
+contacts. Both would take more contacts or wider strips in every cell, at
+more capacitance: metal1 over the matrix cells' shared drains, tried, cost
+3.1% of the capacitance-only speed by its coupling to the cells' gates and
+sources.
 
 Extraction factor
 -----------------
@@ -104,46 +228,66 @@ on, VP at mid-rail and the buffer's input pair on OUT:
 ==========================  ============  ============  ============
                             ss_125C_1v71  tt_027C_1v80  ff_n40C_1v89
 ==========================  ============  ============  ============
-extracted (MHz)             1065.2        1420.3        1912.1
+extracted (MHz)             1026.62       1367.55       1840.69
 schematic, no wire (MHz)    1435.3        1916          --
 schematic, estimates (MHz)  1237.7        1669.7        2280.6
-k against no wire           0.742         0.741         --
-k against the estimates     0.861         0.851         0.838
-power, every cell on (mW)   11.88         17.00         24.84
+k against no wire           0.715         0.714         --
+k against the estimates     0.829         0.819         0.807
+power, every cell on (mW)   11.837        16.932        24.737
 ==========================  ============  ============  ============
 
 The schematic with no wire at ss is the ``dco_sizing`` bench's figure and
 with the estimates the ``dco`` bench's, both from the clean-clone run that
 the README names; the one at typical with no wire is a run of the ring deck
-on the schematic here, outside the project's benches, on 2026-12-25 (ngspice
-by hand, enables on their own source). The power is of the
-core and the buffer's input pair.
+on the schematic, outside the project's benches, on 2026-12-25 (ngspice by
+hand, enables on their own source). The power is of the core and the
+buffer's input pair.
 
-The measured k of 0.74 lies inside the 0.45 to 0.8 that the plan allowed
-for, near its upper end. Every cell on at ss runs at 1065 MHz extracted,
-35% above the 790 MHz of ``ring_high`` and 28% above the 830 MHz below
-which the core would be resized, so the cells are not resized for speed.
-At the same frequency the switched capacitance of a stage net rises from
-about 435 fF (375 of devices, estimated from the frequencies with and
-without the wire estimates at ss, and 60 of estimate) to about 575 fF, so
-the core's power near 750 MHz could rise by up to a third from the
-schematic's 7.64 mW, against the row's 10 mW. The code sweep of the
-extracted core, run outside CI (below), read 9.25 mW, 21% more; in CI the
-loop's benches still simulate the core's schematic with its wire estimates
+The joints, the supply ring and the buses cost 3.6% of the speed with capacitance
+alone against the earlier drawing (1065.2 MHz at ss, 1420.3 at typical, k
+0.742). The measured k of 0.72 lies inside the 0.45 to 0.8 that the plan
+allowed for. Every cell on at ss runs at 1027 MHz extracted, 30% above the
+790 MHz of ``ring_high`` and 24% above the 830 MHz below which the core
+would be resized, so the cells are not resized for speed. At the same
+frequency the switched capacitance of a stage net rises from about 435 fF
+on the schematic to about 700 fF with the drawn wire and the devices' own
+capacitance, so the core's power near 750 MHz rises from the schematic's
+7.64 mW. The code sweep of the earlier drawing, run outside CI (below), read
+9.25 mW, and the loop's move onto the drawn core will measure this one
 (``signoff/pending``, row ``layout``).
+
+Enable loads
+------------
+
+The post script also prints each enable's load from the extracted netlist,
+its wire and the gates that it drives (zero-bias estimates):
+
+==================  ============  ============  ============
+Enable load (fF)    ss_125C_1v71  tt_027C_1v80  ff_n40C_1v89
+==================  ============  ============  ============
+coarse, least       25.74         26.43         27.19
+coarse, most        34.32         35.02         35.78
+fine, least         10.01         10.21         10.43
+fine, most          17.58         17.78         18.00
+==================  ============  ============  ============
+
+An enable's track runs from the left edge to its column, so the loads rise
+from the first column to the last. ``flow/aaric_logic.sdc`` loads
+``coarse_en`` and ``fine_en`` with the largest, 35.8 fF (CEN49, CEN109,
+CEN169 and CEN229 at ff_n40C_1v89), plus 400 um of route.
 
 The stage slice
 ---------------
 
 ``make build/layout/dco_slice.gds`` draws one column of the core with its
 two spines as ports IN and OUT, 2 enable tracks a row. It was drawn and
-compared first: netgen against a schematic of one column (51 matrix cells,
-2 fine cells, the main inverter and the proportional cell between IN and
-OUT), written for the comparison outside the project, matched uniquely,
-with only its port names left unlabelled as ports. The slice was not
-simulated; the extraction factor above is from the whole core, which is
-five such columns side by side, so that the crossing enable tracks and the
-jumpers are in it.
+compared first, on the first drawing: netgen against a schematic of one
+column (51 matrix cells, 2 fine cells, the main inverter and the
+proportional cell between IN and OUT), written for the comparison outside
+the project, matched uniquely, with only its port names left unlabelled as
+ports. The slice was not simulated; the extraction factor above is from the
+whole core, which is five such columns side by side, so that the crossing
+enable tracks and the joints are in it.
 
 Attempts
 --------
@@ -151,13 +295,36 @@ Attempts
 1. The first drawing had 0.8 um spines. By hand, 2 x 206 um of metal2 at
    0.125 ohm/sq is 64 ohm end to end at typical, over the 60 ohm row, so
    the spines were widened to 1.2 um before the first run of the bench.
-   This is the drawing above.
+2. The drawing signed off in d929f1e joined each net's two spines only by
+   a metal3 jumper above the array, with one via2 cut at each end, while
+   the main inverters and most enabled cells sit at the foot of the
+   columns. Its supply straps were 1.0 um wide and pinned at the top. With
+   the via cuts counted in series, the worst path was 62.30 ohm at ss and
+   the lag bound 25.65% (``benches/ring_wire.py`` on that drawing), and
+   extracted with resistance every cell on ran 28% slower at typical and
+   23% at ss than with capacitance alone (design review, finding 31). See
+   ``doc/failures/layout-stage-net-joints.rst``.
+3. Joints at six heights with 2 x 2 via2 arrays, the IN spine moved to the
+   left, and the straps at 2.0 um pinned at both ends. The main inverter
+   still reached its spine through two via1 cuts, which carry the whole
+   net's charge: the lag bound read 6.77% at ss (9.03 ps) and 4.17% at
+   typical, over the row's 5%.
+4. The main inverter's drains on a column of 20 via1 cuts: 3.96% at ss,
+   3.7 ps less. Extracted with resistance, 15.1% and 19.2% below
+   capacitance alone at ss and typical (74a11b4).
+5. The main inverter's NMOS gates fed from a second poly bar under the
+   strip and its sources strapped on metal1: 14.3% and 18.4% (c43b1d1).
+6. Metal3 buses along the main inverters' two rails: 13.8% and 17.7%
+   (7888656).
+7. A metal4 ring for each supply: 12.3% and 15.8% (f2f5328). This is the
+   drawing above.
 
 The code sweep on the extracted core, outside CI
 ------------------------------------------------
 
-The ``dco`` bench was run on the extracted core at the three corners, and the
-``loop`` bench at typical and N = 15, outside CI, each with ``signoff sim
+The ``dco`` bench was run on the extracted core of the earlier drawing
+(attempt 2), at the three corners, and the ``loop`` bench at typical and
+N = 15, outside CI, each with ``signoff sim
 signoff/aaric.toml BENCH --corner CORNER`` on 2026-12-25 on a copy of commit
 2fd77ba with two changes that are not committed: ``dco_core`` listed with
 its layout in ``signoff/aaric.toml`` (for those two benches), and the DCO

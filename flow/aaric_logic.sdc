@@ -67,12 +67,12 @@ set_load 0.02 [all_outputs]
 # Each enable drives one matrix or fine cell of dco_core and the route to it.
 # The drawn load is the worst enable's, wire and gates, that the ring bench's
 # post script prints from the extracted core (cen_load_ff_max) in signoff run
-# signoff/dco_core.toml on 2026-12-26: 35.36 fF for CEN49, CEN109, CEN169 and
-# CEN229 at ff_n40C_1v89, 34.60 at tt_027C_1v80 and 33.91 at ss_125C_1v71.
+# signoff/dco_core.toml on 2026-12-26: 35.78 fF for CEN49, CEN109, CEN169 and
+# CEN229 at ff_n40C_1v89, 35.02 at tt_027C_1v80 and 34.32 at ss_125C_1v71.
 # The route is taken as 400 um of metal1 at the flow's capacitance per micron
 # (setRC.tcl), up to 212 um along the core's enable tracks and the rest
 # between the logic's ports and the core.
-set enable_drawn_load 0.0354
+set enable_drawn_load 0.0358
 set enable_route_um 400
 set metal1_pf_per_um 1.72375e-4
 set_load [expr {$enable_drawn_load + $enable_route_um * $metal1_pf_per_um}] $ring_outputs

@@ -97,11 +97,11 @@ The ring core (`dco_core`: the five main inverters, the 255 matrix cells, the te
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
-| every cell on (MHz) | ≥ 790 | 1034.87 | 1378.81 | 1855.92 | extracted | ring |
-| worst stage-net path, every via counted (ohm), project row | ≤ 60 | 15.09 | 12.96 | 11.07 | drawn GDS | ring |
-| stage-net delay bound, of the stage at 750 MHz (%), project row | ≤ 5 | 3.964 | 3.120 | 2.570 | drawn GDS and extracted capacitance | ring |
+| every cell on (MHz) | ≥ 790 | 1026.62 | 1367.55 | 1840.69 | extracted | ring |
+| worst stage-net path, every via counted (ohm), project row | ≤ 60 | 15.14 | 13.01 | 11.11 | drawn GDS | ring |
+| stage-net delay bound, of the stage at 750 MHz (%), project row | ≤ 5 | 3.976 | 3.126 | 2.572 | drawn GDS and extracted capacitance | ring |
 
-The core is 47.2 by 212.85 um; signoff's area figure is 10047 um². Against the schematic with no wire, the extraction factor is 0.721 at ss_125C_1v71; the drawn wire on each stage net is 195 to 240 fF. The supplies are fed from 2.0 um straps at both edges, each pinned at both ends, and the level above must join all eight supply pins. Extracted with resistance (`make ring-rc`, outside CI), @RCREADME@ The enables' drawn loads are 25.4 to 35.4 fF (coarse) and 9.5 to 17.7 fF (fine) over the corners. The planted layout fault, the joints loop stopped at the fourth stage net so that the ring is open, is caught by LVS. The loop's benches still simulate the core's schematic (`signoff/pending`, `layout`). Outside CI, the `dco` bench run on the core's earlier drawing, joined only above the array (`signoff sim`, 2026-12-25, on a copy of 2fd77ba with the core listed with its layout; `doc/layout.rst`), met every dco row at its corners: at typical every cell off at 220.5 MHz, every cell on at 1415.4, fine span 2.027 coarse steps, largest coarse step 5.45 MHz, Kdp 0.344 GHz/V and 9.25 mW near 750 MHz, against the schematic's 7.64 mW.
+The core is 47.2 by 219.43 um; signoff's area figure is 10357 um². Against the schematic with no wire, the extraction factor is 0.715 at ss_125C_1v71; the drawn wire on each stage net is 200 to 247 fF. Each supply is a ring of metal2 and metal4 straps at both edges, joined by metal4 buses at the top and bottom and pinned at the straps' ends, with a metal3 bus along each of the main inverters' rails. Extracted with resistance (`make ring-rc`, outside CI, on f2f5328, the same drawing), every cell on runs at 900.2 MHz at ss_125C_1v71 and 1151.2 MHz at typical, 12.3% and 15.8% below capacitance alone, against 22.6% and 27.9% on the earlier drawing and over the 10% of the design review's fix (finding 31); the rest lies mostly in the transistors' diffusion contacts and the matrix cells' gate poly (`doc/layout.rst`), and `ring_rc` stands in `signoff/pending`. The average drop at the main inverters' terminals there is at most 15.4 mV at ss, under 1% of the supply. The enables' drawn loads are 25.7 to 35.8 fF (coarse) and 10.0 to 18.0 fF (fine) over the corners. The planted layout fault, the joints loop stopped at the fourth stage net so that the ring is open, is caught by LVS. The loop's benches still simulate the core's schematic (`signoff/pending`, `layout`). Outside CI, the `dco` bench run on the core's earlier drawing, joined only above the array (`signoff sim`, 2026-12-25, on a copy of 2fd77ba with the core listed with its layout; `doc/layout.rst`), met every dco row at its corners: at typical every cell off at 220.5 MHz, every cell on at 1415.4, fine span 2.027 coarse steps, largest coarse step 5.45 MHz, Kdp 0.344 GHz/V and 9.25 mW near 750 MHz, against the schematic's 7.64 mW.
 
 ### Timing
 
@@ -115,12 +115,12 @@ The fout/4 domain must be timed at the ring's peak in acquisition, not at the hi
 |---|---|---|---|---|---|
 | reference | ref_clk, 20 ns | 0.971 | 0.647 | 5.790 | 0.196 |
 | EARLY to its register | ref_clk falling edge | 7.977 | 6.921 | 7.709 | 7.690 |
-| fout/4 | ck4, 4.0 ns | 0.113 | 0.609 | 2.010 | 0.181 |
+| fout/4 | ck4, 4.0 ns | 0.113 | 0.609 | 2.009 | 0.181 |
 | divided | div, 8.0 ns | 3.281 | 0.691 | 6.470 | 0.212 |
 | crossings | max delay of the receiving period | 0.309 | – | 2.880 | – |
 | resets | recovery and removal in each domain | 1.639 | 0.236 | 3.107 | 0.152 |
 
-The SDC loads `coarse_en` and `fine_en` with the drawn core's largest enable load, 35.4 fF (`doc/layout.rst`), plus 400 um of metal1 route, and times the reference's half-period paths, from `early_held` among them, for a duty of 40 to 60%, which nothing in the specification fixes. The worst ck4 setup path at the slow corner ends at the modulator's register `high[3]`, and at the fast corner at the output `coarse_en[120]`. The modulator's own loops are 4-bit sums, and its carry leaves through a registered three-way select. The modulator takes the fraction of a new word one edge before its integer and band, on the first stage of the synchronizer of req, so that the fraction's carries leave with the new integer. A first stage that settles late in its cycle can leave the twenty fraction registers part loaded, but the next edge loads the fraction again, since ack still differs from that stage, so a part load lasts one fout/4 cycle and moves at most one carry, a fine code for one cycle. `sdm_tb` toggles req in the time step of a modulator edge and just after one, writes a part load into the fraction registers after the first load, and checks that the next edge replaces it, that the word is then taken whole and that its mean over 4096 cycles holds. The routed flow and its rows come later and reuse `flow/aaric_logic.sdc`.
+The SDC loads `coarse_en` and `fine_en` with the drawn core's largest enable load, 35.8 fF (`doc/layout.rst`), plus 400 um of metal1 route, and times the reference's half-period paths, from `early_held` among them, for a duty of 40 to 60%, which nothing in the specification fixes. The worst ck4 setup path at the slow corner ends at the modulator's register `high[3]`, and at the fast corner at the output `coarse_en[120]`. The modulator's own loops are 4-bit sums, and its carry leaves through a registered three-way select. The modulator takes the fraction of a new word one edge before its integer and band, on the first stage of the synchronizer of req, so that the fraction's carries leave with the new integer. A first stage that settles late in its cycle can leave the twenty fraction registers part loaded, but the next edge loads the fraction again, since ack still differs from that stage, so a part load lasts one fout/4 cycle and moves at most one carry, a fine code for one cycle. `sdm_tb` toggles req in the time step of a modulator edge and just after one, writes a part load into the fraction registers after the first load, and checks that the next edge replaces it, that the word is then taken whole and that its mean over 4096 cycles holds. The routed flow and its rows come later and reuse `flow/aaric_logic.sdc`.
 
 ## Building and testing
 
@@ -130,6 +130,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 |---|---|
 | `make` | netlists the xschem leaves, compiles the Verilog-A DCO and the logic for d_cosim, synthesises the logic and draws the ring core |
 | `make layout` | draws the ring core in Magic (`build/layout/dco_core.gds`) and writes its schematic for LVS; `make build/layout/dco_slice.gds` draws one column alone (part of `make`) |
+| `make ring-rc` | outside CI: the ring bench at ss and typical on the core extracted with resistance, from a copy of `signoff/dco_core.toml` in `build/ring_rc`, beside the same bench with capacitance alone (over 20 minutes a deck) |
 | `make rtl-test` | Icarus unit benches of the integral path, the modulator and the capture of EARLY |
 | `make synth-check` | synthesises `aaric_logic` with Yosys as a check that it is synthesisable (part of `make`) |
 | `make dco-params DCO_RUN=... RUN_NAME=...` | regenerates `rtl/aaric_dco_pkg.sv` and the twin's corners from a dco run at the three corners |
