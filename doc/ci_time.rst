@@ -123,7 +123,8 @@ about 56 minutes (55.6 to 57.6) with four. Once the loop's transistor decks
 took the fit's time-step control (``doc/loop_model.rst``, time step), which
 cut the loop's runs by about 40% of their CPU time and the dco bench's by
 about 30%, the same schedule gave about 45 minutes with four slots and about
-40 with five, so the tree keeps five. @CIRUN@ The longest runs under the
+40 with five, so the tree keeps five. The clean-clone run of 40a2978, with
+five slots, took 49.7 minutes (below). The longest runs under the
 slots are in the table below.
 
 A burst of six whole-PLL decks of the extracted core, started at once through
@@ -134,9 +135,12 @@ last two waited 67 and 68 s before they ran in 29 s.
 The loop on the extracted core
 ------------------------------
 
-Once the loop's benches hold the extracted core, we expect CI to take about
-454 CPU-minutes, 1.7 times the 270.6 of the run of d929f1e, with about 2 for
-the build, the unit tests and ``make timing``. On 8 cores the
+Once the loop's benches hold the extracted core, we expected CI to take
+about 454 CPU-minutes, 1.7 times the 270.6 of the run of d929f1e, with about 2
+for the build, the unit tests and ``make timing``. Scaled the same way from
+the run of 40a2978, whose loop runs are cheaper (loop 1.69, dco 2.41, buffer
+1.47 to 2.9 and model 1.15 times their CPU time on the schematic), it comes
+to about 390 to 420 CPU-minutes. The schedule below was not redone for it. On 8 cores the
 schedule above gives about 112 minutes (108 to 116), inside the 120 minutes
 after which a landing is refused but well over the 45 that CI must keep.
 Without the slots it would give 73 minutes and pass 16 GB. On 2 cores CI
@@ -249,6 +253,33 @@ CPU-minutes. The largest parts on the extracted core are the loop's four
 transistor runs (about 145 CPU-minutes), the dco sweeps at three corners
 (87), the buffer's eleven runs (31 to 61) and the model's sweeps and jitter
 runs.
+
+Run of 40a2978
+--------------
+
+A clean clone of 40a2978, which holds the five whole-ring slots, the model
+bench's cell decks one at a time, the time-step control shared by the fit's
+sweeps and the loop's transistor decks, and the redrawn core with its two
+wire rows, took 49.7 minutes (2983 s) and 270.2 CPU-minutes (16028 s of user
+and 186 s of system time) on the same kind of machine from 14:25 on
+2026-12-26, alone on it, with the hypervisor's steal under 1% of the
+machine's CPU time since boot (``/proc/stat``): 2.5 minutes to build and run
+``make timing``, the rows of ``signoff/aaric.toml`` in 2194 s and its faults
+in 515 s, every fault caught, SIGNOFF OPEN; then ``signoff/dco_core.toml`` in
+2.0 minutes, SIGNOFF PASS. Used memory peaked at 9.96 GB, 166 s into the
+run with 8 ngspice processes. Its CPU-minutes bench by bench (longest run in
+seconds, from its command file to its last file): ``loop`` 85.1 (1677),
+``model`` 51.2 (1052), ``dco`` 30.4 (847), ``buffer`` 20.2 (277),
+``divider`` 15.1 (336), ``logic`` 8.3 (283), ``models_check`` 6.5 (390),
+``vmid`` 6.5 (136), ``prescaler`` 5.6 (128), ``offset`` 3.8 (82),
+``dco_sizing`` 2.9 (174), the pump, logic and divider faults 15.8, 10.1 and
+0.7 (515), and the drawn core's ``ring`` 4.9 (102). The ``loop`` bench took
+28 CPU-minutes less than in the run of d929f1e, but the benches that did not
+change took 1.65 to 1.8 times their CPU time there, and the slots and the
+model bench's one cell deck at a time lengthened the rows by 2.2 minutes and
+the pump fault's model run by 3.8. It is the fourteenth recorded attempt on
+``ci_time``: over the 45 minutes and over the 240 CPU-minutes; a machine of 2
+cores would take at least 135 minutes.
 
 Run of d929f1e
 --------------

@@ -735,7 +735,12 @@ control by hand.
        with tests in ``tests/test_ngspice.py``), the model bench's cell and
        divider decks one at a time beside its slot, a worst case of 14.4 GB
        with every slot at the measured 2.07 GB of an extracted whole-PLL
-       deck. ``.ci/run`` samples used memory every 5 s: @MEMROW@
+       deck. ``.ci/run`` samples used memory every 5 s:
+       in the clean-clone run of 40a2978 it peaked at 9.96 GB, 166 s into
+       the run with 8 ngspice processes, and every time-out is at least
+       twice its bench's longest run there (README, CI time). The extracted
+       whole-PLL deck's memory is measured; the loop does not run on the
+       drawn core in CI yet.
    * - 33
      - ngspice braces a parameter's name past the 99th node of a subcircuit
        call, so the ring deck's enables tied to vdd left 170 matrix cells

@@ -13,16 +13,16 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit d929f1e on 2026-12-25 (`signoff run signoff/aaric.toml`, `signoff run signoff/dco_core.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric`, `build/signoff/dco_core` and `build/flow`), which ended in SIGNOFF OPEN for `aaric`, every item that failed standing in `signoff/pending`, and in SIGNOFF PASS for `dco_core`. Every figure of `aaric` in it equals, value by value, those of the clean-clone runs of ba9fe34 and cc45266 before the drawn core was added. A clean-clone run of 89aa5ee, whose tree differs only in `signoff/pending` and a failure note, read every row's figure the same, value by value, and ended in SIGNOFF FAIL because `lock_n10`, met there, still stood in that list; a third, of cc45266, which makes one argument of `model.fit_blocks` required and changes no figure, read every row's figure the same and ended in SIGNOFF OPEN. The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure of `signoff/aaric.toml` is from the schematic, with junction areas and estimated wire loads; the drawn ring core is extracted and signed off alone (Drawn core, below), and the loop does not run on it yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
+The figures below come from one run of `.ci/run` on a clean clone of commit 40a2978 on 2026-12-26 (`signoff run signoff/aaric.toml`, `signoff run signoff/dco_core.toml` and `make timing` inside `make test`, logs in `build/signoff/aaric`, `build/signoff/dco_core` and `build/flow`), which ended in SIGNOFF OPEN for `aaric`, every item that failed standing in `signoff/pending`, and in SIGNOFF PASS for `dco_core`. Against the run of d929f1e, the model's figures are equal value by value; the `dco` and `loop` figures moved, because the fit's code sweeps and the loop's transistor decks now share one time-step control and the dco bench steps at 50 a cycle of 750 MHz (`doc/loop_model.rst`, time step), and every row still holds. The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure of `signoff/aaric.toml` is from the schematic, with junction areas and estimated wire loads; the drawn ring core is extracted and signed off alone (Drawn core, below), and the loop does not run on it yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
-| DCO, every cell off (MHz) | ≤ 475 | 187.0 | 261.7 | 360.5 | schematic | dco |
-| DCO, every cell on (MHz) | ≥ 790 | 1237.7 | 1669.7 | 2280.6 | schematic | dco |
-| fine span over the largest coarse step | ≥ 1.5 | 1.982 | 2.111 | 2.237 | schematic | dco |
-| largest coarse step, 475 to 790 MHz (MHz) | ≤ 10 | 4.51 | 6.31 | 9.04 | schematic | dco |
-| Kdp near 750 MHz (GHz/V) | 0.3 to 0.6 | – | 0.420 | – | schematic | dco |
-| DCO power near 750 MHz (mW) | ≤ 10 | – | 7.64 | – | schematic | dco |
+| DCO, every cell off (MHz) | ≤ 475 | 186.98 | 261.6 | 360.29 | schematic | dco |
+| DCO, every cell on (MHz) | ≥ 790 | 1234.02 | 1673.12 | 2281.32 | schematic | dco |
+| fine span over the largest coarse step | ≥ 1.5 | 1.813 | 2.112 | 1.841 | schematic | dco |
+| largest coarse step, 475 to 790 MHz (MHz) | ≤ 10 | 4.623 | 6.474 | 9.546 | schematic | dco |
+| Kdp near 750 MHz (GHz/V) | 0.3 to 0.6 | – | 0.4206 | – | schematic | dco |
+| DCO power near 750 MHz (mW) | ≤ 10 | – | 7.631 | – | schematic | dco |
 | every cell on, no wire estimates (MHz) | ≥ 1760 | **1435.3, unmet** | – | – | schematic | dco_sizing |
 | output duty at 750 MHz, 10 mismatch samples (%) | 45 to 55 | – | 49.73 to 51.00 | – | schematic | buffer |
 | buffer power (mW) | ≤ 1 | – | 0.214 | – | schematic | buffer |
@@ -41,18 +41,18 @@ The figures below come from one run of `.ci/run` on a clean clone of commit d929
 | integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | – | 5.16 | – | model and .noise, estimate | model |
 | shortest fout/4 period, reset release to lock flag, N = 10 and 15 (MHz) | ≤ 250 | 191.7 | 208.9 | 193.5 | model | model |
 | settling run, locked cycles of 125, N = 15 (trim 10 / 7 / 6) | ≥ 20 | 113 | 91 | 63 | schematic detector, model DCO and divider | loop |
-| transistor loop, locked cycles of 22, N = 15 (trim 10 / 7 / 6) | ≥ 5 | 10 | 10 | 10 | schematic | loop |
-| transistor loop, phase error at the first reference edge that the pump acts on in full, N = 15 (trim 10 / 7 / 6) (ps) | ≥ 300 | 357.1 | 368.3 | 376.0 | schematic | loop |
-| static phase error, N = 15 (trim 10 / 7 / 6) (ps) | ± 200 | −1.6 | 5.5 | 14.1 | schematic | loop |
-| worst spur at the reference and its sub-harmonics, N = 15 (trim 10 / 7 / 6) (dBc) | ≤ −33 | −44.3 | −42.7 | −39.3 | schematic | loop |
-| analog blocks and divider at 750 MHz, trim 7 (mW) | ≤ 18 | – | 8.56 | – | schematic | loop |
+| transistor loop, locked cycles of 22, N = 15 (trim 10 / 7 / 6) | ≥ 5 | 10 | 11 | 10 | schematic | loop |
+| transistor loop, phase error at the first reference edge that the pump acts on in full, N = 15 (trim 10 / 7 / 6) (ps) | ≥ 300 | 355.4 | 392.1 | 378.8 | schematic | loop |
+| static phase error, N = 15 (trim 10 / 7 / 6) (ps) | ± 200 | −6.5 | 19.3 | 4.7 | schematic | loop |
+| worst spur at the reference and its sub-harmonics, N = 15 (trim 10 / 7 / 6) (dBc) | ≤ −33 | −43.4 | −43.5 | −39.0 | schematic | loop |
+| analog blocks and divider at 750 MHz, trim 7 (mW) | ≤ 18 | – | 8.568 | – | schematic | loop |
 | sampling flop clock-to-output, clear decision (ps), printed | – | 381 to 431 | 287 to 325 | 219 to 250 | schematic | loop |
 | sampling flop clock-to-output near zero skew, slowest (ps), printed | – | 552 | 470 | 317 | schematic | loop |
-| model against transistors, fitted correction a cycle after a phase step, N = 15 (trim 10 / 7 / 6) (%) | ≤ 20 | 3.6 | 8.2 | 15.7 | model and schematic | loop |
-| the same at N = 10, trim 6 (%) | ≤ 20 | – | 6.6 | – | model and schematic | loop |
-| transistor loop, locked cycles of 22, N = 10, trim 6 | ≥ 5 | – | 11 | – | schematic | loop |
-| static phase error, N = 10, trim 6 (ps) | ± 200 | – | −12.3 | – | schematic | loop |
-| worst spur, N = 10, trim 6 (dBc) | ≤ −33 | – | −51.5 | – | schematic | loop |
+| model against transistors, fitted correction a cycle after a phase step, N = 15 (trim 10 / 7 / 6) (%) | ≤ 20 | 3.5 | 4.7 | 16.2 | model and schematic | loop |
+| the same at N = 10, trim 6 (%) | ≤ 20 | – | 8.4 | – | model and schematic | loop |
+| transistor loop, locked cycles of 22, N = 10, trim 6 | ≥ 5 | – | 10 | – | schematic | loop |
+| static phase error, N = 10, trim 6 (ps) | ± 200 | – | −18.0 | – | schematic | loop |
+| worst spur, N = 10, trim 6 (dBc) | ≤ −33 | – | −41.5 | – | schematic | loop |
 | logic bench, failed checks | 0 | – | 0 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic bench, cases | ≥ 6 | – | 81 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic outputs unknown after reset | 0 | – | 0 | – | RTL | logic |
@@ -83,7 +83,7 @@ The trim's reach: each band group of 32 codes takes a trim of 0 to 15, and `make
 
 At ss_125C_1v71 and N = 15 the table already selects trim 10, so after extraction, where the oscillator gain and the fine LSB fall with the ring's speed, the drawn core must keep the proportional cell's share of stage current. The table is a fixed point of its generator: run on this run's fits, `aaric/trims.py` gives every group the trim that it holds (corrections of 0.228 to 0.278 a cycle at the six points).
 
-The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.40, fine-code quantization 1.59, bang-bang dither 0.37, pump, resistor and VMID 3.48 and reference 0.49 ps rms. The agreement row compares the model with the loop bench's own transistor run on the same phase step (`doc/loop_model.rst`): in the run above the transistor loop corrected 0.230, 0.225 and 0.257 of the error a cycle at ss_125C_1v71, typical and ff_n40C_1v89 at N = 15, and the model 0.238, 0.208 and 0.222; at typical and N = 10 the transistors 0.300 and the model 0.282. At typical and N = 10 the locked cycles read 11 against 5; in the four clean-clone runs before, at the same trim, they read 2, because the settled error steps there by up to about 25 ps from cycle to cycle, at the count's own 25 ps, so the count moves with changes that barely reach the deck (`doc/failures/loop-lock-count-n10.rst`). The loop at ss_125C_1v71 and ff_n40C_1v89 and N = 10 met the four N = 10 rows outside CI at the table's trims 7 and 8 (`signoff sim`, 2026-12-25: agreement 18.7 and 12.6%, 9 and 5 locked cycles, static error −27.9 and 1.8 ps, spur −46.4 and −35.5 dBc); those points, and N = 11 to 14, are not in CI and are listed in `signoff/pending` (`loop_n10`, `loop_n11_14`).
+The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.40, fine-code quantization 1.59, bang-bang dither 0.37, pump, resistor and VMID 3.48 and reference 0.49 ps rms. The agreement row compares the model with the loop bench's own transistor run on the same phase step (`doc/loop_model.rst`): in the run above the transistor loop corrected 0.234, 0.219 and 0.269 of the error a cycle at ss_125C_1v71, typical and ff_n40C_1v89 at N = 15, and the model 0.242, 0.209 and 0.232; at typical and N = 10 the transistors 0.283 and the model 0.261. At typical and N = 10 the locked cycles read 10 against 5; in the four clean-clone runs before, at the same trim, they read 2, because the settled error steps there by up to about 25 ps from cycle to cycle, at the count's own 25 ps, so the count moves with changes that barely reach the deck (`doc/failures/loop-lock-count-n10.rst`). The loop at ss_125C_1v71 and ff_n40C_1v89 and N = 10 met the four N = 10 rows outside CI at the table's trims 7 and 8 (`signoff sim`, 2026-12-25: agreement 18.7 and 12.6%, 9 and 5 locked cycles, static error −27.9 and 1.8 ps, spur −46.4 and −35.5 dBc); those points, and N = 11 to 14, are not in CI and are listed in `signoff/pending` (`loop_n10`, `loop_n11_14`).
 
 The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 14.31 us (14.31 at typical, 13.67 at ss_125C_1v71, 13.19 at ff_n40C_1v89), the cold starts with trim 15 written to every band group lock in 10.85 to 11.81 us, a new N relocks in 10.31 to 12.87 us, a restart written in lock relocks in 11.69 to 12.75 us, and the band moves one code each way under drift at every corner with no loss of lock.
 
@@ -145,28 +145,28 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 
 ### CI time
 
-In the run of d929f1e `.ci/run` took 42.0 minutes on 8 cores (2518 s): about 1.5 minutes to build, draw the core, test the units and run `make timing`, 34.4 for the rows of `aaric` (signoff's spec check, 2062 s), 4.8 for its three planted faults (287 s), and about 1.3 for `dco_core` (its DRC, LVS and extraction, the ring bench at three corners side by side in 63 s, and its layout fault in 5 s). `/usr/bin/time` over the whole of `.ci/run` counted 15963 s of user and 272 s of system time in its child processes, 270.6 CPU-minutes, so a machine of 2 cores would need at least 135 minutes. The wall time is inside the 45 minutes that CI must keep; the CPU time is over the 240 CPU-minutes (200 is the aim), and the 2-core figure is over the 120 minutes that CI may take on such a machine, so `ci_time` stays in `signoff/pending`. The largest process held 1.90 GB. The hypervisor's steal was 0.6% of the machine's CPU time (`/proc/stat`). The runs of ba9fe34 and 89aa5ee, before the drawn core, took 40.6 and 38.2 minutes and 270.2 and 248.4 CPU-minutes with every figure equal, and that of cc45266 40.1 minutes and 265.4 CPU-minutes. The loop's benches do not run the extracted core yet; outside CI the `loop` bench at typical took 1.7 times its CPU time on it (`doc/layout.rst`). `doc/ci_time.rst` keeps the earlier runs, what each changed and what was tried and not kept.
+In the run of 40a2978 `.ci/run` took 49.7 minutes on 8 cores (2983 s): 2.5 minutes to build, draw the core, test the units and run `make timing`, 36.6 for the rows of `aaric` (signoff's spec check, 2194 s), 8.6 for its three planted faults (515 s), and 2.0 for `dco_core` (its DRC, LVS and extraction, the ring bench at three corners side by side in 110 s, and its layout fault in 8 s). `/usr/bin/time` over the whole of `.ci/run` counted 16028 s of user and 186 s of system time in its child processes, 270.2 CPU-minutes, so a machine of 2 cores would need at least 135 minutes. Used memory peaked at 9.96 GB of 24.73 (MemTotal less MemAvailable), 166 s into the run with 8 ngspice processes, under the 16 GB bound (`doc/ci_time.rst`, memory bound). Both the wall time and the CPU time are over the 45 minutes and 240 CPU-minutes that CI must keep, so `ci_time` stays in `signoff/pending`. Against the run of d929f1e (42.0 minutes, 270.6 CPU-minutes, 1.90 GB the largest process) the loop's four runs took 28 CPU-minutes less with the shared time-step control, while the divider, vmid, prescaler, offset and logic benches, which did not change, took 1.65 to 1.8 times their CPU time there (the divider's three runs 15.1 against 8.6 CPU-minutes, the logic bench 8.3 against 4.6), and the five whole-ring slots and the model bench's one cell deck at a time lengthened the rows and the pump fault's model run. `doc/ci_time.rst` keeps the earlier runs, what each changed and what was tried and not kept.
 
-Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes; for the deck benches the CPU time is the span of each run, from its command file to its last file, an upper bound, since each runs one ngspice thread. The longest run is that of the bench's longest run, and each time-out is at least twice the longest run in the run of d929f1e.
+Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes; for the deck benches the CPU time is the span of each run, from its command file to its last file, an upper bound, since each runs one ngspice thread. The longest run is the longest span of the bench's runs, the time that its time-out bounds, and each time-out is at least twice it.
 
-| Bench | Runs | CPU-minutes, d929f1e | ba9fe34 | 89aa5ee | Longest run (s), d929f1e | ba9fe34 | 89aa5ee | Time-out (min) | Source of the CPU time |
-|---|---|---|---|---|---|---|---|---|---|
-| loop | 4 | 113.1 | 114.5 | 104.2 | 1983 | 2005 | 1819 | 90 | `cpu_s` |
-| model | 3 | 44.3 | 45.0 | 40.4 | 905 | 942 | 835 | 50 | `cpu_s` |
-| dco | 3 | 36.0 | 36.4 | 32.7 | 932 | 930 | 830 | 40 | `cpu_s` |
-| buffer | 11 (typical and 10 samples) | 21.1 | 21.0 | 18.2 | 202 | 203 | 172 | 30 | `cpu_s` |
-| divider | 3 | 8.6 | 8.7 | 8.4 | 188 | 193 | 186 | 30 | run span |
-| models_check | 1 | 5.7 | 5.6 | 5.3 | 340 | 335 | 320 | 30 | `cpu_s` |
-| logic | 1 | 4.6 | 4.9 | 4.7 | 158 | 166 | 159 | 30 | `cpu_s` |
-| vmid | 3 | 3.7 | 3.7 | 3.3 | 78 | 77 | 71 | 30 | run span |
-| dco_sizing | 1 | 3.6 | 3.6 | 3.2 | 216 | 216 | 192 | 30 | `cpu_s` |
-| prescaler | 3 | 3.3 | 3.3 | 3.1 | 80 | 77 | 73 | 30 | run span |
-| offset | 3 | 2.3 | 2.2 | 2.1 | 48 | 50 | 43 | 30 | `cpu_s` |
-| faults: pump (1 model run), logic, divider (3 runs) | 5 | 13.3, 5.2, 0.6 | 12.8, 5.5, 0.8 | 14.4, 5.6, 0.7 | 287 | 259 | 308 | as their benches | `cpu_s`, run span |
-| ring (`dco_core`), with its DRC, LVS, extraction and fault | 3 | 3.2 | – | – | 58 | – | – | 20 | run span |
-| whole `.ci/run` |  | 270.6 | 270.2 | 248.4 | 2518 | 2434 | 2294 |  | `/usr/bin/time` |
+| Bench | Runs | CPU-minutes, 40a2978 | d929f1e | Longest run (s), 40a2978 | d929f1e | Time-out (min) | Source of the CPU time |
+|---|---|---|---|---|---|---|---|
+| loop | 4 | 85.1 | 113.1 | 1677 | 1983 | 150 | `cpu_s` |
+| model | 3 | 51.2 | 44.3 | 1052 | 905 | 130 | `cpu_s` |
+| dco | 3 | 30.4 | 36.0 | 847 | 932 | 165 | `cpu_s` |
+| buffer | 11 (typical and 10 samples) | 20.2 | 21.1 | 277 | 202 | 45 | `cpu_s` |
+| divider | 3 | 15.1 | 8.6 | 336 | 188 | 30 | run span |
+| logic | 1 | 8.3 | 4.6 | 283 | 158 | 30 | `cpu_s` |
+| models_check | 1 | 6.5 | 5.7 | 390 | 340 | 30 | `cpu_s` |
+| vmid | 3 | 6.5 | 3.7 | 136 | 78 | 30 | run span |
+| prescaler | 3 | 5.6 | 3.3 | 128 | 80 | 30 | run span |
+| offset | 3 | 3.8 | 2.3 | 82 | 48 | 30 | `cpu_s` |
+| dco_sizing | 1 | 2.9 | 3.6 | 174 | 216 | 30 | `cpu_s` |
+| faults: pump (1 model run), logic, divider (3 runs) | 5 | 15.8, 10.1, 0.7 | 13.3, 5.2, 0.6 | 515 | 287 | as their benches | `cpu_s`, run span |
+| ring (`dco_core`), with its DRC, LVS, extraction and fault | 3 | 4.9 | 3.2 | 102 | 58 | 20 | run span |
+| whole `.ci/run` |  | 270.2 | 270.6 | 2983 | 2518 |  | `/usr/bin/time` |
 
-The benches add to 268.6 CPU-minutes against the 270.6 that `/usr/bin/time` counted in the run of d929f1e (268.0 against 270.2 in the run of ba9fe34). The `loop` bench's slowest run, at ff_n40C_1v89, took 1983 s, 33 of its 90 minutes, the `model` bench 905 s of 50 minutes, the `dco` bench 932 s of 40 and the `ring` bench 58 s of 20.
+The benches add to 267.1 CPU-minutes against the 270.2 that `/usr/bin/time` counted. The `loop` bench's longest run, at ff_n40C_1v89, took 1677 s, 28 of its 150 minutes, the `model` bench 1052 s of 130, the `dco` bench 847 s of 165 and the `ring` bench 102 s of 20.
 
 ## Layout
 
