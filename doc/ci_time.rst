@@ -277,7 +277,11 @@ seconds, from its command file to its last file): ``loop`` 85.1 (1677),
 28 CPU-minutes less than in the run of d929f1e, but the benches that did not
 change took 1.65 to 1.8 times their CPU time there, and the slots and the
 model bench's one cell deck at a time lengthened the rows by 2.2 minutes and
-the pump fault's model run by 3.8. It is the fourteenth recorded attempt on
+the pump fault's model run by 3.8. The host itself was slower: run alone on
+the same machine straight after CI (``signoff sim signoff/aaric.toml divider
+--corner ff_n40C_1v89``), the divider bench at ff_n40C_1v89 took 315 s, where
+its longest run took 188 s in the run of d929f1e with the other benches
+beside it. It is the fourteenth recorded attempt on
 ``ci_time``: over the 45 minutes and over the 240 CPU-minutes; a machine of 2
 cores would take at least 135 minutes.
 
