@@ -280,8 +280,8 @@ model bench's one cell deck at a time lengthened the rows by 2.2 minutes and
 the pump fault's model run by 3.8. The host itself was slower: run alone on
 the same machine straight after CI (``signoff sim signoff/aaric.toml divider
 --corner ff_n40C_1v89``), the divider bench at ff_n40C_1v89 took 315 s, where
-its longest run took 188 s in the run of d929f1e with the other benches
-beside it. It is the fourteenth recorded attempt on
+the longest of its three runs took 188 s in the run of d929f1e with the
+other benches beside it. It is the fourteenth recorded attempt on
 ``ci_time``: over the 45 minutes and over the 240 CPU-minutes; a machine of 2
 cores would take at least 135 minutes.
 

@@ -145,7 +145,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 
 ### CI time
 
-In the run of 40a2978 `.ci/run` took 49.7 minutes on 8 cores (2983 s): 2.5 minutes to build, draw the core, test the units and run `make timing`, 36.6 for the rows of `aaric` (signoff's spec check, 2194 s), 8.6 for its three planted faults (515 s), and 2.0 for `dco_core` (its DRC, LVS and extraction, the ring bench at three corners side by side in 110 s, and its layout fault in 8 s). `/usr/bin/time` over the whole of `.ci/run` counted 16028 s of user and 186 s of system time in its child processes, 270.2 CPU-minutes, so a machine of 2 cores would need at least 135 minutes. Used memory peaked at 9.96 GB of 24.73 (MemTotal less MemAvailable), 166 s into the run with 8 ngspice processes, under the 16 GB bound (`doc/ci_time.rst`, memory bound). Both the wall time and the CPU time are over the 45 minutes and 240 CPU-minutes that CI must keep, so `ci_time` stays in `signoff/pending`. Against the run of d929f1e (42.0 minutes, 270.6 CPU-minutes, 1.90 GB the largest process) the loop's four runs took 28 CPU-minutes less with the shared time-step control, while the divider, vmid, prescaler, offset and logic benches, which did not change, took 1.65 to 1.8 times their CPU time there (the divider's three runs 15.1 against 8.6 CPU-minutes, the logic bench 8.3 against 4.6), and the five whole-ring slots and the model bench's one cell deck at a time lengthened the rows and the pump fault's model run. The host was slower than that of d929f1e: run alone straight after CI, the divider bench at ff_n40C_1v89 took 315 s, against its 188 s beside the other benches in the run of d929f1e. `doc/ci_time.rst` keeps the earlier runs, what each changed and what was tried and not kept.
+In the run of 40a2978 `.ci/run` took 49.7 minutes on 8 cores (2983 s): 2.5 minutes to build, draw the core, test the units and run `make timing`, 36.6 for the rows of `aaric` (signoff's spec check, 2194 s), 8.6 for its three planted faults (515 s), and 2.0 for `dco_core` (its DRC, LVS and extraction, the ring bench at three corners side by side in 110 s, and its layout fault in 8 s). `/usr/bin/time` over the whole of `.ci/run` counted 16028 s of user and 186 s of system time in its child processes, 270.2 CPU-minutes, so a machine of 2 cores would need at least 135 minutes. Used memory peaked at 9.96 GB of 24.73 (MemTotal less MemAvailable), 166 s into the run with 8 ngspice processes, under the 16 GB bound (`doc/ci_time.rst`, memory bound). Both the wall time and the CPU time are over the 45 minutes and 240 CPU-minutes that CI must keep, so `ci_time` stays in `signoff/pending`. Against the run of d929f1e (42.0 minutes, 270.6 CPU-minutes, 1.90 GB the largest process) the loop's four runs took 28 CPU-minutes less with the shared time-step control, while the divider, vmid, prescaler, offset and logic benches, which did not change, took 1.65 to 1.8 times their CPU time there (the divider's three runs 15.1 against 8.6 CPU-minutes, the logic bench 8.3 against 4.6), and the five whole-ring slots and the model bench's one cell deck at a time lengthened the rows and the pump fault's model run. The host was slower than that of d929f1e: run alone straight after CI, the divider bench at ff_n40C_1v89 took 315 s, where the longest of its three runs took 188 s beside the other benches in the run of d929f1e. `doc/ci_time.rst` keeps the earlier runs, what each changed and what was tried and not kept.
 
 Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes; for the deck benches the CPU time is the span of each run, from its command file to its last file, an upper bound, since each runs one ngspice thread. The longest run is the longest span of the bench's runs, the time that its time-out bounds, and each time-out is at least twice it.
 
