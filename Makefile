@@ -55,7 +55,7 @@ ring-rc: layout
 	  signoff/dco_core.toml > $(BUILD)/ring_rc/dco_core_rc.toml
 	signoff sim signoff/dco_core.toml ring --corner $(RC_CORNERS) -j 2 --out $(BUILD)/ring_rc/c
 	signoff sim $(BUILD)/ring_rc/dco_core_rc.toml ring --corner $(RC_CORNERS) -j 2 --out $(BUILD)/ring_rc/rc
-	@grep -H f_max_mhz $(BUILD)/ring_rc/*/spec/ring/*/run.log
+	@grep -H f_max_mhz $(BUILD)/ring_rc/c/spec/ring/*/run.log $(BUILD)/ring_rc/rc/spec/ring/*/run.log
 
 # VERILOG-A MODELS
 models: $(OSDI)

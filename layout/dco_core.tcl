@@ -261,7 +261,8 @@ proc inv_row {X Y flip} {
     R via1 -0.13 [expr {$nb + 0.1}] 0.13 [expr {$pt - 0.1}]
     taps $H 3.6
     R nwell -3.8 [expr {$pb - 0.18}] 3.8 [expr {$H + 0.35}]
-    return $H
+    set gm [expr {($nt + $pb) / 2.0}]
+    return [list $H [expr {$flip ? $H - $gm : $gm}]]
 }
 
 # The proportional cell. NMOS strip [VSS VP ns IN OUT IN ns VP VSS VP ns IN OUT
@@ -363,10 +364,9 @@ proc column {X Y0 ybus XL t0 en fen} {
     set y $Y0
     set y [expr {$y + [prop_row $X $y $ybus]}]
     lappend rails [list $y VDD]
-    set h [inv_row $X $y 1]
-    # beside the main inverter's drains, which the flipped row puts 4.1 um
-    # under its top
-    set joints [list [expr {$y + $h - 4.1}]]
+    # the first joint beside the main inverter's drains
+    lassign [inv_row $X $y 1] h drains
+    set joints [list [expr {$y + $drains}]]
     set y [expr {$y + $h}]
     lappend rails [list $y VSS]
     # fine row, then 26 matrix rows; the flip alternates from here
@@ -404,12 +404,21 @@ proc column {X Y0 ybus XL t0 en fen} {
     return [list $rails $joints $y]
 }
 
+# The supply straps' centres at both edges, VSS outermost: a list of net and x.
+proc straps {XL XR} {
+    return [list VSS [expr {$XL + 1.4}] VSS [expr {$XR - 1.4}] VDD [expr {$XL + 3.8}] VDD [expr {$XR - 3.8}]]
+}
+# the straps of one net
+proc straps_of {straps net} {
+    set xs {}
+    foreach {n x} $straps { if {$n eq $net} { lappend xs $x } }
+    return $xs
+}
+
 # Supply rails across the array, fed from vertical metal2 straps at both
 # edges, each strap pinned at both ends.
-proc supplies {rails XL XR ybot ytop} {
-    set sv [list VSS [expr {$XL + 1.4}] VDD [expr {$XL + 3.8}]]
-    set sr [list VSS [expr {$XR - 1.4}] VDD [expr {$XR - 3.8}]]
-    foreach {net x} [concat $sv $sr] {
+proc supplies {rails straps XL XR ybot ytop} {
+    foreach {net x} $straps {
         A m2 [expr {$x - 1.0}] $ybot [expr {$x + 1.0}] $ytop
         L metal2 $x [expr {$ytop - 0.5}] $net
         L metal2 $x [expr {$ybot + 0.5}] $net
@@ -418,7 +427,7 @@ proc supplies {rails XL XR ybot ytop} {
     foreach r $rails {
         lassign $r y net
         A m1 $XL [expr {$y - 0.24}] $XR [expr {$y + 0.24}]
-        foreach x [list [dict get $sv $net] [dict get $sr $net]] {
+        foreach x [straps_of $straps $net] {
             A via1 [expr {$x - 0.9}] [expr {$y - 0.13}] [expr {$x + 0.9}] [expr {$y + 0.13}]
         }
         # a channel's two rails are one
@@ -434,8 +443,7 @@ proc supplies {rails XL XR ybot ytop} {
 # inverter row's buses and the channels), and a bus across the top and the
 # bottom joining the two straps of a net. A deck that feeds the core at one
 # pin then sees the straps of both edges, as the level above does.
-proc supply_ring {XL XR ybot ytop levels buses} {
-    set straps [list VSS [expr {$XL + 1.4}] VSS [expr {$XR - 1.4}] VDD [expr {$XL + 3.8}] VDD [expr {$XR - 3.8}]]
+proc supply_ring {straps ybot ytop levels buses} {
     set reach [dict create VDD 2.4 VSS 3.8]
     foreach {net x} $straps {
         set r [dict get $reach $net]
@@ -448,10 +456,11 @@ proc supply_ring {XL XR ybot ytop levels buses} {
         set y [dict get $buses $net]
         A via3 [expr {$x - 0.9}] [expr {$y - 0.4}] [expr {$x + 0.9}] [expr {$y + 0.4}]
     }
-    foreach net {VDD VSS} inset {3.8 1.4} {
+    foreach net {VDD VSS} {
         set r [dict get $reach $net]
-        A m4 [expr {$XL + $inset - 1.0}] [expr {$ybot - $r}] [expr {$XR - $inset + 1.0}] [expr {$ybot - $r + 1.0}]
-        A m4 [expr {$XL + $inset - 1.0}] [expr {$ytop + $r - 0.2}] [expr {$XR - $inset + 1.0}] [expr {$ytop + $r + 0.8}]
+        lassign [straps_of $straps $net] left right
+        A m4 [expr {$left - 1.0}] [expr {$ybot - $r}] [expr {$right + 1.0}] [expr {$ybot - $r + 1.0}]
+        A m4 [expr {$left - 1.0}] [expr {$ytop + $r - 0.2}] [expr {$right + 1.0}] [expr {$ytop + $r + 0.8}]
     }
 }
 
@@ -460,8 +469,7 @@ proc supply_ring {XL XR ybot ytop levels buses} {
 # reach the straps at both edges on metal3 instead of along their metal1
 # rails. Each column drops to both rails through a via1 and via2 stack in the
 # metal2 free between its OUT spine and the next column's IN spine.
-proc inverter_buses {vdd_rail vss_rail XL XR P ncol} {
-    set sx [dict create VSS [list [expr {$XL + 1.4}] [expr {$XR - 1.4}]] VDD [list [expr {$XL + 3.8}] [expr {$XR - 3.8}]]]
+proc inverter_buses {vdd_rail vss_rail straps XL XR P ncol} {
     set windows {}
     for {set c 0} {$c < $ncol} {incr c} {
         set right [expr {$c == $ncol - 1 ? $c * $P + 3.3 : $c * $P + 5.1}]
@@ -473,7 +481,7 @@ proc inverter_buses {vdd_rail vss_rail XL XR P ncol} {
         foreach o {0.6 0.24 0.5 0.25 1.75 0.75 1.65 0.18} { lappend y [expr {$rail + $d * $o}] }
         lassign $y m1_end via1_a via1_b bus_a bus_b via2_a via2_b pad_a
         A m3 $XL $bus_a $XR $bus_b
-        foreach x [dict get $sx $net] {
+        foreach x [straps_of $straps $net] {
             A via2 [expr {$x - 0.9}] $via2_a [expr {$x + 0.9}] $via2_b
         }
         foreach w $windows {
@@ -527,11 +535,12 @@ for {set c 0} {$c < $ncol} {incr c} {
     lassign [column [expr {$c * $P}] $Y0 $ybus $XL [expr {2 * $c}] $en $fen] rails joints ytop
     if {$c == 0} { set allrails $rails }
 }
-supplies $allrails $XL $XR [expr {$Y0 - 0.24}] [expr {$ytop + 0.24}]
-inverter_buses [lindex $allrails 1 0] [lindex $allrails 2 0] $XL $XR $P $ncol
+set straps [straps $XL $XR]
+set vdd_rail [lindex $allrails 1 0] ; set vss_rail [lindex $allrails 2 0]
+supplies $allrails $straps $XL $XR [expr {$Y0 - 0.24}] [expr {$ytop + 0.24}]
+inverter_buses $vdd_rail $vss_rail $straps $XL $XR $P $ncol
 if {$::part ne "slice"} {
-    set vdd_rail [lindex $allrails 1 0] ; set vss_rail [lindex $allrails 2 0]
-    supply_ring $XL $XR [expr {$Y0 - 0.24}] [expr {$ytop + 0.24}] \
+    supply_ring $straps [expr {$Y0 - 0.24}] [expr {$ytop + 0.24}] \
         [concat [list [expr {$Y0 + 7.0}]] [lrange $joints 1 end]] \
         [dict create VDD [expr {$vdd_rail + 1.0}] VSS [expr {$vss_rail - 1.0}]]
 }
