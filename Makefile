@@ -83,7 +83,9 @@ $(BUILD)/logic/aaric_logic.synth.log: $(RTL)
 
 # TIMING
 # The kit's stock flow takes the logic to its clock tree, and flow/timing.tcl
-# reads each domain's slack with the slow and then the fast Liberty.
+# reads each domain's slack with the slow and then the fast Liberty. The flow
+# bench of signoff/aaric.toml runs the whole flow to the routed design in CI,
+# so this target is for work on the SDC.
 FLOW_WORK := $(BUILD)/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/aaric_logic/base
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -136,7 +138,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole, and the pending list is printed even when one fails.
-test: all pytest rtl-test timing
+test: all pytest rtl-test
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \

@@ -1019,13 +1019,9 @@ falling edge.
      - schematic
      - @RUN@
 
-The routed figures come from the stock flow's own reports in @FLOW_RUN@, with
-the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty and a 5%
-derate. They are not yet judged by signoff. In @RUN@ signoff had no flow bench
-and printed the three rows ``setup_slack``, ``hold_slack`` and
-``route_violations`` as not measured, so they stand in ``signoff/pending``.
-The same run took the logic to its clock tree alone (``make timing``), with
-the slacks below.
+The routed figures are the ``flow`` bench's, read from the stock flow's own
+reports in @RUN@, with the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C,
+1.95 V) Liberty and the SDC's 5% derate.
 
 .. list-table::
    :header-rows: 1
@@ -1044,35 +1040,26 @@ the slacks below.
      - ≥ 0
      - ns
      - routed flow
-     - @FLOW_RUN@
+     - @RUN@
    * - Worst hold slack
      - as above
      - 0.127
      - ≥ 0
      - ns
      - routed flow
-     - @FLOW_RUN@
+     - @RUN@
    * - Violations after detailed routing
      -
      - 0
      - 0
      -
      - routed flow
-     - @FLOW_RUN@
-   * - Worst setup slack after clock tree
-     - ck4 domain, slow Liberty, 5% derate
-     - 0.113
-     - –
-     - ns
-     - clock-tree flow (make timing)
      - @RUN@
-   * - Worst hold slack after clock tree
-     - reset removal, fast Liberty, 5% derate
-     - 0.152
-     - –
-     - ns
-     - clock-tree flow (make timing)
-     - @RUN@
+
+The slack of each clock domain on the routed design, one Liberty at a time,
+is in the README (Timing). The least setup slack is the fout/4 domain's at
+the slow corner, and the least hold slack is a reset removal at the fast
+corner.
 
 Figures from runs outside CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1554,17 +1541,17 @@ Area
      - 112051
      -
      - routed flow
-     - @FLOW_RUN@
+     - @RUN@
    * - Logic, core
      - 109307
      -
      - routed flow
-     - @FLOW_RUN@
+     - @RUN@
    * - Logic, standard cells
      - 51324
      -
      - routed flow
-     - @FLOW_RUN@
+     - @RUN@
 
 The ring core contains the five main inverters, the 255 matrix cells, the ten
 fine cells and the five proportional cells, with a supply ring of metal2 and
@@ -1668,9 +1655,6 @@ Every item below stands in ``signoff/pending``.
   the band search's constants and the trim table are not refitted from the
   extracted core, and the dco, power, spur, static error and lock rows are not
   redone on it in CI.
-- **Routed logic** (``flow``, and the rows ``setup_slack``, ``hold_slack`` and
-  ``route_violations``). The flow bench is not built, so signoff does not
-  judge the routed figures given under Logic.
 - **N = 10 at ss and ff** (``loop_n10``). Not in CI, and met outside CI
   (Figures from runs outside CI).
 - **N = 11 to 14** (``loop_n11_14``). Neither CI nor a make target runs the

@@ -116,8 +116,9 @@ First review
      - The ``logic`` bench prints the highest frequency that the logic sets at
        each corner (``highest_mhz_ss``, ``_tt``, ``_ff``) and fails a case
        above the frequency to which the divider and prescaler rows are run
-       (1.2, 1.6 and 2.0 GHz). ``make timing`` times the fout/4 domain at
-       250 MHz, the acquisition peak over four (row 18 of the fourth review).
+       (1.2, 1.6 and 2.0 GHz). The ``flow`` bench times the routed logic's
+       fout/4 domain at 250 MHz, the acquisition peak over four (row 18 of
+       the fourth review).
    * - 12
      - Today's benches take about 200 CPU-minutes, and a ngspice model of
        about 100 s a simulated microsecond makes 36 cold starts of the logic
@@ -366,8 +367,8 @@ run and the jitter estimate, and recomputed from the clean-clone run of
        940.9, 940.5 and 954.2 MHz at ss, tt and ff, shortest fout/4 period
        226.3 MHz, in the clean-clone run of 5f65515. The ``model`` bench
        prints ``ring_peak_mhz`` and ``ck4_peak_mhz`` of each cold start (939.1
-       and 233.4 MHz at tt, N = 15, the highest of that run). ``make timing``
-       holds fout/4 at 4.0 ns (in place).
+       and 233.4 MHz at tt, N = 15, the highest of that run). The ``flow``
+       bench holds fout/4 at 4.0 ns on the routed logic (in place).
    * - 19
      - The restart check read a bit that the register block ties to 0, so it
        passed whatever restart did, and the band move was tried with the
@@ -431,8 +432,10 @@ run and the jitter estimate, and recomputed from the clean-clone run of
        setup and hold (worst 0.101 ns setup, fout/4 domain, slow; 0.116 ns
        hold, reset removal, fast) in the clean-clone run of 5f65515. The unit
        benches ``sdm_tb`` and ``integral_tb`` and the logic bench keep every
-       case (``doc/failures/logic-modulator-timing.rst``). The routed flow's
-       rows are pending.
+       case (``doc/failures/logic-modulator-timing.rst``). The ``flow``
+       bench now routes the logic in CI, reads the worst setup and hold
+       slack over both corners from the flow's own metrics and times each
+       domain on the routed design (README, Timing).
 
 Fifth review: the logic at its clocks and the model close-out
 -------------------------------------------------------------
@@ -643,8 +646,8 @@ core's margins and the mode changes by hand.
        ``_near_ps``); fits of the flop by hand on 2026-12-25 read 219 to 250
        ps for a clear decision at ff_n40C_1v89, 287 to 325 at typical and 381
        to 431 at ss_125C_1v71, and 317, 470 and 552 ps near zero skew.
-       ``make timing`` prints EARLY's path to its register as its own row
-       (README, Timing). The logic bench keeps 0 failures on its 81 cases
+       ``flow/timing.tcl`` prints EARLY's path to its register as its own
+       row, on the routed design in the ``flow`` bench (README, Timing). The logic bench keeps 0 failures on its 81 cases
        with every figure as before, and the co-simulated logic is the RTL
        itself, so the model and the transistor loop carry the register.
    * - 29

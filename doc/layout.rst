@@ -237,8 +237,9 @@ power, every cell on (mW)   11.837        16.932        24.737
 ==========================  ============  ============  ============
 
 The schematic with no wire at ss is the ``dco_sizing`` bench's figure and
-with the estimates the ``dco`` bench's, both from the clean-clone run that
-the README names; the one at typical with no wire is a run of the ring deck
+with the estimates the ``dco`` bench's, both from the clean-clone run of
+d929f1e, before the dco bench's time step changed (1234.02 MHz at ss with the
+estimates in the run of 40a2978); the one at typical with no wire is a run of the ring deck
 on the schematic, outside the project's benches, on 2026-12-25 (ngspice by
 hand, enables on their own source). The power is of the core and the
 buffer's input pair.
@@ -331,8 +332,8 @@ its layout in ``signoff/aaric.toml`` (for those two benches), and the DCO
 priors' ``Tmax`` in ``aaric/dco.py`` made 1.3 times slower, since the first
 runs with the schematic's priors planned windows too short for the slower
 ring (``Code(coarse=255, fine=0)``: one whole cycle in its window, two
-needed). The rows of the schematic, from the clean-clone run that the README
-names, are beside them:
+needed). The rows of the schematic, from the clean-clone run of d929f1e,
+are beside them:
 
 =================================  ====================  ====================  ====================
 Figure (row limit)                 ss_125C_1v71          tt_027C_1v80          ff_n40C_1v89

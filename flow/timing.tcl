@@ -10,7 +10,13 @@ read_db $::env(ODB)
 read_sdc $::env(SDC)
 source $::env(RC)
 set_propagated_clock [all_clocks]
-estimate_parasitics -placement
+
+# The routed design brings its extracted parasitics, the clock tree its placement.
+if {[info exists ::env(SPEF)] && $::env(SPEF) ne ""} {
+    read_spef $::env(SPEF)
+} else {
+    estimate_parasitics -placement
+}
 
 # GROUPS
 # A clock's group holds the paths that it captures, the register port's among

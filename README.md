@@ -87,7 +87,7 @@ The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where
 
 The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 14.31 us (14.31 at typical, 13.67 at ss_125C_1v71, 13.19 at ff_n40C_1v89), the cold starts with trim 15 written to every band group lock in 10.85 to 11.81 us, a new N relocks in 10.31 to 12.87 us, a restart written in lock relocks in 11.69 to 12.75 us, and the band moves one code each way under drift at every corner with no loss of lock.
 
-The logic's flow runs only to the clock tree (see Timing below), so its rows have no figure. They, the unmet bare-speed row and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well, with each model set as the bench fits it at typical (PFD at trim 8, pump bit by bit, flop's flip skew): pump −6.07%, PFD −5.61%, bias −0.24%, the chain −9.34% (its worst at trim 0) and the reset pulse 10.07%, against ±10% (±20% for the reset pulse), and the flop's decisions all agree. Each block's shortest bench was also run once outside CI at the crossings of the range (slow and cold, fast and hot at low supply, passives against transistors), and every row held there (`doc/crossings.rst`).
+The logic's rows are met on the routed flow (see Timing below). The unmet bare-speed row and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well, with each model set as the bench fits it at typical (PFD at trim 8, pump bit by bit, flop's flip skew): pump −6.07%, PFD −5.61%, bias −0.24%, the chain −9.34% (its worst at trim 0) and the reset pulse 10.07%, against ±10% (±20% for the reset pulse), and the flop's decisions all agree. Each block's shortest bench was also run once outside CI at the crossings of the range (slow and cold, fast and hot at low supply, passives against transistors), and every row held there (`doc/crossings.rst`).
 
 `doc/tuning_curves.png` and `doc/phase_noise.png` are drawn from the same run (`make plots`); `doc/lock_transient.png` is from the run of bf28f16, before the transistor pump followed the logic's enable.
 
@@ -101,26 +101,36 @@ The ring core (`dco_core`: the five main inverters, the 255 matrix cells, the te
 | worst stage-net path, every via counted (ohm), project row | ≤ 60 | 15.14 | 13.01 | 11.11 | drawn GDS | ring |
 | stage-net delay bound, of the stage at 750 MHz (%), project row | ≤ 5 | 3.976 | 3.126 | 2.572 | drawn GDS and extracted capacitance | ring |
 
-The core is 47.2 by 219.43 um; signoff's area figure is 10357 um². Against the schematic with no wire, the extraction factor is 0.715 at ss_125C_1v71; the drawn wire on each stage net is 200 to 247 fF. Each supply is a ring of metal2 and metal4 straps at both edges, joined by metal4 buses at the top and bottom and pinned at the straps' ends, with a metal3 bus along each of the main inverters' rails. Extracted with resistance (`make ring-rc`, outside CI, on f2f5328, the same drawing), every cell on runs at 900.2 MHz at ss_125C_1v71 and 1151.2 MHz at typical, 12.3% and 15.8% below capacitance alone, against 22.6% and 27.9% on the earlier drawing and over the 10% of the design review's fix (finding 31); the rest lies mostly in the transistors' diffusion contacts and the matrix cells' gate poly (`doc/layout.rst`), and `ring_rc` stands in `signoff/pending`. The average drop at the main inverters' terminals there is at most 15.4 mV at ss, under 1% of the supply. The enables' drawn loads are 25.7 to 35.8 fF (coarse) and 10.0 to 18.0 fF (fine) over the corners. The planted layout fault, the joints loop stopped at the fourth stage net so that the ring is open, is caught by LVS. The loop's benches still simulate the core's schematic (`signoff/pending`, `layout`). Outside CI, the `dco` bench run on the core's earlier drawing, joined only above the array (`signoff sim`, 2026-12-25, on a copy of 2fd77ba with the core listed with its layout; `doc/layout.rst`), met every dco row at its corners: at typical every cell off at 220.5 MHz, every cell on at 1415.4, fine span 2.027 coarse steps, largest coarse step 5.45 MHz, Kdp 0.344 GHz/V and 9.25 mW near 750 MHz, against the schematic's 7.64 mW.
+The core is 47.2 by 219.43 um; signoff's area figure is 10357 um². Against the schematic with no wire, the extraction factor is 0.715 at ss_125C_1v71; the drawn wire on each stage net is 200 to 247 fF. Each supply is a ring of metal2 and metal4 straps at both edges, joined by metal4 buses at the top and bottom and pinned at the straps' ends, with a metal3 bus along each of the main inverters' rails. Extracted with resistance (`make ring-rc`, outside CI, on f2f5328, the same drawing), every cell on runs at 900.2 MHz at ss_125C_1v71 and 1151.2 MHz at typical, 12.3% and 15.8% below capacitance alone, against 22.6% and 27.9% on the earlier drawing and over the 10% of the design review's fix (finding 31); the rest lies mostly in the transistors' diffusion contacts and the matrix cells' gate poly (`doc/layout.rst`), and `ring_rc` stands in `signoff/pending`. The average drop at the main inverters' terminals there is at most 15.4 mV at ss, under 1% of the supply. The enables' drawn loads are 25.7 to 35.8 fF (coarse) and 10.0 to 18.0 fF (fine) over the corners. The planted layout fault, the joints loop stopped at the fourth stage net so that the ring is open, is caught by LVS. The loop's benches still simulate the core's schematic (`signoff/pending`, `layout`). Outside CI, the `dco` bench run on the core's earlier drawing, joined only above the array (`signoff sim`, 2026-12-25, on a copy of 2fd77ba with the core listed with its layout; `doc/layout.rst`), met every dco row at its corners: at typical every cell off at 220.5 MHz, every cell on at 1415.4, fine span 2.027 coarse steps, largest coarse step 5.45 MHz, Kdp 0.344 GHz/V and 9.25 mW near 750 MHz, against 7.64 mW on the schematic in the clean-clone run of d929f1e.
 
 ### Timing
 
-The sampling flop decides at the reference's rising edge, and its output EARLY changes some hundreds of picoseconds later: on the loop bench's flop fit in the run named above, a clear decision leaves it 381 to 431 ps after the edge at ss_125C_1v71, 287 to 325 ps at typical and 219 to 250 ps at ff_n40C_1v89, and a decision near zero skew as late as 552, 470 and 317 ps. The logic's flops are clocked after their tree's insertion delay, which reaches `early_held` 0.53 to 0.58 ns after the clock port at the fast corner and 1.35 to 1.49 ns at the slow one (`build/flow/*.early.rpt`), so read directly they could take the new decision in some flops and the old one in others, and a torn capture could move the word by a fine code or the band without its fraction. One register, `early_held`, takes EARLY on the reference's falling edge, ten nanoseconds after the decision and far from both its edges, and the integral path's raised or lowered word, its band moves and sign hold and the lock detector's counts all read that one copy on the next rising edge: the same cycle of latency as when each read EARLY there directly, so the twin and the co-simulated loop keep their timing. `flow/aaric_logic.sdc` gives EARLY a -max input delay of 0.6 ns, above the slowest clock-to-output near zero skew (ss_125C_1v71), and a -min of 0.2 ns, below the fastest for a clear decision (ff_n40C_1v89). `tb/capture_tb.sv` drives EARLY changing in the rising edge's own time step, 300 ps after it, 50 ps before the falling edge and 1 ps before it, and checks on every cycle that the accumulator takes only the raised or the lowered word and that a band move carries its fraction (984 checks, 0 failed; the logic without the register failed 70). The half period from `early_held` to the integral path's step is the reference domain's worst setup path at the slow corner.
+The sampling flop decides at the reference's rising edge, and its output EARLY changes some hundreds of picoseconds later: on the loop bench's flop fit in the run named above, a clear decision leaves it 381 to 431 ps after the edge at ss_125C_1v71, 287 to 325 ps at typical and 219 to 250 ps at ff_n40C_1v89, and a decision near zero skew as late as 552, 470 and 317 ps. The logic's flops are clocked after their tree's insertion delay, which reaches `early_held` 0.48 to 0.53 ns after the clock port at the fast corner and 1.21 to 1.33 ns at the slow one on the routed design (`slow.early.rpt` and `fast.early.rpt` in the flow bench's folder), so read directly they could take the new decision in some flops and the old one in others, and a torn capture could move the word by a fine code or the band without its fraction. One register, `early_held`, takes EARLY on the reference's falling edge, ten nanoseconds after the decision and far from both its edges, and the integral path's raised or lowered word, its band moves and sign hold and the lock detector's counts all read that one copy on the next rising edge: the same cycle of latency as when each read EARLY there directly, so the twin and the co-simulated loop keep their timing. `flow/aaric_logic.sdc` gives EARLY a -max input delay of 0.6 ns, above the slowest clock-to-output near zero skew (ss_125C_1v71), and a -min of 0.2 ns, below the fastest for a clear decision (ff_n40C_1v89). `tb/capture_tb.sv` drives EARLY changing in the rising edge's own time step, 300 ps after it, 50 ps before the falling edge and 1 ps before it, and checks on every cycle that the accumulator takes only the raised or the lowered word and that a band move carries its fraction (984 checks, 0 failed; the logic without the register failed 70). The half period from `early_held` to the integral path's step is the reference domain's worst setup path at the slow corner.
 
-The fout/4 domain must be timed at the ring's peak in acquisition, not at the highest code: after the band search a long UP pulse lifts VP towards I·R, and the ring runs well above the code's own frequency. In the run named above the logic bench's twin, which writes trim 15 to every band group in some cases, peaked at 965.1, 1039.5 and 1125.7 MHz at the ss_125C_1v71, typical and ff_n40C_1v89 fits, and its shortest fout/4 period was 220.3, 226.6 and 210.9 MHz; the model's cold starts' shortest fout/4 period was 191.7, 209.1 and 193.5 MHz at the same corners. The twin's VP follows the pump at once, with no ripple capacitor, which is why its peak lies above the model's. The flow times fout/4 at 250 MHz (4.0 ns), and the rows `ck4_peak_model` and `ck4_peak_twin_ss`, `_tt` and `_ff` hold the shortest fout/4 period under it. A fout/4 period is four ring periods: the ring's fastest single period over four would read 281 MHz at ff_n40C_1v89 with trim 15, but no four periods in a row run that fast. The flow times div at 125 MHz (8.0 ns). The register takes N = 10 to 15 alone, and the twin's highest ring peak over 10 is 112.6 MHz. The reference is timed at 50 MHz.
+The fout/4 domain must be timed at the ring's peak in acquisition, not at the highest code: after the band search a long UP pulse lifts VP towards I·R, and the ring runs well above the code's own frequency. In the run named above the logic bench's twin, which writes trim 15 to every band group in some cases, peaked at 965.1, 1039.5 and 1125.7 MHz at the ss_125C_1v71, typical and ff_n40C_1v89 fits, and its shortest fout/4 period was 220.3, 226.6 and 210.9 MHz; the model's cold starts' shortest fout/4 period was 191.7, 208.9 and 193.5 MHz at the same corners. The twin's VP follows the pump at once, with no ripple capacitor, which is why its peak lies above the model's. The flow times fout/4 at 250 MHz (4.0 ns), and the rows `ck4_peak_model` and `ck4_peak_twin_ss`, `_tt` and `_ff` hold the shortest fout/4 period under it. A fout/4 period is four ring periods: the ring's fastest single period over four would read 281 MHz at ff_n40C_1v89 with trim 15, but no four periods in a row run that fast. The flow times div at 125 MHz (8.0 ns). The register takes N = 10 to 15 alone, and the twin's highest ring peak over 10 is 112.6 MHz. The reference is timed at 50 MHz.
 
-`make timing` takes the logic through the kit's stock flow for sky130hd to its clock tree, with both corners given to the flow's repair, and then reads the slack of each domain with one Liberty loaded at a time, the slow one (ss, 100 °C, 1.60 V) and the fast one (ff, −40 °C, 1.95 V), with a 5% derate and the clock tree's propagated delays. Crossings are held to one period of the receiving clock by a max delay, since each enters a synchronizer or is a word held until its synchronized toggle takes it, and have no hold check. In the run named above (ns, worst path of each group):
+The `flow` bench takes the logic through the kit's stock flow for sky130hd from its RTL to the routed design and the flow's final report, on one thread in the bench's own folder, with both corners given to the flow's repair: the slow Liberty (ss, 100 °C, 1.60 V) and the fast one (ff, −40 °C, 1.95 V), with the SDC's 5% derate. It reads its rows from the flow's own reports: the worst setup and hold slack over both corners from the final metrics, and the violations left after detailed routing from the router's count, which must equal the violations listed in its DRC report. The flow's `make lvs` fails as installed, so the bench does not call it. The bench then reads the slack of each domain on the routed design and its extracted parasitics (`6_final.spef`) with one Liberty loaded at a time (`flow/timing.tcl`), and fails on a negative slack or a group with no path. Crossings are held to one period of the receiving clock by a max delay, since each enters a synchronizer or is a word held until its synchronized toggle takes it, and have no hold check. In the run named above:
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| worst setup slack, slow and fast corners (ns) | ≥ 0 | 0.183 | routed flow, final metrics |
+| worst hold slack, slow and fast corners (ns) | ≥ 0 | 0.127 | routed flow, final metrics |
+| violations after detailed routing | 0 | 0 | router's count and DRC report |
+
+The routed logic's die is 112051 um² (core 109307 um², standard cells 51324 um² with the clock tree and repair buffers). Each domain's worst path on the routed design (ns):
 
 | Domain | Clock | Setup, slow | Hold, slow | Setup, fast | Hold, fast |
 |---|---|---|---|---|---|
-| reference | ref_clk, 20 ns | 0.971 | 0.647 | 5.790 | 0.196 |
-| EARLY to its register | ref_clk falling edge | 7.977 | 6.921 | 7.709 | 7.690 |
-| fout/4 | ck4, 4.0 ns | 0.113 | 0.609 | 2.009 | 0.181 |
-| divided | div, 8.0 ns | 3.281 | 0.691 | 6.470 | 0.212 |
-| crossings | max delay of the receiving period | 0.309 | – | 2.880 | – |
-| resets | recovery and removal in each domain | 1.639 | 0.236 | 3.107 | 0.152 |
+| reference | ref_clk, 20 ns | 0.864 | 0.638 | 5.692 | 0.192 |
+| EARLY to its register | ref_clk falling edge | 7.850 | 7.065 | 7.662 | 7.743 |
+| fout/4 | ck4, 4.0 ns | 0.183 | 0.596 | 2.068 | 0.176 |
+| divided | div, 8.0 ns | 3.355 | 0.683 | 6.495 | 0.209 |
+| crossings | max delay of the receiving period | 0.326 | – | 2.886 | – |
+| resets | recovery and removal in each domain | 1.784 | 0.215 | 3.134 | 0.134 |
 
-The SDC loads `coarse_en` and `fine_en` with the drawn core's largest enable load, 35.8 fF (`doc/layout.rst`), plus 400 um of metal1 route, and times the reference's half-period paths, from `early_held` among them, for a duty of 40 to 60%, which nothing in the specification fixes. The worst ck4 setup path at the slow corner ends at the modulator's register `high[3]`, and at the fast corner at the output `coarse_en[120]`. The modulator's own loops are 4-bit sums, and its carry leaves through a registered three-way select. The modulator takes the fraction of a new word one edge before its integer and band, on the first stage of the synchronizer of req, so that the fraction's carries leave with the new integer. A first stage that settles late in its cycle can leave the twenty fraction registers part loaded, but the next edge loads the fraction again, since ack still differs from that stage, so a part load lasts one fout/4 cycle and moves at most one carry, a fine code for one cycle. `sdm_tb` toggles req in the time step of a modulator edge and just after one, writes a part load into the fraction registers after the first load, and checks that the next edge replaces it, that the word is then taken whole and that its mean over 4096 cycles holds. The routed flow and its rows come later and reuse `flow/aaric_logic.sdc`.
+The flow's own worst hold path is the table's least, reset removal at `search_count.done` at the fast corner, which the flow's session, with both corners loaded, reads 7 ps lower (0.127 against 0.134 ns); the cause of the difference was not traced.
+
+The SDC loads `coarse_en` and `fine_en` with the drawn core's largest enable load, 35.8 fF (`doc/layout.rst`), plus 400 um of metal1 route, and times the reference's half-period paths, from `early_held` among them, for a duty of 40 to 60%, which nothing in the specification fixes. The worst ck4 setup path at the slow corner ends at the modulator's register `high[3]`, and at the fast corner at the output `coarse_en[40]`. The modulator's own loops are 4-bit sums, and its carry leaves through a registered three-way select. The modulator takes the fraction of a new word one edge before its integer and band, on the first stage of the synchronizer of req, so that the fraction's carries leave with the new integer. A first stage that settles late in its cycle can leave the twenty fraction registers part loaded, but the next edge loads the fraction again, since ack still differs from that stage, so a part load lasts one fout/4 cycle and moves at most one carry, a fine code for one cycle. `sdm_tb` toggles req in the time step of a modulator edge and just after one, writes a part load into the fraction registers after the first load, and checks that the next edge replaces it, that the word is then taken whole and that its mean over 4096 cycles holds. The routed flow reads the same `flow/aaric_logic.sdc`.
 
 ## Building and testing
 
@@ -135,8 +145,8 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 | `make synth-check` | synthesises `aaric_logic` with Yosys as a check that it is synthesisable (part of `make`) |
 | `make dco-params DCO_RUN=... RUN_NAME=...` | regenerates `rtl/aaric_dco_pkg.sv` and the twin's corners from a dco run at the three corners |
 | `make trims RUN_NAME=...` | runs the `model` bench at the three corners, N = 10 and 15 (about 50 CPU-minutes), and regenerates the trim table `rtl/aaric_trim_pkg.sv` from its fits, or stops with "trim table not written" when a band group needs a trim above 15 or below 0 |
-| `make timing` | takes `aaric_logic` through the kit's stock OpenROAD flow to its clock tree (`flow/config.mk`, `flow/aaric_logic.sdc`) and prints each domain's setup and hold slack with the slow and the fast Liberty (`flow/timing.tcl`); it fails on a negative slack or a group with no path |
-| `make test` | pytest, the unit benches, `make timing`, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make timing` | outside CI, for work on the SDC: takes `aaric_logic` through the kit's stock OpenROAD flow to its clock tree (`flow/config.mk`, `flow/aaric_logic.sdc`) and prints each domain's setup and hold slack with the slow and the fast Liberty (`flow/timing.tcl`); it fails on a negative slack or a group with no path. The `flow` bench routes the logic in CI |
+| `make test` | pytest, the unit benches, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make sim` | the transistor loop at typical and its lock transient in `doc/lock_transient.png` |
 | `make bringup` | the bring-up ladder at typical, one block more on transistors at each step (results in `doc/bringup.rst`) |
 | `make plots` | the tuning curves in `doc/tuning_curves.png`, the phase noise by source in `doc/phase_noise.png` and the drawn core in `doc/layout.png`, from the runs and the layout that `make test` leaves behind |
@@ -176,10 +186,10 @@ The benches add to 267.1 CPU-minutes against the 270.2 that `/usr/bin/time` coun
 | spice | hand-written levels above the leaves (dco_core, divider, detector, aaric_pll) |
 | layout | the Magic script that draws the ring core |
 | rtl, tb | the logic, its unit benches, the logic bench with its twin of the loop, and the reset test |
-| flow | the stock flow's configuration and constraints of the logic, and its timing script |
+| flow | the stock flow's configuration and constraints of the logic, and its timing script by domain |
 | model | the Verilog-A DCO, the behavioural PFD, pump, bias and flop, and the d_cosim top, which runs aaric_logic from a preset or from reset |
 | benches | ngspice decks and the bench scripts that signoff runs |
-| aaric | Python measurements, DCO and block fits, loop and model runs, the sampled-loop response, the jitter budget and the generators of the logic's packages |
+| aaric | Python measurements, DCO and block fits, loop and model runs, the sampled-loop response, the jitter budget, the reader of the flow's reports and the generators of the logic's packages |
 | signoff | configuration, copy of the locked limits, pending list |
 | tests | pytest cases and their inputs |
-| doc | design notes (DCO sizing, drawn core, loop model, jitter budget, crossings, bring-up, CI time), the review table, the failure notes and the plots |
+| doc | the datasheet, design notes (DCO sizing, drawn core, loop model, jitter budget, crossings, bring-up, CI time), the review table, the failure notes and the plots |
