@@ -19,8 +19,10 @@ from aaric import flow, ngspice  # noqa: E402
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 
-# signoff runs one bench a core, so the flow takes one thread.
-CORES = 1
+# signoff starts the flow after the rows' first 22 runs, as their ring decks
+# end, so it takes up to four threads. On one thread it ended the rows 8
+# minutes after their last ngspice run.
+CORES = min(4, os.cpu_count() or 1)
 
 
 class FlowFailed(Exception):

@@ -254,6 +254,50 @@ transistor runs (about 145 CPU-minutes), the dco sweeps at three corners
 (87), the buffer's eleven runs (31 to 61) and the model's sweeps and jitter
 runs.
 
+Run of f2a603c
+--------------
+
+A clean clone of f2a603c, which adds the ``flow`` bench (the logic through
+the stock flow to its routed design on one thread) and takes ``make timing``
+out of ``make test``, took 45.2 minutes (2712 s) and 213.1 CPU-minutes (12644
+s of user and 145 s of system time) on the same kind of machine from 18:36 on
+2026-12-26, alone on it: the rows of ``signoff/aaric.toml`` in 2091 s, 61 of
+62 items met (the open one is ``dco_bare_high``, in ``signoff/pending``), its
+faults in 501 s, every fault caught, SIGNOFF OPEN; then
+``signoff/dco_core.toml``, SIGNOFF PASS. Used memory peaked at 9.98 GB, 45 s
+into the run with 8 ngspice processes. Every figure of ``values.csv`` that the
+run of 40a2978 has was equal, value by value, and the three flow rows were
+added. Its CPU-minutes bench by bench (longest run in seconds): ``loop`` 54.8
+(1048), ``model`` 36.4 (751), ``dco`` 19.4 (484), ``flow`` 19.0 (1174),
+``buffer`` 12.6 (140), ``divider`` 11.4 (256), ``models_check`` 6.8 (410),
+``logic`` 6.3 (214), ``vmid`` 5.9 (126), ``prescaler`` 4.6 (107),
+``offset`` 3.1 (70), ``dco_sizing`` 2.7 (162), the pump, logic and divider
+faults 15.7, 9.5 and 1.1 (499), and the drawn core's ``ring`` 3.6 (74). The
+unchanged benches took about two thirds of their CPU time in the run of
+40a2978 (``loop`` 0.64, ``model`` 0.71, ``dco`` 0.64), so the host was
+faster again. signoff starts a bench's runs in the order in which the rows
+first name it, and the flow rows come after those of the loop, model, dco,
+buffer and logic benches, so the flow started 948 s into the rows, after
+their 22 runs, and ended them: the last other run, the models check's, had
+ended 8.3 minutes before it. It is the
+sixteenth recorded attempt on ``ci_time``: within the 240 CPU-minutes and
+12 s over the 45 minutes; a machine of 2 cores would take at least 107
+minutes.
+
+Run of 797616b
+--------------
+
+A clean clone of 797616b, which changes the layout script's form and not its
+GDS, and no bench, took 64.9 minutes and 343.2 CPU-minutes on the same kind
+of machine on 2026-12-26, with the rows of ``signoff/aaric.toml`` in 2830 s
+against 2194 in the run of 40a2978, and its faults in 756 s against 515.
+Used memory peaked at 9.98 GB. Every figure of ``values.csv`` was equal,
+value by value, to the run of 40a2978 (compared with ``diff``), and the
+verdicts were the same. The split bench by bench was not kept from this run.
+The same code ran 1.27 times as much CPU time, so the host was slower again.
+It is the fifteenth recorded attempt on ``ci_time``: over the 45 minutes and
+over the 240 CPU-minutes.
+
 Run of 40a2978
 --------------
 

@@ -109,7 +109,7 @@ The sampling flop decides at the reference's rising edge, and its output EARLY c
 
 The fout/4 domain must be timed at the ring's peak in acquisition, not at the highest code: after the band search a long UP pulse lifts VP towards I·R, and the ring runs well above the code's own frequency. In the run named above the logic bench's twin, which writes trim 15 to every band group in some cases, peaked at 965.1, 1039.5 and 1125.7 MHz at the ss_125C_1v71, typical and ff_n40C_1v89 fits, and its shortest fout/4 period was 220.3, 226.6 and 210.9 MHz; the model's cold starts' shortest fout/4 period was 191.7, 208.9 and 193.5 MHz at the same corners. The twin's VP follows the pump at once, with no ripple capacitor, which is why its peak lies above the model's. The flow times fout/4 at 250 MHz (4.0 ns), and the rows `ck4_peak_model` and `ck4_peak_twin_ss`, `_tt` and `_ff` hold the shortest fout/4 period under it. A fout/4 period is four ring periods: the ring's fastest single period over four would read 281 MHz at ff_n40C_1v89 with trim 15, but no four periods in a row run that fast. The flow times div at 125 MHz (8.0 ns). The register takes N = 10 to 15 alone, and the twin's highest ring peak over 10 is 112.6 MHz. The reference is timed at 50 MHz.
 
-The `flow` bench takes the logic through the kit's stock flow for sky130hd from its RTL to the routed design and the flow's final report, on one thread in the bench's own folder, with both corners given to the flow's repair: the slow Liberty (ss, 100 °C, 1.60 V) and the fast one (ff, −40 °C, 1.95 V), with the SDC's 5% derate. It reads its rows from the flow's own reports: the worst setup and hold slack over both corners from the final metrics, and the violations left after detailed routing from the router's count, which must equal the violations listed in its DRC report. The flow's `make lvs` fails as installed, so the bench does not call it. The bench then reads the slack of each domain on the routed design and its extracted parasitics (`6_final.spef`) with one Liberty loaded at a time (`flow/timing.tcl`), and fails on a negative slack or a group with no path. Crossings are held to one period of the receiving clock by a max delay, since each enters a synchronizer or is a word held until its synchronized toggle takes it, and have no hold check. In the run named above:
+The `flow` bench takes the logic through the kit's stock flow for sky130hd from its RTL to the routed design and the flow's final report, on up to four threads in the bench's own folder, with both corners given to the flow's repair: the slow Liberty (ss, 100 °C, 1.60 V) and the fast one (ff, −40 °C, 1.95 V), with the SDC's 5% derate. It reads its rows from the flow's own reports: the worst setup and hold slack over both corners from the final metrics, and the violations left after detailed routing from the router's count, which must equal the violations listed in its DRC report. The flow's `make lvs` fails as installed, so the bench does not call it. The bench then reads the slack of each domain on the routed design and its extracted parasitics (`6_final.spef`) with one Liberty loaded at a time (`flow/timing.tcl`), and fails on a negative slack or a group with no path. Crossings are held to one period of the receiving clock by a max delay, since each enters a synchronizer or is a word held until its synchronized toggle takes it, and have no hold check. In the run named above:
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
