@@ -254,6 +254,32 @@ transistor runs (about 145 CPU-minutes), the dco sweeps at three corners
 (87), the buffer's eleven runs (31 to 61) and the model's sweeps and jitter
 runs.
 
+Run of 33c77e8
+--------------
+
+A clean clone of 33c77e8, which gives the ``flow`` bench up to four threads
+and changes nothing else, took 53.4 minutes (3201 s) and 314.1 CPU-minutes
+(18641 s of user and 204 s of system time) on the same machine from 19:35 on
+2026-12-26, alone on it: the rows of ``signoff/aaric.toml`` in 2543 s, 61 of
+62 items met as before, its faults in 500 s, every fault caught, SIGNOFF
+OPEN; then ``signoff/dco_core.toml``, SIGNOFF PASS. Used memory peaked at
+9.99 GB, 65 s into the run with 8 ngspice processes. Every figure of
+``values.csv`` was equal, value by value, to the run of f2a603c. Its
+CPU-minutes bench by bench (longest run in seconds): ``loop`` 88.9 (1865),
+``model`` 58.2 (1257), ``dco`` 31.4 (769), ``flow`` 30.2 (807), ``buffer``
+20.4 (269), ``divider`` 19.3 (433), ``logic`` 9.1 (352), ``vmid`` 8.7
+(186), ``prescaler`` 8.7 (206), ``models_check`` 7.4 (471), ``offset`` 4.4
+(113), ``dco_sizing`` 3.0 (196), the pump, logic and divider faults 15.5,
+10.2 and 1.2 (499), and the drawn core's ``ring`` 4.1 (86). The loop, model
+and dco benches took 1.6 times their CPU time in the run of f2a603c an hour
+before, so the host was that much slower; the hypervisor's steal stayed
+under 1% of the CPU time since boot (``/proc/stat``). The flow started 1589 s
+into the rows and ended 2.5 minutes before the models check, which ended
+them. Its four threads took about the CPU time of one thread in the run
+before, scaled by the host's speed (19.0 x 1.6 = 30.4). It is the seventeenth
+recorded attempt on ``ci_time``: over the 45 minutes and over the 240
+CPU-minutes; a machine of 2 cores would take at least 157 minutes.
+
 Run of f2a603c
 --------------
 
