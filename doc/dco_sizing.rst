@@ -152,7 +152,9 @@ estimates) and ``signoff sim signoff/aaric.toml dco_sizing --corner CORNER``
 (main chain, bare core, proportional cell). The coarse step is the largest
 step between neighbouring codes whose span meets 475 to 790 MHz, and the fine
 span is measured at the band nearest 750 MHz. Kdp and power are at the band
-nearest 750 MHz, with VP stepped ±100 mV for Kdp.
+nearest 750 MHz, with VP stepped ±100 mV for Kdp. The figures are from those
+runs on the tree of 7157829 (2026-12-21), and the README gives those of the
+latest clean-clone run.
 
 .. list-table::
    :header-rows: 1
