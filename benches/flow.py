@@ -16,9 +16,6 @@ sys.path.insert(0, str(ROOT))
 
 from aaric import flow, ngspice  # noqa: E402
 
-LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
-
 # signoff starts the flow after the rows' first 22 runs, as their ring decks
 # end, so it takes up to four threads. On one thread it ended the rows 8
 # minutes after their last ngspice run.
@@ -44,24 +41,46 @@ def tail(path, lines=30):
     return "\n".join(Path(path).read_text(errors="replace").splitlines()[-lines:])
 
 
+def flow_make(work, flow_home, *targets):
+    return ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
+            f"WORK_HOME={work}", *targets]
+
+
 def run_flow(work, flow_home):
-    command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-               f"WORK_HOME={work}", f"NUM_CORES={CORES}", "finish"]
     output = work / "flow.log"
     with open(output, "w") as stream:
-        status = subprocess.run(command, cwd=work, stdout=stream, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(flow_make(work, flow_home, f"NUM_CORES={CORES}", "finish"), cwd=work,
+                                stdout=stream, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise FlowFailed(f"the stock flow exited {status}:\n{tail(output)}")
 
 
-def domain_slacks(work, pdk_root, flow_home):
+def flow_corners(work, flow_home):
+    """{corner: Liberty} as flow/config.mk gives them to the flow, one file a corner."""
+    def printed(*names):
+        result = subprocess.run(flow_make(work, flow_home, "-s", *(f"print-{name}" for name in names)), cwd=work,
+                                capture_output=True, text=True)
+        values = dict(line.split(": ", 1) for line in result.stdout.splitlines() if ": " in line)
+        if result.returncode != 0 or set(values) != set(names):
+            raise FlowFailed(f"the flow did not print {', '.join(names)}:\n{result.stderr.strip()}")
+        return values
+
+    corners = printed("CORNERS")["CORNERS"].split()
+    files = printed(*(f"{corner.upper()}_LIB_FILES" for corner in corners))
+    liberty = {corner: files[f"{corner.upper()}_LIB_FILES"].split() for corner in corners}
+    if not corners or any(len(paths) != 1 for paths in liberty.values()):
+        raise FlowFailed(f"the flow's corners are {liberty}, not one Liberty file each")
+    return {corner: paths[0] for corner, paths in liberty.items()}
+
+
+def domain_slacks(work, flow_home):
     results = work / "results" / flow.PLATFORM / flow.DESIGN / "base"
     spef = results / "6_final.spef"
     if not spef.is_file():
         raise FlowFailed(f"{spef}: the flow wrote no parasitics")
     lines = []
-    for corner, name in CORNERS.items():
-        env = dict(os.environ, CORNER=corner, LIBERTY=f"{pdk_root}/{LIBERTY}/sky130_fd_sc_hd__{name}.lib",
+    for corner, liberty in flow_corners(work, flow_home).items():
+        env = dict(os.environ, CORNER=corner, LIBERTY=liberty,
                    ODB=str(results / "6_final.odb"), SDC=str(results / "6_final.sdc"), SPEF=str(spef),
                    RC=f"{flow_home}/platforms/sky130hd/setRC.tcl")
         result = subprocess.run(["openroad", "-exit", "-no_init", str(ROOT / "flow" / "timing.tcl")], cwd=work,
@@ -77,11 +96,10 @@ def domain_slacks(work, pdk_root, flow_home):
 def main():
     work = Path(environment("SIGNOFF_DIR")).resolve()
     flow_home = environment("FLOW_HOME")
-    pdk_root = environment("PDK_ROOT")
 
     run_flow(work, flow_home)
     figures = flow.read(work)
-    for line in domain_slacks(work, pdk_root, flow_home):
+    for line in domain_slacks(work, flow_home):
         log(line)
     log(f"die {figures.die_area:.0f} um2, core {figures.core_area:.0f} um2, standard cells {figures.cell_area:.0f} um2")
 
