@@ -254,6 +254,29 @@ transistor runs (about 145 CPU-minutes), the dco sweeps at three corners
 (87), the buffer's eleven runs (31 to 61) and the model's sweeps and jitter
 runs.
 
+Run of 60405db
+--------------
+
+A clean clone of 60405db, whose flow bench asks the flow for its corners'
+Liberty files in place of a list of its own, with the same figures, took
+50.0 minutes (3003 s) and 285.0 CPU-minutes (16910 s of user and 188 s of
+system time) on the same machine from 20:44 on 2026-12-26, alone on it: the
+rows of ``signoff/aaric.toml`` in 2235 s, 61 of 62 items met as before, its
+faults in 605 s, every fault caught, SIGNOFF OPEN; then
+``signoff/dco_core.toml``, SIGNOFF PASS. Used memory peaked at 9.97 GB, 55 s
+into the run with 8 ngspice processes. Every figure of ``values.csv`` was
+equal, value by value, to the runs of 33c77e8 and f2a603c. Its CPU-minutes
+bench by bench (longest run in seconds): ``loop`` 79.8 (1580), ``model``
+51.4 (1111), ``flow`` 28.4 (722), ``dco`` 27.0 (791), ``divider`` 16.6
+(399), ``buffer`` 15.4 (208), ``vmid`` 8.5 (174), ``models_check`` 7.3
+(466), ``logic`` 7.2 (285), ``prescaler`` 6.7 (173), ``offset`` 4.0 (111),
+``dco_sizing`` 3.1 (214), the pump, logic and divider faults 18.6, 10.4 and
+1.0 (604), and the drawn core's ``ring`` 4.8 (101). The flow started 1417 s
+into the rows and ended 1.6 minutes before the models check, which ended
+them. It is the eighteenth recorded attempt on ``ci_time``: over the 45
+minutes and over the 240 CPU-minutes; a machine of 2 cores would take at
+least 143 minutes.
+
 Run of 33c77e8
 --------------
 

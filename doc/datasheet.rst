@@ -34,7 +34,7 @@ last modulus output. The prescaler divides by 4 into ``CK4``, which clocks the
 modulator and the band search's counts.
 
 At typical the filter resistor measures 3.44 kΩ, and the pump delivers about
-27 µA at trim 0 and 190 µA at trim 15 (model bench fits, the run of 33c77e8).
+27 µA at trim 0 and 190 µA at trim 15 (model bench fits, the run of 60405db).
 
 Operation
 ---------
@@ -176,7 +176,7 @@ Electrical characteristics
 --------------------------
 
 The figures below are from one clean-clone run of ``signoff run`` on both
-configurations, the clean clone of 33c77e8 on 2026-12-26, which ended in SIGNOFF OPEN for ``aaric``, with every
+configurations, the clean clone of 60405db on 2026-12-26, which ended in SIGNOFF OPEN for ``aaric``, with every
 item that failed standing in ``signoff/pending``, and in SIGNOFF PASS for
 ``dco_core``. Each row gives the figure at each corner, and a dash marks a
 corner at which the row does not hold. Limits marked (project) are the
@@ -233,7 +233,7 @@ estimates, extraction of capacitance and the ring bench.
      - ≤ 475
      - MHz
      - schematic
-     - 33c77e8
+     - 60405db
    * - Highest frequency
      - every cell on, VP at mid-rail
      - 1234.02
@@ -242,7 +242,7 @@ estimates, extraction of capacitance and the ring bench.
      - ≥ 790
      - MHz
      - schematic
-     - 33c77e8
+     - 60405db
    * - Fine row span over the largest coarse step
      - bands that reach 475 to 790 MHz
      - 1.813
@@ -251,7 +251,7 @@ estimates, extraction of capacitance and the ring bench.
      - ≥ 1.5
      -
      - schematic
-     - 33c77e8
+     - 60405db
    * - Largest coarse step
      - bands that reach 475 to 790 MHz
      - 4.623
@@ -260,7 +260,7 @@ estimates, extraction of capacitance and the ring bench.
      - ≤ 10 (project)
      - MHz
      - schematic
-     - 33c77e8
+     - 60405db
    * - Proportional gain Kdp
      - band nearest 750 MHz, VP stepped 100 mV either way
      - –
@@ -269,7 +269,7 @@ estimates, extraction of capacitance and the ring bench.
      - 0.3 to 0.6 (project)
      - GHz/V
      - schematic
-     - 33c77e8
+     - 60405db
    * - Highest frequency with the wire estimates removed
      - every cell on
      - **1435.3, unmet**
@@ -278,7 +278,7 @@ estimates, extraction of capacitance and the ring bench.
      - ≥ 1760 (project)
      - MHz
      - schematic (dco_sizing bench)
-     - 33c77e8
+     - 60405db
    * - Highest frequency of the drawn core
      - every cell on, VP at mid-rail
      - 1026.62
@@ -287,7 +287,7 @@ estimates, extraction of capacitance and the ring bench.
      - ≥ 790
      - MHz
      - extracted (capacitance only)
-     - 33c77e8
+     - 60405db
    * - Worst stage-net path
      - between a driving and a reading via1, every via cut counted
      - 15.14
@@ -296,7 +296,7 @@ estimates, extraction of capacitance and the ring bench.
      - ≤ 60 (project)
      - ohm
      - drawn GDS
-     - 33c77e8
+     - 60405db
    * - Stage-net delay bound
      - Elmore delay as a share of the 133.3 ps stage at 750 MHz
      - 3.976
@@ -305,7 +305,7 @@ estimates, extraction of capacitance and the ring bench.
      - ≤ 5 (project)
      - %
      - drawn GDS and extracted capacitance
-     - 33c77e8
+     - 60405db
 
 Notes on these rows:
 
@@ -322,7 +322,7 @@ Notes on these rows:
   would take more rows or stronger cells and more power (design review,
   finding 13), so the 51 rows are kept.
 - The enables' drawn loads are 25.7 to 35.8 fF (coarse) and 10.0 to 18.0 fF
-  (fine) over the corners (extracted, the run of 33c77e8).
+  (fine) over the corners (extracted, the run of 60405db).
 
 Loop dynamics
 ~~~~~~~~~~~~~
@@ -357,7 +357,7 @@ fitted there as the model bench fits it.
      - 1 to 4
      - MHz
      - model
-     - 33c77e8
+     - 60405db
    * - Closed-loop bandwidth after trim
      - N = 15
      - 2.663
@@ -366,7 +366,7 @@ fitted there as the model bench fits it.
      - 1 to 4
      - MHz
      - model
-     - 33c77e8
+     - 60405db
    * - Bandwidth after trim, centred
      - N = 10 / 15
      - –
@@ -375,7 +375,7 @@ fitted there as the model bench fits it.
      - 1.5 to 3.5 (project)
      - MHz
      - model
-     - 33c77e8
+     - 60405db
    * - Peaking after trim
      - N = 10
      - 0.524
@@ -384,7 +384,7 @@ fitted there as the model bench fits it.
      - ≤ 2
      - dB
      - model
-     - 33c77e8
+     - 60405db
    * - Peaking after trim
      - N = 15
      - 0.636
@@ -393,7 +393,7 @@ fitted there as the model bench fits it.
      - ≤ 2
      - dB
      - model
-     - 33c77e8
+     - 60405db
    * - Model against transistors, fitted correction a cycle after a phase step
      - N = 15, trim 10 / 7 / 6
      - 3.5
@@ -402,7 +402,7 @@ fitted there as the model bench fits it.
      - ≤ 20
      - %
      - model and schematic
-     - 33c77e8
+     - 60405db
    * - Model against transistors, as above
      - N = 10, trim 6
      - –
@@ -411,7 +411,7 @@ fitted there as the model bench fits it.
      - ≤ 20
      - %
      - model and schematic
-     - 33c77e8
+     - 60405db
    * - Behavioural pump against the cell, charge a cycle
      - 300 ps of either sign, trims 0, 8 and 15
      - –
@@ -420,7 +420,7 @@ fitted there as the model bench fits it.
      - ±10 (project)
      - %
      - model and schematic
-     - 33c77e8
+     - 60405db
    * - Behavioural PFD against the cell
      - same cycles
      - –
@@ -429,7 +429,7 @@ fitted there as the model bench fits it.
      - ±10 (project)
      - %
      - model and schematic
-     - 33c77e8
+     - 60405db
    * - Behavioural bias against the cell
      - same cycles
      - –
@@ -438,7 +438,7 @@ fitted there as the model bench fits it.
      - ±10 (project)
      - %
      - model and schematic
-     - 33c77e8
+     - 60405db
    * - Behavioural PFD, pump and bias together
      - same cycles, worst at trim 0
      - –
@@ -447,7 +447,7 @@ fitted there as the model bench fits it.
      - ±10 (project)
      - %
      - model and schematic
-     - 33c77e8
+     - 60405db
    * - PFD reset pulse, model against cell
      - zero skew
      - –
@@ -456,7 +456,7 @@ fitted there as the model bench fits it.
      - ±20 (project)
      - %
      - model and schematic
-     - 33c77e8
+     - 60405db
    * - Behavioural flop decides as the cell
      - 20 ps of either sign, trims 0, 8 and 15
      - –
@@ -465,9 +465,9 @@ fitted there as the model bench fits it.
      - all agree (project)
      -
      - model and schematic
-     - 33c77e8
+     - 60405db
 
-In the run of 33c77e8 the transistor loop corrected 0.234, 0.219 and 0.269 of the error a
+In the run of 60405db the transistor loop corrected 0.234, 0.219 and 0.269 of the error a
 cycle at ss_125C_1v71, typical and ff_n40C_1v89 at N = 15, and the model
 0.242, 0.209 and 0.232. At typical and N = 10 the transistors corrected
 0.283 and the model 0.261. After trim the bandwidth lies 1.392 to 1.863 MHz
@@ -509,7 +509,7 @@ given under Jitter budget below.
      - ≤ 12
      - ps rms
      - budget estimate
-     - 33c77e8
+     - 60405db
    * - Integrated jitter, stretch
      - 750 MHz, N = 15
      - –
@@ -518,7 +518,7 @@ given under Jitter budget below.
      - ≤ 9 (stretch)
      - ps rms
      - budget estimate
-     - 33c77e8
+     - 60405db
 
 Spurs and static error
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -548,7 +548,7 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - ≤ −33
      - dBc
      - schematic
-     - 33c77e8
+     - 60405db
    * - Worst spur, as above
      - N = 10, trim 6
      - –
@@ -557,7 +557,7 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - ≤ −33
      - dBc
      - schematic
-     - 33c77e8
+     - 60405db
    * - Static phase error at the sampling flop, no offset trim
      - N = 15, trim 10 / 7 / 6
      - −6.5
@@ -566,7 +566,7 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - ±200
      - ps
      - schematic
-     - 33c77e8
+     - 60405db
    * - Static phase error, as above
      - N = 10, trim 6
      - –
@@ -575,7 +575,7 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - ±200
      - ps
      - schematic
-     - 33c77e8
+     - 60405db
    * - Detector zero offset
      - zero net pump charge less the flop's flip skew, worse of trims 0 and 15
      - −6.45
@@ -584,7 +584,7 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - ±50 (project)
      - ps
      - schematic
-     - 33c77e8
+     - 60405db
    * - VMID excursion
      - lone 1 ns UP or DN pulse, and 50 MHz UP/DN pairs 300 ps apart, trims 0 and 15
      - 2.02
@@ -593,7 +593,7 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - ≤ 5 (project)
      - mV
      - schematic
-     - 33c77e8
+     - 60405db
    * - VMID excursion at pump enable
      - VMID settled, trims 0 and 15
      - 0.541
@@ -602,7 +602,7 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - ≤ 10 (project)
      - mV
      - schematic
-     - 33c77e8
+     - 60405db
    * - VMID settling after the last pump edge
      - to within 1 mV
      - 2.2
@@ -611,7 +611,7 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - ≤ 10 (project)
      - ns
      - schematic
-     - 33c77e8
+     - 60405db
    * - VMID settling after pump enable
      - to within 1 mV
      - 0
@@ -620,7 +620,7 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - ≤ 100 (project)
      - ns
      - schematic
-     - 33c77e8
+     - 60405db
 
 The spur rows read the last 12 of the transistor run's 22 periods after the
 step, while the record still settles (design review, finding 37). A spur taken
@@ -660,7 +660,7 @@ run serves both lock rows (``lock_typical`` and ``lock_corners``).
      - ≤ 15
      - µs
      - model
-     - 33c77e8
+     - 60405db
    * - Reset release to lock flag
      - N = 15, cold start
      - 10.928
@@ -669,7 +669,7 @@ run serves both lock rows (``lock_typical`` and ``lock_corners``).
      - ≤ 15
      - µs
      - model
-     - 33c77e8
+     - 60405db
    * - Transistor loop, locked reference cycles
      - of 22, N = 15, trim 10 / 7 / 6
      - 10
@@ -678,7 +678,7 @@ run serves both lock rows (``lock_typical`` and ``lock_corners``).
      - ≥ 5
      -
      - schematic
-     - 33c77e8
+     - 60405db
    * - Transistor loop, locked reference cycles
      - of 22, N = 10, trim 6
      - –
@@ -687,7 +687,7 @@ run serves both lock rows (``lock_typical`` and ``lock_corners``).
      - ≥ 5
      -
      - schematic
-     - 33c77e8
+     - 60405db
    * - Transistor loop, phase error at the first reference edge that the pump acts on in full
      - N = 15, trim 10 / 7 / 6
      - 355.4
@@ -696,7 +696,7 @@ run serves both lock rows (``lock_typical`` and ``lock_corners``).
      - ≥ 300
      - ps
      - schematic
-     - 33c77e8
+     - 60405db
    * - Settling run, locked reference cycles
      - of 125, N = 15, trim 10 / 7 / 6
      - 113
@@ -705,7 +705,7 @@ run serves both lock rows (``lock_typical`` and ``lock_corners``).
      - ≥ 20
      -
      - schematic detector, model DCO and divider
-     - 33c77e8
+     - 60405db
    * - Shortest fout/4 period from reset release to lock flag
      - model cold starts, N = 10 and 15
      - 191.7
@@ -714,7 +714,7 @@ run serves both lock rows (``lock_typical`` and ``lock_corners``).
      - ≤ 250
      - MHz
      - model
-     - 33c77e8
+     - 60405db
    * - Twin's worst reset release to lock flag, printed
      - at each corner's DCO fit, cold starts at N = 10 to 15, three phases each
      - 13.67
@@ -723,9 +723,9 @@ run serves both lock rows (``lock_typical`` and ``lock_corners``).
      - –
      - µs
      - Icarus logic bench
-     - 33c77e8
+     - 60405db
 
-The twin of the Icarus logic bench also printed, in the run of 33c77e8, cold starts with
+The twin of the Icarus logic bench also printed, in the run of 60405db, cold starts with
 trim 15 written to every band group locking in 10.85 to 11.81 µs, a new N
 relocking in 10.31 to 12.87 µs and a restart written in lock relocking in
 11.69 to 12.75 µs. Under drift the band moved one code each way at every
@@ -758,7 +758,7 @@ transistor loop at 750 MHz, and each block's share on its own bench.
      - ≤ 18
      - mW
      - schematic
-     - 33c77e8
+     - 60405db
    * - DCO core
      - band nearest 750 MHz
      - –
@@ -767,7 +767,7 @@ transistor loop at 750 MHz, and each block's share on its own bench.
      - ≤ 10 (project)
      - mW
      - schematic
-     - 33c77e8
+     - 60405db
    * - Output buffer
      - 750 MHz, into CLK_OUT, divider and prescaler
      - –
@@ -776,7 +776,7 @@ transistor loop at 750 MHz, and each block's share on its own bench.
      - ≤ 1 (project)
      - mW
      - schematic
-     - 33c77e8
+     - 60405db
    * - Divider
      - 750 MHz, N = 15
      - –
@@ -785,7 +785,7 @@ transistor loop at 750 MHz, and each block's share on its own bench.
      - ≤ 1.5 (project)
      - mW
      - schematic
-     - 33c77e8
+     - 60405db
    * - Prescaler
      - 750 MHz
      - –
@@ -794,7 +794,7 @@ transistor loop at 750 MHz, and each block's share on its own bench.
      - ≤ 0.5 (project)
      - mW
      - schematic
-     - 33c77e8
+     - 60405db
 
 Output duty
 ~~~~~~~~~~~
@@ -824,7 +824,7 @@ is the range over the samples.
      - 45 to 55
      - %
      - schematic
-     - 33c77e8
+     - 60405db
 
 Divider and prescaler
 ~~~~~~~~~~~~~~~~~~~~~
@@ -854,7 +854,7 @@ right, from 400 MHz up, over that figure.
      - 9.99 to 10.01 (project)
      -
      - schematic
-     - 33c77e8
+     - 60405db
    * - Input cycles per DIV period
      - N = 15, 750 MHz, mean of 8 periods
      - 15
@@ -863,7 +863,7 @@ right, from 400 MHz up, over that figure.
      - 14.99 to 15.01 (project)
      -
      - schematic
-     - 33c77e8
+     - 60405db
    * - DIV duty cycle
      - N = 15, 750 MHz
      - 46.58
@@ -872,7 +872,7 @@ right, from 400 MHz up, over that figure.
      - 40 to 60 (project)
      - %
      - schematic
-     - 33c77e8
+     - 60405db
    * - Divider top frequency over the band search's highest
      - N = 10 and 15, search's highest 1.2, 1.6 and 2.0 GHz
      - 1.54
@@ -881,7 +881,7 @@ right, from 400 MHz up, over that figure.
      - ≥ 1 (project)
      -
      - schematic
-     - 33c77e8
+     - 60405db
    * - Input cycles per CK4 period
      - 750 MHz
      - 4
@@ -890,7 +890,7 @@ right, from 400 MHz up, over that figure.
      - 3.99 to 4.01 (project)
      -
      - schematic
-     - 33c77e8
+     - 60405db
    * - Input cycles per CK4 period
      - band search's highest frequency
      - 4
@@ -899,7 +899,7 @@ right, from 400 MHz up, over that figure.
      - 3.99 to 4.01 (project)
      -
      - schematic
-     - 33c77e8
+     - 60405db
    * - CK4 duty cycle
      - 750 MHz
      - 49.94
@@ -908,7 +908,7 @@ right, from 400 MHz up, over that figure.
      - 45 to 55 (project)
      - %
      - schematic
-     - 33c77e8
+     - 60405db
    * - CK4 duty cycle
      - band search's highest frequency
      - 49.86
@@ -917,7 +917,7 @@ right, from 400 MHz up, over that figure.
      - 45 to 55 (project)
      - %
      - schematic
-     - 33c77e8
+     - 60405db
    * - Prescaler top frequency over the band search's highest
      - counting right from 400 MHz up
      - 2.54
@@ -926,7 +926,7 @@ right, from 400 MHz up, over that figure.
      - ≥ 1 (project)
      -
      - schematic
-     - 33c77e8
+     - 60405db
 
 Logic
 ~~~~~
@@ -963,7 +963,7 @@ falling edge.
      - 0
      -
      - Icarus logic bench
-     - 33c77e8
+     - 60405db
    * - Logic bench, cases
      - one a calibration that cannot succeed
      - –
@@ -972,7 +972,7 @@ falling edge.
      - ≥ 6
      -
      - Icarus logic bench
-     - 33c77e8
+     - 60405db
    * - Outputs unknown after reset
      - reset test
      - –
@@ -981,7 +981,7 @@ falling edge.
      - 0
      -
      - Icarus logic bench
-     - 33c77e8
+     - 60405db
    * - Twin's shortest fout/4 period over its cases
      - at each corner's DCO fit, trim 15 written among the cases
      - 220.3
@@ -990,7 +990,7 @@ falling edge.
      - ≤ 250
      - MHz
      - Icarus logic bench
-     - 33c77e8
+     - 60405db
    * - Twin's ring peak in acquisition, printed
      - code and VP together
      - 965.1
@@ -999,7 +999,7 @@ falling edge.
      - –
      - MHz
      - Icarus logic bench
-     - 33c77e8
+     - 60405db
    * - Sampling flop clock-to-output, printed
      - clear decision, 300 ps of skew
      - 381 to 431
@@ -1008,7 +1008,7 @@ falling edge.
      - –
      - ps
      - schematic
-     - 33c77e8
+     - 60405db
    * - Sampling flop clock-to-output near zero skew, printed
      - slowest
      - 552
@@ -1017,10 +1017,10 @@ falling edge.
      - –
      - ps
      - schematic
-     - 33c77e8
+     - 60405db
 
 The routed figures are the ``flow`` bench's, read from the stock flow's own
-reports in the run of 33c77e8, with the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C,
+reports in the run of 60405db, with the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C,
 1.95 V) Liberty and the SDC's 5% derate.
 
 .. list-table::
@@ -1040,21 +1040,21 @@ reports in the run of 33c77e8, with the slow (ss, 100 °C, 1.60 V) and fast (ff,
      - ≥ 0
      - ns
      - routed flow
-     - 33c77e8
+     - 60405db
    * - Worst hold slack
      - as above
      - 0.127
      - ≥ 0
      - ns
      - routed flow
-     - 33c77e8
+     - 60405db
    * - Violations after detailed routing
      -
      - 0
      - 0
      -
      - routed flow
-     - 33c77e8
+     - 60405db
 
 The slack of each clock domain on the routed design, one Liberty at a time,
 is in the README (Timing). The least setup slack is the fout/4 domain's at
@@ -1536,22 +1536,22 @@ Area
      - 10357
      - 47.2 by 219.43
      - drawn GDS
-     - 33c77e8
+     - 60405db
    * - Logic, die
      - 112051
      -
      - routed flow
-     - 33c77e8
+     - 60405db
    * - Logic, core
      - 109307
      -
      - routed flow
-     - 33c77e8
+     - 60405db
    * - Logic, standard cells
      - 51324
      -
      - routed flow
-     - 33c77e8
+     - 60405db
 
 The ring core contains the five main inverters, the 255 matrix cells, the ten
 fine cells and the five proportional cells, with a supply ring of metal2 and
@@ -1579,27 +1579,27 @@ from 10 kHz to 25 MHz at 750 MHz (N = 15), at typical. The method is given in
    * - ring (1.31 white, 3.14 flicker)
      - 3.40
      - schematic ``.noise`` and kicks, scaled by 1 − ϑ
-     - 33c77e8
+     - 60405db
    * - fine-code quantization
      - 1.59
      - loop equations, model fit
-     - 33c77e8
+     - 60405db
    * - bang-bang dither
      - 0.37
      - loop equations, model fit
-     - 33c77e8
+     - 60405db
    * - pump, resistor and VMID
      - 3.48
      - schematic ``.noise`` of VP
-     - 33c77e8
+     - 60405db
    * - reference
      - 0.49
      - assumed floor of −145 dBc/Hz at 50 MHz
-     - 33c77e8
+     - 60405db
    * - total (rss)
      - 5.16
      - budget estimate
-     - 33c77e8
+     - 60405db
 
 The loop that shapes the lines has a bandwidth of 2.40 MHz, and ϑ is 0.870 at
 coarse 81, which leaves 220 fs of the ring's 611 fs period jitter from white
@@ -1619,7 +1619,7 @@ Plots
 .. figure:: tuning_curves.png
 
    DCO frequency against coarse code on the schematic, VP at mid-rail, at the
-   three corners, drawn by ``make plots`` from the ``dco`` bench of the run of 33c77e8.
+   three corners, drawn by ``make plots`` from the ``dco`` bench of the run of 60405db.
 
 .. figure:: lock_transient.png
 
@@ -1630,13 +1630,13 @@ Plots
 .. figure:: phase_noise.png
 
    Phase noise at 750 MHz by source, an estimate from ``.noise`` and kicks,
-   drawn by ``make plots`` from the ``model`` bench of the run of 33c77e8 at
+   drawn by ``make plots`` from the ``model`` bench of the run of 60405db at
    typical.
 
 .. figure:: layout.png
 
    The drawn ring core, 47.2 by 219.43 µm, drawn by ``make plots`` from the
-   core's GDS in the run of 33c77e8.
+   core's GDS in the run of 60405db.
 
 Not met or not built
 --------------------
@@ -1670,7 +1670,7 @@ Every item below stands in ``signoff/pending``.
 - **DCO bench time step** (``dco_fmax_steps``). The every-cell-on figures read
   about 0.85% low.
 - **CI time** (``ci_time``). The clean-clone sign-off takes longer than CI
-  must keep, after seventeen recorded attempts.
+  must keep, after eighteen recorded attempts.
 
 Mismatch has been run on the output buffer alone. Two instances sharing one
 bias block and the supply rejection of the DCO are later work.

@@ -13,7 +13,7 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 33c77e8 on 2026-12-26 (`signoff run signoff/aaric.toml` and `signoff run signoff/dco_core.toml` inside `make test`, logs in `build/signoff/aaric` and `build/signoff/dco_core`), which ended in SIGNOFF OPEN for `aaric`, its one failing row (`dco_bare_high`) standing in `signoff/pending`, and in SIGNOFF PASS for `dco_core`. Every figure of the run of 40a2978 is equal to it value by value, and the flow bench's three rows are new (Timing, below). The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure of `signoff/aaric.toml` is from the schematic, with junction areas and estimated wire loads; the drawn ring core is extracted and signed off alone (Drawn core, below), and the loop does not run on it yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
+The figures below come from one run of `.ci/run` on a clean clone of commit 60405db on 2026-12-26 (`signoff run signoff/aaric.toml` and `signoff run signoff/dco_core.toml` inside `make test`, logs in `build/signoff/aaric` and `build/signoff/dco_core`), which ended in SIGNOFF OPEN for `aaric`, its one failing row (`dco_bare_high`) standing in `signoff/pending`, and in SIGNOFF PASS for `dco_core`. Every figure of the run of 40a2978 is equal to it value by value, and the flow bench's three rows are new (Timing, below). The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure of `signoff/aaric.toml` is from the schematic, with junction areas and estimated wire loads; the drawn ring core is extracted and signed off alone (Drawn core, below), and the loop does not run on it yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -155,29 +155,29 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 
 ### CI time
 
-In the run of 33c77e8 `.ci/run` took 53.4 minutes on 8 cores (3201 s): under a minute to build, draw the core and test the units, 42.4 for the rows of `aaric` (signoff's spec check, 2543 s), 8.3 for its three planted faults (500 s), and about 2 for `dco_core` (its DRC, LVS and extraction, the ring bench at three corners side by side in 92 s, and its layout fault in 8 s). `/usr/bin/time` over the whole of `.ci/run` counted 18641 s of user and 204 s of system time in its child processes, 314.1 CPU-minutes, so a machine of 2 cores would need at least 157 minutes. Used memory peaked at 9.99 GB of 24.73 (MemTotal less MemAvailable), 65 s into the run with 8 ngspice processes, under the 16 GB bound (`doc/ci_time.rst`, memory bound). Both the wall time and the CPU time are over the 45 minutes and 240 CPU-minutes that CI must keep, so `ci_time` stays in `signoff/pending`. The host's speed changed within the hour: the clean clone of f2a603c, started an hour earlier with the flow bench on one thread and otherwise the same code, took 45.2 minutes and 213.1 CPU-minutes, and in the run of 33c77e8 the unchanged benches took 1.1 to 1.9 times their CPU time there, the loop, model and dco benches 1.6 (`doc/ci_time.rst`). In the run of f2a603c the flow, which signoff starts after the rows' first 22 runs, ended the rows 8.3 minutes after their last ngspice run; on four threads it ended 2.5 minutes before the models check, which ended them.
+In the run of 60405db `.ci/run` took 50.0 minutes on 8 cores (3003 s): under a minute to build, draw the core and test the units, 37.3 for the rows of `aaric` (signoff's spec check, 2235 s), 10.1 for its three planted faults (605 s), and about 2 for `dco_core` (its DRC, LVS and extraction, the ring bench at three corners side by side in 108 s, and its layout fault in 10 s). `/usr/bin/time` over the whole of `.ci/run` counted 16910 s of user and 188 s of system time in its child processes, 285.0 CPU-minutes, so a machine of 2 cores would need at least 143 minutes. Used memory peaked at 9.97 GB of 24.73 (MemTotal less MemAvailable), 55 s into the run with 8 ngspice processes, under the 16 GB bound (`doc/ci_time.rst`, memory bound). Both the wall time and the CPU time are over the 45 minutes and 240 CPU-minutes that CI must keep, so `ci_time` stays in `signoff/pending`. The host's speed changed within hours on the same code: the clean clone of f2a603c, with the flow bench on one thread and otherwise the same benches, took 45.2 minutes and 213.1 CPU-minutes, that of 33c77e8 an hour later 53.4 and 314.1, and that of 60405db 50.0 and 285.0 (`doc/ci_time.rst`). In the run of f2a603c the flow, which signoff starts after the rows' first 22 runs, ended the rows 8.3 minutes after their last ngspice run; on four threads, in the run of 60405db, it ended 1.6 minutes before the models check, which ended them.
 
 Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes; for the deck benches the CPU time is the span of each run, from its command file to its last file, an upper bound, since each runs one ngspice thread. The longest run is the longest span of the bench's runs, the time that its time-out bounds, and each time-out is at least twice it.
 
-| Bench | Runs | CPU-minutes, 33c77e8 | f2a603c | 40a2978 | Longest run (s), 33c77e8 | f2a603c | Time-out (min) | Source of the CPU time |
+| Bench | Runs | CPU-minutes, 60405db | 33c77e8 | f2a603c | Longest run (s), 60405db | f2a603c | Time-out (min) | Source of the CPU time |
 |---|---|---|---|---|---|---|---|---|
-| loop | 4 | 88.9 | 54.8 | 85.1 | 1865 | 1048 | 150 | `cpu_s` |
-| model | 3 | 58.2 | 36.4 | 51.2 | 1257 | 751 | 130 | `cpu_s` |
-| dco | 3 | 31.4 | 19.4 | 30.4 | 769 | 484 | 165 | `cpu_s` |
-| flow | 1 | 30.2 (four threads) | 19.0 (one thread) | – | 807 | 1174 | 70 | `cpu_s` |
-| buffer | 11 (typical and 10 samples) | 20.4 | 12.6 | 20.2 | 269 | 140 | 45 | `cpu_s` |
-| divider | 3 | 19.3 | 11.4 | 15.1 | 433 | 256 | 30 | run span |
-| logic | 1 | 9.1 | 6.3 | 8.3 | 352 | 214 | 30 | `cpu_s` |
-| models_check | 1 | 7.4 | 6.8 | 6.5 | 471 | 410 | 30 | `cpu_s` |
-| vmid | 3 | 8.7 | 5.9 | 6.5 | 186 | 126 | 30 | run span |
-| prescaler | 3 | 8.7 | 4.6 | 5.6 | 206 | 107 | 30 | run span |
-| offset | 3 | 4.4 | 3.1 | 3.8 | 113 | 70 | 30 | `cpu_s` |
-| dco_sizing | 1 | 3.0 | 2.7 | 2.9 | 196 | 162 | 30 | `cpu_s` |
-| faults: pump (1 model run), logic, divider (3 runs) | 5 | 15.5, 10.2, 1.2 | 15.7, 9.5, 1.1 | 15.8, 10.1, 0.7 | 499 | 499 | as their benches | `cpu_s`, run span |
-| ring (`dco_core`), with its DRC, LVS, extraction and fault | 3 | 4.1 | 3.6 | 4.9 | 86 | 74 | 20 | run span |
-| whole `.ci/run` |  | 314.1 | 213.1 | 270.2 | 3201 | 2712 |  | `/usr/bin/time` |
+| loop | 4 | 79.8 | 88.9 | 54.8 | 1580 | 1048 | 150 | `cpu_s` |
+| model | 3 | 51.4 | 58.2 | 36.4 | 1111 | 751 | 130 | `cpu_s` |
+| dco | 3 | 27.0 | 31.4 | 19.4 | 791 | 484 | 165 | `cpu_s` |
+| flow | 1 | 28.4 (four threads) | 30.2 (four threads) | 19.0 (one thread) | 722 | 1174 | 70 | `cpu_s` |
+| buffer | 11 (typical and 10 samples) | 15.4 | 20.4 | 12.6 | 208 | 140 | 45 | `cpu_s` |
+| divider | 3 | 16.6 | 19.3 | 11.4 | 399 | 256 | 30 | run span |
+| logic | 1 | 7.2 | 9.1 | 6.3 | 285 | 214 | 30 | `cpu_s` |
+| models_check | 1 | 7.3 | 7.4 | 6.8 | 466 | 410 | 30 | `cpu_s` |
+| vmid | 3 | 8.5 | 8.7 | 5.9 | 174 | 126 | 30 | run span |
+| prescaler | 3 | 6.7 | 8.7 | 4.6 | 173 | 107 | 30 | run span |
+| offset | 3 | 4.0 | 4.4 | 3.1 | 111 | 70 | 30 | `cpu_s` |
+| dco_sizing | 1 | 3.1 | 3.0 | 2.7 | 214 | 162 | 30 | `cpu_s` |
+| faults: pump (1 model run), logic, divider (3 runs) | 5 | 18.6, 10.4, 1.0 | 15.5, 10.2, 1.2 | 15.7, 9.5, 1.1 | 604 | 499 | as their benches | `cpu_s`, run span |
+| ring (`dco_core`), with its DRC, LVS, extraction and fault | 3 | 4.8 | 4.1 | 3.6 | 101 | 74 | 20 | run span |
+| whole `.ci/run` |  | 285.0 | 314.1 | 213.1 | 3003 | 2712 |  | `/usr/bin/time` |
 
-The benches add to 320.7 CPU-minutes against the 314.1 that `/usr/bin/time` counted, since the deck benches' spans hold the time that their runs waited for a core. The `loop` bench's longest run took 1865 s, 31 of its 150 minutes, the `model` bench 1257 s of 130, the `dco` bench 769 s of 165, the `flow` bench 807 s of 70 and the `ring` bench 86 s of 20.
+The benches add to 290.2 CPU-minutes against the 285.0 that `/usr/bin/time` counted, since the deck benches' spans hold the time that their runs waited for a core. The `loop` bench's longest run took 1580 s, 26 of its 150 minutes, the `model` bench 1111 s of 130, the `dco` bench 791 s of 165, the `flow` bench 722 s of 70 and the `ring` bench 101 s of 20.
 
 ## Layout
 
