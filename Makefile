@@ -12,13 +12,19 @@ all: netlists models cosim synth-check layout
 # SCHEMATICS
 netlists: $(NETLISTS)
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder
+# xschem exits 1 with no netlist where HOME has no .xschem folder. Without
+# its kit it exits 0 and writes every device as IS MISSING under a subcircuit
+# with no ports, so the rule reads the netlist and fails on either.
+KIT = $(PDK_ROOT)/$(or $(PDK),sky130A)
+
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) $(notdir $<) >/dev/null
-	@test -s $@
+	@test -s $@ || { echo "$*: xschem wrote no netlist" >&2; exit 1; }
+	@if grep -q 'IS MISSING' $@ || ! awk '/^\.subckt/ {found = 1; if (NF < 3 && ((getline next_line) <= 0 || next_line !~ /^\+/)) bare = 1} END {exit bare || !found}' $@; then \
+	  echo "$*: devices IS MISSING or a subcircuit with no ports: no SKY130 kit at $(KIT)" >&2; rm -f $@; exit 1; fi
 
 # LAYOUT
 # layout/dco_core.tcl draws the ring core in Magic (dco_slice is one column of
