@@ -131,10 +131,16 @@ $(BUILD)/model/%_tb.vvp: $(RTL) tb/%_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s $*_tb -o $@ $^
 
-rtl-test: $(BUILD)/model/integral_tb.vvp $(BUILD)/model/sdm_tb.vvp $(BUILD)/model/capture_tb.vvp
+$(BUILD)/model/run_start_tb.vvp: $(RTL) model/cosim_top.sv tb/run_start_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s run_start_tb -o $@ $^
+
+rtl-test: $(BUILD)/model/integral_tb.vvp $(BUILD)/model/sdm_tb.vvp $(BUILD)/model/capture_tb.vvp \
+          $(BUILD)/model/run_start_tb.vvp
 	vvp -n $(BUILD)/model/integral_tb.vvp
 	vvp -n $(BUILD)/model/sdm_tb.vvp
 	vvp -n $(BUILD)/model/capture_tb.vvp
+	vvp -n $(BUILD)/model/run_start_tb.vvp
 
 # CHECKS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -153,7 +159,7 @@ test: all pytest rtl-test
 # TYPICAL LOCK
 sim: all
 	signoff sim signoff/aaric.toml loop --corner $(TYPICAL)
-	$(PYTHON) -m aaric.plots lock build/signoff/aaric.sim.loop/spec/loop/$(TYPICAL)_ndiv_15/closed \
+	$(PYTHON) -m aaric.plots lock build/signoff/aaric.sim.loop/spec/loop/$(TYPICAL)_ndiv_15/step \
 	  doc/lock_transient.png
 
 # One block more on transistors at each step, at typical

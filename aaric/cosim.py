@@ -30,9 +30,11 @@ def build_logic(folder, presets, cells=255):
     trim, ndiv and, optionally, hold (1 keeps the pump off and the word frozen),
     manual (0 starts from reset with the bias settle and band search), settle
     (reference cycles of bias settle), trims (the 32-bit trim table, which
-    replaces trim in every band group) and start (the fine cells on until the
+    replaces trim in every band group), start (the fine cells on until the
     modulator takes its first word in a manual start, by default the word's
-    integer part). They are reset values of the logic, so
+    integer part) and run_at (s; the clock burst of cosim_top that takes a
+    manual start into its run phase before the first reference edge). They
+    are reset values of the logic, so
     each set is its own image, compiled into folder as logic.vvp.
     """
     folder = Path(folder)
@@ -58,6 +60,11 @@ def build_logic(folder, presets, cells=255):
         if not 0 <= int(presets["start"]) < 16:
             raise ValueError(f"start fine cells {presets['start']} outside 0 to 15")
         parameters["START_WHOLE"] = int(presets["start"])
+    if "run_at" in presets:
+        run_at = round(float(presets["run_at"]) * 1e12)
+        if not 0 < run_at < 1e6:
+            raise ValueError(f"burst at {presets['run_at']} s: it must start within the first microsecond")
+        parameters["RUN_AT"] = run_at
     flags = [f"-Pcosim_top.{name}={value}" for name, value in parameters.items()]
     _run(["iverilog", "-g2012", "-Wno-timescale", "-s", "cosim_top", *flags,
           "-o", str(target), *map(str, RTL)], "iverilog")

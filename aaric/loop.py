@@ -20,21 +20,25 @@ LAUNCH_EDGE = 5
 PUMP_EDGE = 5
 LOGIC_DELAY = 300e-12       # d_cosim output delay, register and line driver
 STEP = 370e-12              # divided edge after the reference edge that the pump first acts on
-# The logic raises cp_en 300 ps after its fourth reference edge, within that
-# edge's UP pulse, so the pump acts on the rest of it and takes part of the
-# error off before the fifth edge: 69 to 76 ps from about 400 ps in the runs
-# that set this figure, and 82 to 95 ps from the 450 to 480 ps that it gives,
-# so that the fifth edge read 349 to 359 ps in the clean-clone run of 3827039
-# (2026-12-23). The reference is placed that much further ahead.
-EARLY_PULSE = 75e-12
-FIRST_REF = 3e-9            # earliest first reference edge: reset is released at 2.05 ns
+# RUN-PHASE START
+# The transistor decks, and the model's step beside them, start the logic in
+# its run phase: reset is released at RUN_RELEASE, and a clock burst of
+# cosim_top from RUN_AT (fourteen 100 ps cycles) takes it through its
+# sequencer, enables the pump 0.6 ns after the burst starts and hands the
+# preset word to the modulator, whose enables reach the ring RUN_WORD after it
+# starts. The pump then acts in full on the first reference edge at the pins,
+# which must come RUN_READY or more after the burst starts.
+RUN_RELEASE = 0.3e-9
+RUN_AT = 0.5e-9
+RUN_WORD = 0.75e-9 + LOGIC_DELAY
+RUN_READY = 3.0e-9
 # The open-loop run measures the ring in place from 5 to 40 ns and ends at
 # 45 ns. The divided edges that the pump's first reference edge is placed
-# against come a period or three later, and are carried on from its last
-# divided edge at the ring's frequency over its last 25 ns. Against the edges
-# of runs to 108 ns at the three corners (signoff run on a clean clone of
-# a07a998, 2026-12-24) they came 0.3 to 6.8 ps off, where the frequency from
-# 5 to 40 ns put them up to 16 ps off.
+# against are its first or second, and later ones are carried on from its
+# last divided edge at the ring's frequency over its last 25 ns. Against the
+# edges of runs to 108 ns at the three corners (signoff run on a clean clone
+# of a07a998, 2026-12-24) carried edges came 0.3 to 6.8 ps off, where the
+# frequency from 5 to 40 ns put them up to 16 ps off.
 OPEN_STOP = 45e-9
 OPEN_LATE = 25e-9
 # Time step of the runs with the oscillator model. The model makes no waveform
@@ -234,7 +238,8 @@ class Environment:
         return replace(self, ndiv=ndiv, folder=Path(folder))
 
 
-def _sources(env, ref_delay):
+def _sources(env, ref_delay, release=2.05e-9):
+    fall = 0.2e-9 if release > 1e-9 else 0.05e-9
     return [
         "* SUPPLIES",
         "vdd vdd 0 {vdd}",
@@ -244,7 +249,8 @@ def _sources(env, ref_delay):
         f"vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p {0.5 / FREF - 100e-12:.6e} {1 / FREF:.6e})",
         "rref ref_source ref 50",
         "cref ref 0 30f",
-        "vrst rst_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 2n 0 2.05n {vdd})",
+        f"vrst rst_source 0 pwl(0 {{vdd}} {fall * 1e9:g}n {{vdd}} {(fall + 50e-12) * 1e9:g}n 0 "
+        f"{(release - 50e-12) * 1e9:g}n 0 {release * 1e9:g}n {{vdd}})",
         "rrst rst_source rst_n 1k",
         "crst rst_n 0 5f",
         "",
@@ -434,7 +440,7 @@ def settle(env, sweeps, folder, osdi, microseconds=2.5, **options):
     folder = Path(folder)
     wave, seconds = _settling_run(env, sweeps, folder, osdi, microseconds, **options)
     ref_edges, div_edges, dco_edges, enabled = _edges(wave, env.vdd, ref="v(refi)")
-    errors = measure.phase_errors(ref_edges, div_edges)
+    errors = measure.phase_errors(ref_edges, div_edges, first_pair=True)
     first = int(np.searchsorted(ref_edges, enabled[0]))
     trace = cosim.read_fine_word(folder / "settle.vcd")
     geared = [at for at, gear, _ in trace if gear]
@@ -450,11 +456,11 @@ def settle(env, sweeps, folder, osdi, microseconds=2.5, **options):
 def first_error(env, sweeps, folder, osdi, **options):
     """Phase error at the first reference edge that the pump acts on, and the ngspice time, from a settling run
     stopped one reference period after that edge."""
-    stop = REF_EDGE + PUMP_EDGE / FREF
+    stop = REF_EDGE + _pump_edge(options.get("run_start", False)) / FREF
     wave, seconds = _settling_run(env, sweeps, Path(folder), osdi, stop * 1e6, **options)
     ref_edges, div_edges, _, enabled = _edges(wave, env.vdd, ref="v(refi)")
     first = int(np.searchsorted(ref_edges, enabled[0]))
-    errors = measure.phase_errors(ref_edges, div_edges)
+    errors = measure.phase_errors(ref_edges, div_edges, first_pair=True)
     if first >= errors.size or not np.isfinite(errors[first]):
         raise RunFailed(f"no phase error at the first reference edge that the pump acts on within {stop * 1e9:.0f} ns")
     return float(errors[first]), seconds
@@ -471,9 +477,18 @@ def ring_step(env):
     return 1 / (env.ndiv * FREF * 50)
 
 
+def _pump_edge(run_start):
+    """The reference edge, counted from 1, on which the pump first acts in full."""
+    return 1 if run_start else PUMP_EDGE
+
+
 def _settling_run(env, sweeps, folder, osdi, microseconds, offset=400e-12, fine_offset=1.0, models=(),
-                  gear=0, trim=None, detector=None, div_delay=0.0, word=None, step=MODEL_STEP):
-    """With trim None, the logic carries the trim table and its cp_trim gives the trim of the preset band."""
+                  gear=0, trim=None, detector=None, div_delay=0.0, word=None, step=MODEL_STEP, run_start=False):
+    """With trim None, the logic carries the trim table and its cp_trim gives the trim of the preset band.
+
+    With run_start the logic starts in its run phase (RUN_AT), as in the
+    transistor decks, and the pump acts from the first reference edge.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = env.ndiv * FREF
@@ -486,17 +501,22 @@ def _settling_run(env, sweeps, folder, osdi, microseconds, offset=400e-12, fine_
     # integer preset until the modulator's enables carry the word launched at
     # LAUNCH_EDGE: after two synchronizer stages, the capture and two registers,
     # four to five fout/4 cycles later. The pump first acts at PUMP_EDGE.
-    word_at = REF_EDGE + (LAUNCH_EDGE - 1) / FREF + 4.5 * 4 / start + LOGIC_DELAY
-    edge = REF_EDGE + (PUMP_EDGE - 1) / FREF + 100e-12 + offset - div_delay
+    if run_start:
+        word_at = RUN_AT + RUN_WORD
+    else:
+        word_at = REF_EDGE + (LAUNCH_EDGE - 1) / FREF + 4.5 * 4 / start + LOGIC_DELAY
+    edge = REF_EDGE + (_pump_edge(run_start) - 1) / FREF + 100e-12 + offset - div_delay
     phase = (LOGIC_DELAY / sweeps.model.tmax + integer_frequency * (word_at - LOGIC_DELAY)
              + start * (edge - word_at))
     phase0 = -phase % env.ndiv
 
     plusargs = {"coarse": sweeps.coarse, "fine": f"{word:.6f}", "gear": gear, "ndiv": env.ndiv}
     plusargs |= table_trim(sweeps.coarse) if trim is None else {"trim": trim}
+    if run_start:
+        plusargs["run_at"] = RUN_AT
     image = cosim.build_logic(folder, plusargs, cells=dco.COARSE_CELLS)
     logic = cosim.logic_deck(os.path.relpath(image, folder), dco.COARSE_CELLS, clock_to_output=LOGIC_DELAY)
-    body = (_sources(env, REF_EDGE) + logic.splitlines()
+    body = (_sources(env, REF_EDGE, RUN_RELEASE if run_start else 2.05e-9) + logic.splitlines()
             + _oscillator_model(sweeps.model, env.ndiv, phase0, div_delay)
             + (detector if detector is not None else _detector(models)))
     deck = write_deck(folder / "settle.sp", env, body, microseconds * 1e-6, step,
@@ -558,7 +578,8 @@ def _pll_body(env, plusargs, ref_delay, folder, pump, pfd_state=None, divider_mo
     logic = cosim.logic_deck(os.path.relpath(image, folder), dco.COARSE_CELLS, load_c=1e-15,
                              clock_to_output=LOGIC_DELAY, counts=False)
     pll, prefix = _pll(env.vdd, pump, plusargs["trim"], env.ndiv, divider_model)
-    lines = _sources(env, ref_delay) + logic.splitlines() + pll
+    release = RUN_RELEASE if "run_at" in plusargs else 2.05e-9
+    lines = _sources(env, ref_delay, release) + logic.splitlines() + pll
     if pfd_state:
         lines += ["* The PFD starts idle, as between two edges in lock."]
         lines += [f".ic v({prefix}xdetector.{node})={value:.6f}" for node, value in pfd_state.items()]
@@ -649,18 +670,18 @@ class OpenLoop:
     late_frequency: float = math.nan    # over the last OPEN_LATE of the run
     ndiv: int = 0
 
-    def divided(self, until, shift=0.0):
+    def divided(self, until, shift=0.0, since=LOGIC_DELAY):
         """The divided edges of the run, then carried on every ndiv periods at late_frequency up to until.
 
         With shift, the edges of the same start with the ring shift Hz faster
-        from the moment the logic first drives its enables.
+        from since (by default the moment the logic first drives its enables).
         """
         if self.div_edges.size == 0 or not self.late_frequency > 0 or self.ndiv < 1:
             raise RunFailed("the open-loop run gave no divided edge or late frequency to carry on")
         count = max(0, int(math.ceil((until - self.div_edges[-1]) * self.late_frequency / self.ndiv)))
         ahead = self.div_edges[-1] + np.arange(1, count + 1) * self.ndiv / self.late_frequency
         edges = np.concatenate((self.div_edges, ahead))
-        return edges - shift * (edges - LOGIC_DELAY) / (self.late_frequency + shift)
+        return edges - shift * np.maximum(edges - since, 0.0) / (self.late_frequency + shift)
 
 
 def _check_step(step):
@@ -712,19 +733,29 @@ class ClosedLoop:
     first: int          # index of the first reference edge that the pump acts on
 
 
-def closed_loop(env, coarse, word, folder, ref_delay, cycles, pfd_state, step, divider_model=False, start=None):
-    """Whole PLL on transistors, locked gear, from the preset word, for cycles reference periods, at the time
-    step of the fit's row sweep.
+def closed_loop(env, coarse, word, folder, ref_delay, cycles, pfd_state, step, divider_model=False, start=None,
+                run_at=None, first=None):
+    """Whole PLL on transistors, locked gear, from the preset word, at the time step of the fit's row sweep.
 
     Until the modulator takes the word, start fine cells are on (by default the
-    word's integer part)."""
+    word's integer part). With run_at the logic starts in its run phase from
+    its clock burst there, the pump acts in full from reference edge first
+    (counted from 0), and the run records cycles reference edges from it on;
+    otherwise the logic starts from its pins and the run lasts cycles
+    reference periods.
+    """
     _check_step(step)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     plusargs = {"coarse": coarse, "fine": f"{word:.6f}", "gear": 1, "ndiv": env.ndiv} | table_trim(coarse)
     if start is not None:
         plusargs["start"] = int(start)
-    stop = ref_delay + cycles / FREF
+    if run_at is None:
+        stop, pump_edge = ref_delay + cycles / FREF, PUMP_EDGE - 1
+    else:
+        # A quarter period past the last edge holds its divided edge.
+        plusargs["run_at"] = run_at
+        stop, pump_edge = ref_delay + (first + cycles - 0.75) / FREF, first
     body, prefix = _pll_body(env, plusargs, ref_delay, folder, True, pfd_state, divider_model)
     probes = ["v(ref)", f"v({prefix}xdetector.refi)", "v(div)", "v(clk_out)", "v(vp)", "v(vmid)", "i(vdd_pll)",
               "v(cp_en)"] + [f"v(cp_trim{bit})" for bit in range(4)]
@@ -734,15 +765,21 @@ def closed_loop(env, coarse, word, folder, ref_delay, cycles, pfd_state, step, d
     t, level = wave["time"], env.vdd / 2
     ref_edges = measure.crossings(t, wave["refi"], level)
     div_edges = measure.crossings(t, wave["v(div)"], level)
-    if ref_edges.size < 2 or div_edges.size < 2 or div_edges[0] < ref_edges[0]:
-        raise RunFailed("the first divided edge came before the first reference edge")
+    if ref_edges.size < 2 or div_edges.size < 2:
+        raise RunFailed("the closed run holds fewer than two reference or divided edges")
+    # The PFD pairs the first reference edge with the first divided edge,
+    # which may lead it by the loop's own small error and by no more.
+    ahead = div_edges[div_edges < ref_edges[0]]
+    if ahead.size > 1 or ahead.size and ref_edges[0] - ahead[0] > 0.25 / FREF:
+        raise RunFailed(f"a divided edge came {(ref_edges[0] - ahead[0]) * 1e9:.2f} ns before the first reference "
+                        "edge")
     enabled = measure.crossings(t, wave["v(cp_en)"], level)
     if enabled.size == 0:
         raise RunFailed("the pump was never enabled in the closed run")
-    first = int(np.searchsorted(ref_edges, enabled[0]))
-    if first != PUMP_EDGE - 1:
-        raise RunFailed(f"the pump was enabled at {enabled[0] * 1e9:.2f} ns, before reference edge {first + 1}, "
-                        f"where the logic's start puts it before edge {PUMP_EDGE}")
+    acted = int(np.searchsorted(ref_edges, enabled[0]))
+    if acted != pump_edge:
+        raise RunFailed(f"the pump was enabled at {enabled[0] * 1e9:.2f} ns, before reference edge {acted + 1}, "
+                        f"where the logic's start puts it before edge {pump_edge + 1}")
     # The pump's trim lines are held at the table's trim from the start; the
     # logic's own cp_trim must give the same from the pump's first edge on.
     acting = t >= enabled[0]
@@ -752,7 +789,7 @@ def closed_loop(env, coarse, word, folder, ref_delay, cycles, pfd_state, step, d
         if not np.all(driven == bool(wanted)):
             raise RunFailed(f"the logic's cp_trim bit {bit} left {wanted} while the pump acted, against the held trim "
                             f"{plusargs['trim']}")
-    return ClosedLoop(wave, ref_edges, div_edges, measure.crossings(t, wave["v(clk_out)"], level), seconds, first)
+    return ClosedLoop(wave, ref_edges, div_edges, measure.crossings(t, wave["v(clk_out)"], level), seconds, acted)
 
 
 def supply_power(wave, vdd, start, stop):
@@ -768,21 +805,30 @@ def supply_power(wave, vdd, start, stop):
 
 # BENCH START
 
-def fit_settle_and_open(env, log=print):
+def fit_settle_and_open(env, log=print, beside=None):
     """Fit the DCO at this corner, then run the open-loop run of the transistor PLL and the behavioural
-    settling run, one after another.
+    settling run side by side.
 
     The open-loop run takes the integer part of the word for the target. The
     settled offset moves the word by a small fraction of an LSB, and should it
-    cross an integer, transistor_loop runs the open loop again at the new one.
+    cross an integer, transistor_decks runs the open loop again at the new one.
+    beside, where given, is called with the fit and the settling run's future
+    once the fit is made, and runs beside the rest of the bench; its future is
+    returned last.
     """
     osdi, sweeps = _fit(env, log)
     whole = _whole(sweeps.row, env.ndiv * FREF)
     log(f"pump trim {table_trim(sweeps.coarse)['trim']}, the logic's table at coarse {sweeps.coarse}")
-    open_run = open_loop(env, sweeps.coarse, whole, env.folder / "open", sweeps.step)
-    settled = settle(env, sweeps, env.folder / "settle", osdi)
+    pool = ThreadPoolExecutor(max_workers=3)
+    try:
+        settling = pool.submit(settle, env, sweeps, env.folder / "settle", osdi)
+        extra = pool.submit(beside, sweeps, settling) if beside else None
+        open_run = open_loop(env, sweeps.coarse, whole, env.folder / "open", sweeps.step)
+        settled = settling.result()
+    finally:
+        pool.shutdown(wait=False)
     _log_settled(settled, log)
-    return sweeps, settled, open_run
+    return sweeps, settled, open_run, extra
 
 
 def _fit(env, log):
@@ -808,37 +854,67 @@ def _whole(row, frequency):
 
 # TRANSISTOR LOOP FROM THE SETTLED STATE
 
-def reference_delay(open_run, shift=0.0):
-    """Delay of the reference source that puts its PUMP_EDGE-th edge STEP ahead of a divided edge.
+@dataclass(frozen=True)
+class Placement:
+    delay: float        # s, first edge of the reference source
+    first: int          # reference edges before the one that the pump first acts on in full
+    run_at: float       # s, start of the logic's clock burst
 
-    The logic's start enables the pump just after its fourth reference edge,
-    so it first acts in full on the fifth, and until then the closed run
-    follows the open-loop run: its pump is off and its ring holds an integer
-    fine word, the open-loop run's or one shift Hz faster in place. The edge is
-    placed EARLY_PULSE further ahead for the part of the fourth edge's pulse
-    that the pump acts on. The first reference edge must come after the reset
-    release.
+
+def place_reference(open_run, error, shift):
+    """Reference and burst that put the edge on which the pump first acts error ahead of its divided edge.
+
+    Until the modulator's enables carry the preset word the closed run's ring
+    follows the open-loop run's, and from then on it runs shift Hz faster.
+    The PFD pairs the first reference edge with the first divided edge, so
+    that divided edge takes the pump's first edge, which must come RUN_READY
+    after the burst starts. Where the first divided edge comes earlier, a
+    reference edge one period ahead of the pump's first is paired with it
+    while the pump is still off, and the burst starts after that edge's high
+    phase, so that the logic sees it never and the pins' reference low.
     """
-    lead = STEP + EARLY_PULSE + open_run.ref_latency + (PUMP_EDGE - 1) / FREF
-    for edge in open_run.divided(FIRST_REF + lead + 1.25 / FREF, shift):
-        if edge - lead >= FIRST_REF:
-            return float(edge - lead)
-    raise RunFailed(f"no divided edge of the open-loop run lies {(FIRST_REF + lead) * 1e9:.2f} ns or more "
-                    "after its start, for the phase step")
+    lead = error + open_run.ref_latency
+
+    def divided(run_at):
+        return open_run.divided(run_at + RUN_READY + lead + 2.5 / FREF, shift, run_at + RUN_WORD)
+
+    edges = divided(RUN_AT)
+    if edges[0] - lead >= RUN_AT + RUN_READY:
+        return Placement(float(edges[0] - lead), 0, RUN_AT)
+    for _ in range(3):
+        paired = edges[1] - lead - 1 / FREF
+        run_at = max(RUN_AT, paired + 0.5 / FREF + 200e-12)
+        moved = divided(run_at)
+        if abs(moved[1] - edges[1]) < 1e-15:
+            break
+        edges = moved
+    if not paired > 50e-12 or edges[1] - lead < run_at + RUN_READY:
+        raise RunFailed(f"no reference can be paired with the divided edges at {edges[0] * 1e9:.3f} and "
+                        f"{edges[1] * 1e9:.3f} ns of the open-loop run")
+    return Placement(float(paired), 1, float(run_at))
 
 
-def transistor_loop(env, sweeps, settled, folder, cycles, divider_model=False, log=print, open_run=None):
-    """Preset the transistor loop from the settled word, calibrated in place, and run it with a phase step.
+@dataclass
+class Decks:
+    step: ClosedLoop
+    lock: ClosedLoop
+    start_error: float      # s, of the step deck where the pump first acts in full
+    word: float             # preset word in place
+
+
+def transistor_decks(env, sweeps, settled, folder, step_cycles, lock_cycles, divider_model=False, log=print,
+                     open_run=None):
+    """The step deck and the lock deck on transistors, side by side, both from the settled word in place.
 
     The settled word is turned into the frequency offset that the behavioural
     loop found, an open-loop run measures the DCO in place at the integer part
     of the word on dco_core alone (open_run, when it ran at that integer), and
-    the closed run starts from the word that gives that offset in place, with
-    its divided edge STEP after the reference edge that the pump first acts on.
-    Until the modulator takes the word, the closed run's ring holds the word's
-    own integer part in place. Where that differs from the open-loop run's,
-    the divided edges that place the reference are carried from the open-loop
-    run's at the difference of the two codes on the fitted row.
+    both decks start from the word that gives that offset in place, with the
+    logic in its run phase and the ring on the open-loop run's integer until
+    the modulator carries the word. The step deck places the divided edge
+    STEP behind the reference edge on which the pump first acts and records
+    step_cycles edges from it; the lock deck places it at the settling run's
+    static error and records lock_cycles.
     """
     folder = Path(folder)
     target = env.ndiv * FREF
@@ -849,19 +925,32 @@ def transistor_loop(env, sweeps, settled, folder, cycles, divider_model=False, l
         open_run = open_loop(env, sweeps.coarse, alone, folder / "open", sweeps.step, divider_model=divider_model)
     row = sweeps.row + (open_run.frequency - sweeps.row[alone])
     word = word_for(row, target + offset)
-    whole = _whole(row, target + offset)
-    shift = float(row[whole] - row[alone])
-    delay = reference_delay(open_run, shift)
+    shift = float(row_frequency(row, word) - row[alone])
+    plans = {"step": place_reference(open_run, STEP, shift),
+             "lock": place_reference(open_run, settled.static_error, shift)}
     log(f"open loop at fine {alone}: {open_run.frequency / 1e6:.3f} MHz against {sweeps.row[alone] / 1e6:.3f} MHz "
-        f"on dco_core alone; preset word {word:.4f} for {offset / 1e3:+.1f} kHz, the ring at fine {whole} "
-        f"({shift / 1e6:+.3f} MHz) until the modulator takes it, reference delay {delay * 1e9:.3f} ns "
-        f"({open_run.seconds:.0f} s)")
-    idle = pfd_idle(env, folder / "closed", open_run.div_high)
-    run = closed_loop(env, sweeps.coarse, word, folder / "closed", delay, cycles, idle, sweeps.step, divider_model,
-                      start=whole)
-    start_error = measure.phase_errors(run.ref_edges, run.div_edges)[run.first]
-    if not 0 <= start_error < 0.5 / FREF:
-        raise RunFailed(f"the divided edge is {start_error * 1e9:.2f} ns from the reference edge that the pump "
-                        "first acts on")
-    log(f"transistor run: {cycles} reference periods in {run.seconds:.0f} s, {run.seconds / cycles:.1f} s a period")
-    return run, start_error
+        f"on dco_core alone; preset word {word:.4f} for {offset / 1e3:+.1f} kHz, {shift / 1e6:+.3f} MHz once the "
+        f"modulator carries it ({open_run.seconds:.0f} s)")
+    for name, plan in plans.items():
+        log(f"{name} deck: reference from {plan.delay * 1e9:.3f} ns, the pump acting in full from its edge "
+            f"{plan.first + 1}, the logic's burst at {plan.run_at * 1e9:.2f} ns")
+    idle = pfd_idle(env, folder / "pfd", open_run.div_high)
+
+    def run(name, cycles):
+        plan = plans[name]
+        return closed_loop(env, sweeps.coarse, word, folder / name, plan.delay, cycles, idle, sweeps.step,
+                           divider_model, start=alone, run_at=plan.run_at, first=plan.first)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        step_run = pool.submit(run, "step", step_cycles)
+        lock_run = pool.submit(run, "lock", lock_cycles)
+        decks = Decks(step_run.result(), lock_run.result(), math.nan, word)
+    errors = measure.phase_errors(decks.step.ref_edges, decks.step.div_edges, first_pair=True)
+    decks.start_error = float(errors[decks.step.first])
+    if not 0 <= decks.start_error < 0.5 / FREF:
+        raise RunFailed(f"the divided edge is {decks.start_error * 1e9:.2f} ns from the reference edge that the "
+                        "pump first acts on in the step deck")
+    for name, cycles, deck in (("step", step_cycles, decks.step), ("lock", lock_cycles, decks.lock)):
+        log(f"{name} deck: {cycles} reference edges in {deck.seconds:.0f} s, "
+            f"{deck.seconds / (cycles + deck.first):.1f} s a period")
+    return decks

@@ -203,18 +203,23 @@ def _nearest(ref, div):
     return index, error
 
 
-def phase_errors(ref_edges, div_edges):
+def phase_errors(ref_edges, div_edges, first_pair=False):
     """Phase error at every reference edge, in seconds.
 
     The error is the time of the nearest divided edge minus the reference
     edge, so it is positive when the divided clock lags and changes sign when
     the two lists are swapped. A reference edge outside the span of the
     divided edges has no error (NaN), because its true partner is missing
-    from the record.
+    from the record. With first_pair the record starts with the PFD idle, so
+    the last reference edge ahead of the first divided edge is paired with it.
     """
     ref = _edges(ref_edges, "ref_edges", 1)
     div = _edges(div_edges, "div_edges", 1)
-    return _nearest(ref, div)[1]
+    errors = _nearest(ref, div)[1]
+    ahead = np.flatnonzero(ref < div[0])
+    if first_pair and ahead.size:
+        errors[ahead[-1]] = div[0] - ref[ahead[-1]]
+    return errors
 
 
 def static_error(ref_edges, div_edges, last=10):

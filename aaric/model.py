@@ -167,16 +167,19 @@ class StepResponse:
     seconds: float
 
 
-def phase_step(env, sweeps, blocks, folder, osdi, trim, step=STEP, word=None, microseconds=STEP_MICROSECONDS):
+def phase_step(env, sweeps, blocks, folder, osdi, trim, step=STEP, word=None, microseconds=STEP_MICROSECONDS,
+               run_start=False):
     """The loop model at the lock gain from the preset band and word, with a reference phase step.
 
     The first pump cycle lands some tens of picoseconds off the offset asked for,
     so short runs to the first pump cycle correct the offset by their miss, at
     most STEP_PROBES of them, and the whole run starts from the offset of the
     first probe within STEP_TOLERANCE of step, or else from the last correction.
+    With run_start the logic starts in its run phase, as in the loop bench's
+    transistor decks.
     """
     options = dict(fine_offset=0.0, gear=1, trim=trim, detector=detector(blocks), div_delay=blocks.div_delay,
-                   word=word, step=loop.ring_step(env))
+                   word=word, step=loop.ring_step(env), run_start=run_start)
     offset, seconds = step, 0.0
     for attempt in range(STEP_PROBES):
         start, spent = loop.first_error(env, sweeps, Path(folder) / f"probe{attempt}", osdi, offset=offset, **options)

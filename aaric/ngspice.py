@@ -29,8 +29,12 @@ SLOTS = 5
 # faults' copies of the tree too, so it lies outside the project.
 SLOT_FOLDER = Path("/tmp/aaric-ring-slots")
 POLL_SECONDS = 1.0
+# Slots that one bench process may hold at once. The loop bench raises it to
+# two for its step and lock decks, which run side by side.
+PROCESS_SLOTS = 1
 
-_process_slot = threading.Lock()
+_process_slots = threading.Condition()
+_process_held = 0
 _held = threading.local()
 
 
@@ -107,15 +111,22 @@ def ring_slot(folder=None, count=None, poll=None):
     """Hold one of count slots of the machine (default SLOTS in SLOT_FOLDER); gives the slot's
     descriptor and the seconds waited.
 
-    A process holds one slot at most: its other threads wait for it here,
-    never for a second slot, so that no process holds one slot while it waits
-    for another. The kernel drops the flock when the last process that holds
-    the descriptor exits, so a killed bench leaves no slot taken.
+    A process holds PROCESS_SLOTS slots at most, and a thread one: the
+    process's other threads wait here while they hold none, so no thread
+    holds one slot while it waits for another and the slots cannot deadlock.
+    The kernel drops the flock when the last process that holds the
+    descriptor exits, so a killed bench leaves no slot taken.
     """
+    global _process_held
     if getattr(_held, "slot", False):
         raise RuntimeError("this thread already holds a whole-ring slot")
+    if PROCESS_SLOTS < 1:
+        raise ValueError(f"{PROCESS_SLOTS} whole-ring slots a process: at least one is needed")
     started = time.monotonic()
-    with _process_slot:
+    with _process_slots:
+        _process_slots.wait_for(lambda: _process_held < PROCESS_SLOTS)
+        _process_held += 1
+    try:
         slot = _take(SLOT_FOLDER if folder is None else folder, SLOTS if count is None else count,
                      POLL_SECONDS if poll is None else poll)
         _held.slot = True
@@ -124,6 +135,10 @@ def ring_slot(folder=None, count=None, poll=None):
         finally:
             _held.slot = False
             os.close(slot)
+    finally:
+        with _process_slots:
+            _process_held -= 1
+            _process_slots.notify()
 
 
 def batch(deck, cwd=None, **options):

@@ -218,14 +218,16 @@ def _inside(x, lower, upper):
     return range(start, end)
 
 
-def fit_common(model_errors, transistor_errors):
+def fit_common(model_errors, transistor_errors, offset_transistors=None):
     """Per-cycle corrections of the model and the transistors over one window of phase error.
 
     The window's two bounds are errors above each record's own settled offset,
     and the same two hold for both records. The upper bound is the smaller of
     the two first errors, the lower NOISE_FLOOR times the larger of the two
     noises, so each record is fitted over just its cycles between them, with
-    e[n] = offset + a (1 - g)^n and the largest cycles weighing most.
+    e[n] = offset + a (1 - g)^n and the largest cycles weighing most. The
+    transistors' offset is offset_transistors where it is given, a settled
+    error measured apart from the record.
     """
     model = _record(model_errors, MODEL_TAIL + MIN_FIT, "model")
     transistors = _record(transistor_errors, TAIL + MIN_FIT, "transistor")
@@ -241,10 +243,19 @@ def fit_common(model_errors, transistor_errors):
         raise BadRecord(f"the model drifts by {drift:.3g} over its last {MODEL_TAIL} cycles")
 
     # The transistor record ends before it settles, so its offset is fitted
-    # with the decay over the whole record rather than read from its tail, and
-    # is then held for the fit in the window. A free offset over the window
-    # alone scatters more, and the model's offset need not be the transistors'.
-    _, offset_transistors, noise_transistors = _exponential(np.arange(transistors.size), transistors, True)
+    # with the decay over the whole record rather than read from its tail,
+    # unless it is given, and is then held for the fit in the window. A free
+    # offset over the window alone scatters more, and the model's offset need
+    # not be the transistors'. On a short record the free offset leans towards
+    # the decay's tail, so a settled error measured apart is held where there
+    # is one.
+    if offset_transistors is None:
+        _, offset_transistors, noise_transistors = _exponential(np.arange(transistors.size), transistors, True)
+    else:
+        offset_transistors = float(offset_transistors)
+        if not math.isfinite(offset_transistors):
+            raise BadRecord(f"the transistors' offset {offset_transistors} is not a number")
+        _, _, noise_transistors = _exponential(np.arange(transistors.size), transistors - offset_transistors, False)
 
     # step sign
     x_model = model - offset_model

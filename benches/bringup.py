@@ -6,7 +6,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from aaric import loop, measure, ngspice  # noqa: E402
 
-CYCLES = 22             # as the loop bench
+STEP_CYCLES = 12        # as the loop bench
+LOCK_CYCLES = 13
 
 # One block more on transistors at each step. The reference buffer is on
 # transistors throughout, and the oscillator and divider stay models until the
@@ -38,12 +39,14 @@ def main():
         print(f"{name}_static_error_ps = {settled.static_error * 1e12:.1f}")
 
     # OSCILLATOR ON TRANSISTORS
+    ngspice.PROCESS_SLOTS = 2
     for name, divider_model in (("dco", True), ("divider", False)):
-        run, start_error = loop.transistor_loop(env, sweeps, settled, env.folder / name, CYCLES,
-                                                divider_model=divider_model, log=log)
+        decks = loop.transistor_decks(env, sweeps, settled, env.folder / name, STEP_CYCLES, LOCK_CYCLES,
+                                      divider_model=divider_model, log=log)
+        run = decks.lock
         locked = measure.locked_cycles(run.ref_edges, run.div_edges, run.dco_edges, env.ndiv)
         static = measure.static_error(run.ref_edges, run.div_edges, last=10)
-        print(f"{name}_start_error_ps = {start_error * 1e12:.1f}")
+        print(f"{name}_start_error_ps = {decks.start_error * 1e12:.1f}")
         print(f"{name}_locked_cycles = {locked}")
         print(f"{name}_static_error_ps = {static * 1e12:.1f}")
 

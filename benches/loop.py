@@ -8,11 +8,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from aaric import blocks, loop, measure, model, ngspice, response  # noqa: E402
 
-# Reference periods of the transistor run. The pump first acts on the fifth
-# reference edge, and the loop came back from the phase step in six to ten
-# periods, so 22 leave the spur window of 13 periods at its end.
-CYCLES = 22
-SPUR_CYCLES = 12        # whole multiple of the sub-harmonics 2, 3 and 4
+# Reference edges that each transistor deck records from the first on which
+# the pump acts in full. The step's fit keeps the cycles from its start down
+# to four times the noise, the first eleven or twelve at typical and N = 15
+# in the runs of the former single deck, with the settled error held at the
+# lock deck's static error.
+STEP_CYCLES = 12
+# Twelve periods of the lock deck, a whole multiple of the sub-harmonics 2,
+# 3 and 4, make the spur window.
+SPUR_CYCLES = 12
+LOCK_CYCLES = SPUR_CYCLES + 1
 
 
 def log(text):
@@ -20,62 +25,91 @@ def log(text):
 
 
 def main():
-    # Every deck of this bench runs one after another, the transistor run
-    # first, so that its four runs take one core each.
+    # The step and lock decks run side by side, each in a whole-ring slot of
+    # its own; every other deck runs alone.
+    ngspice.PROCESS_SLOTS = 2
     env = loop.Environment.from_signoff(os.environ)
-    sweeps, settled, open_run = loop.fit_settle_and_open(env, log)
-    run, start_error = loop.transistor_loop(env, sweeps, settled, env.folder, CYCLES, log=log, open_run=open_run)
 
-    # The loop's model runs at the transistor loop's trim alone, the one that
-    # the logic's table gives at the fitted band.
-    trim = loop.table_trim(sweeps.coarse)["trim"]
-    stand_ins = model.fit_blocks(env, log, bits=False, trims={env.ndiv: trim}, workers=1)[env.ndiv]
-
-    # Model on the same step, from the settled word at the same trim, both
-    # recorded from the first reference edge that the pump acts on. The model
-    # runs on the step that the reference delay plans, and again on the
-    # transistor run's own start should the two starts lie further apart than
-    # the model's own tolerance.
-    def model_step(planned, attempt):
+    # The loop's model runs at the transistor decks' trim alone, the one that
+    # the logic's table gives at the fitted band. Its fits and its step, from
+    # the settled word at the same trim and from the logic's run phase, run
+    # beside the open-loop run and the two transistor decks, on the step that
+    # their placement plans.
+    def model_step(sweeps, stand_ins, word, planned, attempt):
+        trim = loop.table_trim(sweeps.coarse)["trim"]
         return model.phase_step(env, sweeps, stand_ins, env.folder / f"model_step{attempt}",
-                                env.folder / "dco.osdi", trim, step=planned, word=settled.word)
+                                env.folder / "dco.osdi", trim, step=planned, word=word, run_start=True)
 
-    step = model_step(loop.STEP, 0)
-    if abs(step.start_error - start_error) > model.STEP_TOLERANCE:
-        log(f"model start {step.start_error * 1e12:.1f} ps against the transistor run's {start_error * 1e12:.1f} ps: "
-            "the model runs again from the transistor run's start")
-        step = model_step(start_error, 1)
-    errors = measure.phase_errors(run.ref_edges, run.div_edges)
-    response_errors = errors[run.first:]
-    recorded = response_errors[np.isfinite(response_errors)]
-    common = response.fit_common(step.errors, recorded)
+    def model_side(sweeps, settling):
+        trim = loop.table_trim(sweeps.coarse)["trim"]
+        stand_ins = model.fit_blocks(env, log, bits=False, trims={env.ndiv: trim}, workers=1)[env.ndiv]
+        return stand_ins, model_step(sweeps, stand_ins, settling.result().word, loop.STEP, 0)
+
+    sweeps, settled, open_run, modelled = loop.fit_settle_and_open(env, log, model_side)
+    decks = loop.transistor_decks(env, sweeps, settled, env.folder, STEP_CYCLES, LOCK_CYCLES, log=log,
+                                  open_run=open_run)
+    stand_ins, step = modelled.result()
+
+    # LOCK DECK
+    # The spur and power are read over its last SPUR_CYCLES periods, and the
+    # static error over its last ten edges. The window's settling, the phase
+    # error's drift across it by a straight line through its errors, is
+    # printed beside the spur.
+    run = decks.lock
+    errors = measure.phase_errors(run.ref_edges, run.div_edges, first_pair=True)
+    locked = measure.locked_cycles(run.ref_edges, run.div_edges, run.dco_edges, env.ndiv)
+    static = measure.static_error(run.ref_edges, run.div_edges, last=10)
+    window = run.ref_edges[run.first + LOCK_CYCLES - SPUR_CYCLES - 1:run.first + LOCK_CYCLES]
+    if window.size != SPUR_CYCLES + 1:
+        raise loop.RunFailed(f"the lock deck holds {window.size - 1} of the spur window's {SPUR_CYCLES} periods")
+    edges = run.dco_edges[(run.dco_edges >= window[0]) & (run.dco_edges <= window[-1])]
+    spur, spur_at = measure.spur_dbc(edges, loop.FREF)
+    power = loop.supply_power(run.wave, env.vdd, window[0], window[-1])
+    inside = errors[run.first + LOCK_CYCLES - SPUR_CYCLES - 1:run.first + LOCK_CYCLES]
+    if inside.size != SPUR_CYCLES + 1 or not np.all(np.isfinite(inside)):
+        raise loop.RunFailed("the spur window of the lock deck lacks a phase error")
+    drift = np.polyfit(np.arange(inside.size), inside, 1)[0] * SPUR_CYCLES
+    log(f"lock deck phase error at the flop, ps, the pump acting from edge {run.first + 1}: "
+        + " ".join(f"{e * 1e12:.0f}" for e in errors))
+    log(f"worst spur at {spur_at / 1e6:.2f} MHz over the lock deck's last {SPUR_CYCLES} periods, whose phase "
+        f"error spans {(inside.max() - inside.min()) * 1e12:.1f} ps and drifts {drift * 1e12:+.1f} ps")
+
+    # STEP DECK
+    # Both records start from the first reference edge that the pump acts on
+    # in full. The model runs again from the step deck's own start should the
+    # two starts lie further apart than the model's own tolerance.
+    if abs(step.start_error - decks.start_error) > model.STEP_TOLERANCE:
+        log(f"model start {step.start_error * 1e12:.1f} ps against the step deck's {decks.start_error * 1e12:.1f} ps: "
+            "the model runs again from the step deck's start")
+        step = model_step(sweeps, stand_ins, settled.word, decks.start_error, 1)
+    run = decks.step
+    errors = measure.phase_errors(run.ref_edges, run.div_edges, first_pair=True)
+    recorded = errors[run.first:]
+    recorded = recorded[np.isfinite(recorded)]
+    common = response.fit_common(step.errors, recorded, offset_transistors=static)
     agreement = response.agreement_pct(common.g_model, common.g_transistors)
+    step_locked = measure.locked_cycles(run.ref_edges, run.div_edges, run.dco_edges, env.ndiv)
     log(f"phase-step correction a cycle from {common.upper * 1e12:.1f} down to {common.lower * 1e12:.1f} ps above "
-        f"each settled offset: transistors {common.g_transistors:.4f} over cycles {common.cycles_transistors.start} "
-        f"to {common.cycles_transistors.stop - 1} of {recorded.size} (offset {common.offset_transistors * 1e12:.1f} ps, "
-        f"noise {common.noise_transistors * 1e12:.1f} ps), model {common.g_model:.4f} over cycles "
-        f"{common.cycles_model.start} to {common.cycles_model.stop - 1} of {step.errors.size} (offset "
+        f"each settled offset: step deck {common.g_transistors:.4f} over cycles {common.cycles_transistors.start} "
+        f"to {common.cycles_transistors.stop - 1} of {recorded.size} (offset {common.offset_transistors * 1e12:.1f} "
+        f"ps, the lock deck's static error, noise {common.noise_transistors * 1e12:.1f} ps), model "
+        f"{common.g_model:.4f} over cycles {common.cycles_model.start} to {common.cycles_model.stop - 1} of "
+        f"{step.errors.size} (offset "
         f"{common.offset_model * 1e12:.1f} ps, noise {common.noise_model * 1e12:.1f} ps) from "
         f"{step.start_error * 1e12:.1f} ps ({step.seconds:.0f} s)")
     log("model phase error at the flop, ps: " + " ".join(f"{e * 1e12:.0f}" for e in step.errors))
-    locked = measure.locked_cycles(run.ref_edges, run.div_edges, run.dco_edges, env.ndiv)
-    static = measure.static_error(run.ref_edges, run.div_edges, last=10)
-    # The spur fit keeps the last whole multiple of 12 cycles, so it gets one cycle more.
-    window = run.ref_edges[-SPUR_CYCLES - 2:]
-    edges = run.dco_edges[(run.dco_edges >= window[0]) & (run.dco_edges <= window[-1])]
-    spur, spur_at = measure.spur_dbc(edges, loop.FREF)
-    power = loop.supply_power(run.wave, env.vdd, window[1], window[-1])
-    log(f"phase error at the flop, ps, the pump acting from edge {run.first + 1}: "
+    log(f"step deck phase error at the flop, ps, the pump acting from edge {run.first + 1}: "
         + " ".join(f"{e * 1e12:.0f}" for e in errors))
-    log(f"worst spur at {spur_at / 1e6:.2f} MHz")
 
     print(f"settle_locked_cycles = {settled.locked}")
+    print(f"start_error_ps = {decks.start_error * 1e12:.1f}")
+    print(f"agreement_pct = {agreement:.1f}")
+    print(f"step_locked_cycles = {step_locked}")
     print(f"locked_cycles = {locked}")
-    print(f"start_error_ps = {start_error * 1e12:.1f}")
     print(f"static_error_ps = {static * 1e12:.1f}")
     print(f"spur_dbc = {spur:.1f}")
+    print(f"spur_drift_ps = {drift * 1e12:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"agreement_pct = {agreement:.1f}")
     timing = stand_ins.flop_timing
     print(f"flop_clock_to_output_fast_ps = {timing.clear_fastest * 1e12:.1f}")
     print(f"flop_clock_to_output_ps = {timing.clear_slowest * 1e12:.1f}")

@@ -11,7 +11,8 @@ module cosim_top #(
     parameter logic       MANUAL        = 1'b1,      // 0 runs the bias settle and band search
     parameter logic [7:0] SETTLE        = 8'd0,
     parameter logic [31:0] TRIMS        = {8{TRIM}},
-    parameter logic [3:0] START_WHOLE   = PRESET_FINE[11:8]   // fine cells on until the first word
+    parameter logic [3:0] START_WHOLE   = PRESET_FINE[11:8],  // fine cells on until the first word
+    parameter int         RUN_AT        = 0          // ps; above 0, a clock burst from here takes a manual start into its run phase
 ) (
     input  logic [4:0]  pins,           // ref, div, early, ck4, rst_n
     output logic [9:0]  fine_en,
@@ -31,8 +32,43 @@ module cosim_top #(
     // The Icarus shim of d_cosim carries at most 32 bits a port, so the matrix
     // enables leave in eight fixed slices and not as one vector.
 
-    logic ref_clk, div, early, ck4, rst_n;
-    assign {ref_clk, div, early, ck4, rst_n} = pins;
+    logic ref_pin, div, early, ck4_pin, rst_n;
+    assign {ref_pin, div, early, ck4_pin, rst_n} = pins;
+
+    // RUN-PHASE START
+    // With RUN_AT set, the logic's reference and fout/4 clocks come from a
+    // burst of 100 ps cycles until the burst ends, and from the pins after it.
+    // Five reference edges release the reset, pass the sequencer through its
+    // bias state into its run phase with the preset loaded, and launch the
+    // preset word; the fout/4 edges, 50 ps behind them so that no two domains
+    // share an instant, carry the word through the modulator to the enables.
+    // The pump then acts in full on the first reference edge that the pins
+    // bring, and the ring already runs the dithered word. The bench ends the
+    // burst before that edge, while both burst clocks are low.
+    localparam int BURST_REF = 5;
+    localparam int BURST_CK4 = 14;
+
+    logic burst, burst_ref, burst_ck4, ref_clk, ck4;
+
+    initial begin
+        burst     = (RUN_AT > 0);
+        burst_ref = 1'b0;
+        burst_ck4 = 1'b0;
+        if (RUN_AT > 0) begin
+            #(RUN_AT);
+            for (int k = 0; k < BURST_CK4; k++) begin
+                if (k < BURST_REF) burst_ref = 1'b1;
+                #25 burst_ref = 1'b0;
+                #25 burst_ck4 = 1'b1;
+                #25 burst_ck4 = 1'b0;
+                #25;
+            end
+            burst = 1'b0;
+        end
+    end
+
+    assign ref_clk = burst ? burst_ref : ref_pin;
+    assign ck4     = burst ? burst_ck4 : ck4_pin;
 
     // LOGIC
     logic [M-1:0] cells;

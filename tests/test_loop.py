@@ -199,13 +199,40 @@ def test_divided_edges_need_an_edge_and_a_frequency():
         open_run([7e-9], late=float("nan")).divided(80e-9)
 
 
-def test_reference_delay_from_carried_edges():
-    # The fifth reference edge lands STEP + EARLY_PULSE + latency ahead of a divided edge.
+def test_divided_edges_shift_only_after_the_word_arrives():
     run = open_run([7e-9, 27e-9])
-    delay = loop.reference_delay(run)
-    lead = loop.STEP + loop.EARLY_PULSE + 100e-12 + 4 / loop.FREF
-    assert delay >= loop.FIRST_REF
-    assert np.min(np.abs(run.divided(200e-9) - (delay + lead))) < 1e-15
+    edges = run.divided(30e-9, shift=1.5e6, since=2e-9)
+    assert edges[0] == pytest.approx(7e-9 - 1.5e6 * 5e-9 / 751.5e6, rel=1e-12)
+    assert edges[1] == pytest.approx(27e-9 - 1.5e6 * 25e-9 / 751.5e6, rel=1e-12)
+    assert run.divided(30e-9, shift=1.5e6, since=8e-9)[0] == 7e-9
+
+
+def test_reference_paired_with_the_first_divided_edge():
+    # The pump's first edge lands the error plus the latency ahead of the
+    # first divided edge, which comes late enough for the logic's burst.
+    run = open_run([7e-9, 27e-9])
+    plan = loop.place_reference(run, loop.STEP, 0.0)
+    assert plan.first == 0 and plan.run_at == loop.RUN_AT
+    assert plan.delay == pytest.approx(7e-9 - loop.STEP - 100e-12, rel=1e-12)
+    # a lead of the divided edge, as a negative static error gives
+    plan = loop.place_reference(run, -20e-12, 0.0)
+    assert plan.delay == pytest.approx(7e-9 + 20e-12 - 100e-12, rel=1e-12)
+
+
+def test_early_divided_edge_takes_a_reference_edge_with_the_pump_off():
+    # A first divided edge at 2 ns is paired with a reference edge one period
+    # ahead of the pump's first, and the burst waits for that edge to fall.
+    run = open_run([2e-9, 22e-9])
+    plan = loop.place_reference(run, loop.STEP, 0.0)
+    assert plan.first == 1
+    assert plan.delay + 1 / loop.FREF == pytest.approx(22e-9 - loop.STEP - 100e-12, rel=1e-12)
+    assert plan.run_at > plan.delay + 0.5 / loop.FREF
+    assert plan.delay + 1 / loop.FREF >= plan.run_at + loop.RUN_READY
+
+
+def test_divided_edge_before_any_reference_is_refused():
+    with pytest.raises(RunFailed, match="paired"):
+        loop.place_reference(open_run([0.3e-9, 20.3e-9]), loop.STEP, 0.0)
 
 
 # DECK CONTROL

@@ -198,6 +198,25 @@ def test_phase_errors_outside_divided_record_is_nan():
     np.testing.assert_allclose(errors[3:7], 100e-12, rtol=1e-6)
 
 
+def test_phase_errors_first_pair_takes_the_first_divided_edge():
+    # The record starts with the PFD idle: reference edge 3 is the first that
+    # a divided edge follows, 370 ps later, and the three before it have none.
+    ref = clock_edges(10)
+    div = ref[3:] + np.array([370e-12, 290e-12, 220e-12, 170e-12, 130e-12, 100e-12, 80e-12])
+    errors = phase_errors(ref, div, first_pair=True)
+    assert np.isnan(errors[:3]).all()
+    np.testing.assert_allclose(errors[3:], [370e-12, 290e-12, 220e-12, 170e-12, 130e-12, 100e-12, 80e-12],
+                               rtol=1e-6)
+    assert np.isnan(phase_errors(ref, div)[3])
+
+
+def test_phase_errors_first_pair_leaves_a_leading_divided_edge():
+    ref = clock_edges(10)
+    div = ref - 40e-12
+    np.testing.assert_allclose(phase_errors(ref, div, first_pair=True)[:-1], -40e-12, rtol=1e-6)
+    np.testing.assert_array_equal(phase_errors(ref, div, first_pair=True), phase_errors(ref, div))
+
+
 @pytest.mark.parametrize("ref, div", [
     ([], [1e-9]),
     ([1e-9, 2e-9], [3e-9, 2e-9]),

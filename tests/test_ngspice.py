@@ -225,6 +225,30 @@ def test_thread_waits_for_its_own_process_slot(tmp_path):
     assert order == ["first", "second"]
 
 
+def test_process_of_two_slots_runs_two_threads_and_no_third(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "PROCESS_SLOTS", 2)
+    folder = tmp_path / "slots"
+    release, held, lock = threading.Event(), [], threading.Lock()
+
+    def hold(name):
+        with ngspice.ring_slot(folder, 3, POLL):
+            with lock:
+                held.append(name)
+            release.wait(10)
+
+    threads = [threading.Thread(target=hold, args=(name,)) for name in ("a", "b", "c")]
+    for thread in threads:
+        thread.start()
+    while len(held) < 2:
+        time.sleep(POLL)
+    time.sleep(20 * POLL)
+    assert len(held) == 2 and busy(folder, 0) and busy(folder, 1)
+    release.set()
+    for thread in threads:
+        thread.join(10)
+    assert sorted(held) == ["a", "b", "c"]
+
+
 def test_nested_slot_raises(tmp_path):
     with ngspice.ring_slot(tmp_path, 2, POLL):
         with pytest.raises(RuntimeError, match="already holds"):

@@ -202,6 +202,33 @@ def test_window_is_common(steps):
     assert lower.start == 0
 
 
+@pytest.mark.parametrize("g", [0.15, 0.19, 0.25, 0.35])
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_held_offset_on_a_step_deck_record(g, seed):
+    # Twelve cycles with the settled error held at its known value read g
+    # within 2%, where the free offset leans towards the decay's tail.
+    model = record(g, 300e-12, MODEL_CYCLES, 5e-12, seed=seed + 100)
+    transistors = record(g, 300e-12, 12, -6e-12, seed=seed)
+    held = response.fit_common(model, transistors, offset_transistors=-6e-12)
+    assert held.g_transistors == pytest.approx(g, rel=0.02)
+    assert held.offset_transistors == -6e-12
+
+
+def test_held_offset_moves_the_fit():
+    # A held offset 10 ps too high leaves less error to correct each cycle
+    # above it, so the decay reads faster.
+    model, transistors = pair(0.19, 0.19)
+    right = response.fit_common(model, transistors, offset_transistors=5e-12)
+    high = response.fit_common(model, transistors, offset_transistors=15e-12)
+    assert high.g_transistors > 1.03 * right.g_transistors
+
+
+@pytest.mark.parametrize("offset", [float("nan"), float("inf")])
+def test_held_offset_must_be_a_number(offset):
+    with pytest.raises(response.BadRecord):
+        response.fit_common(*pair(0.19, 0.19), offset_transistors=offset)
+
+
 MODEL = record(0.19, cycles=MODEL_CYCLES, seed=101)
 TRANSISTORS = record(0.19, cycles=TRANSISTOR_CYCLES)
 

@@ -141,17 +141,17 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 | `make` | netlists the xschem leaves, compiles the Verilog-A DCO and the logic for d_cosim, synthesises the logic and draws the ring core |
 | `make layout` | draws the ring core in Magic (`build/layout/dco_core.gds`) and writes its schematic for LVS; `make build/layout/dco_slice.gds` draws one column alone (part of `make`) |
 | `make ring-rc` | outside CI: the ring bench at ss and typical on the core extracted with resistance, from a copy of `signoff/dco_core.toml` in `build/ring_rc`, beside the same bench with capacitance alone (over 20 minutes a deck) |
-| `make rtl-test` | Icarus unit benches of the integral path, the modulator and the capture of EARLY |
+| `make rtl-test` | Icarus unit benches of the integral path, the modulator, the capture of EARLY and the co-simulated logic's start in its run phase |
 | `make synth-check` | synthesises `aaric_logic` with Yosys as a check that it is synthesisable (part of `make`) |
 | `make dco-params DCO_RUN=... RUN_NAME=...` | regenerates `rtl/aaric_dco_pkg.sv` and the twin's corners from a dco run at the three corners |
 | `make trims RUN_NAME=...` | runs the `model` bench at the three corners, N = 10 and 15 (about 50 CPU-minutes), and regenerates the trim table `rtl/aaric_trim_pkg.sv` from its fits, or stops with "trim table not written" when a band group needs a trim above 15 or below 0 |
 | `make timing` | outside CI, for work on the SDC: takes `aaric_logic` through the kit's stock OpenROAD flow to its clock tree (`flow/config.mk`, `flow/aaric_logic.sdc`) and prints each domain's setup and hold slack with the slow and the fast Liberty (`flow/timing.tcl`); it fails on a negative slack or a group with no path. The `flow` bench routes the logic in CI |
 | `make test` | pytest, the unit benches, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
-| `make sim` | the transistor loop at typical and its lock transient in `doc/lock_transient.png` |
+| `make sim` | the loop bench at typical and the step deck's lock transient in `doc/lock_transient.png` |
 | `make bringup` | the bring-up ladder at typical, one block more on transistors at each step (results in `doc/bringup.rst`) |
 | `make plots` | the tuning curves in `doc/tuning_curves.png`, the phase noise by source in `doc/phase_noise.png` and the drawn core in `doc/layout.png`, from the runs and the layout that `make test` leaves behind |
 
-`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there, then runs `make test`.
+`.ci/run` installs make and rsync where they are missing and the Python packages, checks that the tools are there and that `$PDK_ROOT/$PDK` (PDK defaults to sky130A) holds a SKY130 kit, then runs `make test`. Without its kit xschem still writes every leaf, with its devices marked IS MISSING, so the netlist rule of the Makefile fails on that mark or on a subcircuit with no ports and names the kit that it looked for.
 
 ### CI time
 
