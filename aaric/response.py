@@ -207,6 +207,47 @@ def _exponential(n, y, free_offset):
     return g, offset, rms
 
 
+def settled_offset(step_errors, lock_errors):
+    """Settled phase error of one loop from a step record and a record started near lock, as (offset, g, rms).
+
+    Both records are fitted together with one decay and one offset, e[n] =
+    offset + a (1 - g)^n for the step and offset + b (1 - g)^n for the other,
+    so a record started a little off its own settled error still gives the
+    offset, and a short step record needs no tail of its own.
+    """
+    step = _record(step_errors, MIN_FIT, "step")
+    lock = _record(lock_errors, MIN_FIT, "lock")
+    scale = float(np.max(np.abs(step)))
+    if not scale > 0:
+        raise BadRecord("the step record holds no phase error")
+    values = np.concatenate((step, lock)) / scale
+    n_step, n_lock = np.arange(step.size), np.arange(lock.size)
+    ones = np.ones(step.size + lock.size)
+
+    def basis(s):
+        return np.column_stack((ones, np.concatenate((np.exp(s * n_step), np.zeros(lock.size))),
+                                np.concatenate((np.zeros(step.size), np.exp(s * n_lock)))))
+
+    def squares(s):
+        residual = values - basis(s) @ np.linalg.lstsq(basis(s), values, rcond=None)[0]
+        return float(residual @ residual)
+
+    grid = np.array([squares(s) for s in LOG_RATIOS])
+    k = int(np.argmin(grid))
+    if k in (0, LOG_RATIOS.size - 1):
+        raise BadRecord(f"the joint decay fit ends at its bound of g = {1 - math.exp(LOG_RATIOS[k]):.2f}")
+    fitted = minimize_scalar(squares, bounds=(LOG_RATIOS[k - 1], LOG_RATIOS[k + 1]), method="bounded",
+                             options={"xatol": 1e-9})
+    if not fitted.success:
+        raise BadRecord(f"the joint decay fit failed: {fitted.message}")
+    g = 1.0 - math.exp(fitted.x)
+    if not 0 < g < 2:
+        raise BadRecord(f"the records do not decay (g = {g:.3f})")
+    coefficients = np.linalg.lstsq(basis(fitted.x), values, rcond=None)[0]
+    rms = scale * math.sqrt(squares(fitted.x) / max(values.size - 4, 1))
+    return float(coefficients[0]) * scale, g, rms
+
+
 def _inside(x, lower, upper):
     """Cycles from the first while the error stays above lower, less those at the start above upper."""
     end = 0

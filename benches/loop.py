@@ -12,7 +12,7 @@ from aaric import blocks, loop, measure, model, ngspice, response  # noqa: E402
 # the pump acts in full. The step's fit keeps the cycles from its start down
 # to four times the noise, the first eleven or twelve at typical and N = 15
 # in the runs of the former single deck, with the settled error held at the
-# lock deck's static error.
+# one that both decks give, fitted with one decay.
 STEP_CYCLES = 12
 # Twelve periods of the lock deck, a whole multiple of the sub-harmonics 2,
 # 3 and 4, make the spur window.
@@ -62,13 +62,19 @@ def main():
     window = run.ref_edges[run.first + LOCK_CYCLES - SPUR_CYCLES - 1:run.first + LOCK_CYCLES]
     if window.size != SPUR_CYCLES + 1:
         raise loop.RunFailed(f"the lock deck holds {window.size - 1} of the spur window's {SPUR_CYCLES} periods")
-    edges = run.dco_edges[(run.dco_edges >= window[0]) & (run.dco_edges <= window[-1])]
+    # Two ring periods past the window's end keep its last whole reference
+    # cycle in the spur's record, which takes the last whole multiple of 12.
+    edges = run.dco_edges[(run.dco_edges >= window[0]) & (run.dco_edges <= window[-1] + 2 / (env.ndiv * loop.FREF))]
     spur, spur_at = measure.spur_dbc(edges, loop.FREF)
     power = loop.supply_power(run.wave, env.vdd, window[0], window[-1])
+    # The window's last edge has no error where its divided edge leads it,
+    # since the record ends before the next one.
     inside = errors[run.first + LOCK_CYCLES - SPUR_CYCLES - 1:run.first + LOCK_CYCLES]
-    if inside.size != SPUR_CYCLES + 1 or not np.all(np.isfinite(inside)):
+    judged = np.isfinite(inside)
+    if judged.sum() < SPUR_CYCLES or not judged[:-1].all():
         raise loop.RunFailed("the spur window of the lock deck lacks a phase error")
-    drift = np.polyfit(np.arange(inside.size), inside, 1)[0] * SPUR_CYCLES
+    drift = np.polyfit(np.flatnonzero(judged), inside[judged], 1)[0] * SPUR_CYCLES
+    inside = inside[judged]
     log(f"lock deck phase error at the flop, ps, the pump acting from edge {run.first + 1}: "
         + " ".join(f"{e * 1e12:.0f}" for e in errors))
     log(f"worst spur at {spur_at / 1e6:.2f} MHz over the lock deck's last {SPUR_CYCLES} periods, whose phase "
@@ -86,17 +92,21 @@ def main():
     errors = measure.phase_errors(run.ref_edges, run.div_edges, first_pair=True)
     recorded = errors[run.first:]
     recorded = recorded[np.isfinite(recorded)]
-    common = response.fit_common(step.errors, recorded, offset_transistors=static)
+    lock_errors = measure.phase_errors(decks.lock.ref_edges, decks.lock.div_edges, first_pair=True)[decks.lock.first:]
+    settled_error, joint_g, joint_rms = response.settled_offset(recorded, lock_errors[np.isfinite(lock_errors)])
+    common = response.fit_common(step.errors, recorded, offset_transistors=settled_error)
     agreement = response.agreement_pct(common.g_model, common.g_transistors)
     step_locked = measure.locked_cycles(run.ref_edges, run.div_edges, run.dco_edges, env.ndiv)
     log(f"phase-step correction a cycle from {common.upper * 1e12:.1f} down to {common.lower * 1e12:.1f} ps above "
         f"each settled offset: step deck {common.g_transistors:.4f} over cycles {common.cycles_transistors.start} "
         f"to {common.cycles_transistors.stop - 1} of {recorded.size} (offset {common.offset_transistors * 1e12:.1f} "
-        f"ps, the lock deck's static error, noise {common.noise_transistors * 1e12:.1f} ps), model "
+        f"ps, settled error of both decks, noise {common.noise_transistors * 1e12:.1f} ps), model "
         f"{common.g_model:.4f} over cycles {common.cycles_model.start} to {common.cycles_model.stop - 1} of "
         f"{step.errors.size} (offset "
         f"{common.offset_model * 1e12:.1f} ps, noise {common.noise_model * 1e12:.1f} ps) from "
         f"{step.start_error * 1e12:.1f} ps ({step.seconds:.0f} s)")
+    log(f"settled error of both decks fitted with one decay: {settled_error * 1e12:.1f} ps, {joint_g:.4f} a cycle, "
+        f"{joint_rms * 1e12:.1f} ps rms about the fit")
     log("model phase error at the flop, ps: " + " ".join(f"{e * 1e12:.0f}" for e in step.errors))
     log(f"step deck phase error at the flop, ps, the pump acting from edge {run.first + 1}: "
         + " ".join(f"{e * 1e12:.0f}" for e in errors))
@@ -107,6 +117,7 @@ def main():
     print(f"step_locked_cycles = {step_locked}")
     print(f"locked_cycles = {locked}")
     print(f"static_error_ps = {static * 1e12:.1f}")
+    print(f"settled_error_ps = {settled_error * 1e12:.1f}")
     print(f"spur_dbc = {spur:.1f}")
     print(f"spur_drift_ps = {drift * 1e12:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")

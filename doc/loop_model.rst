@@ -115,27 +115,66 @@ rms error (slope √(2/π)/σ). The σ is read from the interpolated edges, and 
 from the bridges' decisions, so it leaves out the time step's own jitter and
 errs towards a higher ki and more peaking.
 
-The same phase step runs in the ``loop`` bench beside the transistor loop,
-from the settled word and at the same trim, and ``loop.agreement_pct`` is the
-difference of the two fitted corrections over the smaller. The two are fitted
-over one window of error (``fit_common`` of ``aaric/response.py``), from the
-smaller of the two starts down to four times the larger of the two noises,
-both measured above each record's settled offset. The model's offset is the
-mean of its last 20 cycles. The transistor record ends after 18 cycles, before
-it has settled at a small g, so its offset is fitted with the decay over the
-whole record and then held. On an unsettled 18-cycle record with 2 ps of noise
-a true g of 0.19 reads within 2% (the known-answer test), where the former fit,
-with the offset from the last six cycles, read 0.210. Both records start at the fifth reference edge, the
-first that the pump acts on: in the transistor run as in the model, the
-pump's enable is the logic's own ``cp_en``, which it raises after its fourth
-edge of a manual start, and the modulator takes the preset word on the fifth.
-Until then the ring runs at the integer fine word of the open-loop run that
-calibrated the preset in place, so its divided edges follow that run's, and
-the reference is placed to put the divided edge 370 ps after the fifth
-reference edge. The model runs beside the transistor run on that planned
-step, and once more on the transistor run's own start should the two starts
-lie more than 15 ps apart. With the probe runs, no step ran twice in the
-clean-clone run of bbdacf5, and the two starts lay 4 to 14 ps apart.
+Transistor decks
+----------------
+
+The ``loop`` bench checks the model against the whole loop on transistors.
+It fits the DCO at its ratio, runs the settling run (behavioural oscillator
+and divider, the detector on transistors, from the preset codes with a
+400 ps error) beside an open-loop run of the PLL on transistors, and then
+runs two transistor decks side by side from the settled state:
+
+- The **step deck** places the divided edge 370 ps behind the first
+  reference edge and records twelve reference edges from it. It gives
+  ``loop.start_error_ps`` and the correction a cycle that the agreement
+  compares with the model's, and prints its own locked cycles at its end
+  (``loop.step_locked_cycles``) as a figure that no row holds.
+- The **lock deck** places the divided edge at the settling run's static
+  error and records thirteen edges, twelve periods. It gives
+  ``loop.locked_cycles``, ``loop.static_error_ps`` (its last ten edges),
+  ``loop.spur_dbc`` and ``loop.power_mw`` over its twelve periods, and
+  prints the window's settling beside the spur: the phase error's drift
+  across the window by a straight line through its errors
+  (``loop.spur_drift_ps``).
+
+Both decks start from the settled word in place, with the ring on the
+open-loop run's integer until the modulator carries the word, and with the
+logic already in its run phase. The logic's reset is released at 0.3 ns, and
+from 0.5 ns a burst of fourteen 100 ps clock cycles in ``cosim_top``
+(``model/cosim_top.sv``) takes it through its reset synchronizers, its
+sequencer and the handover of the preset word: the pump is enabled 0.6 ns
+into the burst and the modulator's enables reach the ring 1.05 ns into it.
+From then on the logic takes its clocks from the pins, so the pump acts in
+full on the first reference edge at the pins and no period passes before it.
+``tb/run_start_tb.sv`` checks the burst against a manual start from the
+pins in Icarus. The PFD pairs the first reference edge with the first
+divided edge of the run, so the reference is placed against the first
+divided edge of the open-loop run, shifted by the word's offset from the
+open-loop run's integer once the modulator carries it. Should that edge come
+less than 3 ns after the burst starts, a reference edge one period earlier
+is paired with it while the pump is still off, and the burst waits for that
+edge's high phase to end.
+
+The model's step in the ``loop`` bench starts the same way, in its run phase,
+from the settled word at the same trim, and runs beside the transistor
+decks; the ``model`` bench's own step keeps the manual start of the
+bandwidth rows. ``loop.agreement_pct`` is the difference of the two fitted
+corrections over the smaller. The two are fitted over one window of error
+(``fit_common`` of ``aaric/response.py``), from the smaller of the two
+starts down to four times the larger of the two noises, both measured above
+each record's settled offset. The model's offset is the mean of its last 20
+cycles. The step deck ends long before it settles, so its offset is held at
+the settled error that both transistor decks give, fitted together with one
+decay and one offset (``settled_offset``): a free offset over twelve cycles
+leans towards the decay's tail and read the correction 8% slow at typical
+(``doc/failures/loop-step-deck-offset.rst``). The model runs again on the
+step deck's own start should the two starts lie more than 15 ps apart.
+
+The settling run stays the proof of acquisition from the preset error
+(``settle_corners``). The specification allows ten reference cycles on
+transistors started in lock, beside the settling run, where the whole run
+would take over 30 minutes a corner, and on the drawn core it would
+(design review, finding 39).
 
 Trim table
 ----------
@@ -219,11 +258,12 @@ after it is launched at N = 10, the ring holds the word's integer, here 0.8 of
 a fine code (1.7 MHz) slow, as the transistor ring in the loop bench does
 (finding 22 of the design review).
 
-The agreement row compares the model with the loop bench's own transistor run
-on the same step, both recorded from the fifth reference edge, the first on
-which the pump acts in full once the logic's manual start has enabled it, and
-fits both records over one window of error with the transistor record's offset
-fitted free. Until the modulator takes the word, the transistor ring holds the
+Before the two transistor decks, the agreement row compared the model with
+one transistor run of 22 reference periods on the same step, both recorded
+from the fifth reference edge, the first on which the pump acts in full once
+the logic's manual start has enabled it, and fitted both records over one
+window of error with the transistor record's offset fitted free over its 18
+cycles. Until the modulator takes the word, the transistor ring holds the
 integer of the word in place, with the reference placed against divided edges
 carried from the open-loop run (``doc/failures/loop-start-integer.rst``). The
 model's step takes its offset from short probe runs to its first pump cycle,

@@ -223,6 +223,41 @@ def test_held_offset_moves_the_fit():
     assert high.g_transistors > 1.03 * right.g_transistors
 
 
+@pytest.mark.parametrize("g", [0.19, 0.25, 0.35])
+@pytest.mark.parametrize("lock_start", [20e-12, -30e-12, 0.0])
+@pytest.mark.parametrize("seed", [1, 2])
+def test_settled_offset_of_a_step_and_a_record_near_lock(g, lock_start, seed):
+    # A 12-cycle step and a 12-cycle record started lock_start off the same
+    # settled error of -6 ps give that error to a picosecond.
+    step = record(g, 370e-12, 12, -6e-12, seed=seed)
+    lock = record(g, lock_start, 12, -6e-12, seed=seed + 50) if lock_start else \
+        -6e-12 + np.random.default_rng(seed + 50).normal(0, 2e-12, 12)
+    offset, fitted_g, rms = response.settled_offset(step, lock)
+    assert offset == pytest.approx(-6e-12, abs=1.2e-12)
+    assert fitted_g == pytest.approx(g, rel=0.05)
+    assert rms < 4e-12
+
+
+def test_settled_offset_differs_from_the_lock_record_mean():
+    # Started 25 ps above its settled error, the lock record's mean reads
+    # high; the joint fit does not.
+    step = record(0.24, 370e-12, 12, -20e-12, seed=3)
+    lock = record(0.24, 25e-12, 12, -20e-12, seed=4)
+    assert np.mean(lock[-10:]) > -16e-12
+    assert response.settled_offset(step, lock)[0] == pytest.approx(-20e-12, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("step, lock", [
+    (np.zeros(12), np.zeros(12)),
+    (record(0.24, 370e-12, 2), record(0.24, 0.0, 12)),
+    (record(0.24, 370e-12, 12), np.array([1e-12, np.nan, 2e-12, 0.0])),
+    (300e-12 * 1.2 ** np.arange(12), record(0.24, 0.0, 12)),
+], ids=["no step", "short step", "lock nan", "growing"])
+def test_settled_offset_refuses_bad_records(step, lock):
+    with pytest.raises(response.BadRecord):
+        response.settled_offset(step, lock)
+
+
 @pytest.mark.parametrize("offset", [float("nan"), float("inf")])
 def test_held_offset_must_be_a_number(offset):
     with pytest.raises(response.BadRecord):

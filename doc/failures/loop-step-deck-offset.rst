@@ -27,8 +27,17 @@ Held at a known offset, g moves by 0.1% from 10 to 18 cycles, where the free
 offset moves it by 13%. Held 5 ps higher, at -0.8 ps, it reads 0.226, 3.4%
 more.
 
-Fix: the step deck's offset is held at the lock deck's static error, the
-settled error of the same loop on transistors at the same corner and word,
-read over its last ten edges (``fit_common`` with ``offset_transistors``).
-The step deck then records only the cycles that the window needs. A pytest
-fits twelve-cycle records with the offset held and reads g within 2%.
+A first fix held the offset at the lock deck's static error, its mean over
+its last ten edges. At ss_125C_1v71 and N = 15 (``signoff sim`` on the first
+two-deck bench, 2026-12-27) the lock deck started at the settling run's 6.2
+ps and was still falling at its end (7, 3, 0, -4, -11, -14, -15, -18, -19,
+-14, -20 and -21 ps), so its mean read -13.6 ps where the loop settles near
+-25 ps.
+
+Fix: the step deck's offset is held at the settled error that both
+transistor decks give when they are fitted together with one decay and one
+offset (``settled_offset`` of ``aaric/response.py``), -24.9 ps on those
+records and 5.2 ps at typical, where the lock deck's mean read 5.0 ps. The
+step deck then records only the cycles that the window needs. Pytests fit
+twelve-cycle records with the offset held, and the joint fit on records
+whose lock part starts up to 30 ps off its settled error.
