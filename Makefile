@@ -5,7 +5,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all netlists models cosim synth-check layout ring-rc timing dco-params trims rtl-test sim bringup plots pytest test clean
+.PHONY: all netlists models cosim synth-check layout ring-rc ring-floor timing dco-params trims rtl-test sim bringup plots pytest test clean
 
 all: netlists models cosim synth-check layout
 
@@ -56,6 +56,31 @@ ring-rc: layout
 	signoff sim signoff/dco_core.toml ring --corner $(RC_CORNERS) -j 2 --out $(BUILD)/ring_rc/c
 	signoff sim $(BUILD)/ring_rc/dco_core_rc.toml ring --corner $(RC_CORNERS) -j 2 --out $(BUILD)/ring_rc/rc
 	@grep -H f_max_mhz $(BUILD)/ring_rc/c/spec/ring/*/run.log $(BUILD)/ring_rc/rc/spec/ring/*/run.log
+
+# Outside CI: the floor of what resistance costs a kit gate.
+# layout/kit_ring.tcl draws seven sky130_fd_sc_hd__inv_2 in a ring, and
+# benches/kit_ring.sp runs it through a copy of signoff/dco_core.toml for that
+# cell, with capacitance alone and with parasitics = "rc", at ss and typical.
+ring-floor: $(BUILD)/layout/kit_ring.gds $(BUILD)/layout/kit_ring.spice
+	@mkdir -p $(BUILD)/ring_floor
+	awk '/^# PROJECT ROWS/ {exit} /^#/ || /^post = / {next} \
+	  {sub(/"dco_core"/, "\"kit_ring\""); sub(/benches\/ring\.sp/, "benches/kit_ring.sp"); print}' \
+	  signoff/dco_core.toml > $(BUILD)/ring_floor/kit_ring.toml
+	awk '{print} /^\[library\]/ {print "parasitics = \"rc\""}' \
+	  $(BUILD)/ring_floor/kit_ring.toml > $(BUILD)/ring_floor/kit_ring_rc.toml
+	signoff sim $(BUILD)/ring_floor/kit_ring.toml ring --corner $(RC_CORNERS) -j 2 --out $(BUILD)/ring_floor/c
+	signoff sim $(BUILD)/ring_floor/kit_ring_rc.toml ring --corner $(RC_CORNERS) -j 2 --out $(BUILD)/ring_floor/rc
+	@grep -H f_max_mhz $(BUILD)/ring_floor/c/spec/ring/*/run.log $(BUILD)/ring_floor/rc/spec/ring/*/run.log
+
+$(BUILD)/layout/kit_ring.gds: layout/kit_ring.tcl
+	@mkdir -p $(@D)
+	printf 'source layout/kit_ring.tcl\nquit -noprompt\n' > $(@D)/run_kit_ring.tcl
+	$(MAGIC) $(@D)/run_kit_ring.tcl > $(@D)/kit_ring.log 2>&1
+	@test -s $@
+
+$(BUILD)/layout/kit_ring.spice: spice/kit_ring.spice
+	@mkdir -p $(@D)
+	cp $< $@
 
 # VERILOG-A MODELS
 models: $(OSDI)

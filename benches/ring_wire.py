@@ -15,8 +15,10 @@ The worst path resistance is the largest effective resistance between a
 driving via1 and a reading via1, taken on the wire side of both (so without
 their own via1 cuts).
 
-The lag is the Elmore delay from the main inverter's output via1 to the
-farthest reading via1, both through their via1 cuts. The main inverter is
+The lag is the Elmore delay of the drawn metal above via1, from the main
+inverter's output via1 to the farthest reading via1, both through their via1
+cuts. The li, the diffusion contacts, the diffusion and the gate poly that
+lead from each via1 to its devices are not in it. The main inverter is
 found as the second driving via1 from the bottom of the net, since each column
 holds the proportional cell at its foot and the main inverter in the row
 above it. The net's extracted capacitance (every capacitor on it, coupling
@@ -35,8 +37,9 @@ and as if the main inverter alone drove it. The locked code near 750 MHz
 enables fewer cells (code 110 at typical on the core's earlier drawing, 22 of 51 a
 stage), and a disabled cell's signal pair loads its input with less than its
 full gate capacitance. The enabled cells also drive the net from along the
-driving spine, which shortens the delay. So the figure here is an upper
-bound, and it holds whatever code the loop locks to at any corner.
+driving spine, which shortens the delay. So the figure is the most that
+the drawn metal adds at any code. It is not a bound on the net's delay,
+which also holds everything below via1.
 
 Also prints the load on every coarse and fine enable port from the extracted
 netlist: its wire capacitance and the gates that it drives, estimated as

@@ -16,7 +16,10 @@ The figures below are from ``signoff run signoff/dco_core.toml`` on the
 tree of f2f5328 on 2026-12-26 (logs in ``build/signoff/dco_core``), which
 ended in SIGNOFF PASS, and from the configuration that ``make ring-rc``
 writes, run on the same tree with ``signoff sim``. The clean-clone run that
-the README names holds the same drawing and read the same figures.
+the README names holds the same drawing and read the same figures. The floor
+of a kit gate and the diffusion contacts' share (The resistance measured)
+are from runs on the tree of b3cdbd6, which holds the same drawing, on
+2026-12-27.
 
 Floor plan
 ----------
@@ -81,12 +84,17 @@ and the cuts between them, and solves the resistor network of the drawn
 rectangles at the corner's sheet resistance, with each via array a
 resistor of the kit's value a cut divided by the cuts counted in the GDS.
 It prints the worst path between any driving and any reading via1, and the
-Elmore delay from the main inverter's output, through its via1 cuts, to the
-farthest gate. For the delay the net's extracted capacitance is spread over
-its metal by area and the devices' gate and junction capacitance (zero-bias
-estimates from the kit's model cards) sits behind each cell's via1, with
-every cell's gate counted and the main inverter alone driving, so the
-figure bounds the delay at any code. At ss_125C_1v71 (res high):
+lag: the Elmore delay of the drawn metal above via1, from the main
+inverter's via1 cuts to the farthest reading via1. For the delay the net's
+extracted capacitance is spread over its metal by area and the devices' gate
+and junction capacitance (zero-bias estimates from the kit's model cards)
+sits behind each cell's via1, with every cell's gate counted and the main
+inverter alone driving, so the figure is the most that the drawn metal adds
+at any code. It is not a bound on the net's delay. The li, the diffusion
+contacts, the diffusion and the gate poly below each via1 are not in it, and
+the stage nets' resistors at 1 milliohm moved the ring by 5.86 ps a
+transition at ss on attempt 4 (The resistance measured), more than the
+5.30 ps of OUT below. At ss_125C_1v71 (res high):
 
 =======  ===========  ==========  =========  ==========  ==========  =========
 Net      wire (fF)    gates (fF)  junctions  worst path  lag (ps)    of 133 ps
@@ -151,8 +159,9 @@ within 12.9 ohm of its port and 347 of VDD within 20 ohm, most of it in the
 0.48 um metal1 rails of the matrix rows, which each carry about a
 twenty-seventh of the current; the other nodes, in the taps' diffusion and
 the well, lie 100 ohm or more away. The transistors' own terminals lie 95 to 589 ohm (VSS) and 48 to 669 ohm (VDD)
-from the port, behind their diffusion contacts (296 ohm an ndiff contact
-and 789 ohm a pdiff contact at res high) and the diffusion itself. We
+from the port, behind their diffusion contacts (185 ohm a cut for ndiff and
+585 ohm for pdiff, Magic's values at every corner) and the diffusion
+itself. We
 measured the average drop at the main inverters' source terminals on the
 core extracted with resistance, every cell on at ss (the ring deck with an
 average of each terminal's voltage from rising edge 3 to 9, ngspice by hand,
@@ -185,10 +194,101 @@ supply ring (7, this drawing)      1026.62  900.20   12.3%   1367.55  1151.23  1
 
 The earlier drawing's figures are the design review's (finding 31). The
 others are from runs on 2026-12-26, each drawing at its own commit or
-working tree (attempts below). Extracted with resistance, every cell on
-still runs 12.3% below capacitance alone at ss and 15.8% at typical, over the
-10% of the design review's fix (finding 31), and 14% above ``ring_high`` at ss. The loop's
+working tree (attempts below). Run again on the tree of b3cdbd6 on
+2026-12-27 (25.3 minutes, 48.4 CPU-minutes for the four decks), ``make
+ring-rc`` read the same capacitance-only figures and 900.33 and 1151.43 MHz
+with resistance. Magic numbers the nodes of its resistance network
+differently from one run to the next, and the two netlists differ by that
+much. Extracted with resistance, every cell on still runs 12.3% below
+capacitance alone at ss and 15.8% at typical, over the 10% of the design
+review's fix (finding 31), and 14% above ``ring_high`` at ss. The loop's
 figures, taken with capacitance alone, are optimistic by about that much.
+
+The floor of a kit gate
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make ring-floor`` (outside CI) draws ``kit_ring`` with
+``layout/kit_ring.tcl``: seven sky130_fd_sc_hd__inv_2 of the kit in a ring,
+abutted in one row between two sky130_fd_sc_hd__tapvpwrvgnd_1, 10.58 by
+2.72 um. Each Y reaches the next A on a li jumper, 0.25 um wide and
+1.21 um long, through the gap that the cell leaves between its supply
+contacts. The wrap from the last Y to the first A runs on metal1, 0.23 by
+9.03 um, through one mcon at each end. Each stage drives the next input and
+its own wiring alone, 1.1 fF of wire a stage and 2.35 fF on OUT, which
+carries the wrap. The target writes a copy of ``signoff/dco_core.toml`` for
+that cell with ``benches/kit_ring.sp`` (the period over rising edges 3 to
+9, as in the ring bench, at steps of 1.25 ps) and runs it through signoff's
+extraction with capacitance alone and with ``parasitics = "rc"``. The cell
+passes signoff's DRC and LVS (``signoff run`` with ``--only drc,lvs``).
+
+The diffusion contacts
+~~~~~~~~~~~~~~~~~~~~~~
+
+Magic gives each diffusion contact one resistor, its value a cut (185 ohm
+for ndiff and 585 ohm for pdiff in the extraction style that signoff uses at
+every corner) divided by the cuts it counts, between a node on the diffusion
+and a node on the li at the contact's centre. It merges that resistor in
+series with the li as far as the next branch. Signoff's netlist is Magic's
+network reduced onto fewer nodes: eliminating every other node by the
+star-mesh transformation gives each of the netlist's 35,021 resistors from
+Magic's own output (``flat.spice`` beside ``flat.res.ext`` in the run's
+``cells/dco_core/rc`` folder) within 5e-6. The diffusion-side node of most
+contacts is not kept, so in the netlist a contact is spread over the
+resistors from its li node to the transistors' terminals (named
+``NET__labelKxtN``) and between the terminals themselves. No resistor of
+the netlist is a contact alone.
+
+The contacts were therefore set where they are still resistors. Signoff's
+flattened GDS of the ``make ring-rc`` run above was extracted again by
+Magic with signoff's own script for it (``extract.tcl`` in the same folder)
+and a copy of the kit's tech file in which the diffusion contacts (ndc and
+pdc, with the ndic, pdic and mv types) are 1 milliohm a cut and the taps'
+contacts (nsc and psc) are unchanged. The nodes of the two networks were
+matched from the device pins outward, since Magic numbers them differently
+from run to run, and the new network was reduced onto the netlist's nodes.
+In the copy, 2,685 of Magic's 37,154 resistors hold a diffusion contact (42
+of 271 in ``kit_ring``, six contacts an inverter), 24,835 of the netlist's
+35,021 resistors change, and the capacitors and devices are as signoff wrote
+them. With the tech file unchanged the same steps give back the netlist
+within 1e-4 in every resistor. Each copy was run with the deck that signoff
+wrote for that run and corner, ngspice -b on one thread with the start file
+of ``aaric/ngspice.py`` (by hand, 2026-12-27). On ``kit_ring`` the copy with
+the tech file unchanged read 1425.14 and 1841.06 MHz, signoff's own figures.
+The core's two decks took 1,422 s (ss) and 1,562 s (typical) of CPU.
+
+=================================  ============  ======  ============  ======
+Ring (MHz)                         ss_125C_1v71  loss    tt_027C_1v80  loss
+=================================  ============  ======  ============  ======
+dco_core, capacitance alone        1026.62               1367.55
+dco_core, with resistance          900.33        12.3%   1151.43       15.8%
+dco_core, contacts at 1 milliohm   932.39        9.2%    1204.21       11.9%
+kit_ring, capacitance alone        1554.51               2046.80
+kit_ring, with resistance          1425.14       8.3%    1841.06       10.1%
+kit_ring, contacts at 1 milliohm   1491.16       4.1%    1945.44       5.0%
+=================================  ============  ======  ============  ======
+
+A kit gate loses 8.3% at ss and 10.1% at typical through the same
+extraction, so the 10% of the design review's fix lies at the floor at
+typical. Its diffusion contacts hold half of that (51% at both corners),
+and the rest lies in its li, diffusion and gate poly. In the core the
+contacts hold a quarter of the loss (25% at ss, 24% at typical), 3.8 ps a
+transition at both corners. They cost it 3.1 and 3.9 points, against 4.2
+and 5.1 in the kit gate.
+
+The core's remaining loss is not within what a kit gate loses. It loses 4.0
+points more than ``kit_ring`` at ss and 5.8 more at typical, and with the
+contacts of both at 1 milliohm, 5.1 and 7.0 points more. That excess lies
+in the core's own drawing and was not taken apart on this drawing. On
+attempt 4 it lay mostly in the supplies and the stage nets (below), and
+attempts 5 to 7 redrew the supplies.
+
+Magic extracts once for every corner with its typical contact values, while
+the kit's values at res high are 296.1 ohm (rcn) and 789 ohm (rcp). Both
+rings are extracted the same way, so the comparison holds, but at ss both
+losses are under-counted.
+
+Attempt 4's nets
+~~~~~~~~~~~~~~~~
 
 We found which nets hold the rest on the netlists of attempt 4, each run
 again with one group's resistors set to 1 milliohm in a copy (ngspice by hand,
@@ -204,19 +304,16 @@ VDD and VSS, with the wells (26,346)     958.73        1244.38
 
 The runs of the remaining 5,010 resistors (the enables, VP and the cells'
 inner nodes) were stopped after 52 and 48 minutes of CPU without a figure.
-The supply group held the most: at 1 milliohm it raised the speed by 9.1%
-at ss and 11.7% at typical. Attempts 5 to 7, mostly on the supplies, cut the
-loss by 2.8 and 3.4 points. What is
-left of it lies in the transistors' own source connections, not in the
-drawn supply metal (Supplies, above): the terminals sit 48 to 669 ohm behind
-their diffusion contacts while the metal lies within 20 ohm of the pins.
-The stage nets at 1 milliohm raised the speed by 5.4% at ss and 6.9% at
-typical. Their drawn metal is
-bounded by the lag row at under 4%, and the rest is the cells' gate poly,
-fed from one end in the matrix cells, and their drains' li and diffusion
-contacts. Both would take more contacts or wider strips in every cell, at
-more capacitance: metal1 over the matrix cells' shared drains, tried, cost
-3.1% of the capacitance-only speed by its coupling to the cells' gates and
+Each group holds every resistor of its nets, the contacts and the cells'
+li, diffusion and poly on them included. The supply group held the most: at
+1 milliohm it raised the speed by 9.1% at ss and 11.7% at typical. Attempts
+5 to 7, mostly on the supplies, cut the loss by 2.8 and 3.4 points. The
+stage nets at 1 milliohm raised the speed by 5.4% at ss and 6.9% at
+typical, 5.86 ps a transition at ss. That is more than the lag row's
+5.30 ps, which holds the drawn metal above via1 alone. Cutting the rest
+would take more contacts or wider strips in every cell, at more
+capacitance: metal1 over the matrix cells' shared drains, tried, cost 3.1%
+of the capacitance-only speed by its coupling to the cells' gates and
 sources.
 
 Extraction factor
@@ -301,14 +398,14 @@ Attempts
    the main inverters and most enabled cells sit at the foot of the
    columns. Its supply straps were 1.0 um wide and pinned at the top. With
    the via cuts counted in series, the worst path was 62.30 ohm at ss and
-   the lag bound 25.65% (``benches/ring_wire.py`` on that drawing), and
+   the lag 25.65% (``benches/ring_wire.py`` on that drawing), and
    extracted with resistance every cell on ran 28% slower at typical and
    23% at ss than with capacitance alone (design review, finding 31). See
    ``doc/failures/layout-stage-net-joints.rst``.
 3. Joints at six heights with 2 x 2 via2 arrays, the IN spine moved to the
    left, and the straps at 2.0 um pinned at both ends. The main inverter
    still reached its spine through two via1 cuts, which carry the whole
-   net's charge: the lag bound read 6.77% at ss (9.03 ps) and 4.17% at
+   net's charge: the lag read 6.77% at ss (9.03 ps) and 4.17% at
    typical, over the row's 5%.
 4. The main inverter's drains on a column of 20 via1 cuts: 3.96% at ss,
    3.7 ps less. Extracted with resistance, 15.1% and 19.2% below

@@ -22,7 +22,9 @@ to the left of the driving one, so that the joints of neighbouring nets
 share a lane; the main inverter's drains on a column of via1 cuts; and
 2.0 um straps pinned at both ends, with a metal4 ring over them and metal3
 buses along the main inverters' rails. ``benches/ring_wire.py`` now counts
-every cut from the GDS and bounds the Elmore delay, which a second project
-row holds under 5% of the stage. Extracted with resistance, every cell on
-now runs 12.3% below capacitance alone at ss and 15.8% at typical, still
-over the 10% of the design review's fix (finding 31) (``doc/layout.rst``, ``signoff/pending``).
+every cut from the GDS and prints the Elmore delay of the drawn metal above
+via1, which a second project row holds under 5% of the stage. Extracted
+with resistance, every cell on now runs 12.3% below capacitance alone at ss
+and 15.8% at typical, still over the 10% of the design review's fix
+(finding 31), where a ring of the kit's own inverters loses 8.3% and 10.1%
+through the same extraction (``doc/layout.rst``, ``signoff/pending``).
