@@ -198,8 +198,8 @@ working tree (attempts below). Run again on the tree of b3cdbd6 on
 2026-12-27 (25.3 minutes, 48.4 CPU-minutes for the four decks), ``make
 ring-rc`` read the same capacitance-only figures and 900.33 and 1151.43 MHz
 with resistance. Magic numbers the nodes of its resistance network
-differently from one run to the next, and the two netlists differ by that
-much. Extracted with resistance, every cell on still runs 12.3% below
+differently from one run to the next, and the figures moved by 0.01 to
+0.02% between the two runs. Extracted with resistance, every cell on still runs 12.3% below
 capacitance alone at ss and 15.8% at typical, over the 10% of the design
 review's fix (finding 31), and 14% above ``ring_high`` at ss. The loop's
 figures, taken with capacitance alone, are optimistic by about that much.
