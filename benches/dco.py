@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from aaric import dco, ngspice
+from aaric import dco, ngspice, twin
 
 
 def log(text):
@@ -118,6 +118,43 @@ def code_sweep(env):
     print(f"coarse_step_mhz = {largest / 1e6:.3f}")
     print(f"kdp_ghz_per_v = {model.kdp / 1e9:.4f}")
     print(f"power_mw = {power[dco.Code(nearest)] * 1e3:.3f}")
+
+    committed_constants(env)
+
+
+# COMMITTED CONSTANTS
+
+def committed_constants(env):
+    """The logic's DCO package and the twin's fit of this corner against this sweep.
+
+    The table is read back as make dco-params reads it, and each quantity is
+    computed by aaric/twin.py's own functions. The package holds typical
+    values only, so ss and ff compare the twin's fit of their corner alone.
+    A run at any other corner, or at a fitted corner's name with another
+    supply or temperature, has nothing committed to compare and prints no
+    figure, so its row fails where it is asked.
+    """
+    corner = env["corner"]
+    if not twin.fitted_at(corner, env["process"], float(env["vdd"]), float(env["temp"])):
+        log(f"DCO constants not compared: no committed fit of {corner} at {env['vdd']} V and {env['temp']} C")
+        return
+    try:
+        table = twin.read_table(Path(env["dir"]) / "dco_table.csv")
+        found = twin.departures(table, corner, twin.read_package(), twin.read_corners())
+    except (OSError, ValueError) as error:
+        sys.exit(f"DCO constants can't be compared: {error}")
+    log(f"committed DCO constants against this sweep ({twin.PACKAGE.name} at {twin.TYPICAL} only, "
+        f"{twin.CORNER_FITS.name} at {corner}):")
+    for departure in found:
+        if departure.relative:
+            change = f"{100 * departure.difference:+.2f}% of {100 * departure.tolerance:g}%"
+        else:
+            change = f"{departure.difference:+.3f} of {departure.tolerance:g}"
+        log(f"  {departure.name}: {departure.measured:.6g} against {departure.committed:.6g} committed, "
+            f"{change}, {departure.share:.2f} of the tolerance")
+    worst = twin.worst(found)
+    log(f"worst: {worst.name}, {worst.share:.2f} of its tolerance")
+    print(f"constants_share = {worst.share:.3f}")
 
 
 # SIZING RUNS

@@ -1,0 +1,9 @@
+// DCO package in the form that aaric/twin.py writes.
+package aaric_dco_pkg;
+
+    localparam int          CELLS          = 255;          // matrix cells, five stages of 51 rows
+    localparam int          BAND_750       = 82;           // measured code nearest 750 MHz
+    localparam logic [9:0]  CODES_PER_STEP = 10'd7o5;   // 44.07 codes for a rise of the all-off frequency, 6.4 bits
+    localparam logic [63:0] STEP_IN_FINE   = 64'h4847464544434241;  // coarse step in fine cells by band group, 4.4 bits, group 7 first
+
+endpackage
