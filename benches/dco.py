@@ -34,6 +34,9 @@ RUNS = 2
 # at typical on 15 codes (by hand, 2026-12-23), 50 read every frequency 0.2 to
 # 0.3% lower (every cell on 0.85% lower), coarse steps within 0.3 MHz, the
 # fine span within 0.1 MHz and Kdp 1% lower, in 132 s of ngspice against 247.
+# Every cell on gets only 30, 22 and 16 steps a cycle at ss, tt and ff, and
+# its figure reads low: 0.83% at ss_125C_1v71, where its row is tightest,
+# against a converged run of the same deck (doc/loop_model.rst, Time step).
 STEPS = dco.STEPS
 COMPARED_AT = 750e6
 

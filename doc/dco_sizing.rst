@@ -216,6 +216,82 @@ voltage against VDD/2, so it is under 10% at ss and about 20% at ff. Over
 ±150 mV about VDD/2 the incremental Kdp (75 mV steps) stays within 11% of its
 mean at tt, 10% at ss and 16% at ff, and it falls off most on the high side.
 
+Constants of the logic
+----------------------
+
+``make dco-params`` generates two files from a run of the dco bench at the
+three corners: the logic's DCO package (``rtl/aaric_dco_pkg.sv``), with the
+code nearest 750 MHz, the codes a step of the band search's prediction and
+the coarse step in fine cells of each band group, all at typical, and the
+period equation of each corner for the logic bench's twin
+(``tests/cases/logic/dco_corners.csv``). The dco bench reads both back and
+compares them with its own sweep, computed by the generator's functions from
+the table that the bench writes. The package is compared at typical alone,
+because it holds typical values, and the twin's fit of the corner at every
+corner. The project row ``dco_constants`` holds the worst departure, as a
+share of its tolerance, at 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant
+     - Corners
+     - Tolerance
+   * - ``CODES_PER_STEP``
+     - typical
+     - 2%
+   * - ``BAND_750``
+     - typical
+     - 2 codes
+   * - ``STEP_IN_FINE``, each band group
+     - typical
+     - 1/16 fine cell
+   * - the twin's Tmax, β and Kdp
+     - every corner
+     - 2%
+
+The twin's β_fine is not compared at ss and ff. It enters the comparison at
+typical through the coarse step in fine cells, whose tolerance is about 1.5%
+of its value. A run at a corner that the twin has no fit of, or at a fitted
+corner's name with another supply or temperature (``--at``), prints no
+figure, so the row fails there.
+
+The first runs of the comparison found both files behind the sweep (failure
+note "DCO constants of the logic behind the sweep"), and both were generated
+again from them (``signoff sim signoff/aaric.toml dco --corner CORNER`` at each
+corner on 74faec9, 2026-12-27). The committed constants are from those runs,
+so the departures left are their rounding. The 4.4-bit step of band group 0
+is the largest, at 0.47 of its tolerance (4.220 fine cells measured against
+4.25), and every other departure is under 0.31 of its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant
+     - ss_125C_1v71
+     - tt_027C_1v80
+     - ff_n40C_1v89
+   * - Tmax, β, Kdp
+     - 0.000
+     - 0.000
+     - 0.000
+   * - ``CODES_PER_STEP``
+     - 
+     - 0.02 (44.331 against 44.3125)
+     - 
+   * - ``BAND_750``
+     - 
+     - 0 (83)
+     - 
+   * - ``STEP_IN_FINE``, worst group
+     - 
+     - 0.47 (group 0)
+     - 
+   * - the row's figure
+     - 0.000
+     - 0.473
+     - 0.000
+
 Power
 -----
 

@@ -432,6 +432,73 @@ ndiv=10`` on 2026-12-26, before on 94776e8 and after on 9b0f974:
      - 1328
      - 779
 
+At the ``dco`` bench's 26.67 ps the codes far above 750 MHz get fewer steps
+a cycle, and every cell on gets 30, 22 and 16 at ss_125C_1v71, typical and
+ff_n40C_1v89, so its figure reads low. We measured that bias by hand at
+ss_125C_1v71, where the row of 790 MHz is tightest, and at ff_n40C_1v89,
+where the steps a cycle are fewest (2026-12-27, on the bench runs' own
+header and netlist of 74faec9). Each deck holds the last three codes of the
+bench's last run (the band window's top code, every cell on, and every cell
+on with the fine row), written by ``dco.sweep`` with the bench's planned
+dwell times at trtol 7, first at the bench's step and then at 200, 400 and
+800 steps a cycle of every cell on. The bench's whole deck was written again
+by the same functions and matched its own to the byte. At 200 and 400 steps
+the figures agree within 0.02%, and the runs at 800 are the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, deck, step
+     - Every cell on (MHz)
+     - Against the reference
+     - CPU (s)
+   * - ss_125C_1v71, the bench's run, 26.67 ps
+     - 1234.02
+     - −0.833%
+     - 
+   * - ss_125C_1v71, last three codes, 26.67 ps
+     - 1233.674
+     - −0.860%
+     - 21
+   * - ss_125C_1v71, last three codes, 4.05 ps
+     - 1244.143
+     - −0.019%
+     - 85
+   * - ss_125C_1v71, last three codes, 2.03 ps
+     - 1244.332
+     - −0.004%
+     - 174
+   * - ss_125C_1v71, last three codes, 1.01 ps (reference)
+     - 1244.380
+     - 
+     - 316
+   * - ff_n40C_1v89, the bench's run, 26.67 ps
+     - 2281.32
+     - −0.978%
+     - 
+   * - ff_n40C_1v89, last three codes, 26.67 ps
+     - 2281.691
+     - −0.961%
+     - 29
+   * - ff_n40C_1v89, last three codes, 2.19 ps
+     - 2303.410
+     - −0.019%
+     - 143
+   * - ff_n40C_1v89, last three codes, 1.10 ps
+     - 2303.751
+     - −0.004%
+     - 238
+   * - ff_n40C_1v89, last three codes, 0.55 ps (reference)
+     - 2303.841
+     - 
+     - 500
+
+The bench's every-cell-on figure therefore reads 0.83% low at ss_125C_1v71
+and 0.98% low at ff_n40C_1v89, and at ss it still lies 56% above the row's
+790 MHz. Typical was not run; its 22 steps a cycle lie between the two. The
+bias is a fixed part of the figure and does not scatter from run to run,
+because the bench's deck and step are fixed.
+
 Cost
 ----
 
