@@ -262,7 +262,7 @@ again from them (``signoff sim signoff/aaric.toml dco --corner CORNER`` at each
 corner on 74faec9, 2026-12-27). The committed constants are from those runs,
 so the departures left are their rounding. The 4.4-bit step of band group 0
 is the largest, at 0.47 of its tolerance (4.220 fine cells measured against
-4.25), and every other departure is under 0.31 of its own:
+4.25), and every other departure is at most 0.31 of its own:
 
 .. list-table::
    :header-rows: 1

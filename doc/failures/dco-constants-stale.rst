@@ -16,7 +16,7 @@ ff_n40C_1v89:
 
 Cause: both files were generated from the sweep of 92c3e06, and nothing
 compared them with a later sweep. The DCO's cells and ``dco_core`` are
-unchanged since then, but the sweep is not: f1897b1 plans its dwell times and
+unchanged since then, but the sweep has changed. f1897b1 plans its dwell times and
 its two runs from a first sweep of six codes instead of the corner's prior,
 3827039 took its step from 100 a cycle of 850 MHz (11.8 ps) to 50, and
 52a0117 to 50 a cycle of 750 MHz (26.67 ps). The fine row moves most with the
