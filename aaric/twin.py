@@ -171,7 +171,7 @@ class Departure:
 
 def departures(table, corner, package, fits):
     """Each committed constant that stands for corner, against the same quantity from a code
-    sweep's table at that corner, computed as main() computes it.
+    sweep's table at that corner, computed as write() computes it.
 
     The package holds typical values alone, so it is compared at typical
     only. The twin's fit of the corner is compared at every corner, Tmax,

@@ -260,9 +260,11 @@ The first runs of the comparison found both files behind the sweep (failure
 note "DCO constants of the logic behind the sweep"), and both were generated
 again from them (``signoff sim signoff/aaric.toml dco --corner CORNER`` at each
 corner on 74faec9, 2026-12-27). The committed constants are from those runs,
-so the departures left are their rounding. The 4.4-bit step of band group 0
-is the largest, at 0.47 of its tolerance (4.220 fine cells measured against
-4.25), and every other departure is at most 0.31 of its own:
+so the departures left are their rounding. The same command on c909e96, with
+the new files, read the same tables and met the row at every corner
+(2026-12-27). The 4.4-bit step of band group 0 is the largest departure, at
+0.47 of its tolerance (4.220 fine cells measured against 4.25), and every
+other is at most 0.31 of its own:
 
 .. list-table::
    :header-rows: 1
