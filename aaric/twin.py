@@ -77,6 +77,7 @@ FIT_COLUMNS = ["corner", "tmax_s", "beta", "beta_fine", "kdp_hz_per_v"]
 RELATIVE = 0.02    # codes a step, and the twin's Tmax, beta and Kdp
 BAND_CODES = 2     # BAND_750
 STEP_FINE = 1 / 16  # coarse step in fine cells, each band group
+BETA_FINE = 0.05    # the twin's beta_fine, which the fine row's few codes fit more loosely
 
 _CONSTANT = re.compile(r"^\s*localparam\b[^=]*?\b(\w+)\s*=\s*([^;]*);")
 _CORNER = re.compile(r"(tt|ss|ff)_(n?)(\d+)C_(\d+)v(\d+)")
@@ -175,8 +176,7 @@ def departures(table, corner, package, fits):
 
     The package holds typical values alone, so it is compared at typical
     only. The twin's fit of the corner is compared at every corner, Tmax,
-    beta and Kdp: its beta_fine enters the typical comparison through the
-    coarse step in fine cells.
+    beta, beta_fine and Kdp.
     """
     if corner not in fits:
         raise ValueError(f"the twin has no fit of {corner}")
@@ -184,6 +184,7 @@ def departures(table, corner, package, fits):
     fit = fits[corner]
     found = [Departure("Tmax", model.tmax, fit["tmax"], RELATIVE, True),
              Departure("beta", model.beta, fit["beta"], RELATIVE, True),
+             Departure("beta_fine", model.beta_fine, fit["beta_fine"], BETA_FINE, True),
              Departure("Kdp", model.kdp, fit["kdp"], RELATIVE, True)]
     if corner == TYPICAL:
         per_step, band = codes_per_step(table)

@@ -249,10 +249,13 @@ share of its tolerance, at 1:
    * - the twin's Tmax, β and Kdp
      - every corner
      - 2%
+   * - the twin's β_fine
+     - every corner
+     - 5%
 
-The twin's β_fine is not compared at ss and ff. It enters the comparison at
-typical through the coarse step in fine cells, whose tolerance is about 1.5%
-of its value. A run at a corner that the twin has no fit of, or at a fitted
+The twin's β_fine is fitted from the fine row's few codes, so it takes a
+wider tolerance. Before the files were generated again it stood 7.8% (ss)
+and 16% (ff) off the sweep. A run at a corner that the twin has no fit of, or at a fitted
 corner's name with another supply or temperature (``--at``), prints no
 figure, so the row fails there.
 
@@ -274,6 +277,10 @@ other is at most 0.31 of its own:
      - tt_027C_1v80
      - ff_n40C_1v89
    * - Tmax, β, Kdp
+     - 0.000
+     - 0.000
+     - 0.000
+   * - β_fine (compared since those runs, from the same tables)
      - 0.000
      - 0.000
      - 0.000

@@ -118,12 +118,12 @@ def test_worst_of_unequal_departures_in_both_orders():
 def test_matching_sweep(committed):
     package, fits = committed
     found = twin.departures(sweep_table(RING[TYPICAL]), TYPICAL, package, fits)
-    assert len(found) == 5 + 8
+    assert len(found) == 6 + 8
     # only the rounding of the package's fixed-point values is left
     assert twin.worst(found).share < 0.5
     for corner in ("ss_125C_1v71", "ff_n40C_1v89"):
         found = twin.departures(sweep_table(RING[corner]), corner, package, fits)
-        assert [departure.name for departure in found] == ["Tmax", "beta", "Kdp"]
+        assert [departure.name for departure in found] == ["Tmax", "beta", "beta_fine", "Kdp"]
         assert twin.worst(found).share < 0.01
 
 
@@ -183,6 +183,15 @@ def test_twin_fit_of_a_corner_moved(committed, change):
     moved = dict(fits, **{corner: dict(fits[corner], tmax=fits[corner]["tmax"] * change)})
     found = shares(twin.departures(sweep_table(RING[corner]), corner, package, moved))
     assert found["Tmax"] > 1 and found["beta"] < 0.01
+
+
+@pytest.mark.parametrize("change", [1.06, 1 / 1.06])
+def test_twin_fine_cell_of_a_corner_moved(committed, change):
+    package, fits = committed
+    corner = "ff_n40C_1v89"
+    moved = dict(fits, **{corner: dict(fits[corner], beta_fine=fits[corner]["beta_fine"] * change)})
+    found = shares(twin.departures(sweep_table(RING[corner]), corner, package, moved))
+    assert found["beta_fine"] > 1 and found["Tmax"] < 0.01 and found["beta"] < 0.01
 
 
 def test_corner_without_a_fit_fails(committed):
