@@ -12,12 +12,17 @@ integral path and modulator run in Icarus through d_cosim at every step.
   codes one fine LSB high, with the divided edge 400 ps after the reference.
   Each step puts one more detector block on transistors in place of its
   behavioural stand-in in ``model/blocks.spice``.
-- The last two steps are transistor runs of 20 reference periods, from the
+- The last two steps run the ``loop`` bench's two transistor decks, from the
   word that the last settling run found, corrected in place by an open-loop
-  run, with the first divided edge 370 ps behind the reference. The ``dco``
-  step keeps the divider and prescaler as XSPICE counters, and the
-  ``divider`` step has every block on transistors, as the ``loop`` bench
-  does.
+  run, with the logic started in its run phase: a step deck with the first
+  divided edge 370 ps behind the reference and a lock deck started at the
+  settling run's static error (``doc/loop_model.rst``, transistor decks).
+  The ``dco`` step keeps the divider and prescaler as XSPICE counters, and
+  the ``divider`` step has every block on transistors, as the ``loop``
+  bench does. The start error comes from the step deck, and the locked
+  cycles and static error from the lock deck. The results below are from
+  the single transistor run of 20 periods that these steps ran before, and
+  the ladder has not been run again on the two decks.
 
 Results
 -------

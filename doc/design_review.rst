@@ -795,4 +795,93 @@ control by hand.
        the record still settles.
      - moderate
      - Take the spur from a settled record and state the settling.
-     - Pending (``spur_settled`` in ``signoff/pending``): not built yet.
+     - In place. The spur rows read the ``loop`` bench's lock deck, twelve
+       periods started in lock with no step, and the bench prints the phase
+       error's drift across that window beside the spur
+       (``loop.spur_drift_ps``, finding 39 below).
+
+Eighth review: before the loop moves onto the drawn core
+--------------------------------------------------------
+
+One reviewer read the change from 94776e8 to b3cdbd6 and the move that comes
+next, by hand and with small scripts and no circuit simulation, and ran a
+clean clone of b3cdbd6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - With PDK unset, ``xschem/xschemrc`` read no kit, xschem exited 0 and
+       wrote every leaf with its devices marked IS MISSING, and the run
+       failed only deep inside signoff.
+     - moderate
+     - PDK defaults to sky130A in the rc; the netlist rule fails on IS
+       MISSING or a subcircuit with no ports; ``.ci/run`` stops when
+       ``$PDK_ROOT/$PDK`` holds no SKY130 kit.
+     - In place. ``tests/test_netlist_rule.py`` runs the rule with
+       PDK=nokit (fails, naming ``/opt/pdk/nokit`` in its message), with PDK
+       unset (netlists as with sky130A) and with a stand-in xschem that
+       writes a subcircuit with no ports (fails).
+   * - 39
+     - The transistor run of 22 reference periods, 4 before the pump acts,
+       would take about 28 minutes of CPU a corner on the drawn core, and a
+       single run that also records a settled spur window about 39, over
+       the 30 minutes a corner after which the specification asks for the
+       two-run form; CI was estimated at about 112 minutes on 8 cores.
+     - serious
+     - From the settled state, a step deck and a lock deck side by side, the
+       logic started in its run phase.
+     - In place. ``benches/loop.py`` runs the two decks (``doc/loop_model.rst``,
+       transistor decks); ``tb/run_start_tb.sv`` checks the logic's run-phase
+       start; the loop rows before and after are in the loop model note and
+       the README.
+   * - 40
+     - The pump's trim has no room for the drawn core's resistance at ss and
+       N = 15: trim 15 gives 1.13 times the current that the refit table
+       needs with capacitance alone.
+     - serious
+     - Widen the proportional gain at the top of the trim and refit once, on
+       the move.
+     - Pending (``layout`` in ``signoff/pending``): the move is not made.
+   * - 41
+     - The logic's DCO package and the twin's corner fits stood from the
+       sweep of 92c3e06 and nothing compared them with a later one; against
+       the present sweep the band groups' coarse step at typical was 0.14 to
+       0.20 fine cells off and the twin's β at ff 2.07% off.
+     - moderate
+     - The dco bench compares its sweep with both at its corner and fails
+       beyond stated tolerances; the files are generated again.
+     - In place. ``benches/dco.py`` prints ``constants_share``, held at 1 by
+       the project row ``dco_constants`` (2% on codes a step, Tmax, β and
+       Kdp, 5% on β_fine, 2 codes on ``BAND_750``, 1/16 fine cell a band
+       group); ``tests/test_dco_constants.py``. The runs of 74faec9
+       (2026-12-27) failed it at typical (3.24) and ff (1.04), both files
+       were generated again from them
+       (``doc/failures/dco-constants-stale.rst``), and on c909e96 it read 0,
+       0.473 and 0 at ss, typical and ff.
+   * - 42
+     - Extracted with resistance the ring runs 12.3% (ss) and 15.8%
+       (typical) below capacitance alone, and the layout note put the rest
+       in the diffusion contacts and gate poly from a listing, not a run;
+       the lag row was called a bound though it stops at via1 (the stage
+       nets at 1 mΩ moved the ring 5.86 ps a transition at ss, against
+       5.30).
+     - moderate
+     - Measure a kit gate's floor and the contacts' share through the same
+       extraction, word the note and the pending row from them, and name
+       the lag row the drawn metal's Elmore delay above via1.
+     - In place for the measurement; the 10% stays pending (``ring_rc``).
+       ``make ring-floor`` (b3cdbd6, 2026-12-27): seven
+       sky130_fd_sc_hd__inv_2 lose 8.3% and 10.1%. With its diffusion
+       contacts at 1 mΩ a cut (Magic's extraction reduced onto signoff's
+       netlist, ngspice by hand) the core loses 9.2% and 11.9%, a quarter of
+       its loss against half in the kit gate, and 4.0 and 5.8 points more
+       than the kit gate in all (``doc/layout.rst``). The lag's words changed
+       in ``benches/ring_wire.py``, ``signoff/dco_core.toml`` and the note;
+       ``signoff run signoff/dco_core.toml`` passed with the same figures.

@@ -13,7 +13,9 @@ ref ─┬──────────────► PFD ─UP/DN─► pump 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 60405db on 2026-12-26 (`signoff run signoff/aaric.toml` and `signoff run signoff/dco_core.toml` inside `make test`, logs in `build/signoff/aaric` and `build/signoff/dco_core`), which ended in SIGNOFF OPEN for `aaric`, its one failing row (`dco_bare_high`) standing in `signoff/pending`, and in SIGNOFF PASS for `dco_core`. Every figure of the run of 40a2978 is equal to it value by value, and the flow bench's three rows are new (Timing, below). The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure of `signoff/aaric.toml` is from the schematic, with junction areas and estimated wire loads; the drawn ring core is extracted and signed off alone (Drawn core, below), and the loop does not run on it yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor loop, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
+The figures below come from one run of `.ci/run` on a clean clone of commit c0d3a39 on 2026-12-27 (`signoff run signoff/aaric.toml` and `signoff run signoff/dco_core.toml` inside `make test`, logs in `build/signoff/aaric` and `build/signoff/dco_core`), which ended in SIGNOFF OPEN for `aaric`, its one failing row (`dco_bare_high`) standing in `signoff/pending`, and in SIGNOFF PASS for `dco_core`. Against the run of 60405db, the loop rows are read from the loop bench's two transistor decks (below), the logic's DCO package and the twin's fits were generated again from the dco bench's present sweep (DCO constants, below), which moved the model's lock time at N = 10, the twin's fout/4 peaks and the routed flow's slack, and the row `dco_constants` is new; every other figure is equal value by value. The three planted faults were all caught: the inverted search comparison failed the logic bench (132 failed checks), pump trim bits 1 and 3 crossed in the pump's schematic put the model's bandwidth at typical and N = 10 at 4.940 MHz, outside the centred row's 3.5 MHz, and the divider's middle and last ratio bits crossed divided by 12 at N = 10 at every corner. Every analog figure of `signoff/aaric.toml` is from the schematic, with junction areas and estimated wire loads; the drawn ring core is extracted and signed off alone (Drawn core, below), and the loop does not run on it yet. The settling run has the behavioural DCO and divider, and the model every block behavioural and fitted at its corner; both, and the transistor decks, co-simulate the whole logic (`aaric_logic`) in d_cosim. The logic figures are from Icarus, around the event-driven twin of the loop. A dash marks a corner at which the row does not hold. The loop rows run at N = 15 (750 MHz) at every corner and at N = 10 (500 MHz) at typical, each at the pump trim that the table gives the band of its run, as the chip does: 10 at ss_125C_1v71, 7 at typical and 6 at ff_n40C_1v89 at N = 15, and 6 at typical and N = 10. The model rows run at N = 10 and 15 from one model run a corner, with the table's trims. Each bench simulates everything that it prints.
+
+The loop bench proves lock in two parts, as the specification allows where the whole run on transistors would take over 30 minutes a corner (on the drawn core it would; design review, finding 39). The settling run, with the behavioural oscillator and divider, shows acquisition from the preset codes with a 400 ps error. From its settled word, calibrated in place by an open-loop run on transistors, two transistor decks then run side by side with the logic already in its run phase, so that the pump acts in full on the first reference edge (`doc/loop_model.rst`, transistor decks): the **step deck**, twelve reference edges from a 370 ps step, gives the start error and the correction a cycle that the agreement compares with the model's, and the **lock deck**, twelve periods started at the settling run's static error with no step, gives the locked cycles, the static error, the spur and the power. Beside the spur the bench prints the phase error's drift across the lock deck's window.
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -21,6 +23,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 6040
 | DCO, every cell on (MHz) | ≥ 790 | 1234.02 | 1673.12 | 2281.32 | schematic | dco |
 | fine span over the largest coarse step | ≥ 1.5 | 1.813 | 2.112 | 1.841 | schematic | dco |
 | largest coarse step, 475 to 790 MHz (MHz) | ≤ 10 | 4.623 | 6.474 | 9.546 | schematic | dco |
+| DCO constants of the logic and the twin against the sweep, worst share of tolerance, project row | ≤ 1 | 0 | 0.473 | 0 | schematic | dco |
 | Kdp near 750 MHz (GHz/V) | 0.3 to 0.6 | – | 0.4206 | – | schematic | dco |
 | DCO power near 750 MHz (mW) | ≤ 10 | – | 7.631 | – | schematic | dco |
 | every cell on, no wire estimates (MHz) | ≥ 1760 | **1435.3, unmet** | – | – | schematic | dco_sizing |
@@ -37,27 +40,29 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 6040
 | closed-loop bandwidth after trim, N = 10 / 15 (MHz) | 1 to 4 | 2.611 / 2.663 | 2.863 / 2.405 | 2.392 / 2.444 | model | model |
 | the same at typical, centred in the range, N = 10 / 15 (MHz) | 1.5 to 3.5 | – | 2.863 / 2.405 | – | model | model |
 | peaking after trim, N = 10 / 15 (dB) | ≤ 2 | 0.524 / 0.636 | 0.529 / 0.867 | 0.496 / 0.818 | model | model |
-| reset release to lock flag, N = 10 / 15 (us) | ≤ 15 | 12.448 / 10.928 | 11.988 / 11.048 | 10.808 / 12.368 | model | model |
+| reset release to lock flag, N = 10 / 15 (us) | ≤ 15 | 12.108 / 10.928 | 13.548 / 11.048 | 10.808 / 12.368 | model | model |
 | integrated jitter 10 kHz to 25 MHz at 750 MHz, estimate (ps rms) | ≤ 12, stretch 9 | – | 5.16 | – | model and .noise, estimate | model |
 | shortest fout/4 period, reset release to lock flag, N = 10 and 15 (MHz) | ≤ 250 | 191.7 | 208.9 | 193.5 | model | model |
 | settling run, locked cycles of 125, N = 15 (trim 10 / 7 / 6) | ≥ 20 | 113 | 91 | 63 | schematic detector, model DCO and divider | loop |
-| transistor loop, locked cycles of 22, N = 15 (trim 10 / 7 / 6) | ≥ 5 | 10 | 11 | 10 | schematic | loop |
-| transistor loop, phase error at the first reference edge that the pump acts on in full, N = 15 (trim 10 / 7 / 6) (ps) | ≥ 300 | 355.4 | 392.1 | 378.8 | schematic | loop |
-| static phase error, N = 15 (trim 10 / 7 / 6) (ps) | ± 200 | −6.5 | 19.3 | 4.7 | schematic | loop |
-| worst spur at the reference and its sub-harmonics, N = 15 (trim 10 / 7 / 6) (dBc) | ≤ −33 | −43.4 | −43.5 | −39.0 | schematic | loop |
-| analog blocks and divider at 750 MHz, trim 7 (mW) | ≤ 18 | – | 8.568 | – | schematic | loop |
+| lock deck, locked cycles of 12, N = 15 (trim 10 / 7 / 6) | ≥ 5 | 10 | 11 | 11 | schematic | loop |
+| step deck, phase error at the first reference edge, on which the pump acts in full, N = 15 (trim 10 / 7 / 6) (ps) | ≥ 300 | 372.6 | 374.6 | 361.3 | schematic | loop |
+| lock deck, static phase error over its last ten edges, N = 15 (trim 10 / 7 / 6) (ps) | ± 200 | −13.6 | 5.0 | −3.8 | schematic | loop |
+| lock deck, worst spur at the reference and its sub-harmonics, N = 15 (trim 10 / 7 / 6) (dBc) | ≤ −33 | −54.8 | −49.5 | −38.0 | schematic | loop |
+| lock deck, drift of the phase error across the spur's window, N = 15 (ps), printed | – | −30.2 | +9.1 | −8.3 | schematic | loop |
+| lock deck, analog blocks and divider at 750 MHz, trim 7 (mW) | ≤ 18 | – | 8.564 | – | schematic | loop |
 | sampling flop clock-to-output, clear decision (ps), printed | – | 381 to 431 | 287 to 325 | 219 to 250 | schematic | loop |
 | sampling flop clock-to-output near zero skew, slowest (ps), printed | – | 552 | 470 | 317 | schematic | loop |
-| model against transistors, fitted correction a cycle after a phase step, N = 15 (trim 10 / 7 / 6) (%) | ≤ 20 | 3.5 | 4.7 | 16.2 | model and schematic | loop |
-| the same at N = 10, trim 6 (%) | ≤ 20 | – | 8.4 | – | model and schematic | loop |
-| transistor loop, locked cycles of 22, N = 10, trim 6 | ≥ 5 | – | 10 | – | schematic | loop |
-| static phase error, N = 10, trim 6 (ps) | ± 200 | – | −18.0 | – | schematic | loop |
-| worst spur, N = 10, trim 6 (dBc) | ≤ −33 | – | −41.5 | – | schematic | loop |
+| model against the step deck, fitted correction a cycle after a phase step, N = 15 (trim 10 / 7 / 6) (%) | ≤ 20 | 0.5 | 3.0 | 5.4 | model and schematic | loop |
+| step deck, locked cycles of 11 at its end, N = 15, printed | – | 4 | 5 | 5 | schematic | loop |
+| the agreement at N = 10, trim 6 (%) | ≤ 20 | – | 3.8 | – | model and schematic | loop |
+| lock deck, locked cycles of 12, N = 10, trim 6 | ≥ 5 | – | 11 | – | schematic | loop |
+| lock deck, static phase error, N = 10, trim 6 (ps) | ± 200 | – | −17.1 | – | schematic | loop |
+| lock deck, worst spur, N = 10, trim 6 (dBc) | ≤ −33 | – | −48.0 | – | schematic | loop |
 | logic bench, failed checks | 0 | – | 0 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic bench, cases | ≥ 6 | – | 81 | – | RTL around the twin, each corner's DCO fit | logic |
 | logic outputs unknown after reset | 0 | – | 0 | – | RTL | logic |
-| shortest fout/4 period of the twin over its cases, trim 15 written among them (MHz) | ≤ 250 | 220.3 | 226.6 | 210.9 | RTL around the twin, each corner's DCO fit | logic |
-| peak of the ring in acquisition, code and VP together (MHz), printed | – | 965.1 | 1039.5 | 1125.7 | RTL around the twin | logic |
+| shortest fout/4 period of the twin over its cases, trim 15 written among them (MHz) | ≤ 250 | 218.5 | 219.7 | 210.9 | RTL around the twin, each corner's DCO fit | logic |
+| peak of the ring in acquisition, code and VP together (MHz), printed | – | 963.1 | 1037.3 | 1120.6 | RTL around the twin | logic |
 
 The model bench (`doc/loop_model.rst`) fits the DCO, the pump bit by bit, the filter resistance, the pump's charge near zero skew, the flop's flip skew and the divider's delay on transistors at its corner, and then runs the loop model at N = 10 and 15: a cold start from reset release, stopped at the lock flag, and a 300 ps reference phase step at the lock gain after trim, whose fitted correction a cycle gives the bandwidth and peaking of the loop sampled at the reference. The cells are fitted once a corner and the DCO's coarse codes swept once for both ratios; the fine row and the divider's delay are measured at each. The behavioural PFD's early-side releases and UP release are solved at each corner and at the trim that each ratio's run takes from the table, so that, with the pump model, it meets the cell's charge offset on each side of zero skew and its charge at zero skew at that trim. The pump trims are 6 to 10 by band group (`rtl/aaric_trim_pkg.sv`, generated by `make trims` from the model bench's runs at the three corners; `doc/loop_model.rst` gives the runs). The bandwidth after trim lies 1.392 to 1.863 MHz above the row's 1 MHz and 1.137 to 1.608 MHz below its 4 MHz at the six points:
 
@@ -83,25 +88,29 @@ The trim's reach: each band group of 32 codes takes a trim of 0 to 15, and `make
 
 At ss_125C_1v71 and N = 15 the table already selects trim 10, so after extraction, where the oscillator gain and the fine LSB fall with the ring's speed, the drawn core must keep the proportional cell's share of stage current. The table is a fixed point of its generator: run on this run's fits, `aaric/trims.py` gives every group the trim that it holds (corrections of 0.228 to 0.278 a cycle at the six points).
 
-The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.40, fine-code quantization 1.59, bang-bang dither 0.37, pump, resistor and VMID 3.48 and reference 0.49 ps rms. The agreement row compares the model with the loop bench's own transistor run on the same phase step (`doc/loop_model.rst`): in the run above the transistor loop corrected 0.234, 0.219 and 0.269 of the error a cycle at ss_125C_1v71, typical and ff_n40C_1v89 at N = 15, and the model 0.242, 0.209 and 0.232; at typical and N = 10 the transistors 0.283 and the model 0.261. At typical and N = 10 the locked cycles read 10 against 5; in the four clean-clone runs before, at the same trim, they read 2, because the settled error steps there by up to about 25 ps from cycle to cycle, at the count's own 25 ps, so the count moves with changes that barely reach the deck (`doc/failures/loop-lock-count-n10.rst`). The loop at ss_125C_1v71 and ff_n40C_1v89 and N = 10 met the four N = 10 rows outside CI at the table's trims 7 and 8 (`signoff sim`, 2026-12-25: agreement 18.7 and 12.6%, 9 and 5 locked cycles, static error −27.9 and 1.8 ps, spur −46.4 and −35.5 dBc); those points, and N = 11 to 14, are not in CI and are listed in `signoff/pending` (`loop_n10`, `loop_n11_14`).
+The jitter is an estimate (`doc/jitter_budget.rst`), run at typical alone, where its row stands: its lines were ring 3.40, fine-code quantization 1.59, bang-bang dither 0.37, pump, resistor and VMID 3.48 and reference 0.49 ps rms. The agreement row compares the model's phase step with the step deck on the same step (`doc/loop_model.rst`), both started from the settled word with the logic in its run phase, with the step deck's settled offset held at the one that both transistor decks give when fitted together with one decay: in the run above the step deck corrected 0.250, 0.250 and 0.303 of the error a cycle at ss_125C_1v71, typical and ff_n40C_1v89 at N = 15, and the model 0.248, 0.258 and 0.287; at typical and N = 10 the step deck 0.327 and the model 0.315. The settled errors of both decks were −25.0, 5.3 and −6.2 ps at N = 15 and −24.3 ps at typical and N = 10. The lock deck starts at the settling run's static error, 6.2 ps at ss_125C_1v71, and its phase error still fell across the spur's window there (7, 3, 0, −4, −11, −13, −15, −18, −19, −14, −20, −21 ps), which the printed drift of −30.2 ps states; the spur there read −54.8 dBc. The loop at ss_125C_1v71 and ff_n40C_1v89 and N = 10 met the four N = 10 rows outside CI, with the single transistor run of 22 periods that the bench ran before the two decks, at the table's trims 7 and 8 (`signoff sim`, 2026-12-25: agreement 18.7 and 12.6%, 9 and 5 locked cycles, static error −27.9 and 1.8 ps, spur −46.4 and −35.5 dBc); those points, and N = 11 to 14, are not in CI and are listed in `signoff/pending` (`loop_n10`, `loop_n11_14`).
 
-The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 14.31 us (14.31 at typical, 13.67 at ss_125C_1v71, 13.19 at ff_n40C_1v89), the cold starts with trim 15 written to every band group lock in 10.85 to 11.81 us, a new N relocks in 10.31 to 12.87 us, a restart written in lock relocks in 11.69 to 12.75 us, and the band moves one code each way under drift at every corner with no loss of lock.
+Before the two decks the bench ran one transistor run of 22 reference periods from the manual start, four of them before the pump acted, and read every loop row from it. In the run of 60405db it read, at ss_125C_1v71, typical and ff_n40C_1v89 and N = 15 and at typical and N = 10: locked cycles 10, 11, 10 and 10, start error 355.4, 392.1 and 378.8 ps, static error −6.5, 19.3, 4.7 and −18.0 ps, spur −43.4, −43.5, −39.0 and −41.5 dBc (read on the last 12 periods while the step still settled, design review, finding 37), power 8.568 mW, and agreement 3.5, 4.7, 16.2 and 8.4%. Its four runs took 79.8 CPU-minutes, the longest 1580 s; the two decks' took 81.0 CPU-minutes, the longest 1236 s (CI time, below).
+
+The logic rows are judged once, as the rows state, and the bench runs each corner's DCO fit inside. Printed by the same bench, not rows: the worst time from reset release to the lock flag of the twin over the cold starts at N = 10 to 15 and three phases is 13.97 us (13.17 at typical, 13.97 at ss_125C_1v71, 13.35 at ff_n40C_1v89), the cold starts with trim 15 written to every band group lock in 10.79 to 12.67 us, a new N relocks in 10.71 to 13.65 us, a restart written in lock relocks in 11.55 to 12.65 us, and the band moves one code each way under drift at every corner with no loss of lock.
+
+The dco bench compares its sweep with the logic's DCO package at typical and with the twin's fit of its corner at every corner, and the project row `dco_constants` holds the worst departure as a share of its tolerance (2% on codes a step, Tmax, β and Kdp, 5% on β_fine, 2 codes on BAND_750 and 1/16 fine cell on each band group's coarse step; `doc/dco_sizing.rst`). Its first runs, on 74faec9 (`signoff sim`, 2026-12-27), found the files generated from the sweep of 92c3e06 behind the present sweep at typical (3.24, the groups' step at 4.22 to 4.24 fine cells against 4.375 and 4.4375) and at ff_n40C_1v89 (1.04, β 2.07% low), and both files were generated again from those runs (BAND_750 83, 44.33 codes a step, 4.25 fine cells in every group; `doc/failures/dco-constants-stale.rst`). In the run above the row read 0, 0.473 and 0 at ss_125C_1v71, typical and ff_n40C_1v89, the 0.473 being band group 0's rounding to 1/16. At the dco bench's 26.67 ps every cell on gets 30 to 16 steps a cycle and reads 0.83% low at ss_125C_1v71 and 0.98% low at ff_n40C_1v89 against converged runs of the same deck (`doc/loop_model.rst`, Time step; `dco_fmax_steps` in `signoff/pending`).
 
 The logic's rows are met on the routed flow (see Timing below). The unmet bare-speed row and every part not built yet are listed in `signoff/pending`, which CI prints. The model-against-cell rows of the behavioural PFD, pump, bias and flop (bench `models_check`, typical only) are met as well, with each model set as the bench fits it at typical (PFD at trim 8, pump bit by bit, flop's flip skew): pump −6.07%, PFD −5.61%, bias −0.24%, the chain −9.34% (its worst at trim 0) and the reset pulse 10.07%, against ±10% (±20% for the reset pulse), and the flop's decisions all agree. Each block's shortest bench was also run once outside CI at the crossings of the range (slow and cold, fast and hot at low supply, passives against transistors), and every row held there (`doc/crossings.rst`).
 
-`doc/tuning_curves.png`, `doc/phase_noise.png` and `doc/layout.png` are drawn from the run named above (`make plots` on its build); `doc/lock_transient.png` is from the run of bf28f16, before the transistor pump followed the logic's enable.
+`doc/tuning_curves.png`, `doc/phase_noise.png` and `doc/layout.png` are drawn from the run named above (`make plots` on its build); `doc/lock_transient.png` is the step deck at typical and N = 15 of the same run (`python3 -m aaric.plots lock` on its `step` folder).
 
 ### Drawn core
 
-The ring core (`dco_core`: the five main inverters, the 255 matrix cells, the ten fine cells and the five proportional cells) is drawn by `layout/dco_core.tcl` in Magic, one column a stage, with each stage net on two 1.2 um metal2 spines joined at six heights, beside the main inverters, up the array and above it, through 2 x 2 via2 cuts (`doc/layout.rst`, `doc/layout.png`). `signoff/dco_core.toml` signs it off alone with the kit's DRC decks, LVS against the core's schematic without its wire estimates, extraction of capacitance, and the ring bench at the three corners, every cell on and VP at mid-rail. Extraction here is of capacitance only, so the ring bench's post script traces each stage net on the drawn GDS, counts every via cut, and prints the worst path between its drivers and loads and a bound on its Elmore delay as a share of the 133 ps stage at 750 MHz. In the run named above it ended in SIGNOFF PASS:
+The ring core (`dco_core`: the five main inverters, the 255 matrix cells, the ten fine cells and the five proportional cells) is drawn by `layout/dco_core.tcl` in Magic, one column a stage, with each stage net on two 1.2 um metal2 spines joined at six heights, beside the main inverters, up the array and above it, through 2 x 2 via2 cuts (`doc/layout.rst`, `doc/layout.png`). `signoff/dco_core.toml` signs it off alone with the kit's DRC decks, LVS against the core's schematic without its wire estimates, extraction of capacitance, and the ring bench at the three corners, every cell on and VP at mid-rail. Extraction here is of capacitance only, so the ring bench's post script traces each stage net on the drawn GDS, counts every via cut, and prints the worst path between its drivers and loads and the Elmore delay of its drawn metal above via1 as a share of the 133 ps stage at 750 MHz. In the run named above it ended in SIGNOFF PASS:
 
 | Row | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Source | Bench |
 |---|---|---|---|---|---|---|
 | every cell on (MHz) | ≥ 790 | 1026.62 | 1367.55 | 1840.69 | extracted | ring |
 | worst stage-net path, every via counted (ohm), project row | ≤ 60 | 15.14 | 13.01 | 11.11 | drawn GDS | ring |
-| stage-net delay bound, of the stage at 750 MHz (%), project row | ≤ 5 | 3.976 | 3.126 | 2.572 | drawn GDS and extracted capacitance | ring |
+| stage-net metal delay above via1, of the stage at 750 MHz (%), project row | ≤ 5 | 3.976 | 3.126 | 2.572 | drawn GDS and extracted capacitance | ring |
 
-The core is 47.2 by 219.43 um; signoff's area figure is 10357 um². Against the schematic with no wire, the extraction factor is 0.715 at ss_125C_1v71; the drawn wire on each stage net is 200 to 247 fF. Each supply is a ring of metal2 and metal4 straps at both edges, joined by metal4 buses at the top and bottom and pinned at the straps' ends, with a metal3 bus along each of the main inverters' rails. Extracted with resistance (`make ring-rc`, outside CI, on f2f5328, the same drawing), every cell on runs at 900.2 MHz at ss_125C_1v71 and 1151.2 MHz at typical, 12.3% and 15.8% below capacitance alone, against 22.6% and 27.9% on the earlier drawing and over the 10% of the design review's fix (finding 31); the rest lies mostly in the transistors' diffusion contacts and the matrix cells' gate poly (`doc/layout.rst`), and `ring_rc` stands in `signoff/pending`. The average drop at the main inverters' terminals there is at most 15.4 mV at ss, under 1% of the supply. The enables' drawn loads are 25.7 to 35.8 fF (coarse) and 10.0 to 18.0 fF (fine) over the corners. The planted layout fault, the joints loop stopped at the fourth stage net so that the ring is open, is caught by LVS. The loop's benches still simulate the core's schematic (`signoff/pending`, `layout`). Outside CI, the `dco` bench run on the core's earlier drawing, joined only above the array (`signoff sim`, 2026-12-25, on a copy of 2fd77ba with the core listed with its layout; `doc/layout.rst`), met every dco row at its corners: at typical every cell off at 220.5 MHz, every cell on at 1415.4, fine span 2.027 coarse steps, largest coarse step 5.45 MHz, Kdp 0.344 GHz/V and 9.25 mW near 750 MHz, against 7.64 mW on the schematic in the clean-clone run of d929f1e.
+The core is 47.2 by 219.43 um; signoff's area figure is 10357 um². Against the schematic with no wire, the extraction factor is 0.715 at ss_125C_1v71; the drawn wire on each stage net is 200 to 247 fF. Each supply is a ring of metal2 and metal4 straps at both edges, joined by metal4 buses at the top and bottom and pinned at the straps' ends, with a metal3 bus along each of the main inverters' rails. Extracted with resistance (`make ring-rc`, outside CI, on f2f5328, the same drawing), every cell on runs at 900.2 MHz at ss_125C_1v71 and 1151.2 MHz at typical, 12.3% and 15.8% below capacitance alone, against 22.6% and 27.9% on the earlier drawing and over the 10% of the design review's fix (finding 31); a ring of the kit's own inverters loses 8.3% and 10.1% through the same extraction (`make ring-floor`, b3cdbd6, 2026-12-27), the core's diffusion contacts hold a quarter of its loss (`doc/layout.rst`), and `ring_rc` stands in `signoff/pending`. The average drop at the main inverters' terminals there is at most 15.4 mV at ss, under 1% of the supply. The enables' drawn loads are 25.7 to 35.8 fF (coarse) and 10.0 to 18.0 fF (fine) over the corners. The planted layout fault, the joints loop stopped at the fourth stage net so that the ring is open, is caught by LVS. The loop's benches still simulate the core's schematic (`signoff/pending`, `layout`). Outside CI, the `dco` bench run on the core's earlier drawing, joined only above the array (`signoff sim`, 2026-12-25, on a copy of 2fd77ba with the core listed with its layout; `doc/layout.rst`), met every dco row at its corners: at typical every cell off at 220.5 MHz, every cell on at 1415.4, fine span 2.027 coarse steps, largest coarse step 5.45 MHz, Kdp 0.344 GHz/V and 9.25 mW near 750 MHz, against 7.64 mW on the schematic in the clean-clone run of d929f1e.
 
 ### Timing
 
@@ -140,10 +149,11 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 |---|---|
 | `make` | netlists the xschem leaves, compiles the Verilog-A DCO and the logic for d_cosim, synthesises the logic and draws the ring core |
 | `make layout` | draws the ring core in Magic (`build/layout/dco_core.gds`) and writes its schematic for LVS; `make build/layout/dco_slice.gds` draws one column alone (part of `make`) |
+| `make ring-floor` | outside CI: seven sky130_fd_sc_hd__inv_2 in a ring (`layout/kit_ring.tcl`) through signoff's extraction with capacitance alone and with resistance at ss and typical, the floor of what resistance costs a kit gate (seconds) |
 | `make ring-rc` | outside CI: the ring bench at ss and typical on the core extracted with resistance, from a copy of `signoff/dco_core.toml` in `build/ring_rc`, beside the same bench with capacitance alone (over 20 minutes a deck) |
 | `make rtl-test` | Icarus unit benches of the integral path, the modulator, the capture of EARLY and the co-simulated logic's start in its run phase |
 | `make synth-check` | synthesises `aaric_logic` with Yosys as a check that it is synthesisable (part of `make`) |
-| `make dco-params DCO_RUN=... RUN_NAME=...` | regenerates `rtl/aaric_dco_pkg.sv` and the twin's corners from a dco run at the three corners |
+| `make dco-params DCO_RUN=... RUN_NAME=...` | regenerates `rtl/aaric_dco_pkg.sv` and the twin's corners from a dco run at the three corners (a folder of `<corner>/dco_table.csv`); the dco bench's project row `dco_constants` fails when they fall behind its sweep |
 | `make trims RUN_NAME=...` | runs the `model` bench at the three corners, N = 10 and 15 (about 50 CPU-minutes), and regenerates the trim table `rtl/aaric_trim_pkg.sv` from its fits, or stops with "trim table not written" when a band group needs a trim above 15 or below 0 |
 | `make timing` | outside CI, for work on the SDC: takes `aaric_logic` through the kit's stock OpenROAD flow to its clock tree (`flow/config.mk`, `flow/aaric_logic.sdc`) and prints each domain's setup and hold slack with the slow and the fast Liberty (`flow/timing.tcl`); it fails on a negative slack or a group with no path. The `flow` bench routes the logic in CI |
 | `make test` | pytest, the unit benches, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
@@ -155,29 +165,29 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 
 ### CI time
 
-In the run of 60405db `.ci/run` took 50.0 minutes on 8 cores (3003 s): under a minute to build, draw the core and test the units, 37.3 for the rows of `aaric` (signoff's spec check, 2235 s), 10.1 for its three planted faults (605 s), and about 2 for `dco_core` (its DRC, LVS and extraction, the ring bench at three corners side by side in 108 s, and its layout fault in 10 s). `/usr/bin/time` over the whole of `.ci/run` counted 16910 s of user and 188 s of system time in its child processes, 285.0 CPU-minutes, so a machine of 2 cores would need at least 143 minutes. Used memory peaked at 9.97 GB of 24.73 (MemTotal less MemAvailable), 55 s into the run with 8 ngspice processes, under the 16 GB bound (`doc/ci_time.rst`, memory bound). Both the wall time and the CPU time are over the 45 minutes and 240 CPU-minutes that CI must keep, so `ci_time` stays in `signoff/pending`. The host's speed changed within hours on the same code: the clean clone of f2a603c, with the flow bench on one thread and otherwise the same benches, took 45.2 minutes and 213.1 CPU-minutes, that of 33c77e8 an hour later 53.4 and 314.1, and that of 60405db 50.0 and 285.0 (`doc/ci_time.rst`). In the run of f2a603c the flow, which signoff starts after the rows' first 22 runs, ended the rows 8.3 minutes after their last ngspice run; on four threads, in the run of 60405db, it ended 1.6 minutes before the models check, which ended them.
+In the run of c0d3a39 `.ci/run` took 50.1 minutes on 8 cores (3007 s): under a minute to build, draw the core and test the units, 39.1 for the rows of `aaric` (signoff's spec check, 2347 s), 8.5 for its three planted faults (509 s), and about 2 for `dco_core` (its DRC, LVS and extraction, the ring bench at three corners side by side in 97 s, and its layout fault in 8 s). `/usr/bin/time` over the whole of `.ci/run` counted 16524 s of user and 294 s of system time in its child processes, 280.3 CPU-minutes, so a machine of 2 cores would need at least 140 minutes. Used memory peaked at 10.07 GB of 24.68 (MemTotal less MemAvailable), 291 s into the run with 13 ngspice processes, under the 16 GB bound (`doc/ci_time.rst`, memory bound). Both the wall time and the CPU time are over the 45 minutes and 240 CPU-minutes that CI must keep, so `ci_time` stays in `signoff/pending`. The loop bench's two transistor decks shortened its longest run from 1580 to 1236 s at the same CPU time, and its four runs ended 1283 s into the run; the rows then ran on CPU-bound, with the dco bench at ss_125C_1v71 (started at 759 s) and the models check (started at 1834 s) last, so the wall time did not fall (`doc/ci_time.rst`).
 
 Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes; for the deck benches the CPU time is the span of each run, from its command file to its last file, an upper bound, since each runs one ngspice thread. The longest run is the longest span of the bench's runs, the time that its time-out bounds, and each time-out is at least twice it.
 
-| Bench | Runs | CPU-minutes, 60405db | 33c77e8 | f2a603c | Longest run (s), 60405db | f2a603c | Time-out (min) | Source of the CPU time |
+| Bench | Runs | CPU-minutes, c0d3a39 | 60405db | 33c77e8 | Longest run (s), c0d3a39 | 60405db | Time-out (min) | Source of the CPU time |
 |---|---|---|---|---|---|---|---|---|
-| loop | 4 | 79.8 | 88.9 | 54.8 | 1580 | 1048 | 150 | `cpu_s` |
-| model | 3 | 51.4 | 58.2 | 36.4 | 1111 | 751 | 130 | `cpu_s` |
-| dco | 3 | 27.0 | 31.4 | 19.4 | 791 | 484 | 165 | `cpu_s` |
-| flow | 1 | 28.4 (four threads) | 30.2 (four threads) | 19.0 (one thread) | 722 | 1174 | 70 | `cpu_s` |
-| buffer | 11 (typical and 10 samples) | 15.4 | 20.4 | 12.6 | 208 | 140 | 45 | `cpu_s` |
-| divider | 3 | 16.6 | 19.3 | 11.4 | 399 | 256 | 30 | run span |
-| logic | 1 | 7.2 | 9.1 | 6.3 | 285 | 214 | 30 | `cpu_s` |
-| models_check | 1 | 7.3 | 7.4 | 6.8 | 466 | 410 | 30 | `cpu_s` |
-| vmid | 3 | 8.5 | 8.7 | 5.9 | 174 | 126 | 30 | run span |
-| prescaler | 3 | 6.7 | 8.7 | 4.6 | 173 | 107 | 30 | run span |
-| offset | 3 | 4.0 | 4.4 | 3.1 | 111 | 70 | 30 | `cpu_s` |
-| dco_sizing | 1 | 3.1 | 3.0 | 2.7 | 214 | 162 | 30 | `cpu_s` |
-| faults: pump (1 model run), logic, divider (3 runs) | 5 | 18.6, 10.4, 1.0 | 15.5, 10.2, 1.2 | 15.7, 9.5, 1.1 | 604 | 499 | as their benches | `cpu_s`, run span |
-| ring (`dco_core`), with its DRC, LVS, extraction and fault | 3 | 4.8 | 4.1 | 3.6 | 101 | 74 | 20 | run span |
-| whole `.ci/run` |  | 285.0 | 314.1 | 213.1 | 3003 | 2712 |  | `/usr/bin/time` |
+| loop | 4 | 81.0 | 79.8 | 88.9 | 1236 | 1580 | 150 | `cpu_s` |
+| model | 3 | 44.6 | 51.4 | 58.2 | 1197 | 1111 | 130 | `cpu_s` |
+| dco | 3 | 32.0 | 27.0 | 31.4 | 1303 | 791 | 165 | `cpu_s` |
+| flow | 1 | 26.1 (four threads) | 28.4 (four threads) | 30.2 (four threads) | 707 | 722 | 70 | `cpu_s` |
+| buffer | 11 (typical and 10 samples) | 21.2 | 15.4 | 20.4 | 326 | 208 | 45 | `cpu_s` |
+| divider | 3 | 14.4 | 16.6 | 19.3 | 320 | 399 | 30 | run span |
+| logic | 1 | 5.9 | 7.2 | 9.1 | 193 | 285 | 30 | `cpu_s` |
+| models_check | 1 | 9.0 | 7.3 | 7.4 | 559 | 466 | 30 | `cpu_s` |
+| vmid | 3 | 7.2 | 8.5 | 8.7 | 155 | 174 | 30 | run span |
+| prescaler | 3 | 5.7 | 6.7 | 8.7 | 136 | 173 | 30 | run span |
+| offset | 3 | 3.5 | 4.0 | 4.4 | 91 | 111 | 30 | `cpu_s` |
+| dco_sizing | 1 | 4.0 | 3.1 | 3.0 | 254 | 214 | 30 | `cpu_s` |
+| faults: pump (1 model run), logic, divider (3 runs) | 5 | 16.8, 7.4, 0.9 | 18.6, 10.4, 1.0 | 15.5, 10.2, 1.2 | 507 | 604 | as their benches | `cpu_s`, run span |
+| ring (`dco_core`), with its DRC, LVS, extraction and fault | 3 | 4.1 | 4.8 | 4.1 | 89 | 101 | 20 | run span |
+| whole `.ci/run` |  | 280.3 | 285.0 | 314.1 | 3007 | 3003 |  | `/usr/bin/time` |
 
-The benches add to 290.2 CPU-minutes against the 285.0 that `/usr/bin/time` counted, since the deck benches' spans hold the time that their runs waited for a core. The `loop` bench's longest run took 1580 s, 26 of its 150 minutes, the `model` bench 1111 s of 130, the `dco` bench 791 s of 165, the `flow` bench 722 s of 70 and the `ring` bench 101 s of 20.
+The benches add to 283.8 CPU-minutes against the 280.3 that `/usr/bin/time` counted, since the deck benches' spans hold the time that their runs waited for a core. The `loop` bench's longest run took 1236 s, 21 of its 150 minutes, the `model` bench 1197 s of 130, the `dco` bench 1303 s of 165 (its run at ss waited for whole-ring slots beside the loop's decks), the `flow` bench 707 s of 70, the `models_check` bench 559 s of 30 and the `ring` bench 89 s of 20.
 
 ## Layout
 
