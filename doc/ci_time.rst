@@ -254,6 +254,38 @@ transistor runs (about 145 CPU-minutes), the dco sweeps at three corners
 (87), the buffer's eleven runs (31 to 61) and the model's sweeps and jitter
 runs.
 
+Run of c0d3a39
+--------------
+
+A clean clone of c0d3a39, whose loop bench runs a step deck and a lock deck
+on transistors side by side from the settled state with the logic started in
+its run phase, whose model fits and step run beside those decks, and whose
+DCO constants were generated again, took 50.1 minutes (3007 s) and 280.3
+CPU-minutes (16524 s of user and 294 s of system time) on the same kind of
+machine from 01:44 on 2026-12-27, alone on it: the rows of
+``signoff/aaric.toml`` in 2347 s, 62 of 63 items met (the open one is
+``dco_bare_high``), its faults in 509 s, every fault caught, SIGNOFF OPEN;
+then ``signoff/dco_core.toml``, SIGNOFF PASS. Used memory peaked at 10.07 GB,
+291 s into the run with 13 ngspice processes. Its CPU-minutes bench by bench
+(longest run in seconds): ``loop`` 81.0 (1236), ``model`` 44.6 (1197),
+``dco`` 32.0 (1303), ``flow`` 26.1 (707), ``buffer`` 21.2 (326),
+``divider`` 14.4 (320), ``models_check`` 9.0 (559), ``vmid`` 7.2 (155),
+``logic`` 5.9 (193), ``prescaler`` 5.7 (136), ``dco_sizing`` 4.0 (254),
+``offset`` 3.5 (91), the pump, logic and divider faults 16.8, 7.4 and 0.9
+(507), and the drawn core's ``ring`` 4.1 (89).
+
+The loop bench's four runs ended 712 to 1236 s after they started, at 47 s,
+where its longest run in the run of 60405db took 1580 s. Each run's two
+decks took 273 to 442 s side by side, 22 to 35 s of ngspice a reference
+period. The rows did not end sooner: with the loop's runs done by 1283 s,
+the rows ran on at eight runs a core until 2393 s, and the last to start
+were the dco bench at ss_125C_1v71 (759 to 2062 s, 1303 s, 796 s of CPU,
+which waited for whole-ring slots while the loop's decks held two each) and
+the models check (1834 to 2393 s). The CPU time, 280.3 against 285.0
+CPU-minutes, sets the wall time at eight runs a core. It is the nineteenth
+recorded attempt on ``ci_time``: over the 45 minutes and over the 240
+CPU-minutes; a machine of 2 cores would take at least 140 minutes.
+
 Run of 60405db
 --------------
 

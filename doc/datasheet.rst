@@ -34,7 +34,7 @@ last modulus output. The prescaler divides by 4 into ``CK4``, which clocks the
 modulator and the band search's counts.
 
 At typical the filter resistor measures 3.44 kΩ, and the pump delivers about
-27 µA at trim 0 and 190 µA at trim 15 (model bench fits, the run of 60405db).
+27 µA at trim 0 and 190 µA at trim 15 (model bench fits, the run of c0d3a39).
 
 Operation
 ---------
@@ -175,12 +175,14 @@ transistors), and every row held there (``doc/crossings.rst``).
 Electrical characteristics
 --------------------------
 
-The figures below are from one clean-clone run of ``signoff run`` on both
-configurations, the clean clone of 60405db on 2026-12-26, which ended in SIGNOFF OPEN for ``aaric``, with every
-item that failed standing in ``signoff/pending``, and in SIGNOFF PASS for
-``dco_core``. Each row gives the figure at each corner, and a dash marks a
-corner at which the row does not hold. Limits marked (project) are the
-project's own rows, and the others are the specification's.
+The figures below are from one run of ``.ci/run`` on a clean clone of
+c0d3a39 on 2026-12-27, which runs ``signoff run`` on both configurations
+inside ``make test``. It ended in SIGNOFF OPEN for ``aaric``, with every item
+that failed standing in ``signoff/pending``, and in SIGNOFF PASS for
+``dco_core``. Figures from runs outside CI name their own run. Each row gives
+the figure at each corner, and a dash marks a corner at which the row does
+not hold. Limits marked (project) are the project's own rows, and the others
+are the specification's.
 
 The sources are named as follows:
 
@@ -233,7 +235,7 @@ estimates, extraction of capacitance and the ring bench.
      - ≤ 475
      - MHz
      - schematic
-     - 60405db
+     - c0d3a39
    * - Highest frequency
      - every cell on, VP at mid-rail
      - 1234.02
@@ -242,7 +244,7 @@ estimates, extraction of capacitance and the ring bench.
      - ≥ 790
      - MHz
      - schematic
-     - 60405db
+     - c0d3a39
    * - Fine row span over the largest coarse step
      - bands that reach 475 to 790 MHz
      - 1.813
@@ -251,7 +253,7 @@ estimates, extraction of capacitance and the ring bench.
      - ≥ 1.5
      -
      - schematic
-     - 60405db
+     - c0d3a39
    * - Largest coarse step
      - bands that reach 475 to 790 MHz
      - 4.623
@@ -260,7 +262,7 @@ estimates, extraction of capacitance and the ring bench.
      - ≤ 10 (project)
      - MHz
      - schematic
-     - 60405db
+     - c0d3a39
    * - Proportional gain Kdp
      - band nearest 750 MHz, VP stepped 100 mV either way
      - –
@@ -269,7 +271,17 @@ estimates, extraction of capacitance and the ring bench.
      - 0.3 to 0.6 (project)
      - GHz/V
      - schematic
-     - 60405db
+     - c0d3a39
+   * - DCO constants against the sweep
+     - worst departure as a share of its tolerance: the package at typical,
+       the twin's fit at each corner
+     - 0
+     - 0.473
+     - 0
+     - ≤ 1 (project)
+     -
+     - schematic
+     - c0d3a39
    * - Highest frequency with the wire estimates removed
      - every cell on
      - **1435.3, unmet**
@@ -278,7 +290,7 @@ estimates, extraction of capacitance and the ring bench.
      - ≥ 1760 (project)
      - MHz
      - schematic (dco_sizing bench)
-     - 60405db
+     - c0d3a39
    * - Highest frequency of the drawn core
      - every cell on, VP at mid-rail
      - 1026.62
@@ -287,7 +299,7 @@ estimates, extraction of capacitance and the ring bench.
      - ≥ 790
      - MHz
      - extracted (capacitance only)
-     - 60405db
+     - c0d3a39
    * - Worst stage-net path
      - between a driving and a reading via1, every via cut counted
      - 15.14
@@ -296,22 +308,32 @@ estimates, extraction of capacitance and the ring bench.
      - ≤ 60 (project)
      - ohm
      - drawn GDS
-     - 60405db
-   * - Stage-net delay bound
-     - Elmore delay as a share of the 133.3 ps stage at 750 MHz
+     - c0d3a39
+   * - Stage-net metal delay above via1
+     - Elmore delay of the drawn metal above via1 as a share of the 133.3 ps
+       stage at 750 MHz, not a bound
      - 3.976
      - 3.126
      - 2.572
      - ≤ 5 (project)
      - %
      - drawn GDS and extracted capacitance
-     - 60405db
+     - c0d3a39
 
 Notes on these rows:
 
-- The every-cell-on figures of the ``dco`` bench read about 0.85% low,
-  because the bench steps at about 25 time steps a cycle there
-  (``signoff/pending``, ``dco_fmax_steps``).
+- The every-cell-on figures of the ``dco`` bench read low, because at its
+  26.67 ps step every cell on gets 30, 22 and 16 time steps a cycle. They
+  read 0.83% low at ss_125C_1v71 and 0.98% low at ff_n40C_1v89 against
+  converged runs of its own deck (by hand on 2026-12-27,
+  ``doc/loop_model.rst``, Time step).
+- The ``dco_constants`` row compares the bench's sweep with the logic's DCO
+  package (``rtl/aaric_dco_pkg.sv``) at typical and with the twin's fit of
+  each corner. The tolerances are 2% on codes a step, Tmax, β and Kdp, 5% on
+  β_fine, 2 codes on ``BAND_750`` and 1/16 fine cell on each band group's
+  coarse step. The package and the twin's fits were generated again from the
+  dco runs of 74faec9 (``signoff sim``, 2026-12-27), and the 0.473 at typical
+  is band group 0's rounding to 1/16 fine cell.
 - Against the schematic with no wire, the drawn core keeps 0.715 of the
   speed at ss_125C_1v71 (1026.62 against 1435.3 MHz). The drawn wire on each
   stage net is 200 to 247 fF.
@@ -322,7 +344,7 @@ Notes on these rows:
   would take more rows or stronger cells and more power (design review,
   finding 13), so the 51 rows are kept.
 - The enables' drawn loads are 25.7 to 35.8 fF (coarse) and 10.0 to 18.0 fF
-  (fine) over the corners (extracted, the run of 60405db).
+  (fine) over the corners (extracted, the run of c0d3a39).
 
 Loop dynamics
 ~~~~~~~~~~~~~
@@ -332,8 +354,9 @@ the PFD near zero skew, the flop's flip skew and the divider's delay on
 transistors at its corner, then runs the model from a 300 ps reference phase
 step at the lock gain after trim. Bandwidth and peaking are those of the loop
 sampled at the reference, from the fitted correction a cycle. The agreement
-rows compare the model with the ``loop`` bench's own transistor run on the
-same step. The behavioural blocks are held to the cells at typical alone, each
+rows compare the model with the ``loop`` bench's step deck on the same step,
+both started from the settled word with the logic in its run phase (Lock,
+below). The behavioural blocks are held to the cells at typical alone, each
 fitted there as the model bench fits it.
 
 .. list-table::
@@ -357,7 +380,7 @@ fitted there as the model bench fits it.
      - 1 to 4
      - MHz
      - model
-     - 60405db
+     - c0d3a39
    * - Closed-loop bandwidth after trim
      - N = 15
      - 2.663
@@ -366,7 +389,7 @@ fitted there as the model bench fits it.
      - 1 to 4
      - MHz
      - model
-     - 60405db
+     - c0d3a39
    * - Bandwidth after trim, centred
      - N = 10 / 15
      - –
@@ -375,7 +398,7 @@ fitted there as the model bench fits it.
      - 1.5 to 3.5 (project)
      - MHz
      - model
-     - 60405db
+     - c0d3a39
    * - Peaking after trim
      - N = 10
      - 0.524
@@ -384,7 +407,7 @@ fitted there as the model bench fits it.
      - ≤ 2
      - dB
      - model
-     - 60405db
+     - c0d3a39
    * - Peaking after trim
      - N = 15
      - 0.636
@@ -393,25 +416,25 @@ fitted there as the model bench fits it.
      - ≤ 2
      - dB
      - model
-     - 60405db
-   * - Model against transistors, fitted correction a cycle after a phase step
-     - N = 15, trim 10 / 7 / 6
-     - 3.5
-     - 4.7
-     - 16.2
+     - c0d3a39
+   * - Model against the step deck, fitted correction a cycle after a phase step
+     - 370 ps step, N = 15, trim 10 / 7 / 6
+     - 0.5
+     - 3.0
+     - 5.4
      - ≤ 20
      - %
      - model and schematic
-     - 60405db
-   * - Model against transistors, as above
+     - c0d3a39
+   * - Model against the step deck, as above
      - N = 10, trim 6
      - –
-     - 8.4
+     - 3.8
      - –
      - ≤ 20
      - %
      - model and schematic
-     - 60405db
+     - c0d3a39
    * - Behavioural pump against the cell, charge a cycle
      - 300 ps of either sign, trims 0, 8 and 15
      - –
@@ -420,7 +443,7 @@ fitted there as the model bench fits it.
      - ±10 (project)
      - %
      - model and schematic
-     - 60405db
+     - c0d3a39
    * - Behavioural PFD against the cell
      - same cycles
      - –
@@ -429,7 +452,7 @@ fitted there as the model bench fits it.
      - ±10 (project)
      - %
      - model and schematic
-     - 60405db
+     - c0d3a39
    * - Behavioural bias against the cell
      - same cycles
      - –
@@ -438,7 +461,7 @@ fitted there as the model bench fits it.
      - ±10 (project)
      - %
      - model and schematic
-     - 60405db
+     - c0d3a39
    * - Behavioural PFD, pump and bias together
      - same cycles, worst at trim 0
      - –
@@ -447,7 +470,7 @@ fitted there as the model bench fits it.
      - ±10 (project)
      - %
      - model and schematic
-     - 60405db
+     - c0d3a39
    * - PFD reset pulse, model against cell
      - zero skew
      - –
@@ -456,7 +479,7 @@ fitted there as the model bench fits it.
      - ±20 (project)
      - %
      - model and schematic
-     - 60405db
+     - c0d3a39
    * - Behavioural flop decides as the cell
      - 20 ps of either sign, trims 0, 8 and 15
      - –
@@ -465,12 +488,15 @@ fitted there as the model bench fits it.
      - all agree (project)
      -
      - model and schematic
-     - 60405db
+     - c0d3a39
 
-In the run of 60405db the transistor loop corrected 0.234, 0.219 and 0.269 of the error a
-cycle at ss_125C_1v71, typical and ff_n40C_1v89 at N = 15, and the model
-0.242, 0.209 and 0.232. At typical and N = 10 the transistors corrected
-0.283 and the model 0.261. After trim the bandwidth lies 1.392 to 1.863 MHz
+In the run of c0d3a39 the step deck corrected 0.250, 0.250 and 0.303 of the
+error a cycle at ss_125C_1v71, typical and ff_n40C_1v89 at N = 15, and the
+model 0.248, 0.258 and 0.287. At typical and N = 10 the step deck corrected
+0.327 and the model 0.315. The step deck ends long before it settles, so its
+offset is held at the settled error that both decks give when fitted
+together with one decay: −25.0, 5.3 and −6.2 ps at N = 15 and −24.3 ps at
+typical and N = 10. After trim the bandwidth lies 1.392 to 1.863 MHz
 above the row's 1 MHz and 1.137 to 1.608 MHz below its 4 MHz at the six
 points.
 
@@ -509,7 +535,7 @@ given under Jitter budget below.
      - ≤ 12
      - ps rms
      - budget estimate
-     - 60405db
+     - c0d3a39
    * - Integrated jitter, stretch
      - 750 MHz, N = 15
      - –
@@ -518,14 +544,15 @@ given under Jitter budget below.
      - ≤ 9 (stretch)
      - ps rms
      - budget estimate
-     - 60405db
+     - c0d3a39
 
 Spurs and static error
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The spur and static-error rows come from the ``loop`` bench's transistor run,
-with every analog block on transistors and the logic co-simulated. The
-detector and VMID rows come from the ``offset`` and ``vmid`` benches.
+The spur and static-error rows come from the ``loop`` bench's lock deck,
+twelve reference periods started in lock with every analog block on
+transistors and the logic co-simulated (Lock, below). The detector and VMID
+rows come from the ``offset`` and ``vmid`` benches.
 
 .. list-table::
    :header-rows: 1
@@ -541,41 +568,59 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - Source
      - Run
    * - Worst spur at the reference and its sub-harmonics
-     - N = 15, trim 10 / 7 / 6
-     - −43.4
-     - −43.5
-     - −39.0
+     - lock deck, 12 periods, N = 15, trim 10 / 7 / 6
+     - −54.8
+     - −49.5
+     - −38.0
      - ≤ −33
      - dBc
      - schematic
-     - 60405db
+     - c0d3a39
    * - Worst spur, as above
-     - N = 10, trim 6
+     - lock deck, N = 10, trim 6
      - –
-     - −41.5
+     - −48.0
      - –
      - ≤ −33
      - dBc
      - schematic
-     - 60405db
+     - c0d3a39
+   * - Drift of the phase error across the spur's window, printed
+     - lock deck, straight line through its errors, N = 15, trim 10 / 7 / 6
+     - −30.2
+     - +9.1
+     - −8.3
+     - –
+     - ps
+     - schematic
+     - c0d3a39
+   * - Drift across the spur's window, printed
+     - lock deck, N = 10, trim 6
+     - –
+     - −8.8
+     - –
+     - –
+     - ps
+     - schematic
+     - c0d3a39
    * - Static phase error at the sampling flop, no offset trim
-     - N = 15, trim 10 / 7 / 6
-     - −6.5
-     - 19.3
-     - 4.7
+     - lock deck, last ten edges, N = 15, trim 10 / 7 / 6
+     - −13.6
+     - 5.0
+     - −3.8
      - ±200
      - ps
      - schematic
-     - 60405db
+     - c0d3a39
    * - Static phase error, as above
-     - N = 10, trim 6
+     - lock deck, N = 10, trim 6
      - –
-     - −18.0
+     - −17.1
      - –
      - ±200
      - ps
      - schematic
-     - 60405db
+     - c0d3a39
    * - Detector zero offset
      - zero net pump charge less the flop's flip skew, worse of trims 0 and 15
      - −6.45
@@ -584,7 +629,7 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - ±50 (project)
      - ps
      - schematic
-     - 60405db
+     - c0d3a39
    * - VMID excursion
      - lone 1 ns UP or DN pulse, and 50 MHz UP/DN pairs 300 ps apart, trims 0 and 15
      - 2.02
@@ -593,7 +638,7 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - ≤ 5 (project)
      - mV
      - schematic
-     - 60405db
+     - c0d3a39
    * - VMID excursion at pump enable
      - VMID settled, trims 0 and 15
      - 0.541
@@ -602,7 +647,7 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - ≤ 10 (project)
      - mV
      - schematic
-     - 60405db
+     - c0d3a39
    * - VMID settling after the last pump edge
      - to within 1 mV
      - 2.2
@@ -611,7 +656,7 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - ≤ 10 (project)
      - ns
      - schematic
-     - 60405db
+     - c0d3a39
    * - VMID settling after pump enable
      - to within 1 mV
      - 0
@@ -620,24 +665,38 @@ detector and VMID rows come from the ``offset`` and ``vmid`` benches.
      - ≤ 100 (project)
      - ns
      - schematic
-     - 60405db
+     - c0d3a39
 
-The spur rows read the last 12 of the transistor run's 22 periods after the
-step, while the record still settles (design review, finding 37). A spur taken
-from a settled record is not built.
+The spur rows read the lock deck, which starts at the settling run's static
+error with no step, and the drift rows state how far its phase error still
+moves across the window (design review, finding 37). At ss_125C_1v71 the
+lock deck starts at 6.2 ps, and its error still falls from 7 to −21 ps over
+the window towards the −25.0 ps that both decks settle to, which the drift of
+−30.2 ps states. The spur there reads −54.8 dBc.
 
 Lock
 ~~~~
 
 The lock time comes from the model's cold start, from reset release with the
 logic's own reset values, stopped at the lock flag. Lock on transistors is
-shown by two runs a corner, because the whole loop on transistors would take
-over 30 minutes a corner to settle. The settling run has the behavioural DCO
-and divider, fitted at the corner, and starts from preset codes with a phase
-error. The transistor run has every analog block on transistors, starts near
-lock with a phase error of at least 300 ps, and counts the reference cycles at
-its end with the right count and a settled phase. At typical one transistor
-run serves both lock rows (``lock_typical`` and ``lock_corners``).
+shown in two parts, because the whole loop on transistors would take over 30
+minutes a corner to settle (design review, finding 39). The settling run has
+the behavioural DCO and divider, fitted at the corner, and acquires from the
+preset codes with a 400 ps error. From its settled word two transistor decks
+then run side by side, with every analog block on transistors and the logic
+already in its run phase, so the pump acts in full on the first reference
+edge (``doc/loop_model.rst``, Transistor decks):
+
+- The **step deck** records twelve reference edges after a 370 ps step. It
+  gives the start error and the correction a cycle that the agreement rows
+  compare with the model's, and prints its locked cycles at its end.
+- The **lock deck** records twelve periods started in lock, at the settling
+  run's static error with no step. It gives the locked cycles, the static
+  error, the spur and the power.
+
+Each deck counts the reference cycles at its end with the right count and a
+settled phase. At typical one lock deck serves both lock rows
+(``lock_typical`` and ``lock_corners``).
 
 .. list-table::
    :header-rows: 1
@@ -654,13 +713,13 @@ run serves both lock rows (``lock_typical`` and ``lock_corners``).
      - Run
    * - Reset release to lock flag
      - N = 10, cold start
-     - 12.448
-     - 11.988
+     - 12.108
+     - 13.548
      - 10.808
      - ≤ 15
      - µs
      - model
-     - 60405db
+     - c0d3a39
    * - Reset release to lock flag
      - N = 15, cold start
      - 10.928
@@ -669,34 +728,7 @@ run serves both lock rows (``lock_typical`` and ``lock_corners``).
      - ≤ 15
      - µs
      - model
-     - 60405db
-   * - Transistor loop, locked reference cycles
-     - of 22, N = 15, trim 10 / 7 / 6
-     - 10
-     - 11
-     - 10
-     - ≥ 5
-     -
-     - schematic
-     - 60405db
-   * - Transistor loop, locked reference cycles
-     - of 22, N = 10, trim 6
-     - –
-     - 10
-     - –
-     - ≥ 5
-     -
-     - schematic
-     - 60405db
-   * - Transistor loop, phase error at the first reference edge that the pump acts on in full
-     - N = 15, trim 10 / 7 / 6
-     - 355.4
-     - 392.1
-     - 378.8
-     - ≥ 300
-     - ps
-     - schematic
-     - 60405db
+     - c0d3a39
    * - Settling run, locked reference cycles
      - of 125, N = 15, trim 10 / 7 / 6
      - 113
@@ -705,7 +737,52 @@ run serves both lock rows (``lock_typical`` and ``lock_corners``).
      - ≥ 20
      -
      - schematic detector, model DCO and divider
-     - 60405db
+     - c0d3a39
+   * - Lock deck, locked reference cycles
+     - of 12 periods started in lock, N = 15, trim 10 / 7 / 6
+     - 10
+     - 11
+     - 11
+     - ≥ 5
+     -
+     - schematic
+     - c0d3a39
+   * - Lock deck, locked reference cycles
+     - of 12, N = 10, trim 6
+     - –
+     - 11
+     - –
+     - ≥ 5
+     -
+     - schematic
+     - c0d3a39
+   * - Step deck, phase error at the first reference edge, on which the pump acts in full
+     - 370 ps step, N = 15, trim 10 / 7 / 6
+     - 372.6
+     - 374.6
+     - 361.3
+     - ≥ 300
+     - ps
+     - schematic
+     - c0d3a39
+   * - Step deck, locked reference cycles at its end, printed
+     - of 11, N = 15, trim 10 / 7 / 6
+     - 4
+     - 5
+     - 5
+     - –
+     -
+     - schematic
+     - c0d3a39
+   * - Step deck, locked reference cycles at its end, printed
+     - of 11, N = 10, trim 6
+     - –
+     - 4
+     - –
+     - –
+     -
+     - schematic
+     - c0d3a39
    * - Shortest fout/4 period from reset release to lock flag
      - model cold starts, N = 10 and 15
      - 191.7
@@ -714,28 +791,30 @@ run serves both lock rows (``lock_typical`` and ``lock_corners``).
      - ≤ 250
      - MHz
      - model
-     - 60405db
+     - c0d3a39
    * - Twin's worst reset release to lock flag, printed
      - at each corner's DCO fit, cold starts at N = 10 to 15, three phases each
-     - 13.67
-     - 14.31
-     - 13.19
+     - 13.97
+     - 13.17
+     - 13.35
      - –
      - µs
      - Icarus logic bench
-     - 60405db
+     - c0d3a39
 
-The twin of the Icarus logic bench also printed, in the run of 60405db, cold starts with
-trim 15 written to every band group locking in 10.85 to 11.81 µs, a new N
-relocking in 10.31 to 12.87 µs and a restart written in lock relocking in
-11.69 to 12.75 µs. Under drift the band moved one code each way at every
-corner with no loss of lock. The twin's fout/4 rows are under Logic.
+The twin of the Icarus logic bench also printed, in the run of c0d3a39, cold
+starts with trim 15 written to every band group locking in 10.79 to
+12.67 µs, a new N relocking in 10.71 to 13.65 µs and a restart written in
+lock relocking in 11.55 to 12.65 µs. Under drift the band moved one code
+each way at every corner with no loss of lock. The twin's fout/4 rows are
+under Logic.
 
 Power
 ~~~~~
 
-Power is stated at typical. The analog blocks and divider are measured in the
-transistor loop at 750 MHz, and each block's share on its own bench.
+Power is stated at typical. The analog blocks and divider are measured over
+the lock deck's twelve periods at 750 MHz, and each block's share on its own
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -751,14 +830,14 @@ transistor loop at 750 MHz, and each block's share on its own bench.
      - Source
      - Run
    * - Analog blocks and divider
-     - 750 MHz, N = 15, trim 7, transistor loop
+     - 750 MHz, N = 15, trim 7, lock deck
      - –
-     - 8.568
+     - 8.564
      - –
      - ≤ 18
      - mW
      - schematic
-     - 60405db
+     - c0d3a39
    * - DCO core
      - band nearest 750 MHz
      - –
@@ -767,7 +846,7 @@ transistor loop at 750 MHz, and each block's share on its own bench.
      - ≤ 10 (project)
      - mW
      - schematic
-     - 60405db
+     - c0d3a39
    * - Output buffer
      - 750 MHz, into CLK_OUT, divider and prescaler
      - –
@@ -776,7 +855,7 @@ transistor loop at 750 MHz, and each block's share on its own bench.
      - ≤ 1 (project)
      - mW
      - schematic
-     - 60405db
+     - c0d3a39
    * - Divider
      - 750 MHz, N = 15
      - –
@@ -785,7 +864,7 @@ transistor loop at 750 MHz, and each block's share on its own bench.
      - ≤ 1.5 (project)
      - mW
      - schematic
-     - 60405db
+     - c0d3a39
    * - Prescaler
      - 750 MHz
      - –
@@ -794,7 +873,7 @@ transistor loop at 750 MHz, and each block's share on its own bench.
      - ≤ 0.5 (project)
      - mW
      - schematic
-     - 60405db
+     - c0d3a39
 
 Output duty
 ~~~~~~~~~~~
@@ -824,7 +903,7 @@ is the range over the samples.
      - 45 to 55
      - %
      - schematic
-     - 60405db
+     - c0d3a39
 
 Divider and prescaler
 ~~~~~~~~~~~~~~~~~~~~~
@@ -854,7 +933,7 @@ right, from 400 MHz up, over that figure.
      - 9.99 to 10.01 (project)
      -
      - schematic
-     - 60405db
+     - c0d3a39
    * - Input cycles per DIV period
      - N = 15, 750 MHz, mean of 8 periods
      - 15
@@ -863,7 +942,7 @@ right, from 400 MHz up, over that figure.
      - 14.99 to 15.01 (project)
      -
      - schematic
-     - 60405db
+     - c0d3a39
    * - DIV duty cycle
      - N = 15, 750 MHz
      - 46.58
@@ -872,7 +951,7 @@ right, from 400 MHz up, over that figure.
      - 40 to 60 (project)
      - %
      - schematic
-     - 60405db
+     - c0d3a39
    * - Divider top frequency over the band search's highest
      - N = 10 and 15, search's highest 1.2, 1.6 and 2.0 GHz
      - 1.54
@@ -881,7 +960,7 @@ right, from 400 MHz up, over that figure.
      - ≥ 1 (project)
      -
      - schematic
-     - 60405db
+     - c0d3a39
    * - Input cycles per CK4 period
      - 750 MHz
      - 4
@@ -890,7 +969,7 @@ right, from 400 MHz up, over that figure.
      - 3.99 to 4.01 (project)
      -
      - schematic
-     - 60405db
+     - c0d3a39
    * - Input cycles per CK4 period
      - band search's highest frequency
      - 4
@@ -899,7 +978,7 @@ right, from 400 MHz up, over that figure.
      - 3.99 to 4.01 (project)
      -
      - schematic
-     - 60405db
+     - c0d3a39
    * - CK4 duty cycle
      - 750 MHz
      - 49.94
@@ -908,7 +987,7 @@ right, from 400 MHz up, over that figure.
      - 45 to 55 (project)
      - %
      - schematic
-     - 60405db
+     - c0d3a39
    * - CK4 duty cycle
      - band search's highest frequency
      - 49.86
@@ -917,7 +996,7 @@ right, from 400 MHz up, over that figure.
      - 45 to 55 (project)
      - %
      - schematic
-     - 60405db
+     - c0d3a39
    * - Prescaler top frequency over the band search's highest
      - counting right from 400 MHz up
      - 2.54
@@ -926,7 +1005,7 @@ right, from 400 MHz up, over that figure.
      - ≥ 1 (project)
      -
      - schematic
-     - 60405db
+     - c0d3a39
 
 Logic
 ~~~~~
@@ -963,7 +1042,7 @@ falling edge.
      - 0
      -
      - Icarus logic bench
-     - 60405db
+     - c0d3a39
    * - Logic bench, cases
      - one a calibration that cannot succeed
      - –
@@ -972,7 +1051,7 @@ falling edge.
      - ≥ 6
      -
      - Icarus logic bench
-     - 60405db
+     - c0d3a39
    * - Outputs unknown after reset
      - reset test
      - –
@@ -981,25 +1060,25 @@ falling edge.
      - 0
      -
      - Icarus logic bench
-     - 60405db
+     - c0d3a39
    * - Twin's shortest fout/4 period over its cases
      - at each corner's DCO fit, trim 15 written among the cases
-     - 220.3
-     - 226.6
+     - 218.5
+     - 219.7
      - 210.9
      - ≤ 250
      - MHz
      - Icarus logic bench
-     - 60405db
+     - c0d3a39
    * - Twin's ring peak in acquisition, printed
      - code and VP together
-     - 965.1
-     - 1039.5
-     - 1125.7
+     - 963.1
+     - 1037.3
+     - 1120.6
      - –
      - MHz
      - Icarus logic bench
-     - 60405db
+     - c0d3a39
    * - Sampling flop clock-to-output, printed
      - clear decision, 300 ps of skew
      - 381 to 431
@@ -1008,7 +1087,7 @@ falling edge.
      - –
      - ps
      - schematic
-     - 60405db
+     - c0d3a39
    * - Sampling flop clock-to-output near zero skew, printed
      - slowest
      - 552
@@ -1017,11 +1096,11 @@ falling edge.
      - –
      - ps
      - schematic
-     - 60405db
+     - c0d3a39
 
 The routed figures are the ``flow`` bench's, read from the stock flow's own
-reports in the run of 60405db, with the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C,
-1.95 V) Liberty and the SDC's 5% derate.
+reports in the run of c0d3a39, with the slow (ss, 100 °C, 1.60 V) and fast
+(ff, −40 °C, 1.95 V) Liberty and the SDC's 5% derate.
 
 .. list-table::
    :header-rows: 1
@@ -1036,38 +1115,41 @@ reports in the run of 60405db, with the slow (ss, 100 °C, 1.60 V) and fast (ff,
      - Run
    * - Worst setup slack
      - slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate
-     - 0.183
+     - 0.173
      - ≥ 0
      - ns
      - routed flow
-     - 60405db
+     - c0d3a39
    * - Worst hold slack
      - as above
-     - 0.127
+     - 0.082
      - ≥ 0
      - ns
      - routed flow
-     - 60405db
+     - c0d3a39
    * - Violations after detailed routing
      -
      - 0
      - 0
      -
      - routed flow
-     - 60405db
+     - c0d3a39
 
 The slack of each clock domain on the routed design, one Liberty at a time,
 is in the README (Timing). The least setup slack is the fout/4 domain's at
-the slow corner, and the least hold slack is a reset removal at the fast
-corner.
+the slow corner (0.173 ns), and the least hold slack is a reset removal at
+the fast corner (0.090 ns with the fast Liberty alone, against the flow's
+0.082 ns with both corners loaded).
 
 Figures from runs outside CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These figures were made outside CI and are not judged by signoff. Each names
-its run. The earlier drawing is the ring core joined only above the array,
-before the joints at six heights. It was extracted with capacitance only and
-run in the ``dco`` bench.
+its run. The rows at N = 10 and 12 come from the single transistor run of 22
+reference periods that the ``loop`` bench ran before its two decks. The
+earlier drawing is the ring core joined only above the array, before the
+joints at six heights. It was extracted with capacitance only and run in the
+``dco`` bench.
 
 .. list-table::
    :header-rows: 1
@@ -1083,12 +1165,12 @@ run in the ``dco`` bench.
      - Run
    * - Highest frequency, extracted with resistance
      - every cell on, VP at mid-rail
-     - 900.2
-     - 1151.2
+     - 900.3
+     - 1151.4
      - –
      - MHz
      - extracted (resistance and capacitance)
-     - make ring-rc on f2f5328
+     - make ring-rc on b3cdbd6
    * - Loss against capacitance alone
      - as above, against the 10% of the design review's fix (finding 31)
      - 12.3
@@ -1096,7 +1178,23 @@ run in the ``dco`` bench.
      - –
      - %
      - extracted
-     - make ring-rc on f2f5328
+     - make ring-rc on b3cdbd6
+   * - Loss with the diffusion contacts at 1 milliohm a cut
+     - as above
+     - 9.2
+     - 11.9
+     - –
+     - %
+     - extracted
+     - ngspice by hand on b3cdbd6, 2026-12-27
+   * - Loss of a kit gate, seven sky130_fd_sc_hd__inv_2 in a ring
+     - the same extraction
+     - 8.3
+     - 10.1
+     - –
+     - %
+     - extracted
+     - make ring-floor on b3cdbd6
    * - Average supply drop at the main inverters' terminals
      - every cell on
      - ≤ 15.4
@@ -1105,7 +1203,7 @@ run in the ``dco`` bench.
      - mV
      - extracted (resistance and capacitance)
      - ngspice by hand, 2026-12-26
-   * - Transistor loop at N = 10, agreement
+   * - Single transistor run at N = 10, agreement
      - trim 7 at ss, trim 8 at ff
      - 18.7
      - –
@@ -1113,7 +1211,7 @@ run in the ``dco`` bench.
      - %
      - model and schematic
      - signoff sim, 2026-12-25
-   * - Transistor loop at N = 10, locked cycles of 22
+   * - Single transistor run at N = 10, locked cycles of 22
      - as above
      - 9
      - –
@@ -1121,7 +1219,7 @@ run in the ``dco`` bench.
      -
      - schematic
      - signoff sim, 2026-12-25
-   * - Transistor loop at N = 10, static phase error
+   * - Single transistor run at N = 10, static phase error
      - as above
      - −27.9
      - –
@@ -1129,7 +1227,7 @@ run in the ``dco`` bench.
      - ps
      - schematic
      - signoff sim, 2026-12-25
-   * - Transistor loop at N = 10, worst spur
+   * - Single transistor run at N = 10, worst spur
      - as above
      - −46.4
      - –
@@ -1137,7 +1235,7 @@ run in the ``dco`` bench.
      - dBc
      - schematic
      - signoff sim, 2026-12-25
-   * - Transistor loop at N = 12, agreement
+   * - Single transistor run at N = 12, agreement
      - trim 6, against the 20% of the rows at N = 10 and 15
      - –
      - **22.3**
@@ -1427,7 +1525,7 @@ read as 0, and address 0xf reads 0. The reset values below are those of
      - 7:0
      - ``preset_band``
      - R/W
-     - 82
+     - 83
      - coarse code of a manual start (``BAND_750``)
    * - 0x5
      - preset fine
@@ -1455,7 +1553,7 @@ read as 0, and address 0xf reads 0. The reset values below are those of
      - 15:0
      - ``fractions[1:0]``
      - R/W
-     - 0x4746
+     - 0x4444
      - coarse step in fine LSB of each band group, 4 integer and 4
        fractional bits, group 0 in bits 7:0
    * - 0x9
@@ -1463,21 +1561,21 @@ read as 0, and address 0xf reads 0. The reset values below are those of
      - 15:0
      - ``fractions[3:2]``
      - R/W
-     - 0x4647
+     - 0x4444
      - as 0x8
    * - 0xa
      - fractions, groups 4 and 5
      - 15:0
      - ``fractions[5:4]``
      - R/W
-     - 0x4647
+     - 0x4444
      - as 0x8
    * - 0xb
      - fractions, groups 6 and 7
      - 15:0
      - ``fractions[7:6]``
      - R/W
-     - 0x4747
+     - 0x4444
      - as 0x8
    * - 0xc
      - gain
@@ -1505,7 +1603,7 @@ read as 0, and address 0xf reads 0. The reset values below are those of
      - 9:0
      - ``codes_per_step``
      - R/W
-     - 705
+     - 709
      - codes for a relative rise of 1 in frequency, 6 integer and 4
        fractional bits
    * - 0xe
@@ -1536,22 +1634,22 @@ Area
      - 10357
      - 47.2 by 219.43
      - drawn GDS
-     - 60405db
+     - c0d3a39
    * - Logic, die
-     - 112051
+     - 112014
      -
      - routed flow
-     - 60405db
+     - c0d3a39
    * - Logic, core
      - 109307
      -
      - routed flow
-     - 60405db
+     - c0d3a39
    * - Logic, standard cells
-     - 51324
+     - 51524
      -
      - routed flow
-     - 60405db
+     - c0d3a39
 
 The ring core contains the five main inverters, the 255 matrix cells, the ten
 fine cells and the five proportional cells, with a supply ring of metal2 and
@@ -1579,27 +1677,27 @@ from 10 kHz to 25 MHz at 750 MHz (N = 15), at typical. The method is given in
    * - ring (1.31 white, 3.14 flicker)
      - 3.40
      - schematic ``.noise`` and kicks, scaled by 1 − ϑ
-     - 60405db
+     - c0d3a39
    * - fine-code quantization
      - 1.59
      - loop equations, model fit
-     - 60405db
+     - c0d3a39
    * - bang-bang dither
      - 0.37
      - loop equations, model fit
-     - 60405db
+     - c0d3a39
    * - pump, resistor and VMID
      - 3.48
      - schematic ``.noise`` of VP
-     - 60405db
+     - c0d3a39
    * - reference
      - 0.49
      - assumed floor of −145 dBc/Hz at 50 MHz
-     - 60405db
+     - c0d3a39
    * - total (rss)
      - 5.16
      - budget estimate
-     - 60405db
+     - c0d3a39
 
 The loop that shapes the lines has a bandwidth of 2.40 MHz, and ϑ is 0.870 at
 coarse 81, which leaves 220 fs of the ring's 611 fs period jitter from white
@@ -1619,24 +1717,25 @@ Plots
 .. figure:: tuning_curves.png
 
    DCO frequency against coarse code on the schematic, VP at mid-rail, at the
-   three corners, drawn by ``make plots`` from the ``dco`` bench of the run of 60405db.
+   three corners, drawn by ``make plots`` from the ``dco`` bench of the run of
+   c0d3a39.
 
 .. figure:: lock_transient.png
 
-   Phase error at the flop, VP and VMID of the transistor loop at typical and
-   N = 15, from the run of bf28f16, before the transistor pump followed the
-   logic's enable.
+   Phase error at the flop, VP and VMID of the step deck at typical and
+   N = 15, twelve reference edges after a 370 ps step, in the run of c0d3a39
+   (``python3 -m aaric.plots lock`` on its ``step`` folder).
 
 .. figure:: phase_noise.png
 
    Phase noise at 750 MHz by source, an estimate from ``.noise`` and kicks,
-   drawn by ``make plots`` from the ``model`` bench of the run of 60405db at
+   drawn by ``make plots`` from the ``model`` bench of the run of c0d3a39 at
    typical.
 
 .. figure:: layout.png
 
    The drawn ring core, 47.2 by 219.43 µm, drawn by ``make plots`` from the
-   core's GDS in the run of 60405db.
+   core's GDS in the run of c0d3a39.
 
 Not met or not built
 --------------------
@@ -1648,16 +1747,20 @@ Every item below stands in ``signoff/pending``.
 - **Ring with resistance** (``ring_rc``). Unmet after four recorded attempts.
   Extracted with resistance, every cell on runs 12.3% (ss_125C_1v71) and
   15.8% (typical) below capacitance alone, against the 10% of the design
-  review's fix (finding 31). The rest lies mostly in the transistors'
-  diffusion contacts and the matrix cells' gate poly. The drawn core's rows,
-  taken with capacitance alone, are optimistic by about that much.
+  review's fix (finding 31). A ring of the kit's own inverters loses 8.3% and
+  10.1% through the same extraction, so the 10% lies at a kit gate's floor at
+  typical, and the core loses 4.0 and 5.8 points more. The transistors'
+  diffusion contacts hold a quarter of the core's loss, and the excess over a
+  kit gate lies in the core's own drawing. The drawn core's rows, taken with
+  capacitance alone, are optimistic by about that much.
 - **Loop on the drawn core** (``layout``). The loop's benches still simulate
   the core's schematic with its wire estimates. The code sweep, the model,
   the band search's constants and the trim table are not refitted from the
   extracted core, and the dco, power, spur, static error and lock rows are not
   redone on it in CI.
 - **N = 10 at ss and ff** (``loop_n10``). Not in CI, and met outside CI
-  (Figures from runs outside CI).
+  with the single transistor run that the ``loop`` bench ran before its two
+  decks (Figures from runs outside CI).
 - **N = 11 to 14** (``loop_n11_14``). Neither CI nor a make target runs the
   loop bench there. One run outside CI at typical and N = 12 (trim 6) read an
   agreement of 22.3% against the 20% of the rows at N = 10 and 15, and the
@@ -1665,12 +1768,12 @@ Every item below stands in ``signoff/pending``.
 - **Small-signal bandwidth** (``small_signal``). The bandwidth and peaking
   rows come from a step fit, not from the transfer in lock (design review,
   finding 35).
-- **Settled spur** (``spur_settled``). The spur rows read an unsettled record
-  (design review, finding 37).
-- **DCO bench time step** (``dco_fmax_steps``). The every-cell-on figures read
-  about 0.85% low.
+- **DCO bench time step** (``dco_fmax_steps``). The every-cell-on figures
+  read 0.83% (ss) and 0.98% (ff) low against converged runs.
 - **CI time** (``ci_time``). The clean-clone sign-off takes longer than CI
-  must keep, after eighteen recorded attempts.
+  must keep, after nineteen recorded attempts. The run of c0d3a39 took 50.1
+  minutes and 280.3 CPU-minutes on 8 cores against 45 minutes and 240
+  CPU-minutes, with used memory at a peak of 10.07 GB, under the 16 GB bound.
 
 Mismatch has been run on the output buffer alone. Two instances sharing one
 bias block and the supply rejection of the DCO are later work.

@@ -176,6 +176,107 @@ transistors started in lock, beside the settling run, where the whole run
 would take over 30 minutes a corner, and on the drawn core it would
 (design review, finding 39).
 
+Before and after the two decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop rows of the clean-clone runs of 60405db (2026-12-26), with the
+single transistor run of 22 periods, and of c0d3a39 (2026-12-27), with the
+two decks. The settling run is the same in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, N = 15, before / after
+     - tt, N = 15
+     - ff, N = 15
+     - tt, N = 10
+   * - settling run, locked cycles
+     - 113 / 113
+     - 91 / 91
+     - 63 / 63
+     - 57 / 57
+   * - locked cycles (lock deck)
+     - 10 / 10
+     - 11 / 11
+     - 10 / 11
+     - 10 / 11
+   * - start error (ps, step deck)
+     - 355.4 / 372.6
+     - 392.1 / 374.6
+     - 378.8 / 361.3
+     - 365.6 / 365.6
+   * - static error (ps, lock deck)
+     - −6.5 / −13.6
+     - 19.3 / 5.0
+     - 4.7 / −3.8
+     - −18.0 / −17.1
+   * - settled error of both decks (ps), printed
+     - – / −25.0
+     - – / 5.3
+     - – / −6.2
+     - – / −24.3
+   * - worst spur (dBc, lock deck)
+     - −43.4 / −54.8
+     - −43.5 / −49.5
+     - −39.0 / −38.0
+     - −41.5 / −48.0
+   * - drift across the spur window (ps), printed
+     - – / −30.2
+     - – / +9.1
+     - – / −8.3
+     - – / −8.8
+   * - power (mW, lock deck)
+     - 
+     - 8.568 / 8.564
+     - 
+     - 
+   * - transistors' correction a cycle (step deck)
+     - 0.234 / 0.250
+     - 0.219 / 0.250
+     - 0.269 / 0.303
+     - 0.283 / 0.327
+   * - model's correction a cycle
+     - 0.242 / 0.248
+     - 0.209 / 0.258
+     - 0.232 / 0.287
+     - 0.261 / 0.315
+   * - agreement (%)
+     - 3.5 / 0.5
+     - 4.7 / 3.0
+     - 16.2 / 5.4
+     - 8.4 / 3.8
+   * - ngspice time a reference period (s), after
+     - 25.6, 26.7
+     - 28.3, 27.1
+     - 34.7, 34.0
+     - 22.8, 22.3
+   * - ``cpu_s``, after
+     - 1183
+     - 1229
+     - 1402
+     - 1045
+
+The N = 10 start error before is that of ``signoff sim`` on 9b0f974
+(2026-12-26, this note's time step), since the run of 60405db gave none at
+N = 10. Before, the bench's four runs took 79.8 CPU-minutes and the longest
+1580 s; after, 81.0 CPU-minutes and 1236 s (README, CI time), because the
+two decks of 12 and 13 edges hold about the periods of the single run's 22
+and run side by side, and the model's fits and step run beside them.
+
+Both corrections rose, the transistors' by 7 to 16% and the model's by 3 to
+23%. Both records now start with the ring on the dithered word and the pump
+on from the first edge, where before the ring held an integer code until the
+modulator took the word after the pump's first edge, and the transistor
+record's offset is now held where it was fitted free. We did not take apart
+how much of the rise each change gives. The static error of the single
+run was the mean of its last ten periods while the step still settled; the
+lock deck's is read in lock, though at ss_125C_1v71 the lock deck, started
+at the settling run's 6.2 ps, was still falling towards the loop's own
+settled error across its window. The spur no longer carries the step's
+decay and read lower everywhere but at ff_n40C_1v89, where the lock deck's
+error alternates by about 10 ps cycle to cycle (25 MHz).
+
 Trim table
 ----------
 

@@ -110,36 +110,36 @@ The ring core (`dco_core`: the five main inverters, the 255 matrix cells, the te
 | worst stage-net path, every via counted (ohm), project row | ≤ 60 | 15.14 | 13.01 | 11.11 | drawn GDS | ring |
 | stage-net metal delay above via1, of the stage at 750 MHz (%), project row | ≤ 5 | 3.976 | 3.126 | 2.572 | drawn GDS and extracted capacitance | ring |
 
-The core is 47.2 by 219.43 um; signoff's area figure is 10357 um². Against the schematic with no wire, the extraction factor is 0.715 at ss_125C_1v71; the drawn wire on each stage net is 200 to 247 fF. Each supply is a ring of metal2 and metal4 straps at both edges, joined by metal4 buses at the top and bottom and pinned at the straps' ends, with a metal3 bus along each of the main inverters' rails. Extracted with resistance (`make ring-rc`, outside CI, on f2f5328, the same drawing), every cell on runs at 900.2 MHz at ss_125C_1v71 and 1151.2 MHz at typical, 12.3% and 15.8% below capacitance alone, against 22.6% and 27.9% on the earlier drawing and over the 10% of the design review's fix (finding 31); a ring of the kit's own inverters loses 8.3% and 10.1% through the same extraction (`make ring-floor`, b3cdbd6, 2026-12-27), the core's diffusion contacts hold a quarter of its loss (`doc/layout.rst`), and `ring_rc` stands in `signoff/pending`. The average drop at the main inverters' terminals there is at most 15.4 mV at ss, under 1% of the supply. The enables' drawn loads are 25.7 to 35.8 fF (coarse) and 10.0 to 18.0 fF (fine) over the corners. The planted layout fault, the joints loop stopped at the fourth stage net so that the ring is open, is caught by LVS. The loop's benches still simulate the core's schematic (`signoff/pending`, `layout`). Outside CI, the `dco` bench run on the core's earlier drawing, joined only above the array (`signoff sim`, 2026-12-25, on a copy of 2fd77ba with the core listed with its layout; `doc/layout.rst`), met every dco row at its corners: at typical every cell off at 220.5 MHz, every cell on at 1415.4, fine span 2.027 coarse steps, largest coarse step 5.45 MHz, Kdp 0.344 GHz/V and 9.25 mW near 750 MHz, against 7.64 mW on the schematic in the clean-clone run of d929f1e.
+The core is 47.2 by 219.43 um; signoff's area figure is 10357 um². Against the schematic with no wire, the extraction factor is 0.715 at ss_125C_1v71; the drawn wire on each stage net is 200 to 247 fF. Each supply is a ring of metal2 and metal4 straps at both edges, joined by metal4 buses at the top and bottom and pinned at the straps' ends, with a metal3 bus along each of the main inverters' rails. Extracted with resistance (`make ring-rc`, outside CI, on b3cdbd6, the same drawing as f2f5328, 2026-12-27), every cell on runs at 900.3 MHz at ss_125C_1v71 and 1151.4 MHz at typical, 12.3% and 15.8% below capacitance alone, against 22.6% and 27.9% on the earlier drawing and over the 10% of the design review's fix (finding 31); a ring of the kit's own inverters loses 8.3% and 10.1% through the same extraction (`make ring-floor`, b3cdbd6, 2026-12-27), the core's diffusion contacts hold a quarter of its loss (`doc/layout.rst`), and `ring_rc` stands in `signoff/pending`. The average drop at the main inverters' terminals there is at most 15.4 mV at ss, under 1% of the supply. The enables' drawn loads are 25.7 to 35.8 fF (coarse) and 10.0 to 18.0 fF (fine) over the corners. The planted layout fault, the joints loop stopped at the fourth stage net so that the ring is open, is caught by LVS. The loop's benches still simulate the core's schematic (`signoff/pending`, `layout`). Outside CI, the `dco` bench run on the core's earlier drawing, joined only above the array (`signoff sim`, 2026-12-25, on a copy of 2fd77ba with the core listed with its layout; `doc/layout.rst`), met every dco row at its corners: at typical every cell off at 220.5 MHz, every cell on at 1415.4, fine span 2.027 coarse steps, largest coarse step 5.45 MHz, Kdp 0.344 GHz/V and 9.25 mW near 750 MHz, against 7.64 mW on the schematic in the clean-clone run of d929f1e.
 
 ### Timing
 
 The sampling flop decides at the reference's rising edge, and its output EARLY changes some hundreds of picoseconds later: on the loop bench's flop fit in the run named above, a clear decision leaves it 381 to 431 ps after the edge at ss_125C_1v71, 287 to 325 ps at typical and 219 to 250 ps at ff_n40C_1v89, and a decision near zero skew as late as 552, 470 and 317 ps. The logic's flops are clocked after their tree's insertion delay, which reaches `early_held` 0.48 to 0.53 ns after the clock port at the fast corner and 1.21 to 1.33 ns at the slow one on the routed design (`slow.early.rpt` and `fast.early.rpt` in the flow bench's folder), so read directly they could take the new decision in some flops and the old one in others, and a torn capture could move the word by a fine code or the band without its fraction. One register, `early_held`, takes EARLY on the reference's falling edge, ten nanoseconds after the decision and far from both its edges, and the integral path's raised or lowered word, its band moves and sign hold and the lock detector's counts all read that one copy on the next rising edge: the same cycle of latency as when each read EARLY there directly, so the twin and the co-simulated loop keep their timing. `flow/aaric_logic.sdc` gives EARLY a -max input delay of 0.6 ns, above the slowest clock-to-output near zero skew (ss_125C_1v71), and a -min of 0.2 ns, below the fastest for a clear decision (ff_n40C_1v89). `tb/capture_tb.sv` drives EARLY changing in the rising edge's own time step, 300 ps after it, 50 ps before the falling edge and 1 ps before it, and checks on every cycle that the accumulator takes only the raised or the lowered word and that a band move carries its fraction (984 checks, 0 failed; the logic without the register failed 70). The half period from `early_held` to the integral path's step is the reference domain's worst setup path at the slow corner.
 
-The fout/4 domain must be timed at the ring's peak in acquisition, not at the highest code: after the band search a long UP pulse lifts VP towards I·R, and the ring runs well above the code's own frequency. In the run named above the logic bench's twin, which writes trim 15 to every band group in some cases, peaked at 965.1, 1039.5 and 1125.7 MHz at the ss_125C_1v71, typical and ff_n40C_1v89 fits, and its shortest fout/4 period was 220.3, 226.6 and 210.9 MHz; the model's cold starts' shortest fout/4 period was 191.7, 208.9 and 193.5 MHz at the same corners. The twin's VP follows the pump at once, with no ripple capacitor, which is why its peak lies above the model's. The flow times fout/4 at 250 MHz (4.0 ns), and the rows `ck4_peak_model` and `ck4_peak_twin_ss`, `_tt` and `_ff` hold the shortest fout/4 period under it. A fout/4 period is four ring periods: the ring's fastest single period over four would read 281 MHz at ff_n40C_1v89 with trim 15, but no four periods in a row run that fast. The flow times div at 125 MHz (8.0 ns). The register takes N = 10 to 15 alone, and the twin's highest ring peak over 10 is 112.6 MHz. The reference is timed at 50 MHz.
+The fout/4 domain must be timed at the ring's peak in acquisition, not at the highest code: after the band search a long UP pulse lifts VP towards I·R, and the ring runs well above the code's own frequency. In the run named above the logic bench's twin, which writes trim 15 to every band group in some cases, peaked at 963.1, 1037.3 and 1120.6 MHz at the ss_125C_1v71, typical and ff_n40C_1v89 fits, and its shortest fout/4 period was 218.5, 219.7 and 210.9 MHz; the model's cold starts' shortest fout/4 period was 191.7, 208.9 and 193.5 MHz at the same corners. The twin's VP follows the pump at once, with no ripple capacitor, which is why its peak lies above the model's. The flow times fout/4 at 250 MHz (4.0 ns), and the rows `ck4_peak_model` and `ck4_peak_twin_ss`, `_tt` and `_ff` hold the shortest fout/4 period under it. A fout/4 period is four ring periods: the ring's fastest single period over four would read 281 MHz at ff_n40C_1v89 with trim 15, but no four periods in a row run that fast. The flow times div at 125 MHz (8.0 ns). The register takes N = 10 to 15 alone, and the twin's highest ring peak over 10 is 112.1 MHz. The reference is timed at 50 MHz.
 
 The `flow` bench takes the logic through the kit's stock flow for sky130hd from its RTL to the routed design and the flow's final report, on up to four threads in the bench's own folder, with both corners given to the flow's repair: the slow Liberty (ss, 100 °C, 1.60 V) and the fast one (ff, −40 °C, 1.95 V), with the SDC's 5% derate. It reads its rows from the flow's own reports: the worst setup and hold slack over both corners from the final metrics, and the violations left after detailed routing from the router's count, which must equal the violations listed in its DRC report. The flow's `make lvs` fails as installed, so the bench does not call it. The bench then reads the slack of each domain on the routed design and its extracted parasitics (`6_final.spef`) with one Liberty loaded at a time (`flow/timing.tcl`), and fails on a negative slack or a group with no path. Crossings are held to one period of the receiving clock by a max delay, since each enters a synchronizer or is a word held until its synchronized toggle takes it, and have no hold check. In the run named above:
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| worst setup slack, slow and fast corners (ns) | ≥ 0 | 0.183 | routed flow, final metrics |
-| worst hold slack, slow and fast corners (ns) | ≥ 0 | 0.127 | routed flow, final metrics |
+| worst setup slack, slow and fast corners (ns) | ≥ 0 | 0.173 | routed flow, final metrics |
+| worst hold slack, slow and fast corners (ns) | ≥ 0 | 0.082 | routed flow, final metrics |
 | violations after detailed routing | 0 | 0 | router's count and DRC report |
 
-The routed logic's die is 112051 um² (core 109307 um², standard cells 51324 um² with the clock tree and repair buffers). Each domain's worst path on the routed design (ns):
+The routed logic's die is 112014 um² (core 109307 um², standard cells 51524 um² with the clock tree and repair buffers). Each domain's worst path on the routed design (ns):
 
 | Domain | Clock | Setup, slow | Hold, slow | Setup, fast | Hold, fast |
 |---|---|---|---|---|---|
-| reference | ref_clk, 20 ns | 0.864 | 0.638 | 5.692 | 0.192 |
-| EARLY to its register | ref_clk falling edge | 7.850 | 7.065 | 7.662 | 7.743 |
-| fout/4 | ck4, 4.0 ns | 0.183 | 0.596 | 2.068 | 0.176 |
-| divided | div, 8.0 ns | 3.355 | 0.683 | 6.495 | 0.209 |
-| crossings | max delay of the receiving period | 0.326 | – | 2.886 | – |
-| resets | recovery and removal in each domain | 1.784 | 0.215 | 3.134 | 0.134 |
+| reference | ref_clk, 20 ns | 0.948 | 0.648 | 5.793 | 0.196 |
+| EARLY to its register | ref_clk falling edge | 7.845 | 7.059 | 7.661 | 7.741 |
+| fout/4 | ck4, 4.0 ns | 0.173 | 0.584 | 2.049 | 0.181 |
+| divided | div, 8.0 ns | 3.209 | 0.671 | 6.449 | 0.204 |
+| crossings | max delay of the receiving period | 0.264 | – | 2.865 | – |
+| resets | recovery and removal in each domain | 1.705 | 0.124 | 3.136 | 0.090 |
 
-The flow's own worst hold path is the table's least, reset removal at `search_count.done` at the fast corner, which the flow's session, with both corners loaded, reads 7 ps lower (0.127 against 0.134 ns); the cause of the difference was not traced.
+The flow's own worst hold path is the table's least, reset removal at `divided_count.count[0]` at the fast corner, which the flow's session, with both corners loaded, reads 8 ps lower (0.082 against 0.090 ns); the cause of the difference was not traced. In the run of 60405db, before the DCO constants were generated again, the least was reset removal at `search_count.done` (0.127 against 0.134 ns).
 
-The SDC loads `coarse_en` and `fine_en` with the drawn core's largest enable load, 35.8 fF (`doc/layout.rst`), plus 400 um of metal1 route, and times the reference's half-period paths, from `early_held` among them, for a duty of 40 to 60%, which nothing in the specification fixes. The worst ck4 setup path at the slow corner ends at the modulator's register `high[3]`, and at the fast corner at the output `coarse_en[40]`. The modulator's own loops are 4-bit sums, and its carry leaves through a registered three-way select. The modulator takes the fraction of a new word one edge before its integer and band, on the first stage of the synchronizer of req, so that the fraction's carries leave with the new integer. A first stage that settles late in its cycle can leave the twenty fraction registers part loaded, but the next edge loads the fraction again, since ack still differs from that stage, so a part load lasts one fout/4 cycle and moves at most one carry, a fine code for one cycle. `sdm_tb` toggles req in the time step of a modulator edge and just after one, writes a part load into the fraction registers after the first load, and checks that the next edge replaces it, that the word is then taken whole and that its mean over 4096 cycles holds. The routed flow reads the same `flow/aaric_logic.sdc`.
+The SDC loads `coarse_en` and `fine_en` with the drawn core's largest enable load, 35.8 fF (`doc/layout.rst`), plus 400 um of metal1 route, and times the reference's half-period paths, from `early_held` among them, for a duty of 40 to 60%, which nothing in the specification fixes. The worst ck4 setup path at the slow corner ends at the modulator's register `high[3]`, and at the fast corner at the output `coarse_en[127]`. The modulator's own loops are 4-bit sums, and its carry leaves through a registered three-way select. The modulator takes the fraction of a new word one edge before its integer and band, on the first stage of the synchronizer of req, so that the fraction's carries leave with the new integer. A first stage that settles late in its cycle can leave the twenty fraction registers part loaded, but the next edge loads the fraction again, since ack still differs from that stage, so a part load lasts one fout/4 cycle and moves at most one carry, a fine code for one cycle. `sdm_tb` toggles req in the time step of a modulator edge and just after one, writes a part load into the fraction registers after the first load, and checks that the next edge replaces it, that the word is then taken whole and that its mean over 4096 cycles holds. The routed flow reads the same `flow/aaric_logic.sdc`.
 
 ## Building and testing
 
