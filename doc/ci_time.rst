@@ -135,6 +135,38 @@ last two waited 67 and 68 s before they ran in 29 s.
 The loop on the extracted core
 ------------------------------
 
+The estimate after the next two paragraphs was made for the single
+transistor run of 22 periods. With the two decks we ran the loop bench once
+on the extracted core at typical and N = 15 (``signoff sim
+signoff/aaric.toml loop --corner tt_027C_1v80 --at ndiv=15`` on 2026-12-27,
+on a copy of the code of c0d3a39 with ``dco_core`` listed with its layout
+for the loop bench in place of its four leaves and the DCO priors' Tmax 1.3
+times slower, neither committed, alone on 8 cores). The logic's package and
+the trim table stayed those of the schematic. Its
+DCO fit picked coarse code 116 at trim 8, and every loop row that it prints
+held: 10 locked cycles, start error 371.9 ps, static error −4.7 ps, spur
+−49.5 dBc with a drift of −6.5 ps, 10.544 mW and agreement 4.7%. The step
+and lock decks took 596 and 622 s side by side, 49.7 and 47.8 s of ngspice a
+reference period, so each deck of the drawn core stays near ten minutes, a
+third of the 30 minutes a corner after which the specification asks for the
+two-run form. The bench took 1023 s of wall time and 1893 s of CPU
+(``cpu_s``), 1.54 times its 1229 s on the schematic in the clean-clone run
+of c0d3a39. With the single run the bench had taken 2909 s on the extracted
+core against 1724 s on the schematic (the drawn core note).
+
+Scaled the same way from the run of c0d3a39 (loop 1.54 times its CPU time,
+dco 2.41, buffer 1.47 to 2.9 and model 1.15, the ratios below for the
+benches that were not run again), CI on the extracted core comes to about
+400 CPU-minutes (386 to 416). The run of c0d3a39 spent 5.6 CPU-minutes a
+minute on 8 cores, its eight runs a core thinning at the end of the rows and
+in the faults; at that rate the extracted core's CI takes about 72 minutes
+(69 to 74) on 8 cores, inside the 120 after which a landing is refused, over
+the 45 that CI must keep, and at least 200 minutes on 2 cores. No list
+schedule with the slots was made for it; the loop's decks hold two slots for
+about ten minutes each on the drawn core, against the single run's 31 to 41
+minutes. The move therefore still needs CI's CPU time cut by about 170
+CPU-minutes to land on a machine of 2 cores.
+
 Once the loop's benches hold the extracted core, we expected CI to take
 about 454 CPU-minutes, 1.7 times the 270.6 of the run of d929f1e, with about 2
 for the build, the unit tests and ``make timing``. Scaled the same way from
