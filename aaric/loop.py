@@ -22,13 +22,14 @@ LOGIC_DELAY = 300e-12       # d_cosim output delay, register and line driver
 STEP = 370e-12              # divided edge after the reference edge that the pump first acts on
 # RUN-PHASE START
 # The transistor decks, and the model's step beside them, start the logic in
-# its run phase: reset is released at RUN_RELEASE, and a clock burst of
+# its run phase: reset is released at 0.3 ns (RUN_RESET), and a clock burst of
 # cosim_top from RUN_AT (fourteen 100 ps cycles) takes it through its
 # sequencer, enables the pump 0.6 ns after the burst starts and hands the
 # preset word to the modulator, whose enables reach the ring RUN_WORD after it
 # starts. The pump then acts in full on the first reference edge at the pins,
 # which must come RUN_READY or more after the burst starts.
-RUN_RELEASE = 0.3e-9
+RUN_RESET = (0.05e-9, 0.3e-9)      # reset asserted, released
+MANUAL_RESET = (0.2e-9, 2.05e-9)
 RUN_AT = 0.5e-9
 RUN_WORD = 0.75e-9 + LOGIC_DELAY
 RUN_READY = 3.0e-9
@@ -238,8 +239,8 @@ class Environment:
         return replace(self, ndiv=ndiv, folder=Path(folder))
 
 
-def _sources(env, ref_delay, release=2.05e-9):
-    fall = 0.2e-9 if release > 1e-9 else 0.05e-9
+def _sources(env, ref_delay, run_start=False):
+    fall, release = RUN_RESET if run_start else MANUAL_RESET
     return [
         "* SUPPLIES",
         "vdd vdd 0 {vdd}",
@@ -516,7 +517,7 @@ def _settling_run(env, sweeps, folder, osdi, microseconds, offset=400e-12, fine_
         plusargs["run_at"] = RUN_AT
     image = cosim.build_logic(folder, plusargs, cells=dco.COARSE_CELLS)
     logic = cosim.logic_deck(os.path.relpath(image, folder), dco.COARSE_CELLS, clock_to_output=LOGIC_DELAY)
-    body = (_sources(env, REF_EDGE, RUN_RELEASE if run_start else 2.05e-9) + logic.splitlines()
+    body = (_sources(env, REF_EDGE, run_start) + logic.splitlines()
             + _oscillator_model(sweeps.model, env.ndiv, phase0, div_delay)
             + (detector if detector is not None else _detector(models)))
     deck = write_deck(folder / "settle.sp", env, body, microseconds * 1e-6, step,
@@ -578,8 +579,7 @@ def _pll_body(env, plusargs, ref_delay, folder, pump, pfd_state=None, divider_mo
     logic = cosim.logic_deck(os.path.relpath(image, folder), dco.COARSE_CELLS, load_c=1e-15,
                              clock_to_output=LOGIC_DELAY, counts=False)
     pll, prefix = _pll(env.vdd, pump, plusargs["trim"], env.ndiv, divider_model)
-    release = RUN_RELEASE if "run_at" in plusargs else 2.05e-9
-    lines = _sources(env, ref_delay, release) + logic.splitlines() + pll
+    lines = _sources(env, ref_delay, "run_at" in plusargs) + logic.splitlines() + pll
     if pfd_state:
         lines += ["* The PFD starts idle, as between two edges in lock."]
         lines += [f".ic v({prefix}xdetector.{node})={value:.6f}" for node, value in pfd_state.items()]
@@ -899,7 +899,6 @@ class Decks:
     step: ClosedLoop
     lock: ClosedLoop
     start_error: float      # s, of the step deck where the pump first acts in full
-    word: float             # preset word in place
 
 
 def transistor_decks(env, sweeps, settled, folder, step_cycles, lock_cycles, divider_model=False, log=print,
@@ -944,7 +943,7 @@ def transistor_decks(env, sweeps, settled, folder, step_cycles, lock_cycles, div
     with ThreadPoolExecutor(max_workers=2) as pool:
         step_run = pool.submit(run, "step", step_cycles)
         lock_run = pool.submit(run, "lock", lock_cycles)
-        decks = Decks(step_run.result(), lock_run.result(), math.nan, word)
+        decks = Decks(step_run.result(), lock_run.result(), math.nan)
     errors = measure.phase_errors(decks.step.ref_edges, decks.step.div_edges, first_pair=True)
     decks.start_error = float(errors[decks.step.first])
     if not 0 <= decks.start_error < 0.5 / FREF:

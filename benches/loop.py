@@ -56,7 +56,7 @@ def main():
     # error's drift across it by a straight line through its errors, is
     # printed beside the spur.
     run = decks.lock
-    errors = measure.phase_errors(run.ref_edges, run.div_edges, first_pair=True)
+    lock_errors = measure.phase_errors(run.ref_edges, run.div_edges, first_pair=True)
     locked = measure.locked_cycles(run.ref_edges, run.div_edges, run.dco_edges, env.ndiv)
     static = measure.static_error(run.ref_edges, run.div_edges, last=10)
     window = run.ref_edges[run.first + LOCK_CYCLES - SPUR_CYCLES - 1:run.first + LOCK_CYCLES]
@@ -69,14 +69,14 @@ def main():
     power = loop.supply_power(run.wave, env.vdd, window[0], window[-1])
     # The window's last edge has no error where its divided edge leads it,
     # since the record ends before the next one.
-    inside = errors[run.first + LOCK_CYCLES - SPUR_CYCLES - 1:run.first + LOCK_CYCLES]
+    inside = lock_errors[run.first + LOCK_CYCLES - SPUR_CYCLES - 1:run.first + LOCK_CYCLES]
     judged = np.isfinite(inside)
     if judged.sum() < SPUR_CYCLES or not judged[:-1].all():
         raise loop.RunFailed("the spur window of the lock deck lacks a phase error")
     drift = np.polyfit(np.flatnonzero(judged), inside[judged], 1)[0] * SPUR_CYCLES
     inside = inside[judged]
     log(f"lock deck phase error at the flop, ps, the pump acting from edge {run.first + 1}: "
-        + " ".join(f"{e * 1e12:.0f}" for e in errors))
+        + " ".join(f"{e * 1e12:.0f}" for e in lock_errors))
     log(f"worst spur at {spur_at / 1e6:.2f} MHz over the lock deck's last {SPUR_CYCLES} periods, whose phase "
         f"error spans {(inside.max() - inside.min()) * 1e12:.1f} ps and drifts {drift * 1e12:+.1f} ps")
 
@@ -92,8 +92,8 @@ def main():
     errors = measure.phase_errors(run.ref_edges, run.div_edges, first_pair=True)
     recorded = errors[run.first:]
     recorded = recorded[np.isfinite(recorded)]
-    lock_errors = measure.phase_errors(decks.lock.ref_edges, decks.lock.div_edges, first_pair=True)[decks.lock.first:]
-    settled_error, joint_g, joint_rms = response.settled_offset(recorded, lock_errors[np.isfinite(lock_errors)])
+    near_lock = lock_errors[decks.lock.first:]
+    settled_error, joint_g, joint_rms = response.settled_offset(recorded, near_lock[np.isfinite(near_lock)])
     common = response.fit_common(step.errors, recorded, offset_transistors=settled_error)
     agreement = response.agreement_pct(common.g_model, common.g_transistors)
     step_locked = measure.locked_cycles(run.ref_edges, run.div_edges, run.dco_edges, env.ndiv)
