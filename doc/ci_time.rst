@@ -286,6 +286,20 @@ transistor runs (about 145 CPU-minutes), the dco sweeps at three corners
 (87), the buffer's eleven runs (31 to 61) and the model's sweeps and jitter
 runs.
 
+Run of be74dd4
+--------------
+
+A clean clone of be74dd4, whose only change from c0d3a39 outside documents
+is a rewrite of the loop bench's reset sources and result with the same
+decks, took 51.5 minutes (3088 s) and 286.9 CPU-minutes (16897 s of user
+and 319 s of system time) on the same machine from 03:04 on 2026-12-27,
+alone on it: the rows in 2328 s, 62 of 63 items met as before, the faults in
+599 s, every fault caught, SIGNOFF OPEN; then ``signoff/dco_core.toml``,
+SIGNOFF PASS. Used memory peaked at 9.95 GB, 61 s into the run with 8
+ngspice processes. Every figure of ``values.csv`` named in the README's
+results equals that of c0d3a39. It is the twentieth recorded attempt on
+``ci_time``: over the 45 minutes and over the 240 CPU-minutes.
+
 Run of c0d3a39
 --------------
 

@@ -1771,9 +1771,11 @@ Every item below stands in ``signoff/pending``.
 - **DCO bench time step** (``dco_fmax_steps``). The every-cell-on figures
   read 0.83% (ss) and 0.98% (ff) low against converged runs.
 - **CI time** (``ci_time``). The clean-clone sign-off takes longer than CI
-  must keep, after nineteen recorded attempts. The run of c0d3a39 took 50.1
+  must keep, after twenty recorded attempts. The run of c0d3a39 took 50.1
   minutes and 280.3 CPU-minutes on 8 cores against 45 minutes and 240
-  CPU-minutes, with used memory at a peak of 10.07 GB, under the 16 GB bound.
+  CPU-minutes, with used memory at a peak of 10.07 GB, under the 16 GB bound,
+  and the run of be74dd4, with the same figures, 51.5 minutes and 286.9
+  CPU-minutes.
 
 Mismatch has been run on the output buffer alone. Two instances sharing one
 bias block and the supply rejection of the DCO are later work.

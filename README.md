@@ -165,7 +165,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPI
 
 ### CI time
 
-In the run of c0d3a39 `.ci/run` took 50.1 minutes on 8 cores (3007 s): under a minute to build, draw the core and test the units, 39.1 for the rows of `aaric` (signoff's spec check, 2347 s), 8.5 for its three planted faults (509 s), and about 2 for `dco_core` (its DRC, LVS and extraction, the ring bench at three corners side by side in 97 s, and its layout fault in 8 s). `/usr/bin/time` over the whole of `.ci/run` counted 16524 s of user and 294 s of system time in its child processes, 280.3 CPU-minutes, so a machine of 2 cores would need at least 140 minutes. Used memory peaked at 10.07 GB of 24.68 (MemTotal less MemAvailable), 291 s into the run with 13 ngspice processes, under the 16 GB bound (`doc/ci_time.rst`, memory bound). Both the wall time and the CPU time are over the 45 minutes and 240 CPU-minutes that CI must keep, so `ci_time` stays in `signoff/pending`. The loop bench's two transistor decks shortened its longest run from 1580 to 1236 s at the same CPU time, and its four runs ended 1283 s into the run; the rows then ran on CPU-bound, with the dco bench at ss_125C_1v71 (started at 759 s) and the models check (started at 1834 s) last, so the wall time did not fall (`doc/ci_time.rst`). Outside CI, on the extracted core at typical and N = 15, the loop bench with its two decks took 1893 s of CPU, each deck about ten minutes, and met every loop row that it prints; scaled from this run, CI with every ring bench on the extracted core would take about 400 CPU-minutes and 72 minutes on 8 cores (`doc/ci_time.rst`, the loop on the extracted core).
+In the run of c0d3a39 `.ci/run` took 50.1 minutes on 8 cores (3007 s): under a minute to build, draw the core and test the units, 39.1 for the rows of `aaric` (signoff's spec check, 2347 s), 8.5 for its three planted faults (509 s), and about 2 for `dco_core` (its DRC, LVS and extraction, the ring bench at three corners side by side in 97 s, and its layout fault in 8 s). `/usr/bin/time` over the whole of `.ci/run` counted 16524 s of user and 294 s of system time in its child processes, 280.3 CPU-minutes, so a machine of 2 cores would need at least 140 minutes. Used memory peaked at 10.07 GB of 24.68 (MemTotal less MemAvailable), 291 s into the run with 13 ngspice processes, under the 16 GB bound (`doc/ci_time.rst`, memory bound). Both the wall time and the CPU time are over the 45 minutes and 240 CPU-minutes that CI must keep, so `ci_time` stays in `signoff/pending`. A second clean clone, of be74dd4, which rewrites the loop bench's reset sources with the same decks, read every figure the same and took 51.5 minutes and 286.9 CPU-minutes, peak used memory 9.95 GB (`doc/ci_time.rst`). The loop bench's two transistor decks shortened its longest run from 1580 to 1236 s at the same CPU time, and its four runs ended 1283 s into the run; the rows then ran on CPU-bound, with the dco bench at ss_125C_1v71 (started at 759 s) and the models check (started at 1834 s) last, so the wall time did not fall (`doc/ci_time.rst`). Outside CI, on the extracted core at typical and N = 15, the loop bench with its two decks took 1893 s of CPU, each deck about ten minutes, and met every loop row that it prints; scaled from this run, CI with every ring bench on the extracted core would take about 400 CPU-minutes and 72 minutes on 8 cores (`doc/ci_time.rst`, the loop on the extracted core).
 
 Each Python bench prints `cpu_s`, the CPU time of its own process and of its child processes; for the deck benches the CPU time is the span of each run, from its command file to its last file, an upper bound, since each runs one ngspice thread. The longest run is the longest span of the bench's runs, the time that its time-out bounds, and each time-out is at least twice it.
 
