@@ -225,7 +225,7 @@ def write(tables, run, package_path=PACKAGE, corners_path=CORNER_FITS):
 package aaric_dco_pkg;
 
     localparam int          CELLS          = {dco.COARSE_CELLS};          // matrix cells, five stages of {dco.ROWS} rows
-    localparam int          BAND_750       = {band};           // measured code nearest 750 MHz
+    localparam int          BAND_750       = {band};           // code nearest 750 MHz on the core's schematic
     localparam logic [9:0]  CODES_PER_STEP = 10'd{round(16 * per_step)};   // {per_step:.2f} codes for a rise of the all-off frequency, 6.4 bits
     localparam logic [63:0] STEP_IN_FINE   = 64'h{packed};  // coarse step in fine cells by band group, 4.4 bits, group 7 first
 

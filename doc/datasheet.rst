@@ -84,7 +84,10 @@ Special cases are set from the control register:
 - **Restart.** Writing bit 8 of the control register starts the search again,
   or reloads the preset in manual mode.
 - **Manual.** The loop starts from ``preset_band`` and ``preset_fine`` with
-  no search, at the lock gain when ``start_locked`` is set.
+  no search, at the lock gain when ``start_locked`` is set. The reset value
+  of ``preset_band`` is the code nearest 750 MHz on the core's schematic. On
+  the drawn core that code runs well below 750 MHz and a manual start from it
+  fails to lock, so ``preset_band`` must be written before a manual start.
 - **Open loop.** The pump stays off, VP is held and the word is frozen, while
   the modulator keeps dithering.
 - **Calibration failure.** A search that cannot reach the target leaves the
@@ -1526,7 +1529,7 @@ read as 0, and address 0xf reads 0. The reset values below are those of
      - ``preset_band``
      - R/W
      - 83
-     - coarse code of a manual start (``BAND_750``)
+     - coarse code of a manual start (``BAND_750``, from the core's schematic)
    * - 0x5
      - preset fine
      - 11:0

@@ -3,7 +3,7 @@
 package aaric_dco_pkg;
 
     localparam int          CELLS          = 255;          // matrix cells, five stages of 51 rows
-    localparam int          BAND_750       = 83;           // measured code nearest 750 MHz
+    localparam int          BAND_750       = 83;           // code nearest 750 MHz on the core's schematic
     localparam logic [9:0]  CODES_PER_STEP = 10'd709;   // 44.33 codes for a rise of the all-off frequency, 6.4 bits
     localparam logic [63:0] STEP_IN_FINE   = 64'h4444444444444444;  // coarse step in fine cells by band group, 4.4 bits, group 7 first
 
